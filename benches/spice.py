@@ -1,0 +1,76 @@
+"""Running ngspice from a command bench"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner files and settings that signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    settings = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    settings["vdd"] = float(settings["vdd"])
+    for name in ("header", "netlist"):
+        if not pathlib.Path(settings[name]).is_file():
+            raise BenchError(f"{name} file missing: {settings[name]}")
+    settings["dir"] = pathlib.Path(settings["dir"])
+    return settings
+
+
+def drop_subcircuits(netlist_text, names):
+    """Remove the named .subckt blocks from a netlist."""
+    kept, skipping = [], None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] in names:
+            skipping = words[1]
+            continue
+        if skipping:
+            if words and words[0].lower() == ".ends":
+                skipping = None
+            continue
+        kept.append(line)
+    if skipping:
+        raise BenchError(f"subcircuit {skipping} has no .ends")
+    return "\n".join(kept) + "\n"
+
+
+def run(workdir, name, deck_text, timeout_steps=None):
+    """Write a deck, run ngspice in batch mode and return its log; fail on any error."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    for pattern in (r"^\s*Error\b", r"\berror:", r"Timestep too small", r"simulation\(s\) aborted",
+                    r"could not find a valid modelname", r"Unknown subckt"):
+        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if found:
+            raise BenchError(f"ngspice reported '{found.group(0).strip()}' on {deck}; see {log}")
+    return text
+
+
+def measured(log_text, name):
+    """A value printed as 'name = number' in an ngspice log; a failed meas is an error."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)
+    if not found:
+        raise BenchError(f"no value for {name}")
+    return float(found[-1])
