@@ -20,7 +20,7 @@ CROSSOVER_HZ = 0.64e6
 PHASE_STEP = 2e-9
 FIRST_EDGE = 3e-9
 ICP_CODES = [6.5e-6 * 4 ** (k / 7) for k in range(8)]
-C1_NODE = "xtop.xlpf.c1top"
+C1_NODE = "xtop.xlpf.nc1"
 STAND_INS = pathlib.Path(__file__).resolve().parent / "stand_ins"
 
 
