@@ -61,7 +61,8 @@ def run(workdir, name, deck_text, timeout_steps=None):
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     for pattern in (r"^\s*Error\b", r"\berror:", r"Timestep too small", r"simulation\(s\) aborted",
-                    r"could not find a valid modelname", r"Unknown subckt"):
+                    r"could not find a valid modelname", r"Unknown subckt",
+                    r"is not available"):
         found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if found:
             raise BenchError(f"ngspice reported '{found.group(0).strip()}' on {deck}; see {log}")

@@ -1,0 +1,142 @@
+"""Oscillator tuning figures from the vco bench log"""
+
+import os
+import pathlib
+import sys
+
+TUNE_POINTS = (0.50, 0.55, 0.64, 0.745, 0.85, 0.955, 1.06, 1.15, 1.20)
+BANDS = 16
+WINDOW = (0.50, 1.20)
+TAPS = (0.55, 1.15)
+MIDDLE = (0.64, 1.06)
+MEETING_RANGE_HZ = (600e6, 900e6)
+TARGET_HZ = 800e6
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def parse_points(text):
+    """Tuning points from 'point BAND VTUNE FREQ RING_W BUF_W' lines, keyed by band."""
+    table = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "point":
+            continue
+        if len(words) != 6:
+            raise PostError(f"line {number}: unparsed or failed point: {line.strip()}")
+        try:
+            band = int(words[1])
+            tune, freq, ring_w, buf_w = (float(word) for word in words[2:])
+        except ValueError as error:
+            raise PostError(f"line {number}: unparsed point: {line.strip()}") from error
+        if freq <= 0 or ring_w <= 0:
+            raise PostError(f"line {number}: non-physical point: {line.strip()}")
+        table.setdefault(band, {})[round(tune, 4)] = (freq, ring_w, buf_w)
+    if sorted(table) != list(range(BANDS)):
+        raise PostError(f"bands found {sorted(table)}, expected 0 to {BANDS - 1}")
+    for band, points in table.items():
+        missing = [tune for tune in TUNE_POINTS if round(tune, 4) not in points]
+        if missing:
+            raise PostError(f"band {band} lacks vtune points {missing}")
+    return table
+
+
+def frequency(table, band, tune):
+    return table[band][round(tune, 4)][0]
+
+
+def span_pct(table, band):
+    low, high = frequency(table, band, WINDOW[0]), frequency(table, band, WINDOW[1])
+    return (high - low) / ((high + low) / 2) * 100
+
+
+def overlaps_pct(table):
+    """Overlap of each adjacent pair whose meeting frequency lies in the judged range."""
+    result = {}
+    for band in range(BANDS - 1):
+        slow_top = frequency(table, band + 1, WINDOW[1])
+        fast_bottom = frequency(table, band, WINDOW[0])
+        meeting = (slow_top + fast_bottom) / 2
+        if MEETING_RANGE_HZ[0] <= meeting <= MEETING_RANGE_HZ[1]:
+            result[band] = (slow_top - fast_bottom) / meeting * 100
+    if not result:
+        raise PostError("no adjacent bands meet between 600 and 900 MHz")
+    return result
+
+
+def linearity_pct(table, band):
+    """Worst departure of the local slope in the middle of the window from the tap slope."""
+    tap_slope = (frequency(table, band, TAPS[1]) - frequency(table, band, TAPS[0])) / (TAPS[1] - TAPS[0])
+    if tap_slope <= 0:
+        raise PostError(f"band {band} does not tune upward between the taps")
+    inner = [tune for tune in TUNE_POINTS if MIDDLE[0] - 1e-9 <= tune <= MIDDLE[1] + 1e-9]
+    worst = 0.0
+    for low, high in zip(inner, inner[1:]):
+        slope = (frequency(table, band, high) - frequency(table, band, low)) / (high - low)
+        worst = max(worst, abs(slope / tap_slope - 1) * 100)
+    return worst
+
+
+def operating_point(table, target=TARGET_HZ):
+    """Band, vtune, gain and ring power at the target, in the band that reaches it nearest mid-window."""
+    middle = (WINDOW[0] + WINDOW[1]) / 2
+    best = None
+    for band in range(BANDS):
+        for low, high in zip(TUNE_POINTS, TUNE_POINTS[1:]):
+            f_low, p_low, _ = table[band][round(low, 4)]
+            f_high, p_high, _ = table[band][round(high, 4)]
+            if f_low <= target <= f_high and f_high > f_low:
+                share = (target - f_low) / (f_high - f_low)
+                tune = low + share * (high - low)
+                candidate = {
+                    "band": band,
+                    "vtune": tune,
+                    "kvco": (f_high - f_low) / (high - low),
+                    "ring_w": p_low + share * (p_high - p_low),
+                }
+                if best is None or abs(tune - middle) < abs(best["vtune"] - middle):
+                    best = candidate
+    if best is None:
+        raise PostError(f"no band reaches {target / 1e6:.0f} MHz inside the window")
+    return best
+
+
+def figures(table):
+    everything = [point[0] for band in table.values() for point in band.values()]
+    at_800 = operating_point(table)
+    return {
+        "fmin_mhz": min(everything) / 1e6,
+        "fmax_mhz": max(everything) / 1e6,
+        "overlap_min_pct": min(overlaps_pct(table).values()),
+        "span_min_pct": min(span_pct(table, band) for band in range(BANDS)),
+        "kvco_800_mhz_per_v": at_800["kvco"] / 1e6,
+        "kvco_lin_pct": max(linearity_pct(table, band) for band in range(BANDS)),
+        "power_mw": at_800["ring_w"] * 1e3,
+        "f_fast_1p2_mhz": max(frequency(table, band, WINDOW[1]) for band in range(BANDS)) / 1e6,
+        "band_800": at_800["band"],
+        "vtune_800_v": at_800["vtune"],
+    }
+
+
+def main(argv):
+    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise PostError(f"missing {log}")
+    table = parse_points(log.read_text(errors="replace"))
+    print(f"tuning table from {log}")
+    for band in range(BANDS):
+        row = " ".join(f"{frequency(table, band, tune) / 1e6:7.1f}" for tune in TUNE_POINTS)
+        print(f"band {band:2d} MHz: {row}")
+    for name, value in figures(table).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except PostError as error:
+        print(f"vco_post: {error}", file=sys.stderr)
+        sys.exit(1)

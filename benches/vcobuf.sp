@@ -1,0 +1,111 @@
+* Oscillator buffer bench
+.option method=trap
+
+* supplies, ring and buffer apart for power
+vring_supply vdd_ring 0 {vdd}
+vbuf_supply vdd_buf 0 {vdd}
+vbias_supply vdd_bias 0 {vdd}
+
+* bias current of about 10 uA standing in for the bias block
+xref_res ref_gate 0 0 sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kOhm
+xref_diode ref_gate ref_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reference diode
+xref_out ib_vco ref_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 mirror
+
+* static controls through a source resistance
+ven en_src 0 {vdd}
+ren en_src en 2k
+vband0 band0_src 0 0
+vband1 band1_src 0 0
+vband2 band2_src 0 0
+vband3 band3_src 0 0
+rband0 band0_src band0 2k
+rband1 band1_src band1 2k
+rband2 band2_src band2 2k
+rband3 band3_src band3 2k
+
+* control voltage behind the filter output impedance
+vtune_src tune_src 0 0.85
+rtune tune_src vtune 20k
+ctune vtune 0 0.3p
+
+xvco vtune ib_vco en band0 band1 band2 band3 outp outn vdd_ring 0 vco
+xbuf outp outn clk_div clk_out vdd_buf 0 vcobuf
+
+* divider clock input as a gate load, and the output load
+xload_p load_out clk_div vdd_buf vdd_buf sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 10 fF with xload_n
+xload_n load_out clk_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; TSPC clock input
+cload_wire clk_div 0 5f
+cload_out clk_out 0 200f
+
+* half-supply reference for edge timing only
+rmid_top vdd_buf mid 100k
+rmid_bottom mid 0 100k
+
+* kick the ring off its balanced point
+.ic v(xvco.a2)=0 v(xvco.b2)={vdd}
+
+.control
+set num_threads=1
+let supply = @vring_supply[dc]
+* frequency bounds live in variables because vectors stay in the plot that made them
+set f_lower = 400e6
+set f_upper = 2.5e9
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let code = $band
+  alter vband0 dc = supply * (code - 2 * floor(code / 2))
+  alter vband1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vband2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter vband3 dc = supply * floor(code / 8)
+  foreach tune 0.50 0.85 1.20
+    alter vtune_src dc = $tune
+    * stop time from a lower bound, step from an upper bound on the frequency
+    let tstop = 16 / $f_lower + 1e-9
+    let tmax = 1 / (50 * $f_upper)
+    tran $&tmax $&tstop 0 $&tmax
+    let t_first = -1
+    let t_last = -1
+    meas tran t_first when v(clk_out)=v(mid) rise=5
+    meas tran t_last when v(clk_out)=v(mid) rise=13
+
+    * retry once with twice the time when the estimate was too fast
+    if t_last <= t_first or t_first <= 0
+      let tstop_long = 32 / $f_lower + 2e-9
+      tran $&tmax $&tstop_long 0 $&tmax
+      let t_first = -1
+      let t_last = -1
+      meas tran t_first when v(clk_out)=v(mid) rise=5
+      meas tran t_last when v(clk_out)=v(mid) rise=13
+    end
+
+    if t_last > t_first and t_first > 0
+      let fall_first = -1
+      let fall_last = -1
+      let buf_amps = 1
+      meas tran fall_first when v(clk_out)=v(mid) fall=1 td=$&t_first
+      meas tran fall_last when v(clk_out)=v(mid) fall=1 td=$&t_last
+      meas tran buf_amps avg i(vbuf_supply) from=t_first to=t_last
+      let period = (t_last - t_first) / 8
+      let freq = 1 / period
+      let duty = ((fall_first - t_first) + (fall_last - t_last)) / (2 * period)
+      let buf_w = -buf_amps * supply
+      if fall_first > t_first and fall_last > t_last
+        echo "duty $band $tune $&freq $&duty $&buf_w"
+      else
+        echo "duty $band $tune failed"
+      end
+      if $tune = 0.50
+        let f_high = 1.35 * freq
+        set f_lower = "$&freq"
+        set f_upper = "$&f_high"
+        set f_next = "$&freq"
+      end
+    else
+      echo "duty $band $tune failed"
+    end
+  end
+  let f_low = 0.8 * $f_next
+  set f_lower = "$&f_low"
+  set f_upper = "$f_next"
+end
+.endc
+.end

@@ -1,0 +1,149 @@
+"""Tests of the oscillator tuning figures."""
+
+import importlib.util
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "vco_post.py"
+spec = importlib.util.spec_from_file_location("vco_post", SCRIPT)
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+TUNES = post.TUNE_POINTS
+DECK_TUNES = ("0.50", "0.55", "0.64", "0.745", "0.85", "0.955", "1.06", "1.15", "1.20")
+
+
+def linear_bands(bottoms_mhz, gain=0.25, watts=lambda tune: 1e-3 + 1e-3 * tune):
+    """Bands with f = bottom * (1 + gain * (vtune - 0.5) / 0.7), exactly linear."""
+    lines = []
+    for band, bottom in enumerate(bottoms_mhz):
+        for text in DECK_TUNES:
+            tune = float(text)
+            freq = bottom * 1e6 * (1 + gain * (tune - 0.5) / 0.7)
+            lines.append(f"point {band} {text} {freq:.9e} {watts(tune):.6e} 0.5e-3")
+    return "\n".join(lines) + "\n"
+
+
+def geometric(top_mhz=1500.0, ratio=1.1):
+    return [top_mhz / ratio ** band for band in range(16)]
+
+
+def test_known_linear_bands():
+    print("checking figures of sixteen exactly linear bands")
+    bottoms = geometric()
+    values = post.figures(post.parse_points(linear_bands(bottoms)))
+    assert values["fmin_mhz"] == pytest.approx(bottoms[15])
+    assert values["fmax_mhz"] == pytest.approx(bottoms[0] * 1.25)
+    assert values["f_fast_1p2_mhz"] == pytest.approx(bottoms[0] * 1.25)
+    # span of a 1.25 ratio over the mean is 0.25 / 1.125
+    assert values["span_min_pct"] == pytest.approx(25 / 1.125 * 100 / 100)
+    assert values["kvco_lin_pct"] == pytest.approx(0.0, abs=1e-4)
+    # every pair has the same overlap: 1.25 / 1.1 against 1
+    overlap = (1.25 / 1.1 - 1) / ((1.25 / 1.1 + 1) / 2) * 100
+    assert values["overlap_min_pct"] == pytest.approx(overlap)
+
+
+def test_gain_and_power_at_800():
+    print("checking the 800 MHz operating point")
+    bottoms = geometric()
+    values = post.figures(post.parse_points(linear_bands(bottoms)))
+    band = values["band_800"]
+    slope = bottoms[band] * 0.25 / 0.7
+    assert values["kvco_800_mhz_per_v"] == pytest.approx(slope, rel=1e-6)
+    tune = 0.5 + (800 / bottoms[band] - 1) * 0.7 / 0.25
+    assert values["vtune_800_v"] == pytest.approx(tune, rel=1e-6)
+    assert values["power_mw"] == pytest.approx(1 + tune, rel=1e-6)
+    # the chosen band is the one nearest mid-window
+    other = [b for b in range(16) if bottoms[b] <= 800 <= bottoms[b] * 1.25]
+    distances = {b: abs(0.5 + (800 / bottoms[b] - 1) * 0.7 / 0.25 - 0.85) for b in other}
+    assert band == min(distances, key=distances.get)
+
+
+def test_gain_sign_and_scale():
+    print("checking that a doubled gain doubles Kvco")
+    one = post.figures(post.parse_points(linear_bands(geometric(), gain=0.2)))
+    two = post.figures(post.parse_points(linear_bands(geometric(), gain=0.4)))
+    assert two["span_min_pct"] > one["span_min_pct"]
+    table = post.parse_points(linear_bands(geometric(), gain=0.2))
+    assert post.span_pct(table, 3) > 0
+
+
+@pytest.mark.parametrize("narrow", [7, 10])
+def test_overlap_minimum_found_in_either_position(narrow):
+    print(f"checking the narrowest overlap at pair {narrow}")
+    bottoms = [1400.0]
+    for band in range(1, 16):
+        step = 1.17 if band == narrow + 1 else 1.08
+        bottoms.append(bottoms[-1] / step)
+    table = post.parse_points(linear_bands(bottoms, gain=0.25))
+    overlaps = post.overlaps_pct(table)
+    values = post.figures(table)
+    assert narrow in overlaps and len(overlaps) >= 3
+    assert values["overlap_min_pct"] == pytest.approx(overlaps[narrow])
+    assert overlaps[narrow] < min(v for b, v in overlaps.items() if b != narrow)
+
+
+@pytest.mark.parametrize("bent", [2, 11])
+def test_linearity_worst_band_in_either_position(bent):
+    print(f"checking a bent tuning curve in band {bent}")
+    text = linear_bands(geometric())
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if int(words[1]) == bent and words[2] == "0.85":
+            words[3] = f"{float(words[3]) * 1.02:.9e}"
+        lines.append(" ".join(words))
+    values = post.figures(post.parse_points("\n".join(lines)))
+    assert values["kvco_lin_pct"] > 5
+
+
+def test_failed_point_fails():
+    print("checking that a failed point is an error")
+    text = linear_bands(geometric()).replace("point 7 0.85", "point 7 0.85 failed #", 1)
+    with pytest.raises(post.PostError):
+        post.parse_points(text)
+
+
+def test_missing_band_fails():
+    print("checking that a missing band is an error")
+    text = "\n".join(line for line in linear_bands(geometric()).splitlines() if not line.startswith("point 15 "))
+    with pytest.raises(post.PostError):
+        post.parse_points(text)
+
+
+def test_missing_vtune_point_fails():
+    print("checking that a missing vtune point is an error")
+    text = "\n".join(line for line in linear_bands(geometric()).splitlines() if not line.startswith("point 3 1.06 "))
+    with pytest.raises(post.PostError):
+        post.parse_points(text)
+
+
+def test_garbled_number_fails():
+    print("checking that a garbled number is an error")
+    text = linear_bands(geometric()).replace("point 2 0.50 ", "point 2 0.50 x", 1)
+    with pytest.raises(post.PostError):
+        post.parse_points(text)
+
+
+def test_no_band_reaching_800_fails():
+    print("checking that a range above 800 MHz is an error")
+    with pytest.raises(post.PostError):
+        post.figures(post.parse_points(linear_bands([2000.0 / 1.05 ** b for b in range(16)])))
+
+
+def test_missing_log_exits_nonzero(tmp_path):
+    print("checking the script on an empty folder")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_script_prints_figures(tmp_path):
+    print("checking the script end to end")
+    (tmp_path / "run.log").write_text("ngspice chatter\n" + linear_bands(geometric()))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "fmin_mhz = " in result.stdout
+    assert "overlap_min_pct = " in result.stdout
