@@ -4,9 +4,13 @@ CORNER ?= tt
 CONFIG := signoff/cuylo.toml
 PYTHON ?= python3
 
-.PHONY: all loop bench test lint signoff pending stand-in-loop clean
+.PHONY: all setup loop bench test lint signoff pending stand-in-loop clean
 
 all: test
+
+# Python packages of the benches, model and tests
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Transistor loop at one corner, N = 16, integer mode
 loop:

@@ -46,8 +46,12 @@ def drop_subcircuits(netlist_text, names):
     return "\n".join(kept) + "\n"
 
 
-def run(workdir, name, deck_text, timeout_steps=None):
-    """Write a deck, run ngspice in batch mode and return its log; fail on any error."""
+def run(workdir, name, deck_text, replaced=()):
+    """Write a deck, run ngspice in batch mode and return its log; fail on any error.
+
+    replaced names subcircuits that the deck defines in place of the netlist's own; ngspice
+    keeps the first definition and only warns, so a redefinition of one of them is an error.
+    """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
@@ -66,6 +70,9 @@ def run(workdir, name, deck_text, timeout_steps=None):
         found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if found:
             raise BenchError(f"ngspice reported '{found.group(0).strip()}' on {deck}; see {log}")
+    for subcircuit in replaced:
+        if re.search(rf"redefinition of \.subckt {re.escape(subcircuit)}\b", text, re.IGNORECASE):
+            raise BenchError(f"{subcircuit} was not replaced in {deck}; see {log}")
     return text
 
 

@@ -20,7 +20,7 @@ xvcobuf outp outn clk_div clk_out vdd vss vcobuf
 * feedback divider
 xdivider clk_div ref_clk realign n0 n1 n2 n3 n4 fb vdd vss divider
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks (the ring outputs carry theirs inside the oscillator)
 cw_ib_vco ib_vco vss 10f
 cw_ib_cp ib_cp vss 10f
 cw_ib_wd ib_wd vss 10f
@@ -32,8 +32,6 @@ cw_dn dn vss 4f
 cw_dnb dnb vss 4f
 cw_vctrl vctrl vss 8f
 cw_vtune vtune vss 4f
-cw_outp outp vss 3f
-cw_outn outn vss 3f
 cw_clk_div clk_div vss 8f
 cw_fb fb vss 8f
 cw_ref_clk ref_clk vss 8f

@@ -1,0 +1,18 @@
+# Loop bench in the two-run form
+
+## What failed
+
+The whole transistor loop was first run as one 5 us transient. A 200 ns slice of it at tt took 177 s with KLU (8,637 time points, 744 transistors, 4.8 ms an iteration), so 5 us would take about 74 minutes on one thread, well over the 30 minutes a corner that the specification allows for a single run.
+
+## Cause
+
+Most of the cost is the divider: without it the oscillator, buffer and bias ran a 70 ns tuning run in 8 s, with it in 51 s. Its 383 transistors switch on every oscillator edge, and the 800 MHz carrier keeps the time step near 25 ps for the whole run.
+
+## Fix
+
+The loop bench uses the two-run form that the specification allows, and every figure it prints names its run:
+
+- The settling run keeps the detector, pump, filter, bias and window detector on transistors and replaces the oscillator, buffer and divider by behavioural models fitted at the same corner. The oscillator model is a quadrature pair at f(vtune)/N, where f(vtune) is a quadratic fit to five tuning runs of the transistor oscillator in the chosen band, loaded by the transistor buffer and divider. The run starts in lock at the tuning voltage for 800 MHz, steps the reference by 2 ns and runs 5 us. It gives locked (its part), spe_ps, offset_max_ps, fb_error_ppm and settle_us.
+- The transistor run has every block on transistors. It realigns the divider on the reference, releases hold, runs three cycles in lock, steps the reference by 1 ns so that fb leads, and runs ten reference cycles after the restart. It checks that every feedback period holds exactly N oscillator cycles (count_errors) and that the step lowers vctrl and lengthens the feedback period (correction_sign), and it gives power_mw, averaged from three cycles before the step to the end.
+
+locked is 1 only when the settling run locks and the transistor run shows the right count and a correction of the right sign. The linear estimate of bandwidth and phase margin (bw_mhz, pm_deg) comes from the measured pump current, the filter's AC transimpedance with the oscillator attached, and the fitted Kvco.
