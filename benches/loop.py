@@ -57,15 +57,11 @@ def deck_head(title, settings, netlist, solver="klu"):
 
 
 def oscillator_deck(settings, netlist, band, vtune):
-    """Bias, oscillator and buffer at a fixed tuning voltage, loaded by the divider.
-
-    The reference is held low, so the divider parks after its first cycle and loads clk_div
-    with its clock gate alone, as in lock it loads it with its first cell; that keeps the run short.
-    """
+    """Bias, oscillator and buffer at a fixed tuning voltage, clk_div loaded by the divider's
+    measured input capacitance (the whole divider made each run nine times slower)."""
     vdd = settings["vdd"]
-    controls = {"en": 1, "realign": 0}
+    controls = {"en": 1}
     controls.update({f"b{k}": v for k, v in enumerate(bits(band, 4))})
-    controls.update({f"n{k}": v for k, v in enumerate(bits(N, 5))})
     return deck_head("oscillator at a fixed tuning voltage", settings, netlist) + f"""
 vsup vdd 0 {vdd}
 {static_inputs(controls, vdd)}
@@ -79,9 +75,7 @@ xnload4 iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xvco vtune ib_vco en b0 b1 b2 b3 outp outn vdd 0 vco
 xbuf outp outn clk_div clk_out vdd 0 vcobuf
 cclk clk_out 0 200f
-vref ref 0 0
-xdiv clk_div ref realign n0 n1 n2 n3 n4 fb vdd 0 divider
-xfbload fb vdd 0 gate_load
+cdiv clk_div 0 {settings['divider_cap']:.4g}
 .tran 10p 70n
 .control
 run
@@ -100,6 +94,40 @@ def oscillator_frequency(settings, netlist, band, vtune):
     frequency = spice.measured(log, "freq_hz")
     print(f"  band {band:2d} at {vtune:.3f} V: {frequency / 1e6:7.1f} MHz", flush=True)
     return frequency
+
+
+def divider_input_deck(settings, netlist):
+    """Small-signal capacitance of the divider's clock input, low and high."""
+    vdd = settings["vdd"]
+    controls = {"realign": 0}
+    controls.update({f"n{k}": v for k, v in enumerate(bits(N, 5))})
+    return deck_head("divider clock input", settings, netlist, solver="") + f"""
+vsup vdd 0 {vdd}
+{static_inputs(controls, vdd)}
+vref ref 0 0
+vclk clk 0 dc 0 ac 1
+xdiv clk ref realign n0 n1 n2 n3 n4 fb vdd 0 divider
+xfbload fb vdd 0 gate_load
+.control
+ac lin 1 1g 1g
+let cap_low = -imag(i(vclk)) / (2 * 3.141592654 * 1e9)
+print cap_low
+alter vclk dc={vdd}
+ac lin 1 1g 1g
+let cap_high = -imag(i(vclk)) / (2 * 3.141592654 * 1e9)
+print cap_high
+.endc
+.end
+"""
+
+
+def divider_input_cap(settings, netlist):
+    log = spice.run(settings["dir"], "divider_input", divider_input_deck(settings, netlist))
+    cap = 0.5 * (spice.measured(log, "cap_low") + spice.measured(log, "cap_high"))
+    if not 0.5e-15 < cap < 200e-15:
+        raise spice.BenchError(f"divider clock input reads {cap:.3g} F")
+    print(f"  divider clock input {cap * 1e15:.1f} fF", flush=True)
+    return cap
 
 
 def find_band(settings, netlist):
@@ -423,6 +451,7 @@ def main():
     vdd = settings["vdd"]
 
     print(f"tuning at {settings['corner']}", flush=True)
+    settings["divider_cap"] = divider_input_cap(settings, netlist)
     band, vtune, curve = find_tuning(settings, netlist)
     code = pump_code(curve["kvco"])
     estimate = linear_estimate(settings, netlist, band, vtune, code, curve["kvco"])
