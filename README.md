@@ -23,8 +23,8 @@ Every figure below is from the schematic with estimated wire loads; nothing is d
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| lock_typical, lock (locked) | 1 | 1 | 1 | LOOP_FF_LOCKED | loop, both runs | met on the schematic |
-| static_phase (spe_ps) | 150 ps | 23.0 | 22.6 | LOOP_FF_SPE | loop, settling run | met on the schematic |
+| lock_typical, lock (locked) | 1 | 1 | 1 | none | loop, both runs | met at tt and ss on the schematic; pending at ff, where the transistor run finds no operating point (doc/notes/loop-ff-operating-point.md) |
+| static_phase (spe_ps) | 150 ps | 23.0 | 22.6 | none | loop, settling run | met at tt and ss on the schematic; pending at ff with lock |
 | power (power_mw, analog) | 16 mW | 3.96 | | | loop, transistor run at 800 MHz | met on the schematic; the logic's share is pending |
 | static_phase_codes (pump spe_max_ps) | 150 ps | 39.2 | 58.3 | 33.9 | pump | met on the schematic |
 | static_phase_mismatch, 10 samples at tt | 150 ps | 30.1 to 63.4 | | | pump | met on the schematic |
