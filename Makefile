@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/cuylo.toml
 PYTHON ?= python3
 
-.PHONY: all setup loop bench test lint signoff pending stand-in-loop clean
+.PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean
 
 all: test
 
@@ -16,20 +16,28 @@ setup:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# Phase-domain model at one corner, from that corner's block benches
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # Any one bench at one corner, for example make bench BENCH=vco CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-vco pump pfd bias lpf divider realign window vcobuf:
+vco pump pfd bias lpf divider realign window vcobuf vmon drift:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Unit tests, the modulator bench and the RTL lint
 test: lint
 	$(PYTHON) -m pytest -q tests
 
+# RTL lint and synthesis check
+RTL_TOP ?= mash111
+RTL_FILES = $(shell cat rtl/files.f)
+
 lint:
-	yosys -q -p "read_slang rtl/mash111.sv; synth -top mash111; check -assert"
-	verilator --lint-only -Wall rtl/mash111.sv
+	yosys -q -p "read_slang $(RTL_FILES); synth -top $(RTL_TOP); check -assert"
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL_FILES)
 
 # Whole sign-off run and the open items
 signoff:

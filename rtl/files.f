@@ -1,0 +1,1 @@
+rtl/mash111.sv
