@@ -6,10 +6,13 @@ vring_supply vdd_ring 0 {vdd}
 vbuf_supply vdd_buf 0 {vdd}
 vbias_supply vdd_bias 0 {vdd}
 
-* bias current of about 10 uA standing in for the bias block
-xref_res ref_gate 0 0 sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kOhm
-xref_diode ref_gate ref_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reference diode
-xref_out ib_vco ref_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 mirror
+* bias block, with its unused outputs loaded as at their consumers
+xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd_bias 0 bias
+xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode as at the pump
+xload_wd ib_wd ib_wd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode as at the window detector
+xload_icp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode as at the pump
+xload_iwd iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode as at the window detector
+cw_ib_vco ib_vco 0 10f
 
 * static controls through a source resistance
 ven en_src 0 {vdd}
@@ -23,12 +26,28 @@ rband1 band1_src band1 2k
 rband2 band2_src band2 2k
 rband3 band3_src band3 2k
 
+* fine code 64
+vfine0 fine0_src 0 0
+rfine0 fine0_src fine0 2k
+vfine1 fine1_src 0 0
+rfine1 fine1_src fine1 2k
+vfine2 fine2_src 0 0
+rfine2 fine2_src fine2 2k
+vfine3 fine3_src 0 0
+rfine3 fine3_src fine3 2k
+vfine4 fine4_src 0 0
+rfine4 fine4_src fine4 2k
+vfine5 fine5_src 0 0
+rfine5 fine5_src fine5 2k
+vfine6 fine6_src 0 {vdd}
+rfine6 fine6_src fine6 2k
+
 * control voltage behind the filter output impedance
 vtune_src tune_src 0 0.85
 rtune tune_src vtune 20k
 ctune vtune 0 0.3p
 
-xvco vtune ib_vco en band0 band1 band2 band3 outp outn vdd_ring 0 vco
+xvco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd_ring 0 vco
 xbuf outp outn clk_div clk_out vdd_buf 0 vcobuf
 
 * divider clock input as a gate load, and the output load
@@ -50,6 +69,9 @@ let supply = @vring_supply[dc]
 * frequency bounds live in variables because vectors stay in the plot that made them
 set f_lower = 400e6
 set f_upper = 2.5e9
+set best_miss = 1e12
+set best_band = -1
+set best_freq = 800e6
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let code = $band
   alter vband0 dc = supply * (code - 2 * floor(code / 2))
@@ -85,6 +107,14 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let ring_w = -ring_amps * supply
       let buf_w = -buf_amps * supply
       echo "point $band $tune $&freq $&ring_w $&buf_w"
+      if $tune = 0.85
+        let miss = abs(freq - 800e6)
+        if miss < $best_miss
+          set best_miss = "$&miss"
+          set best_band = $band
+          set best_freq = "$&freq"
+        end
+      end
       if $tune = 0.50
         let f_high = 1.35 * freq
         set f_lower = "$&freq"
@@ -98,6 +128,84 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let f_low = 0.8 * $f_next
   set f_lower = "$&f_low"
   set f_upper = "$f_next"
+end
+
+* hold the band nearest 800 MHz at 0.85 V and move temperature and supply
+let code = $best_band
+let bit = code - 2 * floor(code / 2)
+set bit0 = "$&bit"
+let bit = floor(code / 2) - 2 * floor(code / 4)
+set bit1 = "$&bit"
+let bit = floor(code / 4) - 2 * floor(code / 8)
+set bit2 = "$&bit"
+let bit = floor(code / 8)
+set bit3 = "$&bit"
+let bound = 0.75 * $best_freq
+set f_lower = "$&bound"
+let bound = 1.3 * $best_freq
+set f_upper = "$&bound"
+echo "drift_band $best_band 0.85"
+alter vtune_src dc = 0.85
+foreach temp -40 27 125
+  option temp=$temp
+  foreach level 1.71 1.8 1.89
+    alter vring_supply dc = $level
+    alter vbuf_supply dc = $level
+    alter vbias_supply dc = $level
+    alter ven dc = $level
+    alter vband0 dc = $level * $bit0
+    alter vband1 dc = $level * $bit1
+    alter vband2 dc = $level * $bit2
+    alter vband3 dc = $level * $bit3
+    alter vfine6 dc = $level
+    let tstop = 16 / $f_lower + 1e-9
+    let tmax = 1 / (50 * $f_upper)
+    tran $&tmax $&tstop 0 $&tmax
+    let t_first = -1
+    let t_last = -1
+    meas tran t_first when v(clk_out)=v(mid) rise=5
+    meas tran t_last when v(clk_out)=v(mid) rise=13
+    if t_last > t_first and t_first > 0
+      let freq = 8 / (t_last - t_first)
+      echo "drift_point $temp $level $&freq"
+    else
+      echo "drift_point $temp $level failed"
+    end
+  end
+end
+
+* step the fine code at 27 C and 1.8 V in the same band
+option temp=27
+alter vring_supply dc = 1.8
+alter vbuf_supply dc = 1.8
+alter vbias_supply dc = 1.8
+alter ven dc = 1.8
+alter vband0 dc = 1.8 * $bit0
+alter vband1 dc = 1.8 * $bit1
+alter vband2 dc = 1.8 * $bit2
+alter vband3 dc = 1.8 * $bit3
+foreach fine 0 63 64 65 127
+  let code = $fine
+  alter vfine0 dc = 1.8 * (code - 2 * floor(code / 2))
+  alter vfine1 dc = 1.8 * (floor(code / 2) - 2 * floor(code / 4))
+  alter vfine2 dc = 1.8 * (floor(code / 4) - 2 * floor(code / 8))
+  alter vfine3 dc = 1.8 * (floor(code / 8) - 2 * floor(code / 16))
+  alter vfine4 dc = 1.8 * (floor(code / 16) - 2 * floor(code / 32))
+  alter vfine5 dc = 1.8 * (floor(code / 32) - 2 * floor(code / 64))
+  alter vfine6 dc = 1.8 * floor(code / 64)
+  let tstop = 16 / $f_lower + 1e-9
+  let tmax = 1 / (50 * $f_upper)
+  tran $&tmax $&tstop 0 $&tmax
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(clk_out)=v(mid) rise=5
+  meas tran t_last when v(clk_out)=v(mid) rise=13
+  if t_last > t_first and t_first > 0
+    let freq = 8 / (t_last - t_first)
+    echo "fine_point $fine $&freq"
+  else
+    echo "fine_point $fine failed"
+  end
 end
 .endc
 .end

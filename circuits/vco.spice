@@ -30,31 +30,86 @@ xpr outp outn vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xnr outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; latch at a quarter of the inverter
 .ends vco_stage
 
-.subckt vco vtune ib_vco en band0 band1 band2 band3 outp outn vdd vss
+.subckt vco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd vss
 
 * enable
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static, minimum size
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static, minimum size
-xpde pd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shuts the header mirror, only fights leakage
-xne pd en vd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the converter, well under 0.1 V drop when on
-xrde dsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens the divider, 3 kOhm against 200 kOhm
+xoff_tune pdt en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shuts the tuning mirror, only fights leakage
+xoff_fixed pfd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shuts the fixed mirror through the filter
+xoff_gate pfg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; discharges the filter capacitor when disabled
+xoff_ref d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the follower off, or the loop could hold itself on
+xne pdt en vd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the converter, well under 0.1 V drop when on
 
-* bias input, terminated only
+* bias input and its copy
 xmb ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode load expected by the bias block
+xmbm pb ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt and long, the copy runs at 0.2 V
+xpbm d1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; feeds xm1, d1 sits at two vgs
 
-* fixed reference at 0.6 vdd
-xrd1 vdd vfix vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 80 kOhm, 9 uA through the divider
-xrd2 vfix dsw vss sky130_fd_pr__res_high_po w=0.35 l=120 ; 120 kOhm for the 0.6 ratio
+* fixed reference, vgs of xm1 across xrr
+xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; moderate inversion, its falling vgs offsets the rising tuning current
+xm2 pr d1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; follower closing the loop, lvt for headroom on d1
+xrr g1 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 ; about 30 kOhm, 20 uA
+xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; dominant pole of the reference loop, also its noise filter
+xprc pr vcas prx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; with xprmc holds both drains at the same voltage whatever the supply
+xpr prx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; reference diode
+xprm nrx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 into the DAC diode
+xprmc nr vcas nrx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; cascode of the copy, as wide for its current as the ring cascode
+xnd nr nr vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 80 DAC units, so one unit is 0.25 uA
 
-* voltage-to-current converter
+* fine DAC, 336 fixed units plus the code
+xdac_base dsum nr vss vss sky130_fd_pr__nfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58 ; 336 units, so code 64 is 400 units and the reach is 16 % of the fixed share
+xdac0 dac0 nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 unit
+xdac1 dac1 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 units
+xdac2 dac2 nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 units
+xdac3 dac3 nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 units
+xdac4 dac4 nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units
+xdac5 dac5 nr vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 32 units
+xdac6 dac6 nr vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 64 units
+xsw0 dsum fine0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switches only carry the branch current
+xsw1 dsum fine1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xsw2 dsum fine2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xsw3 dsum fine3 dac3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xsw4 dsum fine4 dac4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice minimum for 4 uA
+xsw5 dsum fine5 dac5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.68 ps=3.68 ; scaled with the branch
+xsw6 dsum fine6 dac6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.06 ps=7.06 ; scaled with the branch
+
+xdc pfd d1 dsum vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode on d1, which sits at two vgs whatever the supply
+
+* fixed mirror behind its filter
+xpfc pfd vcas pfx vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.775 pd=494.88 ps=509.91 ; copies the header's drain voltage onto xpfd, whose ratio drifted 35 % with temperature without it
+xpfd pfx pfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.775 pd=494.88 ps=509.91 ; same density as the header, 1:9
+xrflt pfd pfg vss sky130_fd_pr__res_high_po w=0.35 l=60 ; about 60 kOhm
+xcflt pfg vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; with the header gates about 45 pF, so a corner near 60 kHz, referred to vdd so the gate follows supply steps
+xphf_a ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header, 9 times xpfd in all, long against drain-voltage pull and wide to saturate near 0.15 V, split because the model bins stop below 1000 um
+xphf_b ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
+xphf_c ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
+xphf_d ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
+xphf_e ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
+xphf_f ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
+xphf_g ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
+xphf_h ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
+
+* voltage-to-current converter for vtune
 xnt vd vtune st vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt keeps it on at 0.5 V, long for low flicker noise
-xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=17 ; sets the tuning share of the ring current
-xnf vd vfix sf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same type as xnt so offsets track
-xrf sf vss vss sky130_fd_pr__res_high_po w=0.35 l=3.8 ; sets the fixed share of the ring current
+xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=21 ; sets the tuning share of the ring current
+xpdtc pdt vcas ptx vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=13.775 pd=85.8 ps=101.16 ; copies the header's drain voltage onto xpdt
+xpdt ptx pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=8 ad=17.4 as=19.575 pd=124.64 ps=139.68 ; lvt at low overdrive
+xpht_a ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 as=124.03 pd=856.2 ps=871.51 ; with xpht_b 14 times the diode, wide so it saturates near 0.12 V
+xpht_b ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 as=124.03 pd=856.2 ps=871.51 ; half of the tuning header
 
-* header mirror
-xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; lvt, low overdrive leaves headroom for the ring
-xph vring pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=420 l=0.5 nf=28 ad=60.9 as=65.25 pd=428.1 ps=458.7 ; 14 times the diode
+* cascode into the ring supply
+xncb vcas ib_vco vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA from the bias input, since a bias from nr would hold the reference off at start-up
+xpcb vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets about 0.18 V across the headers
+xpc_a vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode, long because drain-induced barrier lowering at 0.35 um doubled the supply pushing
+xpc_b vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_c vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_d vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_e vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_f vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_g vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_h vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
 xdec vring vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; holds the ring supply over a cycle
 
 * ring
@@ -72,12 +127,31 @@ xbank_b3 b3 band0 band1 band2 band3 vss vco_bank
 
 * estimated wire loads
 cw_enb enb vss 1f
-cw_vfix vfix vss 2f
-cw_dsw dsw vss 1f
+cw_pb pb vss 2f
+cw_d1 d1 vss 2f
+cw_g1 g1 vss 2f
+cw_pr pr vss 2f
+cw_prx prx vss 2f
+cw_nrx nrx vss 2f
+cw_nr nr vss 5f
+cw_dac0 dac0 vss 1f
+cw_dac1 dac1 vss 1f
+cw_dac2 dac2 vss 1f
+cw_dac3 dac3 vss 1f
+cw_dac4 dac4 vss 1f
+cw_dac5 dac5 vss 2f
+cw_dac6 dac6 vss 2f
+cw_dsum dsum vss 10f
+cw_pfx pfx vss 5f
+cw_ptx ptx vss 5f
+cw_pfd pfd vss 5f
+cw_pfg pfg vss 10f
+cw_xcflt_bottom vdd vss 1.47p
 cw_vd vd vss 2f
 cw_st st vss 2f
-cw_sf sf vss 2f
-cw_pd pd vss 5f
+cw_pdt pdt vss 5f
+cw_vcas vcas vss 5f
+cw_ncas ncas vss 20f
 cw_vring vring vss 20f
 cw_outp outp vss 5f
 cw_a2 a2 vss 5f

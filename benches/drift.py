@@ -1,0 +1,440 @@
+#!/usr/bin/env python3
+"""Oscillator drift bench"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+
+REF_HZ = 50e6
+TARGET_HZ = 800e6
+SEARCH_N = 8
+SEARCH_CYCLES = 32
+BANDS = 16
+FINE_MIDDLE = 64
+FINE_CODES = (0, 64, 127)
+NOMINAL_VDD = 1.8
+MIDDLE_TAP = 0.85
+THRESHOLDS = (0.65, 1.05)
+WINDOW = (0.60, 1.10)
+CAL_TUNES = (0.5, 0.7, 0.9, 1.1, 1.3)
+MOVED_TUNES = (0.35, 0.6, 0.85, 1.1, 1.35)
+CHECK_OFFSETS = (-0.03, 0.03)
+MAX_STEPS = 400
+
+# calibration point and moved point, each (temperature in C, supply in V)
+CASES = {
+    "cold_to_hot": ((-40, 1.8), (125, 1.8)),
+    "hot_to_cold": ((125, 1.8), (-40, 1.8)),
+    "low_to_high": ((27, 1.71), (27, 1.89)),
+    "high_to_low": ((27, 1.89), (27, 1.71)),
+    "cold_low_to_hot_high": ((-40, 1.71), (125, 1.89)),
+    "hot_low_to_cold_high": ((125, 1.71), (-40, 1.89)),
+}
+
+
+class DriftError(RuntimeError):
+    pass
+
+
+def search_count(freq, n_search=SEARCH_N, cycles=SEARCH_CYCLES):
+    """fb count over the gate; the realigned divider reads low by less than one."""
+    return math.floor(freq * cycles / (n_search * REF_HZ))
+
+
+def band_search_steps(n_centre):
+    """Binary search from the middle band and the neighbour check, as the sequencer runs them.
+
+    A generator: it yields each band to count at the middle tap, is sent that band's
+    frequency, and returns the band kept.
+    """
+    limit = math.floor(8 * n_centre)
+    ceiling = math.ceil(8 * n_centre)
+
+    def fast_enough(count):
+        return 2 * count + 1 >= ceiling
+
+    band, result, fast_known = 8, 0, False
+    count_fast = count_slow = None
+    for bit in (3, 2, 1, 0):
+        count = search_count((yield band))
+        fast = fast_enough(count)
+        if fast:
+            result, count_fast, fast_known = band, count, True
+        elif bit == 0:
+            count_slow = count
+        if bit:
+            band = (band if fast else result) | (1 << (bit - 1))
+
+    # count the other neighbour when the search did not
+    if fast:
+        if band == BANDS - 1:
+            return band
+        count_slow = search_count((yield band + 1))
+    elif not fast_known:
+        count_fast = search_count((yield result))
+    keep_fast = count_fast + count_slow + 1 <= limit
+    return result if keep_fast else result + 1
+
+
+def band_search(freqs, n_centre):
+    """Band kept for a table of middle-tap frequencies, band 0 fastest."""
+    if len(freqs) != BANDS:
+        raise DriftError(f"band search needs {BANDS} bands, got {len(freqs)}")
+    steps = band_search_steps(n_centre)
+    band = next(steps)
+    while True:
+        try:
+            band = steps.send(freqs[band])
+        except StopIteration as done:
+            return done.value
+
+
+def tune_for(tunes, freqs, target):
+    """Tuning voltage that gives the target, linear between points and beyond the ends."""
+    tunes = np.asarray(tunes, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if len(tunes) < 2 or len(tunes) != len(freqs):
+        raise DriftError("a tuning curve needs two or more points")
+    if not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
+        raise DriftError("tuning curve does not rise with vtune")
+    if target <= freqs[0]:
+        low, high = 0, 1
+    elif target >= freqs[-1]:
+        low, high = len(freqs) - 2, len(freqs) - 1
+    else:
+        high = int(np.searchsorted(freqs, target))
+        low = high - 1
+    share = (target - freqs[low]) / (freqs[high] - freqs[low])
+    return float(tunes[low] + share * (tunes[high] - tunes[low]))
+
+
+def curve_at_code(surface, code):
+    """Frequencies over vtune at one fine code, linear in the code between measured codes."""
+    codes = sorted(surface)
+    if len(codes) < 2:
+        raise DriftError("the fine surface needs two or more codes")
+    if code <= codes[0]:
+        low, high = codes[0], codes[1]
+    elif code >= codes[-1]:
+        low, high = codes[-2], codes[-1]
+    else:
+        high = next(measured for measured in codes if measured >= code)
+        low = max(measured for measured in codes if measured < code) if high != code else high
+    if low == high:
+        return np.asarray(surface[low], dtype=float)
+    share = (code - low) / (high - low)
+    return np.asarray(surface[low], dtype=float) * (1 - share) + np.asarray(surface[high], dtype=float) * share
+
+
+def track(tunes, surface, target, thresholds, start=FINE_MIDDLE):
+    """Step fine one code at a time until vctrl for the target lies between the thresholds.
+
+    The code may run past 0 or 127 along the measured slope, so a case that needs more
+    reach than the DAC has shows up as a code outside its range.
+    """
+    low, high = thresholds
+    code = start
+    for _ in range(MAX_STEPS):
+        vctrl = tune_for(tunes, curve_at_code(surface, code), target)
+        if vctrl < low:
+            code -= 1
+        elif vctrl > high:
+            code += 1
+        else:
+            return code, vctrl
+    raise DriftError(f"tracking did not settle within {MAX_STEPS} steps")
+
+
+def thresholds_at(vdd):
+    scale = vdd / NOMINAL_VDD
+    return THRESHOLDS[0] * scale, THRESHOLDS[1] * scale
+
+
+def fine_levels(code, vdd):
+    return [vdd * ((code >> bit) & 1) for bit in range(7)]
+
+
+def band_levels(band, vdd):
+    return [vdd * ((band >> bit) & 1) for bit in range(4)]
+
+
+BENCH = """
+* supplies and bias
+vring_supply vdd_ring 0 {vdd}
+vbuf_supply vdd_buf 0 {vdd}
+vbias_supply vdd_bias 0 {vdd}
+xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd_bias 0 bias
+xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_wd ib_wd ib_wd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_icp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_iwd iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ib_vco ib_vco 0 10f
+
+* static controls behind 2 kOhm
+ven en_src 0 {vdd}
+ren en_src en 2k
+""" + "".join(f"vband{k} band{k}_src 0 0\nrband{k} band{k}_src band{k} 2k\n" for k in range(4)) + \
+    "".join(f"vfine{k} fine{k}_src 0 0\nrfine{k} fine{k}_src fine{k} 2k\n" for k in range(7)) + """
+* vtune behind the filter's output impedance
+vtune_src tune_src 0 0.85
+rtune tune_src vtune 20k
+ctune vtune 0 0.3p
+
+xvco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd_ring 0 vco
+xbuf outp outn clk_div clk_out vdd_buf 0 vcobuf
+xload_p load_out clk_div vdd_buf vdd_buf sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_n load_out clk_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cload_wire clk_div 0 5f
+cload_out clk_out 0 200f
+rmid_top vdd_buf mid 100k
+rmid_bottom mid 0 100k
+.ic v(xvco.a2)=0 v(xvco.b2)={vdd}
+"""
+
+
+def point_script(index, temp, vdd, band, fine, tune, guess=None):
+    """Control lines for one frequency point; without a guess the bounds carry over from the last point."""
+    lines = [f"option temp={temp}"]
+    if guess:
+        lines.append(f"set f_lower = {0.6 * guess:.6g}\nset f_upper = {1.5 * guess:.6g}")
+    for name in ("vring_supply", "vbuf_supply", "vbias_supply", "ven"):
+        lines.append(f"alter {name} dc = {vdd}")
+    for bit, level in enumerate(band_levels(band, vdd)):
+        lines.append(f"alter vband{bit} dc = {level}")
+    for bit, level in enumerate(fine_levels(fine, vdd)):
+        lines.append(f"alter vfine{bit} dc = {level}")
+    lines.append(f"alter vtune_src dc = {tune}")
+    lines.append(f"""let tstop = 11 / $f_lower + 1e-9
+let tmax = 1 / (50 * $f_upper)
+tran $&tmax $&tstop 0 $&tmax
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(clk_out)=v(mid) rise=3
+meas tran t_last when v(clk_out)=v(mid) rise=9
+if t_last <= t_first or t_first <= 0
+  let tstop = 30 / $f_lower + 2e-9
+  tran $&tmax $&tstop 0 $&tmax
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(clk_out)=v(mid) rise=3
+  meas tran t_last when v(clk_out)=v(mid) rise=9
+end
+if t_last > t_first and t_first > 0
+  let freq = 6 / (t_last - t_first)
+  echo "measured {index} $&freq"
+  let bound = 0.8 * freq
+  set f_lower = "$&bound"
+  let bound = 1.25 * freq
+  set f_upper = "$&bound"
+else
+  echo "measured {index} failed"
+  set f_lower = 250e6
+end""")
+    return "\n".join(lines)
+
+
+def deck(settings, netlist, points, first_guess):
+    body = [f"* Oscillator drift points\n.include {settings['header']}\n.include {netlist}\n",
+            ".options method=trap\n", BENCH, ".control\nset num_threads=1\n",
+            f"set f_lower = {0.8 * first_guess:.6g}\nset f_upper = {1.25 * first_guess:.6g}\n"]
+    for index, point in enumerate(points):
+        body.append(point_script(index, *point) + "\n")
+    body.append(".endc\n.end\n")
+    return "".join(body)
+
+
+def parse_measured(text, count):
+    """Frequencies from 'measured INDEX FREQ' lines; a failed or missing point is an error."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "measured":
+            continue
+        if len(words) != 3:
+            raise DriftError(f"line {number}: unparsed: {line.strip()}")
+        if words[2] == "failed":
+            raise DriftError(f"line {number}: point {words[1]} did not oscillate or was too slow")
+        try:
+            index, freq = int(words[1]), float(words[2])
+        except ValueError as error:
+            raise DriftError(f"line {number}: unparsed: {line.strip()}") from error
+        if not math.isfinite(freq) or freq <= 0:
+            raise DriftError(f"line {number}: non-physical frequency {words[2]}")
+        found[index] = freq
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise DriftError(f"points {missing} have no frequency")
+    return [found[index] for index in range(count)]
+
+
+def measure(settings, name, points, first_guess=TARGET_HZ):
+    print(f"{name}: {len(points)} points", flush=True)
+    log = spice.run(settings["dir"], name, deck(settings, settings["netlist"], points, first_guess))
+    return parse_measured(log, len(points))
+
+
+def drift_pct(frequency_cal, frequency_moved):
+    return (frequency_moved - frequency_cal) / frequency_cal * 100
+
+
+def pushing_pct(frequency_low, frequency_high, vdd_low, vdd_high):
+    """Frequency change per 100 mV of supply, as a share of the mean."""
+    mean = (frequency_low + frequency_high) / 2
+    return (frequency_high - frequency_low) / mean * 100 * 0.1 / (vdd_high - vdd_low)
+
+
+def widest(values):
+    """Largest magnitude, sign kept."""
+    return max(values, key=abs)
+
+
+def guess_at(tune, index, code=FINE_MIDDLE):
+    """Frequency guess for the first point of a sweep near the target; later points carry over."""
+    if index:
+        return None
+    return TARGET_HZ * (1 + 0.35 * (tune - 0.9)) * (1 + 0.12 * (code - FINE_MIDDLE) / 64)
+
+
+def run_cases(settings):
+    n_centre = TARGET_HZ / REF_HZ
+    calibration_points = sorted({cal for cal, _ in CASES.values()})
+
+    # band search at the middle tap of each calibration point, fine at its middle
+    searches = {point: band_search_steps(n_centre) for point in calibration_points}
+    pending = {point: next(steps) for point, steps in searches.items()}
+    bands, round_number = {}, 0
+    while pending:
+        round_number += 1
+        order = list(pending)
+        points = [(temp, vdd, pending[(temp, vdd)], FINE_MIDDLE, MIDDLE_TAP * vdd / NOMINAL_VDD,
+                   1.25e9 * 0.9 ** pending[(temp, vdd)]) for temp, vdd in order]
+        freqs = measure(settings, f"drift_search{round_number}", points, 1.0e9)
+        pending = {}
+        for point, freq in zip(order, freqs):
+            try:
+                pending[point] = searches[point].send(freq)
+            except StopIteration as done:
+                bands[point] = done.value
+                print(f"calibration at {point[0]} C, {point[1]} V: band {bands[point]}", flush=True)
+
+    # tuning curve in the chosen band at each calibration point
+    curve_points = [(temp, vdd, bands[(temp, vdd)], FINE_MIDDLE, tune, guess_at(tune, index))
+                    for temp, vdd in calibration_points for index, tune in enumerate(CAL_TUNES)]
+    curve_freqs = measure(settings, "drift_calibrate", curve_points)
+    vctrl_cal = {}
+    for position, point in enumerate(calibration_points):
+        freqs = curve_freqs[position * len(CAL_TUNES):(position + 1) * len(CAL_TUNES)]
+        vctrl_cal[point] = tune_for(CAL_TUNES, freqs, TARGET_HZ)
+
+    # fine surface at each moved point, in the band kept from calibration
+    names = list(CASES)
+    surface_points = []
+    for name in names:
+        cal, (temp, vdd) = CASES[name]
+        for code in FINE_CODES:
+            surface_points += [(temp, vdd, bands[cal], code, tune, guess_at(tune, index, code))
+                               for index, tune in enumerate(MOVED_TUNES)]
+    surface_freqs = measure(settings, "drift_moved", surface_points)
+    per_case = len(FINE_CODES) * len(MOVED_TUNES)
+
+    # frequency at the calibrated vctrl, before and after the move
+    held_points = []
+    for name in names:
+        cal, moved = CASES[name]
+        for temp, vdd in (cal, moved):
+            held_points.append((temp, vdd, bands[cal], FINE_MIDDLE, vctrl_cal[cal], TARGET_HZ))
+    held_freqs = measure(settings, "drift_held", held_points)
+
+    results = {}
+    for position, name in enumerate(names):
+        cal, moved = CASES[name]
+        block = surface_freqs[position * per_case:(position + 1) * per_case]
+        surface = {code: block[index * len(MOVED_TUNES):(index + 1) * len(MOVED_TUNES)]
+                   for index, code in enumerate(FINE_CODES)}
+        before = tune_for(MOVED_TUNES, surface[FINE_MIDDLE], TARGET_HZ)
+        code, predicted = track(MOVED_TUNES, surface, TARGET_HZ, thresholds_at(moved[1]))
+        results[name] = {
+            "band": bands[cal],
+            "vctrl_cal": vctrl_cal[cal],
+            "vctrl_before": before,
+            "fine": code,
+            "predicted": predicted,
+            "drift": drift_pct(held_freqs[2 * position], held_freqs[2 * position + 1]),
+        }
+
+    # check vctrl after tracking by simulation at each reached code inside the DAC
+    check_points, checked = [], []
+    for name in names:
+        cal, (temp, vdd) = CASES[name]
+        entry = results[name]
+        if 0 <= entry["fine"] <= 127:
+            checked.append(name)
+            check_points += [(temp, vdd, entry["band"], entry["fine"], entry["predicted"] + offset, TARGET_HZ)
+                             for offset in CHECK_OFFSETS]
+    if check_points:
+        check_freqs = measure(settings, "drift_check", check_points)
+        for position, name in enumerate(checked):
+            freqs = check_freqs[position * len(CHECK_OFFSETS):(position + 1) * len(CHECK_OFFSETS)]
+            tunes = [results[name]["predicted"] + offset for offset in CHECK_OFFSETS]
+            results[name]["vctrl_after"] = tune_for(tunes, freqs, TARGET_HZ)
+    for name in names:
+        results[name].setdefault("vctrl_after", results[name]["predicted"])
+    return results
+
+
+def figures(results):
+    """Summary figures over the cases."""
+    supply_cases = [("low_to_high", 1.71, 1.89), ("high_to_low", 1.89, 1.71)]
+    pushing = []
+    for name, vdd_from, vdd_to in supply_cases:
+        if name in results:
+            change = results[name]["drift"]
+            pushing.append(change * 0.1 / (vdd_to - vdd_from))
+    if not pushing:
+        raise DriftError("no supply case to judge the pushing")
+    afters = [entry["vctrl_after"] for entry in results.values()]
+    codes = [entry["fine"] for entry in results.values()]
+    return {
+        "drift_max_pct": widest([entry["drift"] for entry in results.values()]),
+        "pushing_pct_per_100mv": widest(pushing),
+        "vctrl_before_min_v": min(entry["vctrl_before"] for entry in results.values()),
+        "vctrl_before_max_v": max(entry["vctrl_before"] for entry in results.values()),
+        "vctrl_after_min_v": min(afters),
+        "vctrl_after_max_v": max(afters),
+        "fine_min": min(codes),
+        "fine_max": max(codes),
+    }
+
+
+def main():
+    try:
+        settings = spice.environment()
+    except spice.BenchError as error:
+        raise DriftError(str(error)) from error
+    print(f"drift bench at {settings['corner']}, target {TARGET_HZ / 1e6:.0f} MHz, "
+          f"thresholds {THRESHOLDS[0]} and {THRESHOLDS[1]} V scaled by VDD / 1.8", flush=True)
+    results = run_cases(settings)
+    for name, entry in results.items():
+        print(f"{name}: band {entry['band']}, vctrl {entry['vctrl_cal']:.3f} V at calibration, "
+              f"{entry['vctrl_before']:.3f} V moved, fine {entry['fine']}, "
+              f"{entry['vctrl_after']:.3f} V tracked, drift {entry['drift']:+.2f} %", flush=True)
+        print(f"{name}_drift_pct = {entry['drift']:.4f}")
+        print(f"{name}_vctrl_before_v = {entry['vctrl_before']:.4f}")
+        print(f"{name}_vctrl_after_v = {entry['vctrl_after']:.4f}")
+        print(f"{name}_fine = {entry['fine']}")
+    for name, value in figures(results).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DriftError, spice.BenchError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)
