@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Logic bench on the loop model"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+from cases import CASES, LISTED_MISSES  # noqa: E402
+from model import params, scenarios  # noqa: E402
+
+GENERATED = ROOT / "model" / "params" / "tt.json"
+FALLBACK = ROOT / "tests" / "cases" / "logic_params.json"
+RESET_TEST = ROOT / "tests" / "reset" / "reset_test.py"
+
+
+def parameter_file():
+    """The model bench's generated file once it exists, else the bench's own."""
+    path = GENERATED if GENERATED.exists() else FALLBACK
+    params.load(path)
+    return path
+
+
+def run_reset_test(folder):
+    """Run the reset test of the logic and return its count of unknown output bits."""
+    if not RESET_TEST.is_file():
+        raise RuntimeError(f"no reset test at {RESET_TEST.relative_to(ROOT)}")
+    result = subprocess.run(
+        [sys.executable, str(RESET_TEST), "--build", str(folder)],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        timeout=600,
+    )
+    print(result.stdout, end="")
+    print(result.stderr, end="", file=sys.stderr)
+    found = re.findall(r"^reset_unknown\s*=\s*(\d+)\s*$", result.stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise RuntimeError(f"the reset test printed {len(found)} reset_unknown lines")
+    if result.returncode != 0 and int(found[0]) == 0:
+        raise RuntimeError(f"the reset test exited {result.returncode} with no unknown output")
+    return int(found[0])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = parameter_file()
+    print(f"parameters from {path.relative_to(ROOT)}")
+
+    # Run every case
+    runner = scenarios.build(folder / "sim")
+    failures = 0
+    broken = []
+    for case in CASES:
+        start = time.time()
+        try:
+            record = scenarios.run_case(runner, folder / "sim", case, path)
+        except scenarios.ScenarioError as error:
+            print(f"{case}: {error}")
+            broken.append(case)
+            failures += 1
+            continue
+        failed = [item for item in record["checks"] if not item["passed"]]
+        if not record["checks"]:
+            failed = [{"name": "no check made", "detail": ""}]
+        failures += len(failed)
+        note = " (listed miss)" if case in LISTED_MISSES else ""
+        print(f"{case}: {len(record['checks'])} checks, {len(failed)} failed{note}, {time.time() - start:.0f} s")
+        for item in failed:
+            print(f"  failed {item['name']} {item['detail']}")
+        for name, value in record["figures"].items():
+            print(f"  {name} {value}")
+
+    # Reset test
+    reset_unknown = run_reset_test(folder / "reset")
+
+    print(f"failures = {failures}")
+    print(f"reset_unknown = {reset_unknown}")
+    if broken:
+        print(f"cases that did not finish: {broken}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
