@@ -72,17 +72,17 @@ class Filter:
 
     def step(self, x, current, tau):
         """Node voltages after tau with a constant current, and the integral of vtune."""
-        z = [sum(row[j] * x[j] for j in range(3)) for row in self.to_modes]
+        x1, x2, x3 = x
         z_end = []
         z_area = []
-        for m in range(3):
-            phi1, phi2 = self._phi(self.modes[m], tau)
-            decay = math.exp(self.modes[m] * tau)
-            z_end.append(z[m] * decay + self.input[m] * current * phi1)
-            z_area.append(z[m] * phi1 + self.input[m] * current * phi2)
-        x_end = [sum(self.to_nodes[node][m] * z_end[m] for m in range(3)) for node in range(3)]
-        vtune_area = sum(self.to_nodes[2][m] * z_area[m] for m in range(3))
-        return x_end, vtune_area
+        for row, rate, gain in zip(self.to_modes, self.modes, self.input):
+            z = row[0] * x1 + row[1] * x2 + row[2] * x3
+            phi1, phi2 = self._phi(rate, tau)
+            z_end.append(z * math.exp(rate * tau) + gain * current * phi1)
+            z_area.append(z * phi1 + gain * current * phi2)
+        x_end = [row[0] * z_end[0] + row[1] * z_end[1] + row[2] * z_end[2] for row in self.to_nodes]
+        vtune = self.to_nodes[2]
+        return x_end, vtune[0] * z_area[0] + vtune[1] * z_area[1] + vtune[2] * z_area[2]
 
     def charge(self, x):
         return sum(c * v for c, v in zip(self.capacitance, x))
@@ -96,6 +96,7 @@ class Oscillator:
         self.bands = [list(row) for row in vco["bands"]]
         self.fine_codes = list(vco["fine_codes"])
         self.fine_scale = list(vco["fine_scale"])
+        self.fine_factors = {}
 
     def band_frequency(self, band, vtune):
         """Frequency and slope of one band at fine = 64, extrapolated linearly."""
@@ -106,7 +107,9 @@ class Oscillator:
         return table[k] + slope * (vtune - self.vtune[k]), slope
 
     def fine_factor(self, fine):
-        return float(np.interp(fine, self.fine_codes, self.fine_scale))
+        if fine not in self.fine_factors:
+            self.fine_factors[fine] = float(np.interp(fine, self.fine_codes, self.fine_scale))
+        return self.fine_factors[fine]
 
 
 class Loop:

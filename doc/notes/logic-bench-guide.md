@@ -1,0 +1,57 @@
+# Logic bench on the loop model
+
+The logic bench closes every loop of the logic (cuylo_logic, built from rtl/files.f) around the event-driven loop model in Icarus through cocotb. The model stands in for the analog blocks: the detector, pump, filter, oscillator, divider, window detector and drift monitor. The bench drives ref_clk, fb, late, vlow and vhigh at the times that the model computes, reads every logic output after each reference edge, and counts the checks that fail.
+
+## Loop model
+
+model/events.py steps once per reference cycle. After the bench drives a reference edge, it reads the logic outputs (band, fine, cp_code, n, force_tap, hold, realign, late_clr, wd_bound, en) and hands them to the model, which returns the fb and late edges up to the next reference edge. The state is the filter (R1, C1, C2, R3 and C3, with the pump into the C2 node and vtune on C3), the oscillator phase and the divider.
+
+| part | how it is modelled |
+|---|---|
+| filter | exact state-space update in the filter's three modes, with a constant current between any two edges |
+| oscillator | band table interpolated in vtune, times the fine DAC's scale, linearised about vtune over steps of 5 ns at most |
+| divider | counts oscillator cycles, fb falls 6 cycles before the end of a cycle, the ratio on n when fb falls sets the cycle after next, fb lags the count by divider_delay_s |
+| realign | seen after edge E1, parks at the first cycle end after the falling reference edge, restarts on E3, first fb edge one full ratio plus the delay later |
+| detector and pump | tri-state, reset after pfd_reset_delay_s, up and down currents from icp and icp_mismatch, leakage always drawn |
+| hold | pump off and detector held in reset |
+| force | vctrl, vtune and the C1 node relax to the tap with force_tau_s |
+| window detector | late is set once exactly one of up and dn has been high for the bound of wd_bound, and late_clr clears it only after that pulse has ended |
+| drift monitor | vlow and vhigh compare vctrl with the vmon thresholds at each reference edge, without hysteresis |
+| disturbances | reference gaps, a frequency offset, an oscillator pinned to one frequency, and a drift multiplier that follows loop time |
+
+Note that the model applies each reference edge with the outputs from before that edge, because the registers that drive the analog blocks change just after it. A logic output that changes in the fb domain reaches the model at the next reference edge, up to 20 ns late.
+
+## Parameters
+
+The bench reads model/params/tt.json, which the model bench generates, and falls back to tests/cases/logic_params.json while that file is absent. model/params.py checks every key and unit, and a missing, non-finite or garbled entry stops the bench.
+
+## Running it
+
+The sign-off row runs the command bench:
+
+    signoff sim signoff/cuylo.toml logic --corner tt
+
+It prints `failures` (failed checks over every case) and `reset_unknown` (from the reset test of the logic). To run one case while working, use pytest:
+
+    python3 -m pytest tests/logic -k coldstart_800 -s
+
+Each case writes its checks and figures into build/logic/results.
+
+## Cases
+
+| case | what it runs | what it checks |
+|---|---|---|
+| refused_writes | DIV_INT of 19 and 11, SPREAD of 328, a window of 7, a write to 0x0A and to STATUS | write_refused is set, no register or output moves, CTRL[4] clears the flag, a legal write is taken |
+| coldstart_600, _800, _900 | reset, divide word, start | lock within 30 us of the start write, never while forced or held, held for 5 us, frequency within 0.1 %, vctrl inside 0.50 to 1.20 V, no status error |
+| band_fail | every band slowed to 0.4 of its table | band_fail is set, busy clears, lock never rises |
+| restart_locked | locked at 600 MHz, N = 18 and start | lock is low when the first code moves, lol stays low, relock at 900 MHz |
+| staged_divide | locked at 800 MHz, N = 12 without start | codes, lock and frequency kept, the staged word reads back |
+| reference_lost | locked at 800 MHz, 20 us without reference | lol within 3 us of the last edge, hold and low lock in the gap, codes kept, relock within 6 us of the first returning edge, lol sticky until CTRL[2] |
+| spread_on_off | spread switched on and off while locked | the divide ratio's 4 us means are flat, then swing 0.4 to 0.6 %, then flat again, and lock holds |
+| spread_16p04, spread_17p000 | 0.5 % spread over four periods | no lock drop and no lol, a swing of 0.4 to 0.6 % with its top at N, no step between 4 us means beyond the triangle's slope |
+| pinned_fast | oscillator pinned 0.3 % fast as the loop closes | lock never rises |
+| trim_low_tap_short, trim_high_tap_short | taps moved by a few millivolts so that one trim count falls just short of a whole count and the other just past one | the pump code is the one the two counts give, and the loop gain lies within 0.77 to 1.30 of nominal |
+| band_boundaries | targets 0.5 % on each side of every band boundary inside 600 to 900 MHz, spread off and at 0.5 % | the chosen band reaches the target and the spread trough within 0.55 to 1.15 V |
+| drift_slower, drift_faster | locked at 800 MHz with spread and tracking, oscillator moved by 10 % over 2 ms | vctrl inside 0.50 to 1.20 V, lock never drops, fine steps only the right way and vctrl ends inside 0.60 to 1.10 V |
+
+The figures for the model bench come from model/scenarios.py, whose `run(parameter_file, scenario, target_mhz)` runs one lock sequence through the same harness and returns coldstart_us, relock_us, unlock_flag_us or false_unlocks.
