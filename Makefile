@@ -32,7 +32,7 @@ test: lint
 	$(PYTHON) -m pytest -q tests
 
 # RTL lint and synthesis check
-RTL_TOP ?= mash111
+RTL_TOP ?= cuylo_logic
 RTL_FILES = $(shell cat rtl/files.f)
 
 lint:

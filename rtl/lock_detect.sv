@@ -1,0 +1,207 @@
+// Lock detector and reference watchdog
+
+module lock_detect (
+    input  logic        fb,
+    input  logic        fb_rst_n,
+    input  logic        detect_rst_n,
+    input  logic        lol_rst_n,
+
+    input  logic [9:0]  ref_gray,
+    input  logic        late,
+    input  logic        resume,
+    input  logic [7:0]  window_length,
+    input  logic [3:0]  lock_windows,
+    input  logic [3:0]  unlock_windows,
+
+    output logic [11:0] fb_gray,
+    output logic        lock,
+    output logic        lol,
+    output logic        hold,
+    output logic        late_clr,
+    output logic        track_toggle
+);
+
+    localparam logic [3:0] HOLD_CLOSED = 4'd3;
+    localparam logic [3:0] HOLD_OPEN   = 4'd8;
+    localparam logic [3:0] LOST        = 4'd8;
+
+    // Feedback edge count for the calibration gates
+    gray_counter #(.WIDTH(12)) u_fb_count (
+        .clk   (fb),
+        .rst_n (fb_rst_n),
+        .gray  (fb_gray)
+    );
+
+    // Reference count and late flag into this domain
+    logic [9:0] ref_gray_sync, ref_gray_last, ref_count_now, ref_count;
+    logic       late_sync, resume_sync, reference_seen;
+
+    sync_bits #(.WIDTH(10)) u_ref_sync (
+        .clk   (fb),
+        .rst_n (fb_rst_n),
+        .d     (ref_gray),
+        .q     (ref_gray_sync)
+    );
+
+    sync_bits #(.WIDTH(2)) u_flag_sync (
+        .clk   (fb),
+        .rst_n (fb_rst_n),
+        .d     ({late, resume}),
+        .q     ({late_sync, resume_sync})
+    );
+
+    gray_to_binary #(.WIDTH(10)) u_ref_binary (.gray(ref_gray_sync), .binary(ref_count_now));
+
+    assign reference_seen = ref_gray_sync != ref_gray_last;
+
+    // Clear late once it has been sampled
+    always_ff @(posedge fb or negedge fb_rst_n) begin
+        if (!fb_rst_n) begin
+            ref_gray_last <= '0;
+            ref_count     <= '0;
+            late_clr      <= 1'b0;
+        end else begin
+            ref_gray_last <= ref_gray_sync;
+            ref_count     <= ref_count_now;
+            late_clr      <= late_sync;
+        end
+    end
+
+    // Loop closed while the detector is out of reset
+    logic closed;
+
+    always_ff @(posedge fb or negedge detect_rst_n) begin
+        if (!detect_rst_n)
+            closed <= 1'b0;
+        else
+            closed <= 1'b1;
+    end
+
+    // Watchdog
+    logic [3:0] since_reference, since_next;
+    logic       reference_lost;
+
+    assign since_next     = reference_seen ? 4'd0
+                          : since_reference == 4'd15 ? since_reference : since_reference + 1'b1;
+    assign reference_lost = since_next >= LOST;
+
+    // Hold stays set until the reference domain has restarted the divider
+    always_ff @(posedge fb or negedge fb_rst_n) begin
+        if (!fb_rst_n) begin
+            since_reference <= '0;
+            hold            <= 1'b0;
+        end else begin
+            since_reference <= since_next;
+            if (since_next >= (closed ? HOLD_CLOSED : HOLD_OPEN))
+                hold <= 1'b1;
+            else if (resume_sync && reference_seen)
+                hold <= 1'b0;
+        end
+    end
+
+    // Window timer
+    logic [7:0] window_count;
+    logic [9:0] ref_mark, ref_delta;
+    logic       window_end, primed, judge, judge_valid, late_window, late_hit;
+
+    assign window_end = window_count == 8'd0;
+
+    always_ff @(posedge fb or negedge detect_rst_n) begin
+        if (!detect_rst_n) begin
+            window_count <= '0;
+            ref_mark     <= '0;
+            ref_delta    <= '0;
+            primed       <= 1'b0;
+            judge        <= 1'b0;
+            judge_valid  <= 1'b0;
+            late_window  <= 1'b0;
+            late_hit     <= 1'b0;
+        end else begin
+            judge <= window_end;
+            if (window_end) begin
+                window_count <= window_length - 1'b1;
+                ref_mark     <= ref_count;
+                ref_delta    <= ref_count - ref_mark;
+                judge_valid  <= primed;
+                primed       <= 1'b1;
+                late_hit     <= late_window | late_sync;
+                late_window  <= 1'b0;
+            end else begin
+                window_count <= window_count - 1'b1;
+                late_window  <= late_window | late_sync;
+            end
+        end
+    end
+
+    // Window verdict, registered to keep the compare off the timer path
+    logic       verdict, good;
+    logic [9:0] low_bound, high_bound;
+
+    assign low_bound  = {2'b0, window_length} - 10'd1;
+    assign high_bound = {2'b0, window_length} + 10'd1;
+
+    always_ff @(posedge fb or negedge detect_rst_n) begin
+        if (!detect_rst_n) begin
+            verdict <= 1'b0;
+            good    <= 1'b0;
+        end else begin
+            verdict <= judge;
+            good    <= judge_valid && !late_hit && ref_delta >= low_bound && ref_delta <= high_bound;
+        end
+    end
+
+    // Lock and unlock timers
+    logic [3:0] good_run, bad_run;
+    logic [2:0] track_count;
+    logic       unlock;
+
+    assign unlock = verdict && lock && !good && bad_run + 1'b1 >= unlock_windows;
+
+    always_ff @(posedge fb or negedge detect_rst_n) begin
+        if (!detect_rst_n) begin
+            lock         <= 1'b0;
+            good_run     <= '0;
+            bad_run      <= '0;
+            track_count  <= '0;
+            track_toggle <= 1'b0;
+        end else if (reference_lost) begin
+            lock     <= 1'b0;
+            good_run <= '0;
+            bad_run  <= '0;
+        end else if (verdict) begin
+            if (!lock) begin
+                bad_run <= '0;
+                if (!good)
+                    good_run <= '0;
+                else if (good_run + 1'b1 >= lock_windows) begin
+                    lock     <= 1'b1;
+                    good_run <= '0;
+                end else
+                    good_run <= good_run + 1'b1;
+            end else begin
+                good_run <= '0;
+                if (good)
+                    bad_run <= '0;
+                else if (unlock) begin
+                    lock    <= 1'b0;
+                    bad_run <= '0;
+                end else
+                    bad_run <= bad_run + 1'b1;
+
+                // Tick the drift tracking every eighth locked window
+                track_count <= track_count + 1'b1;
+                if (track_count == 3'd7)
+                    track_toggle <= !track_toggle;
+            end
+        end
+    end
+
+    // Sticky loss of lock
+    always_ff @(posedge fb or negedge lol_rst_n) begin
+        if (!lol_rst_n)
+            lol <= 1'b0;
+        else if (unlock || reference_lost)
+            lol <= 1'b1;
+    end
+
+endmodule
