@@ -17,7 +17,7 @@ from model import params, scenarios  # noqa: E402
 
 GENERATED = ROOT / "model" / "params" / "tt.json"
 FALLBACK = ROOT / "tests" / "cases" / "logic_params.json"
-RESET_TEST = ROOT / "tests" / "reset" / "reset_test.py"
+RESET_TEST = ROOT / "tests" / "reset" / "reset_check.py"
 
 
 def parameter_file():

@@ -85,6 +85,7 @@ def run_case(runner, build_dir, case, parameter_file, settings=None):
             build_dir=str(build_dir),
             test_dir=str(build_dir),
             results_xml=str(build_dir / f"{case}.results.xml"),
+            log_file=str(build_dir / f"{case}.log"),
             extra_env=environment,
             seed=1,
         )
@@ -92,7 +93,7 @@ def run_case(runner, build_dir, case, parameter_file, settings=None):
         # A failed check ends the runner; the record says which
         pass
     if not record.is_file():
-        raise ScenarioError(f"case {case} wrote no record; the simulation did not finish")
+        raise ScenarioError(f"case {case} wrote no record; see {build_dir / (case + '.log')}")
     try:
         return json.loads(record.read_text())
     except json.JSONDecodeError as error:
@@ -113,8 +114,8 @@ def run(parameter_file, scenario, target_mhz=800.0, build_dir=None):
                        edge to the lock flag
       "unlock_flag"    the same run as "relock"
       "false_unlocks"  false_unlocks, lock drops over four spread periods at 0.5 %
-                       spread with a nonzero fraction (N = target / 50 MHz + 0.04),
-                       default window bound
+                       spread with a nonzero fraction, default window bound; N is
+                       target / 50 MHz + 0.04, or - 0.04 where that would pass 18
 
     Example: run("model/params/tt.json", "coldstart", 600.0) returns
     {"coldstart_us": 21.3}. A figure that a run cannot give (no lock, for example)

@@ -48,6 +48,7 @@ class Sample:
     vctrl: float
     vtune: float
     frequency: float
+    late: int
 
 
 def parameter_file():
@@ -105,14 +106,17 @@ class Harness:
             values[name] = bool(values[name])
         return events.Outputs(**values)
 
+    def _clear_late(self):
+        """Clear late while late_clr is high, once no pulse holds it set."""
+        dut = self.dut
+        if dut.late_clr.value == 1 and dut.late.value == 1:
+            if self.loop.clear_late((get_sim_time(unit="ps") - self.base_ps) * 1e-12):
+                dut.late.value = 0
+
     async def _watch_late_clr(self):
         while True:
             await RisingEdge(self.dut.late_clr)
-            while self.dut.late_clr.value == 1:
-                if self.loop.clear_late((get_sim_time(unit="ps") - self.base_ps) * 1e-12):
-                    self.dut.late.value = 0
-                    break
-                await Timer(1, unit="ns")
+            self._clear_late()
 
     def start(self):
         """Drive every input to a known level at time zero."""
@@ -143,7 +147,7 @@ class Harness:
         lock = self._read("lock")
         lol = self._read("lol")
         self.samples.append(
-            Sample(loop.slot, loop.slot * self.period_ps * 1e-12, reference, outputs, lock, lol, loop.vctrl, loop.vtune, loop.frequency())
+            Sample(loop.slot, loop.slot * self.period_ps * 1e-12, reference, outputs, lock, lol, loop.vctrl, loop.vtune, loop.frequency(), self._read("late"))
         )
         await Timer(1, unit="ps")
 
@@ -159,8 +163,10 @@ class Harness:
         dut.vhigh.value = int(vhigh)
 
         # Apply the model's edges in time order
+        # late_clr is a level, so look at it again at every edge
         for t, pin, level in loop.step(outputs):
             await self._until(self.base_ps + round(t * 1e12))
+            self._clear_late()
             getattr(dut, pin).value = level
         await self._until(t0 + self.period_ps)
         return self._read("prdata")
@@ -227,7 +233,18 @@ class Harness:
 
     def figure(self, name, value):
         self.figures[name] = value
-        self.dut._log.info(f"{name} = {value}")
+        self.dut._log.info(f"figure {name} is {value}")
+
+    def write_trace(self, path):
+        """One row a reference cycle, for reading a case that failed."""
+        names = ["slot", "t_us", "reference", *OUTPUT_PINS, "lock", "lol", "late", "vctrl", "vtune", "frequency_mhz"]
+        rows = [",".join(names)]
+        for sample in self.samples:
+            values = [sample.slot, f"{sample.t * 1e6:.3f}", int(sample.reference)]
+            values += [int(getattr(sample.outputs, name)) for name in OUTPUT_PINS]
+            values += [sample.lock, sample.lol, sample.late, f"{sample.vctrl:.4f}", f"{sample.vtune:.4f}", f"{sample.frequency / 1e6:.3f}"]
+            rows.append(",".join(str(value) for value in values))
+        path.write_text("\n".join(rows) + "\n")
 
     def save(self, case):
         """Write this case's checks and figures where the runner looks for them."""
@@ -237,6 +254,8 @@ class Harness:
         if not folder:
             raise RuntimeError("LOGIC_RESULTS names no folder")
         path = Path(folder) / f"{case}.json"
+        if os.environ.get("LOGIC_TRACE"):
+            self.write_trace(Path(folder) / f"{case}.csv")
         path.write_text(json.dumps({"case": case, "checks": self.checks, "figures": self.figures}, indent=1))
         failed = [item["name"] for item in self.checks if not item["passed"]]
         assert not failed, f"{case}: failed {failed}"

@@ -243,6 +243,7 @@ async def reference_lost(dut):
         word = await status(h)
         h.check("lol_sticky", word & LOL, f"STATUS 0x{word:04x}")
         await h.write(CTRL, LOL_CLR | TRACK_EN)
+        await h.cycles(10)
         word = await status(h)
         h.check("lol_clears", not word & LOL, f"STATUS 0x{word:04x}")
     h.save("reference_lost")
@@ -301,10 +302,13 @@ async def spread_on_off(dut):
     swing = (spread.max() - spread.min()) / 16.0
     h.check("on_spreads", 0.004 <= swing <= 0.006, f"swing {swing * 100:.3f} %")
 
+    # A spread period that has begun runs to its end, so look at the period after it
     t_off = await h.write(CTRL, TRACK_EN)
-    await h.run_for(SPREAD_PERIOD_S)
-    settled = ratio_means(after(h, t_off)[100:], 200)
+    await h.run_for(2 * SPREAD_PERIOD_S)
+    settled = ratio_means(after(h, t_off + SPREAD_PERIOD_S), 200)
     h.check("off_again", np.all(np.abs(settled - 16.0) < 0.01), f"block means {settled.min():.4f} to {settled.max():.4f}")
+    steps = np.abs(np.diff(ratio_means(after(h, t_on), 200)))
+    h.check("no_step", steps.max() <= 0.03 + 0.08 * 200 / 781, f"largest block-to-block move {steps.max():.4f}")
     held = after(h, t_lock)
     h.check("lock_held", all(s.lock for s in held), f"{sum(not s.lock for s in held)} low samples")
     h.save("spread_on_off")
@@ -547,7 +551,8 @@ async def scenario(dut):
         h.figure("unlock_flag_us", unlock_flag_us)
         h.figure("relock_us", relock_us)
     elif name == "false_unlocks":
-        n_value = n_for(h, target_mhz) + FRACTION
+        n_value = n_for(h, target_mhz)
+        n_value += FRACTION if n_value + FRACTION <= 18 else -FRACTION
         _, t_lock = await lock_at(h, n_value, spread=SPREAD_DEPTH, spread_en=True)
         if t_lock is None:
             h.figure("false_unlocks", None)
