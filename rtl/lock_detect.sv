@@ -34,6 +34,7 @@ module lock_detect (
 
     // Reference count and late flag into this domain
     logic [9:0] ref_gray_sync, ref_gray_last, ref_count_now, ref_count;
+    logic [4:0] ref_upper_now;
     logic       late_sync, resume_sync, reference_seen;
 
     sync_bits #(.WIDTH(10)) u_ref_sync (
@@ -50,20 +51,30 @@ module lock_detect (
         .q     ({late_sync, resume_sync})
     );
 
-    gray_to_binary #(.WIDTH(10)) u_ref_binary (.gray(ref_gray_sync), .binary(ref_count_now));
+    // Convert to binary in two steps, upper half first, to keep each step short at 210 MHz
+    logic [4:0] ref_upper, ref_lower_partial, ref_lower_now;
 
-    assign reference_seen = ref_gray_sync != ref_gray_last;
+    gray_to_binary #(.WIDTH(5)) u_ref_upper (.gray(ref_gray_sync[9:5]), .binary(ref_upper_now));
+    gray_to_binary #(.WIDTH(5)) u_ref_lower (.gray(ref_gray_sync[4:0]), .binary(ref_lower_now));
+
+    assign ref_count_now = {ref_upper, ref_lower_partial ^ {5{ref_upper[0]}}};
 
     // Clear late once it has been sampled
     always_ff @(posedge fb or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
-            ref_gray_last <= '0;
-            ref_count     <= '0;
-            late_clr      <= 1'b0;
+            ref_gray_last     <= '0;
+            reference_seen    <= 1'b0;
+            ref_upper         <= '0;
+            ref_lower_partial <= '0;
+            ref_count         <= '0;
+            late_clr       <= 1'b0;
         end else begin
-            ref_gray_last <= ref_gray_sync;
-            ref_count     <= ref_count_now;
-            late_clr      <= late_sync;
+            ref_gray_last     <= ref_gray_sync;
+            reference_seen    <= ref_gray_sync != ref_gray_last;
+            ref_upper         <= ref_upper_now;
+            ref_lower_partial <= ref_lower_now;
+            ref_count         <= ref_count_now;
+            late_clr       <= late_sync;
         end
     end
 
@@ -100,53 +111,74 @@ module lock_detect (
     end
 
     // Window timer
-    logic [7:0] window_count;
-    logic [9:0] ref_mark, ref_delta;
-    logic       window_end, primed, judge, judge_valid, late_window, late_hit;
+    logic [7:0] window_count, window_reload;
+    logic [9:0] ref_start, ref_end;
+    logic       window_end, primed, window_valid, late_window, late_hit;
+    logic [2:0] judge;
 
-    assign window_end = window_count == 8'd0;
+    assign window_reload = window_length - 1'b1;
 
     always_ff @(posedge fb or negedge detect_rst_n) begin
         if (!detect_rst_n) begin
             window_count <= '0;
-            ref_mark     <= '0;
-            ref_delta    <= '0;
+            window_end   <= 1'b1;
+            ref_start    <= '0;
+            ref_end      <= '0;
             primed       <= 1'b0;
-            judge        <= 1'b0;
-            judge_valid  <= 1'b0;
+            window_valid <= 1'b0;
+            judge        <= '0;
             late_window  <= 1'b0;
             late_hit     <= 1'b0;
         end else begin
-            judge <= window_end;
+            window_end   <= window_count == 8'd1;
+            window_count <= window_end ? window_reload : window_count - 1'b1;
+            judge        <= {judge[1:0], window_end};
             if (window_end) begin
-                window_count <= window_length - 1'b1;
-                ref_mark     <= ref_count;
-                ref_delta    <= ref_count - ref_mark;
-                judge_valid  <= primed;
-                primed       <= 1'b1;
-                late_hit     <= late_window | late_sync;
-                late_window  <= 1'b0;
+                ref_start   <= ref_end;
+                ref_end     <= ref_count;
+                window_valid <= primed;
+                primed      <= 1'b1;
+                late_hit    <= late_window | late_sync;
+                late_window <= 1'b0;
             end else begin
-                window_count <= window_count - 1'b1;
-                late_window  <= late_window | late_sync;
+                late_window <= late_window | late_sync;
             end
         end
     end
 
-    // Window verdict, registered to keep the compare off the timer path
-    logic       verdict, good;
-    logic [9:0] low_bound, high_bound;
+    // Window verdict. The count difference is split in two halves and
+    // registered before the compare, so each step holds one short chain at 210 MHz.
+    logic [5:0]  low_delta;
+    logic [4:0]  high_delta, high_delta_borrow;
+    logic [9:0]  ref_delta, window_below, window_above;
+    logic        verdict, good, late_seen, counted;
 
-    assign low_bound  = {2'b0, window_length} - 10'd1;
-    assign high_bound = {2'b0, window_length} + 10'd1;
+    assign window_below = {2'b0, window_reload};
+    assign window_above = {2'b0, window_length} + 10'd1;
 
     always_ff @(posedge fb or negedge detect_rst_n) begin
         if (!detect_rst_n) begin
-            verdict <= 1'b0;
-            good    <= 1'b0;
+            low_delta         <= '0;
+            high_delta        <= '0;
+            high_delta_borrow <= '0;
+            ref_delta         <= '0;
+            late_seen         <= 1'b0;
+            counted           <= 1'b0;
+            verdict           <= 1'b0;
+            good              <= 1'b0;
         end else begin
-            verdict <= judge;
-            good    <= judge_valid && !late_hit && ref_delta >= low_bound && ref_delta <= high_bound;
+            if (judge[0]) begin
+                low_delta         <= {1'b0, ref_end[4:0]} - {1'b0, ref_start[4:0]};
+                high_delta        <= ref_end[9:5] - ref_start[9:5];
+                high_delta_borrow <= ref_end[9:5] + ~ref_start[9:5];
+                late_seen         <= late_hit;
+                counted           <= window_valid;
+            end
+            ref_delta <= {low_delta[5] ? high_delta_borrow : high_delta, low_delta[4:0]};
+            verdict   <= judge[2];
+            good      <= counted && !late_seen
+                      && (ref_delta == window_below || ref_delta == {2'b0, window_length}
+                          || ref_delta == window_above);
         end
     end
 

@@ -137,47 +137,50 @@ module sequencer (
         .done       (gain_done)
     );
 
-    // Targets in units of 2^-16 count: 4 N_centre over 32 cycles, 24 N_centre over 192
-    logic [27:0] search_target, trim_target;
-    logic [28:0] search_measured;
-    logic [27:0] trim_low_measured, trim_high_measured;
-    logic [29:0] tap_error_4, tap_span, tap_span_3;
-    logic        search_fast_enough, target_low, target_high;
-    logic        keep_fast_now, keep_fast_after;
-    logic [1:0]  predicted_tap;
+    // Band search target 4 N_centre over 32 cycles. Each count is low by less
+    // than one, so half a count is added: c + 0.5 >= 4 N_centre is then
+    // 2c + 1 >= ceil(8 N_centre), in whole numbers.
+    logic [7:0]  search_floor;
+    logic [12:0] search_ceil;
+    logic        search_fast_enough;
 
-    // Each count is low by less than one, so half a count is added before comparing
-    assign search_target      = {5'b0, n_centre, 2'b0};
-    assign search_measured    = {1'b0, gate_count, 16'h8000};
-    assign search_fast_enough = search_measured >= {1'b0, search_target};
+    assign search_floor       = n_centre[20:13];
+    assign search_ceil        = {5'b0, search_floor} + {12'b0, n_centre[12:0] != '0};
+    assign search_fast_enough = {gate_count, 1'b1} >= search_ceil;
 
     logic [3:0]  search_result;
     logic [2:0]  search_bit;
     logic [11:0] count_fast, count_slow;
     logic        fast_known, neighbour_slow;
+    logic        keep_fast_now, keep_fast_after;
 
-    // Nearer band of two neighbours: the fast one when c_fast + c_slow + 1 <= 2 x target
+    // Nearer of two neighbouring bands: the fast one when c_fast + c_slow + 1 <= 8 N_centre
     function automatic logic nearer_fast(input logic [11:0] fast, input logic [11:0] slow,
-                                         input logic [27:0] target);
-        logic [12:0] sum;
-        sum = {1'b0, fast} + {1'b0, slow} + 13'd1;
-        return {sum, 16'b0} <= {target, 1'b0};
+                                         input logic [7:0] limit);
+        return {1'b0, fast} + {1'b0, slow} + 13'd1 <= {5'b0, limit};
     endfunction
 
-    assign keep_fast_now   = nearer_fast(count_fast, gate_count, search_target);
-    assign keep_fast_after = neighbour_slow ? nearer_fast(count_fast, gate_count, search_target)
-                                            : nearer_fast(gate_count, count_slow, search_target);
+    assign keep_fast_now   = nearer_fast(count_fast, gate_count, search_floor);
+    assign keep_fast_after = neighbour_slow ? nearer_fast(count_fast, gate_count, search_floor)
+                                            : nearer_fast(gate_count, count_slow, search_floor);
 
-    assign trim_target        = ({7'b0, n_centre} << 4) + ({7'b0, n_centre} << 3);
-    assign trim_low_measured  = {count_low, 16'h8000};
-    assign trim_high_measured = {count_high, 16'h8000};
-    assign target_low         = trim_target < trim_low_measured;
-    assign target_high        = trim_target > trim_high_measured;
+    // Gain trim target 24 N_centre over 192 cycles, in sixteenths of a count
+    logic [13:0] trim_target;
+    logic [15:0] trim_low_measured, trim_high_measured;
+    logic [17:0] tap_error_4, tap_span, tap_span_3;
+    logic        target_low, target_high;
+    logic [1:0]  predicted_tap;
+
+    assign trim_target        = 14'(({2'b0, n_centre} + {1'b0, n_centre, 1'b0}) >> 9);
+    assign trim_low_measured  = {count_low, 4'b1000};
+    assign trim_high_measured = {count_high, 4'b1000};
+    assign target_low         = {2'b0, trim_target} < trim_low_measured;
+    assign target_high        = {2'b0, trim_target} > trim_high_measured;
 
     // Nearest tap from a straight line through the two trim counts
-    assign tap_error_4 = {trim_target - trim_low_measured, 2'b0};
-    assign tap_span    = {2'b0, count_high - count_low, 16'b0};
-    assign tap_span_3  = tap_span + (tap_span << 1);
+    assign tap_error_4   = {({2'b0, trim_target} - trim_low_measured), 2'b0};
+    assign tap_span      = {2'b0, count_high - count_low, 4'b0};
+    assign tap_span_3    = tap_span + {tap_span[16:0], 1'b0};
     assign predicted_tap = tap_error_4 < tap_span ? TAP_LOW
                          : tap_error_4 < tap_span_3 ? TAP_MIDDLE : TAP_HIGH;
 
