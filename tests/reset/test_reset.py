@@ -19,6 +19,7 @@ import reset_check  # noqa: E402
 # Unknown output bits that each deliberate bug must leave, by patch name
 MUTANTS = {
     "reset_lost_cp_code": 3,
+    "reset_lost_lol": 1,
 }
 
 
