@@ -51,7 +51,7 @@ module apb_regs (
     assign pready = 1'b1;
     assign write  = psel & penable & pwrite;
 
-    // Range check of the written word
+    // Check the written range
     logic ctrl_ok, div_int_ok, spread_ok, lock_cfg_ok, wd_bound_ok;
 
     assign ctrl_ok     = pwdata[15:5] == '0;
@@ -72,7 +72,7 @@ module apb_regs (
         endcase
     end
 
-    // Register writes
+    // Write the registers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start          <= 1'b0;
@@ -118,7 +118,7 @@ module apb_regs (
         end
     end
 
-    // Read multiplexer
+    // Select the read word
     always_comb begin
         prdata = '0;
         if (psel) begin

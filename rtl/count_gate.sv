@@ -22,11 +22,11 @@ module count_gate (
 
     gray_to_binary #(.WIDTH(12)) u_fb_binary (.gray(fb_gray), .binary(fb_count));
 
-    // The edge after next restarts the divider (E3 after realign rose on E1)
+    // Flag the divider's restart edge (E3 after realign rose on E1)
     assign restart = running && timer == 8'd1;
 
-    // fb_gray holds the count sampled two edges earlier, so the marks are
-    // taken two edges after the gate opens and after it closes.
+    // Take the marks two edges after the gate opens and closes, because
+    // fb_gray holds the count sampled two edges earlier.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running <= 1'b0;

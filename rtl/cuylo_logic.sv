@@ -30,18 +30,18 @@ module cuylo_logic (
     output logic        lol
 );
 
-    // Resets, released on each domain's own clock
+    // Release the resets on each domain's clock
     logic ref_rst_n, fb_rst_n, detect_rst_n, lol_rst_n;
     logic detect_en, lol_clear;
 
     reset_sync u_ref_reset (.clk(ref_clk), .arst_n(rst_n), .rst_n(ref_rst_n));
     reset_sync u_fb_reset (.clk(fb), .arst_n(rst_n), .rst_n(fb_rst_n));
 
-    // Start clears lock at once through the detector reset, before any code moves
+    // Clear lock at once on start, before any code moves
     reset_sync u_detect_reset (.clk(fb), .arst_n(rst_n & detect_en), .rst_n(detect_rst_n));
     reset_sync u_lol_reset (.clk(fb), .arst_n(rst_n & !lol_clear), .rst_n(lol_rst_n));
 
-    // Registers
+    // Decode the register port
     logic        start, spread_en, track_en;
     logic [4:0]  div_int;
     logic [15:0] div_frac;
@@ -82,7 +82,7 @@ module cuylo_logic (
         .fine           (fine)
     );
 
-    // Crossings into the reference domain
+    // Bring the feedback flags into the reference domain
     logic [9:0]  ref_gray;
     logic [11:0] fb_gray, fb_gray_sync;
     logic        hold_wd, hold_wd_sync, track_toggle, track_toggle_sync, track_toggle_last;
@@ -113,7 +113,7 @@ module cuylo_logic (
 
     assign track_tick = track_toggle_sync != track_toggle_last;
 
-    // Sequencer, calibrations and drift tracking
+    // Sequence, calibrate and track
     logic        hold_request, resume, calibrate, mash_en, spread_clear, spread_run;
     logic [20:0] n_word;
     logic [2:0]  spread_step;
@@ -176,7 +176,7 @@ module cuylo_logic (
 
     assign hold = hold_loop | hold_wd;
 
-    // Spread and divide ratio
+    // Form the divide ratio
     logic [12:0] spread_offset;
 
     spread_triangle u_spread (
@@ -199,7 +199,7 @@ module cuylo_logic (
         .n             (n)
     );
 
-    // Feedback domain
+    // Detect lock on the feedback clock
     lock_detect u_lock (
         .fb             (fb),
         .fb_rst_n       (fb_rst_n),

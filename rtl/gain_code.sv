@@ -35,8 +35,8 @@ module gain_code (
     assign difference = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
     assign centre     = 24'(n_centre >> 4);
 
-    // First bound, d x 0.13721: + 1/8 + 1/64 - 1/256 + 1/2048
-    // Next bound, times 4^(1/7) = 1.21901: + 1/4 - 1/32 + 1/4096 + 1/65536
+    // Build the first bound, d x 0.13721 (+1/8 +1/64 -1/256 +1/2048)
+    // Scale to the next bound, x 4^(1/7) = 1.21901 (+1/4 -1/32 +1/4096 +1/65536)
     always_comb begin
         shift    = 5'd0;
         subtract = 1'b0;
@@ -101,7 +101,7 @@ module gain_code (
                     bound_index <= bound_index + 1'b1;
                     phase       <= STEP;
 
-                    // Nine bounds give codes 0 to 7 and a miss at either end
+                    // Map nine bounds to codes 0 to 7 and a miss at either end
                     if (bound_index == 4'd8) begin
                         phase <= IDLE;
                         done  <= 1'b1;

@@ -25,14 +25,14 @@ module lock_detect (
     localparam logic [3:0] HOLD_OPEN   = 4'd8;
     localparam logic [3:0] LOST        = 4'd8;
 
-    // Feedback edge count for the calibration gates
+    // Count feedback edges for the calibration gates
     gray_counter #(.WIDTH(12)) u_fb_count (
         .clk   (fb),
         .rst_n (fb_rst_n),
         .gray  (fb_gray)
     );
 
-    // Reference count and late flag into this domain
+    // Bring the reference count and late in
     logic [9:0] ref_gray_sync, ref_gray_last, ref_count_now, ref_count;
     logic [4:0] ref_upper_now;
     logic       late_sync, resume_sync, reference_seen;
@@ -51,7 +51,7 @@ module lock_detect (
         .q     ({late_sync, resume_sync})
     );
 
-    // Convert to binary in two steps, upper half first, to keep each step short at 210 MHz
+    // Convert to binary in two registered steps to keep each short at 210 MHz
     logic [4:0] ref_upper, ref_lower_partial, ref_lower_now;
 
     gray_to_binary #(.WIDTH(5)) u_ref_upper (.gray(ref_gray_sync[9:5]), .binary(ref_upper_now));
@@ -78,7 +78,7 @@ module lock_detect (
         end
     end
 
-    // Loop closed while the detector is out of reset
+    // Mark the loop closed once the detector leaves reset
     logic closed;
 
     always_ff @(posedge fb or negedge detect_rst_n) begin
@@ -88,7 +88,7 @@ module lock_detect (
             closed <= 1'b1;
     end
 
-    // Watchdog
+    // Count fb cycles since the last reference edge
     logic [3:0] since_reference, since_next;
     logic       reference_lost;
 
@@ -96,7 +96,7 @@ module lock_detect (
                           : since_reference == 4'd15 ? since_reference : since_reference + 1'b1;
     assign reference_lost = since_next >= LOST;
 
-    // Hold stays set until the reference domain has restarted the divider
+    // Keep hold until the reference domain has restarted the divider
     always_ff @(posedge fb or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
             since_reference <= '0;
@@ -110,7 +110,7 @@ module lock_detect (
         end
     end
 
-    // Window timer
+    // Time the windows
     logic [7:0] window_count, window_reload;
     logic [9:0] ref_start, ref_end;
     logic       window_end, primed, window_valid, late_window, late_hit;
@@ -146,8 +146,8 @@ module lock_detect (
         end
     end
 
-    // Window verdict. The count difference is split in two halves and
-    // registered before the compare, so each step holds one short chain at 210 MHz.
+    // Judge each window. Split the count difference in two halves and register
+    // it before the compare, so that each step holds one short chain at 210 MHz.
     logic [5:0]  low_delta;
     logic [4:0]  high_delta, high_delta_borrow;
     logic [9:0]  ref_delta, window_below, window_above;
@@ -182,7 +182,7 @@ module lock_detect (
         end
     end
 
-    // Lock and unlock timers
+    // Run the lock and unlock timers
     logic [3:0] good_run, bad_run;
     logic [2:0] track_count;
     logic       unlock;
@@ -228,7 +228,7 @@ module lock_detect (
         end
     end
 
-    // Sticky loss of lock
+    // Latch loss of lock
     always_ff @(posedge fb or negedge lol_rst_n) begin
         if (!lol_rst_n)
             lol <= 1'b0;

@@ -52,7 +52,7 @@ module sequencer (
     localparam logic [1:0] TAP_MIDDLE = 2'd2;
     localparam logic [1:0] TAP_HIGH   = 2'd3;
 
-    // Waits in reference cycles
+    // Set the waits in reference cycles
     localparam logic [7:0] BIAS_WAIT    = 8'd100;
     localparam logic [7:0] SEARCH_WAIT  = 8'd64;
     localparam logic [7:0] TRIM_WAIT    = 8'd32;
@@ -89,7 +89,7 @@ module sequencer (
     state_t  state, stay_state;
     return_t return_to;
 
-    // Gate and arithmetic helpers
+    // Connect the gate and the arithmetic
     logic [8:0]  applied_depth;
     logic        gate_go, gate_long, gate_clear, gate_restart, gate_done;
     logic [11:0] gate_count;
@@ -154,7 +154,7 @@ module sequencer (
     logic        fast_known, neighbour_slow;
     logic        keep_fast_now, keep_fast_after;
 
-    // Nearer of two neighbouring bands: the fast one when c_fast + c_slow + 1 <= 8 N_centre
+    // Keep the fast band of two neighbours when c_fast + c_slow + 1 <= 8 N_centre
     function automatic logic nearer_fast(input logic [11:0] fast, input logic [11:0] slow,
                                          input logic [7:0] limit);
         return {1'b0, fast} + {1'b0, slow} + 13'd1 <= {5'b0, limit};
@@ -164,7 +164,7 @@ module sequencer (
     assign keep_fast_after = neighbour_slow ? nearer_fast(count_fast, gate_count, search_floor)
                                             : nearer_fast(gate_count, count_slow, search_floor);
 
-    // Gain trim target 24 N_centre over 192 cycles, in sixteenths of a count
+    // Set the trim target, 24 N_centre over 192 cycles, in sixteenths of a count
     logic [13:0] trim_target;
     logic [15:0] trim_low_measured, trim_high_measured;
     logic [17:0] tap_error_4, tap_span, tap_span_3;
@@ -177,7 +177,7 @@ module sequencer (
     assign target_low         = {2'b0, trim_target} < trim_low_measured;
     assign target_high        = {2'b0, trim_target} > trim_high_measured;
 
-    // Nearest tap from a straight line through the two trim counts
+    // Pick the nearest tap on a line through the two trim counts
     assign tap_error_4   = {({2'b0, trim_target} - trim_low_measured), 2'b0};
     assign tap_span      = {2'b0, count_high - count_low, 4'b0};
     assign tap_span_3    = tap_span + {tap_span[16:0], 1'b0};
@@ -187,7 +187,7 @@ module sequencer (
     logic [7:0] timer;
     logic       gate_running;
 
-    // Sequencer
+    // Step through the sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state                  <= IDLE;
@@ -256,7 +256,7 @@ module sequencer (
                 applied_lock_windows   <= lock_windows;
                 applied_unlock_windows <= unlock_windows;
             end else if (hold_wd && state != RECOVER && state != RECOVER_CLOSE) begin
-                // Reference came back after a loss: take over hold, then restart
+                // Take over hold when the reference returns after a loss
                 state        <= RECOVER;
                 stay_state   <= state;
                 hold_open    <= 1'b1;
@@ -286,7 +286,7 @@ module sequencer (
                         state        <= BIAS;
                     end
 
-                    // Bias start, or the middle tap settling on a rerun
+                    // Wait for the bias, or for the middle tap on a rerun
                     BIAS: begin
                         if (timer == '0 && setup_done) begin
                             search_result <= '0;
@@ -299,7 +299,7 @@ module sequencer (
                         end
                     end
 
-                    // Binary search, band 0 fastest
+                    // Search the bands, band 0 fastest
                     SEARCH: begin
                         if (gate_done) begin
                             if (search_fast_enough) begin
@@ -316,7 +316,7 @@ module sequencer (
                                 search_bit <= search_bit - 1'b1;
                                 gate_go    <= 1'b1;
                             end else if (search_fast_enough) begin
-                                // Slowest band still fast enough: count the next slower one
+                                // Count the next slower band
                                 if (band == 4'd15) begin
                                     force_tap <= TAP_LOW;
                                     timer     <= TRIM_WAIT;
@@ -328,7 +328,7 @@ module sequencer (
                                     state          <= NEIGHBOUR;
                                 end
                             end else if (fast_known) begin
-                                // Both neighbours counted already
+                                // Choose between two counted neighbours
                                 band      <= keep_fast_now ? search_result : search_result + 1'b1;
                                 force_tap <= TAP_LOW;
                                 timer     <= TRIM_WAIT;
@@ -356,7 +356,7 @@ module sequencer (
                         end
                     end
 
-                    // Gain trim at the low tap, then the high tap
+                    // Count at the low tap, then the high tap
                     TRIM_LOW: begin
                         if (timer == '0 && !gate_running) begin
                             gate_go      <= 1'b1;
@@ -433,7 +433,7 @@ module sequencer (
                     RUN: begin
                         spread_run <= spread_en;
 
-                        // Drift tracking
+                        // Step fine toward the middle of the window
                         if (track_tick && lock && track_en && !track_limit) begin
                             if (vlow && !vhigh) begin
                                 fine <= fine - 1'b1;

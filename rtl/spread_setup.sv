@@ -12,7 +12,7 @@ module spread_setup (
     output logic        done
 );
 
-    // Half a spread period in reference cycles (32.01 kHz at 50 MHz)
+    // Set half a spread period in reference cycles (32.01 kHz at 50 MHz)
     localparam logic [12:0] HALF_PERIOD = 13'd781;
 
     typedef enum logic [1:0] {
@@ -30,7 +30,7 @@ module spread_setup (
 
     assign amplitude = 13'((product + 30'd32768) >> 16);
 
-    // Amplitude A = N x depth / 2^16, then A / 781 as a step and a remainder
+    // Work out A = N x depth / 2^16, then A / 781 as a step and a remainder
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= IDLE;

@@ -25,7 +25,7 @@ module spread_triangle (
     assign increment = {10'b0, step} + {12'b0, carry};
     assign rising    = phase < HALF_PERIOD;
 
-    // A period, once begun, always runs to its end so that the offset stops at zero
+    // Run every period begun to its end, so that the offset stops at zero
     assign stepping = run || phase != '0;
 
     // Apply each step one cycle after it is worked out, to keep the carry off the offset adder
