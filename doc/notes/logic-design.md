@@ -28,12 +28,12 @@ For timing, treat ref_clk and fb as asynchronous clock groups. Time fb at 210 MH
 | bias wait | 100 (64 on a rerun, for the middle tap to settle) | en high, force middle tap, band 8, fine 64, n 8, hold |
 | band search | 4 or 5 gates of 38 | band under test |
 | gain trim | 2 x (32 settle + 199 gate) | force low tap, then high tap |
-| gain code | 11 | cp_code |
+| gain code | 47 | cp_code |
 | move | 65 | force at the predicted tap, n at the operating ratio |
 | close | 3 | realign, force released on the restart edge, hold released half a cycle later |
 | lock timer | one priming window plus the lock timer | lock |
 
-A cold start at 800 MHz took 19.4 us from the start write to lock in a scratch Icarus run with an ideal loop (the oscillator placed at the target frequency as soon as force and hold drop), so acquisition comes on top of this figure.
+A cold start at 800 MHz took 20.2 us from the start write to lock in a scratch Icarus run with an ideal loop (the oscillator placed at the target frequency as soon as force and hold drop), so acquisition comes on top of this figure.
 
 ## Counting gates
 
