@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
-from cases import CASES, LISTED_MISSES  # noqa: E402
+from logic_cases import CASES, LISTED_MISSES  # noqa: E402
 from model import params, scenarios  # noqa: E402
 
 GENERATED = ROOT / "model" / "params" / "tt.json"
@@ -38,7 +38,10 @@ def run_reset_test(folder):
         text=True,
         timeout=600,
     )
-    print(result.stdout, end="")
+    # Echo the log without its figure line, which this bench prints once itself
+    for line in result.stdout.splitlines():
+        if not line.startswith("reset_unknown"):
+            print(f"reset test: {line}")
     print(result.stderr, end="", file=sys.stderr)
     found = re.findall(r"^reset_unknown\s*=\s*(\d+)\s*$", result.stdout, re.MULTILINE)
     if len(found) != 1:

@@ -74,6 +74,11 @@ async def lock_at(h, n_value, limit=LOCK_TIMEOUT_S, **options):
     return t_start, t_lock
 
 
+def lock_drops(samples):
+    """Times the lock flag fell."""
+    return sum(1 for a, b in zip(samples, samples[1:]) if a.lock and not b.lock)
+
+
 def after(h, t):
     return [sample for sample in h.samples if sample.t >= t]
 
@@ -259,7 +264,7 @@ async def spread_run(dut, case, n_value):
         return
     await h.run_for(4 * SPREAD_PERIOD_S)
     later = after(h, t_lock)
-    drops = sum(1 for a, b in zip(later, later[1:]) if a.lock and not b.lock)
+    drops = lock_drops(later)
     h.figure("false_unlocks", drops)
     h.check("no_false_unlock", drops == 0, f"{drops} drops over four spread periods")
     h.check("no_lol", not any(s.lol for s in later), "")
@@ -360,6 +365,8 @@ def trim_taps(params, target_hz, short_tap):
 
 def trim_code(counts, n_value, ref_hz):
     """Pump code whose nominal Icp R1 Kvco / N lies nearest the nominal product."""
+    if counts[1] <= counts[0]:
+        raise ValueError(f"trim counts {counts} do not rise from the low tap to the high tap")
     kvco = (counts[1] - counts[0]) * TRIM_N * ref_hz / TRIM_CYCLES / (TRIM_TAPS_V[1] - TRIM_TAPS_V[0])
     product = 2 * math.pi * NOMINAL_CROSSOVER_HZ
     distance = [abs(math.log(nominal_icp(k) * NOMINAL_R1 * kvco / n_value / product)) for k in range(8)]
@@ -559,7 +566,7 @@ async def scenario(dut):
         else:
             await h.run_for(4 * SPREAD_PERIOD_S)
             later = after(h, t_lock)
-            h.figure("false_unlocks", sum(1 for a, b in zip(later, later[1:]) if a.lock and not b.lock))
+            h.figure("false_unlocks", lock_drops(later))
     else:
         raise ValueError(f"unknown scenario {name!r}")
     h.checks = []

@@ -6,7 +6,7 @@ import pytest
 
 from model import scenarios
 
-from cases import CASES, LISTED_MISSES
+from logic_cases import CASES, LISTED_MISSES
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "logic"

@@ -55,3 +55,24 @@ Each case writes its checks and figures into build/logic/results.
 | drift_slower, drift_faster | locked at 800 MHz with spread and tracking, oscillator moved by 10 % over 2 ms | vctrl inside 0.50 to 1.20 V, lock never drops, fine steps only the right way and vctrl ends inside 0.60 to 1.10 V |
 
 The figures for the model bench come from model/scenarios.py, whose `run(parameter_file, scenario, target_mhz)` runs one lock sequence through the same harness and returns coldstart_us, relock_us, unlock_flag_us or false_unlocks.
+
+## Results
+
+Every figure below comes from the model with the logic, at tt, with the parameters of tests/cases/logic_params.json (schematic figures at tt), and not from transistors. The run was `signoff sim` of the logic bench at tt, with signoff/parts/logic.toml included beside signoff/cuylo.toml, on the logic as merged at 00:08 UTC on 22 December. It took 3.6 minutes on one core, of which the two drift cases took 2.7 minutes.
+
+| figure | value | limit of the specification |
+|---|---|---|
+| failures (every check of the 17 cases) | 0 | 0 |
+| reset_unknown | 0 | 0 |
+| cold start at 600, 800 and 900 MHz | 20.02, 19.98 and 21.30 us | 30 us |
+| loss of lock flagged after the last reference edge | 0.24 us | 3 us |
+| relock after 20 us without reference, 800 MHz | 3.42 us | 6 us (3 us stretch) |
+| lock drops over four spread periods at N = 16.04 and 17.000 | 0 and 0 | 0 |
+
+The bench also fails as it should on the logic's deliberate test bug that takes the spread from the fraction alone (tests/cases/rtl_spread_on_fraction.patch, applied to a copy). On that copy, spread_16p04 reads 8 lock drops, lol, a 6.2 % swing of the divide ratio and a step of 0.985 between two 4 us means, and spread_17p000 reads one lock drop.
+
+## Limits of the bench
+
+- It runs at one corner with one parameter file. The band boundary sweep uses the tt tables only, while the design review asks for the ss and ff tables as well.
+- The model has no noise, and the drift monitor has no hysteresis.
+- Until the oscillator with its fine DAC and the drift monitor are measured, the fine scale and the vmon thresholds are the plan's values.
