@@ -155,3 +155,40 @@ def test_garbled_parameters_fail():
     del table["filter"]["r3"]
     with pytest.raises((params.ParameterError, TypeError)):
         events.Loop(params.check(table))
+
+
+def test_ratio_taken_when_fb_falls_sets_the_cycle_after_next():
+    print("n moves from 16 to 20 in one reference cycle: the cycle after the next fb fall is 20 clocks")
+    table = quiet_parameters()
+    loop = running_loop(table, 0.85, events.Outputs(band=5, n=16, hold=True, en=True))
+    period = 1 / 808e6
+    falls = []
+    rises = []
+    for slot in range(30):
+        outputs = events.Outputs(band=5, n=20 if slot == 12 else 16, hold=True, en=True)
+        for t, pin, level in loop.step(outputs):
+            if pin == "fb":
+                (rises if level else falls).append((t, slot))
+    caught = [k for k, (t, slot) in enumerate(falls) if slot == 12]
+    assert len(caught) == 1
+    lengths = [round((b[0] - a[0]) / period) for a, b in zip(rises, rises[1:])]
+    assert lengths.count(20) == 1
+    fall_time = falls[caught[0]][0]
+    after_fall = [t for t, _ in rises if t > fall_time]
+    assert round((after_fall[2] - after_fall[1]) / period) == 20
+    assert round((after_fall[1] - after_fall[0]) / period) == 16
+
+
+def test_forced_frequency_and_drift():
+    print("a pinned oscillator ignores vtune, a drift of -10 % scales the band table")
+    table = quiet_parameters()
+    outputs = events.Outputs(band=5, n=16, hold=True, en=True)
+    loop = running_loop(table, 0.85, outputs)
+    loop.forced_hz = 802.4e6
+    assert loop.frequency(vtune=0.5) == pytest.approx(802.4e6)
+    loop.forced_hz = None
+    loop.drift = lambda t: 0.9
+    loop.frequency_offset = 0.01
+    assert loop.frequency(vtune=0.85) == pytest.approx(808e6 * 0.9 * 1.01)
+    rises = fb_rises(loop, outputs, 20)
+    assert rises[1] - rises[0] == pytest.approx(16 / (808e6 * 0.909), abs=1e-12)
