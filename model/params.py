@@ -140,8 +140,12 @@ def load(path):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"no parameter file at {path}")
+    # Let a generated file name its generator on comment lines above the table
+    lines = path.read_text().splitlines()
+    while lines and lines[0].lstrip().startswith(("#", "//")):
+        lines.pop(0)
     try:
-        raw = json.loads(path.read_text(), parse_constant=_refuse_constant)
+        raw = json.loads("\n".join(lines), parse_constant=_refuse_constant)
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path} is not JSON: {error}") from None
     return check(raw)

@@ -231,6 +231,8 @@ async def reference_loss(h, target_mhz):
     h.check("codes_kept_in_gap", not kept, f"{len(kept)} samples with a changed code")
     t_relock = await h.run_until(lambda sample: sample.lock, 20e-6)
     relock_us = None if t_relock is None else round((t_relock - t_return) * 1e6, 3)
+    moved = changed_codes(h.samples[-1], locked)
+    h.check("codes_kept_after", not moved, f"changed {moved}")
     return unlock_flag_us, relock_us
 
 
@@ -243,8 +245,6 @@ async def reference_lost(dut):
         h.figure("relock_us", relock_us)
         h.check("lol_flagged", unlock_flag_us is not None and unlock_flag_us <= UNLOCK_FLAG_LIMIT_S * 1e6, f"{unlock_flag_us} us")
         h.check("relocks", relock_us is not None and relock_us <= RELOCK_LIMIT_S * 1e6, f"{relock_us} us")
-        codes = [s for s in h.samples[-50:] if s.outputs.band != h.samples[-1].outputs.band]
-        h.check("band_kept_after", not codes, "")
         word = await status(h)
         h.check("lol_sticky", word & LOL, f"STATUS 0x{word:04x}")
         await h.write(CTRL, LOL_CLR | TRACK_EN)
