@@ -110,16 +110,19 @@ module lock_detect (
         end
     end
 
-    // Time the windows
+    // Time the windows, starting afresh when the divider restarts after a loss
+    logic       resume_last, window_restart;
     logic [7:0] window_count, window_reload;
     logic [9:0] ref_start, ref_end;
     logic       window_end, primed, window_valid, late_window, late_hit;
     logic [2:0] judge;
 
-    assign window_reload = window_length - 1'b1;
+    assign window_reload  = window_length - 1'b1;
+    assign window_restart = resume_sync && !resume_last;
 
     always_ff @(posedge fb or negedge detect_rst_n) begin
         if (!detect_rst_n) begin
+            resume_last  <= 1'b0;
             window_count <= '0;
             window_end   <= 1'b1;
             ref_start    <= '0;
@@ -130,18 +133,28 @@ module lock_detect (
             late_window  <= 1'b0;
             late_hit     <= 1'b0;
         end else begin
-            window_end   <= window_count == 8'd1;
-            window_count <= window_end ? window_reload : window_count - 1'b1;
-            judge        <= {judge[1:0], window_end};
-            if (window_end) begin
-                ref_start   <= ref_end;
-                ref_end     <= ref_count;
-                window_valid <= primed;
-                primed      <= 1'b1;
-                late_hit    <= late_window | late_sync;
-                late_window <= 1'b0;
+            resume_last <= resume_sync;
+            if (window_restart) begin
+                window_count <= window_reload;
+                window_end   <= 1'b0;
+                ref_end      <= ref_count;
+                primed       <= 1'b1;
+                judge        <= '0;
+                late_window  <= 1'b0;
             end else begin
-                late_window <= late_window | late_sync;
+                window_end   <= window_count == 8'd1;
+                window_count <= window_end ? window_reload : window_count - 1'b1;
+                judge        <= {judge[1:0], window_end};
+                if (window_end) begin
+                    ref_start    <= ref_end;
+                    ref_end      <= ref_count;
+                    window_valid <= primed;
+                    primed       <= 1'b1;
+                    late_hit     <= late_window | late_sync;
+                    late_window  <= 1'b0;
+                end else begin
+                    late_window <= late_window | late_sync;
+                end
             end
         end
     end

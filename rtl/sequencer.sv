@@ -77,13 +77,13 @@ module sequencer (
         RUN,
         FAIL,
         RECOVER,
-        RECOVER_CLOSE
+        RECOVER_CLOSE,
+        RECOVER_RELEASE
     } state_t;
 
-    typedef enum logic [1:0] {
+    typedef enum logic {
         RETURN_STAY,
-        RETURN_SEARCH,
-        RETURN_CLOSE
+        RETURN_SEARCH
     } return_t;
 
     state_t  state, stay_state;
@@ -255,18 +255,31 @@ module sequencer (
                 applied_window_length  <= window_length;
                 applied_lock_windows   <= lock_windows;
                 applied_unlock_windows <= unlock_windows;
-            end else if (hold_wd && state != RECOVER && state != RECOVER_CLOSE) begin
+            end else if (hold_wd && state != RECOVER && state != RECOVER_CLOSE
+                         && state != RECOVER_RELEASE) begin
                 // Take over hold when the reference returns after a loss
-                state        <= RECOVER;
                 stay_state   <= state;
                 hold_open    <= 1'b1;
-                resume       <= 1'b1;
-                gate_clear   <= 1'b1;
                 gate_running <= 1'b0;
                 case (state)
-                    CLOSE, LOCK_WAIT, RUN: return_to <= RETURN_CLOSE;
-                    IDLE, FAIL:            return_to <= RETURN_STAY;
-                    default:               return_to <= RETURN_SEARCH;
+                    CLOSE, LOCK_WAIT, RUN: begin
+                        // Restart the divider at once, and let the detector go on the restart edge
+                        gate_go   <= 1'b1;
+                        gate_long <= 1'b0;
+                        state     <= RECOVER_CLOSE;
+                    end
+                    IDLE, FAIL: begin
+                        return_to  <= RETURN_STAY;
+                        resume     <= 1'b1;
+                        gate_clear <= 1'b1;
+                        state      <= RECOVER;
+                    end
+                    default: begin
+                        return_to  <= RETURN_SEARCH;
+                        resume     <= 1'b1;
+                        gate_clear <= 1'b1;
+                        state      <= RECOVER;
+                    end
                 endcase
             end else begin
                 case (state)
@@ -412,7 +425,7 @@ module sequencer (
                     end
 
                     // Release force on the restart edge, hold half a cycle later
-                    CLOSE, RECOVER_CLOSE: begin
+                    CLOSE: begin
                         if (gate_restart) begin
                             force_tap  <= TAP_NONE;
                             hold_open  <= 1'b0;
@@ -447,21 +460,33 @@ module sequencer (
                         end
                     end
 
-                    // Wait for the watchdog to see the reference again
+                    // Release the watchdog's hold, then return where the loss found the sequence
                     RECOVER: begin
                         if (!hold_wd) begin
                             resume <= 1'b0;
-                            case (return_to)
-                                RETURN_CLOSE: begin
-                                    gate_go   <= 1'b1;
-                                    gate_long <= 1'b0;
-                                    state     <= RECOVER_CLOSE;
-                                end
-                                RETURN_SEARCH: state <= STOP;
-                                default: begin
-                                    state <= stay_state;
-                                end
-                            endcase
+                            if (return_to == RETURN_SEARCH)
+                                state <= STOP;
+                            else
+                                state <= stay_state;
+                        end
+                    end
+
+                    // Restart the lock windows with the divider, then release hold
+                    RECOVER_CLOSE: begin
+                        if (gate_restart) begin
+                            force_tap  <= TAP_NONE;
+                            detect_en  <= 1'b1;
+                            resume     <= 1'b1;
+                            gate_clear <= 1'b1;
+                            state      <= RECOVER_RELEASE;
+                        end
+                    end
+
+                    RECOVER_RELEASE: begin
+                        if (!hold_wd) begin
+                            resume    <= 1'b0;
+                            hold_open <= 1'b0;
+                            state     <= LOCK_WAIT;
                         end
                     end
 
