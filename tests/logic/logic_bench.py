@@ -429,18 +429,20 @@ async def band_boundaries(dut):
 
     oscillator = Oscillator(params["vco"])
     results = Harness(dut, params)
+    worst_start = 0.0
+    worst_pull_in = 0.0
     for depth in (0, SPREAD_DEPTH):
         for target in boundary_targets(params):
             h = Harness(dut, params)
             integer, fraction = divide_word(target / params["ref_hz"])
             n_value = integer + fraction / 65536
             await h.reset()
-            await h.program(n_value, spread=depth)
+            t_start = await h.program(n_value, spread=depth, spread_en=bool(depth))
             forced = await h.run_until(lambda s: s.outputs.en and s.outputs.force_tap, 20e-6)
             closed = await h.run_until(lambda s: not s.outputs.force_tap, 40e-6) if forced else None
-            h.stop()
             label = f"{n_value * params['ref_hz'] / 1e6:.2f} MHz, spread {depth}"
             if not results.check(f"calibrates {label}", closed is not None, ""):
+                h.stop()
                 continue
             band = h.samples[-1].outputs.band
             f_top = n_value * params["ref_hz"]
@@ -448,6 +450,15 @@ async def band_boundaries(dut):
             voltages = [vtune_for(oscillator, band, f) for f in (f_top, f_trough)]
             inside = all(SEARCH_WINDOW_V[0] <= v <= SEARCH_WINDOW_V[1] for v in voltages)
             results.check(f"window {label}", inside, f"band {band}, vtune {voltages[0]:.3f} and {voltages[1]:.3f} V")
+
+            # Time the pull-in from the tap that the trim chose
+            t_lock = await h.run_until(lambda s: s.lock, COLD_START_LIMIT_S)
+            h.stop()
+            if results.check(f"locks {label}", t_lock is not None and t_lock - t_start <= COLD_START_LIMIT_S, ""):
+                worst_start = max(worst_start, t_lock - t_start)
+                worst_pull_in = max(worst_pull_in, t_lock - closed)
+    results.figure("worst_coldstart_us", round(worst_start * 1e6, 3))
+    results.figure("worst_close_to_lock_us", round(worst_pull_in * 1e6, 3))
     results.save("band_boundaries")
 
 

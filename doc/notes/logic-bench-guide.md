@@ -51,7 +51,7 @@ Each case writes its checks and figures into build/logic/results.
 | spread_16p04, spread_17p000 | 0.5 % spread over four periods | no lock drop and no lol, a swing of 0.4 to 0.6 % with its top at N, no step between 4 us means beyond the triangle's slope |
 | pinned_fast | oscillator pinned 0.3 % fast as the loop closes | lock never rises |
 | trim_low_tap_short, trim_high_tap_short | taps moved by a few millivolts so that one trim count falls just short of a whole count and the other just past one | the pump code is the one the two counts give, and the loop gain lies within 0.77 to 1.30 of nominal |
-| band_boundaries | targets 0.5 % on each side of every band boundary inside 600 to 900 MHz, spread off and at 0.5 % | the chosen band reaches the target and the spread trough within 0.55 to 1.15 V |
+| band_boundaries | targets 0.5 % on each side of every band boundary inside 600 to 900 MHz, spread off and at 0.5 % | the chosen band reaches the target and the spread trough within 0.55 to 1.15 V, and each target locks within 30 us of its start write |
 | drift_slower, drift_faster | locked at 800 MHz with spread and tracking, oscillator moved by 10 % over 2 ms | vctrl inside 0.50 to 1.20 V, lock never drops, fine steps only the right way and vctrl ends inside 0.60 to 1.10 V |
 
 The figures for the model bench come from model/scenarios.py, whose `run(parameter_file, scenario, target_mhz)` runs one lock sequence through the same harness and returns coldstart_us, relock_us, unlock_flag_us or false_unlocks.
