@@ -115,10 +115,11 @@ class Oscillator:
 class Loop:
     """Phase-domain loop stepped once per reference cycle.
 
-    step(outputs) takes the logic outputs sampled just after reference edge k and
-    returns the pin events (time in s, pin, level) of ref_clk, fb and late that fall
-    before edge k + 1, in time order. The rising ref_clk edge at the start of the
-    cycle is not among them: the caller drives it before it samples the outputs.
+    step(outputs, before) takes the logic outputs sampled just after reference edge
+    k, and optionally those sampled just before it, and returns the pin events
+    (time in s, pin, level) of ref_clk, fb and late that fall before edge k + 1, in
+    time order. The rising ref_clk edge at the start of the cycle is not among
+    them: the caller drives it between the two samples.
     """
 
     def __init__(self, params):
@@ -357,13 +358,16 @@ class Loop:
             self.park_armed_at = t + self.period / 2
             self.restart_slot = self.slot + 2
 
-    def step(self, outputs):
+    def step(self, outputs, before=None):
         t0 = self.slot * self.period
         t1 = t0 + self.period
         self.t = max(self.t, t0)
         events = []
 
-        # Let the edge meet the outputs from before it, as the registers that drive them do
+        # Let the edge meet the outputs from before it, which include changes made
+        # on the falling reference edge and in the fb domain since the last sample
+        if before is not None:
+            self._apply(before, t0)
         if self.reference_present():
             self._reference_edge(t0)
             events.append((t0 + self.period / 2, "ref_clk", 0))

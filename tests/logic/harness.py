@@ -139,6 +139,7 @@ class Harness:
         loop = self.loop
         t0 = self.base_ps + loop.slot * self.period_ps
         await self._until(t0)
+        before = self._outputs() if loop.slot else None
         reference = loop.reference_present()
         if reference:
             dut.ref_clk.value = 1
@@ -164,7 +165,7 @@ class Harness:
 
         # Apply the model's edges in time order
         # late_clr is a level, so look at it again at every edge
-        for t, pin, level in loop.step(outputs):
+        for t, pin, level in loop.step(outputs, before):
             await self._until(self.base_ps + round(t * 1e12))
             self._clear_late()
             getattr(dut, pin).value = level

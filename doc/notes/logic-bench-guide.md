@@ -19,7 +19,7 @@ model/events.py steps once per reference cycle. After the bench drives a referen
 | drift monitor | vlow and vhigh compare vctrl with the vmon thresholds at each reference edge, without hysteresis |
 | disturbances | reference gaps, a frequency offset, an oscillator pinned to one frequency, and a drift multiplier that follows loop time |
 
-Note that the model applies each reference edge with the outputs from before that edge, because the registers that drive the analog blocks change just after it. A logic output that changes in the fb domain reaches the model at the next reference edge, up to 20 ns late.
+The bench also reads the outputs just before each reference edge, and the model applies those to the edge itself. A change made on the falling reference edge (hold) or in the fb domain therefore meets the next reference edge as it does in the circuit, though the model sees it at that edge and not when it happened, up to 20 ns late.
 
 ## Parameters
 
