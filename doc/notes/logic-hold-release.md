@@ -10,4 +10,4 @@ hold_loop, which releases hold after the loop closes and after a loss, is a flop
 
 ## Fix
 
-The logic is unchanged. A model of it must apply a change of hold that it samples on a rising reference edge before that edge, because hold_loop changed on the falling edge before it. Releasing hold on the rising edge instead would race the reference edge in the circuit itself, so it is not an option.
+The logic keeps the falling-edge release. A model of it must apply a change of hold that it samples on a rising reference edge before that edge, because hold_loop changed on the falling edge before it. Releasing hold on the rising edge instead would race the reference edge in the circuit itself. In a scratch copy of the model changed that way, the same case gave no late flag after the restart and relocked in 2.88 us, with the window restart described in the logic design note.
