@@ -24,6 +24,7 @@ from harness import (
     START,
     STATUS,
     TRACK_EN,
+    TRACK_LIMIT,
     WD_BOUND,
     WRITE_REFUSED,
     Harness,
@@ -516,6 +517,27 @@ async def drift_slower(dut):
 @cocotb.test()
 async def drift_faster(dut):
     await drift_case(dut, "drift_faster", 0.10)
+
+
+@cocotb.test()
+async def track_limit(dut):
+    h = Harness(dut)
+    _, t_lock = await lock_at(h, 16.0)
+    if not h.check("locks", t_lock is not None, ""):
+        h.save("track_limit")
+        return
+
+    # Slow the oscillator by 20 %, beyond what the fine DAC can make up
+    t_begin = h.loop.slot / h.params["ref_hz"]
+    h.loop.drift = lambda t: 1 - 0.2 * min(max((t - t_begin) / 0.5e-3, 0.0), 1.0)
+    await h.run_for(0.6e-3)
+    fine = [s.outputs.fine for s in after(h, t_begin)]
+    wraps = sum(1 for a, b in zip(fine, fine[1:]) if abs(b - a) > 1)
+    h.check("fine_reaches_top", max(fine) == 127 and fine[-1] == 127, f"fine ends at {fine[-1]}, highest {max(fine)}")
+    h.check("fine_never_wraps", wraps == 0 and all(b >= a for a, b in zip(fine, fine[1:])), f"{wraps} jumps")
+    word = await status(h)
+    h.check("track_limit_set", word & TRACK_LIMIT, f"STATUS 0x{word:04x}")
+    h.save("track_limit")
 
 
 # Refused writes

@@ -18,6 +18,7 @@ CASES = [
     "band_boundaries",
     "drift_slower",
     "drift_faster",
+    "track_limit",
 ]
 
 # Cases that fail on the present logic, with the reason

@@ -53,6 +53,7 @@ Each case writes its checks and figures into build/logic/results.
 | trim_low_tap_short, trim_high_tap_short | taps moved by a few millivolts so that one trim count falls just short of a whole count and the other just past one | the pump code is the one the two counts give, and the loop gain lies within 0.77 to 1.30 of nominal |
 | band_boundaries | targets 0.5 % on each side of every band boundary inside 600 to 900 MHz, spread off and at 0.5 % | the chosen band reaches the target and the spread trough within 0.55 to 1.15 V, and each target locks within 30 us of its start write |
 | drift_slower, drift_faster | locked at 800 MHz with spread and tracking, oscillator moved by 10 % over 2 ms | vctrl inside 0.50 to 1.20 V, lock never drops, fine steps only the right way and vctrl ends inside 0.60 to 1.10 V |
+| track_limit | locked at 800 MHz, oscillator slowed by 20 % over 0.5 ms | fine climbs one step at a time to 127 and stays there, track_limit is set |
 
 The figures for the model bench come from model/scenarios.py, whose `run(parameter_file, scenario, target_mhz)` runs one lock sequence through the same harness and returns coldstart_us, relock_us, unlock_flag_us or false_unlocks.
 
@@ -62,7 +63,7 @@ Every figure below comes from the model with the logic, at tt, with the paramete
 
 | figure | value | limit of the specification |
 |---|---|---|
-| failures (every check of the 17 cases) | 0 | 0 |
+| failures (every check of the 18 cases) | 0 | 0 |
 | reset_unknown | 0 | 0 |
 | cold start at 600, 800 and 900 MHz | 20.02, 19.98 and 21.30 us | 30 us |
 | loss of lock flagged after the last reference edge | 0.24 us | 3 us |
