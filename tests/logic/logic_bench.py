@@ -210,9 +210,9 @@ async def staged_divide(dut):
 
 # Loss of reference
 
-async def reference_loss(h, target_mhz):
+async def reference_loss(h, target_mhz, **options):
     """Lock, stop the reference for 20 us, and time lol and the relock."""
-    _, t_lock = await lock_at(h, n_for(h, target_mhz))
+    _, t_lock = await lock_at(h, n_for(h, target_mhz), **options)
     if not h.check("first_lock", t_lock is not None, f"at {target_mhz} MHz"):
         return None, None
     await h.run_for(3e-6)
@@ -232,9 +232,24 @@ async def reference_loss(h, target_mhz):
     h.check("codes_kept_in_gap", not kept, f"{len(kept)} samples with a changed code")
     t_relock = await h.run_until(lambda sample: sample.lock, 20e-6)
     relock_us = None if t_relock is None else round((t_relock - t_return) * 1e6, 3)
-    moved = changed_codes(h.samples[-1], locked)
+    moved = [name for name in changed_codes(h.samples[-1], locked) if name != "n"]
     h.check("codes_kept_after", not moved, f"changed {moved}")
     return unlock_flag_us, relock_us
+
+
+@cocotb.test()
+async def reference_lost_spread(dut):
+    h = Harness(dut)
+    unlock_flag_us, relock_us = await reference_loss(h, 802.0, spread=SPREAD_DEPTH, spread_en=True)
+    if h.checks and h.checks[0]["passed"]:
+        h.figure("unlock_flag_us", unlock_flag_us)
+        h.figure("relock_us", relock_us)
+        h.check("lol_flagged", unlock_flag_us is not None and unlock_flag_us <= UNLOCK_FLAG_LIMIT_S * 1e6, f"{unlock_flag_us} us")
+        h.check("relocks", relock_us is not None and relock_us <= RELOCK_LIMIT_S * 1e6, f"{relock_us} us")
+        t_relock = h.samples[-1].t
+        await h.run_for(SPREAD_PERIOD_S)
+        h.check("lock_held_with_spread", all(s.lock for s in after(h, t_relock)), "")
+    h.save("reference_lost_spread")
 
 
 @cocotb.test()

@@ -9,6 +9,7 @@ CASES = [
     "restart_locked",
     "staged_divide",
     "reference_lost",
+    "reference_lost_spread",
     "spread_on_off",
     "spread_16p04",
     "spread_17p000",

@@ -47,6 +47,7 @@ Each case writes its checks and figures into build/logic/results.
 | restart_locked | locked at 600 MHz, N = 18 and start | lock is low when the first code moves, lol stays low, relock at 900 MHz |
 | staged_divide | locked at 800 MHz, N = 12 without start | codes, lock and frequency kept, the staged word reads back |
 | reference_lost | locked at 800 MHz, 20 us without reference | lol within 3 us of the last edge, hold and low lock in the gap, codes kept, relock within 6 us of the first returning edge, lol sticky until CTRL[2] |
+| reference_lost_spread | locked at 802 MHz (N = 16.04) with 0.5 % spread, 20 us without reference | as reference_lost, and lock held over the spread period after the relock |
 | spread_on_off | spread switched on and off while locked | the divide ratio's 4 us means are flat, then swing 0.4 to 0.6 %, then flat again, and lock holds |
 | spread_16p04, spread_17p000 | 0.5 % spread over four periods | no lock drop and no lol, a swing of 0.4 to 0.6 % with its top at N, no step between 4 us means beyond the triangle's slope |
 | pinned_fast | oscillator pinned 0.3 % fast as the loop closes | lock never rises |
@@ -63,7 +64,7 @@ Every figure below comes from the model with the logic, at tt, with the paramete
 
 | figure | value | limit of the specification |
 |---|---|---|
-| failures (every check of the 18 cases) | 0 | 0 |
+| failures (every check of the 19 cases) | 0 | 0 |
 | reset_unknown | 0 | 0 |
 | cold start at 600, 800 and 900 MHz | 20.02, 19.98 and 21.30 us | 30 us |
 | loss of lock flagged after the last reference edge | 0.24 us | 3 us |
