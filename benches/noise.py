@@ -33,8 +33,10 @@ SUPPLY_STEP = 20e-6
 TUNE_STEP = 10e-3
 NOISE_GRID = "dec 1 1e4 1e9"
 FINE_GRID = "dec 10 1e3 1e9"
-OPTIONS = ".options method=trap itl1=500 gminsteps=20 srcsteps=20"
+OPTIONS = ".options method=trap itl1=500"
 OFFSETS_PRINTED = (100e3, 1e6)
+BUDGET_GROUPS = {"oscillator": ("ring", "header"), "pump_filter": ("pump", "filter"),
+                 "edges": ("pfd", "divider", "buffer")}
 
 GATE_LOAD = """
 .subckt noise_gate_load a vdd vss
@@ -660,6 +662,9 @@ def report(result):
         lines.append(f"noise_l_1m{suffix}_dbc = {figures['l_1m_dbc']:.1f}")
         for name, value in figures["shares_ps"].items():
             lines.append(f"noise_rj_{name}{suffix}_ps = {value:.3f}")
+        for group, members in BUDGET_GROUPS.items():
+            value = np.sqrt(sum(figures["shares_ps"][m] ** 2 for m in members))
+            lines.append(f"noise_rj_{group}{suffix}_ps = {value:.3f}")
         lines.append(f"noise_rj{suffix}_ps = {figures['rj_ps']:.3f}")
     return lines
 
