@@ -1,70 +1,24 @@
 #!/usr/bin/env python3
 """Divider counting and power testbench."""
 
-import os
 import pathlib
 import random
-import re
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import edges, spice  # noqa: E402
+from benches.spice import BenchError  # noqa: E402
 
 TOP_RATE_MHZ = {"tt": 1900.0, "ss": 1600.0, "ff": 2300.0}
 LOW_RATE_MHZ = 600.0
 SEQUENCE_RATE_MHZ = 800.0
 LATENCY = 2
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # Waveform measurement
-
-def read_table(path, names):
-    """Read an ngspice wrdata file with one time column before every vector."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from error
-    if data.shape[0] < 10:
-        raise BenchError(f"{path}: only {data.shape[0]} rows")
-    if data.shape[1] != 2 * len(names):
-        raise BenchError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: holds non-numbers")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BenchError(f"{path}: time is not increasing")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
-
-
-def crossings(time, voltage, level, rising=True):
-    """Interpolated times where the voltage crosses the level in one direction."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.shape != voltage.shape or time.size < 2:
-        raise BenchError("time and voltage must be equal arrays of two or more points")
-    above = voltage >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def periods_in_clocks(fb_rises, clk_rises):
-    """Clock rising edges counted inside each fb period [rise j, rise j+1)."""
-    fb_rises = np.asarray(fb_rises, dtype=float)
-    clk_rises = np.asarray(clk_rises, dtype=float)
-    if fb_rises.size < 2:
-        raise BenchError("fewer than two fb edges")
-    counts = np.searchsorted(clk_rises, fb_rises[1:]) - np.searchsorted(clk_rises, fb_rises[:-1])
-    return counts.astype(int)
-
 
 def sampled_ratios(time, bits, sample_times, level):
     """The 5-bit ratio on n[4:0] at each sample time (bits listed LSB first)."""
@@ -90,7 +44,7 @@ def ratio_errors(fb_rises, fb_falls, clk_rises, captured, skip, latency=LATENCY)
     """
     fb_rises = np.asarray(fb_rises, dtype=float)
     fb_falls = np.asarray(fb_falls, dtype=float)
-    periods = periods_in_clocks(fb_rises, clk_rises)
+    periods = edges.periods_in_clocks(fb_rises, clk_rises)
     owner = np.searchsorted(fb_rises, fb_falls, side="right") - 1
     expected = np.full(periods.size, -1, dtype=int)
     for fall_index, cycle in enumerate(owner):
@@ -105,32 +59,7 @@ def ratio_errors(fb_rises, fb_falls, clk_rises, captured, skip, latency=LATENCY)
     return errors, int(np.sum(judged)), periods, expected
 
 
-def mean_power(time, current, vdd, start, stop):
-    """Average supply power between start and stop from a current drawn out of the supply."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise BenchError("power window lies outside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, current)
-    return vdd * np.trapezoid(values, grid) / (stop - start)
-
-
 # Decks
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    settings = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
-    settings["vdd"] = float(settings["vdd"])
-    settings["process"] = os.environ.get("SIGNOFF_PROCESS", settings["corner"])
-    for name in ("header", "netlist"):
-        if not pathlib.Path(settings[name]).is_file():
-            raise BenchError(f"{name} file missing: {settings[name]}")
-    settings["dir"] = pathlib.Path(settings["dir"])
-    return settings
-
 
 def top_rate_mhz(settings):
     for key in (settings["corner"], settings["process"]):
@@ -214,26 +143,6 @@ wrdata {name}.txt v(clk) v(fb) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdut)
 """, state_table(sequence)
 
 
-def run_ngspice(workdir, name, deck, extra=None):
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / f"{name}.sp").write_text(deck)
-    for filename, text in (extra or {}).items():
-        (workdir / filename).write_text(text)
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (workdir / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {name}.sp")
-    for pattern in (r"^\s*Error\b", r"\berror:", r"Timestep too small", r"aborted",
-                    r"Unknown subckt", r"could not find"):
-        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
-        if found:
-            raise BenchError(f"ngspice reported '{found.group(0).strip()}' on {name}.sp")
-    return text
-
-
 COLUMNS = ["clk", "fb", "n0", "n1", "n2", "n3", "n4", "idut"]
 
 
@@ -243,12 +152,12 @@ def count_run(settings, name, rate_mhz, sequence, skip):
     stop_ns = 30 + (sum(sequence) + 3 * sequence[-1] + 8) * period_ns
     deck, table = counting_deck(settings, name, rate_mhz, sequence, round(stop_ns, 1))
     print(f"divider: {name}, {len(sequence)} ratios at {rate_mhz:.0f} MHz, {stop_ns:.0f} ns", flush=True)
-    run_ngspice(settings["dir"], name, deck, {f"{name}_states.txt": table})
-    time, wave = read_table(settings["dir"] / f"{name}.txt", COLUMNS)
+    spice.run(settings["dir"], name, deck, files={f"{name}_states.txt": table})
+    time, wave = edges.read_columns(settings["dir"] / f"{name}.txt", COLUMNS)
     half = settings["vdd"] / 2
-    clk_rises = crossings(time, wave["clk"], half)
-    fb_rises = crossings(time, wave["fb"], half)
-    fb_falls = crossings(time, wave["fb"], half, rising=False)
+    clk_rises = edges.crossings(time, wave["clk"], half)
+    fb_rises = edges.crossings(time, wave["fb"], half)
+    fb_falls = edges.crossings(time, wave["fb"], half, rising=False)
     fb_falls = fb_falls[fb_falls > fb_rises[0]]
     captured = sampled_ratios(time, [wave[f"n{k}"] for k in range(5)], fb_falls, half)
     errors, judged, periods, expected = ratio_errors(fb_rises, fb_falls, clk_rises, captured, skip)
@@ -276,7 +185,7 @@ def sequences():
 
 
 def main():
-    settings = environment()
+    settings = spice.environment()
     top = top_rate_mhz(settings)
     every, subset, walk = sequences()
     warm = [16] * 4
@@ -307,7 +216,7 @@ def main():
     start, stop = fb_rises[3], fb_rises[5]
     if round((stop - start) * SEQUENCE_RATE_MHZ * 1e6) != 32:
         raise BenchError("power window is not two periods of 16 clocks")
-    power = mean_power(time, -wave["idut"], settings["vdd"], start, stop)
+    power = edges.mean_power(time, wave["idut"], settings["vdd"], start, stop)
 
     print(f"ratio_errors = {total_errors}")
     print(f"fmax_ok_mhz = {top if top_errors == 0 else 0.0:.0f}")
@@ -317,6 +226,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, ValueError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,33 +3,59 @@
 import numpy as np
 
 
+MIN_ROWS = 10
+
+
 def read_columns(path, names):
     """Read an ngspice wrdata file into named columns (time first)."""
     try:
         data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unparsed line ({error})") from error
-    if data.shape[0] < 2:
-        raise ValueError(f"{path}: fewer than two rows")
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] < MIN_ROWS:
+        raise ValueError(f"{path}: only {data.shape[0]} rows")
+
     # wrdata writes a time column before every vector
     if data.shape[1] != 2 * len(names):
         raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: holds non-numbers")
     time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time is not monotonic")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
-def rising_edges(time, voltage, threshold):
-    """Times where the voltage rises through the threshold, interpolated."""
+def crossings(time, voltage, level, rising=True):
+    """Interpolated times where the voltage crosses the level in one direction."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     if time.shape != voltage.shape or time.size < 2:
         raise ValueError("time and voltage must be equal arrays of two or more points")
-    below = voltage < threshold
-    k = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (threshold - voltage[k]) / (voltage[k + 1] - voltage[k])
+    above = voltage >= level
+    if rising:
+        k = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        k = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - voltage[k]) / (voltage[k + 1] - voltage[k])
     return time[k] + fraction * (time[k + 1] - time[k])
+
+
+def rising_edges(time, voltage, threshold):
+    """Times where the voltage rises through the threshold, interpolated."""
+    return crossings(time, voltage, threshold, rising=True)
+
+
+def periods_in_clocks(fb_rises, clk_rises):
+    """Clock rising edges counted inside each fb period [rise j, rise j+1)."""
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    clk_rises = np.asarray(clk_rises, dtype=float)
+    if fb_rises.size < 2:
+        raise ValueError("fewer than two fb edges")
+    if np.any(np.diff(fb_rises) <= 0) or np.any(np.diff(clk_rises) <= 0):
+        raise ValueError("edge times are not increasing")
+    counts = np.searchsorted(clk_rises, fb_rises[1:]) - np.searchsorted(clk_rises, fb_rises[:-1])
+    return counts.astype(int)
 
 
 def edge_offsets(reference, feedback):
@@ -85,12 +111,19 @@ def settling_time(ref_edges, offsets, bound, t0=0.0):
     return float(ref_edges[outside[-1] + 1] - t0)
 
 
-def mean_power(time, current, vdd, start):
-    """Mean supply power from a source current (ngspice's sign: negative when delivering)."""
+def mean_power(time, current, vdd, start, stop=None):
+    """Mean supply power from a source current (ngspice's sign: negative when delivering).
+
+    The window runs from start to stop (the end of the run by default) and must lie inside it.
+    """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
-    keep = time >= start
-    if np.count_nonzero(keep) < 2:
-        raise ValueError("no samples in the power window")
-    t, i = time[keep], current[keep]
-    return float(-np.trapezoid(i, t) / (t[-1] - t[0]) * vdd)
+    if time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be equal arrays of two or more points")
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("power window lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(-vdd * np.trapezoid(values, grid) / (stop - start))

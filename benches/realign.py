@@ -6,9 +6,11 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from divider import (BenchError, FB_LOAD, clock_source, crossings, environment,  # noqa: E402
-                     read_table, run_ngspice)
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import edges, spice  # noqa: E402
+from benches.divider import FB_LOAD, clock_source  # noqa: E402
+from benches.spice import BenchError  # noqa: E402
 
 RATE_MHZ = 800.0
 REF_PERIOD_NS = 20.0
@@ -99,7 +101,7 @@ def spread(delays):
 
 
 def main():
-    settings = environment()
+    settings = spice.environment()
     half = settings["vdd"] / 2
     starts = event_periods()
     stop_ns = REF_START_NS + (starts[-1] + 4) * REF_PERIOD_NS
@@ -107,15 +109,15 @@ def main():
     for ratio in RATIOS:
         name = f"realign_n{ratio}"
         print(f"realign: N = {ratio}, {len(starts)} events, {stop_ns:.0f} ns", flush=True)
-        run_ngspice(settings["dir"], name, realign_deck(settings, name, ratio, starts, stop_ns))
-        time, wave = read_table(settings["dir"] / f"{name}.txt", COLUMNS)
-        clk_rises = crossings(time, wave["clk"], half)
+        spice.run(settings["dir"], name, realign_deck(settings, name, ratio, starts, stop_ns))
+        time, wave = edges.read_columns(settings["dir"] / f"{name}.txt", COLUMNS)
+        clk_rises = edges.crossings(time, wave["clk"], half)
         clock_period = float(np.median(np.diff(clk_rises)))
-        ref_rises = crossings(time, wave["ref"], half)
-        realign_rises = crossings(time, wave["realign"], half)
+        ref_rises = edges.crossings(time, wave["ref"], half)
+        realign_rises = edges.crossings(time, wave["realign"], half)
         if realign_rises.size != len(starts):
             raise BenchError(f"{realign_rises.size} realign pulses, expected {len(starts)}")
-        fb_rises = crossings(time, wave["fb"], half)
+        fb_rises = edges.crossings(time, wave["fb"], half)
         delays, phases = restart_delays(ref_rises, fb_rises, realign_rises, ratio, clock_period)
         for delay, phase in zip(delays, phases):
             print(f"realign: N = {ratio}, next fb edge {phase * 1e9:6.2f} ns after realign, "
@@ -129,6 +131,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, ValueError) as error:
         print(f"realign: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,9 @@ import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15\n"
+LOG_ERRORS = (r"^\s*Error\b", r"\berror:", r"Timestep too small", r"aborted", r"could not find",
+              r"Unknown subckt", r"is not available")
 
 
 class BenchError(RuntimeError):
@@ -21,6 +23,7 @@ def environment():
         raise BenchError("not set: " + ", ".join(missing))
     settings = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
     settings["vdd"] = float(settings["vdd"])
+    settings["process"] = os.environ.get("SIGNOFF_PROCESS", settings["corner"])
     for name in ("header", "netlist"):
         if not pathlib.Path(settings[name]).is_file():
             raise BenchError(f"{name} file missing: {settings[name]}")
@@ -46,15 +49,17 @@ def drop_subcircuits(netlist_text, names):
     return "\n".join(kept) + "\n"
 
 
-def run(workdir, name, deck_text, replaced=()):
-    """Write a deck, run ngspice in batch mode and return its log; fail on any error.
+def run(workdir, name, deck_text, replaced=(), files=None):
+    """Write a deck and its data files, run ngspice in batch mode and return its log.
 
-    replaced names subcircuits that the deck defines in place of the netlist's own; ngspice
+    replaced names subcircuits that the deck defines in place of the netlist's own. ngspice
     keeps the first definition and only warns, so a redefinition of one of them is an error.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
+    for filename, text in (files or {}).items():
+        (workdir / filename).write_text(text)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
@@ -64,9 +69,7 @@ def run(workdir, name, deck_text, replaced=()):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    for pattern in (r"^\s*Error\b", r"\berror:", r"Timestep too small", r"simulation\(s\) aborted",
-                    r"could not find a valid modelname", r"Unknown subckt",
-                    r"is not available"):
+    for pattern in LOG_ERRORS:
         found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if found:
             raise BenchError(f"ngspice reported '{found.group(0).strip()}' on {deck}; see {log}")
@@ -82,3 +85,25 @@ def measured(log_text, name):
     if not found:
         raise BenchError(f"no value for {name}")
     return float(found[-1])
+
+
+def run_log(argv):
+    """Path and text of the deck's run.log, in the folder named on the command line or SIGNOFF_DIR."""
+    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise BenchError(f"missing {log}")
+    return log, log.read_text(errors="replace")
+
+
+def tagged_lines(text, tag, words):
+    """(line number, words) of every log line that starts with tag; each must hold that many words."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        split = line.split()
+        if not split or split[0] != tag:
+            continue
+        if len(split) != words:
+            raise BenchError(f"line {number}: unparsed or failed point: {line.strip()}")
+        found.append((number, split))
+    return found

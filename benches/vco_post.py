@@ -1,8 +1,12 @@
 """Oscillator tuning figures from the vco bench log"""
 
-import os
 import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+from benches.spice import BenchError  # noqa: E402
 
 TUNE_POINTS = (0.50, 0.55, 0.64, 0.745, 0.85, 0.955, 1.06, 1.15, 1.20)
 BANDS = 16
@@ -13,33 +17,24 @@ MEETING_RANGE_HZ = (600e6, 900e6)
 TARGET_HZ = 800e6
 
 
-class PostError(RuntimeError):
-    pass
-
-
 def parse_points(text):
     """Tuning points from 'point BAND VTUNE FREQ RING_W BUF_W' lines, keyed by band."""
     table = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0] != "point":
-            continue
-        if len(words) != 6:
-            raise PostError(f"line {number}: unparsed or failed point: {line.strip()}")
+    for number, words in spice.tagged_lines(text, "point", 6):
         try:
             band = int(words[1])
             tune, freq, ring_w, buf_w = (float(word) for word in words[2:])
         except ValueError as error:
-            raise PostError(f"line {number}: unparsed point: {line.strip()}") from error
+            raise BenchError(f"line {number}: unparsed point: {' '.join(words)}") from error
         if freq <= 0 or ring_w <= 0:
-            raise PostError(f"line {number}: non-physical point: {line.strip()}")
+            raise BenchError(f"line {number}: non-physical point: {' '.join(words)}")
         table.setdefault(band, {})[round(tune, 4)] = (freq, ring_w, buf_w)
     if sorted(table) != list(range(BANDS)):
-        raise PostError(f"bands found {sorted(table)}, expected 0 to {BANDS - 1}")
+        raise BenchError(f"bands found {sorted(table)}, expected 0 to {BANDS - 1}")
     for band, points in table.items():
         missing = [tune for tune in TUNE_POINTS if round(tune, 4) not in points]
         if missing:
-            raise PostError(f"band {band} lacks vtune points {missing}")
+            raise BenchError(f"band {band} lacks vtune points {missing}")
     return table
 
 
@@ -62,7 +57,7 @@ def overlaps_pct(table):
         if MEETING_RANGE_HZ[0] <= meeting <= MEETING_RANGE_HZ[1]:
             result[band] = (slow_top - fast_bottom) / meeting * 100
     if not result:
-        raise PostError("no adjacent bands meet between 600 and 900 MHz")
+        raise BenchError("no adjacent bands meet between 600 and 900 MHz")
     return result
 
 
@@ -70,7 +65,7 @@ def linearity_pct(table, band):
     """Worst departure of the local slope in the middle of the window from the tap slope."""
     tap_slope = (frequency(table, band, TAPS[1]) - frequency(table, band, TAPS[0])) / (TAPS[1] - TAPS[0])
     if tap_slope <= 0:
-        raise PostError(f"band {band} does not tune upward between the taps")
+        raise BenchError(f"band {band} does not tune upward between the taps")
     inner = [tune for tune in TUNE_POINTS if MIDDLE[0] - 1e-9 <= tune <= MIDDLE[1] + 1e-9]
     worst = 0.0
     for low, high in zip(inner, inner[1:]):
@@ -99,7 +94,7 @@ def operating_point(table, target=TARGET_HZ):
                 if best is None or abs(tune - middle) < abs(best["vtune"] - middle):
                     best = candidate
     if best is None:
-        raise PostError(f"no band reaches {target / 1e6:.0f} MHz inside the window")
+        raise BenchError(f"no band reaches {target / 1e6:.0f} MHz inside the window")
     return best
 
 
@@ -121,11 +116,8 @@ def figures(table):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    if not log.is_file():
-        raise PostError(f"missing {log}")
-    table = parse_points(log.read_text(errors="replace"))
+    log, text = spice.run_log(argv)
+    table = parse_points(text)
     print(f"tuning table from {log}")
     for band in range(BANDS):
         row = " ".join(f"{frequency(table, band, tune) / 1e6:7.1f}" for tune in TUNE_POINTS)
@@ -137,6 +129,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except PostError as error:
+    except BenchError as error:
         print(f"vco_post: {error}", file=sys.stderr)
         sys.exit(1)

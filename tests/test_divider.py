@@ -1,29 +1,11 @@
 """Known-answer tests of the divider and realign measurements."""
 
-import pathlib
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import divider  # noqa: E402
-import realign  # noqa: E402
+from benches import divider, realign
 
 CLOCK = 1e-9
-
-
-def square(edges_up, edges_down, stop, step=1e-12, vdd=1.8, edge=40e-12):
-    """A trapezoidal logic waveform from lists of rise and fall times."""
-    time = np.arange(0.0, stop, step)
-    level = np.zeros_like(time)
-    events = sorted([(t, 1) for t in edges_up] + [(t, 0) for t in edges_down])
-    state = 0.0
-    for when, target in events:
-        ramp = np.clip((time - when) / edge + 0.5, 0, 1)
-        level = np.where(time >= when - edge / 2, state + (target - state) * ramp, level)
-        state = float(target)
-    return time, vdd * level
 
 
 def chain(ratios, start=5.3e-9, clock=CLOCK):
@@ -34,35 +16,6 @@ def chain(ratios, start=5.3e-9, clock=CLOCK):
     rises = np.array(rises)
     falls = rises[1:] - 6 * clock
     return rises, falls
-
-
-def test_crossings_direction_and_time():
-    print("crossings: a 1 V/ns ramp up and down crosses 0.9 V at known times")
-    time = np.linspace(0, 4e-9, 4001)
-    voltage = np.interp(time, [0, 1.8e-9, 2.2e-9, 4e-9], [0, 1.8, 1.8, 0])
-    up = divider.crossings(time, voltage, 0.9)
-    down = divider.crossings(time, voltage, 0.9, rising=False)
-    assert up == pytest.approx([0.9e-9], abs=1e-13)
-    assert down == pytest.approx([3.1e-9], abs=1e-13)
-
-
-def test_crossings_rejects_mismatched_arrays():
-    print("crossings: unequal arrays fail")
-    with pytest.raises(divider.BenchError):
-        divider.crossings([0, 1, 2], [0, 1], 0.5)
-
-
-def test_periods_count_clock_edges():
-    print("periods: 16 and 9 clocks between fb edges")
-    clk = np.arange(0, 40) * CLOCK + 0.05e-9
-    fb = np.array([0.3e-9, 16.3e-9, 25.3e-9])
-    assert divider.periods_in_clocks(fb, clk).tolist() == [16, 9]
-
-
-def test_periods_need_two_edges():
-    print("periods: a single fb edge fails")
-    with pytest.raises(divider.BenchError):
-        divider.periods_in_clocks([1e-9], np.arange(10) * CLOCK)
 
 
 def test_ratio_errors_zero_for_right_latency():
@@ -116,38 +69,6 @@ def test_sampled_ratios_outside_run_fail():
     bits = [np.zeros(11)] * 5
     with pytest.raises(divider.BenchError):
         divider.sampled_ratios(time, bits, [2e-9], 0.9)
-
-
-def test_mean_power_known_answers():
-    print("power: 1 mA flat and a 0 to 2 mA ramp at 1.8 V")
-    time = np.linspace(0, 10e-9, 101)
-    assert divider.mean_power(time, np.full(101, 1e-3), 1.8, 2e-9, 6e-9) == pytest.approx(1.8e-3)
-    ramp = time / 10e-9 * 2e-3
-    assert divider.mean_power(time, ramp, 1.8, 0.0, 10e-9) == pytest.approx(1.8e-3)
-    assert divider.mean_power(time, ramp, 1.8, 5e-9, 10e-9) == pytest.approx(1.8 * 1.5e-3)
-
-
-def test_mean_power_window_outside_fails():
-    print("power: a window past the run fails")
-    time = np.linspace(0, 1e-9, 11)
-    with pytest.raises(divider.BenchError):
-        divider.mean_power(time, np.ones(11), 1.8, 0.5e-9, 2e-9)
-
-
-def test_read_table_rejects_missing_and_garbled(tmp_path):
-    print("read table: missing file, wrong columns and text all fail")
-    with pytest.raises(divider.BenchError):
-        divider.read_table(tmp_path / "none.txt", ["a"])
-    good = tmp_path / "good.txt"
-    np.savetxt(good, np.column_stack([np.arange(20), np.arange(20), np.arange(20), np.ones(20)]))
-    time, wave = divider.read_table(good, ["a", "b"])
-    assert wave["b"][3] == 1
-    with pytest.raises(divider.BenchError):
-        divider.read_table(good, ["a"])
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1\n1 x\n" * 10)
-    with pytest.raises(divider.BenchError):
-        divider.read_table(garbled, ["a"])
 
 
 def test_top_rate_unknown_corner_fails():

@@ -55,3 +55,49 @@ def test_environment_needs_the_signoff_variables(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.BenchError):
         spice.environment()
+
+
+def test_environment_defaults_the_process_to_the_corner(monkeypatch, tmp_path):
+    print("a corner without SIGNOFF_PROCESS takes its own name as the process")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text("* netlist\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    settings = spice.environment()
+    assert settings["process"] == "ss" and settings["vdd"] == pytest.approx(1.71)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert spice.environment()["process"] == "ff"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    with pytest.raises(spice.BenchError):
+        spice.environment()
+
+
+def test_run_writes_data_files(tmp_path):
+    print("a data file handed to run is there for the deck to read")
+    deck = "* reads a file\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nshell cat numbers.txt\n.endc\n.end\n"
+    text = spice.run(tmp_path, "reader", deck, files={"numbers.txt": "marker 42\n"})
+    assert "marker 42" in text
+
+
+def test_run_log_reads_the_named_folder(tmp_path, monkeypatch):
+    print("run.log comes from the folder on the command line, else SIGNOFF_DIR; a missing one fails")
+    (tmp_path / "run.log").write_text("point 1 2\n")
+    log, text = spice.run_log(["post", str(tmp_path)])
+    assert log == tmp_path / "run.log" and text == "point 1 2\n"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spice.run_log(["post"])[1] == "point 1 2\n"
+    with pytest.raises(spice.BenchError):
+        spice.run_log(["post", str(tmp_path / "empty")])
+
+
+def test_tagged_lines_need_their_word_count():
+    print("tagged lines come back split; a short or failed one is an error")
+    text = "chatter\npoint 0 0.5 1e9\nnot a point\npoint 1 0.6 2e9\n"
+    found = spice.tagged_lines(text, "point", 4)
+    assert found == [(2, ["point", "0", "0.5", "1e9"]), (4, ["point", "1", "0.6", "2e9"])]
+    with pytest.raises(spice.BenchError):
+        spice.tagged_lines(text + "point 2 failed\n", "point", 4)

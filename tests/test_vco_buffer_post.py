@@ -56,26 +56,26 @@ def test_power_interpolated_between_points():
 def test_failed_point_fails():
     print("checking that a failed point is an error")
     text = log(sweep([0.5] * 7)) + "duty 3 0.85 failed\n"
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.parse_points(text)
 
 
 def test_garbled_point_fails():
     print("checking that a garbled point is an error")
     text = log(sweep([0.5] * 7)).replace("duty 2 0.85 7", "duty 2 0.85 x7", 1)
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.parse_points(text)
 
 
 def test_too_few_points_fails():
     print("checking that a sparse sweep is an error")
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.figures(post.parse_points(log(sweep([0.5, 0.5, 0.5]))))
 
 
 def test_empty_log_fails():
     print("checking that an empty log is an error")
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.parse_points("no points here\n")
 
 

@@ -103,34 +103,34 @@ def test_linearity_worst_band_in_either_position(bent):
 def test_failed_point_fails():
     print("checking that a failed point is an error")
     text = linear_bands(geometric()).replace("point 7 0.85", "point 7 0.85 failed #", 1)
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.parse_points(text)
 
 
 def test_missing_band_fails():
     print("checking that a missing band is an error")
     text = "\n".join(line for line in linear_bands(geometric()).splitlines() if not line.startswith("point 15 "))
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.parse_points(text)
 
 
 def test_missing_vtune_point_fails():
     print("checking that a missing vtune point is an error")
     text = "\n".join(line for line in linear_bands(geometric()).splitlines() if not line.startswith("point 3 1.06 "))
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.parse_points(text)
 
 
 def test_garbled_number_fails():
     print("checking that a garbled number is an error")
     text = linear_bands(geometric()).replace("point 2 0.50 ", "point 2 0.50 x", 1)
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.parse_points(text)
 
 
 def test_no_band_reaching_800_fails():
     print("checking that a range above 800 MHz is an error")
-    with pytest.raises(post.PostError):
+    with pytest.raises(post.BenchError):
         post.figures(post.parse_points(linear_bands([2000.0 / 1.05 ** b for b in range(16)])))
 
 
