@@ -288,7 +288,7 @@ class Loop:
                 break
         return tau
 
-    def _count_event(self, events):
+    def _count_event(self):
         """Divider threshold reached at self.t."""
         delay = self.params["divider_delay_s"]
         if not self.fb_falling_done:
@@ -377,11 +377,11 @@ class Loop:
             t_next = self.queue[0][0] if self.queue else math.inf
             if t_next >= t1:
                 if self._advance(t1):
-                    self._count_event(events)
+                    self._count_event()
                     continue
                 break
             if self._advance(t_next):
-                self._count_event(events)
+                self._count_event()
                 continue
             _, _, kind = heapq.heappop(self.queue)
             self._event(kind, events)
