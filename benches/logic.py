@@ -30,7 +30,7 @@ def parameter_file():
 def run_reset_test(folder):
     """Run the reset test of the logic and return its count of unknown output bits."""
     if not RESET_TEST.is_file():
-        raise RuntimeError(f"no reset test at {RESET_TEST.relative_to(ROOT)}")
+        raise RuntimeError(f"no reset test at {RESET_TEST}")
     result = subprocess.run(
         [sys.executable, str(RESET_TEST), "--build", str(folder)],
         cwd=ROOT,
