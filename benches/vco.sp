@@ -81,29 +81,29 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach tune 0.50 0.55 0.64 0.745 0.85 0.955 1.06 1.15 1.20
     alter vtune_src dc = $tune
     * stop time from a lower bound, step from an upper bound on the frequency
-    let tstop = 16 / $f_lower + 1e-9
+    let tstop = 12 / $f_lower + 1e-9
     let tmax = 1 / (50 * $f_upper)
     tran $&tmax $&tstop 0 $&tmax
     let t_first = -1
     let t_last = -1
     let ring_amps = 1
     let buf_amps = 1
-    meas tran t_first when v(clk_out)=v(mid) rise=5
-    meas tran t_last when v(clk_out)=v(mid) rise=13
+    meas tran t_first when v(clk_out)=v(mid) rise=3
+    meas tran t_last when v(clk_out)=v(mid) rise=9
 
     * retry once with twice the time when the estimate was too fast
     if t_last <= t_first or t_first <= 0
-      let tstop_long = 32 / $f_lower + 2e-9
+      let tstop_long = 24 / $f_lower + 2e-9
       tran $&tmax $&tstop_long 0 $&tmax
       let t_first = -1
       let t_last = -1
-      meas tran t_first when v(clk_out)=v(mid) rise=5
-      meas tran t_last when v(clk_out)=v(mid) rise=13
+      meas tran t_first when v(clk_out)=v(mid) rise=3
+      meas tran t_last when v(clk_out)=v(mid) rise=9
     end
     if t_last > t_first and t_first > 0
       meas tran ring_amps avg i(vring_supply) from=t_first to=t_last
       meas tran buf_amps avg i(vbuf_supply) from=t_first to=t_last
-      let freq = 8 / (t_last - t_first)
+      let freq = 6 / (t_last - t_first)
       let ring_w = -ring_amps * supply
       let buf_w = -buf_amps * supply
       echo "point $band $tune $&freq $&ring_w $&buf_w"
@@ -158,15 +158,15 @@ foreach temp -40 27 125
     alter vband2 dc = $level * $bit2
     alter vband3 dc = $level * $bit3
     alter vfine6 dc = $level
-    let tstop = 16 / $f_lower + 1e-9
+    let tstop = 12 / $f_lower + 1e-9
     let tmax = 1 / (50 * $f_upper)
     tran $&tmax $&tstop 0 $&tmax
     let t_first = -1
     let t_last = -1
-    meas tran t_first when v(clk_out)=v(mid) rise=5
-    meas tran t_last when v(clk_out)=v(mid) rise=13
+    meas tran t_first when v(clk_out)=v(mid) rise=3
+    meas tran t_last when v(clk_out)=v(mid) rise=9
     if t_last > t_first and t_first > 0
-      let freq = 8 / (t_last - t_first)
+      let freq = 6 / (t_last - t_first)
       echo "drift_point $temp $level $&freq"
     else
       echo "drift_point $temp $level failed"
@@ -193,15 +193,15 @@ foreach fine 0 63 64 65 127
   alter vfine4 dc = 1.8 * (floor(code / 16) - 2 * floor(code / 32))
   alter vfine5 dc = 1.8 * (floor(code / 32) - 2 * floor(code / 64))
   alter vfine6 dc = 1.8 * floor(code / 64)
-  let tstop = 16 / $f_lower + 1e-9
+  let tstop = 12 / $f_lower + 1e-9
   let tmax = 1 / (50 * $f_upper)
   tran $&tmax $&tstop 0 $&tmax
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(clk_out)=v(mid) rise=5
-  meas tran t_last when v(clk_out)=v(mid) rise=13
+  meas tran t_first when v(clk_out)=v(mid) rise=3
+  meas tran t_last when v(clk_out)=v(mid) rise=9
   if t_last > t_first and t_first > 0
-    let freq = 8 / (t_last - t_first)
+    let freq = 6 / (t_last - t_first)
     echo "fine_point $fine $&freq"
   else
     echo "fine_point $fine failed"

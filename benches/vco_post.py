@@ -1,5 +1,6 @@
 """Oscillator tuning figures from the vco bench log"""
 
+import math
 import pathlib
 import sys
 
@@ -15,6 +16,10 @@ TAPS = (0.55, 1.15)
 MIDDLE = (0.64, 1.06)
 MEETING_RANGE_HZ = (600e6, 900e6)
 TARGET_HZ = 800e6
+DRIFT_TEMPS = (-40, 27, 125)
+DRIFT_SUPPLIES = (1.71, 1.8, 1.89)
+NOMINAL = (27, 1.8)
+FINE_POINTS = (0, 63, 64, 65, 127)
 
 
 def parse_points(text):
@@ -115,6 +120,64 @@ def figures(table):
     }
 
 
+def parse_tagged(text, tag, keys):
+    """Frequencies from 'TAG KEY... FREQ' lines, keyed by the rounded keys."""
+    table = {}
+    for number, words in spice.tagged_lines(text, tag, keys + 2):
+        try:
+            key = tuple(round(float(word), 4) for word in words[1:-1])
+            freq = float(words[-1])
+        except ValueError as error:
+            raise BenchError(f"line {number}: unparsed point: {' '.join(words)}") from error
+        if not math.isfinite(freq) or freq <= 0:
+            raise BenchError(f"line {number}: non-physical point: {' '.join(words)}")
+        table[key] = freq
+    return table
+
+
+def parse_drift(text):
+    """Held-band frequencies at each temperature and supply, and at each fine code."""
+    drift = parse_tagged(text, "drift_point", 2)
+    fine = parse_tagged(text, "fine_point", 1)
+    held, codes = {}, {}
+    for temp in DRIFT_TEMPS:
+        for supply in DRIFT_SUPPLIES:
+            key = (round(float(temp), 4), round(supply, 4))
+            if key not in drift:
+                raise BenchError(f"no drift point at {temp} C and {supply} V")
+            held[(temp, supply)] = drift[key]
+    for code in FINE_POINTS:
+        if (float(code),) not in fine:
+            raise BenchError(f"no point at fine code {code}")
+        codes[code] = fine[(float(code),)]
+    return held, codes
+
+
+def drift_figures(held, codes):
+    """Drift over temperature and supply, supply pushing and the fine DAC's reach against the drift."""
+    nominal = held[NOMINAL]
+    spread = (max(held.values()) - min(held.values())) / nominal * 100
+    low, high = DRIFT_SUPPLIES[0], DRIFT_SUPPLIES[-1]
+    pushing = max(abs(held[(temp, high)] - held[(temp, low)]) / held[(temp, 1.8)] * 100 * 0.1 / (high - low)
+                  for temp in DRIFT_TEMPS)
+    middle = codes[64]
+    if not codes[0] < middle < codes[127]:
+        raise BenchError("fine codes 0, 64 and 127 do not rise in frequency")
+    if spread <= 0:
+        raise BenchError("no drift measured, so the fine reach has nothing to be judged against")
+    down = (middle - codes[0]) / middle * 100
+    up = (codes[127] - middle) / middle * 100
+    return {
+        "drift_pct": spread,
+        "pushing_pct_per_100mv": pushing,
+        "fine_down_pct": down,
+        "fine_up_pct": up,
+        "fine_reach_down_d": down / spread,
+        "fine_reach_up_d": up / spread,
+        "fine_step_pct": max(abs(codes[65] - middle), abs(middle - codes[63])) / middle * 100,
+    }
+
+
 def main(argv):
     log, text = spice.run_log(argv)
     table = parse_points(text)
@@ -122,7 +185,11 @@ def main(argv):
     for band in range(BANDS):
         row = " ".join(f"{frequency(table, band, tune) / 1e6:7.1f}" for tune in TUNE_POINTS)
         print(f"band {band:2d} MHz: {row}")
-    for name, value in figures(table).items():
+    held, codes = parse_drift(text)
+    for temp in DRIFT_TEMPS:
+        row = " ".join(f"{held[(temp, supply)] / 1e6:7.1f}" for supply in DRIFT_SUPPLIES)
+        print(f"held band at {temp:4d} C, 1.71 / 1.8 / 1.89 V, MHz: {row}")
+    for name, value in {**figures(table), **drift_figures(held, codes)}.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -56,17 +56,17 @@ xprc pr vcas prx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.8
 xpr prx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; reference diode
 xprm nrx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 into the DAC diode
 xprmc nr vcas nrx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; cascode of the copy, as wide for its current as the ring cascode
-xnd nr nr vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 80 DAC units, so one unit is 0.25 uA
+xnd nr nr vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=80 ad=11.74 as=11.74 pd=161.2 ps=161.2 ; 80 unit fingers of 1 um, so one unit is 0.25 uA
 
 * fine DAC, 336 fixed units plus the code
-xdac_base dsum nr vss vss sky130_fd_pr__nfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58 ; 336 units, so code 64 is 400 units and the reach is 16 % of the fixed share
-xdac0 dac0 nr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 unit
-xdac1 dac1 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 units
-xdac2 dac2 nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 units
-xdac3 dac3 nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 units
-xdac4 dac4 nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 units
-xdac5 dac5 nr vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 32 units
-xdac6 dac6 nr vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 64 units
+xdac_base dsum nr vss vss sky130_fd_pr__nfet_01v8 w=336 l=2 nf=336 ad=48.87 as=48.87 pd=673.2 ps=673.2 ; 336 units, so code 64 is 400 units and the reach is 16 % of the fixed share
+xdac0 dac0 nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 ; 1 unit, and every unit is one 1 um finger, because 0.5 um units gave the top bit five times its share of a step
+xdac1 dac1 nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.435 as=0.435 pd=5.16 ps=5.16 ; 2 units
+xdac2 dac2 nr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.725 as=0.725 pd=9.16 ps=9.16 ; 4 units
+xdac3 dac3 nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.305 as=1.305 pd=17.16 ps=17.16 ; 8 units
+xdac4 dac4 nr vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=2.465 as=2.465 pd=33.16 ps=33.16 ; 16 units
+xdac5 dac5 nr vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=32 ad=4.785 as=4.785 pd=65.16 ps=65.16 ; 32 units
+xdac6 dac6 nr vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=64 ad=9.425 as=9.425 pd=129.2 ps=129.2 ; 64 units
 xsw0 dsum fine0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switches only carry the branch current
 xsw1 dsum fine1 dac1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xsw2 dsum fine2 dac2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
@@ -82,6 +82,16 @@ xpfc pfd vcas pfx vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.
 xpfd pfx pfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.775 pd=494.88 ps=509.91 ; same density as the header, 1:9
 xrflt pfd pfg vss sky130_fd_pr__res_high_po w=0.35 l=60 ; about 60 kOhm
 xcflt pfg vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; with the header gates about 45 pF, so a corner near 60 kHz, referred to vdd so the gate follows supply steps
+
+* filter bypass for the first 1.4 us after en rises
+* The filter alone would take about 13 us to bring the frequency within 1 %, longer than the bias wait before band search.
+xrdel en den vss sky130_fd_pr__res_high_po w=0.35 l=400 ; about 400 kOhm
+xcdel den vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF, 2 us with xrdel
+xdin_p denb den vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+xdin_n denb den vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xdout_p dsw denb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+xdout_n dsw denb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xbypass pfd dsw pfg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kOhm against xrflt, small so its charge moves pfg by well under 1 mV
 xphf_a ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header, 9 times xpfd in all, long against drain-voltage pull and wide to saturate near 0.15 V, split because the model bins stop below 1000 um
 xphf_b ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
 xphf_c ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
@@ -92,7 +102,7 @@ xphf_g ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=8
 xphf_h ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
 
 * voltage-to-current converter for vtune
-xnt vd vtune st vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt keeps it on at 0.5 V, long for low flicker noise
+xnt vd vtune st vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; lvt keeps it on at 0.5 V, long for low flicker noise
 xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=21 ; sets the tuning share of the ring current
 xpdtc pdt vcas ptx vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=13.775 pd=85.8 ps=101.16 ; copies the header's drain voltage onto xpdt
 xpdt ptx pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=8 ad=17.4 as=19.575 pd=124.64 ps=139.68 ; lvt at low overdrive
@@ -145,6 +155,9 @@ cw_dsum dsum vss 10f
 cw_pfx pfx vss 5f
 cw_ptx ptx vss 5f
 cw_pfd pfd vss 5f
+cw_den den vss 3f
+cw_denb denb vss 1f
+cw_dsw dsw vss 2f
 cw_pfg pfg vss 10f
 cw_xcflt_bottom vdd vss 1.47p
 cw_vd vd vss 2f

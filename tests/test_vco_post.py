@@ -27,6 +27,21 @@ def linear_bands(bottoms_mhz, gain=0.25, watts=lambda tune: 1e-3 + 1e-3 * tune):
     return "\n".join(lines) + "\n"
 
 
+def drift_lines(held=None, codes=None):
+    """Held-band points (MHz by temperature and supply) and fine points (MHz by code)."""
+    held = held or {(temp, supply): 800.0 for temp in (-40, 27, 125) for supply in ("1.71", "1.8", "1.89")}
+    codes = codes or {0: 720.0, 63: 799.0, 64: 800.0, 65: 801.0, 127: 880.0}
+    lines = [f"drift_point {temp} {supply} {freq * 1e6:.9e}" for (temp, supply), freq in held.items()]
+    lines += [f"fine_point {code} {freq * 1e6:.9e}" for code, freq in codes.items()]
+    return "\n".join(lines) + "\n"
+
+
+def held_table(cold=(800.0, 800.0, 800.0), room=(800.0, 800.0, 800.0), hot=(800.0, 800.0, 800.0)):
+    supplies = ("1.71", "1.8", "1.89")
+    return {(temp, supply): freq for temp, row in zip((-40, 27, 125), (cold, room, hot))
+            for supply, freq in zip(supplies, row)}
+
+
 def geometric(top_mhz=1500.0, ratio=1.1):
     return [top_mhz / ratio ** band for band in range(16)]
 
@@ -142,8 +157,73 @@ def test_missing_log_exits_nonzero(tmp_path):
 
 def test_script_prints_figures(tmp_path):
     print("checking the script end to end")
-    (tmp_path / "run.log").write_text("ngspice chatter\n" + linear_bands(geometric()))
+    (tmp_path / "run.log").write_text("ngspice chatter\n" + linear_bands(geometric()) + drift_lines(
+        held_table(cold=(790.0, 792.0, 794.0), hot=(808.0, 810.0, 812.0))))
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "fmin_mhz = " in result.stdout
     assert "overlap_min_pct = " in result.stdout
+    assert "drift_pct = 2.75" in result.stdout
+    assert "fine_reach_up_d = " in result.stdout
+
+
+def drift_of(held, codes=None):
+    return post.drift_figures(*post.parse_drift(drift_lines(held, codes)))
+
+
+def test_drift_known_answer():
+    print("checking drift, pushing and fine reach on a known table")
+    values = drift_of(held_table(cold=(780.0, 784.0, 788.0), hot=(812.0, 816.0, 820.0)))
+    # 780 to 820 MHz against 800 MHz at 27 C and 1.8 V
+    assert values["drift_pct"] == pytest.approx(5.0)
+    # 8 MHz over 180 mV at 784 MHz, per 100 mV
+    assert values["pushing_pct_per_100mv"] == pytest.approx(8 / 784 * 100 / 1.8)
+    assert values["fine_down_pct"] == pytest.approx(10.0)
+    assert values["fine_up_pct"] == pytest.approx(10.0)
+    assert values["fine_reach_down_d"] == pytest.approx(2.0)
+    assert values["fine_step_pct"] == pytest.approx(0.125)
+
+
+@pytest.mark.parametrize("where", ["cold", "hot"])
+def test_pushing_worst_temperature_in_either_position(where):
+    print(f"checking that the steepest supply slope is found when it is {where}")
+    steep, flat = (796.0, 800.0, 804.0), (799.0, 800.0, 801.0)
+    held = held_table(cold=steep, hot=flat) if where == "cold" else held_table(cold=flat, hot=steep)
+    values = drift_of(held)
+    assert values["pushing_pct_per_100mv"] == pytest.approx(8 / 800 * 100 / 1.8)
+    assert values["drift_pct"] == pytest.approx(1.0)
+
+
+def test_falling_supply_slope_counts_as_pushing():
+    values = drift_of(held_table(room=(808.0, 800.0, 792.0)))
+    assert values["pushing_pct_per_100mv"] == pytest.approx(16 / 800 * 100 / 1.8)
+
+
+def test_reversed_fine_dac_fails():
+    print("checking that a fine DAC running the wrong way is an error")
+    with pytest.raises(post.BenchError):
+        drift_of(held_table(hot=(810.0, 810.0, 810.0)), {0: 880.0, 63: 801.0, 64: 800.0, 65: 799.0, 127: 720.0})
+
+
+def test_missing_drift_point_fails():
+    text = "\n".join(line for line in drift_lines().splitlines() if not line.startswith("drift_point 125 1.89"))
+    with pytest.raises(post.BenchError):
+        post.parse_drift(text)
+
+
+def test_missing_fine_point_fails():
+    text = "\n".join(line for line in drift_lines().splitlines() if not line.startswith("fine_point 127"))
+    with pytest.raises(post.BenchError):
+        post.parse_drift(text)
+
+
+def test_failed_drift_point_fails():
+    text = drift_lines().replace("drift_point -40 1.71 ", "drift_point -40 1.71 failed #", 1)
+    with pytest.raises(post.BenchError):
+        post.parse_drift(text)
+
+
+def test_flat_drift_fails():
+    print("checking that a table with no drift cannot judge the reach")
+    with pytest.raises(post.BenchError):
+        drift_of(held_table())
