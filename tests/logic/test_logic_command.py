@@ -2,7 +2,6 @@
 
 import importlib.util
 import json
-import sys
 from pathlib import Path
 
 import pytest
@@ -72,4 +71,3 @@ def test_generated_parameters_come_first(tmp_path, monkeypatch):
     generated.write_text(json.dumps(table)[:-20])
     with pytest.raises(params.ParameterError):
         bench.parameter_file()
-    sys.modules.pop("logic_command", None)
