@@ -1,7 +1,14 @@
+import pathlib
+import sys
+
 import numpy as np
 import pytest
 
-from model import linear
+# Put the project root ahead of benches/, whose model.py would shadow the model package
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import linear  # noqa: E402
 
 
 def network(r1, c1, c2, r3, c3):
@@ -70,3 +77,99 @@ def test_phase_margin_fails_with_no_crossover():
     f = linear.frequency_grid(1e3, 1e6)
     with pytest.raises(ValueError):
         linear.phase_margin(f, 1e-3 * np.ones_like(f))
+
+
+SS_RESISTOR = 1.206
+SS_MIM = 1.115
+
+
+def slow_corner_network(c3):
+    """The plan's filter at the slow corner's sheet values."""
+    return {"r1": 27e3 * SS_RESISTOR, "c1": 53e-12 * SS_MIM, "c2": 1.5e-12 * SS_MIM,
+            "r3": 20e3 * SS_RESISTOR, "c3": c3 * SS_MIM}
+
+
+def gain_at_slow_corner(excess):
+    """Pump current for the nominal crossover times the excess, with Icp R1 held at ss."""
+    kvco, n = 200e6, 16
+    icp = linear.pump_current_for(0.64e6, 27e3, kvco, n) * excess / SS_RESISTOR
+    return icp, kvco, n
+
+
+def test_margin_at_slow_corner_with_the_top_code():
+    print("slow corner, C3 = C2/5, 30 % excess gain: 61 deg")
+    icp, kvco, n = gain_at_slow_corner(1.3)
+    figures = linear.loop_figures(icp, kvco, n, slow_corner_network(0.3e-12))
+    assert figures["pm_deg"] == pytest.approx(61.0, abs=1.0)
+
+
+def test_margin_falls_with_a_heavy_third_pole():
+    print("slow corner, C3 = C2/2, 30 % excess gain: about 55 deg")
+    icp, kvco, n = gain_at_slow_corner(1.3)
+    heavy = linear.loop_figures(icp, kvco, n, slow_corner_network(0.75e-12))
+    light = linear.loop_figures(icp, kvco, n, slow_corner_network(0.3e-12))
+    assert heavy["pm_deg"] == pytest.approx(54.7, abs=1.5)
+    assert light["pm_deg"] - heavy["pm_deg"] > 5
+
+
+def test_margin_includes_the_sampling_delay():
+    print("the same loop without the half-period delay reads about 2.8 deg more")
+    icp, kvco, n = gain_at_slow_corner(1.3)
+    network = slow_corner_network(0.3e-12)
+    f = linear.frequency_grid()
+    z = lambda s: linear.filter_impedance(s, *(network[k] for k in linear.FILTER_KEYS))  # noqa: E731
+    crossover, with_delay = linear.phase_margin(f, linear.open_loop(f, icp, kvco, n, z))
+    _, without = linear.phase_margin(f, linear.open_loop(f, icp, kvco, n, z, sampling_delay=False))
+    assert without - with_delay == pytest.approx(360 * crossover * 0.5 / 50e6, rel=0.05)
+
+
+def plan_network(scale=1.0):
+    return {"r1": 27e3 * 1.2 * scale, "c1": 53e-12 * 1.1, "c2": 1.5e-12 * 1.1, "r3": 20e3 * 1.2, "c3": 0.45e-12}
+
+
+def network_data(network, f):
+    s = 2j * np.pi * f
+    values = [network[k] for k in linear.FILTER_KEYS]
+    return linear.vctrl_impedance(s, *values), linear.filter_impedance(s, *values)
+
+
+def test_fit_recovers_every_element():
+    print("fit of a known network away from the starting sizes")
+    f = np.logspace(4, 8, 161)
+    truth = plan_network()
+    fitted, misfit = linear.fit_filter(f, *network_data(truth, f))
+    for key in linear.FILTER_KEYS:
+        assert fitted[key] == pytest.approx(truth[key], rel=1e-3)
+    assert misfit < 1e-3
+
+
+def test_fit_tells_r1_from_r3():
+    print("R1 doubled moves R1 alone")
+    f = np.logspace(4, 8, 161)
+    fitted, _ = linear.fit_filter(f, *network_data(plan_network(scale=2.0), f))
+    assert fitted["r1"] == pytest.approx(2 * plan_network()["r1"], rel=1e-3)
+    assert fitted["r3"] == pytest.approx(plan_network()["r3"], rel=1e-3)
+
+
+def test_fit_refuses_another_topology():
+    print("a resistor across a capacitor has no integrator and is no type-II filter")
+    f = np.logspace(4, 8, 161)
+    s = 2j * np.pi * f
+    z = 1 / (1 / 100e3 + s * 55e-12)
+    with pytest.raises(ValueError):
+        linear.fit_filter(f, z, z / (1 + s * 1e-9))
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "zero"])
+def test_fit_refuses_garbled_data(damage):
+    print(f"garbled filter data ({damage}) must fail")
+    f = np.logspace(4, 8, 161)
+    z_vctrl, z_vtune = network_data(plan_network(), f)
+    if damage == "nan":
+        z_vtune[40] = np.nan
+    elif damage == "short":
+        f, z_vctrl, z_vtune = f[:5], z_vctrl[:5], z_vtune[:5]
+    else:
+        z_vctrl[3] = 0
+    with pytest.raises(ValueError):
+        linear.fit_filter(f, z_vctrl, z_vtune)

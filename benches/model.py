@@ -1,0 +1,921 @@
+#!/usr/bin/env python3
+"""Phase-domain model bench"""
+
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+from model import linear, spur, trim  # noqa: E402
+
+REF_HZ = 50e6
+TARGETS = {600e6: 12, 800e6: 16, 900e6: 18}
+SPUR_TARGET_HZ = 800e6
+VTUNE_POINTS = (0.50, 0.64, 0.78, 0.92, 1.06, 1.20)
+WINDOW_MIDDLE_V = 0.85
+FINE_CODES = (0, 32, 64, 96, 127)
+FINE_MIDDLE = 64
+FINE_BAND = 8
+BANDS = 16
+CODES = 8
+PUMP_POINTS = (0.50, 0.85, 1.20)
+WINDOW_BOUNDS_NS = (2.5, 5.0, 7.5, 10.0)
+SPUR_OFFSETS = (-100e-12, 0.0, 100e-12)
+SPUR_CYCLES = 8
+DIVIDER_PERIODS_PS = (1250.0, 1750.0)
+DIVIDER_RATIO = 8
+DIVIDER_EDGES = 3
+WINDOW_BRACKET = 1.5e-9
+WINDOW_STEPS = 6
+VMON_FRACTIONS = (0.65 / 1.8, 1.05 / 1.8)
+FIRST_EDGE = 5e-9
+EDGE = 80e-12
+SOURCE_OHMS = "10k"
+
+DIODE_LOADS = {
+    "ib_vco": "xdl_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "ib_cp": "xdl_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "ib_wd": "xdl_wd ib_wd ib_wd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "icp_ref": "xdl_icp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "iwd_ref": "xdl_iwd iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+}
+
+GATE_LOAD = """
+.subckt model_gate_load a vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw y vss 1f
+.ends model_gate_load
+"""
+
+# Divider clock input as a gate load, as in the oscillator bench
+CLOCK_LOAD = """
+xclk_load_p clk_load clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclk_load_n clk_load clk_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cclk_wire clk_div 0 5f
+cclk_out clk_out 0 200f
+"""
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def sources(levels, vdd):
+    """Static logic inputs, each behind a source resistance; levels are 0 or 1."""
+    lines = []
+    for net, level in levels.items():
+        lines.append(f"v_{net} {net}_src 0 {vdd * level:.4g}")
+        lines.append(f"r_{net} {net}_src {net} {SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
+def alter_bits(prefix, value, width, vdd):
+    return "\n".join(f"alter v_{prefix}{k} dc = {vdd * bit:.4g}" for k, bit in enumerate(bits(value, width)))
+
+
+def head(title, settings, extra="", method="trap"):
+    return (f"* {title}\n.include {settings['header']}\n.include {settings['netlist']}\n"
+            f"{GATE_LOAD}\n.options method={method} {extra}\nvsup vdd 0 {settings['vdd']}\n")
+
+
+def subckt_ports(netlist_text, name):
+    """Port list of a subcircuit in the netlist, or None when it is absent."""
+    lines = netlist_text.splitlines()
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for following in lines[k + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    return None
+
+
+def vco_instance(name, vtune, has_fine, outp="outp", outn="outn"):
+    fine = " ".join(f"fine{k}" for k in range(7)) + " " if has_fine else ""
+    return f"{name} {vtune} ib_vco en b0 b1 b2 b3 {fine}{outp} {outn} vdd 0 vco"
+
+
+def bias_block(used):
+    """Bias block with diode loads on the outputs that no block of the deck takes."""
+    lines = ["xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd 0 bias"]
+    lines += [load for net, load in DIODE_LOADS.items() if net not in used]
+    return "\n".join(lines)
+
+
+# Oscillator tuning tables
+
+def tuning_deck(settings, has_fine):
+    vdd = settings["vdd"]
+    levels = {"en": 1}
+    levels.update({f"b{k}": 0 for k in range(4)})
+    if has_fine:
+        levels.update({f"fine{k}": bit for k, bit in enumerate(bits(FINE_MIDDLE, 7))})
+    half = vdd / 2
+    control = ["set f_low = 0.5e9", "set f_up = 2.5e9"]
+
+    def point(label):
+        # Measure six periods after the ring has started; retry once with three times the time
+        return f"""
+let tstop = 12 / $f_low + 1e-9
+let tmax = 1 / (50 * $f_up)
+tran $&tmax $&tstop 0 $&tmax
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(clk_out)={half:.4g} rise=4
+meas tran t_last when v(clk_out)={half:.4g} rise=10
+if t_last <= t_first or t_first <= 0
+  let tstop = 36 / $f_low + 3e-9
+  let tmax = 1 / (50 * $f_up)
+  tran $&tmax $&tstop 0 $&tmax
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(clk_out)={half:.4g} rise=4
+  meas tran t_last when v(clk_out)={half:.4g} rise=10
+end
+if t_last > t_first and t_first > 0
+  let freq = 6 / (t_last - t_first)
+  echo "{label} $&freq"
+  let f_next = 1.3 * freq
+  set f_up = "$&f_next"
+  set f_here = "$&freq"
+else
+  echo "{label} failed"
+end
+destroy all"""
+
+    for band in range(BANDS):
+        control.append(alter_bits("b", band, 4, vdd))
+        for k, vtune in enumerate(VTUNE_POINTS):
+            control.append(f"alter vt dc = {vtune}")
+            control.append(point(f"tune {band} {vtune}"))
+            if k == 0:
+                control.append("set f_band = \"$f_here\"")
+                control.append("set f_low = \"$f_here\"")
+        # Start the next, slower band below this band's lowest frequency
+        control.append("let f_next_low = 0.75 * $f_band")
+        control.append("let f_next_up = 1.1 * $f_band")
+        control.append("set f_low = \"$&f_next_low\"")
+        control.append("set f_up = \"$&f_next_up\"")
+
+    if has_fine:
+        control.append(alter_bits("b", FINE_BAND, 4, vdd))
+        control.append(f"alter vt dc = {WINDOW_MIDDLE_V}")
+        control.append("set f_low = 0.3e9")
+        control.append("set f_up = 2.5e9")
+        for code in FINE_CODES:
+            control.append(alter_bits("fine", code, 7, vdd))
+            control.append(point(f"fine {code}"))
+            control.append("set f_up = 2.5e9")
+
+    return head("oscillator tuning tables", settings) + f"""
+{sources(levels, vdd)}
+vt vt_src 0 {WINDOW_MIDDLE_V}
+rt vt_src vtune 20k
+{bias_block({"ib_vco"})}
+{vco_instance("xvco", "vtune", has_fine)}
+xbuf outp outn clk_div clk_out vdd 0 vcobuf
+{CLOCK_LOAD}
+.ic v(outp)=0 v(outn)={vdd}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def parse_tuning(log_text, has_fine):
+    """Frequency table [band][vtune point] and the fine scale from the tuning log."""
+    table = np.full((BANDS, len(VTUNE_POINTS)), np.nan)
+    fine = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("tune", "fine"):
+            continue
+        if words[-1] == "failed":
+            raise ModelError(f"the oscillator gave no frequency at: {line.strip()}")
+        try:
+            if words[0] == "tune" and len(words) == 4:
+                band, column = int(words[1]), VTUNE_POINTS.index(round(float(words[2]), 3))
+                table[band, column] = float(words[3])
+            elif words[0] == "fine" and len(words) == 3:
+                fine[int(words[1])] = float(words[2])
+            else:
+                raise ValueError("wrong field count")
+        except (ValueError, IndexError) as error:
+            raise ModelError(f"unparsed tuning line '{line.strip()}': {error}") from error
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        missing = [(b, VTUNE_POINTS[v]) for b, v in zip(*np.nonzero(~np.isfinite(table)))]
+        raise ModelError(f"tuning points missing: {missing[:6]}")
+    if np.any(np.diff(table, axis=1) <= 0):
+        raise ModelError("a band does not tune upward with vtune")
+    if has_fine and sorted(fine) != sorted(FINE_CODES):
+        raise ModelError(f"fine codes measured {sorted(fine)}, expected {list(FINE_CODES)}")
+    return table, fine
+
+
+# Pump, filter, taps and drift monitor
+
+def static_deck(settings, has_fine, has_vmon):
+    vdd = settings["vdd"]
+    levels = {"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
+              "fa0": 0, "fa1": 0, "fh0": 0, "fh1": 0}
+    levels.update({f"cp{k}": 0 for k in range(3)})
+    levels.update({f"b{k}": bit for k, bit in enumerate(bits(FINE_BAND, 4))})
+    if has_fine:
+        levels.update({f"fine{k}": bit for k, bit in enumerate(bits(FINE_MIDDLE, 7))})
+    control = []
+
+    # Pump current of each code on each side, at three control voltages
+    for code in range(CODES):
+        control.append(alter_bits("cp", code, 3, vdd))
+        for level in PUMP_POINTS:
+            control.append(f"""alter vheld dc = {level}
+alter v_up dc = {vdd}
+alter v_upb dc = 0
+alter v_dn dc = 0
+alter v_dnb dc = {vdd}
+op
+let source_a = i(vheld)
+set source_text = "$&source_a"
+alter v_up dc = 0
+alter v_upb dc = {vdd}
+alter v_dn dc = {vdd}
+alter v_dnb dc = 0
+op
+let sink_a = -i(vheld)
+echo "pump {code} {level} $source_text $&sink_a"
+destroy all""")
+    control.append(f"alter v_dn dc = 0\nalter v_dnb dc = {vdd}\nalter v_hold dc = {vdd}")
+
+    # Leakage into vctrl with hold, pump and filter switches off
+    for level in PUMP_POINTS:
+        control.append(f"alter vheld dc = {level}\nop\nlet leak_a = i(vheld)\n"
+                       f"echo \"leak {level} $&leak_a\"\ndestroy all")
+    control.append("alter v_hold dc = 0")
+
+    # Force taps
+    for tap in (1, 2, 3):
+        control.append(alter_bits("fa", tap, 2, vdd))
+        control.append(f"op\nlet tap_v = v(vctrl)\necho \"tap {tap} $&tap_v\"\ndestroy all")
+    control.append(alter_bits("fa", 0, 2, vdd))
+
+    # Filter impedance at vctrl and transimpedance to vtune, oscillator attached
+    control.append("ac dec 40 10k 100meg\nwrdata model_filter.txt v(vctrl) v(vtune)\ndestroy all")
+
+    vmon = ""
+    if has_vmon:
+        vmon = "vmon_in vmon_in 0 0.85\nxvmon vmon_in en vlow vhigh vdd 0 vmon\n" \
+               "xvlow_load vlow vdd 0 model_gate_load\nxvhigh_load vhigh vdd 0 model_gate_load"
+        control.append(f"""dc vmon_in 0.3 1.5 1m
+wrdata model_vmon_up.txt v(vlow) v(vhigh)
+destroy all
+dc vmon_in 1.5 0.3 -1m
+wrdata model_vmon_down.txt v(vlow) v(vhigh)
+destroy all""")
+
+    return head("pump, filter and taps", settings) + f"""
+{sources(levels, vdd)}
+{bias_block({"ib_cp", "icp_ref", "ib_vco"})}
+xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp
+vheld vheld 0 0.85
+xlpf_held vheld vtune_held fh0 fh1 vdd 0 lpf
+vbias vbias 0 {WINDOW_MIDDLE_V}
+rbias vbias vctrl 1e9
+iac 0 vctrl dc 0 ac 1
+xlpf vctrl vtune fa0 fa1 vdd 0 lpf
+{vco_instance("xvco", "vtune", has_fine)}
+xoutp_load outp vdd 0 model_gate_load
+xoutn_load outn vdd 0 model_gate_load
+{vmon}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def parse_static(log_text):
+    pump, leak, taps = {}, {}, {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("pump", "leak", "tap"):
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise ModelError(f"unparsed line '{line.strip()}'") from error
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"non-number in '{line.strip()}'")
+        if words[0] == "pump" and len(values) == 4:
+            pump[(int(values[0]), round(values[1], 3))] = (values[2], values[3])
+        elif words[0] == "leak" and len(values) == 2:
+            leak[round(values[0], 3)] = values[1]
+        elif words[0] == "tap" and len(values) == 2:
+            taps[int(values[0])] = values[1]
+        else:
+            raise ModelError(f"wrong field count in '{line.strip()}'")
+    wanted = {(code, level) for code in range(CODES) for level in PUMP_POINTS}
+    if set(pump) != wanted:
+        raise ModelError(f"pump points missing: {sorted(wanted - set(pump))}")
+    if set(leak) != set(PUMP_POINTS):
+        raise ModelError(f"leakage points found {sorted(leak)}")
+    if sorted(taps) != [1, 2, 3]:
+        raise ModelError(f"taps found {sorted(taps)}")
+    for (code, level), (source, sink) in pump.items():
+        if source <= 0 or sink <= 0:
+            raise ModelError(f"code {code} at {level} V: a pump side has the wrong sign")
+    if not taps[1] < taps[2] < taps[3]:
+        raise ModelError(f"taps out of order: {taps}")
+    return pump, leak, [taps[1], taps[2], taps[3]]
+
+
+def read_ac(path):
+    """Frequency and complex v(vctrl), v(vtune) from an ngspice wrdata of an AC run."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 6 or data.shape[0] < 10:
+        raise ModelError(f"{path} has shape {data.shape}, expected 6 columns")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path} holds non-numbers")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+
+
+def vmon_thresholds(folder):
+    """Rising and falling trip points of vlow and vhigh, averaged over the hysteresis."""
+    result = {}
+    for index, name in ((1, "low_v"), (3, "high_v")):
+        trips = []
+        for direction in ("up", "down"):
+            data = np.loadtxt(folder / f"model_vmon_{direction}.txt", ndmin=2)
+            if data.shape[1] != 4:
+                raise ModelError(f"model_vmon_{direction}.txt has {data.shape[1]} columns")
+            level, output = data[:, 0], data[:, index]
+            middle = 0.5 * (output.max() + output.min())
+            if output.max() - output.min() < 0.5:
+                raise ModelError(f"vmon {name} never switches")
+            changes = np.nonzero(np.diff(np.sign(output - middle)) != 0)[0]
+            if changes.size != 1:
+                raise ModelError(f"vmon {name} switches {changes.size} times sweeping {direction}")
+            trips.append(float(level[changes[0]]))
+        result[name] = float(np.mean(trips))
+    return result
+
+
+# Window bound, divider delay, bias settling and force
+
+def window_deck(settings):
+    """Bound of each code: a long pulse gives an upper bound, then bisection on the pulse width."""
+    vdd = settings["vdd"]
+    levels = {"en": 1, "dn": 0}
+    control = ["op", "destroy all"]
+    control += [f"let {name} = {value}" for name, value in
+                (("high", 0), ("low", 0), ("low_start", 0), ("middle", 0), ("level", -1),
+                 ("step", 0), ("stop", 0))]
+    for code, nominal in enumerate(WINDOW_BOUNDS_NS):
+        long_pulse = 2.2 * nominal * 1e-9
+        control.append(f"""alterparam wd0_level = {vdd * (code & 1)}
+alterparam wd1_level = {vdd * (code >> 1)}
+alterparam width = {long_pulse:.4g}
+reset
+tran 20p {FIRST_EDGE + long_pulse + 2e-9:.4g}
+meas tran t_in when v(up)={vdd / 2:.4g} rise=1
+meas tran t_late when v(late)={vdd / 2:.4g} rise=1 td=4.5n
+let high = t_late - t_in
+destroy all
+let low = high - {WINDOW_BRACKET:.4g}
+let low_start = low
+let step = 0
+while step < {WINDOW_STEPS}
+  let middle = (low + high) / 2
+  alterparam width = $&middle
+  reset
+  let stop = {FIRST_EDGE + 6e-9:.4g} + middle
+  tran 20p $&stop
+  let level = v(late)[length(time) - 1]
+  destroy all
+  if level > {vdd / 2:.4g}
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+if low > low_start and high > low
+  echo "bound {code} $&low $&high"
+else
+  echo "bound {code} failed"
+end""")
+
+    return head("window bound", settings) + f"""
+.param width=5n wd0_level=0 wd1_level=0
+{sources(levels, vdd)}
+v_wd0 wd0_src 0 {{wd0_level}}
+r_wd0 wd0_src wd0 {SOURCE_OHMS}
+v_wd1 wd1_src 0 {{wd1_level}}
+r_wd1 wd1_src wd1 {SOURCE_OHMS}
+{bias_block({"ib_wd", "iwd_ref"})}
+vup up_src 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {{width}} 100n)
+rup up_src up 2k
+vclr clr_src 0 pwl(0 0 1n 0 1.08n {vdd} 3n {vdd} 3.08n 0)
+rclr clr_src late_clr 2k
+xwindow up dn late_clr wd0 wd1 iwd_ref ib_wd late vdd 0 window
+xlate_load late vdd 0 model_gate_load
+cw_up up 0 4f
+cw_dn dn 0 4f
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def divider_deck(settings):
+    vdd = settings["vdd"]
+    levels = {"ref": 0, "realign": 0}
+    levels.update({f"n{k}": bit for k, bit in enumerate(bits(DIVIDER_RATIO, 5))})
+    control = []
+    for period in DIVIDER_PERIODS_PS:
+        control.append(f"""alterparam clk_period = {period * 1e-12:.6g}
+reset
+tran 5p {(DIVIDER_EDGES + 1) * DIVIDER_RATIO * period * 1e-12:.4g} 0 {period / 40 * 1e-12:.4g}
+wrdata model_divider_{int(period)}.txt v(clk) v(fb)
+destroy all""")
+    return head("divider delay", settings) + f"""
+.param clk_period=1.25n
+{sources(levels, vdd)}
+vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p {{clk_period / 2 - 50e-12}} {{clk_period}})
+rclk clk_src clk_in 2k
+xclk1n clk_mid clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk1p clk_mid clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclk2n clk clk_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclk2p clk clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdivider clk ref realign n0 n1 n2 n3 n4 fb vdd 0 divider
+xfb_load1 fb vdd 0 model_gate_load
+xfb_load2 fb vdd 0 model_gate_load
+xfb_load3 fb vdd 0 model_gate_load
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def parse_bounds(log_text):
+    """Bound of each code, the middle of the last bisection step."""
+    bounds = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "bound":
+            continue
+        if words[-1] == "failed" or len(words) != 4:
+            raise ModelError(f"window bound not measured: {line.strip()}")
+        low, high = float(words[2]), float(words[3])
+        if not 0 < low < high:
+            raise ModelError(f"window bound bracket out of order: {line.strip()}")
+        bounds[int(words[1])] = 0.5 * (low + high)
+    if sorted(bounds) != list(range(4)):
+        raise ModelError(f"window bounds found for codes {sorted(bounds)}")
+    return [bounds[code] for code in range(4)]
+
+
+def rising(time, voltage, level):
+    below = voltage < level
+    k = np.nonzero(below[:-1] & ~below[1:])[0]
+    return time[k] + (level - voltage[k]) * (time[k + 1] - time[k]) / (voltage[k + 1] - voltage[k])
+
+
+def read_waves(path, count):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 * count or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path} has shape {data.shape} or non-numbers, expected {2 * count} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def clock_to_output(clock_edges, output_edges, skip=1):
+    """Delay of each output edge after the latest clock edge before it, median of the steady ones."""
+    delays = []
+    for edge in output_edges[skip:]:
+        before = clock_edges[clock_edges < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if len(delays) < 2:
+        raise ModelError("too few divider output edges")
+    return float(np.median(delays))
+
+
+def resolve_delay(phases, periods, most=2, tolerance=50e-12):
+    """Delay consistent with its remainders at two clock periods, the smallest that agrees."""
+    (phase_a, phase_b), (period_a, period_b) = phases, periods
+    best = None
+    for whole_a in range(most):
+        for whole_b in range(most):
+            delay_a = phase_a + whole_a * period_a
+            delay_b = phase_b + whole_b * period_b
+            error = abs(delay_a - delay_b)
+            if best is None or error < best[0] - 1e-12:
+                best = (error, 0.5 * (delay_a + delay_b))
+    if best[0] > tolerance:
+        raise ModelError(f"the divider delay does not agree at the two clock rates ({best[0] * 1e12:.0f} ps)")
+    return best[1]
+
+
+def settle_deck(settings):
+    vdd = settings["vdd"]
+    step = 0.2e-6
+    # Gear integration, because trapezoidal steps ring on the meter currents after the start-up edge
+    return head("bias start-up and force settling", settings, method="gear") + f"""
+ven en_src 0 pwl(0 0 {step} 0 {step + 100e-12} {vdd})
+ren en_src en 10k
+xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd 0 bias
+vm_vco ib_vco m_vco 0
+vm_cp ib_cp m_cp 0
+vm_wd ib_wd m_wd 0
+vm_icp icp_ref m_icp 0
+vm_iwd iwd_ref m_iwd 0
+xdl_vco m_vco m_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl_cp m_cp m_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl_wd m_wd m_wd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl_icp m_icp m_icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl_iwd m_iwd m_iwd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vf0 f0_src 0 {vdd}
+rf0 f0_src force0 2k
+vf1 f1_src 0 pwl(0 0 {step} 0 {step + 100e-12} {vdd})
+rf1 f1_src force1 2k
+xlpf vctrl vtune force0 force1 vdd 0 lpf
+xvtune_load 0 vtune 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.control
+tran 2n 4u 0 2n
+wrdata model_settle.txt v(en) i(vm_vco) i(vm_cp) i(vm_wd) i(vm_icp) i(vm_iwd) v(force1) v(vctrl) v(xlpf.nc1)
+.endc
+.end
+"""
+
+
+def settle_time(time, signal, start, band, final_window=0.5e-6):
+    """Time after start at which the signal enters and stays within band of its final value."""
+    final = np.mean(signal[time >= time[-1] - final_window])
+    outside = np.abs(signal - final) > band
+    if outside[-1]:
+        raise ModelError("a signal is still moving at the end of the settling run")
+    last = np.nonzero(outside & (time > start))[0]
+    return (time[last[-1] + 1] - start if last.size else 0.0), final
+
+
+def settle_figures(path, vdd):
+    time, (en, *rest) = read_waves(path, 9)
+    currents, force, vctrl, node_c1 = rest[:5], rest[5], rest[6], rest[7]
+    start = rising(time, en, vdd / 2)
+    if start.size != 1:
+        raise ModelError("en does not rise once in the settling run")
+    bias = []
+    for current in currents:
+        final = np.mean(current[time >= time[-1] - 0.5e-6])
+        if final <= 0:
+            raise ModelError("a bias output carries no current")
+        bias.append(settle_time(time, current, start[0], 0.02 * final)[0])
+
+    # Force: the C1 node's time to 1 - 1/e of its step stands for the force time constant
+    edge = rising(time, force, vdd / 2)
+    if edge.size != 1:
+        raise ModelError("force does not rise once in the settling run")
+    before = float(np.interp(edge[0], time, node_c1))
+    final = float(np.mean(node_c1[time >= time[-1] - 0.5e-6]))
+    if final - before < 0.2:
+        raise ModelError(f"the C1 node moves only {final - before:.3f} V on the force step")
+    target = before + (1 - math.exp(-1)) * (final - before)
+    crossing = rising(time[time > edge[0]], node_c1[time > edge[0]], target)
+    if crossing.size == 0:
+        raise ModelError("the C1 node never reaches 63 % of its force step")
+    settle_c1, _ = settle_time(time, node_c1, edge[0], 0.01 * (final - before))
+    settle_vctrl, _ = settle_time(time, vctrl, edge[0], 0.01 * (final - before))
+    return {"bias_settle_s": max(bias), "force_tau_s": float(crossing[0] - edge[0]),
+            "force_settle_s": max(settle_c1, settle_vctrl)}
+
+
+# Detector and pump in lock
+
+def offsets_pwl(offsets, vdd):
+    """fb as a train of 50 MHz pulses, each delayed by its own offset (positive lags)."""
+    period = 1 / REF_HZ
+    points = ["0 0"]
+    for k, offset in enumerate(offsets):
+        start = FIRST_EDGE + k * period + offset
+        points += [f"{start:.6g} 0", f"{start + EDGE:.6g} {vdd}",
+                   f"{start + period / 2:.6g} {vdd}", f"{start + period / 2 + EDGE:.6g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def lock_deck(settings, name, code, vtune, offsets):
+    vdd = settings["vdd"]
+    period = 1 / REF_HZ
+    levels = {"en": 1, "hold": 0, "late_clr": 0, "wd0": 1, "wd1": 0, "f0": 0, "f1": 0}
+    levels.update({f"cp{k}": bit for k, bit in enumerate(bits(code, 3))})
+    stop = FIRST_EDGE + len(offsets) * period - 2e-9
+    return head(f"detector and pump in lock, {name}", settings, "reltol=1e-4 chgtol=1e-17") + f"""
+{sources(levels, vdd)}
+{bias_block({"ib_cp", "icp_ref", "ib_wd", "iwd_ref"})}
+vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})
+rref ref_src ref 2k
+vfb fb_src 0 {offsets_pwl(offsets, vdd)}
+rfb fb_src fb 2k
+cw_ref ref 0 8f
+cw_fb fb 0 8f
+xpfd ref fb hold up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp
+xwindow up dn late_clr wd0 wd1 iwd_ref ib_wd late vdd 0 window
+xlate_load late vdd 0 model_gate_load
+vheld vheld 0 {vtune:.5g}
+xlpf vheld vtune_held f0 f1 vdd 0 lpf
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f
+.control
+tran 5p {stop:.6g} 0 20p
+wrdata {name}.txt i(vheld) v(up) v(dn) v(ref)
+.endc
+.end
+"""
+
+
+def cycle_charges(time, current, count):
+    """Charge into the held node in each reference cycle, from 5 ns before its edge."""
+    period = 1 / REF_HZ
+    charges = []
+    for k in range(count):
+        start = FIRST_EDGE + k * period - 5e-9
+        inside = (time >= max(start, 0)) & (time <= start + period)
+        if np.count_nonzero(inside) < 10:
+            raise ModelError(f"cycle {k} has too few samples")
+        charges.append(float(np.trapezoid(current[inside], time[inside])))
+    return charges
+
+
+def reset_delay(time, up, down, vdd, cycle):
+    """Overlap of up and dn around the reference edge of one cycle."""
+    period = 1 / REF_HZ
+    window = (time > FIRST_EDGE + cycle * period - 5e-9) & (time < FIRST_EDGE + cycle * period + 5e-9)
+    t = time[window]
+    up_rise, down_rise = rising(t, up[window], vdd / 2), rising(t, down[window], vdd / 2)
+    up_fall, down_fall = rising(t, -up[window], -vdd / 2), rising(t, -down[window], -vdd / 2)
+    if min(up_rise.size, down_rise.size, up_fall.size, down_fall.size) != 1:
+        raise ModelError(f"up and dn do not pulse once in cycle {cycle}")
+    return float(min(up_fall[0], down_fall[0]) - max(up_rise[0], down_rise[0]))
+
+
+# Model figures
+
+def spline_of(table, band):
+    return CubicSpline(VTUNE_POINTS, table[band])
+
+
+def tuning_voltage(table, band, target_hz):
+    curve = spline_of(table, band)
+    if not table[band, 0] <= target_hz <= table[band, -1]:
+        raise ModelError(f"{target_hz / 1e6:.0f} MHz lies outside band {band} "
+                         f"({table[band, 0] / 1e6:.0f} to {table[band, -1] / 1e6:.0f} MHz) in the window")
+    grid = np.linspace(VTUNE_POINTS[0], VTUNE_POINTS[-1], 7001)
+    vtune = float(np.interp(target_hz, curve(grid), grid))
+    return vtune, float(curve(vtune, 1))
+
+
+def pump_current(pump, code, vtune):
+    levels = list(PUMP_POINTS)
+    means = [0.5 * sum(pump[(code, level)]) for level in levels]
+    return float(np.interp(vtune, levels, means))
+
+
+def calibrate(table, taps, target_hz, n):
+    """Band and pump code as the logic picks them, counting from the tuning tables."""
+    curves = [spline_of(table, band) for band in range(BANDS)]
+    band, _ = trim.band_search(lambda b: trim.count(float(curves[b](taps[1])), trim.BAND_GATE_CYCLES), n)
+    code, count_low, count_high = trim.trim(float(curves[band](taps[0])), float(curves[band](taps[2])), n)
+    return band, code, count_low, count_high
+
+
+def loop_at(params, table, pump, target_hz, n, code=None):
+    band, trimmed, count_low, count_high = calibrate(table, params["taps"], target_hz, n)
+    code = trimmed if code is None else code
+    vtune, kvco = tuning_voltage(table, band, target_hz)
+    icp = pump_current(pump, code, vtune)
+    figures = linear.loop_figures(icp, kvco, n, params["filter"])
+    figures.update({"band": band, "code": code, "counts": (count_low, count_high),
+                    "vtune": vtune, "kvco": kvco, "icp": icp})
+    return figures
+
+
+def worst(values, pick):
+    """min or max of a dict of figures, with the key that gave it."""
+    key = pick(values, key=values.get)
+    return values[key], key
+
+
+def check_params(params):
+    """Every value finite and positive where it must be, before anything uses the file."""
+    def walk(value, path):
+        if isinstance(value, dict):
+            for key, item in value.items():
+                walk(item, f"{path}.{key}")
+        elif isinstance(value, list):
+            if not value:
+                raise ModelError(f"{path} is empty")
+            for k, item in enumerate(value):
+                walk(item, f"{path}[{k}]")
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            if not math.isfinite(value):
+                raise ModelError(f"{path} is not finite")
+        elif not isinstance(value, str):
+            raise ModelError(f"{path} has an unexpected type")
+
+    walk(params, "params")
+    for key in ("r1", "c1", "c2", "r3", "c3"):
+        if params["filter"][key] <= 0:
+            raise ModelError(f"filter {key} is not positive")
+    if any(current <= 0 for current in params["icp"]) or len(params["icp"]) != CODES:
+        raise ModelError("pump currents must be eight positive values")
+
+
+def write_params(params, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    print(f"parameters written to {path}", flush=True)
+
+
+def main():
+    settings = spice.environment()
+    vdd, folder, corner = settings["vdd"], settings["dir"], settings["corner"]
+    netlist_text = pathlib.Path(settings["netlist"]).read_text()
+    vco_ports = subckt_ports(netlist_text, "vco")
+    if vco_ports is None:
+        raise ModelError("the netlist has no vco subcircuit")
+    has_fine = "fine0" in vco_ports
+    has_vmon = subckt_ports(netlist_text, "vmon") is not None
+    print(f"model bench at {corner}, VDD {vdd} V, temperature {os.environ.get('SIGNOFF_TEMP', '?')} C",
+          flush=True)
+
+    # Measure the tuning tables
+    print("oscillator: 16 bands at 6 tuning voltages, fine at 64", flush=True)
+    if not has_fine:
+        print("oscillator: this netlist's vco has no fine ports, so the fine scale is not measured "
+              "and the table holds code 64 alone", flush=True)
+    log = spice.run(folder, "model_tuning", tuning_deck(settings, has_fine))
+    table, fine = parse_tuning(log, has_fine)
+    for band in range(BANDS):
+        print(f"  band {band:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in table[band]) + " MHz", flush=True)
+
+    # Measure the pump, leakage, taps and filter
+    print("pump, leakage, taps and filter", flush=True)
+    log = spice.run(folder, "model_static", static_deck(settings, has_fine, has_vmon))
+    pump, leak, taps = parse_static(log)
+    f, z_vctrl, z_vtune = read_ac(folder / "model_filter.txt")
+    network, misfit = linear.fit_filter(f, z_vctrl, z_vtune)
+    print("  filter fit: " + ", ".join(f"{key} {value:.4g}" for key, value in network.items())
+          + f" (misfit {misfit:.2%})", flush=True)
+    icp = [pump_current(pump, code, WINDOW_MIDDLE_V) for code in range(CODES)]
+    mismatch = [(pump[(code, WINDOW_MIDDLE_V)][0] - pump[(code, WINDOW_MIDDLE_V)][1]) / icp[code]
+                for code in range(CODES)]
+    leakage = max(leak.values(), key=abs)
+    print("  Icp at 0.85 V: " + ", ".join(f"{i * 1e6:.2f}" for i in icp) + " uA", flush=True)
+    print("  mismatch: " + ", ".join(f"{m:+.2%}" for m in mismatch)
+          + f"; leakage with hold {leakage * 1e12:+.1f} pA", flush=True)
+    print("  taps: " + ", ".join(f"{tap:.4f}" for tap in taps) + " V", flush=True)
+    if has_vmon:
+        vmon = vmon_thresholds(folder)
+        print(f"  drift monitor: {vmon['low_v']:.4f} and {vmon['high_v']:.4f} V", flush=True)
+    else:
+        vmon = {"low_v": VMON_FRACTIONS[0] * vdd, "high_v": VMON_FRACTIONS[1] * vdd}
+        print("  drift monitor: circuits/vmon.spice is not in this netlist, so its thresholds are "
+              f"the plan's 0.65 and 1.05 V scaled by VDD ({vmon['low_v']:.4f}, {vmon['high_v']:.4f} V)",
+              flush=True)
+
+    # Measure the window bound, divider delay, bias start-up and force
+    print("window bound, divider delay, bias start-up and force", flush=True)
+    window = parse_bounds(spice.run(folder, "model_window", window_deck(settings)))
+    spice.run(folder, "model_divider", divider_deck(settings))
+    print("  window bounds: " + ", ".join(f"{b * 1e9:.2f}" for b in window) + " ns", flush=True)
+    phases = []
+    for period in DIVIDER_PERIODS_PS:
+        time, (clock, output) = read_waves(folder / f"model_divider_{int(period)}.txt", 2)
+        phases.append(clock_to_output(rising(time, clock, vdd / 2), rising(time, output, vdd / 2)))
+    divider_delay = resolve_delay(phases, [p * 1e-12 for p in DIVIDER_PERIODS_PS])
+    print(f"  divider delay {divider_delay * 1e12:.0f} ps", flush=True)
+    spice.run(folder, "model_settle", settle_deck(settings))
+    settle = settle_figures(folder / "model_settle.txt", vdd)
+    print(f"  bias settles in {settle['bias_settle_s'] * 1e6:.2f} us, force time constant "
+          f"{settle['force_tau_s'] * 1e9:.0f} ns, within 1 % in {settle['force_settle_s'] * 1e6:.2f} us",
+          flush=True)
+
+    # Write the parameter file
+    band_800, _, _, _ = calibrate(table, taps, SPUR_TARGET_HZ, TARGETS[SPUR_TARGET_HZ])
+    vtune_800, kvco_800 = tuning_voltage(table, band_800, SPUR_TARGET_HZ)
+    params = {
+        "generator": f"benches/model.py, run by signoff sim signoff/cuylo.toml model --corner {corner}",
+        "corner": corner, "vdd": vdd, "ref_hz": REF_HZ,
+        "vco": {"vtune": list(VTUNE_POINTS), "bands": table.tolist(),
+                "fine_codes": sorted(fine) if has_fine else [FINE_MIDDLE],
+                "fine_scale": [fine[c] / fine[FINE_MIDDLE] for c in sorted(fine)] if has_fine else [1.0],
+                "kvco_hz_per_v": kvco_800},
+        "icp": icp, "icp_mismatch": mismatch, "leakage_a": leakage,
+        "filter": network, "taps": taps, "force_tau_s": settle["force_tau_s"],
+        "pfd_reset_delay_s": None, "window_bound_s": window, "vmon": vmon,
+        "divider_delay_s": divider_delay, "bias_settle_s": settle["bias_settle_s"],
+    }
+
+    # Run the detector and pump in lock at 800 MHz: find the balancing offset, then the ripple
+    _, code_800, _, _ = calibrate(table, taps, SPUR_TARGET_HZ, TARGETS[SPUR_TARGET_HZ])
+    print(f"detector and pump in lock at 800 MHz: code {code_800}, vctrl {vtune_800:.4f} V", flush=True)
+    sweep = [offset for offset in SPUR_OFFSETS for _ in range(2)]
+    spice.run(folder, "model_balance", lock_deck(settings, "model_balance", code_800, vtune_800, sweep))
+    time, (current, up, down, _) = read_waves(folder / "model_balance.txt", 4)
+    charges = cycle_charges(time, current, len(sweep))
+    offset, slope = spur.balance_offset(SPUR_OFFSETS, charges[1::2])
+    params["pfd_reset_delay_s"] = reset_delay(time, up, down, vdd, sweep.index(0.0) + 1)
+    print(f"  net charge " + ", ".join(f"{q * 1e15:+.3f}" for q in charges[1::2]) + " fC at "
+          + ", ".join(f"{o * 1e12:+.0f}" for o in SPUR_OFFSETS) + f" ps; balance at {offset * 1e12:+.1f} ps",
+          flush=True)
+    print(f"  reset delay {params['pfd_reset_delay_s'] * 1e12:.0f} ps", flush=True)
+    spice.run(folder, "model_ripple",
+              lock_deck(settings, "model_ripple", code_800, vtune_800, [offset] * SPUR_CYCLES))
+    time, (current, _, _, _) = read_waves(folder / "model_ripple.txt", 4)
+    residual = cycle_charges(time, current, SPUR_CYCLES)[-1]
+    tone = spur.fundamental(time, current, REF_HZ, periods=SPUR_CYCLES - 3)
+    z_ref = np.interp(REF_HZ, f, z_vtune.real) + 1j * np.interp(REF_HZ, f, z_vtune.imag)
+    ripple = abs(tone * z_ref)
+    print(f"  residual charge {residual * 1e18:+.1f} aC a cycle; pump current at 50 MHz {abs(tone) * 1e6:.3f} uA, "
+          f"vtune ripple {ripple * 1e6:.2f} uV through {abs(z_ref):.0f} Ohm", flush=True)
+
+    check_params(params)
+    write_params(params, folder / "params.json")
+    copy = os.environ.get("CUYLO_PARAMS_COPY")
+    if copy:
+        write_params(params, pathlib.Path(copy))
+
+    # Linear figures after the gain trim
+    print("linear loop after band search and gain trim", flush=True)
+    bandwidths, margins, margins_up = {}, {}, {}
+    for target, n in TARGETS.items():
+        result = loop_at(params, table, pump, target, n)
+        if result["code"] < CODES - 1:
+            margins_up[f"{target / 1e6:.0f}"] = loop_at(params, table, pump, target, n,
+                                                        code=result["code"] + 1)["pm_deg"]
+        label = f"{target / 1e6:.0f}"
+        bandwidths[label], margins[label] = result["bw_hz"] / 1e6, result["pm_deg"]
+        print(f"  {label} MHz, N = {n}: band {result['band']}, counts {result['counts'][0]} and "
+              f"{result['counts'][1]}, code {result['code']}, vtune {result['vtune']:.3f} V, "
+              f"Kvco {result['kvco'] / 1e6:.1f} MHz/V, Icp {result['icp'] * 1e6:.2f} uA, crossover "
+              f"{result['crossover_hz'] / 1e6:.3f} MHz, bandwidth {result['bw_hz'] / 1e6:.3f} MHz, "
+              f"margin {result['pm_deg']:.1f} deg", flush=True)
+    figures = {}
+    for label in bandwidths:
+        figures[f"bw_{label}_mhz"] = bandwidths[label]
+        figures[f"pm_{label}_deg"] = margins[label]
+    figures["bw_min_mhz"], _ = worst(bandwidths, min)
+    figures["bw_max_mhz"], _ = worst(bandwidths, max)
+    figures["pm_min_deg"], _ = worst(margins, min)
+
+    # Force the pump one code above the trim's choice, the top of the trim budget
+    if margins_up:
+        figures["pm_code_up_min_deg"], _ = worst(margins_up, min)
+
+    # Spur through the schematic oscillator's gain
+    figures["ref_spur_dbc"] = spur.spur_dbc(ripple, kvco_800, REF_HZ)
+    figures["spur_offset_ps"] = offset * 1e12
+    print(f"  reference spur uses the schematic oscillator's gain ({kvco_800 / 1e6:.1f} MHz/V at 800 MHz), "
+          "because no extracted oscillator exists yet", flush=True)
+
+    # Noise estimate and logic scenarios
+    print("jitter: model/noise.py is not in this tree, so rj_ps and rj_frac_ps are not computed", flush=True)
+    print("lock sequences: model/scenarios.py is not in this tree, so coldstart_us, relock_us, "
+          "false_unlocks and unlock_flag_us are not computed", flush=True)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.BenchError, ModelError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

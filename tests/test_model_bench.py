@@ -1,0 +1,191 @@
+import json
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+# Put the project root ahead of benches/, whose model.py would shadow the model package
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import model  # noqa: E402
+
+VDD = 1.8
+
+
+def tuning_log(skip=None, fail=None, fine=None):
+    lines = ["ngspice banner", "tune 3 0.5"]
+    for band in range(model.BANDS):
+        for k, vtune in enumerate(model.VTUNE_POINTS):
+            if (band, vtune) == skip:
+                continue
+            frequency = 1.4e9 * 0.92 ** band * (1 + 0.3 * k / 5)
+            text = "failed" if (band, vtune) == fail else f"{frequency:.6e}"
+            lines.append(f"tune {band} {vtune} {text}")
+    for code in fine or ():
+        lines.append(f"fine {code} {800e6 * (1 + (code - 64) / 1000):.6e}")
+    return "\n".join(lines[:1] + lines[2:])
+
+
+def test_tuning_table_is_read_in_order():
+    print("16 bands at 6 voltages read into a table, band 0 fastest")
+    table, fine = model.parse_tuning(tuning_log(), has_fine=False)
+    assert table.shape == (16, 6)
+    assert table[0, 0] == pytest.approx(1.4e9, rel=1e-6)
+    assert table[2, 5] == pytest.approx(1.4e9 * 0.92 ** 2 * 1.3, rel=1e-6)
+    assert fine == {}
+
+
+@pytest.mark.parametrize("damage", [{"skip": (7, 0.92)}, {"fail": (15, 1.2)}])
+def test_tuning_table_refuses_a_missing_point(damage):
+    print(f"tuning log with {damage} must fail")
+    with pytest.raises(model.ModelError):
+        model.parse_tuning(tuning_log(**damage), has_fine=False)
+
+
+def test_tuning_table_refuses_a_garbled_line():
+    with pytest.raises(model.ModelError):
+        model.parse_tuning(tuning_log() + "\ntune 4 0.64 12e6e", has_fine=False)
+
+
+def test_fine_scale_needs_every_code():
+    print("fine ports present: every fine code must be measured")
+    model.parse_tuning(tuning_log(fine=model.FINE_CODES), has_fine=True)
+    with pytest.raises(model.ModelError):
+        model.parse_tuning(tuning_log(fine=model.FINE_CODES[:-1]), has_fine=True)
+
+
+def static_log(drop=None, sink_sign=1.0):
+    lines = []
+    for code in range(model.CODES):
+        for level in model.PUMP_POINTS:
+            if (code, level) != drop:
+                lines.append(f"pump {code} {level} {6.5e-6 * 4 ** (code / 7):.5e} {sink_sign * 6.4e-6 * 4 ** (code / 7):.5e}")
+    lines += [f"leak {level} {1e-12 * (k - 1):.3e}" for k, level in enumerate(model.PUMP_POINTS)]
+    lines += ["tap 1 0.55", "tap 2 0.85", "tap 3 1.15"]
+    return "\n".join(lines)
+
+
+def test_static_log_is_read():
+    print("pump currents, leakage and taps")
+    pump, leak, taps = model.parse_static(static_log())
+    assert pump[(7, 0.85)][0] == pytest.approx(26e-6, rel=1e-3)
+    assert taps == [0.55, 0.85, 1.15]
+    assert model.pump_current(pump, 0, 0.85) == pytest.approx(6.45e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", [{"drop": (3, 1.2)}, {"sink_sign": -1.0}])
+def test_static_log_refuses_damage(damage):
+    print(f"static log with {damage} must fail")
+    with pytest.raises(model.ModelError):
+        model.parse_static(static_log(**damage))
+
+
+def test_window_bounds_need_every_code():
+    log = "\n".join(f"bound {code} {2.4e-9 * (code + 1):.4e} {2.5e-9 * (code + 1):.4e}" for code in range(4))
+    assert model.parse_bounds(log)[1] == pytest.approx(4.9e-9)
+    with pytest.raises(model.ModelError):
+        model.parse_bounds(log.replace("bound 2", "bound 5"))
+    with pytest.raises(model.ModelError):
+        model.parse_bounds(log + "\nbound 3 failed")
+
+
+def test_divider_delay_from_two_rates():
+    print("a 1.6 ns delay reads 0.35 ns and 0.1 ns modulo 1.25 and 1.5 ns, and resolves to 1.6 ns")
+    assert model.resolve_delay([0.35e-9, 0.1e-9], [1.25e-9, 1.5e-9]) == pytest.approx(1.6e-9)
+    assert model.resolve_delay([0.41e-9, 0.41e-9], [1.25e-9, 1.75e-9]) == pytest.approx(0.41e-9)
+    with pytest.raises(model.ModelError):
+        model.resolve_delay([0.2e-9, 0.9e-9], [1.25e-9, 1.75e-9])
+
+
+def test_clock_to_output():
+    print("fb 0.4 ns after every eighth clock edge")
+    clock = np.arange(100) * 1.25e-9
+    output = clock[8::8] + 0.4e-9
+    assert model.clock_to_output(clock, output) == pytest.approx(0.4e-9)
+
+
+def test_worst_picks_in_both_orders():
+    print("the lowest and highest bandwidth are found whichever frequency gives them")
+    assert model.worst({"600": 0.9, "800": 1.1, "900": 1.0}, min) == (0.9, "600")
+    assert model.worst({"600": 1.1, "800": 1.0, "900": 0.9}, min) == (0.9, "900")
+    assert model.worst({"600": 1.1, "800": 1.0, "900": 0.9}, max) == (1.1, "600")
+    assert model.worst({"600": 0.9, "800": 1.0, "900": 1.1}, max) == (1.1, "900")
+
+
+def test_settle_time_of_an_exponential():
+    print("a 200 ns exponential enters a 1 % band after 4.6 time constants")
+    time = np.linspace(0, 4e-6, 40001)
+    signal = 1 - np.exp(-np.clip(time - 0.2e-6, 0, None) / 200e-9)
+    settle, final = model.settle_time(time, signal, 0.2e-6, 0.01)
+    assert settle == pytest.approx(200e-9 * np.log(100), rel=0.01)
+    with pytest.raises(model.ModelError):
+        model.settle_time(time, signal + 0.05 * (time > 3.99e-6), 0.2e-6, 0.01)
+
+
+def test_tuning_voltage_and_gain():
+    print("a straight band of 250 MHz/V reaches 800 MHz at 0.8 V")
+    table = np.array([[600e6 + 250e6 * (v - 0.0) for v in model.VTUNE_POINTS]] * model.BANDS)
+    vtune, kvco = model.tuning_voltage(table, 3, 800e6)
+    assert vtune == pytest.approx(0.8, abs=1e-3)
+    assert kvco == pytest.approx(250e6, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.tuning_voltage(table, 3, 1e9)
+
+
+def params_example():
+    return {"corner": "tt", "vdd": VDD, "icp": [1e-5] * 8,
+            "filter": {"r1": 27e3, "c1": 53e-12, "c2": 1.5e-12, "r3": 20e3, "c3": 0.3e-12},
+            "taps": [0.55, 0.85, 1.15]}
+
+
+def test_parameter_check_refuses_non_numbers(tmp_path):
+    print("a non-finite or missing value fails before the file is written")
+    params = params_example()
+    model.check_params(params)
+    params["taps"][1] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+    params = params_example()
+    params["icp"] = params["icp"][:7]
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+    params = params_example()
+    params["filter"]["c2"] = None
+    with pytest.raises(model.ModelError):
+        model.check_params(params)
+    model.write_params(params_example(), tmp_path / "p.json")
+    assert json.loads((tmp_path / "p.json").read_text())["vdd"] == VDD
+
+
+def test_ac_file_refuses_wrong_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    np.savetxt(path, np.ones((20, 3)))
+    with pytest.raises(model.ModelError):
+        model.read_ac(path)
+    with pytest.raises(model.ModelError):
+        model.read_ac(tmp_path / "missing.txt")
+
+
+def sweep_file(path, levels, low_trip, high_trip, vdd=VDD):
+    low = np.where(levels < low_trip, vdd, 0.0)
+    high = np.where(levels > high_trip, vdd, 0.0)
+    np.savetxt(path, np.column_stack([levels, low, levels, high]))
+
+
+def test_drift_monitor_thresholds_average_the_hysteresis(tmp_path):
+    print("trip points 0.655 up and 0.645 down read 0.650 V; 1.055 and 1.045 read 1.050 V")
+    sweep_file(tmp_path / "model_vmon_up.txt", np.arange(0.3, 1.5, 1e-3), 0.655, 1.055)
+    sweep_file(tmp_path / "model_vmon_down.txt", np.arange(1.5, 0.3, -1e-3), 0.645, 1.045)
+    result = model.vmon_thresholds(tmp_path)
+    assert result["low_v"] == pytest.approx(0.650, abs=2e-3)
+    assert result["high_v"] == pytest.approx(1.050, abs=2e-3)
+
+
+def test_drift_monitor_that_never_switches_fails(tmp_path):
+    levels = np.arange(0.3, 1.5, 1e-3)
+    sweep_file(tmp_path / "model_vmon_up.txt", levels, 0.0, 1.055)
+    sweep_file(tmp_path / "model_vmon_down.txt", levels[::-1], 0.0, 1.045)
+    with pytest.raises(model.ModelError):
+        model.vmon_thresholds(tmp_path)
