@@ -710,7 +710,9 @@ def calibrate(table, taps, target_hz, n):
     """Band and pump code as the logic picks them, counting from the tuning tables."""
     curves = [spline_of(table, band) for band in range(BANDS)]
     band, _ = trim.band_search(lambda b: trim.count(float(curves[b](taps[1])), trim.BAND_GATE_CYCLES), n)
-    code, count_low, count_high = trim.trim(float(curves[band](taps[0])), float(curves[band](taps[2])), n)
+    code, fail, count_low, count_high = trim.trim(float(curves[band](taps[0])), float(curves[band](taps[2])), n)
+    if fail:
+        print(f"  gain_fail at N = {n}: counts {count_low} and {count_high} in band {band}", flush=True)
     return band, code, count_low, count_high
 
 

@@ -32,12 +32,21 @@ def band_target(n_centre):
     return BAND_GATE_CYCLES * n_centre / COUNT_N
 
 
+def fast_enough(band_count, n_centre):
+    """A count is never high, so half a count is added: 2 c + 1 >= ceil(8 N)."""
+    return 2 * band_count + 1 >= math.ceil(2 * band_target(n_centre) - 1e-9)
+
+
+def keep_fast(count_fast, count_slow, n_centre):
+    """Of two neighbours keep the faster band when c_fast + c_slow + 1 <= floor(8 N)."""
+    return count_fast + count_slow + 1 <= math.floor(2 * band_target(n_centre) + 1e-9)
+
+
 def band_search(count_of_band, n_centre):
-    """Binary search over the bands (0 fastest), then the nearer of the result and its neighbour.
+    """Binary search over the bands (0 fastest) from the middle band, then the nearer neighbour.
 
     count_of_band(band) gives the middle-tap count over one band gate.
     """
-    target = band_target(n_centre)
     counts = {}
 
     def counted(band):
@@ -45,20 +54,28 @@ def band_search(count_of_band, n_centre):
             counts[band] = count_of_band(band)
         return counts[band]
 
-    # Keep a bit while the trial band still counts at or above the target
-    band = 0
-    for bit in (8, 4, 2, 1):
-        trial = band + bit
-        if counted(trial) >= target:
-            band = trial
+    # Keep a bit while the trial band is still fast enough
+    result = 0
+    fast_known = False
+    band = BANDS // 2
+    for bit in (3, 2, 1, 0):
+        fast = fast_enough(counted(band), n_centre)
+        if fast:
+            result, fast_known = band, True
+        if bit:
+            band = (band if fast else result) | (1 << (bit - 1))
 
-    # Check the neighbour on the far side of the target
-    neighbour = band + 1 if counted(band) >= target and band < BANDS - 1 else band - 1
-    if neighbour < 0:
-        neighbour = band
-    if abs(counted(neighbour) - target) < abs(counted(band) - target):
-        band = neighbour
-    return band, counts
+    # Count the neighbour across the target and keep the nearer of the two
+    if fast_enough(counted(band), n_centre):
+        if band == BANDS - 1:
+            return band, counts
+        slow = band + 1
+    elif fast_known:
+        slow = band
+    else:
+        slow = result + 1
+    nearer = result if keep_fast(counted(result), counted(slow), n_centre) else result + 1
+    return nearer, counts
 
 
 def kvco_from_counts(count_low, count_high, tap_span_v=TAP_SPAN_NOMINAL_V):
@@ -73,16 +90,22 @@ def kvco_from_counts(count_low, count_high, tap_span_v=TAP_SPAN_NOMINAL_V):
 
 
 def choose_code(count_low, count_high, n):
-    """Pump code whose nominal Icp times the counted Kvco over N is nearest the nominal product."""
+    """Pump code whose nominal Icp times the counted Kvco over N is nearest the nominal product.
+
+    Returns the code and the gain_fail flag, set when the nearest step lies beyond code 0 or 7.
+    """
     if not n > 0:
         raise ValueError(f"divide ratio {n} is not positive")
     kvco = kvco_from_counts(count_low, count_high)
-    errors = [abs(math.log(icp * kvco / n / PRODUCT_NOMINAL)) for icp in ICP_NOMINAL_A]
-    return int(np.argmin(errors))
+    steps = CODES - 1
+    ideal = steps * math.log(PRODUCT_NOMINAL * n / (kvco * ICP_NOMINAL_A[0])) / math.log(4)
+    code = int(math.floor(ideal + 0.5))
+    return min(max(code, 0), steps), not -0.5 <= ideal < steps + 0.5
 
 
 def trim(frequency_low_hz, frequency_high_hz, n):
-    """Counts at the low and high taps and the code that the logic picks from them."""
+    """Counts at the low and high taps, and the code and gain_fail flag that follow from them."""
     count_low = count(frequency_low_hz, TRIM_GATE_CYCLES)
     count_high = count(frequency_high_hz, TRIM_GATE_CYCLES)
-    return choose_code(count_low, count_high, n), count_low, count_high
+    code, fail = choose_code(count_low, count_high, n)
+    return code, fail, count_low, count_high

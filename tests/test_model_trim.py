@@ -25,19 +25,19 @@ def test_kvco_from_counts():
 
 def test_trim_code_near_a_boundary():
     print("N = 16: a difference of 65 counts picks code 2, 64 counts code 3")
-    assert trim.choose_code(100, 165, 16) == 2
-    assert trim.choose_code(100, 164, 16) == 3
+    assert trim.choose_code(100, 165, 16) == (2, False)
+    assert trim.choose_code(100, 164, 16) == (3, False)
 
 
 @pytest.mark.parametrize("low, high", [(101, 165), (100, 164)])
 def test_trim_with_one_tap_a_count_off(low, high):
     print(f"counts {low} and {high}: one tap a count off moves the choice to code 3")
-    assert trim.choose_code(low, high, 16) == 3
+    assert trim.choose_code(low, high, 16) == (3, False)
 
 
 def test_trim_follows_the_divide_ratio():
     print("the same counts at N = 12 need less current than at N = 18")
-    assert trim.choose_code(100, 165, 12) < trim.choose_code(100, 165, 18)
+    assert trim.choose_code(100, 165, 12)[0] < trim.choose_code(100, 165, 18)[0]
 
 
 def test_trim_code_is_nearest_on_a_log_scale():
@@ -45,7 +45,13 @@ def test_trim_code_is_nearest_on_a_log_scale():
     for code, icp in enumerate(trim.ICP_NOMINAL_A):
         kvco = trim.PRODUCT_NOMINAL * 16 / icp
         difference = round(kvco * trim.TRIM_GATE_CYCLES * trim.TAP_SPAN_NOMINAL_V / (8 * 50e6))
-        assert trim.choose_code(200, 200 + difference, 16) == code
+        assert trim.choose_code(200, 200 + difference, 16) == (code, False)
+
+
+def test_gain_fail_beyond_either_end():
+    print("a gain far above the top code's reach or below code 0 sets gain_fail")
+    assert trim.choose_code(100, 400, 16) == (0, True)
+    assert trim.choose_code(100, 115, 16) == (7, True)
 
 
 @pytest.mark.parametrize("low, high", [(165, 100), (120, 120), (-1, 50), (10.5, 60)])
@@ -78,6 +84,23 @@ def test_band_search_takes_the_faster_band_when_nearer():
     frequencies = bands_from(821e6 * 1.105 ** 5, 1.105)
     band, _ = trim.band_search(counter(frequencies), 815e6 / 50e6)
     assert band == 5
+
+
+def test_band_search_tie_keeps_the_slower_band():
+    print("counts 66 and 62 around a target of 64 are a tie, and the logic keeps the slower band")
+    counts = [200 - 2 * band for band in range(trim.BANDS)]
+    counts[6], counts[7] = 66, 62
+    for band in range(8, trim.BANDS):
+        counts[band] = 62 - 3 * (band - 7)
+    assert trim.band_search(lambda band: counts[band], 16)[0] == 7
+    counts[6] = 65
+    assert trim.band_search(lambda band: counts[band], 16)[0] == 6
+
+
+def test_band_search_counts_half_a_count_up():
+    print("a count of 63 against a target of 63.5 is fast enough")
+    assert trim.fast_enough(63, 63.5 / 4)
+    assert not trim.fast_enough(62, 63.5 / 4)
 
 
 @pytest.mark.parametrize("target, band", [(5e9, 0), (100e6, 15)])
