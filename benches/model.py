@@ -13,8 +13,10 @@ from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import noise as noise_bench  # noqa: E402
 from benches import spice  # noqa: E402
-from model import linear, spur, trim  # noqa: E402
+from model import linear, scenarios, spur, trim  # noqa: E402
+from model import params as model_params  # noqa: E402
 
 REF_HZ = 50e6
 TARGETS = {600e6: 12, 800e6: 16, 900e6: 18}
@@ -868,16 +870,19 @@ def main():
           f"vtune ripple {ripple * 1e6:.2f} uV through {abs(z_ref):.0f} Ohm", flush=True)
 
     check_params(params)
-    write_params(params, folder / "params.json")
+    parameter_file = folder / "params.json"
+    write_params(params, parameter_file)
+    model_params.load(parameter_file)
     copy = os.environ.get("CUYLO_PARAMS_COPY")
     if copy:
         write_params(params, pathlib.Path(copy))
 
     # Linear figures after the gain trim
     print("linear loop after band search and gain trim", flush=True)
-    bandwidths, margins, margins_up = {}, {}, {}
+    bandwidths, margins, margins_up, loops = {}, {}, {}, {}
     for target, n in TARGETS.items():
         result = loop_at(params, table, pump, target, n)
+        loops[f"{target / 1e6:.0f}"] = (target, n, result)
         if result["code"] < CODES - 1:
             margins_up[f"{target / 1e6:.0f}"] = loop_at(params, table, pump, target, n,
                                                         code=result["code"] + 1)["pm_deg"]
@@ -906,10 +911,48 @@ def main():
     print(f"  reference spur uses the schematic oscillator's gain ({kvco_800 / 1e6:.1f} MHz/V at 800 MHz), "
           "because no extracted oscillator exists yet", flush=True)
 
-    # Noise estimate and logic scenarios
-    print("jitter: model/noise.py is not in this tree, so rj_ps and rj_frac_ps are not computed", flush=True)
-    print("lock sequences: model/scenarios.py is not in this tree, so coldstart_us, relock_us, "
-          "false_unlocks and unlock_flag_us are not computed", flush=True)
+    # Estimate the random jitter where the trimmed loop is narrowest
+    _, narrowest = worst(bandwidths, min)
+    target, n, result = loops[narrowest]
+    print(f"jitter at {narrowest} MHz, where the bandwidth is lowest: band {result['band']}, "
+          f"code {result['code']}, vtune {result['vtune']:.3f} V", flush=True)
+
+    def open_loop(frequency):
+        return linear.open_loop(frequency, result["icp"], result["kvco"], n,
+                                lambda s: linear.filter_impedance(s, *(network[k] for k in linear.FILTER_KEYS)))
+
+    estimate = noise_bench.estimate(settings, result["band"], result["vtune"], open_loop, result["icp"],
+                                    result["code"], params["pfd_reset_delay_s"], n=n,
+                                    kvco_hz_per_v=result["kvco"])
+    for line in noise_bench.report(estimate):
+        print(line, flush=True)
+    figures["rj_ps"] = estimate["integer"]["rj_ps"]
+    figures["rj_frac_ps"] = estimate["fractional"]["rj_ps"]
+
+    # Run the logic's lock sequences on the loop model with this corner's parameters
+    build = folder / "logic"
+    missing = []
+    sequences = {"coldstart_us": {}, "relock_us": {}, "unlock_flag_us": {}, "false_unlocks": {}}
+    for target in TARGETS:
+        mhz = target / 1e6
+        print(f"lock sequences at {mhz:.0f} MHz", flush=True)
+        runs = scenarios.run(parameter_file, "coldstart", mhz, build)
+        runs.update(scenarios.run(parameter_file, "relock", mhz, build))
+        runs.update(scenarios.run(parameter_file, "false_unlocks", mhz, build))
+        for name, values in sequences.items():
+            values[f"{mhz:.0f}"] = runs[name]
+        print("  " + ", ".join(f"{name} {value}" for name, value in runs.items()), flush=True)
+    for name, values in sequences.items():
+        absent = [label for label, value in values.items() if value is None]
+        if absent:
+            missing.append(f"{name} at {', '.join(absent)} MHz")
+        elif name == "false_unlocks":
+            figures[name] = sum(values.values())
+        else:
+            figures[name], _ = worst(values, max)
+    if missing:
+        print("no figure from the logic for " + "; ".join(missing) + ", so those rows are not printed",
+              flush=True)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -918,6 +961,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.BenchError, ModelError, ValueError, OSError) as error:
+    except (spice.BenchError, ModelError, ValueError, OSError, scenarios.ScenarioError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
