@@ -1,17 +1,26 @@
 #!/usr/bin/env python3
 """Phase-domain model bench"""
 
+import importlib
 import json
 import math
 import os
 import pathlib
-import re
 import sys
 
-import numpy as np
-from scipy.interpolate import CubicSpline
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+# A bare "import model" made with benches/ ahead of the root on sys.path lands in this file.
+# Hand the importer the model package instead, so the bench never shadows it.
+if __name__ == "model":
+    sys.path.insert(0, str(ROOT))
+    del sys.modules["model"]
+    sys.modules["model"] = importlib.import_module("model")
+
+import numpy as np  # noqa: E402
+from scipy.interpolate import CubicSpline  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
 
 from benches import noise as noise_bench  # noqa: E402
 from benches import spice  # noqa: E402

@@ -1,5 +1,6 @@
 import json
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -189,3 +190,12 @@ def test_drift_monitor_that_never_switches_fails(tmp_path):
     sweep_file(tmp_path / "model_vmon_down.txt", levels[::-1], 0.0, 1.045)
     with pytest.raises(model.ModelError):
         model.vmon_thresholds(tmp_path)
+
+
+def test_bench_never_shadows_the_model_package():
+    print("import model with benches/ first on sys.path still gives the package")
+    code = ("import sys; sys.path.insert(0, 'benches'); import model; from model import linear, trim; "
+            "print(hasattr(model, '__path__'), callable(trim.band_search))")
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["True", "True"]
