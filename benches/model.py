@@ -44,6 +44,7 @@ SPUR_CYCLES = 8
 DIVIDER_PERIODS_PS = (1250.0, 1750.0)
 DIVIDER_RATIO = 8
 DIVIDER_EDGES = 3
+DIVIDER_WARM_UP = 30e-9
 WINDOW_BRACKET = 1.5e-9
 WINDOW_STEPS = 6
 VMON_FRACTIONS = (0.65 / 1.8, 1.05 / 1.8)
@@ -460,19 +461,22 @@ cw_dn dn 0 4f
 
 def divider_deck(settings):
     vdd = settings["vdd"]
-    levels = {"ref": 0, "realign": 0}
+    levels = {"realign": 0}
     levels.update({f"n{k}": bit for k, bit in enumerate(bits(DIVIDER_RATIO, 5))})
     control = []
     for period in DIVIDER_PERIODS_PS:
         control.append(f"""alterparam clk_period = {period * 1e-12:.6g}
 reset
-tran 5p {(DIVIDER_EDGES + 1) * DIVIDER_RATIO * period * 1e-12:.4g} 0 {period / 40 * 1e-12:.4g}
+tran 5p {DIVIDER_WARM_UP + (DIVIDER_EDGES + 1) * DIVIDER_RATIO * period * 1e-12:.4g} 0 {period / 40 * 1e-12:.4g}
 wrdata model_divider_{int(period)}.txt v(clk) v(fb)
 destroy all""")
     return head("divider delay", settings) + f"""
 .param clk_period=1.25n
 {sources(levels, vdd)}
 vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p {{clk_period / 2 - 50e-12}} {{clk_period}})
+* Toggle ref from the start, because the realign registers can park the divider until a reference edge
+vref ref_src 0 pulse({vdd} 0 1n {EDGE} {EDGE} {1 / REF_HZ / 2 - EDGE:.4g} {1 / REF_HZ:.4g})
+rref ref_src ref 2k
 rclk clk_src clk_in 2k
 xclk1n clk_mid clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk1p clk_mid clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -523,10 +527,10 @@ def read_waves(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
-def clock_to_output(clock_edges, output_edges, skip=1):
-    """Delay of each output edge after the latest clock edge before it, median of the steady ones."""
+def clock_to_output(clock_edges, output_edges, after=0.0):
+    """Delay of each output edge after the latest clock edge before it, median of those after warm-up."""
     delays = []
-    for edge in output_edges[skip:]:
+    for edge in output_edges[output_edges > after]:
         before = clock_edges[clock_edges < edge]
         if before.size:
             delays.append(edge - before[-1])
@@ -830,7 +834,8 @@ def main():
     phases = []
     for period in DIVIDER_PERIODS_PS:
         time, (clock, output) = read_waves(folder / f"model_divider_{int(period)}.txt", 2)
-        phases.append(clock_to_output(rising(time, clock, vdd / 2), rising(time, output, vdd / 2)))
+        phases.append(clock_to_output(rising(time, clock, vdd / 2), rising(time, output, vdd / 2),
+                                      after=DIVIDER_WARM_UP))
     divider_delay = resolve_delay(phases, [p * 1e-12 for p in DIVIDER_PERIODS_PS])
     print(f"  divider delay {divider_delay * 1e12:.0f} ps", flush=True)
     spice.run(folder, "model_settle", settle_deck(settings))

@@ -101,10 +101,12 @@ def test_divider_delay_from_two_rates():
 
 
 def test_clock_to_output():
-    print("fb 0.4 ns after every eighth clock edge")
+    print("fb 0.4 ns after every eighth clock edge, with a stray edge during warm-up")
     clock = np.arange(100) * 1.25e-9
-    output = clock[8::8] + 0.4e-9
-    assert model.clock_to_output(clock, output) == pytest.approx(0.4e-9)
+    output = np.concatenate([[3.1e-9], clock[24::8] + 0.4e-9])
+    assert model.clock_to_output(clock, output, after=30e-9) == pytest.approx(0.4e-9)
+    with pytest.raises(model.ModelError):
+        model.clock_to_output(clock, output[:2], after=30e-9)
 
 
 def test_worst_picks_in_both_orders():
