@@ -12,19 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
-from logic_cases import CASES, LISTED_MISSES  # noqa: E402
-from model import params, scenarios  # noqa: E402
+from logic_cases import CASES, listed_misses, parameter_file  # noqa: E402
+from model import scenarios  # noqa: E402
 
-GENERATED = ROOT / "model" / "params" / "tt.json"
-FALLBACK = ROOT / "tests" / "cases" / "logic_params.json"
 RESET_TEST = ROOT / "tests" / "reset" / "reset_check.py"
-
-
-def parameter_file():
-    """The model bench's generated file once it exists, else the bench's own."""
-    path = GENERATED if GENERATED.exists() else FALLBACK
-    params.load(path)
-    return path
 
 
 def run_reset_test(folder):
@@ -55,6 +46,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = parameter_file()
+    misses = listed_misses(path)
     print(f"parameters from {path.relative_to(ROOT)}")
 
     # Run every case
@@ -74,7 +66,7 @@ def main():
         if not record["checks"]:
             failed = [{"name": "no check made", "detail": ""}]
         failures += len(failed)
-        note = " (listed miss)" if case in LISTED_MISSES else ""
+        note = f" (listed miss: {misses[case]})" if case in misses else ""
         print(f"{case}: {len(record['checks'])} checks, {len(failed)} failed{note}, {time.time() - start:.0f} s")
         for item in failed:
             print(f"  failed {item['name']} {item['detail']}")

@@ -494,6 +494,8 @@ def vtune_for(oscillator, band, frequency):
 
 async def drift_case(dut, case, drift):
     h = Harness(dut)
+    scale = h.params["vco"]["fine_scale"]
+    h.check("fine_scale_in_parameters", len(set(scale)) > 1, f"fine_scale {scale}")
     _, t_lock = await lock_at(h, 16.0, spread=SPREAD_DEPTH, spread_en=True)
     if not h.check("locks", t_lock is not None, ""):
         h.save(case)

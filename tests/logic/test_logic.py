@@ -6,11 +6,12 @@ import pytest
 
 from model import scenarios
 
-from logic_cases import CASES, LISTED_MISSES
+from logic_cases import CASES, listed_misses, parameter_file
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "logic"
-PARAMETERS = ROOT / "tests" / "cases" / "logic_params.json"
+PARAMETERS = parameter_file()
+LISTED_MISSES = listed_misses(PARAMETERS)
 
 
 @pytest.fixture(scope="module")

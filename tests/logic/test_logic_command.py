@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import logic_cases
 from model import params
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -59,15 +60,25 @@ def test_missing_reset_test_fails(tmp_path, monkeypatch):
 
 
 def test_generated_parameters_come_first(tmp_path, monkeypatch):
-    bench = load_bench()
     generated = tmp_path / "tt.json"
     print("the model bench's file wins once it exists, and a garbled one stops the bench")
-    monkeypatch.setattr(bench, "GENERATED", generated)
-    assert bench.parameter_file() == bench.FALLBACK
-    table = json.loads(bench.FALLBACK.read_text())
+    monkeypatch.setattr(logic_cases, "GENERATED", generated)
+    assert logic_cases.parameter_file() == logic_cases.FALLBACK
+    table = json.loads(logic_cases.FALLBACK.read_text())
     table["corner"] = "generated"
     generated.write_text(json.dumps(table))
-    assert bench.parameter_file() == generated
+    assert logic_cases.parameter_file() == generated
     generated.write_text(json.dumps(table)[:-20])
     with pytest.raises(params.ParameterError):
-        bench.parameter_file()
+        logic_cases.parameter_file()
+
+
+def test_drift_cases_listed_without_a_fine_scale(tmp_path):
+    print("a file with fine = 64 alone lists both drift cases as misses, a file with a scale lists none")
+    assert logic_cases.listed_misses(logic_cases.FALLBACK) == {}
+    table = json.loads(logic_cases.FALLBACK.read_text())
+    table["vco"]["fine_codes"] = [64]
+    table["vco"]["fine_scale"] = [1.0]
+    single = tmp_path / "single.json"
+    single.write_text(json.dumps(table))
+    assert set(logic_cases.listed_misses(single)) == {"drift_slower", "drift_faster"}

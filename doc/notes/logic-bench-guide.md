@@ -23,7 +23,9 @@ The bench also reads the outputs just before each reference edge, and the model 
 
 ## Parameters
 
-The bench reads model/params/tt.json, which the model bench generates, and falls back to tests/cases/logic_params.json while that file is absent. model/params.py checks every key and unit, and a missing, non-finite or garbled entry stops the bench.
+The bench reads model/params/tt.json, which the model bench generates from the blocks at tt, and falls back to tests/cases/logic_params.json while that file is absent. model/params.py checks every key and unit, and a missing, non-finite or garbled entry stops the bench. pytest uses the same file as the command bench.
+
+While the generated file holds the oscillator at fine = 64 alone, the two drift cases cannot pass and are listed misses (see the note on the missing fine scale).
 
 ## Running it
 
