@@ -33,6 +33,7 @@ SUPPLY_STEP = 20e-6
 TUNE_STEP = 10e-3
 NOISE_GRID = "dec 1 1e4 1e9"
 FINE_GRID = "dec 10 1e3 1e9"
+SUPPLY_POINTS = range(0, KICKS, 6)
 OPTIONS = ".options method=trap itl1=500"
 OFFSETS_PRINTED = (100e3, 1e6)
 BUDGET_GROUPS = {"oscillator": ("ring", "header"), "pump_filter": ("pump", "filter"),
@@ -273,11 +274,15 @@ def run_isf(settings, ring, circuit):
     centres = [first + (k * CYCLES_PER_KICK + (k + 0.5) / KICKS) * period for k in range(KICKS)]
     print(f"noise: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC on {ring['kicked']}", flush=True)
     deck = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn", ring["kicked"]], "isf_kicked.txt",
-                          kick_source(ring["kicked"], centres), step=step)
+                          kick_source(ring["kicked"], centres, KICK_CHARGE), step=step)
     spice.run(workdir, "isf_kicked", deck)
     kicked_time, kicked_waves = edges.read_columns(workdir / "isf_kicked.txt", ["outp", "outn", "node"])
     kicked = ring_edges(kicked_time, kicked_waves)
     phases, sensitivity, spread = isf_from_edges(reference, kicked, centres, period, KICK_CHARGE)
+    largest = np.max(np.abs(sensitivity)) * KICK_CHARGE * period / (2 * np.pi)
+    if np.max(spread) > 0.05 * largest:
+        raise spice.BenchError(f"phase still moving {SETTLE_CYCLES} cycles after a kick: "
+                               f"{np.max(spread) * 1e15:.1f} fs against shifts up to {largest * 1e15:.0f} fs")
 
     # node capacitance from the step each kick leaves
     kicked_name = names[probes.index(ring["kicked"])]
@@ -365,9 +370,11 @@ def noise_points(settings, ring, circuit, isf_run, offsets):
     control = ["set filetype=ascii"]
     for point in range(KICKS):
         control += [f"alter vhold{k} dc = {values[probe][point]:.6f}" for k, probe in enumerate(held)]
-        for target in ("node", "supply"):
-            control += [f"noise v(sense_{target}) vsup {NOISE_GRID} 1", "setplot noise1",
-                        f"write noise_{target}_{point:02d}.raw", "destroy all"]
+        control += [f"noise v(sense_node) vsup {NOISE_GRID} 1", "setplot noise1",
+                    f"write noise_node_{point:02d}.raw", "destroy all"]
+        if point in SUPPLY_POINTS:
+            control += [f"noise v(sense_supply) vsup {FINE_GRID} 1", "setplot noise1",
+                        f"write noise_supply_{point:02d}.raw", "destroy all"]
     deck = deck_head("oscillator frozen across the cycle", settings) + circuit + f"""
 {holds}
 hsense_node sense_node 0 vhold{kicked} 1
@@ -400,10 +407,12 @@ rsense_supply sense_supply 0 1g
             if device_flicker.max() > 0:
                 flicker.setdefault(device, np.zeros((KICKS, offsets.size)))
                 flicker[device][point] = loglog(offsets, grid, device_flicker)
+        if point not in SUPPLY_POINTS:
+            continue
         feed = read_noise_raw(workdir / f"noise_supply_{point:02d}.raw")
         for device, (total, _) in device_noise(feed).items():
             if group(device) == "header":
-                header += loglog(offsets, feed["frequency"], total) / KICKS
+                header += loglog(offsets, feed["frequency"], total) / len(SUPPLY_POINTS)
     largest = max((a.max() for a in flicker.values()), default=0.0)
     flicker = {d: a for d, a in flicker.items() if a.max() > 1e-6 * largest}
     return {"phases": (np.arange(KICKS) + 0.5) / KICKS, "white": white, "flicker": flicker, "header": header}
