@@ -719,6 +719,33 @@ def corner_settings(corner, workdir):
     return {"header": str(header), "netlist": str(netlist), "dir": workdir, "vdd": vdd, "corner": corner}
 
 
+def find_operating_point(frequency_at, target=800e6, middle=0.85, bands=16):
+    """Band nearest the target at mid-window (band 0 fastest) and the vtune that reaches it."""
+    measured = {}
+
+    def at_middle(band):
+        if band not in measured:
+            measured[band] = frequency_at(band, middle)
+        return measured[band]
+
+    low, high = 0, bands - 1
+    while low < high:
+        band = (low + high) // 2
+        low, high = (band + 1, high) if at_middle(band) > target else (low, band)
+    candidates = [b for b in (low - 1, low) if 0 <= b < bands]
+    band = min(candidates, key=lambda b: abs(at_middle(b) - target))
+
+    # secant on vtune from two points
+    points = [(middle, at_middle(band)), (middle + 0.1, frequency_at(band, middle + 0.1))]
+    for _ in range(2):
+        (v0, f0), (v1, f1) = points[-2:]
+        if f1 == f0:
+            raise spice.BenchError(f"band {band} does not tune: {points}")
+        vtune = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.3, 1.4))
+        points.append((vtune, frequency_at(band, vtune)))
+    return band, points[-1][0], points[-1][1]
+
+
 def nominal_loop(kvco, bandwidth_hz, n=N):
     """Drawn filter values with the pump current that gives the bandwidth."""
     def impedance(s):
@@ -736,8 +763,8 @@ def nominal_loop(kvco, bandwidth_hz, n=N):
 def main():
     parser = argparse.ArgumentParser(description="random jitter estimate at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vtune", type=float, required=True)
+    parser.add_argument("--band", type=int, help="found for 800 MHz when left out, with --vtune")
+    parser.add_argument("--vtune", type=float)
     parser.add_argument("--code", type=int, default=2)
     parser.add_argument("--bandwidth", type=float, default=0.75e6, help="closed-loop bandwidth (Hz)")
     parser.add_argument("--reset-delay", type=float, default=320e-12)
@@ -750,6 +777,20 @@ def main():
         settings = spice.environment()
     else:
         settings = corner_settings(args.corner, pathlib.Path(args.dir) / args.corner)
+    if args.band is None or args.vtune is None:
+        ring = ring_structure(pathlib.Path(settings["netlist"]).read_text())
+
+        def frequency_at(band, vtune):
+            circuit = oscillator_circuit(settings, ring, band, vtune)
+            name = f"tune_b{band}_{vtune:.3f}".replace(".", "p")
+            spice.run(settings["dir"], name, transient_deck(settings, ring, circuit, START + 20e-9,
+                                                            ["outp", "outn"], f"{name}.txt"))
+            time, waves = edges.read_columns(settings["dir"] / f"{name}.txt", ["outp", "outn"])
+            frequency = frequency_of(ring_edges(time, waves), START / 2)
+            print(f"noise: band {band} at {vtune:.3f} V runs at {frequency / 1e6:.1f} MHz", flush=True)
+            return frequency
+
+        args.band, args.vtune, _ = find_operating_point(frequency_at)
     icp, open_loop = nominal_loop(args.kvco, args.bandwidth)
     print(f"noise: corner {settings.get('corner', args.corner)}, band {args.band}, vtune {args.vtune} V, "
           f"loop of {args.bandwidth / 1e6:.2f} MHz with Icp {icp * 1e6:.2f} uA", flush=True)

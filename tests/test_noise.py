@@ -208,3 +208,39 @@ def test_ring_structure_of_the_oscillator():
     print("a netlist without the oscillator fails")
     with pytest.raises(spice.BenchError):
         bench.ring_structure((ROOT / "circuits" / "lpf.spice").read_text())
+
+
+def test_oscillator_circuit_drives_fine_code_and_refuses_unknown_ports():
+    print("a vco with fine ports runs at code 64, MSB high")
+    settings = {"vdd": 1.8}
+    ports = ["vtune", "ib_vco", "en", "band0", "band1", "band2", "band3"] + [f"fine{k}" for k in range(7)]
+    ring = {"ports": ports + ["outp", "outn", "vdd", "vss"]}
+    text = bench.oscillator_circuit(settings, ring, 5, 0.82)
+    assert "v_fine6 fine6_src 0 1.8" in text
+    assert all(f"v_fine{k} fine{k}_src 0 0.0\n" in text for k in range(6))
+    assert "v_band0 band0_src 0 1.8" in text and "v_band1 band1_src 0 0.0\n" in text
+
+    print("a port the bench does not know fails")
+    ring = {"ports": ports + ["trim0", "outp", "outn", "vdd", "vss"]}
+    with pytest.raises(spice.BenchError):
+        bench.oscillator_circuit(settings, ring, 5, 0.82)
+
+
+def test_operating_point_search_finds_band_and_vtune():
+    print("sixteen bands 8 % apart, 30 % span each: the band nearest 800 MHz and its vtune")
+    calls = []
+
+    def frequency_at(band, vtune):
+        calls.append((band, vtune))
+        return 1400e6 / 1.08**band * (1 + 0.3 * (vtune - 0.85))
+
+    band, vtune, frequency = bench.find_operating_point(frequency_at)
+    centres = [1400e6 / 1.08**b for b in range(16)]
+    assert band == int(np.argmin([abs(c - 800e6) for c in centres]))
+    assert frequency == pytest.approx(800e6, rel=1e-6)
+    assert 1400e6 / 1.08**band * (1 + 0.3 * (vtune - 0.85)) == pytest.approx(800e6, rel=1e-6)
+    assert len(calls) <= 9
+
+    print("a band that does not tune fails")
+    with pytest.raises(spice.BenchError):
+        bench.find_operating_point(lambda band, vtune: 1400e6 / 1.08**band)

@@ -53,7 +53,7 @@ print("\n".join(noise.report(result)))
 | offsets | the frequency grid (Hz) |
 | edge_jitter_s | per-edge jitter of the PFD, divider and buffer stages |
 
-A failed simulation, a missing vector or a garbled rawfile raises an error, so the bench exits non-zero. The estimate takes 4.5 to 5.5 minutes a corner on one thread.
+A failed simulation, a missing vector or a garbled rawfile raises an error, so the bench exits non-zero. The estimate took 5.5 to 6.5 minutes a corner on one thread in these runs, on a shared machine.
 
 ## Design runs
 
@@ -76,14 +76,18 @@ The figures below come from the design-run command above on the first oscillator
 | Gamma rms, Gamma mean | 0.45, 0.23 | 0.43, 0.22 | 0.49, 0.24 |
 | locked output L(100 kHz), L(1 MHz) | -84.0, -90.1 dBc/Hz | -84.3, -89.5 dBc/Hz | -84.3, -91.3 dBc/Hz |
 | ring share | 4.35 ps | 4.84 ps | 4.05 ps |
-| header share | 16.42 ps | 17.01 ps | 14.87 ps |
-| oscillator share (budget 12 ps) | 17.0 ps | 17.7 ps | 15.4 ps |
+| header share | 16.06 ps | 16.67 ps | 14.54 ps |
+| oscillator share (budget 12 ps) | 16.6 ps | 17.4 ps | 15.1 ps |
 | pump and filter (budget 6 ps) | 2.8 ps | 3.2 ps | 2.4 ps |
 | PFD, divider and buffer (budget 4 ps) | 0.02 ps | 0.03 ps | 0.04 ps |
-| integer mode, total | 17.2 ps | 18.0 ps | 15.6 ps |
-| fractional mode, spread off, total | 18.4 ps | 19.1 ps | 16.9 ps |
+| integer mode, total | 16.9 ps | 17.7 ps | 15.3 ps |
+| fractional mode, spread off, total | 18.1 ps | 18.8 ps | 16.6 ps |
 
 The header path carries almost all of the oscillator's noise, as the design review's R23 found. The note on the header's noise gives the cause and the fix.
+
+## Checks of the method
+
+The method was checked at tt on the first oscillator (band 5, vtune 0.82 V) in design runs. The function read with kicks of 0.5, 1 and 2 fC agrees within 1.5 % in rms and mean, so 1 fC is well inside the linear range. A run with 30 kicks and a 2.5 ps time step gave the same ring share (4.34 ps) as the usual 24 kicks at 300 steps a cycle. Each kick must settle to within 5 % of the largest shift three cycles after it, or the run fails.
 
 ## Limits of the estimate
 

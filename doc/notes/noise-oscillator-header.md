@@ -2,7 +2,7 @@
 
 ## What failed
 
-On the first oscillator the estimate gives the oscillator's own jitter through a 0.75 MHz loop, the lowest legal bandwidth, as 17.0 ps rms at tt, 17.7 ps at ss and 15.4 ps at ff from 10 kHz to 25 MHz, against the 12 ps that the jitter budget gives it. The free-running phase noise is -91.3 dBc/Hz at 1 MHz from 800 MHz at tt, where about -100 dBc/Hz is needed. The whole loop then reads 17.2 ps at tt, 18.0 ps at ss and 15.6 ps at ff, at the edge of the specification's 18 ps. These figures come from `python3 benches/noise.py` at each corner (schematic, estimate), as listed in the note on the estimate.
+On the first oscillator the estimate gives the oscillator's own jitter through a 0.75 MHz loop, the lowest legal bandwidth, as 16.6 ps rms at tt, 17.4 ps at ss and 15.1 ps at ff from 10 kHz to 25 MHz, against the 12 ps that the jitter budget gives it. The free-running phase noise is -91.3 dBc/Hz at 1 MHz from 800 MHz at tt, where about -100 dBc/Hz is needed. The whole loop then reads 16.9 ps at tt, 17.7 ps at ss and 15.3 ps at ff, at the edge of the specification's 18 ps. These figures come from `python3 benches/noise.py` at each corner (schematic, estimate), as listed in the note on the estimate.
 
 ## Cause
 
