@@ -113,7 +113,7 @@ module lock_detect (
     // Time the windows, starting afresh when the divider restarts after a loss.
     // Wait until the reference count pipeline holds only samples taken after
     // the restart, because the parked divider gave it no edges for a while.
-    logic [3:0] resume_history;
+    logic [2:0] resume_history;
     logic       window_restart;
     logic [7:0] window_count, window_reload;
     logic [9:0] ref_start, ref_end;
@@ -121,11 +121,11 @@ module lock_detect (
     logic [2:0] judge;
 
     assign window_reload  = window_length - 1'b1;
-    assign window_restart = resume_history[2] && !resume_history[3];
 
     always_ff @(posedge fb or negedge detect_rst_n) begin
         if (!detect_rst_n) begin
             resume_history <= '0;
+            window_restart <= 1'b0;
             window_count <= '0;
             window_end   <= 1'b1;
             ref_start    <= '0;
@@ -136,7 +136,8 @@ module lock_detect (
             late_window  <= 1'b0;
             late_hit     <= 1'b0;
         end else begin
-            resume_history <= {resume_history[2:0], resume_sync};
+            resume_history <= {resume_history[1:0], resume_sync};
+            window_restart <= resume_history[1] && !resume_history[2];
             if (window_restart) begin
                 window_count <= window_reload;
                 window_end   <= 1'b0;

@@ -58,6 +58,11 @@ module sequencer (
     localparam logic [7:0] TRIM_WAIT    = 8'd32;
     localparam logic [7:0] CLOSE_WAIT   = 8'd64;
 
+    // Start the modulator two cycles ahead of a restart after a loss, so that
+    // its pipeline has filled when the divider takes its first ratio. Without
+    // the lead the restart lands on a phase step of up to four periods.
+    localparam logic [7:0] MASH_LEAD    = 8'd2;
+
     localparam logic [3:0] BAND_MIDDLE  = 4'd8;
     localparam logic [6:0] FINE_MIDDLE  = 7'd64;
     localparam logic [6:0] FINE_TOP     = 7'd127;
@@ -263,10 +268,10 @@ module sequencer (
                 gate_running <= 1'b0;
                 case (state)
                     CLOSE, LOCK_WAIT, RUN: begin
-                        // Restart the divider at once, and let the detector go on the restart edge
-                        gate_go   <= 1'b1;
-                        gate_long <= 1'b0;
-                        state     <= RECOVER_CLOSE;
+                        // Clear the modulator for a cycle, so that it restarts with the
+                        // divider as it does when the loop first closes
+                        mash_en <= 1'b0;
+                        state   <= RECOVER_CLOSE;
                     end
                     IDLE, FAIL: begin
                         return_to  <= RETURN_STAY;
@@ -473,11 +478,19 @@ module sequencer (
 
                     // Restart the lock windows with the divider, then release hold
                     RECOVER_CLOSE: begin
-                        if (gate_restart) begin
-                            force_tap  <= TAP_NONE;
-                            detect_en  <= 1'b1;
-                            resume     <= 1'b1;
-                            gate_clear <= 1'b1;
+                        if (!mash_en) begin
+                            mash_en <= 1'b1;
+                            timer   <= MASH_LEAD;
+                        end else if (timer == '0 && !gate_running) begin
+                            gate_go      <= 1'b1;
+                            gate_long    <= 1'b0;
+                            gate_running <= 1'b1;
+                        end else if (gate_restart) begin
+                            force_tap    <= TAP_NONE;
+                            detect_en    <= 1'b1;
+                            resume       <= 1'b1;
+                            gate_clear   <= 1'b1;
+                            gate_running <= 1'b0;
                             state      <= RECOVER_RELEASE;
                         end
                     end
