@@ -10,4 +10,4 @@ The restart sets the feedback phase to zero at an arbitrary point of the modulat
 
 ## Fix
 
-On a restart after a loss, the sequencer clears the modulator for one cycle and raises realign two cycles after enabling it again, so that the divider's first ratio comes from a full pipeline. The same sweep then lost a window at 2 of the 11 targets (627.9 and 752.2 MHz, one late flag each, 3.6 us) and relocked in 2.94 to 2.96 us at the others. Leads of 1, 3 to 8 cycles were tried and did no better. The step that remains is the modulator's own swing of two periods with the oscillator's frequency error after the hold, and removing it would need the restart timed from the modulator's state.
+On a restart after a loss, the sequencer clears the modulator for one cycle and raises realign two cycles after enabling it again, so that the divider's first ratio comes from a full pipeline. The same sweep then lost a window at 2 of the 11 targets (627.9 and 752.2 MHz, one late flag each, 3.6 us) and relocked in 2.94 to 2.96 us at the others. Leads of 1 and 3 to 8 cycles lost a window at 1 to 7 targets. A lead of 5 lost it at one target only, but put every relock at 3.00 us or more. The step that remains is the modulator's own swing of two periods with the oscillator's frequency error after the hold, and removing it would need the restart timed from the modulator's state.
