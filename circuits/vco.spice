@@ -56,7 +56,7 @@ xprc pr vcas prx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.8
 xpr prx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; reference diode
 xprm nrx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 into the DAC diode
 xprmc nr vcas nrx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; cascode of the copy, as wide for its current as the ring cascode
-xnd nr nr vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=80 ad=11.74 as=11.74 pd=161.2 ps=161.2 ; 80 unit fingers of 1 um, so one unit is 0.25 uA
+xnd nr nr vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=80 ad=11.745 as=11.745 pd=161.16 ps=161.16 ; 80 unit fingers of 1 um, so one unit is 0.25 uA
 
 * fine DAC, 336 fixed units plus the code
 xdac_base dsum nr vss vss sky130_fd_pr__nfet_01v8 w=336 l=2 nf=336 ad=48.87 as=48.87 pd=673.2 ps=673.2 ; 336 units, so code 64 is 400 units and the reach is 16 % of the fixed share
@@ -102,11 +102,8 @@ xphf_g ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=8
 xphf_h ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
 
 * voltage-to-current converter for vtune
-xnt vd vtune st vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; lvt keeps it on at 0.5 V, long for low flicker noise
+xnt vd vtune st vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 ad=37.12 as=39.44 pd=264.64 ps=280.32 ; lvt keeps it on at 0.5 V, wide to stay near strong inversion there, long for low flicker noise
 xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=21 ; sets the tuning share of the ring current
-xpre st npre vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=3.045 as=3.045 pd=41.16 ps=41.16 ; 10 uA keeps xnt out of weak inversion at the bottom of the window, where its slope fell to 60 % of the top
-xrpre nr npre vss sky130_fd_pr__res_high_po w=0.35 l=200 ; about 200 kOhm
-xcpre npre vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF, filters the reference's noise on the pre-bias gate
 xpdtc pdt vcas ptx vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=13.775 pd=85.8 ps=101.16 ; copies the header's drain voltage onto xpdt
 xpdt ptx pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=8 ad=17.4 as=19.575 pd=124.64 ps=139.68 ; lvt at low overdrive
 xpht_a ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 as=124.03 pd=856.2 ps=871.51 ; with xpht_b 14 times the diode, wide so it saturates near 0.12 V
@@ -165,7 +162,6 @@ cw_pfg pfg vss 10f
 cw_xcflt_bottom vdd vss 1.47p
 cw_vd vd vss 2f
 cw_st st vss 2f
-cw_npre npre vss 3f
 cw_pdt pdt vss 5f
 cw_vcas vcas vss 5f
 cw_ncas ncas vss 20f

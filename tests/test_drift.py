@@ -16,7 +16,7 @@ def geometric(top_hz=1300e6, ratio=0.9):
 
 def linear_surface(codes=(0, 64, 127), step=0.002):
     """f = (600 + 400 vtune) MHz, scaled by 1 + step (code - 64)."""
-    tunes = (0.35, 0.6, 0.85, 1.1, 1.35)
+    tunes = (0.4, 0.7, 1.0, 1.3)
     surface = {code: [(600e6 + 400e6 * tune) * (1 + step * (code - 64)) for tune in tunes]
                for code in codes}
     return tunes, surface
@@ -61,6 +61,18 @@ def test_tune_for_known_answer():
     assert drift.tune_for(tunes, surface[64], 500e6) == pytest.approx(-0.25)
 
 
+def test_frequency_at_known_answer():
+    tunes, surface = linear_surface()
+    assert drift.frequency_at(tunes, surface[64], 0.85) == pytest.approx(940e6)
+    assert drift.frequency_at(tunes, surface[64], 1.5) == pytest.approx(1200e6)
+    assert drift.frequency_at(tunes, surface[0], 0.3) == pytest.approx(720e6 * (1 - 0.128))
+
+
+def test_drift_sign():
+    assert drift.drift_pct(800e6, 820e6) == pytest.approx(2.5)
+    assert drift.drift_pct(820e6, 800e6) == pytest.approx(-100 * 20 / 820)
+
+
 def test_tune_for_rejects_falling_curve():
     tunes, surface = linear_surface()
     with pytest.raises(drift.DriftError):
@@ -97,10 +109,16 @@ def test_tracking_fails_on_a_reversed_dac():
         drift.track(tunes, surface, 800e6, (0.65, 1.05))
 
 
-def test_thresholds_scale_with_supply():
-    low, high = drift.thresholds_at(1.71)
-    assert low == pytest.approx(0.6175)
-    assert high == pytest.approx(0.9975)
+def test_parse_thresholds():
+    print("checking the monitor reader: centres of the trip points, and bad lines")
+    text = "threshold 1 0.62 0.61 1.00 0.99\nthreshold 0 0.655 0.645 1.055 1.045\n"
+    (low0, high0), (low1, high1) = drift.parse_thresholds(text, 2)
+    assert (low0, high0) == (pytest.approx(0.65), pytest.approx(1.05))
+    assert (low1, high1) == (pytest.approx(0.615), pytest.approx(0.995))
+    for bad in ("threshold 0 0.655 0.645 1.055\n", "threshold 0 0.655 0.645 1.055 x\n",
+                "threshold 0 1.055 1.045 0.655 0.645\n", ""):
+        with pytest.raises(drift.DriftError):
+            drift.parse_thresholds(bad, 1)
 
 
 def test_parse_measured():
