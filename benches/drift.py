@@ -198,7 +198,7 @@ cload_wire clk_div 0 5f
 cload_out clk_out 0 200f
 rmid_top vdd_buf mid 100k
 rmid_bottom mid 0 100k
-.ic v(xvco.a2)=0 v(xvco.b2)={vdd}
+.ic v(xvco.a2)=0 v(xvco.b2)={0.65*vdd} v(xvco.vring)={0.72*vdd}
 """
 
 
@@ -214,20 +214,20 @@ def point_script(index, temp, vdd, band, fine, tune, guess=None):
     for bit, level in enumerate(fine_levels(fine, vdd)):
         lines.append(f"alter vfine{bit} dc = {level}")
     lines.append(f"alter vtune_src dc = {tune}")
-    lines.append(f"""let tstop = 11 / $f_lower + 1e-9
+    lines.append(f"""let tstop = 14 / $f_lower + 1e-9
 let tmax = 1 / (50 * $f_upper)
 tran $&tmax $&tstop 0 $&tmax
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(clk_out)=v(mid) rise=3
-meas tran t_last when v(clk_out)=v(mid) rise=9
+meas tran t_first when v(clk_out)=v(mid) rise=5
+meas tran t_last when v(clk_out)=v(mid) rise=11
 if t_last <= t_first or t_first <= 0
   let tstop = 30 / $f_lower + 2e-9
   tran $&tmax $&tstop 0 $&tmax
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(clk_out)=v(mid) rise=3
-  meas tran t_last when v(clk_out)=v(mid) rise=9
+  meas tran t_first when v(clk_out)=v(mid) rise=5
+  meas tran t_last when v(clk_out)=v(mid) rise=11
 end
 if t_last > t_first and t_first > 0
   let freq = 6 / (t_last - t_first)

@@ -60,8 +60,8 @@ cload_out clk_out 0 200f
 rmid_top vdd_buf mid 100k
 rmid_bottom mid 0 100k
 
-* kick the ring off its balanced point
-.ic v(xvco.a2)=0 v(xvco.b2)={vdd}
+* kick the ring and start vring near its running level
+.ic v(xvco.a2)=0 v(xvco.b2)={0.65*vdd} v(xvco.vring)={0.72*vdd}
 
 .control
 set num_threads=1
@@ -81,15 +81,15 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach tune 0.50 0.55 0.64 0.745 0.85 0.955 1.06 1.15 1.20
     alter vtune_src dc = $tune
     * stop time from a lower bound, step from an upper bound on the frequency
-    let tstop = 12 / $f_lower + 1e-9
+    let tstop = 14 / $f_lower + 1e-9
     let tmax = 1 / (50 * $f_upper)
     tran $&tmax $&tstop 0 $&tmax
     let t_first = -1
     let t_last = -1
     let ring_amps = 1
     let buf_amps = 1
-    meas tran t_first when v(clk_out)=v(mid) rise=3
-    meas tran t_last when v(clk_out)=v(mid) rise=9
+    meas tran t_first when v(clk_out)=v(mid) rise=5
+    meas tran t_last when v(clk_out)=v(mid) rise=11
 
     * retry once with twice the time when the estimate was too fast
     if t_last <= t_first or t_first <= 0
@@ -97,8 +97,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       tran $&tmax $&tstop_long 0 $&tmax
       let t_first = -1
       let t_last = -1
-      meas tran t_first when v(clk_out)=v(mid) rise=3
-      meas tran t_last when v(clk_out)=v(mid) rise=9
+      meas tran t_first when v(clk_out)=v(mid) rise=5
+      meas tran t_last when v(clk_out)=v(mid) rise=11
     end
     if t_last > t_first and t_first > 0
       meas tran ring_amps avg i(vring_supply) from=t_first to=t_last
@@ -146,8 +146,8 @@ let bound = 1.3 * $best_freq
 set f_upper = "$&bound"
 echo "drift_band $best_band 0.85"
 alter vtune_src dc = 0.85
-foreach temp -40 27 125
-  option temp=$temp
+foreach celsius -40 27 125
+  option temp=$celsius
   foreach level 1.71 1.8 1.89
     alter vring_supply dc = $level
     alter vbuf_supply dc = $level
@@ -158,18 +158,18 @@ foreach temp -40 27 125
     alter vband2 dc = $level * $bit2
     alter vband3 dc = $level * $bit3
     alter vfine6 dc = $level
-    let tstop = 12 / $f_lower + 1e-9
+    let tstop = 14 / $f_lower + 1e-9
     let tmax = 1 / (50 * $f_upper)
     tran $&tmax $&tstop 0 $&tmax
     let t_first = -1
     let t_last = -1
-    meas tran t_first when v(clk_out)=v(mid) rise=3
-    meas tran t_last when v(clk_out)=v(mid) rise=9
+    meas tran t_first when v(clk_out)=v(mid) rise=5
+    meas tran t_last when v(clk_out)=v(mid) rise=11
     if t_last > t_first and t_first > 0
       let freq = 6 / (t_last - t_first)
-      echo "drift_point $temp $level $&freq"
+      echo "drift_point $celsius $level $&freq"
     else
-      echo "drift_point $temp $level failed"
+      echo "drift_point $celsius $level failed"
     end
   end
 end
@@ -193,13 +193,13 @@ foreach fine 0 63 64 65 127
   alter vfine4 dc = 1.8 * (floor(code / 16) - 2 * floor(code / 32))
   alter vfine5 dc = 1.8 * (floor(code / 32) - 2 * floor(code / 64))
   alter vfine6 dc = 1.8 * floor(code / 64)
-  let tstop = 12 / $f_lower + 1e-9
+  let tstop = 14 / $f_lower + 1e-9
   let tmax = 1 / (50 * $f_upper)
   tran $&tmax $&tstop 0 $&tmax
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(clk_out)=v(mid) rise=3
-  meas tran t_last when v(clk_out)=v(mid) rise=9
+  meas tran t_first when v(clk_out)=v(mid) rise=5
+  meas tran t_last when v(clk_out)=v(mid) rise=11
   if t_last > t_first and t_first > 0
     let freq = 6 / (t_last - t_first)
     echo "fine_point $fine $&freq"

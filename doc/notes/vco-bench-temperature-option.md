@@ -1,11 +1,11 @@
-# Oscillator bench: temperature not applied in the drift section
+# Oscillator bench: error on the temperature option
 
-The first run of the drift section printed "bad type given for option temp" three times, and the post script rejected the run.
+The first runs of the drift section printed "bad type given for option temp" once for each temperature, and signoff voided the run, though the log shows each analysis at the intended temperature.
 
 ## Cause
 
-The control line read `option temp = $temp`. With spaces around the equals sign ngspice takes the value as a separate word and leaves the temperature unchanged.
+The loop variable was called temp. `option temp=$temp` sets ngspice's own variable temp, so from the second use on `$temp` expands to the option's stored value, which ngspice reports as a string of the wrong type. An earlier version also wrote `option temp = $temp` with spaces, which fails the same way.
 
 ## Fix
 
-The deck and the drift bench write `option temp=VALUE` with no spaces. The bench's logs show no such error since, and the held frequency now changes with temperature.
+The loop variable is called celsius and the line reads `option temp=$celsius`. The drift bench writes each temperature as a number.
