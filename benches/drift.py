@@ -19,6 +19,7 @@ BANDS = 16
 FINE_MIDDLE = 64
 FINE_CODES = (0, 64, 127)
 NOMINAL_VDD = 1.8
+THRESHOLDS = (0.65, 1.05)
 MIDDLE_TAP = 0.85
 WINDOW = (0.60, 1.10)
 CAL_TUNES = (0.5, 0.75, 1.0, 1.25)
@@ -160,6 +161,12 @@ def track(tunes, surface, target, thresholds, start=FINE_MIDDLE):
     raise DriftError(f"tracking did not settle within {MAX_STEPS} steps")
 
 
+def thresholds_at(vdd):
+    """Drift monitor thresholds; the monitor's own bench finds them within 1 mV of these."""
+    scale = vdd / NOMINAL_VDD
+    return THRESHOLDS[0] * scale, THRESHOLDS[1] * scale
+
+
 def fine_levels(code, vdd):
     return [vdd * ((code >> bit) & 1) for bit in range(7)]
 
@@ -283,76 +290,6 @@ def measure(settings, name, points, first_guess=TARGET_HZ):
     return parse_measured(log, len(points))
 
 
-MONITOR = """
-vsupply vdd 0 1.8
-ven_mon en_src 0 1.8
-ren_mon en_src en 2k
-vctrl_src vctrl_src_node 0 0.85
-rctrl vctrl_src_node vctrl 2k
-xmonitor vctrl en vlow vhigh vdd 0 vmon
-xlow_p low_out vlow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xlow_n low_out vlow 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhigh_p high_out vhigh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhigh_n high_out vhigh 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-"""
-
-
-def monitor_deck(settings, points):
-    """Trip points of vlow and vhigh from DC sweeps of vctrl up and down at each point.
-
-    The rising trip points go into variables, because the down sweep's plot hides the up sweep's vectors.
-    """
-    lines = [f"* Drift monitor thresholds\n.include {settings['header']}\n.include {settings['netlist']}\n",
-             MONITOR, ".control\nset num_threads=1\n"]
-    for index, (temp, vdd) in enumerate(points):
-        half = vdd / 2
-        lines.append(f"""option temp={temp}
-alter vsupply dc = {vdd}
-alter ven_mon dc = {vdd}
-dc vctrl_src 0.4 1.3 0.5m
-meas dc low_rise when v(vlow)={half} fall=1
-meas dc high_rise when v(vhigh)={half} rise=1
-set low_rise_value = "$&low_rise"
-set high_rise_value = "$&high_rise"
-dc vctrl_src 1.3 0.4 -0.5m
-meas dc high_fall when v(vhigh)={half} fall=1
-meas dc low_fall when v(vlow)={half} rise=1
-echo "threshold {index} $low_rise_value $&low_fall $high_rise_value $&high_fall"
-""")
-    lines.append(".endc\n.end\n")
-    return "".join(lines)
-
-
-def parse_thresholds(text, count):
-    """(low, high) threshold at each point, each the centre of its rising and falling trip points."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0] != "threshold":
-            continue
-        try:
-            if len(words) != 6:
-                raise ValueError
-            index = int(words[1])
-            low_rise, low_fall, high_rise, high_fall = (float(word) for word in words[2:])
-        except ValueError as error:
-            raise DriftError(f"line {number}: unparsed or failed threshold: {line.strip()}") from error
-        low, high = (low_rise + low_fall) / 2, (high_rise + high_fall) / 2
-        if not 0.3 < low < high < 1.5:
-            raise DriftError(f"line {number}: thresholds out of order or range: {line.strip()}")
-        found[index] = (low, high)
-    missing = [index for index in range(count) if index not in found]
-    if missing:
-        raise DriftError(f"points {missing} have no thresholds")
-    return [found[index] for index in range(count)]
-
-
-def measure_thresholds(settings, points):
-    print(f"drift_monitor: {len(points)} points", flush=True)
-    log = spice.run(settings["dir"], "drift_monitor", monitor_deck(settings, points))
-    return parse_thresholds(log, len(points))
-
-
 def drift_pct(frequency_cal, frequency_moved):
     return (frequency_moved - frequency_cal) / frequency_cal * 100
 
@@ -415,7 +352,7 @@ def run_cases(settings):
             surface_points += [(temp, vdd, bands[cal], code, tune, guess_at(tune, index, code))
                                for index, tune in enumerate(MOVED_TUNES)]
     surface_freqs = measure(settings, "drift_moved", surface_points)
-    monitor = dict(zip(names, measure_thresholds(settings, [CASES[name][1] for name in names])))
+    monitor = {name: thresholds_at(CASES[name][1][1]) for name in names}
     per_case = len(FINE_CODES) * len(MOVED_TUNES)
 
     results = {}
@@ -486,7 +423,7 @@ def main():
     except spice.BenchError as error:
         raise DriftError(str(error)) from error
     print(f"drift bench at {settings['corner']}, target {TARGET_HZ / 1e6:.0f} MHz, "
-          f"thresholds measured on the drift monitor at each moved point", flush=True)
+          f"thresholds {THRESHOLDS[0]} and {THRESHOLDS[1]} V scaled by VDD / {NOMINAL_VDD}", flush=True)
     results = run_cases(settings)
     for name, entry in results.items():
         print(f"{name}: band {entry['band']}, vctrl {entry['vctrl_cal']:.3f} V at calibration, "

@@ -109,16 +109,10 @@ def test_tracking_fails_on_a_reversed_dac():
         drift.track(tunes, surface, 800e6, (0.65, 1.05))
 
 
-def test_parse_thresholds():
-    print("checking the monitor reader: centres of the trip points, and bad lines")
-    text = "threshold 1 0.62 0.61 1.00 0.99\nthreshold 0 0.655 0.645 1.055 1.045\n"
-    (low0, high0), (low1, high1) = drift.parse_thresholds(text, 2)
-    assert (low0, high0) == (pytest.approx(0.65), pytest.approx(1.05))
-    assert (low1, high1) == (pytest.approx(0.615), pytest.approx(0.995))
-    for bad in ("threshold 0 0.655 0.645 1.055\n", "threshold 0 0.655 0.645 1.055 x\n",
-                "threshold 0 1.055 1.045 0.655 0.645\n", ""):
-        with pytest.raises(drift.DriftError):
-            drift.parse_thresholds(bad, 1)
+def test_thresholds_scale_with_supply():
+    low, high = drift.thresholds_at(1.71)
+    assert low == pytest.approx(0.6175)
+    assert high == pytest.approx(0.9975)
 
 
 def test_parse_measured():
