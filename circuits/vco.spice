@@ -36,8 +36,7 @@ xnr outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static, minimum size
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static, minimum size
 xoff_tune pdt en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shuts the tuning mirror, only fights leakage
-xoff_fixed pfd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shuts the fixed mirror through the filter
-xoff_gate pfg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; discharges the filter capacitor when disabled
+xoff_fixed pfd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shuts the fixed mirror, and the header gate through xbypass, which is on while en is low
 xoff_ref d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the follower off, or the loop could hold itself on
 xne pdt en vd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the converter, well under 0.1 V drop when on
 
@@ -52,10 +51,10 @@ xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xm2 pr d1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; follower closing the loop, lvt for headroom on d1
 xrr g1 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 ; about 30 kOhm, 20 uA
 xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; dominant pole of the reference loop, also its noise filter
-xprc pr vcas prx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; with xprmc holds both drains at the same voltage whatever the supply
+xprc pr vcasf prx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; with xprmc holds both drains at the same voltage whatever the supply
 xpr prx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; reference diode
 xprm nrx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 into the DAC diode
-xprmc nr vcas nrx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; cascode of the copy, as wide for its current as the ring cascode
+xprmc nr vcasf nrx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; cascode of the copy, as wide for its current as the ring cascode
 xnd nr nr vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=80 ad=11.745 as=11.745 pd=161.16 ps=161.16 ; 80 unit fingers of 1 um, so one unit is 0.25 uA
 
 * fine DAC, 336 fixed units plus the code
@@ -78,20 +77,20 @@ xsw6 dsum fine6 dac6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.97
 xdc pfd d1 dsum vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode on d1, which sits at two vgs whatever the supply
 
 * fixed mirror behind its filter
-xpfc pfd vcas pfx vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.775 pd=494.88 ps=509.91 ; copies the header's drain voltage onto xpfd, whose ratio drifted 35 % with temperature without it
+xpfc pfd vcasf pfx vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.775 pd=494.88 ps=509.91 ; copies the header's drain voltage onto xpfd, whose ratio drifted 35 % with temperature without it
 xpfd pfx pfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.775 pd=494.88 ps=509.91 ; same density as the header, 1:9
-xrflt pfd pfg vss sky130_fd_pr__res_high_po w=0.35 l=60 ; about 60 kOhm
-xcflt pfg vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; with the header gates about 45 pF, so a corner near 60 kHz, referred to vdd so the gate follows supply steps
+xrflt pfd pfg vss sky130_fd_pr__res_high_po w=0.35 l=600 ; about 600 kOhm, so its own thermal noise falls off above 6 kHz, where the loop still suppresses it; at 60 kOhm it set 24 ps of jitter
+xcflt pfg vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; with the header gates about 45 pF, referred to vdd so the gate follows supply steps
 
 * filter bypass for the first 1.4 us after en rises
-* The filter alone would take about 13 us to bring the frequency within 1 %, longer than the bias wait before band search.
+* The filter alone would take about 120 us to bring the frequency within 1 %, far longer than the bias wait before band search.
 xrdel en den vss sky130_fd_pr__res_high_po w=0.35 l=400 ; about 400 kOhm
 xcdel den vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF, 2 us with xrdel
 xdin_p denb den vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
 xdin_n denb den vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
 xdout_p dsw denb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
 xdout_n dsw denb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
-xbypass pfd dsw pfg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kOhm against xrflt, small so its charge moves pfg by well under 1 mV
+xbypass pfd dsw pfg pfd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well on pfd, so no junction leaks from vdd into pfg, where 10 nA would shift the header gate by 6 mV
 xphf_a ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header, 9 times xpfd in all, long against drain-voltage pull and wide to saturate near 0.15 V, split because the model bins stop below 1000 um
 xphf_b ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
 xphf_c ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
@@ -104,7 +103,7 @@ xphf_h ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=8
 * voltage-to-current converter for vtune
 xnt vd vtune st vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 ad=37.12 as=39.44 pd=264.64 ps=280.32 ; lvt keeps it on at 0.5 V, wide to stay near strong inversion there, long for low flicker noise
 xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=21 ; sets the tuning share of the ring current
-xpdtc pdt vcas ptx vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=13.775 pd=85.8 ps=101.16 ; copies the header's drain voltage onto xpdt
+xpdtc pdt vcasf ptx vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=13.775 pd=85.8 ps=101.16 ; copies the header's drain voltage onto xpdt
 xpdt ptx pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=8 ad=17.4 as=19.575 pd=124.64 ps=139.68 ; lvt at low overdrive
 xpht_a ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 as=124.03 pd=856.2 ps=871.51 ; with xpht_b 14 times the diode, wide so it saturates near 0.12 V
 xpht_b ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 as=124.03 pd=856.2 ps=871.51 ; half of the tuning header
@@ -112,14 +111,16 @@ xpht_b ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 a
 * cascode into the ring supply
 xncb vcas ib_vco vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA from the bias input, since a bias from nr would hold the reference off at start-up
 xpcb vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets about 0.18 V across the headers
-xpc_a vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode, long because drain-induced barrier lowering at 0.35 um doubled the supply pushing
-xpc_b vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
-xpc_c vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
-xpc_d vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
-xpc_e vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
-xpc_f vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
-xpc_g vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
-xpc_h vring vcas ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xrcas vcas vcasf vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 MOhm, with xccas and the cascode gates a corner near 3 kHz against the noise of xpcb and xncb
+xccas vcasf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF to vdd, so vcasf still follows supply steps
+xpc_a vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode, long because drain-induced barrier lowering at 0.35 um doubled the supply pushing
+xpc_b vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_c vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_d vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_e vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_f vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_g vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
+xpc_h vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode
 xdec vring vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; holds the ring supply over a cycle
 
 * ring
@@ -164,6 +165,8 @@ cw_vd vd vss 2f
 cw_st st vss 2f
 cw_pdt pdt vss 5f
 cw_vcas vcas vss 5f
+cw_vcasf vcasf vss 20f
+cw_xccas_bottom vdd vss 0.375p
 cw_ncas ncas vss 20f
 cw_vring vring vss 20f
 cw_outp outp vss 5f
