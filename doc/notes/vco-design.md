@@ -1,10 +1,18 @@
 # Ring oscillator and output buffer
 
-The oscillator (`vco`) is a three-stage pseudo-differential ring. Each stage is two inverters, one per rail, with a cross-coupled pair at a quarter of their size that keeps the rails complementary. The ring runs from its own supply node (vring), fed by a p-channel mirror (the header), so the frequency follows the ring current. The header copies 14 times the sum of two converter currents: a tuning part, (vtune - Vgs) / R from an lvt n-channel device with res_high_po degeneration, and a fixed part from a second lvt device driven at 0.6 vdd from a resistor divider. Across the control window the tuning part moves the ring current by about 30 %, which gives each band a span of about 18 %. A 1 pF MIM capacitor holds vring over a cycle.
+The oscillator (`vco`) is a three-stage pseudo-differential ring. Each stage is two inverters, one per rail, with a cross-coupled pair at a quarter of their size that keeps the rails complementary. The ring runs from its own supply node (vring), fed through a cascode (xpc_a to xpc_h) by two p-channel headers, so the frequency follows the ring current. A 1 pF MIM capacitor holds vring over a cycle.
+
+The fixed header (xphf_a to xphf_h) carries about three quarters of the ring current at 800 MHz. Its current starts as a reference of vgs / R: xm1, biased by a copy of ib_vco, sets its own gate-source voltage across xrr through the follower xm2, so the reference does not follow vdd. The reference is copied into a 7-bit DAC of 1 um nfet fingers (336 fixed units plus the code, 0.25 uA a unit), whose sum flows through the header's diode (xpfd). The diode's gate reaches the header through a 600 kOhm res_high_po and a 9.8 pF MIM to vdd, which with the header's gates gives a corner near 6 kHz, well below the loop bandwidth. The filter keeps the noise of the reference, the DAC and the diode out of the ring, and it slews each fine step over tens of microseconds. For the first 1.4 us after en rises, a pfet (xbypass) driven from an RC delay on en shorts the filter resistor, so the fixed current settles within the bias wait.
+
+The tuning header (xpht_a, xpht_b) copies 14 times the current of an lvt n-channel converter, (vtune - Vgs) / R with res_high_po degeneration, and carries the rest. The converter is 256 um wide, so it stays near strong inversion at the bottom of the control window, where a narrower device bent the tuning curve. Across the window the tuning part moves the ring current by about 35 %, which gives each band a span of about 21 %.
+
+Every diode of the header path has a cascode in series, with its gate taken below the cascode, so the diode's drain sits at the header's drain. The cascode gates (vcasf) are set by a small lvt diode (xpcb) on a copy of ib_vco, about 0.15 V below what the cascodes need, so the headers keep that much drain-source voltage at every corner. vcasf sits behind 1 MOhm and a 5 pF MIM to vdd, which filters the bias noise and still lets vcasf follow supply steps. Both gates are referred to vdd and the ring is fed from the cascode, so the ring current does not follow the supply.
+
+The temperature slopes are balanced against each other. The ring alone runs 2 to 3 % faster from -40 to 125 C at a fixed current, and the tuning current at a fixed vtune rises because the converter's threshold falls. The reference falls, because xm1 runs in moderate inversion, where its gate-source voltage drops by about 3 %, while xrr rises by 9 %.
 
 Every one of the six ring nodes carries the same 4-bit binary MIM bank. The top plate sits on the ring node and the bottom plate on an n-channel switch to vss, so an open switch leaves only the MIM in series with its bottom plate and the switch junction. band 0 (all switches open) is the fastest band and band 15 the slowest. The bank ratio covers the spread between the slow and the fast corner, which is about 1.5 to 1 at a fixed code.
 
-When en is low the header gate is pulled to vdd, the converter and the divider are opened, and the ring stops with about 16 nA of leakage at tt. The ib_vco input is only terminated in a diode-connected n-channel device, because the converter needs no constant-gm current. The ring starts from en rising without an initial condition.
+When en is low the header gates and the diodes are pulled to vdd, the converter is opened, the reference's follower is held off, and the ring stops. ib_vco ends in a diode-connected n-channel device as the bias block expects, and the oscillator draws two copies of it, for xm1's bias and for vcas.
 
 The buffer (`vcobuf`) couples outp and outn through 20 fF MIM capacitors into two inverters that are self-biased at their threshold by 30 kOhm feedback resistors, so the duty cycle does not depend on the ring's swing or common mode. A weak cross-coupled pair aligns the two phases. The outp side drives clk_out through a taper of three inverters (up to 9/18 um), and the outn side drives clk_div through two.
 
@@ -13,9 +21,10 @@ The buffer (`vcobuf`) couples outp and outn through 20 fF MIM capacitors into tw
 | vco port | direction | meaning |
 |---|---|---|
 | vtune | in | control voltage, 0.50 to 1.20 V, gate load only |
-| ib_vco | in | 10 uA from the bias block into a diode-connected nfet |
+| ib_vco | in | 10 uA from the bias block into a diode-connected nfet, copied for the reference's bias and vcas |
 | en | in | high runs the oscillator |
 | band0 to band3 | in | band code, band0 is the LSB, band 0 fastest |
+| fine0 to fine6 | in | fine code, fine6 is the MSB, 64 is the middle, a higher code runs faster |
 | outp, outn | out | ring outputs, swing from vss to vring |
 | vdd, vss | supply | |
 
@@ -32,55 +41,65 @@ The buffer (`vcobuf`) couples outp and outn through 20 fF MIM capacitors into tw
 |---|---|---|
 | ring inverters | pfet_01v8, nfet_01v8_lvt | 12 / 0.15, 6 / 0.3 |
 | ring cross-coupled pairs | pfet_01v8, nfet_01v8_lvt | 3 / 0.15, 1.5 / 0.3 |
-| header diode and mirror | pfet_01v8_lvt | 30 / 0.5 and 420 / 0.5 (28 fingers) |
-| tuning and fixed converters | nfet_01v8_lvt | 16 / 1 and 8 / 1 |
-| converter resistors | res_high_po, w = 0.35 | l = 17 (tuning) and 3.8 (fixed) |
+| fixed header | pfet_01v8_lvt | 8 x 540 / 1 |
+| tuning header | pfet_01v8_lvt | 2 x 840 / 0.5 |
+| ring cascode | pfet_01v8_lvt | 8 x 720 / 1 |
+| header diodes and their cascodes | pfet_01v8_lvt | 480 / 1 and 480 / 1 (fixed), 120 / 0.5 and 80 / 1 (tuning) |
+| reference xm1, xm2, xrr | nfet_01v8_lvt, res_high_po | 4 / 1, 32 / 0.5, w = 0.35 l = 30 |
+| fine DAC units, diode | nfet_01v8 | 1 / 2 a finger, 336 + code fingers, 80 fingers |
+| filters | res_high_po, cap_mim_m3_1 | w = 0.35 l = 600 and 70 x 70 (header gate), l = 1000 and 50 x 50 (vcasf) |
+| tuning converter | nfet_01v8_lvt, res_high_po | 256 / 1, w = 0.35 l = 21 |
 | band MIM, per node | cap_mim_m3_1 | 2.6 x 2.6 unit (about 15 fF), binary to 8 units |
 | band switches | nfet_01v8 | 0.5 / 0.15 per unit |
 | buffer input inverters | pfet_01v8, nfet_01v8 | 1 / 0.15, 0.5 / 0.15 |
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from the `vco` and `vcobuf` benches run with `signoff sim` one corner at a time.
+Every figure below comes from the schematic with estimated wire loads, from the `vco` bench run with `signoff sim` one corner at a time, in a configuration that holds the oscillator's rows without the two crossing rows. Those runs were made before the last change to the filter (xrflt from 60 to 600 kOhm, the cascode gates behind their own filter and the header gate's pull-up removed), which moves no DC current. A scratch transient of the held band at tt after the change read 763.6 and 773.3 MHz at -40 C and 125 C, 1.71 V, against 761.8 and 773.3 MHz in the bench.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fmin_mhz | 393 | 299 | 544 |
-| fmax_mhz (f_fast_1p2_mhz) | 1480 | 1210 | 1850 |
-| overlap_min_pct | 12.2 | 9.6 | 11.3 |
-| span_min_pct | 19.0 | 18.4 | 18.0 |
-| kvco_lin_pct | 3.3 | 3.2 | 4.2 |
-| band and vtune for 800 MHz | 5 at 0.82 V | 3 at 0.95 V | 9 at 0.80 V |
-| kvco_800_mhz_per_v | 247 | 238 | 237 |
-| ring power at 800 MHz (mW) | 2.05 | 1.71 | 2.69 |
-| clk_out duty, 600 to 1000 MHz (%) | 49.9 to 50.1 | 50.2 to 50.5 | 49.4 to 50.1 |
-| buffer power at 800 MHz (mW) | 0.96 | 0.86 | 1.06 |
+| fmin_mhz | 404 | 321 | 521 |
+| fmax_mhz (f_fast_1p2_mhz) | 1548 | 1291 | 1847 |
+| overlap_min_pct | 14.4 | 10.2 | 15.4 |
+| span_min_pct | 20.8 | 18.1 | 21.7 |
+| kvco_lin_pct | 5.08 | 3.41 | 5.77 |
+| band and vtune for 800 MHz | 6 at 0.957 V | 3 at 0.713 V | 9 at 0.879 V |
+| kvco_800_mhz_per_v | 264 | 248 | 276 |
+| power at 800 MHz, ring and its bias (mW) | 2.44 | 1.84 | 2.87 |
+| drift_pct | 1.66 | 2.33 | 4.71 |
+| pushing_pct_per_100mv | 0.59 | 0.80 | 0.40 |
+| fine reach down, up (% of frequency) | 9.08, 8.41 | 9.36, 8.65 | 8.70, 8.08 |
+| fine_reach_down_d, fine_reach_up_d | 5.48, 5.08 | 4.02, 3.72 | 1.85, 1.72 |
+| fine_step_pct | 0.139 | 0.200 | 0.150 |
 
-The input capacitance at vtune is 31 fF (AC at the operating point, tt, vtune = 0.85 V). A `vco` run takes 2.5 to 4 minutes a corner on one thread and a `vcobuf` run about 1 minute. The corner crossings are covered in the note on crossings, where two rows miss.
+The buffer's figures were not rerun on this oscillator, because the vcobuf bench still instantiates the oscillator without its fine ports. A `vco` run takes 10 to 25 minutes a corner on one thread on a loaded machine.
 
-Tuning at tt, frequency in MHz:
+Tuning at tt, frequency in MHz (fine at 64). doc/plots/tuning_curves.png draws the same run, and `python3 doc/plots/tuning_curves.py RUN_LOG LABEL` redraws it from a vco bench's run.log.
 
 | band | 0.50 V | 0.85 V | 1.20 V |
 |---|---|---|---|
-| 0 | 1223 | 1348 | 1480 |
-| 1 | 1086 | 1201 | 1323 |
-| 2 | 967 | 1070 | 1181 |
-| 3 | 875 | 971 | 1073 |
-| 4 | 792 | 878 | 971 |
-| 5 | 728 | 808 | 894 |
-| 6 | 671 | 745 | 824 |
-| 7 | 624 | 693 | 767 |
-| 8 | 578 | 642 | 711 |
-| 9 | 543 | 603 | 668 |
-| 10 | 510 | 567 | 628 |
-| 11 | 482 | 536 | 594 |
-| 12 | 455 | 506 | 561 |
-| 13 | 433 | 481 | 533 |
-| 14 | 412 | 458 | 507 |
-| 15 | 393 | 437 | 485 |
+| 0 | 1256 | 1396 | 1548 |
+| 1 | 1114 | 1244 | 1386 |
+| 2 | 992 | 1109 | 1238 |
+| 3 | 898 | 1006 | 1125 |
+| 4 | 812 | 910 | 1018 |
+| 5 | 747 | 838 | 938 |
+| 6 | 688 | 772 | 865 |
+| 7 | 640 | 719 | 806 |
+| 8 | 594 | 666 | 747 |
+| 9 | 557 | 626 | 702 |
+| 10 | 524 | 588 | 660 |
+| 11 | 495 | 556 | 624 |
+| 12 | 468 | 525 | 589 |
+| 13 | 444 | 499 | 560 |
+| 14 | 423 | 475 | 533 |
+| 15 | 404 | 454 | 509 |
 
 ## Benches
 
-The `vco` bench sweeps all 16 bands at nine vtune points (0.50, 0.55, 0.64, 0.745, 0.85, 0.955, 1.06, 1.15 and 1.20 V) with the ring loaded by vcobuf, clk_div loaded by an inverter gate and 5 fF, and clk_out by 200 fF. vtune is driven through 20 kOhm and 0.3 pF, as from the filter. Each point measures eight periods at clk_out after four settling periods, with trap integration and at least 50 steps a cycle. The post script reports the lowest and highest frequency, the smallest overlap of the adjacent pairs that meet between 600 and 900 MHz, the narrowest span, the worst local slope in the middle 60 % of the window against the slope between the 0.55 V and 1.15 V taps, and Kvco and ring power at 800 MHz in the band that reaches it nearest mid-window. The `vcobuf` bench sweeps every band at 0.50, 0.85 and 1.20 V and judges the duty cycle of the points between 600 and 1000 MHz.
+The `vco` bench sweeps all 16 bands at nine vtune points (0.50, 0.55, 0.64, 0.745, 0.85, 0.955, 1.06, 1.15 and 1.20 V) with fine at 64, the ring loaded by vcobuf, clk_div loaded by an inverter gate and 5 fF, and clk_out by 200 fF. ib_vco comes from the bias block, whose other outputs end in diode loads. vtune is driven through 20 kOhm and 0.3 pF, as from the filter, and every logic input through 2 kOhm. Each transient starts with vring at 0.72 vdd and a kick on the ring nodes, and measures six periods at clk_out after four settling periods, with trap integration and at least 50 steps a cycle. The post script reports the lowest and highest frequency, the smallest overlap of the adjacent pairs that meet between 600 and 900 MHz, the narrowest span, the worst local slope in the middle 60 % of the window against the slope between the 0.55 V and 1.15 V taps, and Kvco and ring power at 800 MHz in the band that reaches it nearest mid-window.
 
-Note that both benches feed ib_vco from a kit p-channel mirror rather than the bias block, since the oscillator only terminates that current. To run one corner, use `signoff sim CONFIG vco --corner ss` with a configuration that includes signoff/cuylo.toml and signoff/parts/vco.toml.
+After the sweep the bench holds the band nearest 800 MHz at vtune 0.85 V and runs it at -40, 27 and 125 C and 1.71, 1.8 and 1.89 V. The drift is the widest spread of those nine frequencies over the one at 27 C and 1.8 V, and the pushing is the largest change between 1.71 and 1.89 V at one temperature, per 100 mV, over the frequency at 1.8 V. At 27 C and 1.8 V it then steps fine to 0, 63, 64, 65 and 127. The reach on each side is the change from code 64 to the end code over the frequency at 64, divided by the drift, and the step is the larger change next to code 64.
+
+The `vcobuf` bench sweeps every band at 0.50, 0.85 and 1.20 V and judges the duty cycle of the points between 600 and 1000 MHz. To run one corner, use `signoff sim signoff/cuylo.toml vco --corner ss`. Note that the two crossing rows of the oscillator run the bench twice more at every corner, so a single corner takes three runs of 10 to 25 minutes each on one thread.
