@@ -33,8 +33,11 @@ SUPPLY_STEP = 20e-6
 TUNE_STEP = 10e-3
 NOISE_GRID = "dec 1 1e4 1e9"
 FINE_GRID = "dec 10 1e3 1e9"
-OPTIONS = ".options method=trap itl1=500 gminsteps=20 srcsteps=20"
+SUPPLY_POINTS = range(0, KICKS, 6)
+OPTIONS = ".options method=trap itl1=500"
 OFFSETS_PRINTED = (100e3, 1e6)
+BUDGET_GROUPS = {"oscillator": ("ring", "header"), "pump_filter": ("pump", "filter"),
+                 "edges": ("pfd", "divider", "buffer")}
 
 GATE_LOAD = """
 .subckt noise_gate_load a vdd vss
@@ -271,11 +274,15 @@ def run_isf(settings, ring, circuit):
     centres = [first + (k * CYCLES_PER_KICK + (k + 0.5) / KICKS) * period for k in range(KICKS)]
     print(f"noise: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC on {ring['kicked']}", flush=True)
     deck = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn", ring["kicked"]], "isf_kicked.txt",
-                          kick_source(ring["kicked"], centres), step=step)
+                          kick_source(ring["kicked"], centres, KICK_CHARGE), step=step)
     spice.run(workdir, "isf_kicked", deck)
     kicked_time, kicked_waves = edges.read_columns(workdir / "isf_kicked.txt", ["outp", "outn", "node"])
     kicked = ring_edges(kicked_time, kicked_waves)
     phases, sensitivity, spread = isf_from_edges(reference, kicked, centres, period, KICK_CHARGE)
+    largest = np.max(np.abs(sensitivity)) * KICK_CHARGE * period / (2 * np.pi)
+    if np.max(spread) > 0.05 * largest:
+        raise spice.BenchError(f"phase still moving {SETTLE_CYCLES} cycles after a kick: "
+                               f"{np.max(spread) * 1e15:.1f} fs against shifts up to {largest * 1e15:.0f} fs")
 
     # node capacitance from the step each kick leaves
     kicked_name = names[probes.index(ring["kicked"])]
@@ -363,9 +370,11 @@ def noise_points(settings, ring, circuit, isf_run, offsets):
     control = ["set filetype=ascii"]
     for point in range(KICKS):
         control += [f"alter vhold{k} dc = {values[probe][point]:.6f}" for k, probe in enumerate(held)]
-        for target in ("node", "supply"):
-            control += [f"noise v(sense_{target}) vsup {NOISE_GRID} 1", "setplot noise1",
-                        f"write noise_{target}_{point:02d}.raw", "destroy all"]
+        control += [f"noise v(sense_node) vsup {NOISE_GRID} 1", "setplot noise1",
+                    f"write noise_node_{point:02d}.raw", "destroy all"]
+        if point in SUPPLY_POINTS:
+            control += [f"noise v(sense_supply) vsup {FINE_GRID} 1", "setplot noise1",
+                        f"write noise_supply_{point:02d}.raw", "destroy all"]
     deck = deck_head("oscillator frozen across the cycle", settings) + circuit + f"""
 {holds}
 hsense_node sense_node 0 vhold{kicked} 1
@@ -398,10 +407,12 @@ rsense_supply sense_supply 0 1g
             if device_flicker.max() > 0:
                 flicker.setdefault(device, np.zeros((KICKS, offsets.size)))
                 flicker[device][point] = loglog(offsets, grid, device_flicker)
+        if point not in SUPPLY_POINTS:
+            continue
         feed = read_noise_raw(workdir / f"noise_supply_{point:02d}.raw")
         for device, (total, _) in device_noise(feed).items():
             if group(device) == "header":
-                header += loglog(offsets, feed["frequency"], total) / KICKS
+                header += loglog(offsets, feed["frequency"], total) / len(SUPPLY_POINTS)
     largest = max((a.max() for a in flicker.values()), default=0.0)
     flicker = {d: a for d, a in flicker.items() if a.max() > 1e-6 * largest}
     return {"phases": (np.arange(KICKS) + 0.5) / KICKS, "white": white, "flicker": flicker, "header": header}
@@ -660,6 +671,9 @@ def report(result):
         lines.append(f"noise_l_1m{suffix}_dbc = {figures['l_1m_dbc']:.1f}")
         for name, value in figures["shares_ps"].items():
             lines.append(f"noise_rj_{name}{suffix}_ps = {value:.3f}")
+        for group, members in BUDGET_GROUPS.items():
+            value = np.sqrt(sum(figures["shares_ps"][m] ** 2 for m in members))
+            lines.append(f"noise_rj_{group}{suffix}_ps = {value:.3f}")
         lines.append(f"noise_rj{suffix}_ps = {figures['rj_ps']:.3f}")
     return lines
 
@@ -705,6 +719,33 @@ def corner_settings(corner, workdir):
     return {"header": str(header), "netlist": str(netlist), "dir": workdir, "vdd": vdd, "corner": corner}
 
 
+def find_operating_point(frequency_at, target=800e6, middle=0.85, bands=16):
+    """Band nearest the target at mid-window (band 0 fastest) and the vtune that reaches it."""
+    measured = {}
+
+    def at_middle(band):
+        if band not in measured:
+            measured[band] = frequency_at(band, middle)
+        return measured[band]
+
+    low, high = 0, bands - 1
+    while low < high:
+        band = (low + high) // 2
+        low, high = (band + 1, high) if at_middle(band) > target else (low, band)
+    candidates = [b for b in (low - 1, low) if 0 <= b < bands]
+    band = min(candidates, key=lambda b: abs(at_middle(b) - target))
+
+    # secant on vtune from two points
+    points = [(middle, at_middle(band)), (middle + 0.1, frequency_at(band, middle + 0.1))]
+    for _ in range(2):
+        (v0, f0), (v1, f1) = points[-2:]
+        if f1 == f0:
+            raise spice.BenchError(f"band {band} does not tune: {points}")
+        vtune = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.3, 1.4))
+        points.append((vtune, frequency_at(band, vtune)))
+    return band, points[-1][0], points[-1][1]
+
+
 def nominal_loop(kvco, bandwidth_hz, n=N):
     """Drawn filter values with the pump current that gives the bandwidth."""
     def impedance(s):
@@ -722,8 +763,8 @@ def nominal_loop(kvco, bandwidth_hz, n=N):
 def main():
     parser = argparse.ArgumentParser(description="random jitter estimate at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vtune", type=float, required=True)
+    parser.add_argument("--band", type=int, help="found for 800 MHz when left out, with --vtune")
+    parser.add_argument("--vtune", type=float)
     parser.add_argument("--code", type=int, default=2)
     parser.add_argument("--bandwidth", type=float, default=0.75e6, help="closed-loop bandwidth (Hz)")
     parser.add_argument("--reset-delay", type=float, default=320e-12)
@@ -736,6 +777,20 @@ def main():
         settings = spice.environment()
     else:
         settings = corner_settings(args.corner, pathlib.Path(args.dir) / args.corner)
+    if args.band is None or args.vtune is None:
+        ring = ring_structure(pathlib.Path(settings["netlist"]).read_text())
+
+        def frequency_at(band, vtune):
+            circuit = oscillator_circuit(settings, ring, band, vtune)
+            name = f"tune_b{band}_{vtune:.3f}".replace(".", "p")
+            spice.run(settings["dir"], name, transient_deck(settings, ring, circuit, START + 20e-9,
+                                                            ["outp", "outn"], f"{name}.txt"))
+            time, waves = edges.read_columns(settings["dir"] / f"{name}.txt", ["outp", "outn"])
+            frequency = frequency_of(ring_edges(time, waves), START / 2)
+            print(f"noise: band {band} at {vtune:.3f} V runs at {frequency / 1e6:.1f} MHz", flush=True)
+            return frequency
+
+        args.band, args.vtune, _ = find_operating_point(frequency_at)
     icp, open_loop = nominal_loop(args.kvco, args.bandwidth)
     print(f"noise: corner {settings.get('corner', args.corner)}, band {args.band}, vtune {args.vtune} V, "
           f"loop of {args.bandwidth / 1e6:.2f} MHz with Icp {icp * 1e6:.2f} uA", flush=True)

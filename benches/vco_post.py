@@ -1,8 +1,13 @@
 """Oscillator tuning figures from the vco bench log"""
 
-import os
+import math
 import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import spice  # noqa: E402
+from benches.spice import BenchError  # noqa: E402
 
 TUNE_POINTS = (0.50, 0.55, 0.64, 0.745, 0.85, 0.955, 1.06, 1.15, 1.20)
 BANDS = 16
@@ -11,35 +16,30 @@ TAPS = (0.55, 1.15)
 MIDDLE = (0.64, 1.06)
 MEETING_RANGE_HZ = (600e6, 900e6)
 TARGET_HZ = 800e6
-
-
-class PostError(RuntimeError):
-    pass
+DRIFT_TEMPS = (-40, 27, 125)
+DRIFT_SUPPLIES = (1.71, 1.8, 1.89)
+NOMINAL = (27, 1.8)
+FINE_POINTS = (0, 63, 64, 65, 127)
 
 
 def parse_points(text):
     """Tuning points from 'point BAND VTUNE FREQ RING_W BUF_W' lines, keyed by band."""
     table = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0] != "point":
-            continue
-        if len(words) != 6:
-            raise PostError(f"line {number}: unparsed or failed point: {line.strip()}")
+    for number, words in spice.tagged_lines(text, "point", 6):
         try:
             band = int(words[1])
             tune, freq, ring_w, buf_w = (float(word) for word in words[2:])
         except ValueError as error:
-            raise PostError(f"line {number}: unparsed point: {line.strip()}") from error
+            raise BenchError(f"line {number}: unparsed point: {' '.join(words)}") from error
         if freq <= 0 or ring_w <= 0:
-            raise PostError(f"line {number}: non-physical point: {line.strip()}")
+            raise BenchError(f"line {number}: non-physical point: {' '.join(words)}")
         table.setdefault(band, {})[round(tune, 4)] = (freq, ring_w, buf_w)
     if sorted(table) != list(range(BANDS)):
-        raise PostError(f"bands found {sorted(table)}, expected 0 to {BANDS - 1}")
+        raise BenchError(f"bands found {sorted(table)}, expected 0 to {BANDS - 1}")
     for band, points in table.items():
         missing = [tune for tune in TUNE_POINTS if round(tune, 4) not in points]
         if missing:
-            raise PostError(f"band {band} lacks vtune points {missing}")
+            raise BenchError(f"band {band} lacks vtune points {missing}")
     return table
 
 
@@ -62,7 +62,7 @@ def overlaps_pct(table):
         if MEETING_RANGE_HZ[0] <= meeting <= MEETING_RANGE_HZ[1]:
             result[band] = (slow_top - fast_bottom) / meeting * 100
     if not result:
-        raise PostError("no adjacent bands meet between 600 and 900 MHz")
+        raise BenchError("no adjacent bands meet between 600 and 900 MHz")
     return result
 
 
@@ -70,7 +70,7 @@ def linearity_pct(table, band):
     """Worst departure of the local slope in the middle of the window from the tap slope."""
     tap_slope = (frequency(table, band, TAPS[1]) - frequency(table, band, TAPS[0])) / (TAPS[1] - TAPS[0])
     if tap_slope <= 0:
-        raise PostError(f"band {band} does not tune upward between the taps")
+        raise BenchError(f"band {band} does not tune upward between the taps")
     inner = [tune for tune in TUNE_POINTS if MIDDLE[0] - 1e-9 <= tune <= MIDDLE[1] + 1e-9]
     worst = 0.0
     for low, high in zip(inner, inner[1:]):
@@ -99,7 +99,7 @@ def operating_point(table, target=TARGET_HZ):
                 if best is None or abs(tune - middle) < abs(best["vtune"] - middle):
                     best = candidate
     if best is None:
-        raise PostError(f"no band reaches {target / 1e6:.0f} MHz inside the window")
+        raise BenchError(f"no band reaches {target / 1e6:.0f} MHz inside the window")
     return best
 
 
@@ -120,23 +120,82 @@ def figures(table):
     }
 
 
+def parse_tagged(text, tag, keys):
+    """Frequencies from 'TAG KEY... FREQ' lines, keyed by the rounded keys."""
+    table = {}
+    for number, words in spice.tagged_lines(text, tag, keys + 2):
+        try:
+            key = tuple(round(float(word), 4) for word in words[1:-1])
+            freq = float(words[-1])
+        except ValueError as error:
+            raise BenchError(f"line {number}: unparsed point: {' '.join(words)}") from error
+        if not math.isfinite(freq) or freq <= 0:
+            raise BenchError(f"line {number}: non-physical point: {' '.join(words)}")
+        table[key] = freq
+    return table
+
+
+def parse_drift(text):
+    """Held-band frequencies at each temperature and supply, and at each fine code."""
+    drift = parse_tagged(text, "drift_point", 2)
+    fine = parse_tagged(text, "fine_point", 1)
+    held, codes = {}, {}
+    for temp in DRIFT_TEMPS:
+        for supply in DRIFT_SUPPLIES:
+            key = (round(float(temp), 4), round(supply, 4))
+            if key not in drift:
+                raise BenchError(f"no drift point at {temp} C and {supply} V")
+            held[(temp, supply)] = drift[key]
+    for code in FINE_POINTS:
+        if (float(code),) not in fine:
+            raise BenchError(f"no point at fine code {code}")
+        codes[code] = fine[(float(code),)]
+    return held, codes
+
+
+def drift_figures(held, codes):
+    """Drift over temperature and supply, supply pushing and the fine DAC's reach against the drift."""
+    nominal = held[NOMINAL]
+    spread = (max(held.values()) - min(held.values())) / nominal * 100
+    low, high = DRIFT_SUPPLIES[0], DRIFT_SUPPLIES[-1]
+    pushing = max(abs(held[(temp, high)] - held[(temp, low)]) / held[(temp, 1.8)] * 100 * 0.1 / (high - low)
+                  for temp in DRIFT_TEMPS)
+    middle = codes[64]
+    if not codes[0] < middle < codes[127]:
+        raise BenchError("fine codes 0, 64 and 127 do not rise in frequency")
+    if spread <= 0:
+        raise BenchError("no drift measured, so the fine reach has nothing to be judged against")
+    down = (middle - codes[0]) / middle * 100
+    up = (codes[127] - middle) / middle * 100
+    return {
+        "drift_pct": spread,
+        "pushing_pct_per_100mv": pushing,
+        "fine_down_pct": down,
+        "fine_up_pct": up,
+        "fine_reach_down_d": down / spread,
+        "fine_reach_up_d": up / spread,
+        "fine_step_pct": max(abs(codes[65] - middle), abs(middle - codes[63])) / middle * 100,
+    }
+
+
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    if not log.is_file():
-        raise PostError(f"missing {log}")
-    table = parse_points(log.read_text(errors="replace"))
+    log, text = spice.run_log(argv)
+    table = parse_points(text)
     print(f"tuning table from {log}")
     for band in range(BANDS):
         row = " ".join(f"{frequency(table, band, tune) / 1e6:7.1f}" for tune in TUNE_POINTS)
         print(f"band {band:2d} MHz: {row}")
-    for name, value in figures(table).items():
+    held, codes = parse_drift(text)
+    for temp in DRIFT_TEMPS:
+        row = " ".join(f"{held[(temp, supply)] / 1e6:7.1f}" for supply in DRIFT_SUPPLIES)
+        print(f"held band at {temp:4d} C, 1.71 / 1.8 / 1.89 V, MHz: {row}")
+    for name, value in {**figures(table), **drift_figures(held, codes)}.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except PostError as error:
+    except BenchError as error:
         print(f"vco_post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -24,6 +24,7 @@ from harness import (
     START,
     STATUS,
     TRACK_EN,
+    TRACK_LIMIT,
     WD_BOUND,
     WRITE_REFUSED,
     Harness,
@@ -209,9 +210,9 @@ async def staged_divide(dut):
 
 # Loss of reference
 
-async def reference_loss(h, target_mhz):
+async def reference_loss(h, target_mhz, **options):
     """Lock, stop the reference for 20 us, and time lol and the relock."""
-    _, t_lock = await lock_at(h, n_for(h, target_mhz))
+    _, t_lock = await lock_at(h, n_for(h, target_mhz), **options)
     if not h.check("first_lock", t_lock is not None, f"at {target_mhz} MHz"):
         return None, None
     await h.run_for(3e-6)
@@ -231,9 +232,24 @@ async def reference_loss(h, target_mhz):
     h.check("codes_kept_in_gap", not kept, f"{len(kept)} samples with a changed code")
     t_relock = await h.run_until(lambda sample: sample.lock, 20e-6)
     relock_us = None if t_relock is None else round((t_relock - t_return) * 1e6, 3)
-    moved = changed_codes(h.samples[-1], locked)
+    moved = [name for name in changed_codes(h.samples[-1], locked) if name != "n"]
     h.check("codes_kept_after", not moved, f"changed {moved}")
     return unlock_flag_us, relock_us
+
+
+@cocotb.test()
+async def reference_lost_spread(dut):
+    h = Harness(dut)
+    unlock_flag_us, relock_us = await reference_loss(h, 802.0, spread=SPREAD_DEPTH, spread_en=True)
+    if h.checks and h.checks[0]["passed"]:
+        h.figure("unlock_flag_us", unlock_flag_us)
+        h.figure("relock_us", relock_us)
+        h.check("lol_flagged", unlock_flag_us is not None and unlock_flag_us <= UNLOCK_FLAG_LIMIT_S * 1e6, f"{unlock_flag_us} us")
+        h.check("relocks", relock_us is not None and relock_us <= RELOCK_LIMIT_S * 1e6, f"{relock_us} us")
+        t_relock = h.samples[-1].t
+        await h.run_for(SPREAD_PERIOD_S)
+        h.check("lock_held_with_spread", all(s.lock for s in after(h, t_relock)), "")
+    h.save("reference_lost_spread")
 
 
 @cocotb.test()
@@ -429,18 +445,20 @@ async def band_boundaries(dut):
 
     oscillator = Oscillator(params["vco"])
     results = Harness(dut, params)
+    worst_start = 0.0
+    worst_pull_in = 0.0
     for depth in (0, SPREAD_DEPTH):
         for target in boundary_targets(params):
             h = Harness(dut, params)
             integer, fraction = divide_word(target / params["ref_hz"])
             n_value = integer + fraction / 65536
             await h.reset()
-            await h.program(n_value, spread=depth)
+            t_start = await h.program(n_value, spread=depth, spread_en=bool(depth))
             forced = await h.run_until(lambda s: s.outputs.en and s.outputs.force_tap, 20e-6)
             closed = await h.run_until(lambda s: not s.outputs.force_tap, 40e-6) if forced else None
-            h.stop()
             label = f"{n_value * params['ref_hz'] / 1e6:.2f} MHz, spread {depth}"
             if not results.check(f"calibrates {label}", closed is not None, ""):
+                h.stop()
                 continue
             band = h.samples[-1].outputs.band
             f_top = n_value * params["ref_hz"]
@@ -448,6 +466,15 @@ async def band_boundaries(dut):
             voltages = [vtune_for(oscillator, band, f) for f in (f_top, f_trough)]
             inside = all(SEARCH_WINDOW_V[0] <= v <= SEARCH_WINDOW_V[1] for v in voltages)
             results.check(f"window {label}", inside, f"band {band}, vtune {voltages[0]:.3f} and {voltages[1]:.3f} V")
+
+            # Time the pull-in from the tap that the trim chose
+            t_lock = await h.run_until(lambda s: s.lock, COLD_START_LIMIT_S)
+            h.stop()
+            if results.check(f"locks {label}", t_lock is not None and t_lock - t_start <= COLD_START_LIMIT_S, ""):
+                worst_start = max(worst_start, t_lock - t_start)
+                worst_pull_in = max(worst_pull_in, t_lock - closed)
+    results.figure("worst_coldstart_us", round(worst_start * 1e6, 3))
+    results.figure("worst_close_to_lock_us", round(worst_pull_in * 1e6, 3))
     results.save("band_boundaries")
 
 
@@ -467,6 +494,8 @@ def vtune_for(oscillator, band, frequency):
 
 async def drift_case(dut, case, drift):
     h = Harness(dut)
+    scale = h.params["vco"]["fine_scale"]
+    h.check("fine_scale_in_parameters", len(set(scale)) > 1, f"fine_scale {scale}")
     _, t_lock = await lock_at(h, 16.0, spread=SPREAD_DEPTH, spread_en=True)
     if not h.check("locks", t_lock is not None, ""):
         h.save(case)
@@ -505,6 +534,27 @@ async def drift_slower(dut):
 @cocotb.test()
 async def drift_faster(dut):
     await drift_case(dut, "drift_faster", 0.10)
+
+
+@cocotb.test()
+async def track_limit(dut):
+    h = Harness(dut)
+    _, t_lock = await lock_at(h, 16.0)
+    if not h.check("locks", t_lock is not None, ""):
+        h.save("track_limit")
+        return
+
+    # Slow the oscillator by 20 %, beyond what the fine DAC can make up
+    t_begin = h.loop.slot / h.params["ref_hz"]
+    h.loop.drift = lambda t: 1 - 0.2 * min(max((t - t_begin) / 0.5e-3, 0.0), 1.0)
+    await h.run_for(0.6e-3)
+    fine = [s.outputs.fine for s in after(h, t_begin)]
+    wraps = sum(1 for a, b in zip(fine, fine[1:]) if abs(b - a) > 1)
+    h.check("fine_reaches_top", max(fine) == 127 and fine[-1] == 127, f"fine ends at {fine[-1]}, highest {max(fine)}")
+    h.check("fine_never_wraps", wraps == 0 and all(b >= a for a, b in zip(fine, fine[1:])), f"{wraps} jumps")
+    word = await status(h)
+    h.check("track_limit_set", word & TRACK_LIMIT, f"STATUS 0x{word:04x}")
+    h.save("track_limit")
 
 
 # Refused writes
