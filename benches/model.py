@@ -40,13 +40,13 @@ CODES = 8
 PUMP_POINTS = (0.50, 0.85, 1.20)
 WINDOW_BOUNDS_NS = (2.5, 5.0, 7.5, 10.0)
 SPUR_OFFSETS = (-100e-12, 0.0, 100e-12)
-SPUR_CYCLES = 8
+SPUR_CYCLES = 6
 DIVIDER_PERIODS_PS = (1250.0, 1750.0)
 DIVIDER_RATIO = 8
 DIVIDER_EDGES = 3
-DIVIDER_WARM_UP = 30e-9
+DIVIDER_WARM_UP = 20e-9
 WINDOW_BRACKET = 1.5e-9
-WINDOW_STEPS = 6
+WINDOW_STEPS = 5
 VMON_FRACTIONS = (0.65 / 1.8, 1.05 / 1.8)
 FIRST_EDGE = 5e-9
 EDGE = 80e-12
@@ -142,26 +142,26 @@ def tuning_deck(settings, has_fine):
     control = ["set f_low = 0.5e9", "set f_up = 2.5e9"]
 
     def point(label):
-        # Measure six periods after the ring has started; retry once with three times the time
+        # Measure four periods after the ring has started; retry once with three times the time
         return f"""
-let tstop = 12 / $f_low + 1e-9
+let tstop = 8 / $f_low + 0.5e-9
 let tmax = 1 / (50 * $f_up)
 tran $&tmax $&tstop 0 $&tmax
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(clk_out)={half:.4g} rise=4
-meas tran t_last when v(clk_out)={half:.4g} rise=10
+meas tran t_first when v(clk_out)={half:.4g} rise=3
+meas tran t_last when v(clk_out)={half:.4g} rise=7
 if t_last <= t_first or t_first <= 0
-  let tstop = 36 / $f_low + 3e-9
+  let tstop = 24 / $f_low + 1.5e-9
   let tmax = 1 / (50 * $f_up)
   tran $&tmax $&tstop 0 $&tmax
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(clk_out)={half:.4g} rise=4
-  meas tran t_last when v(clk_out)={half:.4g} rise=10
+  meas tran t_first when v(clk_out)={half:.4g} rise=3
+  meas tran t_last when v(clk_out)={half:.4g} rise=7
 end
 if t_last > t_first and t_first > 0
-  let freq = 6 / (t_last - t_first)
+  let freq = 4 / (t_last - t_first)
   echo "{label} $&freq"
   let f_next = 1.3 * freq
   set f_up = "$&f_next"
@@ -243,7 +243,7 @@ def parse_tuning(log_text, has_fine):
 
 # Pump, filter, taps and drift monitor
 
-def static_deck(settings, has_fine, has_vmon):
+def static_deck(settings, has_fine):
     vdd = settings["vdd"]
     levels = {"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
               "fa0": 0, "fa1": 0, "fh0": 0, "fh1": 0}
@@ -290,17 +290,6 @@ destroy all""")
     # Filter impedance at vctrl and transimpedance to vtune, oscillator attached
     control.append("ac dec 40 10k 100meg\nwrdata model_filter.txt v(vctrl) v(vtune)\ndestroy all")
 
-    vmon = ""
-    if has_vmon:
-        vmon = "vmon_in vmon_in 0 0.85\nxvmon vmon_in en vlow vhigh vdd 0 vmon\n" \
-               "xvlow_load vlow vdd 0 model_gate_load\nxvhigh_load vhigh vdd 0 model_gate_load"
-        control.append(f"""dc vmon_in 0.3 1.5 1m
-wrdata model_vmon_up.txt v(vlow) v(vhigh)
-destroy all
-dc vmon_in 1.5 0.3 -1m
-wrdata model_vmon_down.txt v(vlow) v(vhigh)
-destroy all""")
-
     return head("pump, filter and taps", settings) + f"""
 {sources(levels, vdd)}
 {bias_block({"ib_cp", "icp_ref", "ib_vco"})}
@@ -314,7 +303,6 @@ xlpf vctrl vtune fa0 fa1 vdd 0 lpf
 {vco_instance("xvco", "vtune", has_fine)}
 xoutp_load outp vdd 0 model_gate_load
 xoutn_load outn vdd 0 model_gate_load
-{vmon}
 .control
 {chr(10).join(control)}
 .endc
@@ -357,6 +345,48 @@ def parse_static(log_text):
     return pump, leak, [taps[1], taps[2], taps[3]]
 
 
+def vmon_deck(settings):
+    """vctrl through C2 and 2 kOhm, crossing each threshold at 2 mV/us up and then down."""
+    vdd = settings["vdd"]
+    scale = vdd / 1.8
+    points = [(0, 0.50), (5, 0.50), (6, 0.625), (31, 0.675), (33, 1.025), (58, 1.075), (60, 1.20),
+              (62, 1.075), (87, 1.025), (89, 0.675), (114, 0.625), (116, 0.50)]
+    ramp = " ".join(f"{time}u {level * scale:.5f}" for time, level in points)
+    return head("drift monitor thresholds", settings, method="gear") + f"""
+{sources({"en": 1}, vdd)}
+vramp ramp 0 pwl({ramp})
+rramp ramp vctrl 2k
+xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xvmon vctrl en vlow vhigh vdd 0 vmon
+xvlow_load vlow vdd 0 model_gate_load
+xvhigh_load vhigh vdd 0 model_gate_load
+cw_vlow vlow 0 10f
+cw_vhigh vhigh 0 10f
+.control
+tran 10n {points[-1][0]}u 0 10n
+wrdata model_vmon.txt v(vctrl) v(vlow) v(vhigh)
+.endc
+.end
+"""
+
+
+def vmon_thresholds(path, vdd):
+    """Each output's trip points on the way up and down, averaged over the hysteresis."""
+    time, (vctrl, vlow, vhigh) = read_waves(path, 3)
+    settled = time > 2e-6
+    result = {}
+    for name, output in (("low_v", vlow), ("high_v", vhigh)):
+        rises = rising(time[settled], output[settled], vdd / 2)
+        falls = rising(time[settled], -output[settled], -vdd / 2)
+        if rises.size != 1 or falls.size != 1:
+            raise ModelError(f"vmon {name}: {rises.size} rises and {falls.size} falls, expected one each")
+        trips = np.interp(np.concatenate([rises, falls]), time, vctrl)
+        result[name] = float(np.mean(trips))
+    if not result["low_v"] < result["high_v"]:
+        raise ModelError(f"vmon thresholds out of order: {result}")
+    return result
+
+
 def read_ac(path):
     """Frequency and complex v(vctrl), v(vtune) from an ngspice wrdata of an AC run."""
     try:
@@ -368,27 +398,6 @@ def read_ac(path):
     if not np.all(np.isfinite(data)):
         raise ModelError(f"{path} holds non-numbers")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
-
-
-def vmon_thresholds(folder):
-    """Rising and falling trip points of vlow and vhigh, averaged over the hysteresis."""
-    result = {}
-    for index, name in ((1, "low_v"), (3, "high_v")):
-        trips = []
-        for direction in ("up", "down"):
-            data = np.loadtxt(folder / f"model_vmon_{direction}.txt", ndmin=2)
-            if data.shape[1] != 4:
-                raise ModelError(f"model_vmon_{direction}.txt has {data.shape[1]} columns")
-            level, output = data[:, 0], data[:, index]
-            middle = 0.5 * (output.max() + output.min())
-            if output.max() - output.min() < 0.5:
-                raise ModelError(f"vmon {name} never switches")
-            changes = np.nonzero(np.diff(np.sign(output - middle)) != 0)[0]
-            if changes.size != 1:
-                raise ModelError(f"vmon {name} switches {changes.size} times sweeping {direction}")
-            trips.append(float(level[changes[0]]))
-        result[name] = float(np.mean(trips))
-    return result
 
 
 # Window bound, divider delay, bias settling and force
@@ -667,7 +676,7 @@ cw_upb upb 0 4f
 cw_dn dn 0 4f
 cw_dnb dnb 0 4f
 .control
-tran 5p {stop:.6g} 0 20p
+tran 5p {stop:.6g} 0 50p
 wrdata {name}.txt i(vheld) v(up) v(dn) v(ref)
 .endc
 .end
@@ -773,6 +782,11 @@ def check_params(params):
         raise ModelError("pump currents must be eight positive values")
 
 
+def emit(name, value):
+    """Print a figure as soon as it is known, in the form signoff reads."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
 def write_params(params, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(params, indent=1) + "\n")
@@ -803,7 +817,7 @@ def main():
 
     # Measure the pump, leakage, taps and filter
     print("pump, leakage, taps and filter", flush=True)
-    log = spice.run(folder, "model_static", static_deck(settings, has_fine, has_vmon))
+    log = spice.run(folder, "model_static", static_deck(settings, has_fine))
     pump, leak, taps = parse_static(log)
     f, z_vctrl, z_vtune = read_ac(folder / "model_filter.txt")
     network, misfit = linear.fit_filter(f, z_vctrl, z_vtune)
@@ -818,7 +832,8 @@ def main():
           + f"; leakage with hold {leakage * 1e12:+.1f} pA", flush=True)
     print("  taps: " + ", ".join(f"{tap:.4f}" for tap in taps) + " V", flush=True)
     if has_vmon:
-        vmon = vmon_thresholds(folder)
+        spice.run(folder, "model_vmon", vmon_deck(settings))
+        vmon = vmon_thresholds(folder / "model_vmon.txt", vdd)
         print(f"  drift monitor: {vmon['low_v']:.4f} and {vmon['high_v']:.4f} V", flush=True)
     else:
         vmon = {"low_v": VMON_FRACTIONS[0] * vdd, "high_v": VMON_FRACTIONS[1] * vdd}
@@ -863,13 +878,13 @@ def main():
     # Run the detector and pump in lock at 800 MHz: find the balancing offset, then the ripple
     _, code_800, _, _ = calibrate(table, taps, SPUR_TARGET_HZ, TARGETS[SPUR_TARGET_HZ])
     print(f"detector and pump in lock at 800 MHz: code {code_800}, vctrl {vtune_800:.4f} V", flush=True)
-    sweep = [offset for offset in SPUR_OFFSETS for _ in range(2)]
+    sweep = [0.0] + list(SPUR_OFFSETS)
     spice.run(folder, "model_balance", lock_deck(settings, "model_balance", code_800, vtune_800, sweep))
     time, (current, up, down, _) = read_waves(folder / "model_balance.txt", 4)
-    charges = cycle_charges(time, current, len(sweep))
-    offset, slope = spur.balance_offset(SPUR_OFFSETS, charges[1::2])
-    params["pfd_reset_delay_s"] = reset_delay(time, up, down, vdd, sweep.index(0.0) + 1)
-    print(f"  net charge " + ", ".join(f"{q * 1e15:+.3f}" for q in charges[1::2]) + " fC at "
+    charges = cycle_charges(time, current, len(sweep))[1:]
+    offset, slope = spur.balance_offset(SPUR_OFFSETS, charges)
+    params["pfd_reset_delay_s"] = reset_delay(time, up, down, vdd, 1 + SPUR_OFFSETS.index(0.0))
+    print("  net charge " + ", ".join(f"{q * 1e15:+.3f}" for q in charges) + " fC at "
           + ", ".join(f"{o * 1e12:+.0f}" for o in SPUR_OFFSETS) + f" ps; balance at {offset * 1e12:+.1f} ps",
           flush=True)
     print(f"  reset delay {params['pfd_reset_delay_s'] * 1e12:.0f} ps", flush=True)
@@ -907,21 +922,20 @@ def main():
               f"Kvco {result['kvco'] / 1e6:.1f} MHz/V, Icp {result['icp'] * 1e6:.2f} uA, crossover "
               f"{result['crossover_hz'] / 1e6:.3f} MHz, bandwidth {result['bw_hz'] / 1e6:.3f} MHz, "
               f"margin {result['pm_deg']:.1f} deg", flush=True)
-    figures = {}
     for label in bandwidths:
-        figures[f"bw_{label}_mhz"] = bandwidths[label]
-        figures[f"pm_{label}_deg"] = margins[label]
-    figures["bw_min_mhz"], _ = worst(bandwidths, min)
-    figures["bw_max_mhz"], _ = worst(bandwidths, max)
-    figures["pm_min_deg"], _ = worst(margins, min)
+        emit(f"bw_{label}_mhz", bandwidths[label])
+        emit(f"pm_{label}_deg", margins[label])
+    emit("bw_min_mhz", worst(bandwidths, min)[0])
+    emit("bw_max_mhz", worst(bandwidths, max)[0])
+    emit("pm_min_deg", worst(margins, min)[0])
 
     # Force the pump one code above the trim's choice, the top of the trim budget
     if margins_up:
-        figures["pm_code_up_min_deg"], _ = worst(margins_up, min)
+        emit("pm_code_up_min_deg", worst(margins_up, min)[0])
 
     # Spur through the schematic oscillator's gain
-    figures["ref_spur_dbc"] = spur.spur_dbc(ripple, kvco_800, REF_HZ)
-    figures["spur_offset_ps"] = offset * 1e12
+    emit("ref_spur_dbc", spur.spur_dbc(ripple, kvco_800, REF_HZ))
+    emit("spur_offset_ps", offset * 1e12)
     print(f"  reference spur uses the schematic oscillator's gain ({kvco_800 / 1e6:.1f} MHz/V at 800 MHz), "
           "because no extracted oscillator exists yet", flush=True)
 
@@ -940,8 +954,8 @@ def main():
                                     kvco_hz_per_v=result["kvco"])
     for line in noise_bench.report(estimate):
         print(line, flush=True)
-    figures["rj_ps"] = estimate["integer"]["rj_ps"]
-    figures["rj_frac_ps"] = estimate["fractional"]["rj_ps"]
+    emit("rj_ps", estimate["integer"]["rj_ps"])
+    emit("rj_frac_ps", estimate["fractional"]["rj_ps"])
 
     # Run the logic's lock sequences on the loop model with this corner's parameters
     build = folder / "logic"
@@ -961,15 +975,13 @@ def main():
         if absent:
             missing.append(f"{name} at {', '.join(absent)} MHz")
         elif name == "false_unlocks":
-            figures[name] = sum(values.values())
+            emit(name, sum(values.values()))
         else:
-            figures[name], _ = worst(values, max)
+            emit(name, worst(values, max)[0])
     if missing:
         print("no figure from the logic for " + "; ".join(missing) + ", so those rows are not printed",
               flush=True)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -171,27 +171,34 @@ def test_ac_file_refuses_wrong_columns(tmp_path):
         model.read_ac(tmp_path / "missing.txt")
 
 
-def sweep_file(path, levels, low_trip, high_trip, vdd=VDD):
-    low = np.where(levels < low_trip, vdd, 0.0)
-    high = np.where(levels > high_trip, vdd, 0.0)
-    np.savetxt(path, np.column_stack([levels, low, levels, high]))
+def monitor_file(path, low_trips, high_trips, vdd=VDD):
+    """vctrl up from 0.5 to 1.2 V and back, vlow high below its trip and vhigh high above its."""
+    time = np.linspace(0, 116e-6, 11601)
+    vctrl = np.interp(time, [0, 5e-6, 60e-6, 116e-6], [0.5, 0.5, 1.2, 0.5])
+    rising_half = time < 60e-6
+    vlow = np.where(vctrl < np.where(rising_half, low_trips[0], low_trips[1]), vdd, 0.0)
+    vhigh = np.where(vctrl > np.where(rising_half, high_trips[0], high_trips[1]), vdd, 0.0)
+    np.savetxt(path, np.column_stack([time, vctrl, time, vlow, time, vhigh]))
 
 
 def test_drift_monitor_thresholds_average_the_hysteresis(tmp_path):
     print("trip points 0.655 up and 0.645 down read 0.650 V; 1.055 and 1.045 read 1.050 V")
-    sweep_file(tmp_path / "model_vmon_up.txt", np.arange(0.3, 1.5, 1e-3), 0.655, 1.055)
-    sweep_file(tmp_path / "model_vmon_down.txt", np.arange(1.5, 0.3, -1e-3), 0.645, 1.045)
-    result = model.vmon_thresholds(tmp_path)
-    assert result["low_v"] == pytest.approx(0.650, abs=2e-3)
-    assert result["high_v"] == pytest.approx(1.050, abs=2e-3)
+    monitor_file(tmp_path / "vmon.txt", (0.655, 0.645), (1.055, 1.045))
+    result = model.vmon_thresholds(tmp_path / "vmon.txt", VDD)
+    assert result["low_v"] == pytest.approx(0.650, abs=1e-3)
+    assert result["high_v"] == pytest.approx(1.050, abs=1e-3)
 
 
 def test_drift_monitor_that_never_switches_fails(tmp_path):
-    levels = np.arange(0.3, 1.5, 1e-3)
-    sweep_file(tmp_path / "model_vmon_up.txt", levels, 0.0, 1.055)
-    sweep_file(tmp_path / "model_vmon_down.txt", levels[::-1], 0.0, 1.045)
+    monitor_file(tmp_path / "vmon.txt", (0.3, 0.3), (1.055, 1.045))
     with pytest.raises(model.ModelError):
-        model.vmon_thresholds(tmp_path)
+        model.vmon_thresholds(tmp_path / "vmon.txt", VDD)
+
+
+def test_drift_monitor_with_swapped_outputs_fails(tmp_path):
+    monitor_file(tmp_path / "vmon.txt", (1.055, 1.045), (0.655, 0.645))
+    with pytest.raises(model.ModelError):
+        model.vmon_thresholds(tmp_path / "vmon.txt", VDD)
 
 
 def test_bench_never_shadows_the_model_package():
