@@ -814,6 +814,9 @@ def main():
     table, fine = parse_tuning(log, has_fine)
     for band in range(BANDS):
         print(f"  band {band:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in table[band]) + " MHz", flush=True)
+    if has_fine:
+        print(f"  fine scale in band {FINE_BAND} at {WINDOW_MIDDLE_V} V: "
+              + ", ".join(f"{code} {fine[code] / fine[FINE_MIDDLE]:.4f}" for code in sorted(fine)), flush=True)
 
     # Measure the pump, leakage, taps and filter
     print("pump, leakage, taps and filter", flush=True)

@@ -15,7 +15,8 @@ Each group of measurements is one ngspice deck, so the kit is loaded once for ea
 | deck | blocks | parameters |
 |---|---|---|
 | model_tuning | bias, vco, vcobuf, divider input load | vco.bands at vtune 0.50, 0.64, 0.78, 0.92, 1.06 and 1.20 V for every band, fine at 64; vco.fine_scale at fine 0, 32, 64, 96 and 127 (band 8, 0.85 V) once the oscillator has fine ports |
-| model_static | bias, cp, lpf, vco (and vmon once it exists) | icp and icp_mismatch at 0.85 V, the pump current at 0.50 and 1.20 V, leakage_a with hold, taps, the AC impedance at vctrl and transimpedance to vtune, vmon thresholds |
+| model_static | bias, cp, lpf, vco | icp and icp_mismatch at 0.85 V, the pump current at 0.50 and 1.20 V, leakage_a with hold, taps, the AC impedance at vctrl and transimpedance to vtune |
+| model_vmon | vmon | vmon.low_v and vmon.high_v |
 | model_window | bias, window | window_bound_s for the four codes |
 | model_divider | divider at N = 8 | divider_delay_s |
 | model_settle | bias, lpf | bias_settle_s, force_tau_s |
@@ -28,7 +29,7 @@ Note the following definitions, because other benches measure similar quantities
 - force_tau_s is the time the C1 node takes to cover 63 % of a step from the low tap to the high tap. The time to settle within 1 % of that step is printed beside it.
 - leakage_a is the largest of the currents into vctrl at 0.50, 0.85 and 1.20 V with hold asserted and the filter's force switches open. A positive value charges vctrl.
 - divider_delay_s is the delay from the clock edge that ends a count to the fb edge. It is resolved from its remainders at two clock periods (1.25 and 1.75 ns).
-- Until circuits/vmon.spice is in the netlist, the drift monitor's thresholds are 0.65 and 1.05 V scaled by VDD, and the bench says so.
+- A drift monitor threshold is the mean of its trip points with vctrl rising and falling at 2 mV/us through C2. If the netlist has no vmon, the thresholds are 0.65 and 1.05 V scaled by VDD, and the bench says so.
 
 ## Model figures
 
@@ -49,4 +50,4 @@ At 600, 800 and 900 MHz (N = 12, 16 and 18) the loop is then evaluated with the 
 
 The reference spur comes from two runs of the detector and pump at the trimmed code with vctrl held at the 800 MHz tuning voltage and the filter's own leakage attached. The first run sweeps the fb offset over -100, 0 and +100 ps to find the offset at which the net charge a cycle is zero. The second runs eight cycles at that offset. The pump current's component at 50 MHz, through the measured transimpedance to vtune at 50 MHz, gives the ripple A on vtune, and each sideband is 20 log10(Kvco A / (2 fref)). The specification asks for the extracted oscillator's gain. No extracted oscillator exists yet, so the bench uses the schematic's gain at 800 MHz and says so.
 
-A figure that cannot be computed is not printed, so its row reads as not measured. A failed simulation, a missing measurement or a parameter file that model/params.py refuses fails the bench.
+Each figure is printed as soon as it is known. A figure that cannot be computed is not printed, so its row reads as not measured. A failed simulation, a missing measurement or a parameter file that model/params.py refuses fails the bench.
