@@ -3,14 +3,17 @@
 
 import argparse
 import pathlib
+import re
+import subprocess
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import edges, spice  # noqa: E402
-from model import linear  # noqa: E402
+from model import agreement, linear, step  # noqa: E402
 
 N = 16
 REF_HZ = 50e6
@@ -21,11 +24,18 @@ PHASE_STEP = 2e-9
 FIRST_EDGE = 3e-9
 ICP_CODES = [6.5e-6 * 4 ** (k / 7) for k in range(8)]
 C1_NODE = "xtop.xlpf.nc1"
-SETTLING_STOP = 5e-6
-STEP_EDGE = 5
+SETTLING_STOP = 6e-6
+SETTLING_CHUNK = 1e-6
+SETTLING_CHUNKS = 6
+DRIFT_BOUND = 10e-12
+DRIFT_WINDOW = 1e-6
+LOCK_BOUND = 300e-12
+RESTART_EDGE = 2
+STEP_EDGE = 6
 PHASE_STEP_SMALL = 1e-9
 TRANSISTOR_CYCLES = 10
 FITTED = ["vco", "vcobuf", "divider"]
+BIAS_OUTPUTS = ("ib_vco", "ib_cp", "ib_wd", "icp_ref", "iwd_ref")
 STAND_INS = pathlib.Path(__file__).resolve().parent / "stand_ins"
 
 
@@ -50,6 +60,16 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 """
 
 
+def bias_with_loads(used):
+    """Bias generator with a diode nfet on every output that the deck does not use."""
+    lines = ["xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd 0 bias"]
+    for name in BIAS_OUTPUTS:
+        if name not in used:
+            lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
+                         "ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    return "\n".join(lines)
+
+
 def deck_head(title, settings, netlist, solver="klu"):
     """Models, cells and options; KLU is several times faster on the whole loop."""
     return (f"* {title}\n.include {settings['header']}\n.include {netlist}\n{GATE_LOAD}\n"
@@ -67,11 +87,7 @@ vsup vdd 0 {vdd}
 {static_inputs(controls, vdd)}
 vt vt_src 0 {vtune}
 rt vt_src vtune 20k
-xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd 0 bias
-xnload1 ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnload2 ib_wd ib_wd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnload3 icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnload4 iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+{bias_with_loads(["ib_vco"])}
 xvco vtune ib_vco en b0 b1 b2 b3 outp outn vdd 0 vco
 xbuf outp outn clk_div clk_out vdd 0 vcobuf
 cclk clk_out 0 200f
@@ -202,10 +218,7 @@ vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 vctrl vctrl 0 {vtune}
-xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd 0 bias
-xnload1 ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnload2 ib_wd ib_wd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnload4 iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+{bias_with_loads(["ib_cp", "icp_ref"])}
 xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vctrl vdd 0 cp
 .control
 op
@@ -235,48 +248,61 @@ vbias vbias 0 {vtune}
 rbias vbias vctrl 1e12
 iac 0 vctrl dc 0 ac 1
 xlpf vctrl vtune force0 force1 vdd 0 lpf
-xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd 0 bias
-xnload1 ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnload2 ib_wd ib_wd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnload3 icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xnload4 iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+{bias_with_loads(["ib_vco"])}
 xvco vtune ib_vco en b0 b1 b2 b3 outp outn vdd 0 vco
 .control
 ac dec 200 1k 100meg
-wrdata filter.txt v(vtune)
+wrdata filter.txt v(vctrl) v(vtune)
 .endc
 .end
 """
 
 
-def linear_estimate(settings, netlist, band, vtune, code, kvco):
-    """Bandwidth and margin of the drawn filter and pump with the measured oscillator gain."""
+def loop_measurements(settings, netlist, band, vtune, code):
+    """Pump current at the loop's code and the filter's transimpedances with the oscillator attached."""
     log = spice.run(settings["dir"], "pump_current", pump_current_deck(settings, netlist, code, vtune))
     icp = 0.5 * (spice.measured(log, "source_a") + spice.measured(log, "sink_a"))
     spice.run(settings["dir"], "filter", filter_deck(settings, netlist, band, vtune))
     data = np.loadtxt(settings["dir"] / "filter.txt", ndmin=2)
-    if data.shape[1] != 3:
-        raise spice.BenchError(f"filter.txt has {data.shape[1]} columns, expected 3")
-    f, impedance = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    gain = linear.open_loop(f, icp, kvco, N, lambda s: impedance)
-    crossover, margin = linear.phase_margin(f, gain)
-    return {"icp_ua": icp * 1e6, "crossover_mhz": crossover / 1e6,
-            "bw_mhz": linear.closed_loop_bandwidth(f, gain) / 1e6, "pm_deg": margin}
+    if data.shape[1] != 6:
+        raise spice.BenchError(f"filter.txt has {data.shape[1]} columns, expected 6")
+    return {"icp": icp, "f": data[:, 0], "z_vctrl": data[:, 1] + 1j * data[:, 2],
+            "z_vtune": data[:, 4] + 1j * data[:, 5]}
 
 
-def reference_pwl(vdd, regular_edges, step, edge=100e-12):
-    """Reference clock: some regular edges, then the same clock delayed by the phase step."""
+def linear_estimate(measured, kvco):
+    """Bandwidth and margin of the drawn filter and pump with the measured oscillator gain."""
+    gain = linear.open_loop(measured["f"], measured["icp"], kvco, N, lambda s: measured["z_vtune"])
+    crossover, margin = linear.phase_margin(measured["f"], gain)
+    return {"icp_ua": measured["icp"] * 1e6, "crossover_mhz": crossover / 1e6,
+            "bw_mhz": linear.closed_loop_bandwidth(measured["f"], gain) / 1e6, "pm_deg": margin}
+
+
+def reference_pwl(vdd, starts, edge=100e-12):
+    """Reference clock with a rising edge at each start; the last period repeats."""
     period = 1 / REF_HZ
     high = period / 2 - edge
-    starts = [FIRST_EDGE + k * period for k in range(regular_edges)]
-    stepped = FIRST_EDGE + regular_edges * period + step
     points = [(0, 0)]
-    for start in starts + [stepped]:
+    for start in starts:
         points += [(start, 0), (start + edge, vdd), (start + edge + high, vdd),
                    (start + 2 * edge + high, 0)]
-    points.append((stepped + period, 0))
+    points.append((starts[-1] + period, 0))
     text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    return f"pwl({text}) r={stepped:.6g}", stepped
+    return f"pwl({text}) r={starts[-1]:.6g}"
+
+
+def reference_starts(count, shift_from=None, shift=0.0, step_at=None, step=0.0):
+    """Rising edges on the 50 MHz grid, later ones moved by shift and a phase step."""
+    period = 1 / REF_HZ
+    starts = []
+    for k in range(count):
+        start = FIRST_EDGE + k * period
+        if shift_from is not None and k >= shift_from:
+            start += shift
+        if step_at is not None and k >= step_at:
+            start += step
+        starts.append(start)
+    return starts
 
 
 def fitted_models(curve, vdd):
@@ -330,13 +356,176 @@ xlateload late vdd 0 gate_load
 """
 
 
-def settling_deck(settings, netlist, band, curve, code, t_stop):
+def subcircuits(text):
+    """Ports and body lines of every .subckt in a netlist."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.split(";")[0].strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = {"ports": [w for w in words[2:] if "=" not in w], "body": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            found[current]["body"].append(words)
+    return found
+
+
+def internal_nodes(text, cell, prefix):
+    """Hierarchical names of the nodes inside one instance of a subcircuit."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise spice.BenchError(f"no subcircuit {cell} in the netlist")
+    names = set()
+
+    def walk(name, path):
+        ports = set(cells[name]["ports"])
+        for words in cells[name]["body"]:
+            kind = words[0][0].lower()
+            if kind == "x":
+                pins = [w for w in words[1:] if "=" not in w]
+                nodes, child = pins[:-1], pins[-1]
+            elif kind in "rcl":
+                nodes, child = words[1:3], None
+            else:
+                continue
+            names.update(f"{path}.{node}" for node in nodes if node not in ports and node != "0")
+            if child in cells:
+                walk(child, f"{path}.{words[0]}")
+
+    walk(cell, prefix)
+    return sorted(names)
+
+
+def divider_discharged(netlist):
+    """Initial conditions that hold every divider node at 0 V for the operating point.
+
+    With the ring at its metastable point the divider clock sits between the rails, and its
+    dynamic nodes then have no DC solution at ff. Holding them low gives the divider the
+    state it has after power-up; it is restarted by realign before any edge is judged.
+    """
+    names = internal_nodes(pathlib.Path(netlist).read_text(), "divider", "xtop.xdivider")
+    names += ["fb", "xtop.clk_div"]
+    return "\n".join(f".ic v({name})=0" for name in names)
+
+
+def transistor_deck(settings, netlist, band, vtune, code, starts, t_stop, name):
+    """Every block on transistors: realign on the reference, release hold, then the given edges."""
+    vdd = settings["vdd"]
+    period = 1 / REF_HZ
+    edge = 100e-12
+
+    # Raise realign just after the first reference edge and drop it just after the second,
+    # as the reference-domain logic does, so the divider restarts on the third. The pump
+    # stays on hold until the restart has happened.
+    realign_start = FIRST_EDGE + 0.4e-9
+    realign_end = realign_start + period
+    release = FIRST_EDGE + (RESTART_EDGE + 0.5) * period
+    return deck_head("transistor run", settings, netlist) + f"""
+vsup vdd 0 {vdd}
+vref ref_src 0 {reference_pwl(vdd, starts)}
+rref ref_src ref_clk 2k
+vhold hold_src 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
+rhold hold_src hold 10k
+vrealign realign_src 0 pwl(0 0 {realign_start} 0 {realign_start + edge} {vdd} {realign_end} {vdd} {realign_end + edge} 0)
+rrealign realign_src realign 10k
+{control_sources(band, code, vdd)}
+{top_instance(vtune)}
+{divider_discharged(netlist)}
+.tran 25p {t_stop}
+.control
+save ref_clk fb clk_out xtop.vctrl i(vsup)
+run
+wrdata {name}.txt v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vsup)
+.endc
+.end
+"""
+
+
+def restart_offset(time, waves, vdd):
+    """First fb edge after the restart less the reference edge one period after the restart."""
+    period = 1 / REF_HZ
+    ref_edges = edges.rising_edges(time, waves["ref"], vdd / 2)
+    fb_edges = edges.rising_edges(time, waves["fb"], vdd / 2)
+    if ref_edges.size < RESTART_EDGE + 2:
+        raise ValueError(f"only {ref_edges.size} reference edges in the restart run")
+    after = fb_edges[fb_edges > ref_edges[RESTART_EDGE] + period / 2]
+    if after.size == 0:
+        raise ValueError("no feedback edge after the restart")
+    return float(after[0] - ref_edges[RESTART_EDGE + 1])
+
+
+def transistor_checks(time, waves, vdd):
+    """Count, start and sign of the transistor run: in lock before the step, N oscillator
+    cycles a feedback cycle, and a step that makes fb lead lowers vctrl and slows fb."""
+    threshold = vdd / 2
+    period = 1 / REF_HZ
+    ref_edges = edges.rising_edges(time, waves["ref"], threshold)
+    fb_edges = edges.rising_edges(time, waves["fb"], threshold)
+    clk_edges = edges.rising_edges(time, waves["clk"], threshold)
+    if ref_edges.size < STEP_EDGE + TRANSISTOR_CYCLES + 1:
+        raise ValueError(f"only {ref_edges.size} reference edges")
+    restart = ref_edges[RESTART_EDGE]
+    in_lock = ref_edges[RESTART_EDGE + 1:STEP_EDGE]
+    stepped = ref_edges[STEP_EDGE:STEP_EDGE + TRANSISTOR_CYCLES + 1]
+    if np.any(np.abs(np.diff(ref_edges[STEP_EDGE - 1:STEP_EDGE + 1]) - period - PHASE_STEP_SMALL) > 0.1e-9):
+        raise ValueError("reference edges do not show the phase step where it belongs")
+
+    counted = fb_edges[fb_edges > restart + period / 2]
+    if counted.size < TRANSISTOR_CYCLES + 1:
+        raise ValueError(f"only {counted.size} feedback edges after the restart")
+    counts = np.histogram(clk_edges, bins=counted)[0]
+    before = counted[counted < stepped[0]]
+    after = counted[counted > stepped[0] + period]
+    if before.size < 2 or after.size < 2:
+        raise ValueError("too few feedback edges either side of the phase step")
+
+    offsets = edges.edge_offsets(in_lock, fb_edges)
+    level = agreement.period_means(time, waves["vctrl"], ref_edges[STEP_EDGE - 1:STEP_EDGE + 1])[0]
+    trajectory = agreement.period_means(time, waves["vctrl"], stepped)
+    slower = np.mean(np.diff(after)) > np.mean(np.diff(before))
+    lowered = trajectory[-1] < level
+    return {
+        "count_errors": int(np.count_nonzero(counts != N)),
+        "cycles_counted": int(counts.size),
+        "correction_sign": 1 if (slower and lowered) else -1,
+        "vctrl_change_mv": float((trajectory[-1] - level) * 1e3),
+        "offset_before_step_ps": float(offsets[np.argmax(np.abs(offsets))] * 1e12),
+        "power_mw": edges.mean_power(time, waves["isup"], vdd, stepped[0] - 3 * period) * 1e3,
+        "stepped_edges": stepped,
+        "vctrl_level": float(level),
+        "vctrl_trajectory": trajectory,
+    }
+
+
+def settling_drift(ref_edges, offsets, window=DRIFT_WINDOW, count=10):
+    """Change of the mean offset of the last few edges over the last window."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if ref_edges.shape != offsets.shape:
+        raise ValueError("one offset for each reference edge")
+    earlier = np.nonzero(ref_edges <= ref_edges[-1] - window)[0]
+    if earlier.size < count or ref_edges.size < count:
+        raise ValueError("run shorter than the drift window")
+    end = earlier[-1] + 1
+    return float(np.mean(offsets[-count:]) - np.mean(offsets[end - count:end]))
+
+
+def settling_deck(settings, netlist, band, curve, code):
     """Settling run: transistor detector, pump, filter, bias and window; fitted oscillator and divider."""
     vdd = settings["vdd"]
     text = spice.drop_subcircuits(pathlib.Path(netlist).read_text(), FITTED)
     netlist = settings["dir"] / "netlist_settling.spice"
     netlist.write_text(text)
-    ref_source, _ = reference_pwl(vdd, regular_edges=3, step=PHASE_STEP)
+    ref_source = reference_pwl(vdd, reference_starts(4, step_at=3, step=PHASE_STEP))
+    t_last = SETTLING_STOP + SETTLING_CHUNKS * SETTLING_CHUNK
     # Start the quadrature pair so that fb rises on the regular reference grid.
     theta = -2 * np.pi * (curve["f0"] / N) * FIRST_EDGE
     return deck_head("settling run, fitted oscillator and divider", settings, netlist) + f"""
@@ -349,81 +538,151 @@ vhold hold 0 0
 vrealign realign 0 0
 {top_instance(curve['v0'])}
 .ic v(xtop.outp)={np.cos(theta):.9f} v(xtop.outn)={np.sin(theta):.9f}
-.tran 0.1n {t_stop} 0 50p
+.tran 0.1n {t_last:.6g} 0 50p
 .control
+set noaskquit
 save ref_clk fb xtop.vctrl
+stop when time > {SETTLING_STOP:.6g}
 run
 wrdata settling.txt v(ref_clk) v(fb) v(xtop.vctrl)
+shell touch settling_0.done
 .endc
 .end
 """
 
 
-def transistor_deck(settings, netlist, band, vtune, code, t_stop):
-    """Transistor run: every block on transistors, realigned into lock, then a small phase step."""
+def run_in_chunks(workdir, name, deck_text, go_on):
+    """Run a transient that ngspice pauses at each chunk end; go_on(chunk) says whether to resume.
+
+    ngspice runs interactive on a pipe, so the run continues from where it paused instead of
+    starting again. Each chunk ends by writing its data and touching a marker file.
+    """
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spice.SPICEINIT)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    for old in workdir.glob(f"{name}_*.done"):
+        old.unlink()
+    log = workdir / f"{name}.log"
+    chunk = 0
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-i", deck.name], cwd=workdir, stdin=subprocess.PIPE,
+                                   stdout=handle, stderr=subprocess.STDOUT, text=True)
+        try:
+            while True:
+                marker = workdir / f"{name}_{chunk}.done"
+                while not marker.exists():
+                    if process.poll() is not None:
+                        raise spice.BenchError(f"ngspice ended in chunk {chunk} of {deck}; see {log}")
+                    time.sleep(1.0)
+                check_log(log.read_text(errors="replace"), deck, log)
+                next_stop = go_on(chunk)
+                if next_stop is None:
+                    break
+                chunk += 1
+                process.stdin.write(f"delete all\nstop when time > {next_stop:.6g}\nresume\n"
+                                    f"wrdata {name}.txt v(ref_clk) v(fb) v(xtop.vctrl)\n"
+                                    f"shell touch {name}_{chunk}.done\n")
+                process.stdin.flush()
+            process.stdin.write("quit\n")
+            process.stdin.flush()
+            process.wait(timeout=60)
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    check_log(log.read_text(errors="replace"), deck, log)
+    return chunk
+
+
+def check_log(text, deck, log):
+    """Fail on any error that ngspice reports in its log."""
+    for pattern in spice.LOG_ERRORS:
+        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if found:
+            raise spice.BenchError(f"ngspice reported '{found.group(0).strip()}' on {deck}; see {log}")
+    for subcircuit in FITTED:
+        if re.search(rf"redefinition of \.subckt {re.escape(subcircuit)}\b", text, re.IGNORECASE):
+            raise spice.BenchError(f"{subcircuit} was not replaced in {deck}; see {log}")
+
+
+def settling_run(settings, netlist, band, curve, code):
+    """Settling run, lengthened a chunk at a time until the offset stops drifting."""
+    vdd = settings["vdd"]
+    result = {}
+
+    def go_on(chunk):
+        t_stop = SETTLING_STOP + chunk * SETTLING_CHUNK
+        time_points, waves = edges.read_columns(settings["dir"] / "settling.txt", ["ref", "fb", "vctrl"])
+        ref_edges = edges.rising_edges(time_points, waves["ref"], vdd / 2)
+        fb_edges = edges.rising_edges(time_points, waves["fb"], vdd / 2)
+        offsets = edges.edge_offsets(ref_edges, fb_edges)
+        drift = settling_drift(ref_edges, offsets)
+        print(f"  {t_stop * 1e6:.1f} us: offset drift over the last microsecond {drift * 1e12:.2f} ps",
+              flush=True)
+        result.update(time=time_points, ref_edges=ref_edges, fb_edges=fb_edges, offsets=offsets,
+                      drift=drift, t_stop=t_stop)
+        if abs(drift) < DRIFT_BOUND or chunk == SETTLING_CHUNKS:
+            return None
+        return t_stop + SETTLING_CHUNK
+
+    print(f"settling run, {SETTLING_STOP * 1e6:.1f} us and up to {SETTLING_CHUNKS} chunks of "
+          f"{SETTLING_CHUNK * 1e6:.1f} us, fitted oscillator and divider", flush=True)
+    run_in_chunks(settings["dir"], "settling", settling_deck(settings, netlist, band, curve, code), go_on)
+    ref_edges, offsets = result["ref_edges"], result["offsets"]
+    figures = edges.lock_figures(ref_edges, result["fb_edges"], t_end=result["time"][-1])
+    figures["settle_us"] = edges.settling_time(ref_edges, offsets, LOCK_BOUND) * 1e6
+    figures["drift_ps"] = result["drift"] * 1e12
+    figures["settling_stop_us"] = result["t_stop"] * 1e6
+    np.savetxt(settings["dir"] / "offsets.txt", np.column_stack([ref_edges, offsets]))
+    return figures, ref_edges[3:], offsets[3:]
+
+
+def transistor_run(settings, netlist, band, vtune, code):
+    """Restart run to find where the restarted fb edge lands, then the run in lock with its step."""
     vdd = settings["vdd"]
     period = 1 / REF_HZ
-    edge = 100e-12
-    ref_source, _ = reference_pwl(vdd, regular_edges=STEP_EDGE, step=PHASE_STEP_SMALL)
+    columns = ["ref", "fb", "clk", "vctrl", "isup"]
 
-    # Raise realign just after the first reference edge and drop it just after the second,
-    # as the reference-domain logic does, so the divider restarts on the third. The pump
-    # stays on hold until the restart has happened.
-    realign_start = FIRST_EDGE + 0.4e-9
-    realign_end = realign_start + period
-    release = FIRST_EDGE + 2.5 * period
-    return deck_head("transistor run", settings, netlist) + f"""
-vsup vdd 0 {vdd}
-vref ref_src 0 {ref_source}
-rref ref_src ref_clk 2k
-vhold hold_src 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
-rhold hold_src hold 10k
-vrealign realign_src 0 pwl(0 0 {realign_start} 0 {realign_start + edge} {vdd} {realign_end} {vdd} {realign_end + edge} 0)
-rrealign realign_src realign 10k
-{control_sources(band, code, vdd)}
-{top_instance(vtune)}
-.tran 25p {t_stop}
-.control
-save ref_clk fb clk_out xtop.vctrl i(vsup)
-run
-wrdata transistor.txt v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vsup)
-.endc
-.end
-"""
+    print("transistor run, restart only", flush=True)
+    starts = reference_starts(RESTART_EDGE + 2)
+    t_stop = FIRST_EDGE + (RESTART_EDGE + 1) * period + 4e-9
+    spice.run(settings["dir"], "restart", transistor_deck(settings, netlist, band, vtune, code, starts,
+                                                         t_stop, "restart"))
+    time, waves = edges.read_columns(settings["dir"] / "restart.txt", columns)
+    shift = restart_offset(time, waves, vdd)
+    print(f"  restarted fb edge {shift * 1e12:.1f} ps after the reference grid", flush=True)
+
+    # Move the reference from the first edge after the restart onwards, so the loop starts in lock
+    print(f"transistor run, {TRANSISTOR_CYCLES} reference cycles after a {PHASE_STEP_SMALL * 1e9:g} ns step",
+          flush=True)
+    count = STEP_EDGE + TRANSISTOR_CYCLES + 2
+    starts = reference_starts(count, shift_from=RESTART_EDGE + 1, shift=shift, step_at=STEP_EDGE,
+                              step=PHASE_STEP_SMALL)
+    t_stop = starts[STEP_EDGE + TRANSISTOR_CYCLES] + period / 2
+    spice.run(settings["dir"], "transistor", transistor_deck(settings, netlist, band, vtune, code, starts,
+                                                            t_stop, "transistor"))
+    time, waves = edges.read_columns(settings["dir"] / "transistor.txt", columns)
+    checks = transistor_checks(time, waves, vdd)
+    checks["restart_shift_ps"] = shift * 1e12
+    return checks
 
 
-def transistor_checks(time, waves, vdd):
-    """Count and sign of the transistor run: N oscillator cycles a feedback cycle, and a
-    phase step that makes fb lead must lower vctrl and lengthen the feedback period."""
-    threshold = vdd / 2
-    ref_edges = edges.rising_edges(time, waves["ref"], threshold)
-    fb_edges = edges.rising_edges(time, waves["fb"], threshold)
-    clk_edges = edges.rising_edges(time, waves["clk"], threshold)
-    period = 1 / REF_HZ
-    restart = FIRST_EDGE + 2 * period
-    step_time = FIRST_EDGE + STEP_EDGE * period + PHASE_STEP_SMALL
-    counted = fb_edges[fb_edges > restart + period / 2]
-    if counted.size < TRANSISTOR_CYCLES + 1:
-        raise ValueError(f"only {counted.size} feedback edges after the restart")
-    counts = np.histogram(clk_edges, bins=counted)[0]
-    before = counted[counted < step_time]
-    after = counted[counted > step_time + period]
-    if before.size < 2 or after.size < 2:
-        raise ValueError("too few feedback edges either side of the phase step")
-    vctrl_at_step = np.interp(step_time, time, waves["vctrl"])
-    vctrl_end = waves["vctrl"][-1]
-    slower = np.mean(np.diff(after)) > np.mean(np.diff(before))
-    lowered = vctrl_end < vctrl_at_step
-    offsets = edges.edge_offsets(ref_edges[(ref_edges > restart + period / 2) & (ref_edges < step_time)],
-                                 fb_edges)
-    return {
-        "count_errors": int(np.count_nonzero(counts != N)),
-        "cycles_counted": int(counts.size),
-        "correction_sign": 1 if (slower and lowered) else -1,
-        "vctrl_change_mv": float((vctrl_end - vctrl_at_step) * 1e3),
-        "offset_in_lock_ps": float(np.mean(offsets) * 1e12),
-        "power_mw": edges.mean_power(time, waves["isup"], vdd, step_time - 3 * period) * 1e3,
-    }
+def model_comparison(measured, kvco, settling_edges, settling_offsets, checks):
+    """Linear model from this run's pump, filter and oscillator against both runs."""
+    network = step.fit_filter(measured["f"], measured["z_vctrl"], measured["z_vtune"])
+    model = step.LoopModel(measured["icp"], kvco, network)
+    times = settling_edges - settling_edges[0]
+    model_offsets = model.edge_offsets(PHASE_STEP, times)
+    settling_pct = agreement.settling_error_pct(settling_offsets, model_offsets)
+    stepped = checks["stepped_edges"]
+    model_vctrl = model.vctrl_means(PHASE_STEP_SMALL, stepped - stepped[0])
+    step_pct = agreement.step_error_pct(checks["vctrl_trajectory"], model_vctrl, checks["vctrl_level"])
+    figures = {"model_error_pct": agreement.model_error_pct(settling_pct, step_pct),
+               "model_error_settling_pct": settling_pct, "model_error_transistor_pct": step_pct}
+    figures.update({f"fit_{key}": value for key, value in network.items()})
+    return figures
 
 
 def stand_in_netlist(settings, names):
@@ -439,7 +698,6 @@ def stand_in_netlist(settings, names):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", type=float, default=SETTLING_STOP, help="settling run length")
     parser.add_argument("--stand-in", default="", help="blocks to replace (design runs only)")
     args = parser.parse_args()
 
@@ -448,41 +706,31 @@ def main():
     if args.stand_in:
         netlist = stand_in_netlist(settings, args.stand_in.split(","))
         print(f"stand-ins for {args.stand_in}: this run is not a sign-off run", flush=True)
-    vdd = settings["vdd"]
 
     print(f"tuning at {settings['corner']}", flush=True)
     settings["divider_cap"] = divider_input_cap(settings, netlist)
     band, vtune, curve = find_tuning(settings, netlist)
     code = pump_code(curve["kvco"])
-    estimate = linear_estimate(settings, netlist, band, vtune, code, curve["kvco"])
+    measured = loop_measurements(settings, netlist, band, vtune, code)
+    estimate = linear_estimate(measured, curve["kvco"])
     print(f"pump code {code}: Icp {estimate['icp_ua']:.2f} uA, linear estimate "
           f"{estimate['bw_mhz']:.3f} MHz, {estimate['pm_deg']:.1f} deg", flush=True)
 
-    print(f"settling run, {args.stop * 1e6:.1f} us, fitted oscillator and divider", flush=True)
-    spice.run(settings["dir"], "settling", settling_deck(settings, netlist, band, curve, code, args.stop),
-              replaced=FITTED)
-    time, waves = edges.read_columns(settings["dir"] / "settling.txt", ["ref", "fb", "vctrl"])
-    ref_edges = edges.rising_edges(time, waves["ref"], vdd / 2)
-    fb_edges = edges.rising_edges(time, waves["fb"], vdd / 2)
-    settling = edges.lock_figures(ref_edges, fb_edges, t_end=time[-1])
-    offsets = edges.edge_offsets(ref_edges, fb_edges)
-    settling["settle_us"] = edges.settling_time(ref_edges, offsets, 300e-12) * 1e6
-    np.savetxt(settings["dir"] / "offsets.txt", np.column_stack([ref_edges, offsets]))
+    settling, settling_edges, settling_offsets = settling_run(settings, netlist, band, curve, code)
     print(f"  settling run locked = {settling['locked']}", flush=True)
+    checks = transistor_run(settings, netlist, band, vtune, code)
+    print(f"  offset before the step {checks['offset_before_step_ps']:.1f} ps", flush=True)
+    comparison = model_comparison(measured, curve["kvco"], settling_edges, settling_offsets, checks)
 
-    transistor_stop = FIRST_EDGE + (3 + TRANSISTOR_CYCLES) * (1 / REF_HZ) + 2e-9
-    print(f"transistor run, {TRANSISTOR_CYCLES} reference cycles after the restart", flush=True)
-    spice.run(settings["dir"], "transistor",
-              transistor_deck(settings, netlist, band, vtune, code, transistor_stop))
-    time, waves = edges.read_columns(settings["dir"] / "transistor.txt",
-                                     ["ref", "fb", "clk", "vctrl", "isup"])
-    checks = transistor_checks(time, waves, vdd)
-
+    started_in_lock = abs(checks["offset_before_step_ps"]) <= LOCK_BOUND * 1e12
+    settled = abs(settling["drift_ps"]) < DRIFT_BOUND * 1e12
     figures = {
         "locked": int(settling["locked"] and checks["count_errors"] == 0
-                      and checks["correction_sign"] > 0),
+                      and checks["correction_sign"] > 0 and started_in_lock),
         "settling_locked": settling["locked"],
         "spe_ps": settling["spe_ps"],
+        "drift_ps": settling["drift_ps"],
+        "settling_stop_us": settling["settling_stop_us"],
         "offset_max_ps": settling["offset_max_ps"],
         "fb_error_ppm": settling["fb_error_ppm"],
         "settle_us": settling["settle_us"],
@@ -491,10 +739,19 @@ def main():
         "vtune_v": vtune,
         "kvco_mhz_per_v": curve["kvco"] / 1e6,
     }
-    figures.update(checks)
+    figures.update({key: value for key, value in checks.items() if np.isscalar(value)})
     figures.update(estimate)
+    figures.update(comparison)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # Refuse a run that did not start in lock or did not settle
+    if not started_in_lock:
+        raise spice.BenchError(f"transistor run started {checks['offset_before_step_ps']:.1f} ps "
+                               f"off the reference, outside {LOCK_BOUND * 1e12:.0f} ps")
+    if not settled:
+        raise spice.BenchError(f"settling run still drifts {settling['drift_ps']:.2f} ps a microsecond "
+                               f"after {SETTLING_CHUNKS} extensions")
 
 
 if __name__ == "__main__":

@@ -15,22 +15,22 @@ def square(time, edges_at, width):
     return np.clip(v, 0, 1) * VDD
 
 
-def transistor_waves(clk_per_fb=loop.N, vctrl_after=0.80, fb_slows=True):
-    """Synthetic transistor run: fb on the reference until the step, then led by 1 ns."""
-    time = np.arange(0, loop.FIRST_EDGE + 14 * PERIOD, 10e-12)
-    step_time = loop.FIRST_EDGE + loop.STEP_EDGE * PERIOD + loop.PHASE_STEP_SMALL
-    ref = [loop.FIRST_EDGE + k * PERIOD for k in range(loop.STEP_EDGE)]
-    ref += [step_time + k * PERIOD for k in range(9)]
+def transistor_waves(clk_per_fb=loop.N, vctrl_after=0.80, fb_slows=True, offset_in_lock=20e-12):
+    """Synthetic transistor run: fb near the reference until the step, then led by 1 ns."""
+    starts = loop.reference_starts(loop.STEP_EDGE + loop.TRANSISTOR_CYCLES + 2, step_at=loop.STEP_EDGE,
+                                   step=loop.PHASE_STEP_SMALL)
+    time = np.arange(0, starts[-1] + PERIOD / 2, 10e-12)
+    step_time = starts[loop.STEP_EDGE]
     fb_period_after = PERIOD * (1.0005 if fb_slows else 0.9995)
-    fb = [loop.FIRST_EDGE + k * PERIOD for k in range(loop.STEP_EDGE + 1)]
+    fb = [start + offset_in_lock for start in starts[:loop.STEP_EDGE]]
     while fb[-1] < time[-1]:
-        fb.append(fb[-1] + fb_period_after)
+        fb.append(fb[-1] + (PERIOD if fb[-1] < step_time - PERIOD else fb_period_after))
     clk = []
     for start, end in zip(fb[:-1], fb[1:]):
         clk += list(np.linspace(start, end, clk_per_fb, endpoint=False) + 5e-12)
     ramp = np.clip((time - step_time) / (time[-1] - step_time), 0, 1)
     vctrl = 0.82 + (vctrl_after - 0.82) * ramp
-    waves = {"ref": square(time, ref, PERIOD / 2), "fb": square(time, fb, PERIOD / 2),
+    waves = {"ref": square(time, starts, PERIOD / 2), "fb": square(time, fb, PERIOD / 2),
              "clk": square(time, clk, 0.3e-9), "vctrl": vctrl, "isup": np.full_like(time, -2e-3)}
     return time, waves
 
@@ -68,6 +68,18 @@ def test_transistor_checks_pass_a_right_loop():
     assert checks["cycles_counted"] >= loop.TRANSISTOR_CYCLES
     assert checks["correction_sign"] == 1
     assert checks["power_mw"] == pytest.approx(3.6)
+    assert checks["offset_before_step_ps"] == pytest.approx(20, abs=1)
+    assert checks["vctrl_level"] == pytest.approx(0.82)
+    assert checks["vctrl_trajectory"].size == loop.TRANSISTOR_CYCLES
+    assert np.all(np.diff(checks["vctrl_trajectory"]) < 0)
+
+
+def test_transistor_checks_read_the_offset_before_the_step():
+    print("fb 400 ps late or 400 ps early before the step reads +400 or -400 ps")
+    for offset in (400e-12, -400e-12):
+        time, waves = transistor_waves(offset_in_lock=offset)
+        checks = loop.transistor_checks(time, waves, VDD)
+        assert checks["offset_before_step_ps"] == pytest.approx(offset * 1e12, abs=1)
 
 
 def test_transistor_checks_catch_a_wrong_count():
@@ -93,8 +105,79 @@ def test_transistor_checks_need_feedback_edges():
         loop.transistor_checks(time, waves, VDD)
 
 
+def test_transistor_checks_need_the_step():
+    print("a reference without its phase step fails")
+    time, waves = transistor_waves()
+    starts = loop.reference_starts(loop.STEP_EDGE + loop.TRANSISTOR_CYCLES + 2)
+    waves["ref"] = square(time, starts, PERIOD / 2)
+    with pytest.raises(ValueError):
+        loop.transistor_checks(time, waves, VDD)
+
+
 def test_reference_steps_once():
-    print("regular edges every 20 ns, then every edge 2 ns late")
-    source, stepped = loop.reference_pwl(VDD, regular_edges=3, step=2e-9)
-    assert stepped == pytest.approx(loop.FIRST_EDGE + 3 * PERIOD + 2e-9)
-    assert f"r={stepped:.6g}" in source
+    print("regular edges every 20 ns, then every edge 2 ns late, repeating from the last")
+    starts = loop.reference_starts(4, step_at=3, step=2e-9)
+    assert starts == pytest.approx([loop.FIRST_EDGE + k * PERIOD + (2e-9 if k == 3 else 0) for k in range(4)])
+    source = loop.reference_pwl(VDD, starts)
+    assert f"r={starts[-1]:.6g}" in source
+
+    print("a shift moves every edge from its index on")
+    shifted = loop.reference_starts(6, shift_from=3, shift=0.3e-9, step_at=5, step=1e-9)
+    assert np.diff(shifted) == pytest.approx([PERIOD, PERIOD, PERIOD + 0.3e-9, PERIOD, PERIOD + 1e-9])
+
+
+def test_restart_offset_of_a_late_edge():
+    print("fb restarting 358 ps after the reference edge reads +358 ps, and 120 ps early reads -120 ps")
+    time = np.arange(0, 80e-9, 10e-12)
+    starts = loop.reference_starts(loop.RESTART_EDGE + 2)
+    ref = square(time, starts, PERIOD / 2)
+    for offset in (358e-12, -120e-12):
+        fb = square(time, [5e-9, starts[-1] + offset], 8e-9)
+        assert loop.restart_offset(time, {"ref": ref, "fb": fb}, VDD) == pytest.approx(offset, abs=2e-12)
+
+    print("no fb edge after the restart, or a missing reference edge, fails")
+    with pytest.raises(ValueError):
+        loop.restart_offset(time, {"ref": ref, "fb": square(time, [5e-9], 8e-9)}, VDD)
+    with pytest.raises(ValueError):
+        loop.restart_offset(time, {"ref": square(time, starts[:2], PERIOD / 2), "fb": ref}, VDD)
+
+
+def test_settling_drift_of_known_ramps():
+    print("offsets moving 0.6 ps a cycle drift by 30 ps over a microsecond, either sign")
+    ref = np.arange(300) * PERIOD
+    assert loop.settling_drift(ref, 0.6e-12 * np.arange(300)) == pytest.approx(30e-12, rel=0.01)
+    assert loop.settling_drift(ref, -0.6e-12 * np.arange(300)) == pytest.approx(-30e-12, rel=0.01)
+    assert loop.settling_drift(ref, np.full(300, 80e-12)) == pytest.approx(0, abs=1e-18)
+
+    print("a run shorter than a microsecond fails")
+    with pytest.raises(ValueError):
+        loop.settling_drift(ref[:40], np.zeros(40))
+
+
+def test_bias_loads_only_the_unused_outputs():
+    print("each unused bias output gets one diode load, the used ones none")
+    text = loop.bias_with_loads(["ib_cp", "icp_ref"])
+    for name in ("ib_vco", "ib_wd", "iwd_ref"):
+        assert f"xload_{name} {name} {name} 0 0" in text
+    for name in ("ib_cp", "icp_ref"):
+        assert f"xload_{name}" not in text
+    assert "ad=" in text and "ps=" in text
+
+
+def test_internal_nodes_of_a_nested_cell():
+    print("nodes inside a cell and its children, ports left out")
+    netlist = """
+.subckt inner a y vdd vss
+x1 y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+cw mid vss 1f
+.ends inner
+.subckt outer in out vdd vss
+xi1 in n1 vdd vss inner
+xi2 n1
++ out vdd vss inner
+.ends outer
+"""
+    names = loop.internal_nodes(netlist, "outer", "xtop.xo")
+    assert names == ["xtop.xo.n1", "xtop.xo.xi1.mid", "xtop.xo.xi2.mid"]
+    with pytest.raises(spice.BenchError):
+        loop.internal_nodes(netlist, "missing", "xtop")
