@@ -35,6 +35,7 @@ STEP_EDGE = 6
 PHASE_STEP_SMALL = 1e-9
 TRANSISTOR_CYCLES = 10
 FITTED = ["vco", "vcobuf", "divider"]
+SETTLING_WRITE = "wrdata settling.txt v(ref_clk) v(fb) v(xtop.vctrl)"
 BIAS_OUTPUTS = ("ib_vco", "ib_cp", "ib_wd", "icp_ref", "iwd_ref")
 STAND_INS = pathlib.Path(__file__).resolve().parent / "stand_ins"
 
@@ -544,18 +545,18 @@ set noaskquit
 save ref_clk fb xtop.vctrl
 stop when time > {SETTLING_STOP:.6g}
 run
-wrdata settling.txt v(ref_clk) v(fb) v(xtop.vctrl)
+{SETTLING_WRITE}
 shell touch settling_0.done
 .endc
 .end
 """
 
 
-def run_in_chunks(workdir, name, deck_text, go_on):
+def run_in_chunks(workdir, name, deck_text, write, go_on):
     """Run a transient that ngspice pauses at each chunk end; go_on(chunk) says whether to resume.
 
     ngspice runs interactive on a pipe, so the run continues from where it paused instead of
-    starting again. Each chunk ends by writing its data and touching a marker file.
+    starting again. Each chunk ends with the write command and a marker file.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -575,6 +576,8 @@ def run_in_chunks(workdir, name, deck_text, go_on):
                 while not marker.exists():
                     if process.poll() is not None:
                         raise spice.BenchError(f"ngspice ended in chunk {chunk} of {deck}; see {log}")
+                    # An interactive ngspice waits at its prompt after an error, so read the log
+                    check_log(log.read_text(errors="replace"), deck, log)
                     time.sleep(1.0)
                 check_log(log.read_text(errors="replace"), deck, log)
                 next_stop = go_on(chunk)
@@ -582,8 +585,7 @@ def run_in_chunks(workdir, name, deck_text, go_on):
                     break
                 chunk += 1
                 process.stdin.write(f"delete all\nstop when time > {next_stop:.6g}\nresume\n"
-                                    f"wrdata {name}.txt v(ref_clk) v(fb) v(xtop.vctrl)\n"
-                                    f"shell touch {name}_{chunk}.done\n")
+                                    f"{write}\nshell touch {name}_{chunk}.done\n")
                 process.stdin.flush()
             process.stdin.write("quit\n")
             process.stdin.flush()
@@ -592,6 +594,8 @@ def run_in_chunks(workdir, name, deck_text, go_on):
             if process.poll() is None:
                 process.kill()
                 process.wait()
+    if process.returncode != 0:
+        raise spice.BenchError(f"ngspice exited {process.returncode} on {deck}; see {log}")
     check_log(log.read_text(errors="replace"), deck, log)
     return chunk
 
@@ -629,7 +633,8 @@ def settling_run(settings, netlist, band, curve, code):
 
     print(f"settling run, {SETTLING_STOP * 1e6:.1f} us and up to {SETTLING_CHUNKS} chunks of "
           f"{SETTLING_CHUNK * 1e6:.1f} us, fitted oscillator and divider", flush=True)
-    run_in_chunks(settings["dir"], "settling", settling_deck(settings, netlist, band, curve, code), go_on)
+    run_in_chunks(settings["dir"], "settling", settling_deck(settings, netlist, band, curve, code),
+                  SETTLING_WRITE, go_on)
     ref_edges, offsets = result["ref_edges"], result["offsets"]
     figures = edges.lock_figures(ref_edges, result["fb_edges"], t_end=result["time"][-1])
     figures["settle_us"] = edges.settling_time(ref_edges, offsets, LOCK_BOUND) * 1e6
@@ -669,7 +674,7 @@ def transistor_run(settings, netlist, band, vtune, code):
     return checks
 
 
-def model_comparison(measured, kvco, settling_edges, settling_offsets, checks):
+def model_comparison(settings, measured, kvco, settling_edges, settling_offsets, checks):
     """Linear model from this run's pump, filter and oscillator against both runs."""
     network = step.fit_filter(measured["f"], measured["z_vctrl"], measured["z_vtune"])
     model = step.LoopModel(measured["icp"], kvco, network)
@@ -679,6 +684,12 @@ def model_comparison(measured, kvco, settling_edges, settling_offsets, checks):
     stepped = checks["stepped_edges"]
     model_vctrl = model.vctrl_means(PHASE_STEP_SMALL, stepped - stepped[0])
     step_pct = agreement.step_error_pct(checks["vctrl_trajectory"], model_vctrl, checks["vctrl_level"])
+
+    # Keep both trajectories for the lock plot
+    np.savez(settings["dir"] / "trajectories.npz", corner=settings["corner"],
+             settling_time=times, settling_offsets=settling_offsets, model_offsets=model_offsets,
+             step_time=stepped[:-1] - stepped[0],
+             step_vctrl=checks["vctrl_trajectory"] - checks["vctrl_level"], model_vctrl=model_vctrl)
     figures = {"model_error_pct": agreement.model_error_pct(settling_pct, step_pct),
                "model_error_settling_pct": settling_pct, "model_error_transistor_pct": step_pct}
     figures.update({f"fit_{key}": value for key, value in network.items()})
@@ -720,7 +731,7 @@ def main():
     print(f"  settling run locked = {settling['locked']}", flush=True)
     checks = transistor_run(settings, netlist, band, vtune, code)
     print(f"  offset before the step {checks['offset_before_step_ps']:.1f} ps", flush=True)
-    comparison = model_comparison(measured, curve["kvco"], settling_edges, settling_offsets, checks)
+    comparison = model_comparison(settings, measured, curve["kvco"], settling_edges, settling_offsets, checks)
 
     started_in_lock = abs(checks["offset_before_step_ps"]) <= LOCK_BOUND * 1e12
     settled = abs(settling["drift_ps"]) < DRIFT_BOUND * 1e12

@@ -181,3 +181,43 @@ xi2 n1
     assert names == ["xtop.xo.n1", "xtop.xo.xi1.mid", "xtop.xo.xi2.mid"]
     with pytest.raises(spice.BenchError):
         loop.internal_nodes(netlist, "missing", "xtop")
+
+
+RC_DECK = """* chunked rc
+v1 in 0 sin(0 1 1meg)
+r1 in out 1k
+c1 out 0 1n
+.tran 1n 10u
+.control
+set noaskquit
+stop when time > 2e-6
+run
+wrdata part.txt v(out)
+shell touch part_0.done
+.endc
+.end
+"""
+
+
+def test_chunked_run_resumes_where_it_paused(tmp_path):
+    print("a run paused at 2 us and resumed to 5 us ends at 5 us with one continuous record")
+    ends = []
+
+    def go_on(chunk):
+        data = np.loadtxt(tmp_path / "part.txt", ndmin=2)
+        ends.append(data[-1, 0])
+        return 5e-6 if chunk == 0 else None
+
+    chunks = loop.run_in_chunks(tmp_path, "part", RC_DECK, "wrdata part.txt v(out)", go_on)
+    assert chunks == 1
+    assert ends[0] == pytest.approx(2e-6, abs=0.01e-6)
+    assert ends[1] == pytest.approx(5e-6, abs=0.01e-6)
+    data = np.loadtxt(tmp_path / "part.txt", ndmin=2)
+    assert data[0, 0] == 0 and np.all(np.diff(data[:, 0]) > 0)
+
+
+def test_chunked_run_fails_on_a_broken_deck(tmp_path):
+    print("a deck that names an unknown subcircuit fails")
+    broken = RC_DECK.replace("c1 out 0 1n", "x1 out 0 nosuchcell")
+    with pytest.raises(spice.BenchError):
+        loop.run_in_chunks(tmp_path, "part", broken, "wrdata part.txt v(out)", lambda chunk: None)
