@@ -30,7 +30,7 @@ START = 40e-9
 STEPS_PER_CYCLE = 300
 START_STEP = 4e-12
 SUPPLY_STEP = 20e-6
-TUNE_STEP = 10e-3
+TUNE_STEP = 20e-3
 NOISE_GRID = "dec 1 1e4 1e9"
 FINE_GRID = "dec 10 1e3 1e9"
 SUPPLY_POINTS = range(0, KICKS, 6)
@@ -258,7 +258,8 @@ def run_isf(settings, ring, circuit):
     spice.run(workdir, "isf_start", transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn"],
                                                    "isf_start.txt"))
     time, waves = edges.read_columns(workdir / "isf_start.txt", ["outp", "outn"])
-    period = 1 / frequency_of(ring_edges(time, waves), START / 2)
+    start_frequency = frequency_of(ring_edges(time, waves), START / 2)
+    period = 1 / start_frequency
     print(f"noise: ring at {1e-6 / period:.1f} MHz", flush=True)
     t_stop = START + (KICKS * CYCLES_PER_KICK + 4) * period
     print("noise: oscillator transient without kicks", flush=True)
@@ -294,7 +295,7 @@ def run_isf(settings, ring, circuit):
     swing = np.ptp(waves[kicked_name][cycle])
     return {"time": time, "waves": waves, "probes": probes, "names": names, "period": period,
             "first": first, "phases": phases, "isf": sensitivity, "spread": spread,
-            "capacitance": capacitance, "swing": swing}
+            "capacitance": capacitance, "swing": swing, "start_frequency": start_frequency}
 
 
 # Noise at bias points
@@ -418,25 +419,29 @@ rsense_supply sense_supply 0 1g
     return {"phases": (np.arange(KICKS) + 0.5) / KICKS, "white": white, "flicker": flicker, "header": header}
 
 
-def oscillator_sensitivities(settings, ring, band, vtune):
-    """Frequency per unit of current into the ring supply and per volt of vtune."""
+def oscillator_sensitivities(settings, ring, band, vtune, baseline, kvco=None):
+    """Frequency per unit of current into the ring supply and per volt of vtune, each from one
+    run against the baseline frequency of the same run length without the step."""
     workdir = settings["dir"]
-    t_stop = START + 20e-9
+    cases = {"supply_up": (vtune, SUPPLY_STEP)}
+    if kvco is None:
+        cases["tune_up"] = (vtune + TUNE_STEP, 0.0)
     results = {}
-    cases = {"supply_up": (vtune, SUPPLY_STEP), "supply_down": (vtune, -SUPPLY_STEP),
-             "tune_up": (vtune + TUNE_STEP, 0.0), "tune_down": (vtune - TUNE_STEP, 0.0)}
     for name, (tune, current) in cases.items():
         circuit = oscillator_circuit(settings, ring, band, tune)
         extra = f"isupply 0 {ring['supply']} dc {current}\n" if current else ""
-        deck = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn"], f"{name}.txt", extra)
+        deck = transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn"], f"{name}.txt", extra)
         spice.run(workdir, name, deck)
         time, waves = edges.read_columns(workdir / f"{name}.txt", ["outp", "outn"])
         results[name] = frequency_of(ring_edges(time, waves), START / 2)
-    supply = (results["supply_up"] - results["supply_down"]) / (2 * SUPPLY_STEP)
-    tune = (results["tune_up"] - results["tune_down"]) / (2 * TUNE_STEP)
-    print(f"noise: {supply / 1e6 * 1e-6:.3f} MHz/uA into the ring supply, Kvco {tune / 1e6:.1f} MHz/V",
-          flush=True)
-    return supply, tune
+    supply = (results["supply_up"] - baseline) / SUPPLY_STEP
+    if kvco is None:
+        kvco = (results["tune_up"] - baseline) / TUNE_STEP
+    if supply <= 0 or kvco <= 0:
+        raise spice.BenchError(f"oscillator does not speed up with current ({supply:.3g} Hz/A) "
+                               f"or vtune ({kvco:.3g} Hz/V)")
+    print(f"noise: {supply * 1e-12:.3f} MHz/uA into the ring supply, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
+    return supply, kvco
 
 
 # Loop blocks
@@ -583,7 +588,7 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     The result holds the offsets (Hz), the free-running oscillator's phase noise, each
     source's closed-loop phase noise (linear, per Hz) and the jitter table in ps rms:
     result["integer"] and result["fractional"] each hold rj_ps, shares_ps and
-    l_100k_dbc and l_1m_dbc of the output. The run takes about seven minutes a corner.
+    l_100k_dbc and l_1m_dbc of the output. The run takes five to seven minutes a corner.
     """
     settings = dict(settings)
     settings["dir"] = pathlib.Path(settings["dir"])
@@ -596,8 +601,8 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     isf_run = run_isf(settings, ring, circuit)
     points = noise_points(settings, ring, circuit, isf_run, offsets)
     isf = periodic_interp(points["phases"], isf_run["phases"], isf_run["isf"])
-    supply_gain, kvco_measured = oscillator_sensitivities(settings, ring, band, vtune)
-    kvco = kvco_hz_per_v if kvco_hz_per_v else kvco_measured
+    supply_gain, kvco = oscillator_sensitivities(settings, ring, band, vtune, isf_run["start_frequency"],
+                                                 kvco_hz_per_v)
     carrier = 1 / isf_run["period"]
     nodes = len(ring["nodes"])
     ring_white, ring_flicker = estimate_model.isf_phase_noise(
@@ -792,7 +797,7 @@ def main():
 
         args.band, args.vtune, _ = find_operating_point(frequency_at)
     icp, open_loop = nominal_loop(args.kvco, args.bandwidth)
-    print(f"noise: corner {settings.get('corner', args.corner)}, band {args.band}, vtune {args.vtune} V, "
+    print(f"noise: corner {settings.get('corner', args.corner)}, band {args.band}, vtune {args.vtune:.3f} V, "
           f"loop of {args.bandwidth / 1e6:.2f} MHz with Icp {icp * 1e6:.2f} uA", flush=True)
     try:
         result = estimate(settings, args.band, args.vtune, open_loop, icp, args.code, args.reset_delay)

@@ -11,3 +11,18 @@ The ring itself reads -103 to -105 dBc/Hz at 1 MHz and 4.1 to 4.8 ps through the
 ## Fix
 
 The fix lies in the oscillator. The architecture asks for the reference of the ring current and the header mirror's gate to be filtered well below the loop bandwidth. Rerun the estimate on the reworked oscillator at each corner with the command in the note on the estimate, and compare the header share with the ring share.
+
+## Reworked oscillator
+
+The reworked oscillator (fine DAC, cascoded headers, the fixed share's mirror gate behind a 60 kOhm and 45 pF filter) was estimated at tt with `python3 benches/noise.py --corner tt`, which found band 5 at 0.789 V for 800 MHz. Its header path now gives -56.4 dBc/Hz at 100 kHz and -91.1 dBc/Hz at 1 MHz, against -67.9 and -91.6 dBc/Hz on the first oscillator, and 35.4 ps through the 0.75 MHz loop. The ring is unchanged at 4.3 ps, and the whole loop reads 35.8 ps, twice the specification's 18 ps (schematic, estimate).
+
+The header noise current splits as follows at tt (share of its power, from the .noise at the frozen points):
+
+| device | 10 kHz | 100 kHz | 1 MHz |
+|---|---|---|---|
+| xrflt, filter resistor (thermal) | 24 % | 52 % | 34 % |
+| xnd, DAC reference diode (mostly flicker) | 43 % | 21 % | 7 % |
+| xdac_base | 7 % | 4 % | 1 % |
+| every other device | 26 % | 23 % | 58 % |
+
+Note that an RC filter does not filter the noise of its own resistor. Below the corner the resistor's full 4kTR reaches the header gates, and above it the noise falls as 4kT / (R (2 pi f C)^2). With the same capacitor, a larger resistor lowers this noise above the corner, and the loop suppresses what lies well below the bandwidth. The DAC diode's flicker reaches the ring through the mirror ratios (400 DAC units over 80, then 9 to 1 in the fixed header) wherever it lies below the filter corner.
