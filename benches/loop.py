@@ -16,6 +16,7 @@ from benches import edges, spice  # noqa: E402
 from model import agreement, linear, step  # noqa: E402
 
 N = 16
+FINE_MIDDLE = 64
 REF_HZ = 50e6
 TARGET_HZ = N * REF_HZ
 R1_NOMINAL = 27e3
@@ -83,13 +84,14 @@ def oscillator_deck(settings, netlist, band, vtune):
     vdd = settings["vdd"]
     controls = {"en": 1}
     controls.update({f"b{k}": v for k, v in enumerate(bits(band, 4))})
+    controls.update({f"fine{k}": v for k, v in enumerate(bits(FINE_MIDDLE, 7))})
     return deck_head("oscillator at a fixed tuning voltage", settings, netlist) + f"""
 vsup vdd 0 {vdd}
 {static_inputs(controls, vdd)}
 vt vt_src 0 {vtune}
 rt vt_src vtune 20k
 {bias_with_loads(["ib_vco"])}
-xvco vtune ib_vco en b0 b1 b2 b3 outp outn vdd 0 vco
+xvco vtune ib_vco en b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd 0 vco
 xbuf outp outn clk_div clk_out vdd 0 vcobuf
 cclk clk_out 0 200f
 cdiv clk_div 0 {settings['divider_cap']:.4g}
@@ -242,6 +244,7 @@ def filter_deck(settings, netlist, band, vtune):
     vdd = settings["vdd"]
     controls = {"en": 1, "force0": 0, "force1": 0}
     controls.update({f"b{k}": v for k, v in enumerate(bits(band, 4))})
+    controls.update({f"fine{k}": v for k, v in enumerate(bits(FINE_MIDDLE, 7))})
     return deck_head("filter transimpedance", settings, netlist, solver="") + f"""
 vsup vdd 0 {vdd}
 {static_inputs(controls, vdd)}
@@ -250,7 +253,7 @@ rbias vbias vctrl 1e12
 iac 0 vctrl dc 0 ac 1
 xlpf vctrl vtune force0 force1 vdd 0 lpf
 {bias_with_loads(["ib_vco"])}
-xvco vtune ib_vco en b0 b1 b2 b3 outp outn vdd 0 vco
+xvco vtune ib_vco en b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd 0 vco
 .control
 ac dec 200 1k 100meg
 wrdata filter.txt v(vctrl) v(vtune)
@@ -316,7 +319,8 @@ def fitted_models(curve, vdd):
         f"+{curve['k2']:.9g}*(v(vtune)-{curve['v0']:.9g})^2)"
     amplitude = "0.05*6.283185307*50e6*(1-v(outp)^2-v(outn)^2)"
     return f"""
-.subckt vco vtune ib_vco en band0 band1 band2 band3 outp outn vdd vss
+.subckt vco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ outp outn vdd vss
 rib ib_vco vss 60k
 rvtune vtune vss 1e12
 cvtune vtune vss 31f
@@ -342,17 +346,20 @@ def control_sources(band, code, vdd):
     controls.update({f"b{k}": v for k, v in enumerate(bits(band, 4))})
     controls.update({f"cp{k}": v for k, v in enumerate(bits(code, 3))})
     controls.update({f"n{k}": v for k, v in enumerate(bits(N, 5))})
+    controls.update({f"fine{k}": v for k, v in enumerate(bits(FINE_MIDDLE, 7))})
     return static_inputs(controls, vdd)
 
 
 def top_instance(vtune):
     return f"""
 .include {spice.ROOT / 'circuits' / 'cuylo_analog.spice'}
-xtop ref_clk en b0 b1 b2 b3 cp0 cp1 cp2 n0 n1 n2 n3 n4 force0 force1 hold realign late_clr wd0 wd1
-+ clk_out fb late vdd 0 cuylo_analog
+xtop ref_clk en b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 cp0 cp1 cp2 n0 n1 n2 n3 n4
++ force0 force1 hold realign late_clr wd0 wd1 clk_out fb late vlow vhigh vdd 0 cuylo_analog
 cclk clk_out 0 200f
 xfbload fb vdd 0 gate_load
 xlateload late vdd 0 gate_load
+xvlowload vlow vdd 0 gate_load
+xvhighload vhigh vdd 0 gate_load
 .ic v(xtop.vctrl)={vtune} v(xtop.vtune)={vtune} v({C1_NODE})={vtune}
 """
 

@@ -1,6 +1,7 @@
 * Cuylo analog top
-.subckt cuylo_analog ref_clk en band0 band1 band2 band3 cp0 cp1 cp2 n0 n1 n2 n3 n4
-+ force0 force1 hold realign late_clr wd0 wd1 clk_out fb late vdd vss
+.subckt cuylo_analog ref_clk en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ cp0 cp1 cp2 n0 n1 n2 n3 n4 force0 force1 hold realign late_clr wd0 wd1 clk_out fb late vlow vhigh
++ vdd vss
 
 * bias
 xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd vss bias
@@ -13,8 +14,12 @@ xwindow up dn late_clr wd0 wd1 iwd_ref ib_wd late vdd vss window
 * filter
 xlpf vctrl vtune force0 force1 vdd vss lpf
 
+* drift monitor
+xvmon vctrl en vlow vhigh vdd vss vmon
+
 * oscillator and buffer
-xvco vtune ib_vco en band0 band1 band2 band3 outp outn vdd vss vco
+xvco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ outp outn vdd vss vco
 xvcobuf outp outn clk_div clk_out vdd vss vcobuf
 
 * feedback divider
@@ -35,4 +40,13 @@ cw_vtune vtune vss 4f
 cw_clk_div clk_div vss 8f
 cw_fb fb vss 8f
 cw_ref_clk ref_clk vss 8f
+cw_fine0 fine0 vss 4f
+cw_fine1 fine1 vss 4f
+cw_fine2 fine2 vss 4f
+cw_fine3 fine3 vss 4f
+cw_fine4 fine4 vss 4f
+cw_fine5 fine5 vss 4f
+cw_fine6 fine6 vss 4f
+cw_vlow vlow vss 4f
+cw_vhigh vhigh vss 4f
 .ends cuylo_analog
