@@ -12,8 +12,11 @@ realign restarts the divider on the third reference edge, and the next fb edge c
 
 The transistor run is now two runs on the same deck. The restart run stops one reference period after the restart and measures where the restarted fb edge lands against the measured reference edge. The run in lock then moves every reference edge from that one onwards by the same amount, so the first edge that the detector compares after hold is released already lines up with fb. The reference keeps its 50 MHz period and real edges. Only the phase of the edges after the restart changes, and the detector is held in reset across that edge. The step follows three edges in lock.
 
-The bench prints the worst offset of those three edges as offset_before_step_ps and refuses the run when it lies outside 300 ps. The restart run is bit-identical to the run in lock up to the restart, because both decks hold the same sources until then.
+The bench prints the worst offset of those three edges as offset_before_step_ps and refuses the run when it lies outside 300 ps. The restart run matches the run in lock up to the restart, because both decks hold the same sources until then.
 
 | corner | restart shift (ps) | offset_before_step_ps | run |
 |---|---|---|---|
-| ff | 268 | 30.7 | scratch run of the bench's transistor run, 22 December |
+| ss | -70.3 | 13.0 | loop bench, `signoff sim signoff/cuylo.toml loop --corner ss`, before the fine code was wired |
+| ff | 267.9 | 29.4 | loop bench at ff, same version |
+
+A first version shifted the reference by the distance from the reference grid instead of the measured reference edge, and the offset before the step then read -80 ps at ff, the delay of the reference through its 2 kOhm source.
