@@ -43,8 +43,8 @@ The gain trim predicts the tuning voltage as a straight line through the two cou
 
 ## Lock detector and watchdog
 
-A window ends every LOCK_CFG[7:0] fb cycles. The reference count taken at each window end is compared with the one taken at the previous end, and the window passes when the difference lies within one count of the window length and late was never seen in it. The first window after the detector reset only primes the comparison. The verdict is registered twice before it reaches the timers, so lock and lol move three fb cycles after the window ends.
+A window ends every LOCK_CFG[7:0] fb cycles. The reference count taken at each window end is compared with the one taken at the previous end, and the window passes when the difference lies within one count of the window length and late was never seen in it. The first window after the detector reset only primes the comparison. The verdict passes four registers on its way to the timers, so lock and lol move four fb cycles after the window ends.
 
 The watchdog counts fb cycles since the synchronised reference count last changed. With the loop closed, hold is asserted after 3 such cycles and lol after 8. With the loop open, both limits are 8. In fractional lock at a ratio of 9 the count reaches 2 at most (one fb period of 15 ns without a reference edge, and one more when the synchroniser resolves late).
 
-hold stays set until the reference domain has seen it and raised resume. When the reference returns to a closed loop, the sequencer clears the modulator for a cycle, raises realign two cycles after enabling it again, and raises resume on the restart edge. The feedback domain then clears hold and starts a fresh lock window six fb cycles later, once the reference count pipeline holds only samples taken after the restart, so the first window counts. The sequencer releases hold on the next falling reference edge after hold clears, and the codes are kept throughout. When the loss happened during calibration the sequence reruns from the band search, and in IDLE or after a failed calibration it stays where it was.
+hold stays set until the reference domain has seen it and raised resume. When the reference returns to a closed loop, the sequencer clears the modulator for a cycle, raises realign two cycles after enabling it again, and raises resume on the restart edge. The feedback domain then clears hold and starts a fresh lock window about six fb cycles later, once the reference count pipeline holds only samples taken after the restart, so the first window counts. The sequencer releases hold on the next falling reference edge after hold clears, and the codes are kept throughout. When the loss happened during calibration the sequence reruns from the band search, and in IDLE or after a failed calibration it stays where it was.
