@@ -92,17 +92,18 @@ module lock_detect (
     logic [3:0] since_reference, since_next;
     logic       reference_lost;
 
-    assign since_next     = reference_seen ? 4'd0
-                          : since_reference == 4'd15 ? since_reference : since_reference + 1'b1;
-    assign reference_lost = since_next >= LOST;
+    assign since_next = reference_seen ? 4'd0
+                      : since_reference == 4'd15 ? since_reference : since_reference + 1'b1;
 
     // Keep hold until the reference domain has restarted the divider
     always_ff @(posedge fb or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
             since_reference <= '0;
+            reference_lost  <= 1'b0;
             hold            <= 1'b0;
         end else begin
             since_reference <= since_next;
+            reference_lost  <= since_next >= LOST;
             if (since_next >= (closed ? HOLD_CLOSED : HOLD_OPEN))
                 hold <= 1'b1;
             else if (resume_sync && reference_seen)
@@ -200,11 +201,14 @@ module lock_detect (
     end
 
     // Run the lock and unlock timers
-    logic [3:0] good_run, bad_run;
+    logic [3:0] good_run, bad_run, lock_last, unlock_last;
     logic [2:0] track_count;
     logic       unlock;
 
-    assign unlock = verdict && lock && !good && bad_run + 1'b1 >= unlock_windows;
+    // Compare the runs with timer limits worked out from the static settings
+    assign lock_last   = lock_windows - 1'b1;
+    assign unlock_last = unlock_windows - 1'b1;
+    assign unlock      = verdict && lock && !good && bad_run == unlock_last;
 
     always_ff @(posedge fb or negedge detect_rst_n) begin
         if (!detect_rst_n) begin
@@ -222,7 +226,7 @@ module lock_detect (
                 bad_run <= '0;
                 if (!good)
                     good_run <= '0;
-                else if (good_run + 1'b1 >= lock_windows) begin
+                else if (good_run == lock_last) begin
                     lock     <= 1'b1;
                     good_run <= '0;
                 end else
