@@ -25,7 +25,7 @@ The bench also reads the outputs just before each reference edge, and the model 
 
 The bench reads model/params/tt.json, which the model bench generates from the blocks at tt, and falls back to tests/cases/logic_params.json while that file is absent. model/params.py checks every key and unit, and a missing, non-finite or garbled entry stops the bench. pytest uses the same file as the command bench.
 
-While the generated file holds the oscillator at fine = 64 alone, the two drift cases cannot pass and are listed misses (see the note on the missing fine scale).
+Should a generated file hold the oscillator at fine = 64 alone, the two drift cases cannot pass and become listed misses (see the note on the missing fine scale).
 
 ## Running it
 
@@ -62,20 +62,18 @@ The figures for the model bench come from model/scenarios.py, whose `run(paramet
 
 ## Results
 
-Every figure below comes from the model with the logic at tt, not from transistors. The run was `signoff sim` of the logic bench at tt, with signoff/parts/logic.toml included beside signoff/cuylo.toml, on the logic and the parameters in main at 01:00 UTC on 22 December. The parameters were model/params/tt.json, which the model bench made from the schematic blocks at tt. The run took 5.6 minutes on one core, of which the two drift cases took 3.6 minutes.
+Every figure below comes from the model with the logic at tt, not from transistors. The run was `signoff sim` of the logic bench at tt, with signoff/parts/logic.toml included beside signoff/cuylo.toml, on the logic and the parameters in main at 01:40 UTC on 22 December. The parameters were model/params/tt.json, which the model bench made from the schematic blocks at tt, with the fine DAC and the drift monitor measured. The run took 4.4 minutes on one core, of which the two drift cases took 2.8 minutes.
 
 | figure | value | limit of the specification |
 |---|---|---|
-| failures (every check of the 19 cases) | 5, all in the two drift cases | 0 |
+| failures (every check of the 19 cases) | 0 | 0 |
 | reset_unknown | 0 | 0 |
-| cold start at 600, 800 and 900 MHz | 20.1, 20.1 and 21.4 us | 30 us |
-| worst cold start over the 20 band boundary targets | 22.64 us | 30 us |
-| loss of lock flagged after the last reference edge, 800 MHz | 0.26 us | 3 us |
+| cold start at 600, 800 and 900 MHz | 20.1, 22.0 and 20.12 us | 30 us |
+| worst cold start over the 20 band boundary targets | 22.68 us | 30 us |
+| loss of lock flagged after the last reference edge, 800 MHz | 0.28 us | 3 us |
 | relock after 20 us without reference, 800 MHz | 2.96 us | 6 us (3 us stretch) |
 | the same at 802 MHz with 0.5 % spread | 0.28 us and 2.96 us | 3 us and 6 us |
 | lock drops over four spread periods at N = 16.04 and 17.000 | 0 and 0 | 0 |
-
-The five failures are the listed misses of the drift cases, because the generated file has no fine scale. With tests/cases/logic_params.json, which carries the plan's fine reach, an earlier run of the bench, with 17 of the cases, on the logic as merged at 00:08 UTC failed no check.
 
 The bench also fails as it should on the logic's deliberate test bug that takes the spread from the fraction alone (tests/cases/rtl_spread_on_fraction.patch, applied to a copy). On that copy, spread_16p04 reads 8 lock drops, lol, a 6.2 % swing of the divide ratio and a step of 0.985 between two 4 us means, and spread_17p000 reads one lock drop.
 
@@ -83,4 +81,4 @@ The bench also fails as it should on the logic's deliberate test bug that takes 
 
 - It runs at one corner with one parameter file. The band boundary sweep uses the tt tables only, while the design review asks for the ss and ff tables as well.
 - The model has no noise, and the drift monitor has no hysteresis.
-- The drift monitor's thresholds in both parameter files are the plan's 0.65 and 1.05 V until the drift monitor is measured, and the fine scale of the bench's own file is the plan's reach.
+- The fine scale and the drift monitor's thresholds of the bench's own file are the plan's values. The generated file carries measured ones.

@@ -11,3 +11,5 @@ The oscillator in the design has no fine DAC yet, so the model bench measures it
 ## Fix
 
 None in the logic or the bench. The drift cases stay in and count as failures of the logic bench, with a check named fine_scale_in_parameters that says why. Under pytest they are strict expected failures while the parameter file has a one-point fine scale, and the listing drops away by itself once the model bench writes a measured scale.
+
+The model bench has since measured the fine DAC (0.901 to 1.093 of the middle code's frequency from code 0 to code 127 at tt) and regenerated the file. Both drift cases pass on it.
