@@ -12,10 +12,10 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} p
 xp1 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.14 as=0.24 pd=1.2 ps=2.26 ; precharge only needs the low half period
 xp2 x2 rst x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.14 as=0.14 pd=1.2 ps=1.2 ; series with the precharge
 xp3 x hold x2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.14 pd=2.26 ps=1.2 ; series with the precharge
-xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset pull-down, part of the reset loop
+xn1 x rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; reset pull-down, wide so the loop's gate delay is short
 xn2 x hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; static hold, minimum
 * Evaluate on the rising clock edge
-xp4 yb x vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; reset pull-up, part of the reset loop
+xp4 yb x vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; reset pull-up, wide so the loop's gate delay is short
 xn3 yb clk m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3 ; clock to output, two in series
 xn4 m x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58 ; clock to output, two in series
 * Weak keepers, so yb never floats between edges
@@ -58,11 +58,13 @@ xhup clk_ref rst hold ybup qup vdd vss pfd_half ; sized inside
 xhdn clk_fb rst hold ybdn qdn vdd vss pfd_half ; sized inside
 
 * Reset delay
-* The loop holds three gates and this RC. The gates set most of the delay,
-* and the resistor length centres it between the ss and ff corners.
+* The loop holds three gates and this RC. The RC spreads less than the gates over process and
+* supply, because the pfet capacitance leaves inversion earlier at a slow corner or low supply,
+* so the gates are wide and the RC carries most of the delay. The resistor is res_xhigh_po,
+* whose falling temperature coefficient offsets the pfet capacitance, which grows when hot.
 xboth ybup ybdn rstn vdd vss pfd_nor2 ; sized inside
-xrdel rstn rst vss sky130_fd_pr__res_high_po w=0.35 l=6 ; sets the RC part of the reset delay
-xcdel vdd rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reset capacitance, in inversion below 0.8 V
+xrdel rstn rst vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.96 ; about 7 kOhm, length centres the delay between ss at 125 C and ff at -40 C
+xcdel vdd rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; reset capacitance, in inversion below about 0.8 V
 
 * Output phases
 * The down phases get a stronger pull-up so the nfet switch pair crosses
@@ -90,8 +92,8 @@ cw_dnb dnb vss 2f
 
 * Two-input NOR
 .subckt pfd_nor2 a b y vdd vss
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=3.3 ps=6.58 ; two in series, part of the reset loop
-xpb y b m vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=3.3 ; two in series, part of the reset loop
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.75 as=1.45 pd=5.3 ps=10.58 ; two in series, wide so the loop's gate delay is short
+xpb y b m vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=0.75 pd=10.58 ps=5.3 ; two in series, wide so the loop's gate delay is short
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; release edge only
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; release edge only
 * estimated wire loads

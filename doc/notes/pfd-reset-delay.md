@@ -12,4 +12,4 @@ Seven gate stages sat in the reset loop, most of them heavily loaded. Gate delay
 
 Each side is now a dynamic edge catcher with weak keepers. The clock discharges the output node through two nfets in series, and the reset pulls the precharge node low, which pulls the output high again. The reset is a NOR of the two output nodes, followed by a res_high_po of 6 um into a pfet gate capacitance. The loop holds three gates and the RC. A fourfold change of the resistor moves the delay by about 120 ps, so most of the delay is still gate delay, and the RC does not flatten the corner spread as was hoped.
 
-The overlap of up and down at half supply, from the pfd testbench, is 320 ps at tt, 395 ps at ss and 258 ps at ff. The window is met at the three corners with only 5 ps to spare at ss and 8 ps at ff. If you change the output drivers or the loads on up and dn, rerun the pfd testbench at ss and ff before anything else.
+The overlap of up and down at half supply, from the pfd testbench, was then 320 ps at tt, 395 ps at ss and 258 ps at ff, with only 5 ps to spare at ss and 8 ps at ff, and 405 ps at ss, -40 C and 1.71 V. The reset loop was later widened and its resistor changed to res_xhigh_po, as the note on the reset delay at the slow cold corner describes, and it now reads 322 ps at tt, 395 ps at ss and 253 ps at ff.
