@@ -664,10 +664,10 @@ def report(result):
     ]
     for offset in OFFSETS_PRINTED:
         label = f"{offset / 1e3:.0f}k" if offset < 1e6 else f"{offset / 1e6:.0f}m"
-        lines.append(f"noise_vco_free_{label}_dbc = {estimate_model.dbc(estimate_model.at_offset(offsets, free, offset)):.1f}")
-        for part, values in result["free_running"].items():
-            lines.append(f"noise_vco_{part}_{label}_dbc = "
-                         f"{estimate_model.dbc(estimate_model.at_offset(offsets, values, offset)):.1f}")
+        parts = {"free": free, **result["free_running"]}
+        for part, values in parts.items():
+            level = estimate_model.dbc(estimate_model.at_offset(offsets, values, offset))
+            lines.append(f"noise_vco_{part}_{label}_dbc = {level:.1f}")
     for name, value in result["edge_jitter_s"].items():
         lines.append(f"noise_edge_{name}_fs = {value * 1e15:.2f}")
     for mode, suffix in (("integer", ""), ("fractional", "_frac")):
@@ -710,8 +710,9 @@ def corner_settings(corner, workdir):
                 f"continuous/parameters_cap_{cap}.spice"]
     includes += [f"continuous/models_{kind}.spice" for kind in
                  ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    rescap = f"rescap/res_{res_file}__cap_{cap_file}"
     includes += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-                 f"rescap/res_{res_file}__cap_{cap_file}.spice", f"rescap/res_{res_file}__cap_{cap_file}__lin.spice"]
+                 f"{rescap}.spice", f"{rescap}__lin.spice"]
     params = "\n".join(f".param {name}={value}" for name, value in
                        (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
                         ("process_mc_factor", 1), ("mismatch_factor", 1)))

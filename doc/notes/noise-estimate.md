@@ -6,8 +6,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The ring's phase noise comes from its impulse sensitivity function (ISF) and the noise currents into one ring node across the cycle.
 
-1. A short transient finds the period. A transient without kicks and one with 24 triangular charge kicks of 1 fC (20 ps wide) on an internal ring node (xvco.a2 on the present oscillator) then run to the same end, one kick every six cycles, each placed one 24th of a cycle later than the one before. The shift of the rising edges of outp - outn between the two runs, read from three cycles after each kick to the next kick, gives the phase shift per unit charge at that point of the cycle. The step that each kick leaves on the node gives the node capacitance, which only serves to print the normalised function (Gamma = shift per charge times capacitance times swing).
-2. At 24 points spread over one cycle of the run without kicks, the six ring nodes and the ring supply (vring) are held by voltage sources at their simulated values, and .op and .noise run with the default solver (KLU breaks .noise). The noise current into the kicked node is split by device into white (total less the flicker part, at 1 GHz) and flicker (at each offset). The noise current into the held ring supply, from every device of the oscillator and bias block outside the ring stages and band banks, is the header path's noise.
+1. A short transient finds the period. A transient without kicks and one with 24 triangular charge kicks of 1 fC (20 ps wide) on an internal ring node (xvco.a2 on the present oscillator) then run to the same end, one kick every six cycles, each placed one 24th of a cycle later than the one before. The shift of the rising edges of outp - outn between the two runs, read from three cycles after each kick to the next kick, gives the phase shift per unit charge at that point of the cycle. The voltage step that each kick leaves on the node gives the node capacitance, which only serves to print the normalised function (Gamma, the shift per charge times capacitance times swing).
+2. At 24 points spread over one cycle of the run without kicks, the six ring nodes and the ring supply (vring) are held by voltage sources at their simulated values, and .op and .noise run with the default solver (KLU breaks .noise). The noise current into the kicked node is split by device into white (total less the flicker part, at 1 GHz) and flicker (at each offset). The noise current into the held ring supply, from every device of the oscillator and bias block outside the ring stages and band banks, is the header path's noise. It is read at four of the points, ten frequencies a decade, because the header's filters shape it within the band.
 3. White noise gives L(f) = 6 mean(h^2 S_white) / (2 (2 pi f)^2), where h is the shift per charge and 6 counts the ring nodes. Each device's flicker is one slow source whose level follows the cycle, so it upconverts through the mean of h times its amplitude. The header noise current moves the frequency by the ring's sensitivity to current into vring (K_I), measured with 20 uA into vring in one short transient against the same run without it, and gives L(f) = K_I^2 S_I / (2 f^2). One more transient at vtune + 20 mV gives Kvco when the caller does not pass it.
 
 ## Other sources
