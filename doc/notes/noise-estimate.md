@@ -65,25 +65,34 @@ It builds its own header and netlist from $PDK_ROOT and circuits/ and works in b
 
 ## Results
 
-The figures below come from the design-run command above on the first oscillator (schematic with estimated wire loads), through a 0.75 MHz loop, at the band and tuning voltage for 800 MHz that the oscillator bench found. They are estimates.
+The figures below come from the design-run command above, through a 0.75 MHz loop, on the schematic with estimated wire loads. They are estimates. The oscillator in main carries the fine DAC and the filtered fixed-share mirror, and the command found its band and tuning voltage for 800 MHz at ss and ff (tt was given the band and voltage that an earlier search found). doc/plots/phase_noise.png shows the tt run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| command | --corner tt --band 5 --vtune 0.82 | --corner ss --band 3 --vtune 0.95 | --corner ff --band 9 --vtune 0.80 |
-| free-running L(100 kHz) | -67.4 dBc/Hz | -67.7 dBc/Hz | -67.7 dBc/Hz |
-| free-running L(1 MHz) | -91.3 dBc/Hz | -90.7 dBc/Hz | -92.5 dBc/Hz |
-| ring alone, L(1 MHz) | -103.9 dBc/Hz | -102.7 dBc/Hz | -104.6 dBc/Hz |
-| Gamma rms, Gamma mean | 0.45, 0.23 | 0.43, 0.22 | 0.49, 0.24 |
-| locked output L(100 kHz), L(1 MHz) | -84.0, -90.1 dBc/Hz | -84.3, -89.5 dBc/Hz | -84.3, -91.3 dBc/Hz |
-| ring share | 4.35 ps | 4.84 ps | 4.05 ps |
-| header share | 16.06 ps | 16.67 ps | 14.54 ps |
-| oscillator share (budget 12 ps) | 16.6 ps | 17.4 ps | 15.1 ps |
-| pump and filter (budget 6 ps) | 2.8 ps | 3.2 ps | 2.4 ps |
+| command | --corner tt --band 5 --vtune 0.789 | --corner ss (band 3, 0.805 V) | --corner ff (band 8, 0.784 V) |
+| free-running L(100 kHz) | -56.4 dBc/Hz | -56.8 dBc/Hz | -56.0 dBc/Hz |
+| free-running L(1 MHz) | -90.9 dBc/Hz | -91.8 dBc/Hz | -89.4 dBc/Hz |
+| ring alone, L(1 MHz) | -103.8 dBc/Hz | -102.7 dBc/Hz | -104.3 dBc/Hz |
+| Gamma rms, Gamma mean | 0.48, 0.26 | 0.55, 0.28 | 0.55, 0.28 |
+| locked output L(100 kHz), L(1 MHz) | -73.0, -89.7 dBc/Hz | -73.4, -90.5 dBc/Hz | -72.6, -88.2 dBc/Hz |
+| ring share | 4.35 ps | 4.80 ps | 4.23 ps |
+| header share | 35.24 ps | 31.89 ps | 39.72 ps |
+| oscillator share (budget 12 ps) | 35.5 ps | 32.3 ps | 39.9 ps |
+| pump and filter (budget 6 ps) | 3.0 ps | 3.4 ps | 2.6 ps |
 | PFD, divider and buffer (budget 4 ps) | 0.02 ps | 0.03 ps | 0.04 ps |
+| integer mode, total | 35.6 ps | 32.4 ps | 40.0 ps |
+| fractional mode, spread off, total | 36.2 ps | 33.1 ps | 40.5 ps |
+
+The first oscillator, without the fine DAC and the filter, gave the figures below in the same way (band 5 at 0.82 V, band 3 at 0.95 V and band 9 at 0.80 V).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| free-running L(100 kHz), L(1 MHz) | -67.4, -91.3 dBc/Hz | -67.7, -90.7 dBc/Hz | -67.7, -92.5 dBc/Hz |
+| ring share, header share | 4.35, 16.06 ps | 4.84, 16.67 ps | 4.05, 14.54 ps |
 | integer mode, total | 16.9 ps | 17.7 ps | 15.3 ps |
 | fractional mode, spread off, total | 18.1 ps | 18.8 ps | 16.6 ps |
 
-The header path carries almost all of the oscillator's noise, as the design review's R23 found. The note on the header's noise gives the cause and the fix.
+On both oscillators the header path carries almost all of the oscillator's noise, as the design review's R23 found, and on the present one the whole loop misses the specification's 18 ps at every corner. The note on the header's noise gives the cause.
 
 ## Checks of the method
 

@@ -14,7 +14,7 @@ The fix lies in the oscillator. The architecture asks for the reference of the r
 
 ## Reworked oscillator
 
-The reworked oscillator (fine DAC, cascoded headers, the fixed share's mirror gate behind a 60 kOhm and 45 pF filter) was estimated at tt with `python3 benches/noise.py --corner tt`, which found band 5 at 0.789 V for 800 MHz. Its header path now gives -56.4 dBc/Hz at 100 kHz and -91.1 dBc/Hz at 1 MHz, against -67.9 and -91.6 dBc/Hz on the first oscillator, and 35.4 ps through the 0.75 MHz loop. The ring is unchanged at 4.3 ps, and the whole loop reads 35.8 ps, twice the specification's 18 ps (schematic, estimate).
+The reworked oscillator (fine DAC, cascoded headers, the fixed share's mirror gate behind a 60 kOhm and 45 pF filter) was estimated at tt with `python3 benches/noise.py --corner tt`, which found band 5 at 0.789 V for 800 MHz. Its header path now gives -56.4 dBc/Hz at 100 kHz and -91.2 dBc/Hz at 1 MHz, against -67.9 and -91.6 dBc/Hz on the first oscillator, and 35.2 ps through the 0.75 MHz loop. The ring is unchanged at 4.3 ps, and the whole loop reads 35.6 ps at tt, 32.4 ps at ss and 40.0 ps at ff, about twice the specification's 18 ps (schematic, estimate, runs listed in the note on the estimate).
 
 The header noise current splits as follows at tt (share of its power, from the .noise at the frozen points):
 
