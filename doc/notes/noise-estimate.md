@@ -72,7 +72,7 @@ The figures below come from the design-run command above, through a 0.75 MHz loo
 | command | --corner tt --band 5 --vtune 0.789 | --corner ss (band 3, 0.805 V) | --corner ff (band 8, 0.784 V) |
 | free-running L(100 kHz) | -56.4 dBc/Hz | -56.8 dBc/Hz | -56.0 dBc/Hz |
 | free-running L(1 MHz) | -90.9 dBc/Hz | -91.8 dBc/Hz | -89.4 dBc/Hz |
-| ring alone, L(1 MHz) | -103.8 dBc/Hz | -102.7 dBc/Hz | -104.3 dBc/Hz |
+| ring alone, L(1 MHz) | -103.8 dBc/Hz | -102.7 dBc/Hz | -104.1 dBc/Hz |
 | Gamma rms, Gamma mean | 0.48, 0.26 | 0.55, 0.28 | 0.55, 0.28 |
 | locked output L(100 kHz), L(1 MHz) | -73.0, -89.7 dBc/Hz | -73.4, -90.5 dBc/Hz | -72.6, -88.2 dBc/Hz |
 | ring share | 4.35 ps | 4.80 ps | 4.23 ps |
