@@ -30,9 +30,10 @@ START = 40e-9
 STEPS_PER_CYCLE = 300
 START_STEP = 4e-12
 SUPPLY_STEP = 20e-6
-TUNE_STEP = 10e-3
+TUNE_STEP = 20e-3
 NOISE_GRID = "dec 1 1e4 1e9"
 FINE_GRID = "dec 10 1e3 1e9"
+SUPPLY_POINTS = range(0, KICKS, 6)
 OPTIONS = ".options method=trap itl1=500"
 OFFSETS_PRINTED = (100e3, 1e6)
 BUDGET_GROUPS = {"oscillator": ("ring", "header"), "pump_filter": ("pump", "filter"),
@@ -257,7 +258,8 @@ def run_isf(settings, ring, circuit):
     spice.run(workdir, "isf_start", transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn"],
                                                    "isf_start.txt"))
     time, waves = edges.read_columns(workdir / "isf_start.txt", ["outp", "outn"])
-    period = 1 / frequency_of(ring_edges(time, waves), START / 2)
+    start_frequency = frequency_of(ring_edges(time, waves), START / 2)
+    period = 1 / start_frequency
     print(f"noise: ring at {1e-6 / period:.1f} MHz", flush=True)
     t_stop = START + (KICKS * CYCLES_PER_KICK + 4) * period
     print("noise: oscillator transient without kicks", flush=True)
@@ -273,11 +275,15 @@ def run_isf(settings, ring, circuit):
     centres = [first + (k * CYCLES_PER_KICK + (k + 0.5) / KICKS) * period for k in range(KICKS)]
     print(f"noise: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC on {ring['kicked']}", flush=True)
     deck = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn", ring["kicked"]], "isf_kicked.txt",
-                          kick_source(ring["kicked"], centres), step=step)
+                          kick_source(ring["kicked"], centres, KICK_CHARGE), step=step)
     spice.run(workdir, "isf_kicked", deck)
     kicked_time, kicked_waves = edges.read_columns(workdir / "isf_kicked.txt", ["outp", "outn", "node"])
     kicked = ring_edges(kicked_time, kicked_waves)
     phases, sensitivity, spread = isf_from_edges(reference, kicked, centres, period, KICK_CHARGE)
+    largest = np.max(np.abs(sensitivity)) * KICK_CHARGE * period / (2 * np.pi)
+    if np.max(spread) > 0.05 * largest:
+        raise spice.BenchError(f"phase still moving {SETTLE_CYCLES} cycles after a kick: "
+                               f"{np.max(spread) * 1e15:.1f} fs against shifts up to {largest * 1e15:.0f} fs")
 
     # node capacitance from the step each kick leaves
     kicked_name = names[probes.index(ring["kicked"])]
@@ -289,7 +295,7 @@ def run_isf(settings, ring, circuit):
     swing = np.ptp(waves[kicked_name][cycle])
     return {"time": time, "waves": waves, "probes": probes, "names": names, "period": period,
             "first": first, "phases": phases, "isf": sensitivity, "spread": spread,
-            "capacitance": capacitance, "swing": swing}
+            "capacitance": capacitance, "swing": swing, "start_frequency": start_frequency}
 
 
 # Noise at bias points
@@ -365,9 +371,11 @@ def noise_points(settings, ring, circuit, isf_run, offsets):
     control = ["set filetype=ascii"]
     for point in range(KICKS):
         control += [f"alter vhold{k} dc = {values[probe][point]:.6f}" for k, probe in enumerate(held)]
-        for target in ("node", "supply"):
-            control += [f"noise v(sense_{target}) vsup {NOISE_GRID} 1", "setplot noise1",
-                        f"write noise_{target}_{point:02d}.raw", "destroy all"]
+        control += [f"noise v(sense_node) vsup {NOISE_GRID} 1", "setplot noise1",
+                    f"write noise_node_{point:02d}.raw", "destroy all"]
+        if point in SUPPLY_POINTS:
+            control += [f"noise v(sense_supply) vsup {FINE_GRID} 1", "setplot noise1",
+                        f"write noise_supply_{point:02d}.raw", "destroy all"]
     deck = deck_head("oscillator frozen across the cycle", settings) + circuit + f"""
 {holds}
 hsense_node sense_node 0 vhold{kicked} 1
@@ -400,34 +408,40 @@ rsense_supply sense_supply 0 1g
             if device_flicker.max() > 0:
                 flicker.setdefault(device, np.zeros((KICKS, offsets.size)))
                 flicker[device][point] = loglog(offsets, grid, device_flicker)
+        if point not in SUPPLY_POINTS:
+            continue
         feed = read_noise_raw(workdir / f"noise_supply_{point:02d}.raw")
         for device, (total, _) in device_noise(feed).items():
             if group(device) == "header":
-                header += loglog(offsets, feed["frequency"], total) / KICKS
+                header += loglog(offsets, feed["frequency"], total) / len(SUPPLY_POINTS)
     largest = max((a.max() for a in flicker.values()), default=0.0)
     flicker = {d: a for d, a in flicker.items() if a.max() > 1e-6 * largest}
     return {"phases": (np.arange(KICKS) + 0.5) / KICKS, "white": white, "flicker": flicker, "header": header}
 
 
-def oscillator_sensitivities(settings, ring, band, vtune):
-    """Frequency per unit of current into the ring supply and per volt of vtune."""
+def oscillator_sensitivities(settings, ring, band, vtune, baseline, kvco=None):
+    """Frequency per unit of current into the ring supply and per volt of vtune, each from one
+    run against the baseline frequency of the same run length without the step."""
     workdir = settings["dir"]
-    t_stop = START + 20e-9
+    cases = {"supply_up": (vtune, SUPPLY_STEP)}
+    if kvco is None:
+        cases["tune_up"] = (vtune + TUNE_STEP, 0.0)
     results = {}
-    cases = {"supply_up": (vtune, SUPPLY_STEP), "supply_down": (vtune, -SUPPLY_STEP),
-             "tune_up": (vtune + TUNE_STEP, 0.0), "tune_down": (vtune - TUNE_STEP, 0.0)}
     for name, (tune, current) in cases.items():
         circuit = oscillator_circuit(settings, ring, band, tune)
         extra = f"isupply 0 {ring['supply']} dc {current}\n" if current else ""
-        deck = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn"], f"{name}.txt", extra)
+        deck = transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn"], f"{name}.txt", extra)
         spice.run(workdir, name, deck)
         time, waves = edges.read_columns(workdir / f"{name}.txt", ["outp", "outn"])
         results[name] = frequency_of(ring_edges(time, waves), START / 2)
-    supply = (results["supply_up"] - results["supply_down"]) / (2 * SUPPLY_STEP)
-    tune = (results["tune_up"] - results["tune_down"]) / (2 * TUNE_STEP)
-    print(f"noise: {supply / 1e6 * 1e-6:.3f} MHz/uA into the ring supply, Kvco {tune / 1e6:.1f} MHz/V",
-          flush=True)
-    return supply, tune
+    supply = (results["supply_up"] - baseline) / SUPPLY_STEP
+    if kvco is None:
+        kvco = (results["tune_up"] - baseline) / TUNE_STEP
+    if supply <= 0 or kvco <= 0:
+        raise spice.BenchError(f"oscillator does not speed up with current ({supply:.3g} Hz/A) "
+                               f"or vtune ({kvco:.3g} Hz/V)")
+    print(f"noise: {supply * 1e-12:.3f} MHz/uA into the ring supply, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
+    return supply, kvco
 
 
 # Loop blocks
@@ -574,7 +588,7 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     The result holds the offsets (Hz), the free-running oscillator's phase noise, each
     source's closed-loop phase noise (linear, per Hz) and the jitter table in ps rms:
     result["integer"] and result["fractional"] each hold rj_ps, shares_ps and
-    l_100k_dbc and l_1m_dbc of the output. The run takes about seven minutes a corner.
+    l_100k_dbc and l_1m_dbc of the output. The run takes five to seven minutes a corner.
     """
     settings = dict(settings)
     settings["dir"] = pathlib.Path(settings["dir"])
@@ -587,8 +601,8 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     isf_run = run_isf(settings, ring, circuit)
     points = noise_points(settings, ring, circuit, isf_run, offsets)
     isf = periodic_interp(points["phases"], isf_run["phases"], isf_run["isf"])
-    supply_gain, kvco_measured = oscillator_sensitivities(settings, ring, band, vtune)
-    kvco = kvco_hz_per_v if kvco_hz_per_v else kvco_measured
+    supply_gain, kvco = oscillator_sensitivities(settings, ring, band, vtune, isf_run["start_frequency"],
+                                                 kvco_hz_per_v)
     carrier = 1 / isf_run["period"]
     nodes = len(ring["nodes"])
     ring_white, ring_flicker = estimate_model.isf_phase_noise(
@@ -650,10 +664,10 @@ def report(result):
     ]
     for offset in OFFSETS_PRINTED:
         label = f"{offset / 1e3:.0f}k" if offset < 1e6 else f"{offset / 1e6:.0f}m"
-        lines.append(f"noise_vco_free_{label}_dbc = {estimate_model.dbc(estimate_model.at_offset(offsets, free, offset)):.1f}")
-        for part, values in result["free_running"].items():
-            lines.append(f"noise_vco_{part}_{label}_dbc = "
-                         f"{estimate_model.dbc(estimate_model.at_offset(offsets, values, offset)):.1f}")
+        parts = {"free": free, **result["free_running"]}
+        for part, values in parts.items():
+            level = estimate_model.dbc(estimate_model.at_offset(offsets, values, offset))
+            lines.append(f"noise_vco_{part}_{label}_dbc = {level:.1f}")
     for name, value in result["edge_jitter_s"].items():
         lines.append(f"noise_edge_{name}_fs = {value * 1e15:.2f}")
     for mode, suffix in (("integer", ""), ("fractional", "_frac")):
@@ -696,8 +710,9 @@ def corner_settings(corner, workdir):
                 f"continuous/parameters_cap_{cap}.spice"]
     includes += [f"continuous/models_{kind}.spice" for kind in
                  ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    rescap = f"rescap/res_{res_file}__cap_{cap_file}"
     includes += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-                 f"rescap/res_{res_file}__cap_{cap_file}.spice", f"rescap/res_{res_file}__cap_{cap_file}__lin.spice"]
+                 f"{rescap}.spice", f"{rescap}__lin.spice"]
     params = "\n".join(f".param {name}={value}" for name, value in
                        (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
                         ("process_mc_factor", 1), ("mismatch_factor", 1)))
@@ -708,6 +723,33 @@ def corner_settings(corner, workdir):
     netlist.write_text("".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in
                                ("bias", "pfd", "cp", "lpf", "vco", "vcobuf", "div23", "divider", "window")))
     return {"header": str(header), "netlist": str(netlist), "dir": workdir, "vdd": vdd, "corner": corner}
+
+
+def find_operating_point(frequency_at, target=800e6, middle=0.85, bands=16):
+    """Band nearest the target at mid-window (band 0 fastest) and the vtune that reaches it."""
+    measured = {}
+
+    def at_middle(band):
+        if band not in measured:
+            measured[band] = frequency_at(band, middle)
+        return measured[band]
+
+    low, high = 0, bands - 1
+    while low < high:
+        band = (low + high) // 2
+        low, high = (band + 1, high) if at_middle(band) > target else (low, band)
+    candidates = [b for b in (low - 1, low) if 0 <= b < bands]
+    band = min(candidates, key=lambda b: abs(at_middle(b) - target))
+
+    # secant on vtune from two points
+    points = [(middle, at_middle(band)), (middle + 0.1, frequency_at(band, middle + 0.1))]
+    for _ in range(2):
+        (v0, f0), (v1, f1) = points[-2:]
+        if f1 == f0:
+            raise spice.BenchError(f"band {band} does not tune: {points}")
+        vtune = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.3, 1.4))
+        points.append((vtune, frequency_at(band, vtune)))
+    return band, points[-1][0], points[-1][1]
 
 
 def nominal_loop(kvco, bandwidth_hz, n=N):
@@ -727,8 +769,8 @@ def nominal_loop(kvco, bandwidth_hz, n=N):
 def main():
     parser = argparse.ArgumentParser(description="random jitter estimate at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vtune", type=float, required=True)
+    parser.add_argument("--band", type=int, help="found for 800 MHz when left out, with --vtune")
+    parser.add_argument("--vtune", type=float)
     parser.add_argument("--code", type=int, default=2)
     parser.add_argument("--bandwidth", type=float, default=0.75e6, help="closed-loop bandwidth (Hz)")
     parser.add_argument("--reset-delay", type=float, default=320e-12)
@@ -741,8 +783,22 @@ def main():
         settings = spice.environment()
     else:
         settings = corner_settings(args.corner, pathlib.Path(args.dir) / args.corner)
+    if args.band is None or args.vtune is None:
+        ring = ring_structure(pathlib.Path(settings["netlist"]).read_text())
+
+        def frequency_at(band, vtune):
+            circuit = oscillator_circuit(settings, ring, band, vtune)
+            name = f"tune_b{band}_{vtune:.3f}".replace(".", "p")
+            spice.run(settings["dir"], name, transient_deck(settings, ring, circuit, START + 20e-9,
+                                                            ["outp", "outn"], f"{name}.txt"))
+            time, waves = edges.read_columns(settings["dir"] / f"{name}.txt", ["outp", "outn"])
+            frequency = frequency_of(ring_edges(time, waves), START / 2)
+            print(f"noise: band {band} at {vtune:.3f} V runs at {frequency / 1e6:.1f} MHz", flush=True)
+            return frequency
+
+        args.band, args.vtune, _ = find_operating_point(frequency_at)
     icp, open_loop = nominal_loop(args.kvco, args.bandwidth)
-    print(f"noise: corner {settings.get('corner', args.corner)}, band {args.band}, vtune {args.vtune} V, "
+    print(f"noise: corner {settings.get('corner', args.corner)}, band {args.band}, vtune {args.vtune:.3f} V, "
           f"loop of {args.bandwidth / 1e6:.2f} MHz with Icp {icp * 1e6:.2f} uA", flush=True)
     try:
         result = estimate(settings, args.band, args.vtune, open_loop, icp, args.code, args.reset_delay)
