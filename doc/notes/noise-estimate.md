@@ -96,7 +96,7 @@ On both oscillators the header path carries almost all of the oscillator's noise
 
 ## Checks of the method
 
-The method was checked at tt on the first oscillator (band 5, vtune 0.82 V) in design runs. The function read with kicks of 0.5, 1 and 2 fC agrees within 1.5 % in rms and mean, so 1 fC is well inside the linear range. A run with 30 kicks and a 2.5 ps time step gave the same ring share (4.34 ps) as the usual 24 kicks at 300 steps a cycle. Each kick must settle to within 5 % of the largest shift three cycles after it, or the run fails.
+The method was checked at tt in scratch design runs. On the first oscillator (band 5, vtune 0.82 V), the function read with kicks of 0.5, 1 and 2 fC agrees within 1.5 % in rms and mean, so 1 fC is well inside the linear range, and a run with 30 kicks and a 2.5 ps time step gave the same ring share (4.34 ps) as the usual 24 kicks at 300 steps a cycle. On the oscillator with the fine DAC (band 5, vtune 0.789 V), 10 fC kicks on vring itself at four points of the cycle left 3.31 to 3.46 mrad/fC against 3.49 mrad/fC from 2 pi K_I, so the header path's transfer through the ring's current sensitivity holds within 5 %. In every run each kick must settle to within 5 % of the largest shift three cycles after it, or the run fails.
 
 ## Limits of the estimate
 
