@@ -44,7 +44,7 @@ print("\n".join(noise.report(result)))
 | icp, code | pump current (A) and its code |
 | reset_delay_s | the detector's reset delay, the time both pump sides are on each cycle |
 | n | divide ratio (16) |
-| kvco_hz_per_v | optional; measured at the operating point when left out |
+| kvco_hz_per_v | optional, measured at the operating point when left out |
 
 | result key | contents |
 |---|---|
@@ -59,9 +59,9 @@ A failed simulation, a missing vector or a garbled rawfile raises an error, so t
 
 To estimate the oscillator at one corner outside sign-off, with the drawn filter and a pump current that puts the closed-loop bandwidth at the lowest legal 0.75 MHz, use:
 
-    python3 benches/noise.py --corner tt --band 5 --vtune 0.82 --save build/noise/tt.npz
+    python3 benches/noise.py --corner tt --band 5 --vtune 0.789 --save build/noise/tt.npz
 
-It builds its own header and netlist from $PDK_ROOT and circuits/ and works in build/noise/CORNER. The loop in this form assumes Kvco = 247 MHz/V (--kvco) and code 2 (--code), and the reset delay is 320 ps (--reset-delay). `python3 doc/plots/phase_noise.py build/noise/tt.npz` redraws doc/plots/phase_noise.png.
+It builds its own header and netlist from $PDK_ROOT and circuits/ and works in build/noise/CORNER. When you leave out --band and --vtune, it first searches for the band and tuning voltage that give 800 MHz, which takes about five minutes more. The loop in this form assumes Kvco = 247 MHz/V (--kvco) and code 2 (--code), and the reset delay is 320 ps (--reset-delay). `python3 doc/plots/phase_noise.py build/noise/tt.npz` redraws doc/plots/phase_noise.png.
 
 ## Results
 
