@@ -24,7 +24,7 @@ model:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-vco pump pfd bias lpf divider realign window vcobuf vmon drift:
+vco pump pfd bias lpf divider realign window vcobuf vmon drift logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Unit tests, the modulator bench and the RTL lint
