@@ -74,12 +74,13 @@ xsw4 dsum fine4 dac4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xsw5 dsum fine5 dac5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.68 ps=3.68 ; scaled with the branch
 xsw6 dsum fine6 dac6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.06 ps=7.06 ; scaled with the branch
 
+* DAC cascode
 xdc pfd d1 dsum vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode on d1, which sits at two vgs whatever the supply
 
 * fixed mirror behind its filter
 xpfc pfd vcasf pfx vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.775 pd=494.88 ps=509.91 ; copies the header's drain voltage onto xpfd, whose ratio drifted 35 % with temperature without it
 xpfd pfx pfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.775 pd=494.88 ps=509.91 ; same density as the header, 1:9
-xrflt pfd pfg vss sky130_fd_pr__res_high_po w=0.35 l=600 ; about 600 kOhm, so its own thermal noise falls off above 6 kHz, where the loop still suppresses it; at 60 kOhm it set 24 ps of jitter
+xrflt pfd pfg vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; about 1.5 MOhm, so its own thermal noise falls off above 2.5 kHz, where the loop still suppresses it; at 60 kOhm it set 24 ps of jitter
 xcflt pfg vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; with the header gates about 45 pF, referred to vdd so the gate follows supply steps
 
 * filter bypass for the first 1.4 us after en rises

@@ -2,7 +2,7 @@
 
 The oscillator (`vco`) is a three-stage pseudo-differential ring. Each stage is two inverters, one per rail, with a cross-coupled pair at a quarter of their size that keeps the rails complementary. The ring runs from its own supply node (vring), fed through a cascode (xpc_a to xpc_h) by two p-channel headers, so the frequency follows the ring current. A 1 pF MIM capacitor holds vring over a cycle.
 
-The fixed header (xphf_a to xphf_h) carries about three quarters of the ring current at 800 MHz. Its current starts as a reference of vgs / R: xm1, biased by a copy of ib_vco, sets its own gate-source voltage across xrr through the follower xm2, so the reference does not follow vdd. The reference is copied into a 7-bit DAC of 1 um nfet fingers (336 fixed units plus the code, 0.25 uA a unit), whose sum flows through the header's diode (xpfd). The diode's gate reaches the header through a 600 kOhm res_high_po and a 9.8 pF MIM to vdd, which with the header's gates gives a corner near 6 kHz, well below the loop bandwidth. The filter keeps the noise of the reference, the DAC and the diode out of the ring, and it slews each fine step over tens of microseconds. For the first 1.4 us after en rises, a pfet (xbypass) driven from an RC delay on en shorts the filter resistor, so the fixed current settles within the bias wait.
+The fixed header (xphf_a to xphf_h) carries about three quarters of the ring current at 800 MHz. Its current starts as a reference of vgs / R: xm1, biased by a copy of ib_vco, sets its own gate-source voltage across xrr through the follower xm2, so the reference does not follow vdd. The reference is copied into a 7-bit DAC of 1 um nfet fingers (336 fixed units plus the code, 0.25 uA a unit), whose sum flows through the header's diode (xpfd). The diode's gate reaches the header through a 1.5 MOhm res_high_po and a 9.8 pF MIM to vdd, which with the header's gates gives a corner near 2.4 kHz, far below the loop bandwidth. The filter keeps the noise of the reference, the DAC and the diode out of the ring, and it slews each fine step over tens of microseconds. For the first 1.4 us after en rises, a pfet (xbypass) driven from an RC delay on en shorts the filter resistor, so the fixed current settles within the bias wait.
 
 The tuning header (xpht_a, xpht_b) copies 14 times the current of an lvt n-channel converter, (vtune - Vgs) / R with res_high_po degeneration, and carries the rest. The converter is 256 um wide, so it stays near strong inversion at the bottom of the control window, where a narrower device bent the tuning curve. Across the window the tuning part moves the ring current by about 35 %, which gives each band a span of about 21 %.
 
@@ -47,7 +47,7 @@ The buffer (`vcobuf`) couples outp and outn through 20 fF MIM capacitors into tw
 | header diodes and their cascodes | pfet_01v8_lvt | 480 / 1 and 480 / 1 (fixed), 120 / 0.5 and 80 / 1 (tuning) |
 | reference xm1, xm2, xrr | nfet_01v8_lvt, res_high_po | 4 / 1, 32 / 0.5, w = 0.35 l = 30 |
 | fine DAC units, diode | nfet_01v8 | 1 / 2 a finger, 336 + code fingers, 80 fingers |
-| filters | res_high_po, cap_mim_m3_1 | w = 0.35 l = 600 and 70 x 70 (header gate), l = 1000 and 50 x 50 (vcasf) |
+| filters | res_high_po, cap_mim_m3_1 | w = 0.35 l = 1500 and 70 x 70 (header gate), l = 1000 and 50 x 50 (vcasf) |
 | tuning converter | nfet_01v8_lvt, res_high_po | 256 / 1, w = 0.35 l = 21 |
 | band MIM, per node | cap_mim_m3_1 | 2.6 x 2.6 unit (about 15 fF), binary to 8 units |
 | band switches | nfet_01v8 | 0.5 / 0.15 per unit |
@@ -55,7 +55,7 @@ The buffer (`vcobuf`) couples outp and outn through 20 fF MIM capacitors into tw
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from the `vco` bench run with `signoff sim` one corner at a time, in a configuration that holds the oscillator's rows without the two crossing rows. Those runs were made before the last change to the filter (xrflt from 60 to 600 kOhm, the cascode gates behind their own filter and the header gate's pull-up removed), which moves no DC current. A scratch transient of the held band at tt after the change read 763.6 and 773.3 MHz at -40 C and 125 C, 1.71 V, against 761.8 and 773.3 MHz in the bench.
+Every figure below comes from the schematic with estimated wire loads, from the `vco` bench run with `signoff sim` one corner at a time, in a configuration that holds the oscillator's rows without the two crossing rows. Those runs were made before the last changes to the filters (xrflt from 60 kOhm to 1.5 MOhm, the cascode gates behind their own filter and the header gate's pull-up removed), which move no DC current. A scratch transient of the held band at tt after the change read 763.6 and 773.3 MHz at -40 C and 125 C, 1.71 V, against 761.8 and 773.3 MHz in the bench.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -4,15 +4,15 @@ With band and vtune held, the oscillator's frequency moves with temperature and 
 
 ## Design
 
-The ring's current comes from two sources that do not follow vdd. The fixed share is a vgs / R reference, copied through the fine DAC and a 6 kHz filter into a cascoded header. The tuning share is a source-degenerated converter on vtune. Both headers feed vring through one cascode, and their gates are referred to vdd, so a supply step moves neither current. The ring's own frequency at a fixed current rises 2 to 3 % from -40 to 125 C and falls about 0.2 % per 100 mV through the band switches' drive.
+The ring's current comes from two sources that do not follow vdd. The fixed share is a vgs / R reference, copied through the fine DAC and a 2.4 kHz filter into a cascoded header. The tuning share is a source-degenerated converter on vtune. Both headers feed vring through one cascode, and their gates are referred to vdd, so a supply step moves neither current. The ring's own frequency at a fixed current rises 2 to 3 % from -40 to 125 C and falls about 0.2 % per 100 mV through the band switches' drive.
 
 The temperature slopes cancel. At a fixed vtune the converter's current rises with temperature as its threshold falls. The reference falls, because xm1 runs in moderate inversion, where its gate-source voltage drops by about 3 %, while xrr rises by 9 %. xm1's size sets the balance. The constant-gm current of the bias block only biases xm1 and the cascodes, where its own slope matters little.
 
-The DAC adds 0 to 127 units of 0.25 uA to 336 fixed units, so code 64 is 400 units and the fixed share can move by 16 % either way, which is about 9 % of frequency. Each step is 0.14 to 0.20 % of frequency and passes through the filter, whose time constant of about 20 to 27 us (600 kOhm against the MIM and the header gates, estimated from their areas) is a hundred times the loop's settling time. The drift tracking steps once every eight lock windows (about 5 us), so after a large move it can run a few codes past the point where vctrl comes back inside, which is 10 to 30 mV of vctrl.
+The DAC adds 0 to 127 units of 0.25 uA to 336 fixed units, so code 64 is 400 units and the fixed share can move by 16 % either way, which is about 9 % of frequency. Each step is 0.14 to 0.20 % of frequency and passes through the filter, whose time constant of about 50 to 70 us (1.5 MOhm against the MIM and the header gates, estimated from their areas) is two hundred times the loop's settling time. The drift tracking steps once every eight lock windows (about 5 us), so after a large move it can run ten codes or more past the point where vctrl comes back inside. The overshoot moves vctrl towards the middle of the window, by up to about 40 mV.
 
 ## Fine step at the detector
 
-An abrupt step of a share d of the frequency moves the phase at the detector by about 213 ns times d in the linear loop model, which gives 0.43 ns for 0.2 %, close to the 0.39 ns of the plan. Through a first-order lag of 2.85 us the peak falls to 70 ns times d, and it falls further with the present lag of about 20 us. A step of 0.2 % therefore moves the detector's phase by well under 0.14 ns, inside the 0.15 ns that the budget allows. These figures are estimates from the model, not from a transient of the oscillator. They come from model/linear.py's filter_impedance and pump_current_for with the drawn filter, Kvco 247 MHz/V, N = 12 and Icp for a 0.64 MHz crossover, without the sampling delay, and the step response of d / (s^2 (1 + s tau) (1 + L)) from python-control, run outside the project's scripts. The filter's time constant was estimated from the device areas and was not simulated.
+An abrupt step of a share d of the frequency moves the phase at the detector by about 213 ns times d in the linear loop model, which gives 0.43 ns for 0.2 %, close to the 0.39 ns of the plan. Through a first-order lag of 2.85 us the peak falls to 70 ns times d, and it falls further with the present lag of 50 us or more. A step of 0.2 % therefore moves the detector's phase by well under 0.14 ns, inside the 0.15 ns that the budget allows. These figures are estimates from the model, not from a transient of the oscillator. They come from model/linear.py's filter_impedance and pump_current_for with the drawn filter, Kvco 247 MHz/V, N = 12 and Icp for a 0.64 MHz crossover, without the sampling delay, and the step response of d / (s^2 (1 + s tau) (1 + L)) from python-control, run outside the project's scripts. The filter's time constant was estimated from the device areas and was not simulated.
 
 ## Figures at each corner
 
@@ -65,6 +65,19 @@ Results at tt (schematic, `signoff sim` with a configuration that includes signo
 | cold_low_to_hot_high | 5 | 0.752 | 0.690 | 64 | 0.689 | +1.90 |
 | hot_low_to_cold_high | 5 | 0.691 | 0.721 | 64 | 0.721 | -1.00 |
 
-Every moved vctrl already lies between the thresholds at tt, so the tracking does not step. The supply cases give 0.30 % per 100 mV. The drift bench ran before the last change to the filter, which moves no DC current.
+Every moved vctrl already lies between the thresholds at tt, so the tracking does not step. The supply cases give 0.30 % per 100 mV.
 
-The bench does not print the loop's bandwidth and phase margin at the moved point. The drift bench was not run at ss and ff in this round.
+Results at ff (same command with `--corner ff`):
+
+| case | band | vctrl at calibration (V) | vctrl moved (V) | fine | vctrl tracked (V) | drift (%) |
+|---|---|---|---|---|---|---|
+| cold_to_hot | 9 | 0.887 | 0.749 | 64 | 0.747 | +3.78 |
+| hot_to_cold | 9 | 0.748 | 0.886 | 64 | 0.888 | -4.68 |
+| low_to_high | 8 | 0.710 | 0.703 | 64 | 0.702 | +0.23 |
+| high_to_low | 9 | 0.874 | 0.885 | 64 | 0.885 | -0.35 |
+| cold_low_to_hot_high | 8 | 0.736 | 0.560 | 35 | 0.679 | +5.18 |
+| hot_low_to_cold_high | 9 | 0.731 | 0.876 | 64 | 0.879 | -4.96 |
+
+In the diagonal from cold and low to hot and high, vctrl would end at 0.560 V, and the tracking steps fine down to 35. The check at code 35 reads 0.679 V, 3 mV under the scaled threshold, where the logic would take one more step. The supply cases give 0.19 % per 100 mV. Every row of the bench is met at tt and ff.
+
+The tt and ff runs were made with the filter at 60 kOhm and 600 kOhm, and the oscillator bench's runs at 60 kOhm, before the filter reached 1.5 MOhm. The filter carries no DC current. The bench does not print the loop's bandwidth and phase margin at the moved point.

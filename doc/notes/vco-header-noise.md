@@ -8,4 +8,19 @@ The filter's own resistor was the largest source (24 ps at tt). Below the corner
 
 ## Fix
 
-xrflt is 600 kOhm, which moves the corner to about 6 kHz, where the loop suppresses the resistor's and the diode's noise. The cascode gates sit on vcasf, behind 1 MOhm and a 5 pF MIM to vdd, so the bias noise is filtered near 3 kHz while vcasf still follows supply steps. The disable pull-up on the header gate is gone, and the start-up bypass has its well on pfd, because 10 nA of junction leakage into the header gate at 125 C would now shift it by 6 mV. The start-up bypass already shorts the filter for the first 1.4 us after en rises.
+xrflt is 1.5 MOhm, which moves the corner to about 2.4 kHz, where the loop suppresses the resistor's and the diode's noise. The cascode gates sit on vcasf, behind 1 MOhm and a 5 pF MIM to vdd, so the bias noise is filtered near 3 kHz while vcasf still follows supply steps. The disable pull-up on the header gate is gone, and the start-up bypass has its well on pfd, because 10 nA of junction leakage into the header gate at 125 C would now shift it by 6 mV. The start-up bypass already shorts the filter for the first 1.4 us after en rises.
+
+## Result
+
+The estimate at tt, band 6 at vtune 0.957 V (`python3 benches/noise.py --corner tt --band 6 --vtune 0.957 --kvco 264e6 --dir $PWD/build/noise`, schematic, estimate), through the 0.75 MHz loop:
+
+| figure | xrflt 600 kOhm | xrflt 1.5 MOhm (kept) |
+|---|---|---|
+| free-running L(100 kHz), L(1 MHz) | -65.8, -97.4 dBc/Hz | -69.1, -97.7 dBc/Hz |
+| ring share | 4.10 ps | 4.10 ps |
+| header share | 11.64 ps | 8.88 ps |
+| oscillator share (budget 12 ps) | 12.34 ps | 9.78 ps |
+| integer mode, total | 12.69 ps | 10.22 ps |
+| fractional mode, spread off, total | 14.22 ps | 12.07 ps |
+
+Both runs have the cascode filter and no pull-up on the header gate. Note that --dir must be an absolute path, because the decks include their header by the path given.
