@@ -6,7 +6,7 @@ The model bench at tt, on the oscillator with the fine-tune DAC, estimated 33.5 
 
 ## Cause
 
-The header share is the oscillator's own. The earlier bench run at tt, on the oscillator before the fine-tune DAC, estimated 14.9 ps at 900 MHz with a 0.90 MHz loop, of which the header gave 14.2 ps, and the free-running oscillator read -66.8 dBc/Hz at 100 kHz. The new oscillator's close-in noise is about 10 dB higher at 100 kHz, which is the signature of low-frequency noise on the ring current, and the lower bandwidth at 800 MHz suppresses less of it.
+The header share is the oscillator's own. The earlier bench run at tt, on the oscillator before the fine-tune DAC, estimated 14.9 ps at 900 MHz with a 0.90 MHz loop, of which the header gave 14.2 ps, and the free-running oscillator read -66.8 dBc/Hz at 100 kHz. Both read -90.9 dBc/Hz at 1 MHz, so the new oscillator is 10 dB worse at 100 kHz alone, which points to flicker noise on the ring current. The lower bandwidth at 800 MHz suppresses less of it.
 
 ## Fix
 
