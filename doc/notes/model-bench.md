@@ -51,3 +51,23 @@ At 600, 800 and 900 MHz (N = 12, 16 and 18) the loop is then evaluated with the 
 The reference spur comes from two runs of the detector and pump at the trimmed code with vctrl held at the 800 MHz tuning voltage and the filter's own leakage attached. The first run sweeps the fb offset over -100, 0 and +100 ps to find the offset at which the net charge a cycle is zero. The second runs eight cycles at that offset. The pump current's component at 50 MHz, through the measured transimpedance to vtune at 50 MHz, gives the ripple A on vtune, and each sideband is 20 log10(Kvco A / (2 fref)). The specification asks for the extracted oscillator's gain. No extracted oscillator exists yet, so the bench uses the schematic's gain at 800 MHz and says so.
 
 Each figure is printed as soon as it is known. A figure that cannot be computed is not printed, so its row reads as not measured. A failed simulation, a missing measurement or a parameter file that model/params.py refuses fails the bench.
+
+## Results
+
+Every figure below comes from the model on block measurements of the schematic with estimated wire loads, on the oscillator with the fine-tune DAC. Each column is one run of `signoff sim signoff/cuylo.toml model --corner X` (tt at 27 C and 1.8 V, ss at 125 C and 1.71 V, ff at -40 C and 1.89 V). The jitter figures are estimates from simulated sensitivities and device noise, and the spur uses the schematic oscillator's gain.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_min_mhz | 0.75 at least | 0.830 | 0.998 | 0.888 |
+| bw_max_mhz | 1.35 at most | 1.038 | 1.025 | 0.896 |
+| pm_min_deg | 55 at least | 65.3 | 64.1 | 65.2 |
+| pm_code_up_min_deg | | 63.9 | 61.8 | 65.3 |
+| ref_spur_dbc | -30 at most | -108.7 | -99.8 | -94.4 |
+| rj_ps | 18 at most | 33.5 (800 MHz) | 28.9 (600 MHz) | 31.4 (900 MHz) |
+| rj_frac_ps | 50 at most (stretch) | 34.2 | 30.0 | 32.5 |
+| coldstart_us | 30 at most | 22.0 | 20.1 | 20.1 |
+| relock_us | 6 at most (3, stretch) | 2.96 | 2.96 | 2.96 |
+| unlock_flag_us | 3 at most | 0.26 | 0.26 | 0.26 |
+| false_unlocks | 0 | 0 | 0 | 0 |
+
+The jitter row is not met at any corner. The oscillator's header path carries 28 to 33 ps of each estimate (model-jitter-tt.md). The pump code chosen by the trim, the band and the tuning voltage at each frequency are printed by the bench.
