@@ -16,7 +16,7 @@ def geometric(top_hz=1300e6, ratio=0.9):
 
 def linear_surface(codes=(0, 64, 127), step=0.002):
     """f = (600 + 400 vtune) MHz, scaled by 1 + step (code - 64)."""
-    tunes = (0.35, 0.6, 0.85, 1.1, 1.35)
+    tunes = (0.4, 0.7, 1.0, 1.3)
     surface = {code: [(600e6 + 400e6 * tune) * (1 + step * (code - 64)) for tune in tunes]
                for code in codes}
     return tunes, surface
@@ -59,6 +59,18 @@ def test_tune_for_known_answer():
     assert drift.tune_for(tunes, surface[64], 800e6) == pytest.approx(0.5)
     assert drift.tune_for(tunes, surface[64], 1300e6) == pytest.approx(1.75)
     assert drift.tune_for(tunes, surface[64], 500e6) == pytest.approx(-0.25)
+
+
+def test_frequency_at_known_answer():
+    tunes, surface = linear_surface()
+    assert drift.frequency_at(tunes, surface[64], 0.85) == pytest.approx(940e6)
+    assert drift.frequency_at(tunes, surface[64], 1.5) == pytest.approx(1200e6)
+    assert drift.frequency_at(tunes, surface[0], 0.3) == pytest.approx(720e6 * (1 - 0.128))
+
+
+def test_drift_sign():
+    assert drift.drift_pct(800e6, 820e6) == pytest.approx(2.5)
+    assert drift.drift_pct(820e6, 800e6) == pytest.approx(-100 * 20 / 820)
 
 
 def test_tune_for_rejects_falling_curve():
