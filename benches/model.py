@@ -118,9 +118,9 @@ def subckt_ports(netlist_text, name):
     return None
 
 
-def vco_instance(name, vtune, has_fine, outp="outp", outn="outn"):
+def vco_instance(name, vtune, has_fine):
     fine = " ".join(f"fine{k}" for k in range(7)) + " " if has_fine else ""
-    return f"{name} {vtune} ib_vco en b0 b1 b2 b3 {fine}{outp} {outn} vdd 0 vco"
+    return f"{name} {vtune} ib_vco en b0 b1 b2 b3 {fine}outp outn vdd 0 vco"
 
 
 def bias_block(used):
