@@ -15,3 +15,15 @@ The divider arms on the falling reference edge after realign rises and restarts 
 ## Failed measures
 
 A tuning run that measured 60 oscillator periods ran out of simulated time on the slow bands and left the measure undefined. The tuning runs now measure 20 periods after 10, and any "not available" vector in a log fails the bench.
+
+## make loop failed on a healthy run
+
+`make setup loop CORNER=tt` printed locked = 1 and then ended in "make: *** Error 1", because the row model_agreement had no figure and signoff sim exits non-zero for a row without one. The bench now prints model_error_pct along with the figures of every other row it carries (locked, spe_ps, power_mw).
+
+## Chunked run waiting on a broken deck
+
+The first version of the chunked settling run waited for the marker file of each chunk. A deck with an error leaves an interactive ngspice at its prompt, so the marker never came and a unit test hung. The bench now reads the log once a second while it waits and stops at the first error.
+
+## Time limit on a shared machine
+
+A design run at tt on the machine shared with other simulations (load average 13 to 19 on 8 cores) reached signoff's 30-minute limit in its transistor run after 16.9 minutes of CPU time. The bench's own limit is now 40 minutes, while a corner still takes 17 to 20 minutes of one thread.
