@@ -95,6 +95,7 @@ xvco vtune ib_vco en b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp 
 xbuf outp outn clk_div clk_out vdd 0 vcobuf
 cclk clk_out 0 200f
 cdiv clk_div 0 {settings['divider_cap']:.4g}
+{ring_start("xvco", vdd)}
 .tran 10p 70n
 .control
 run
@@ -113,6 +114,17 @@ def oscillator_frequency(settings, netlist, band, vtune):
     frequency = spice.measured(log, "freq_hz")
     print(f"  band {band:2d} at {vtune:.3f} V: {frequency / 1e6:7.1f} MHz", flush=True)
     return frequency
+
+
+def ring_start(instance, vdd):
+    """Kick the ring and start its supply node near its running level.
+
+    From the operating point of a ring that does not oscillate, vring sits near 1.67 V instead
+    of about 1.3 V, and the oscillator's filtered header gate then drifts for microseconds
+    (795 to 786 MHz over 300 ns at tt in a transistor run).
+    """
+    return (f".ic v({instance}.a2)=0 v({instance}.b2)={0.65 * vdd:.4g} "
+            f"v({instance}.vring)={0.72 * vdd:.4g}")
 
 
 def divider_input_deck(settings, netlist):
@@ -447,6 +459,7 @@ rrealign realign_src realign 10k
 {control_sources(band, code, vdd)}
 {top_instance(vtune)}
 {divider_discharged(netlist)}
+{ring_start("xtop.xvco", vdd)}
 .tran 25p {t_stop}
 .control
 save ref_clk fb clk_out xtop.vctrl i(vsup)
