@@ -78,6 +78,21 @@ Results at ff (same command with `--corner ff`):
 | cold_low_to_hot_high | 8 | 0.736 | 0.560 | 35 | 0.679 | +5.18 |
 | hot_low_to_cold_high | 9 | 0.731 | 0.876 | 64 | 0.879 | -4.96 |
 
-In the diagonal from cold and low to hot and high, vctrl would end at 0.560 V, and the tracking steps fine down to 35. The check at code 35 reads 0.679 V, 3 mV under the scaled threshold, where the logic would take one more step. The supply cases give 0.19 % per 100 mV. Every row of the bench is met at tt and ff.
+In the diagonal from cold and low to hot and high, vctrl would end at 0.560 V, and the tracking steps fine down to 35. The check at code 35 reads 0.679 V, 3 mV under the scaled threshold, where the logic would take one more step. The supply cases give 0.19 % per 100 mV.
+
+Results at ss (same command with `--corner ss`, filter at 1.5 MOhm):
+
+| case | band | vctrl at calibration (V) | vctrl moved (V) | fine | vctrl tracked (V) | drift (%) |
+|---|---|---|---|---|---|---|
+| cold_to_hot | 3 | 0.727 | 0.711 | 64 | 0.710 | +0.52 |
+| hot_to_cold | 3 | 0.709 | 0.727 | 64 | 0.728 | -0.64 |
+| low_to_high | 3 | 0.699 | 0.682 | 63 | 0.690 | +0.48 |
+| high_to_low | 4 | 0.995 | 1.018 | 70 | 0.995 | -0.75 |
+| cold_low_to_hot_high | 3 | 0.752 | 0.710 | 64 | 0.709 | +1.37 |
+| hot_low_to_cold_high | 3 | 0.711 | 0.709 | 64 | 0.709 | +0.06 |
+
+At ss the supply cases give 0.42 % per 100 mV. In high_to_low the calibration left vctrl at 0.995 V, near the top of the band's window, and the move to 1.71 V took it past the scaled threshold of 0.9975 V, so the tracking stepped up six codes.
+
+Every row of the bench is met at tt, ss and ff.
 
 The tt and ff runs were made with the filter at 60 kOhm and 600 kOhm, and the oscillator bench's runs at 60 kOhm, before the filter reached 1.5 MOhm. The filter carries no DC current. The bench does not print the loop's bandwidth and phase margin at the moved point.
