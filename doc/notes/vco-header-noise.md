@@ -23,4 +23,6 @@ The estimate at tt, band 6 at vtune 0.957 V (`python3 benches/noise.py --corner 
 | integer mode, total | 12.69 ps | 10.22 ps |
 | fractional mode, spread off, total | 14.22 ps | 12.07 ps |
 
-Both runs have the cascode filter and no pull-up on the header gate. Note that --dir must be an absolute path, because the decks include their header by the path given.
+At ss, band 3 at vtune 0.713 V (`--corner ss --band 3 --vtune 0.713 --kvco 248e6`, xrflt 1.5 MOhm), the free-running oscillator reads -68.9 and -96.6 dBc/Hz at 100 kHz and 1 MHz, the ring 4.82 ps, the header 9.37 ps and the oscillator 10.54 ps, with 11.05 ps for the whole loop in integer mode and 12.78 ps in fractional mode. The run at ff (band 9 at 0.879 V) did not finish: after the oscillator's part it stayed in the divider's edge deck for over ten minutes and was stopped, so no ff figure is given here.
+
+Both tt runs have the cascode filter and no pull-up on the header gate. Note that --dir must be an absolute path, because the decks include their header by the path given.
