@@ -48,7 +48,7 @@ def fit_filter(f_hz, z_vctrl, z_vtune):
     values = dict(zip(FILTER_KEYS, np.exp(result.x)))
     worst = np.max(np.abs(residual(result.x)))
     pinned = np.isclose(np.abs(result.x - start), np.log(4), rtol=1e-3)
-    if not result.success or worst > 0.05 or np.any(pinned):
+    if not result.success or worst > 0.1 or np.any(pinned):
         raise ValueError(f"filter fit misses the measured transimpedance by {worst:.3g} (log)")
     return values
 

@@ -19,3 +19,5 @@ An attempt with `uic` and initial conditions on every node from a separate opera
 ## Result
 
 With attempt 3 the ff operating point converges after dynamic gmin stepping, the ring starts at once and runs at 799.6 MHz, the divider restarts on the third reference edge, and the transistor run finishes. A 70 ns scratch run of the ff deck took 108 s on one thread, and the whole transistor run (restart run and run in lock) took 400 s. The same start is used at every corner, so tt, ss and ff run the same bench.
+
+In the loop bench run at tt, ss and ff with the fine code and the drift monitor (22 December), ff locked with spe_ps 32.8 ps, model_error_pct 14.1 % and the feedback edge 30.1 ps from the reference before the step, all on the schematic.

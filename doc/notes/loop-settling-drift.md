@@ -17,3 +17,9 @@ The 2 ns step decays with the slow time constant of the zero (R1 C1, 1.4 us at t
 The settling run now runs in chunks. ngspice runs interactive on a pipe and pauses at 5 us and then at the end of every further 1 us chunk, up to five chunks (10 us). At each pause the bench reads the data so far and computes the drift, which is the mean offset of the last ten reference edges less the mean of the ten edges that end one microsecond earlier. When the drift is below 10 ps the run is stopped and spe_ps, offset_max_ps and fb_error_ppm are taken over the last microsecond of that run. The bench prints drift_ps and settling_stop_us, and it refuses a run that still drifts after the last chunk. Because the run resumes where it paused, a chunk costs only its own simulated time (about 1.3 min a microsecond at tt and 1.9 min at ss on one thread).
 
 With the settled value, spe_ps at tt is about 49 ps instead of 23.0 ps. It stays within the specification's 150 ps.
+
+| corner | drift at 5 us (ps) | drift at 6 us (ps) | spe_ps | run |
+|---|---|---|---|---|
+| tt | -29.8 | -4.2 | 45.1 | loop bench at tt, ss and ff, 22 December |
+| ss | -12.8 | -9.8 | 43.9 | same run |
+| ff | -28.9 | 0.03 | 32.8 | same run |

@@ -16,7 +16,8 @@ The bench prints the worst offset of those three edges as offset_before_step_ps 
 
 | corner | restart shift (ps) | offset_before_step_ps | run |
 |---|---|---|---|
-| ss | -70.3 | 13.0 | loop bench, `signoff sim signoff/cuylo.toml loop --corner ss`, before the fine code was wired |
-| ff | 267.9 | 29.4 | loop bench at ff, same version |
+| tt | 87.4 | 28.7 | loop bench, `signoff sim signoff/cuylo.toml loop --corner tt,ss,ff -j 3`, with the fine code and the drift monitor |
+| ss | 350.4 | 30.3 | same run, figures computed from its files (see the note on model agreement) |
+| ff | -205.5 | 30.1 | same run |
 
 A first version shifted the reference by the distance from the reference grid instead of the measured reference edge, and the offset before the step then read -80 ps at ff, the delay of the reference through its 2 kOhm source.
