@@ -6,10 +6,13 @@ vring_supply vdd_ring 0 {vdd}
 vbuf_supply vdd_buf 0 {vdd}
 vbias_supply vdd_bias 0 {vdd}
 
-* bias current of about 10 uA standing in for the bias block
-xref_res ref_gate 0 0 sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kOhm
-xref_diode ref_gate ref_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reference diode
-xref_out ib_vco ref_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 mirror
+* bias block, with its unused outputs loaded as at their consumers
+xbias en ib_vco ib_cp ib_wd icp_ref iwd_ref vdd_bias 0 bias
+xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode as at the pump
+xload_wd ib_wd ib_wd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode as at the window detector
+xload_icp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode as at the pump
+xload_iwd iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode as at the window detector
+cw_ib_vco ib_vco 0 10f
 
 * static controls through a source resistance
 ven en_src 0 {vdd}
@@ -23,12 +26,28 @@ rband1 band1_src band1 2k
 rband2 band2_src band2 2k
 rband3 band3_src band3 2k
 
+* fine code 64
+vfine0 fine0_src 0 0
+rfine0 fine0_src fine0 2k
+vfine1 fine1_src 0 0
+rfine1 fine1_src fine1 2k
+vfine2 fine2_src 0 0
+rfine2 fine2_src fine2 2k
+vfine3 fine3_src 0 0
+rfine3 fine3_src fine3 2k
+vfine4 fine4_src 0 0
+rfine4 fine4_src fine4 2k
+vfine5 fine5_src 0 0
+rfine5 fine5_src fine5 2k
+vfine6 fine6_src 0 {vdd}
+rfine6 fine6_src fine6 2k
+
 * control voltage behind the filter output impedance
 vtune_src tune_src 0 0.85
 rtune tune_src vtune 20k
 ctune vtune 0 0.3p
 
-xvco vtune ib_vco en band0 band1 band2 band3 outp outn vdd_ring 0 vco
+xvco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd_ring 0 vco
 xbuf outp outn clk_div clk_out vdd_buf 0 vcobuf
 
 * divider clock input as a gate load, and the output load
