@@ -1,10 +1,23 @@
 # Detector at the corner crossings
 
-The pfd testbench was run once outside CI at two crossings of the specification's ranges, with scratch model headers: ss process at -40 C and 1.71 V, and ff process at 125 C and 1.71 V (res and cap as in the ss and ff corners).
+The pfd bench runs at -40 and 125 C and 1.71 and 1.89 V on every process through its crossing rows, which include the slow and cold crossing (ss, -40 C, 1.89 V) and the fast and hot one (ff, 125 C, 1.71 V). The figures below are from `signoff sim signoff/cuylo.toml pfd --corner X` on the schematic, after the reset loop was widened and its resistor changed to res_xhigh_po.
 
-| case | reset delay (ps) | width step at 10 ps (ps) | dead-zone gain |
-|---|---|---|---|
-| ss, -40 C, 1.71 V | 405 | 10.3 | 1.34 |
-| ff, 125 C, 1.71 V | 304 | 10.3 | 1.05 |
+| process | temperature | supply | reset delay (ps) | width step at 10 ps (ps) | dead-zone gain |
+|---|---|---|---|---|---|
+| tt | 27 C | 1.80 V | 322 | 10.3 | 1.04 |
+| tt | -40 C | 1.71 V | 329 | 10.2 | 1.03 |
+| tt | -40 C | 1.89 V | 304 | 10.3 | 1.03 |
+| tt | 125 C | 1.71 V | 340 | 10.4 | 1.05 |
+| tt | 125 C | 1.89 V | 310 | 10.4 | 1.06 |
+| ss | -40 C | 1.71 V | 383 | 10.3 | 1.33 |
+| ss | -40 C | 1.89 V | 351 | 10.2 | 1.02 |
+| ss | 125 C | 1.71 V | 395 | 10.3 | 1.04 |
+| ss | 125 C | 1.89 V | 360 | 10.3 | 1.04 |
+| ff | -40 C | 1.71 V | 273 | 10.3 | 1.04 |
+| ff | -40 C | 1.89 V | 253 | 10.4 | 1.04 |
+| ff | 125 C | 1.71 V | 286 | 10.5 | 1.07 |
+| ff | 125 C | 1.89 V | 259 | 10.5 | 1.08 |
 
-The slow, cold crossing misses the 400 ps bound by 5 ps, and its charge gain at +-10 ps is 1.34 times the gain at +-200 ps, outside the 0.8 to 1.2 row. The detector itself stays linear there (the up and down widths differ by 10.3 ps for a 10 ps offset), so the excess gain comes from the pump switching near coincident edges, not from a dead zone. Neither case is mended yet and neither is a row yet. To mend the delay, you can shorten the reset resistor by about 1 um, which moves every corner down by about 15 ps and leaves the ff corner (258 ps) with less margin.
+With the passives set against the process (the crossings note describes how), the delay reads 339 ps at ss with res and cap low (125 C, 1.71 V) and 306 ps at ff with res and cap high (-40 C, 1.89 V), with dead-zone gains of 1.04 and 1.05.
+
+The delay lies inside 250 to 400 ps everywhere. The dead-zone gain stays inside 0.8 to 1.2 at both crossings, which are rows, but reads 1.33 at ss, -40 C and 1.71 V, the slow and cold end at low supply. The detector itself stays linear there (the up and down widths differ by 10.3 ps for a 10 ps offset), so the excess charge at +-10 ps comes from the pump switching near coincident edges. That point is not mended yet, and no dead-zone row covers it.
