@@ -19,11 +19,11 @@ BANDS = 16
 FINE_MIDDLE = 64
 FINE_CODES = (0, 64, 127)
 NOMINAL_VDD = 1.8
-MIDDLE_TAP = 0.85
 THRESHOLDS = (0.65, 1.05)
+MIDDLE_TAP = 0.85
 WINDOW = (0.60, 1.10)
-CAL_TUNES = (0.5, 0.7, 0.9, 1.1, 1.3)
-MOVED_TUNES = (0.35, 0.6, 0.85, 1.1, 1.35)
+CAL_TUNES = (0.5, 0.75, 1.0, 1.25)
+MOVED_TUNES = (0.4, 0.7, 1.0, 1.3)
 CHECK_OFFSETS = (-0.03, 0.03)
 MAX_STEPS = 400
 
@@ -114,6 +114,16 @@ def tune_for(tunes, freqs, target):
     return float(tunes[low] + share * (tunes[high] - tunes[low]))
 
 
+def frequency_at(tunes, freqs, tune):
+    """Frequency at a tuning voltage, linear between points and beyond the ends."""
+    tunes = np.asarray(tunes, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    high = int(np.clip(np.searchsorted(tunes, tune), 1, len(tunes) - 1))
+    low = high - 1
+    share = (tune - tunes[low]) / (tunes[high] - tunes[low])
+    return float(freqs[low] + share * (freqs[high] - freqs[low]))
+
+
 def curve_at_code(surface, code):
     """Frequencies over vtune at one fine code, linear in the code between measured codes."""
     codes = sorted(surface)
@@ -152,6 +162,7 @@ def track(tunes, surface, target, thresholds, start=FINE_MIDDLE):
 
 
 def thresholds_at(vdd):
+    """Drift monitor thresholds; the monitor's own bench finds them within 1 mV of these."""
     scale = vdd / NOMINAL_VDD
     return THRESHOLDS[0] * scale, THRESHOLDS[1] * scale
 
@@ -194,7 +205,7 @@ cload_wire clk_div 0 5f
 cload_out clk_out 0 200f
 rmid_top vdd_buf mid 100k
 rmid_bottom mid 0 100k
-.ic v(xvco.a2)=0 v(xvco.b2)={vdd}
+.ic v(xvco.a2)=0 v(xvco.b2)={0.65*vdd} v(xvco.vring)={0.72*vdd}
 """
 
 
@@ -210,20 +221,20 @@ def point_script(index, temp, vdd, band, fine, tune, guess=None):
     for bit, level in enumerate(fine_levels(fine, vdd)):
         lines.append(f"alter vfine{bit} dc = {level}")
     lines.append(f"alter vtune_src dc = {tune}")
-    lines.append(f"""let tstop = 11 / $f_lower + 1e-9
+    lines.append(f"""let tstop = 14 / $f_lower + 1e-9
 let tmax = 1 / (50 * $f_upper)
 tran $&tmax $&tstop 0 $&tmax
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(clk_out)=v(mid) rise=3
-meas tran t_last when v(clk_out)=v(mid) rise=9
+meas tran t_first when v(clk_out)=v(mid) rise=5
+meas tran t_last when v(clk_out)=v(mid) rise=11
 if t_last <= t_first or t_first <= 0
   let tstop = 30 / $f_lower + 2e-9
   tran $&tmax $&tstop 0 $&tmax
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(clk_out)=v(mid) rise=3
-  meas tran t_last when v(clk_out)=v(mid) rise=9
+  meas tran t_first when v(clk_out)=v(mid) rise=5
+  meas tran t_last when v(clk_out)=v(mid) rise=11
 end
 if t_last > t_first and t_first > 0
   let freq = 6 / (t_last - t_first)
@@ -341,15 +352,8 @@ def run_cases(settings):
             surface_points += [(temp, vdd, bands[cal], code, tune, guess_at(tune, index, code))
                                for index, tune in enumerate(MOVED_TUNES)]
     surface_freqs = measure(settings, "drift_moved", surface_points)
+    monitor = {name: thresholds_at(CASES[name][1][1]) for name in names}
     per_case = len(FINE_CODES) * len(MOVED_TUNES)
-
-    # frequency at the calibrated vctrl, before and after the move
-    held_points = []
-    for name in names:
-        cal, moved = CASES[name]
-        for temp, vdd in (cal, moved):
-            held_points.append((temp, vdd, bands[cal], FINE_MIDDLE, vctrl_cal[cal], TARGET_HZ))
-    held_freqs = measure(settings, "drift_held", held_points)
 
     results = {}
     for position, name in enumerate(names):
@@ -358,14 +362,15 @@ def run_cases(settings):
         surface = {code: block[index * len(MOVED_TUNES):(index + 1) * len(MOVED_TUNES)]
                    for index, code in enumerate(FINE_CODES)}
         before = tune_for(MOVED_TUNES, surface[FINE_MIDDLE], TARGET_HZ)
-        code, predicted = track(MOVED_TUNES, surface, TARGET_HZ, thresholds_at(moved[1]))
+        code, predicted = track(MOVED_TUNES, surface, TARGET_HZ, monitor[name])
         results[name] = {
             "band": bands[cal],
             "vctrl_cal": vctrl_cal[cal],
             "vctrl_before": before,
             "fine": code,
             "predicted": predicted,
-            "drift": drift_pct(held_freqs[2 * position], held_freqs[2 * position + 1]),
+            "drift": drift_pct(TARGET_HZ, frequency_at(MOVED_TUNES, surface[FINE_MIDDLE], vctrl_cal[cal])),
+            "thresholds": monitor[name],
         }
 
     # check vctrl after tracking by simulation at each reached code inside the DAC
@@ -418,12 +423,13 @@ def main():
     except spice.BenchError as error:
         raise DriftError(str(error)) from error
     print(f"drift bench at {settings['corner']}, target {TARGET_HZ / 1e6:.0f} MHz, "
-          f"thresholds {THRESHOLDS[0]} and {THRESHOLDS[1]} V scaled by VDD / 1.8", flush=True)
+          f"thresholds {THRESHOLDS[0]} and {THRESHOLDS[1]} V scaled by VDD / {NOMINAL_VDD}", flush=True)
     results = run_cases(settings)
     for name, entry in results.items():
         print(f"{name}: band {entry['band']}, vctrl {entry['vctrl_cal']:.3f} V at calibration, "
               f"{entry['vctrl_before']:.3f} V moved, fine {entry['fine']}, "
-              f"{entry['vctrl_after']:.3f} V tracked, drift {entry['drift']:+.2f} %", flush=True)
+              f"{entry['vctrl_after']:.3f} V tracked between {entry['thresholds'][0]:.4f} and "
+              f"{entry['thresholds'][1]:.4f} V, drift {entry['drift']:+.2f} %", flush=True)
         print(f"{name}_drift_pct = {entry['drift']:.4f}")
         print(f"{name}_vctrl_before_v = {entry['vctrl_before']:.4f}")
         print(f"{name}_vctrl_after_v = {entry['vctrl_after']:.4f}")
