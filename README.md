@@ -2,48 +2,33 @@
 
 Cuylo is an 800 MHz spread-spectrum fractional-N clock generator for the SKY130 process (sky130A, 1.8 V +-5 %, -40 to 125 C). It multiplies a 50 MHz reference to 600 to 900 MHz with a type-II charge-pump loop of about 1 MHz bandwidth, and carries a frequency-count lock detector that software can trust while spread is on. Every analog block is a hand-written SPICE subcircuit on the kit's own devices, the logic is SystemVerilog, and the model and benches are Python.
 
+The loop calibrates itself. After a start write the logic searches the oscillator's 16 bands, trims the pump current against the measured oscillator gain, closes the loop from the force tap nearest the predicted tuning voltage, and then keeps vctrl near the middle of its window with a 7-bit fine-tune DAC while temperature and supply move. Lock needs both the reference and feedback counts to agree and the window detector to see no long detector pulse, over every window of the lock timer.
+
 ```
            +-----+ up/dn +------------+      +---------------+ vctrl +---------------------+    +--------+
 ref_clk -->| PFD |------>| charge pump|----->| loop filter   |------>| ring VCO + band bank|--->| buffer |--> clk_out
-           +-----+       | 3-bit trim |      | R1 C1 C2 R3 C3|       +---------------------+    +--------+
-            ^  |         +------------+      | force switches|            ^ band[3:0]              |
-            |  +--> window detector -late-+  +---------------+            |                        v
-            |                             |          ^ force, hold,       |                   +---------+
-            +-------------- fb ---------- | -------- | ------------------ | ----------------- | divider |<-- n[4:0]
-                                          v          |                    |                   | 8 to 31 |
+           +-----+       | 3-bit trim |      | R1 C1 C2 R3 C3|       | + fine-tune DAC     |    +--------+
+            ^  |         +------------+      | force switches|       +---------------------+         |
+            |  +--> window detector -late-+  +---------------+--> vmon     ^ band[3:0], fine[6:0]   v
+            |                             |          ^ force, hold,  | vlow,  |                   +---------+
+            +-------------- fb ---------- | -------- | ------------- | vhigh  | ----------------- | divider |<-- n[4:0]
+                                          v          |               v        |                   | 8 to 31 |
                               +-----------------------------------------------+               +---------+
                               | logic: registers, sequencer, band search, gain |                    ^
-                              | trim, MASH 1-1-1, spread, lock detector        |--------------------+
+                              | trim, drift tracking, MASH 1-1-1, spread,      |--------------------+
+                              | lock detector, reference watchdog              |
                               +-----------------------------------------------+
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the phase-domain model is not built yet. "Run" names the bench as `signoff sim signoff/cuylo.toml BENCH --corner X` runs it, each at tt, ss and ff. The loop figures come from the loop bench in its two-run form (see below): the settling run has the oscillator, buffer and divider as behavioural models fitted at the corner, the transistor run has every block on transistors.
+Each figure below names its source: the schematic with estimated wire loads, or the model on block measurements of that schematic. Nothing is drawn or extracted yet. Unless a row says otherwise, the figures come from the sign-off run of the continuous integration, `signoff run signoff/cuylo.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
 
-| row of the specification | limit | tt | ss | ff | run | status |
-|---|---|---|---|---|---|---|
-| lock_typical, lock (locked) | 1 | 1 | 1 | none | loop, both runs | met at tt and ss on the schematic; pending at ff, where the transistor run finds no operating point (doc/notes/loop-ff-operating-point.md) |
-| static_phase (spe_ps) | 150 ps | 23.0 | 22.6 | none | loop, settling run | met at tt and ss on the schematic; pending at ff with lock |
-| power (power_mw, analog) | 16 mW | 3.96 | | | loop, transistor run at 800 MHz | met on the schematic; the logic's share is pending |
-| static_phase_codes (pump spe_max_ps) | 150 ps | 39.2 | 58.3 | 33.9 | pump | met on the schematic |
-| static_phase_mismatch, 10 samples at tt | 150 ps | 30.1 to 63.4 | | | pump | met on the schematic |
-| range_low (vco fmin_mhz) | 600 MHz at most | 393 | 299 | 544 | vco | met on the schematic; the row asks for the extracted oscillator |
-| range_high (vco fmax_mhz) | 900 MHz at least | 1480 | 1210 | 1850 | vco | met on the schematic; the row asks for the extracted oscillator |
-| band_overlap (vco overlap_min_pct) | 5 % at least | 12.2 | 9.6 | 11.3 | vco | met on the schematic; the row asks for the extracted oscillator |
-| bandwidth, phase margin, cold start, relock, false unlock, unlock flag, jitter, reference spur, model agreement | | | | | model | pending: the phase-domain model is not built |
-| logic bench, reset test, flow slack, routing, logic power | | | | | logic, flow | pending: only the MASH 1-1-1 is written |
+RESULTS_TABLE
 
-The loop bench also prints a linear estimate of the loop from the drawn filter's AC transimpedance, the measured pump current and the fitted oscillator gain at N = 16 and 800 MHz after the gain trim's choice of pump code. It is not the model row, which must cover 600, 800 and 900 MHz.
+The loop bench uses the specification's two-run form, because the whole loop on transistors takes about 74 minutes a corner for 5 us. The settling run keeps the detector, pump, filter, bias, window detector and drift monitor on transistors, with the oscillator, buffer and divider as behavioural models fitted to tuning runs of the transistor oscillator at the same corner. It steps the reference by 2 ns and runs in chunks until the edge offset moves by less than 10 ps over the last microsecond. The transistor run has every block on transistors. It starts with the divider discharged (its power-up state) and realigned, with the reference shifted so that the loop starts in lock, then steps the reference by 1 ns and runs ten reference cycles. It checks that every feedback period holds exactly 16 oscillator cycles and that the correction has the right sign. locked is 1 only when both runs pass. model_error_pct compares the linear phase-domain model with both runs, each trajectory with its own settled level removed, as the RMS of the difference over the RMS of the transistor trajectory (doc/notes/loop-model-agreement.md).
 
-| linear estimate (loop bench) | tt | ss | ff |
-|---|---|---|---|
-| pump code, Icp | 2, 9.63 uA | 2, 7.74 uA | 2, 11.97 uA |
-| Kvco at 800 MHz | 247 MHz/V | 236 MHz/V | 237 MHz/V |
-| closed-loop bandwidth | 0.936 MHz | 0.862 MHz | 0.936 MHz |
-| phase margin | 66.0 deg | 65.4 deg | 65.6 deg |
-
-The whole transistor loop takes about 74 minutes a corner for 5 us on one thread (a 200 ns slice at tt took 177 s), over the 30 minutes the specification allows for one run, so the loop bench uses the specification's two-run form. The settling run steps the reference by 2 ns and runs 5 us; lock means every reference-to-feedback offset in the last microsecond lies within 300 ps and fb is within 0.1 % of 50 MHz. The transistor run realigns the divider, runs ten reference cycles with a 1 ns step that makes fb lead, and checks that every feedback period holds exactly 16 oscillator cycles and that vctrl falls and the feedback period lengthens. locked is 1 only when both runs pass.
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench takes the oscillator's impulse sensitivity function from 24 charge kicks in one transient and its noise currents from .noise at 24 frozen points of the cycle, and adds the pump, filter, detector, divider and buffer through the loop's transfer of each (doc/notes/noise-estimate.md).
 
 ## Quick start
 
@@ -55,7 +40,26 @@ and set up and pass the tests:
 
     make setup test
 
-`make loop` finds the band that reaches 800 MHz at the corner, presets vctrl at the tuning voltage for 800 MHz, steps the reference phase by 2 ns and runs the loop in integer mode at N = 16 in the two-run form described above, then prints lock, static phase error and power. It takes about ten minutes a corner on one core.
+`make loop` finds the band that reaches 800 MHz at the corner, presets vctrl at the tuning voltage for 800 MHz and runs the loop bench in integer mode at N = 16, then prints lock, static phase error, power and the model agreement. It takes about 20 minutes a corner on one core. `make model CORNER=ss` measures every block at the corner and runs the phase-domain model on the measurements (about 20 minutes). `make drift CORNER=ss` runs the drift bench and `make logic` the logic bench.
+
+## Registers
+
+The logic is programmed through an APB port clocked by ref_clk. Every access completes in one cycle with pready high. Addresses are word addresses on paddr[5:0] and every register is 16 bits wide. Addresses 0x08 to 0x3F read 0.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | RW | 0x0008 | [0] start (write 1, reads 0), [1] spread_en, [2] lol_clr (write 1, reads 0), [3] track_en, [4] clears write_refused (write 1, reads 0) |
+| 0x01 | DIV_INT | RW, applied at start | 16 | [4:0] integer part of N, 12 to 18 |
+| 0x02 | DIV_FRAC | RW, applied at start | 0 | [15:0] fraction of N in units of 2^-16 |
+| 0x03 | SPREAD | RW, applied at start | 0 | [8:0] down-spread depth as a share of the divide word in units of 2^-16, 0 to 327 (0.5 %) |
+| 0x04 | LOCK_CFG | RW, applied at start | 0x2420 | [7:0] window length in fb cycles, 8 to 255; [11:8] lock timer in windows, 1 to 15; [15:12] unlock timer in windows, 1 to 15 |
+| 0x05 | WD_BOUND | RW | 1 | [1:0] window bound code (0 to 3 for 2.5, 5, 7.5 and 10 ns) |
+| 0x06 | STATUS | RO | 0 | [0] lock, [1] lol, [2] busy, [3] band_fail, [4] gain_fail, [5] track_limit, [6] write_refused |
+| 0x07 | CODES | RO | 0x2008 | [3:0] band, [6:4] cp_code, [13:7] fine |
+
+Write DIV_INT, DIV_FRAC, SPREAD and LOCK_CFG, then write CTRL with start set. Start applies all four together, so you can write them in any order without disturbing a running loop. Start drops lock before any code changes and does not set lol. The sequencer then enables the bias and oscillator, waits for the bias, runs the band search and the gain trim, closes the loop and waits for lock. Spread and drift tracking start once lock is asserted. To retune, write the new divide word and set start again. A write to an unused or read-only address, or with a value out of range, is refused: it sets STATUS.write_refused and changes nothing else. While the reference is missing the bus does not run, and you see the loss of lock on the lol pin. doc/registers.md gives every status bit and refusal rule.
+
+The pump current follows VDD while the oscillator's gain does not, so the loop gain holds the bandwidth limits for a supply within 5 % of the supply at the last calibration. Set start again after a larger supply move, or after a temperature change of more than about 100 C, because the bandwidth is only verified at the trim point.
 
 ## Tools
 
@@ -68,34 +72,39 @@ It also needs `signoff`, the sign-off command installed on the project's machine
 | folder | contents |
 |---|---|
 | circuits | one SPICE subcircuit a block, and the analog top cuylo_analog.spice |
-| benches | ngspice decks and Python command benches, one or two a block, and the loop bench |
+| benches | ngspice decks and Python command benches: one or two a block, the loop, model, drift, noise and logic benches |
 | benches/stand_ins | behavioural stand-ins used to close the loop before the transistor blocks existed; never in a sign-off run |
-| rtl | the logic in SystemVerilog |
-| model | the phase-domain model of the loop |
-| signoff | the sign-off configuration, the locked limits and the open items |
-| tests | unit tests of the measurement code, the modulator's cocotb bench, test inputs in tests/cases |
-| doc | the design review table and the notes on design failures met on the way |
+| rtl | the logic in SystemVerilog, listed in compile order in rtl/files.f |
+| model | the phase-domain model: linear part, event-driven loop, trim, spur, noise, step response and agreement; model/params/tt.json is generated by the model bench |
+| signoff | the sign-off configuration with one part file a bench group, the locked limits and the open items |
+| tests | unit tests of the measurement code, the modulator's and the logic's cocotb benches, the reset test, test inputs in tests/cases |
+| doc | the design review table, the register table, notes on the design and its failures, and plots with their scripts |
 
 ## Blocks
 
-| block | file | contents | figures at tt, ss, ff (schematic) |
-|---|---|---|---|
-| bias | circuits/bias.spice | beta-multiplier with start-up, V/R pump and window references from an OTA and res_high_po | constant-gm 10.0, 10.6, 9.8 uA; V/R 10.0, 8.0, 12.4 uA; settles in 0.94, 1.22, 0.68 us |
-| pfd | circuits/pfd.spice | tri-state detector of two dynamic edge catchers and a delayed reset | reset delay 320, 395, 258 ps |
-| cp | circuits/cp.spice | cascoded current-steering pump, 3-bit trim of 6.5 uA x 4^(k/7), dump node held by a unity-gain buffer, hold | code 0 6.6, 5.4, 8.1 uA; code 7 26.5, 21.5, 32.4 uA; up/down mismatch 1.0, 0.6, 1.0 % |
-| lpf | circuits/lpf.spice | R1 27 kOhm, C1 53 pF, C2 1.5 pF, R3 20 kOhm, C3 0.26 pF, force switches on vctrl and C1 to a three-tap ladder | zero 111, 84, 148 kHz; force settles in 0.97, 1.25, 0.67 us |
-| vco | circuits/vco.spice | three pseudo-differential stages, lightly starved, 4-bit MIM band bank on all six nodes | 16 bands from 393 to 1480 MHz at tt; fastest band 1210 MHz at ss, 1.2 V; narrowest band 19.0, 18.4, 18.0 %; ring 2.05 mW at 800 MHz, tt |
-| vcobuf | circuits/vcobuf.spice | AC-coupled differential-to-single-ended stage and inverter chain into 200 fF | duty 49.9 to 50.5 % from 600 to 1000 MHz; 0.96 mW at tt |
-| div23 | circuits/div23.spice | TSPC 2/3 cell with mod in and out | counts at 3 GHz at ss in a scratch run |
-| divider | circuits/divider.spice | four 2/3 cells with extension, 8 to 31, ratio captured on the falling fb edge and loaded after cell 0 reads it, realign | no wrong period at 1900, 1600, 2300 MHz; 0.33, 0.31, 0.36 mW at 800 MHz; realign within 1.5 ps |
-| window | circuits/window.spice | late set when exactly one of up and dn is high past the bound, V/R current into a ramp capacitor against 0.6 VDD, held until late_clr | default bound 4.98, 6.21, 3.99 ns; no missed or false case at 1.1 and 0.9 times each bound |
+| block | file | contents |
+|---|---|---|
+| bias | circuits/bias.spice | beta-multiplier with start-up, V/R pump and window references from an OTA and res_high_po |
+| pfd | circuits/pfd.spice | tri-state detector of two dynamic edge catchers and a delayed reset |
+| cp | circuits/cp.spice | cascoded current-steering pump, 3-bit trim of 6.5 uA x 4^(k/7), dump node held by a unity-gain buffer, hold |
+| lpf | circuits/lpf.spice | R1 27 kOhm, C1 53 pF, C2 1.5 pF, R3 20 kOhm, C3 0.26 pF, force switches on vctrl and C1 to a three-tap ladder |
+| vco | circuits/vco.spice | three pseudo-differential stages fed through a cascoded header, a fixed share from a vgs/R reference through a 7-bit fine-tune DAC and a 2.4 kHz filter, a tuning share from an lvt converter, 4-bit MIM band bank on all six nodes |
+| vcobuf | circuits/vcobuf.spice | AC-coupled differential-to-single-ended stage and inverter chain into 200 fF |
+| div23 | circuits/div23.spice | TSPC 2/3 cell with mod in and out |
+| divider | circuits/divider.spice | four 2/3 cells with extension, 8 to 31, ratio captured on the falling fb edge, realign |
+| window | circuits/window.spice | late set when exactly one of up and dn is high past the bound, V/R current into a ramp capacitor against 0.6 VDD, held until late_clr |
+| vmon | circuits/vmon.spice | two comparators on vctrl against 0.65 and 1.05 V (fractions of VDD) with VDD/180 of hysteresis, own 0.5 uA bias |
 
-The block figures come from each block's own bench through signoff sim at each corner, as listed in doc/notes. The analog top, circuits/cuylo_analog.spice, joins the blocks and adds estimated wire loads between them.
+Each block's own rows are in its part file under signoff/parts, and its design and figures are in doc/notes (for example vco-design.md, vco-drift.md, vmon-design.md, crossings.md). The analog top, circuits/cuylo_analog.spice, joins the blocks and adds estimated wire loads between them.
 
-## Fractional modulator
+## Logic
 
-The divide ratio is dithered by a 16-bit MASH 1-1-1 in rtl/mash111.sv. It runs on the reference clock and adds an offset of -3 to +4 to the integer ratio. The output is registered and lags the fraction input by three reference edges. When en is low, the offset is held at zero and every accumulator is cleared, so raising en starts the same sequence as a reset. The mean offset equals frac / 2^16 exactly over 2^17 cycles. Over the first 2^16 cycles after reset an odd fraction reads one count high, and the bench keeps that case as an expected failure (doc/notes/mash-mean-window.md). To run the testbench, use `python3 -m pytest tests/mash -q` from the project root. It builds into build/mash, takes about four minutes on one core, and checks the range, the exact mean, a 60 dB/decade spectral slope and a sample-by-sample match against a Python reference. It also confirms that it fails on the deliberate bugs in tests/cases/mash_*.patch.
+The logic (rtl/cuylo_logic.sv) runs in two clock domains. The reference domain holds the register block, the sequencer with both calibrations and the drift tracking, the spread generator and the MASH 1-1-1. The feedback domain holds the lock detector and the reference watchdog, so lock, lol and hold keep working when the reference stops. doc/notes/logic-design.md gives the sequence, the crossings and the timing.
+
+The logic bench (tests/logic, run by `make logic` or `python3 -m pytest tests/logic`) closes the logic's loops around the event-driven loop model (model/events.py) in Icarus through cocotb, with the parameters that the model bench measured at tt (model/params/tt.json). Its cases and results are in doc/notes/logic-bench-guide.md. The reset test (tests/reset) checks in Icarus that every output is known after reset.
+
+The spread generator subtracts a triangular offset at 32 kHz from the whole divide word before it is split into n and the MASH input. The MASH's output is registered and lags the fraction input by three reference edges. The mean offset equals frac / 2^16 exactly over 2^17 cycles. Over the first 2^16 cycles after reset an odd fraction reads one count high, and the modulator's bench keeps that case as an expected failure (doc/notes/mash-mean-window.md).
 
 ## Tests
 
-`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement code (edge timing, lock decision, loop bandwidth and margin, and each bench's post-processing) and the modulator's bench. `.ci/run` installs the packages, runs `make test`, runs `signoff run signoff/cuylo.toml` whole and prints signoff/pending.
+`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches and the reset test. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. `.ci/run` installs the packages, runs `make test`, runs `signoff run signoff/cuylo.toml` whole and prints signoff/pending.

@@ -2,18 +2,7 @@
 
 The logic is programmed through an APB port clocked by ref_clk. Every access completes in one cycle with pready high, and no access raises an error on the bus. Addresses are word addresses on paddr[5:0] and every register is 16 bits wide.
 
-| addr | name | access | reset | fields |
-|---|---|---|---|---|
-| 0x00 | CTRL | RW | 0x0008 | [0] start (write 1, reads 0), [1] spread_en, [2] lol_clr (write 1, reads 0), [3] track_en, [4] clears write_refused (write 1, reads 0) |
-| 0x01 | DIV_INT | RW, applied at start | 16 | [4:0] integer part of N, 12 to 18 |
-| 0x02 | DIV_FRAC | RW, applied at start | 0 | [15:0] fraction of N in units of 2^-16 |
-| 0x03 | SPREAD | RW, applied at start | 0 | [8:0] down-spread depth as a share of the divide word in units of 2^-16, 0 to 327 (0.5 %) |
-| 0x04 | LOCK_CFG | RW, applied at start | 0x2420 | [7:0] window length in fb cycles, 8 to 255; [11:8] lock timer in windows, 1 to 15; [15:12] unlock timer in windows, 1 to 15 |
-| 0x05 | WD_BOUND | RW | 1 | [1:0] window bound code (0 to 3 for 2.5, 5, 7.5 and 10 ns) |
-| 0x06 | STATUS | RO | 0 | [0] lock, [1] lol, [2] busy, [3] band_fail, [4] gain_fail, [5] track_limit, [6] write_refused |
-| 0x07 | CODES | RO | 0x2008 | [3:0] band, [6:4] cp_code, [13:7] fine |
-
-Addresses 0x08 to 0x3F read 0.
+The register table is in the README. Addresses 0x08 to 0x3F read 0.
 
 ## Programming sequence
 
