@@ -9,7 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import model as model_bench  # noqa: E402
 from benches import spice  # noqa: E402
+from model import linear, trim  # noqa: E402
 
 REF_HZ = 50e6
 TARGET_HZ = 800e6
@@ -21,10 +23,15 @@ FINE_CODES = (0, 64, 127)
 NOMINAL_VDD = 1.8
 THRESHOLDS = (0.65, 1.05)
 MIDDLE_TAP = 0.85
+# force ladder taps at 1.8 V; the ladder's identical units make each an exact share of VDD
+TAPS = (11 / 36 * 1.8, 17 / 36 * 1.8, 23 / 36 * 1.8)
+LOOP_N = 16
+PUMP_CODES = 8
+FILTER_MISFIT = 0.03
 WINDOW = (0.60, 1.10)
 CAL_TUNES = (0.5, 0.75, 1.0, 1.25)
 MOVED_TUNES = (0.4, 0.7, 1.0, 1.3)
-CHECK_OFFSETS = (-0.03, 0.03)
+CHECK_OFFSETS = (-0.05, 0.05)
 MAX_STEPS = 400
 
 # calibration point and moved point, each (temperature in C, supply in V)
@@ -290,6 +297,128 @@ def measure(settings, name, points, first_guess=TARGET_HZ):
     return parse_measured(log, len(points))
 
 
+# Loop gain at the calibration and moved points (design review R21)
+
+LOOP_LEVELS = {"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
+               "fa0": 0, "fa1": 0, "fh0": 0, "fh1": 0, "cp0": 0, "cp1": 0, "cp2": 0,
+               "b0": 0, "b1": 0, "b2": 0, "b3": 1,
+               **{f"fine{k}": (FINE_MIDDLE >> k) & 1 for k in range(7)}}
+
+
+def loop_deck(settings, points):
+    """Pump current of every code and the filter's impedances, oscillator attached, at each (temp, vdd).
+
+    The pump drives a held node at the window middle; the filter is driven by an AC current at
+    vctrl, biased at the window middle through 1 GOhm, as in the model bench.
+    """
+    vdd0 = settings["vdd"]
+    control = []
+    for index, (temp, vdd) in enumerate(points):
+        middle = MIDDLE_TAP * vdd / NOMINAL_VDD
+        control.append(f"option temp={temp}\nalter vsup dc = {vdd}")
+        control += [f"alter v_{net} dc = {vdd * level:.4g}" for net, level in LOOP_LEVELS.items()]
+        control.append(f"alter vheld dc = {middle:.4g}\nalter vbias dc = {middle:.4g}")
+        for code in range(PUMP_CODES):
+            control.append(model_bench.alter_bits("cp", code, 3, vdd))
+            control.append(model_bench.pump_sides(vdd, f"{index} {code}"))
+        control.append(f"alter v_dn dc = 0\nalter v_dnb dc = {vdd}")
+        control.append(f"ac dec 40 10k 100meg\nwrdata drift_filter{index}.txt v(vctrl) v(vtune)\ndestroy all")
+    return model_bench.head("drift bench: pump and filter at each point", settings) + f"""
+{model_bench.sources(LOOP_LEVELS, vdd0)}
+{model_bench.bias_block({"ib_cp", "icp_ref", "ib_vco"})}
+xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp
+vheld vheld 0 {MIDDLE_TAP}
+xlpf_held vheld vtune_held fh0 fh1 vdd 0 lpf
+vbias vbias 0 {MIDDLE_TAP}
+rbias vbias vctrl 1e9
+iac 0 vctrl dc 0 ac 1
+xlpf vctrl vtune fa0 fa1 vdd 0 lpf
+{model_bench.vco_instance("xvco", "vtune", True)}
+xoutp_load outp vdd 0 model_gate_load
+xoutn_load outn vdd 0 model_gate_load
+.control
+set num_threads=1
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def parse_pump(text, count):
+    """{(point, code): mean of source and sink current} from 'pump POINT CODE SOURCE SINK' lines."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "pump":
+            continue
+        if len(words) != 5:
+            raise DriftError(f"line {number}: unparsed: {line.strip()}")
+        try:
+            point, code = int(words[1]), int(words[2])
+            source, sink = float(words[3]), float(words[4])
+        except ValueError as error:
+            raise DriftError(f"line {number}: unparsed: {line.strip()}") from error
+        if not (math.isfinite(source) and math.isfinite(sink)) or source <= 0 or sink <= 0:
+            raise DriftError(f"line {number}: a pump side is not a positive current: {line.strip()}")
+        found[(point, code)] = 0.5 * (source + sink)
+    missing = [(point, code) for point in range(count) for code in range(PUMP_CODES) if (point, code) not in found]
+    if missing:
+        raise DriftError(f"pump points {missing} have no current")
+    return found
+
+
+def measure_loop(settings, points):
+    """Pump current per code and the fitted filter at each (temp, vdd) point."""
+    print(f"drift_loop: pump and filter at {len(points)} points", flush=True)
+    log = spice.run(settings["dir"], "drift_loop", loop_deck(settings, points))
+    pump = parse_pump(log, len(points))
+    currents, networks = {}, {}
+    for index, point in enumerate(points):
+        currents[point] = [pump[(index, code)] for code in range(PUMP_CODES)]
+        try:
+            f, z_vctrl, z_vtune = model_bench.read_ac(pathlib.Path(settings["dir"]) / f"drift_filter{index}.txt")
+            # 3 % of impedance moves the bandwidth by about as much; the model bench holds 1 %
+            networks[point], misfit = linear.fit_filter(f, z_vctrl, z_vtune, misfit_limit=FILTER_MISFIT)
+        except (model_bench.ModelError, ValueError) as error:
+            raise DriftError(f"filter at {point[0]} C, {point[1]} V: {error}") from error
+        print(f"drift_loop: {point[0]} C, {point[1]} V: filter fitted within {misfit:.2%}", flush=True)
+    return currents, networks
+
+
+def slope(tunes, freqs, tune):
+    """Oscillator gain in Hz/V at a tuning voltage, from a cubic spline through the points."""
+    from scipy.interpolate import CubicSpline
+
+    if len(tunes) == 2:
+        return (freqs[1] - freqs[0]) / (tunes[1] - tunes[0])
+    return float(CubicSpline(tunes, freqs)(tune, 1))
+
+
+def trim_code(tunes, freqs, vdd):
+    """Pump code that the gain trim picks from counts at the low and high taps."""
+    scale = vdd / NOMINAL_VDD
+    code, _, _, _ = trim.trim(frequency_at(tunes, freqs, TAPS[0] * scale),
+                              frequency_at(tunes, freqs, TAPS[2] * scale), LOOP_N)
+    return code
+
+
+def loop_gain_figures(results):
+    """Lowest and highest bandwidth and lowest margin at the moved points, temperature cases apart."""
+    needed = ("bw_moved_hz", "pm_moved_deg")
+    if not results or any(key not in entry for entry in results.values() for key in needed):
+        raise DriftError("a case has no loop figures at its moved point")
+    temperature = [entry for name, entry in results.items() if name in ("cold_to_hot", "hot_to_cold")]
+    if not temperature:
+        raise DriftError("no temperature case to judge the loop gain")
+    return {
+        "bw_moved_min_mhz": min(entry["bw_moved_hz"] for entry in results.values()) / 1e6,
+        "bw_moved_max_mhz": max(entry["bw_moved_hz"] for entry in results.values()) / 1e6,
+        "pm_moved_min_deg": min(entry["pm_moved_deg"] for entry in results.values()),
+        "bw_temp_moved_min_mhz": min(entry["bw_moved_hz"] for entry in temperature) / 1e6,
+        "bw_temp_moved_max_mhz": max(entry["bw_moved_hz"] for entry in temperature) / 1e6,
+    }
+
+
 def drift_pct(frequency_cal, frequency_moved):
     return (frequency_moved - frequency_cal) / frequency_cal * 100
 
@@ -338,9 +467,10 @@ def run_cases(settings):
     curve_points = [(temp, vdd, bands[(temp, vdd)], FINE_MIDDLE, tune, guess_at(tune, index))
                     for temp, vdd in calibration_points for index, tune in enumerate(CAL_TUNES)]
     curve_freqs = measure(settings, "drift_calibrate", curve_points)
-    vctrl_cal = {}
+    vctrl_cal, curves = {}, {}
     for position, point in enumerate(calibration_points):
         freqs = curve_freqs[position * len(CAL_TUNES):(position + 1) * len(CAL_TUNES)]
+        curves[point] = freqs
         vctrl_cal[point] = tune_for(CAL_TUNES, freqs, TARGET_HZ)
 
     # fine surface at each moved point, in the band kept from calibration
@@ -388,8 +518,30 @@ def run_cases(settings):
             freqs = check_freqs[position * len(CHECK_OFFSETS):(position + 1) * len(CHECK_OFFSETS)]
             tunes = [results[name]["predicted"] + offset for offset in CHECK_OFFSETS]
             results[name]["vctrl_after"] = tune_for(tunes, freqs, TARGET_HZ)
+            results[name]["kvco_moved"] = slope(tunes, freqs, results[name]["vctrl_after"])
+    for position, name in enumerate(names):
+        entry = results[name]
+        entry.setdefault("vctrl_after", entry["predicted"])
+        if "kvco_moved" not in entry:
+            block = surface_freqs[position * per_case:(position + 1) * per_case]
+            surface = {code: block[index * len(MOVED_TUNES):(index + 1) * len(MOVED_TUNES)]
+                       for index, code in enumerate(FINE_CODES)}
+            entry["kvco_moved"] = slope(MOVED_TUNES, curve_at_code(surface, entry["fine"]), entry["predicted"])
+
+    # loop gain: the code trimmed at calibration, pump and filter measured at both points
+    loop_points = sorted({point for case in CASES.values() for point in case})
+    currents, networks = measure_loop(settings, loop_points)
     for name in names:
-        results[name].setdefault("vctrl_after", results[name]["predicted"])
+        cal, moved = CASES[name]
+        entry = results[name]
+        code = trim_code(CAL_TUNES, curves[cal], cal[1])
+        kvco_cal = slope(CAL_TUNES, curves[cal], vctrl_cal[cal])
+        at_cal = linear.loop_figures(currents[cal][code], kvco_cal, LOOP_N, networks[cal])
+        at_moved = linear.loop_figures(currents[moved][code], entry["kvco_moved"], LOOP_N, networks[moved])
+        entry.update({"code": code, "kvco_cal": kvco_cal, "icp_cal": currents[cal][code],
+                      "icp_moved": currents[moved][code], "bw_cal_hz": at_cal["bw_hz"],
+                      "pm_cal_deg": at_cal["pm_deg"], "bw_moved_hz": at_moved["bw_hz"],
+                      "pm_moved_deg": at_moved["pm_deg"]})
     return results
 
 
@@ -434,7 +586,14 @@ def main():
         print(f"{name}_vctrl_before_v = {entry['vctrl_before']:.4f}")
         print(f"{name}_vctrl_after_v = {entry['vctrl_after']:.4f}")
         print(f"{name}_fine = {entry['fine']}")
-    for name, value in figures(results).items():
+        print(f"{name}: pump code {entry['code']}, Icp {entry['icp_cal'] * 1e6:.2f} to "
+              f"{entry['icp_moved'] * 1e6:.2f} uA, Kvco {entry['kvco_cal'] / 1e6:.0f} to "
+              f"{entry['kvco_moved'] / 1e6:.0f} MHz/V, bandwidth {entry['bw_cal_hz'] / 1e6:.3f} to "
+              f"{entry['bw_moved_hz'] / 1e6:.3f} MHz, margin {entry['pm_cal_deg']:.1f} to "
+              f"{entry['pm_moved_deg']:.1f} deg (linear model at N = {LOOP_N})", flush=True)
+        print(f"{name}_bw_moved_mhz = {entry['bw_moved_hz'] / 1e6:.4f}")
+        print(f"{name}_pm_moved_deg = {entry['pm_moved_deg']:.2f}")
+    for name, value in {**figures(results), **loop_gain_figures(results)}.items():
         print(f"{name} = {value:.6g}")
 
 

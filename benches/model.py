@@ -243,6 +243,25 @@ def parse_tuning(log_text, has_fine):
 
 # Pump, filter, taps and drift monitor
 
+def pump_sides(vdd, label):
+    """Control lines that print 'pump LABEL SOURCE SINK': the current into vheld with up on, then out with dn on."""
+    return f"""alter v_up dc = {vdd}
+alter v_upb dc = 0
+alter v_dn dc = 0
+alter v_dnb dc = {vdd}
+op
+let source_a = i(vheld)
+set source_text = "$&source_a"
+alter v_up dc = 0
+alter v_upb dc = {vdd}
+alter v_dn dc = {vdd}
+alter v_dnb dc = 0
+op
+let sink_a = -i(vheld)
+echo "pump {label} $source_text $&sink_a"
+destroy all"""
+
+
 def static_deck(settings, has_fine):
     vdd = settings["vdd"]
     levels = {"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
@@ -257,22 +276,7 @@ def static_deck(settings, has_fine):
     for code in range(CODES):
         control.append(alter_bits("cp", code, 3, vdd))
         for level in PUMP_POINTS:
-            control.append(f"""alter vheld dc = {level}
-alter v_up dc = {vdd}
-alter v_upb dc = 0
-alter v_dn dc = 0
-alter v_dnb dc = {vdd}
-op
-let source_a = i(vheld)
-set source_text = "$&source_a"
-alter v_up dc = 0
-alter v_upb dc = {vdd}
-alter v_dn dc = {vdd}
-alter v_dnb dc = 0
-op
-let sink_a = -i(vheld)
-echo "pump {code} {level} $source_text $&sink_a"
-destroy all""")
+            control.append(f"alter vheld dc = {level}\n" + pump_sides(vdd, f"{code} {level}"))
     control.append(f"alter v_dn dc = 0\nalter v_dnb dc = {vdd}\nalter v_hold dc = {vdd}")
 
     # Leakage into vctrl with hold, pump and filter switches off

@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Icp follows VDD and Kvco does not: trimmed at 1.71 V and run at 1.89 V, the bandwidth is about 1.39 MHz; trimmed at 1.89 V and run at 1.71 V, about 0.72 MHz.
      - serious, partly accepted
      - The rows hold for a supply within 5 % of the trim supply. A supply-independent pump needs a bandgap that the plan does not have, so software sets start again after a larger supply move or a large temperature change.
-     - Not covered yet. The drift bench does not print the bandwidth and phase margin at the moved point; it is listed with the drift bench's open items in signoff/pending.
+     - The drift bench measures the pump current of every code and the filter's impedances at each calibration and moved point, keeps the code that the gain trim picks at the calibration point, and prints the bandwidth and phase margin of the linear model at N = 16 at both points for all six cases. Rows drift_bw_temperature_low and drift_bw_temperature_high judge the two temperature cases against the bandwidth limits, and drift_pm_moved judges the margin in all six; the four cases with a 10 % supply move are printed and not judged, as the fix accepts: DRIFT_LOOP_FIGS (model on schematic measurements, sign-off run). ``tests/test_drift.py`` holds the known answers of the pump reader, the slope, the trimmed code and the summary.
    * - R22
      - A transistor phase error settling at 100 ps against a model settling at 0 scores about 30 % on the raw difference.
      - serious

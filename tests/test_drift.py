@@ -149,3 +149,68 @@ def test_figures_need_a_supply_case():
     entry = {"drift": 1.0, "vctrl_before": 0.8, "vctrl_after": 0.8, "fine": 64}
     with pytest.raises(drift.DriftError):
         drift.figures({"cold_to_hot": entry})
+
+
+def test_parse_pump():
+    print("checking the pump reader on good, short, garbled and wrong-signed logs")
+    good = "".join(f"pump {point} {code} {1e-5 * (code + 1)} {1.2e-5 * (code + 1)}\n"
+                   for point in range(2) for code in range(8))
+    currents = drift.parse_pump(good, 2)
+    assert currents[(1, 3)] == pytest.approx(4.4e-5)
+    assert currents[(0, 0)] == pytest.approx(1.1e-5)
+    lines = good.splitlines(keepends=True)
+    bad = [good.replace("pump 1 7", "pump 1 9"), good.replace("pump 0 3 4e-05", "pump 0 3 x"),
+           good.replace("pump 0 3 4e-05", "pump 0 3 -4e-05"), good + "pump 0 1\n",
+           good.replace("pump 1 3 4e-05", "pump 1 3 nan"), "".join(lines[:-1]), ""]
+    for text in bad:
+        with pytest.raises(drift.DriftError):
+            drift.parse_pump(text, 2)
+
+
+def test_slope_known_answer():
+    print("checking the oscillator gain on a straight and a bent curve")
+    tunes = (0.5, 0.75, 1.0, 1.25)
+    assert drift.slope(tunes, [600e6 + 400e6 * t for t in tunes], 0.8) == pytest.approx(400e6)
+    assert drift.slope((0.75, 0.85), [700e6, 730e6], 0.8) == pytest.approx(300e6)
+    # f = 600 MHz + 400 MHz/V^2 t^2: 2 x 400 x 0.9 = 720 MHz/V at 0.9 V
+    assert drift.slope(tunes, [600e6 + 400e6 * t * t for t in tunes], 0.9) == pytest.approx(720e6, rel=1e-3)
+
+
+def test_trim_code_follows_the_gain():
+    print("checking the trimmed code against the trim's own rule at three gains")
+    tunes = (0.5, 0.75, 1.0, 1.25)
+
+    def code(kvco_mhz):
+        return drift.trim_code(tunes, [800e6 + kvco_mhz * 1e6 * (t - 0.85) for t in tunes], 1.8)
+
+    # 7 log4(Icp0-normalised product N / Kvco): 1.93 at 250 MHz/V, so code 2; twice the gain is 3.5 codes less
+    assert code(250) == 2
+    assert code(150) == 5
+    assert code(300) == 1
+    assert code(600) == 0
+
+
+def test_loop_gain_figures_in_both_orders():
+    print("checking the moved-point loop figures with the worst case first and last")
+    cases = {
+        "cold_to_hot": {"bw_moved_hz": 0.9e6, "pm_moved_deg": 62.0},
+        "hot_to_cold": {"bw_moved_hz": 1.1e6, "pm_moved_deg": 60.0},
+        "low_to_high": {"bw_moved_hz": 1.4e6, "pm_moved_deg": 58.0},
+        "high_to_low": {"bw_moved_hz": 0.7e6, "pm_moved_deg": 64.0},
+    }
+    for order in (list(cases), list(reversed(cases))):
+        values = drift.loop_gain_figures({name: cases[name] for name in order})
+        assert values["bw_moved_min_mhz"] == pytest.approx(0.7)
+        assert values["bw_moved_max_mhz"] == pytest.approx(1.4)
+        assert values["pm_moved_min_deg"] == pytest.approx(58.0)
+        assert values["bw_temp_moved_min_mhz"] == pytest.approx(0.9)
+        assert values["bw_temp_moved_max_mhz"] == pytest.approx(1.1)
+
+
+def test_loop_gain_figures_need_every_case_and_a_temperature_case():
+    with pytest.raises(drift.DriftError):
+        drift.loop_gain_figures({"cold_to_hot": {"bw_moved_hz": 1e6}})
+    with pytest.raises(drift.DriftError):
+        drift.loop_gain_figures({"low_to_high": {"bw_moved_hz": 1e6, "pm_moved_deg": 60.0}})
+    with pytest.raises(drift.DriftError):
+        drift.loop_gain_figures({})

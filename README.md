@@ -59,7 +59,7 @@ The logic is programmed through an APB port clocked by ref_clk. Every access com
 
 Write DIV_INT, DIV_FRAC, SPREAD and LOCK_CFG, then write CTRL with start set. Start applies all four together, so you can write them in any order without disturbing a running loop. Start drops lock before any code changes and does not set lol. The sequencer then enables the bias and oscillator, waits for the bias, runs the band search and the gain trim, closes the loop and waits for lock. Spread and drift tracking start once lock is asserted. To retune, write the new divide word and set start again. A write to an unused or read-only address, or with a value out of range, is refused: it sets STATUS.write_refused and changes nothing else. While the reference is missing the bus does not run, and you see the loss of lock on the lol pin. doc/registers.md gives every status bit and refusal rule.
 
-The pump current follows VDD while the oscillator's gain does not, so the loop gain holds the bandwidth limits for a supply within 5 % of the supply at the last calibration. Set start again after a larger supply move, or after a temperature change of more than about 100 C, because the bandwidth is only verified at the trim point.
+The pump current follows VDD while the oscillator's gain does not, so the loop gain moves when the supply moves after a calibration. The drift bench measures the loop at N = 16 after each move from its calibration point, with the pump code kept from the trim (linear model on the pump, filter and oscillator measured at both points, schematic). In design runs of the drift bench (`signoff sim signoff/cuylo.toml drift --corner X`), a move across the whole temperature range at a fixed supply kept the bandwidth between 0.78 and 1.35 MHz at tt, ss and ff: the highest, 1.346 MHz, is at ff calibrated at 125 C and run at -40 C, just inside the 1.35 MHz limit. A 10 % supply move together with the temperature move reached 1.44 MHz. The margin stayed above 59 deg in every case. Set start again after the supply moves by more than 5 % from its value at the last calibration.
 
 ## Tools
 
