@@ -27,7 +27,6 @@ MIDDLE_TAP = 0.85
 TAPS = (11 / 36 * 1.8, 17 / 36 * 1.8, 23 / 36 * 1.8)
 LOOP_N = 16
 PUMP_CODES = 8
-FILTER_MISFIT = 0.03
 WINDOW = (0.60, 1.10)
 CAL_TUNES = (0.5, 0.75, 1.0, 1.25)
 MOVED_TUNES = (0.4, 0.7, 1.0, 1.3)
@@ -376,10 +375,8 @@ def measure_loop(settings, points):
     for index, point in enumerate(points):
         currents[point] = [pump[(index, code)] for code in range(PUMP_CODES)]
         try:
-            f, z_vctrl, z_vtune = model_bench.read_ac(pathlib.Path(settings["dir"]) / f"drift_filter{index}.txt")
-            # 3 % of impedance moves the bandwidth by about as much; the model bench holds 1 %
-            networks[point], misfit = linear.fit_filter(f, z_vctrl, z_vtune, misfit_limit=FILTER_MISFIT)
-        except (model_bench.ModelError, ValueError) as error:
+            networks[point], misfit = model_bench.fitted_filter(pathlib.Path(settings["dir"]) / f"drift_filter{index}.txt")
+        except model_bench.ModelError as error:
             raise DriftError(f"filter at {point[0]} C, {point[1]} V: {error}") from error
         print(f"drift_loop: {point[0]} C, {point[1]} V: filter fitted within {misfit:.2%}", flush=True)
     return currents, networks

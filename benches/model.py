@@ -404,6 +404,23 @@ def read_ac(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
 
+def fitted_filter(path, f_max_hz=REF_HZ / 2):
+    """R1, C1, C2, R3 and C3 fitted to an AC run up to half the reference frequency.
+
+    The sampled loop works below half the reference. Above it the oscillator's tuning input
+    is no longer a plain capacitance at vtune (its gate and channel resistance show near
+    100 MHz), which the five-element network cannot follow, so those points are left out.
+    """
+    f, z_vctrl, z_vtune = read_ac(path)
+    band = f <= f_max_hz
+    if np.count_nonzero(band) < 10:
+        raise ModelError(f"{path} has fewer than ten points up to {f_max_hz / 1e6:.0f} MHz")
+    try:
+        return linear.fit_filter(f[band], z_vctrl[band], z_vtune[band])
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from error
+
+
 # Window bound, divider delay, bias settling and force
 
 def window_deck(settings):
@@ -827,7 +844,7 @@ def main():
     log = spice.run(folder, "model_static", static_deck(settings, has_fine))
     pump, leak, taps = parse_static(log)
     f, z_vctrl, z_vtune = read_ac(folder / "model_filter.txt")
-    network, misfit = linear.fit_filter(f, z_vctrl, z_vtune)
+    network, misfit = fitted_filter(folder / "model_filter.txt")
     print("  filter fit: " + ", ".join(f"{key} {value:.4g}" for key, value in network.items())
           + f" (misfit {misfit:.2%})", flush=True)
     icp = [pump_current(pump, code, WINDOW_MIDDLE_V) for code in range(CODES)]

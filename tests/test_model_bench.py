@@ -208,3 +208,31 @@ def test_bench_never_shadows_the_model_package():
     result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == ["True", "True"]
+
+
+def write_ac(path, f, z_vctrl, z_vtune):
+    rows = np.column_stack([f, z_vctrl.real, z_vctrl.imag, f, z_vtune.real, z_vtune.imag])
+    np.savetxt(path, rows)
+
+
+def test_fitted_filter_leaves_out_what_lies_above_half_the_reference(tmp_path):
+    print("checking the filter fit on a known network bent by 5 % above 25 MHz")
+    from model import linear
+    values = {"r1": 27e3, "c1": 53e-12, "c2": 1.5e-12, "r3": 20e3, "c3": 0.7e-12}
+    f = np.logspace(4, 8, 161)
+    s = 2j * np.pi * f
+    z_vctrl = linear.vctrl_impedance(s, *values.values())
+    z_vtune = linear.filter_impedance(s, *values.values()) * np.where(f > 25e6, 1.05, 1.0)
+    path = tmp_path / "filter.txt"
+    write_ac(path, f, z_vctrl, z_vtune)
+    network, misfit = model.fitted_filter(path)
+    assert misfit < 1e-3
+    for key, value in values.items():
+        assert network[key] == pytest.approx(value, rel=1e-3)
+    # taken over the whole run the bend makes the fit miss
+    with pytest.raises(model.ModelError):
+        model.fitted_filter(path, f_max_hz=1e9)
+    # too few points in the loop's band
+    write_ac(path, f[f > 20e6], z_vctrl[f > 20e6], z_vtune[f > 20e6])
+    with pytest.raises(model.ModelError):
+        model.fitted_filter(path)
