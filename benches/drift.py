@@ -345,20 +345,19 @@ set num_threads=1
 
 def parse_pump(text, count):
     """{(point, code): mean of source and sink current} from 'pump POINT CODE SOURCE SINK' lines."""
+    try:
+        lines = spice.tagged_lines(text, "pump", 5)
+    except spice.BenchError as error:
+        raise DriftError(str(error)) from error
     found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0] != "pump":
-            continue
-        if len(words) != 5:
-            raise DriftError(f"line {number}: unparsed: {line.strip()}")
+    for number, words in lines:
         try:
             point, code = int(words[1]), int(words[2])
             source, sink = float(words[3]), float(words[4])
         except ValueError as error:
-            raise DriftError(f"line {number}: unparsed: {line.strip()}") from error
+            raise DriftError(f"line {number}: unparsed: {' '.join(words)}") from error
         if not (math.isfinite(source) and math.isfinite(sink)) or source <= 0 or sink <= 0:
-            raise DriftError(f"line {number}: a pump side is not a positive current: {line.strip()}")
+            raise DriftError(f"line {number}: a pump side is not a positive current: {' '.join(words)}")
         found[(point, code)] = 0.5 * (source + sink)
     missing = [(point, code) for point in range(count) for code in range(PUMP_CODES) if (point, code) not in found]
     if missing:

@@ -24,7 +24,46 @@ ref_clk -->| PFD |------>| charge pump|----->| loop filter   |------>| ring VCO 
 
 Each figure below names its source: the schematic with estimated wire loads, or the model on block measurements of that schematic. Nothing is drawn or extracted yet. Unless a row says otherwise, the figures come from the sign-off run of the continuous integration, `signoff run signoff/cuylo.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
 
-RESULTS_TABLE
+The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from spec/values.csv of the sign-off run of the continuous integration on 22 December 2026 (`.ci/run` on a clean clone, SIGNOFF OPEN). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows, all met except the two listed in signoff/pending, are in build/signoff/cuylo/spec/table.md after a sign-off run.
+
+| row | limit | tt | ss | ff | run | source |
+|---|---|---|---|---|---|---|
+| range_low (MHz) | 600 MHz at most | 404 | 321 | 521 | vco | schematic; the row asks for the extracted oscillator |
+| range_high (MHz) | 900 MHz at least | 1549 | 1292 | 1847 | vco | schematic; the row asks for the extracted oscillator |
+| band_overlap (%) | 5 % at least | 14.4 | 10.3 | 15.4 | vco | schematic; the row asks for the extracted oscillator |
+| bandwidth_min (MHz) | 0.75 MHz at least | 0.88 | 1.06 | 0.941 | model | model on schematic measurements |
+| bandwidth_max (MHz) | 1.35 MHz at most | 1.1 | 1.11 | 0.944 | model | model on schematic measurements |
+| phase_margin (deg) | 55 deg at least | 61.6 | 59.7 | 62.2 | model | model on schematic measurements |
+| cold_start (us) | 30 us at most | 21.4 | 22 | 22 | model | model with the logic |
+| relock (us) | 6 us at most | 2.96 | 2.96 | 2.96 | model | model with the logic |
+| relock_fast (us) | 3 us at most (stretch) | 2.96 | 2.96 | 2.96 | model | model with the logic |
+| false_unlock | 0 | 0 | 0 | 0 | model | model with the logic |
+| unlock_flag (us) | 3 us at most | 0.28 | 0.28 | 0.28 | model | model with the logic |
+| jitter (ps rms) | 18 ps rms at most | 9.96 | 10.4 | 8.71 | model | estimate from schematic noise |
+| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 11 | 12.1 | 12.8 | model | estimate from schematic noise |
+| ref_spur (dBc) | -30 dBc at most, at ss |  | -98.1 |  | model | model with the schematic oscillator's gain |
+| static_phase (ps) | 150 ps at most | 45.1 | 43.9 | 32.8 | loop, settling run | schematic |
+| static_phase_codes (ps) | 150 ps at most | 36.7 | 60.9 | 29.2 | pump | schematic |
+| static_phase_mismatch (ps) | 150 ps at most, 10 samples at tt | 32.9 to 89.4 |  |  | pump | schematic |
+| power (mW) | 16 mW at most, at tt | 4.35 |  |  | loop, transistor run | schematic, analog only |
+| lock_typical | 1 | 1 |  |  | loop, both runs | schematic |
+| lock | 1 | 1 | 1 | 1 | loop, both runs | schematic |
+| model_agreement (%) | 20 % at most | 11.6 | 10.9 | 13.9 | loop | model against schematic |
+| logic_bench | 0 failures | 0 |  |  | logic | logic on the model |
+| logic_reset | 0 unknown outputs | 0 |  |  | logic (reset test) | logic |
+| drift_vctrl_low (V) | 0.60 V at least | 0.688 | 0.69 | 0.679 | drift | schematic |
+| drift_vctrl_high (V) | 1.10 V at most | 0.971 | 0.995 | 0.888 | drift | schematic |
+| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.782 | 0.821 | 0.882 | drift | model on schematic measurements |
+| drift_bw_temperature_high (MHz) | 1.35 MHz at most | 1.12 | 1.06 | 1.35 | drift | model on schematic measurements |
+| drift_pm_moved (deg) | 55 deg at least | 59.2 | 60 | 60.7 | drift | model on schematic measurements |
+| vco_drift (%) | 10 % at most | 1.64 | 2.22 | 4.73 | vco | schematic |
+| vco_pushing (% per 100 mV) | 1 % per 100 mV at most | 0.581 | 0.789 | 0.404 | vco | schematic |
+| vco_fine_reach_down | 1.25 at least | 5.56 | 4.23 | 1.84 | vco | schematic |
+| vco_fine_reach_up | 1.25 at least | 5.16 | 3.92 | 1.71 | vco | schematic |
+| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 13.4 | vco | schematic |
+| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 9.93 |  | vco | schematic |
+
+The last two rows miss, and signoff/pending lists them with their reasons. logic_power, flow_setup, flow_hold and flow_route have no figure: the logic has not been through the OpenROAD flow yet. The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the schematic oscillator's gain, while the row asks for the extracted oscillator's.
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes about 74 minutes a corner for 5 us. The settling run keeps the detector, pump, filter, bias, window detector and drift monitor on transistors, with the oscillator, buffer and divider as behavioural models fitted to tuning runs of the transistor oscillator at the same corner. It steps the reference by 2 ns and runs in chunks until the edge offset moves by less than 10 ps over the last microsecond. The transistor run has every block on transistors. It starts with the divider discharged (its power-up state) and realigned, with the reference shifted so that the loop starts in lock, then steps the reference by 1 ns and runs ten reference cycles. It checks that every feedback period holds exactly 16 oscillator cycles and that the correction has the right sign. locked is 1 only when both runs pass. model_error_pct compares the linear phase-domain model with both runs, each trajectory with its own settled level removed, as the RMS of the difference over the RMS of the transistor trajectory (doc/notes/loop-model-agreement.md).
 
@@ -59,7 +98,7 @@ The logic is programmed through an APB port clocked by ref_clk. Every access com
 
 Write DIV_INT, DIV_FRAC, SPREAD and LOCK_CFG, then write CTRL with start set. Start applies all four together, so you can write them in any order without disturbing a running loop. Start drops lock before any code changes and does not set lol. The sequencer then enables the bias and oscillator, waits for the bias, runs the band search and the gain trim, closes the loop and waits for lock. Spread and drift tracking start once lock is asserted. To retune, write the new divide word and set start again. A write to an unused or read-only address, or with a value out of range, is refused: it sets STATUS.write_refused and changes nothing else. While the reference is missing the bus does not run, and you see the loss of lock on the lol pin. doc/registers.md gives every status bit and refusal rule.
 
-The pump current follows VDD while the oscillator's gain does not, so the loop gain moves when the supply moves after a calibration. The drift bench measures the loop at N = 16 after each move from its calibration point, with the pump code kept from the trim (linear model on the pump, filter and oscillator measured at both points, schematic). In design runs of the drift bench (`signoff sim signoff/cuylo.toml drift --corner X`), a move across the whole temperature range at a fixed supply kept the bandwidth between 0.78 and 1.35 MHz at tt, ss and ff: the highest, 1.346 MHz, is at ff calibrated at 125 C and run at -40 C, just inside the 1.35 MHz limit. A 10 % supply move together with the temperature move reached 1.44 MHz. The margin stayed above 59 deg in every case. Set start again after the supply moves by more than 5 % from its value at the last calibration.
+The pump current follows VDD while the oscillator's gain does not, so the loop gain moves when the supply moves after a calibration. The drift bench measures the loop at N = 16 after each move from its calibration point, with the pump code kept from the trim (linear model on the pump, filter and oscillator measured at both points, schematic). In the sign-off run of the drift bench (the same figures as its design runs with `signoff sim signoff/cuylo.toml drift --corner X`), a move across the whole temperature range at a fixed supply kept the bandwidth between 0.78 and 1.35 MHz at tt, ss and ff: the highest, 1.346 MHz, is at ff calibrated at 125 C and run at -40 C, just inside the 1.35 MHz limit. A 10 % supply move together with the temperature move reached 1.44 MHz. The margin stayed above 59 deg in every case. Set start again after the supply moves by more than 5 % from its value at the last calibration.
 
 ## Tools
 
