@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -298,24 +299,18 @@ def measure(settings, name, points, first_guess=TARGET_HZ):
 
 # Loop gain at the calibration and moved points (design review R21)
 
-LOOP_LEVELS = {"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
-               "fa0": 0, "fa1": 0, "fh0": 0, "fh1": 0, "cp0": 0, "cp1": 0, "cp2": 0,
-               "b0": 0, "b1": 0, "b2": 0, "b3": 1,
-               **{f"fine{k}": (FINE_MIDDLE >> k) & 1 for k in range(7)}}
-
-
 def loop_deck(settings, points):
     """Pump current of every code and the filter's impedances, oscillator attached, at each (temp, vdd).
 
-    The pump drives a held node at the window middle; the filter is driven by an AC current at
-    vctrl, biased at the window middle through 1 GOhm, as in the model bench.
+    The circuit is the model bench's pump and filter deck; each point moves its supply, its
+    static inputs and the held and bias levels at the window middle with VDD.
     """
-    vdd0 = settings["vdd"]
     control = []
+    levels = model_bench.static_levels(True)
     for index, (temp, vdd) in enumerate(points):
         middle = MIDDLE_TAP * vdd / NOMINAL_VDD
         control.append(f"option temp={temp}\nalter vsup dc = {vdd}")
-        control += [f"alter v_{net} dc = {vdd * level:.4g}" for net, level in LOOP_LEVELS.items()]
+        control += [f"alter v_{net} dc = {vdd * level:.4g}" for net, level in levels.items()]
         control.append(f"alter vheld dc = {middle:.4g}\nalter vbias dc = {middle:.4g}")
         for code in range(PUMP_CODES):
             control.append(model_bench.alter_bits("cp", code, 3, vdd))
@@ -323,18 +318,7 @@ def loop_deck(settings, points):
         control.append(f"alter v_dn dc = 0\nalter v_dnb dc = {vdd}")
         control.append(f"ac dec 40 10k 100meg\nwrdata drift_filter{index}.txt v(vctrl) v(vtune)\ndestroy all")
     return model_bench.head("drift bench: pump and filter at each point", settings) + f"""
-{model_bench.sources(LOOP_LEVELS, vdd0)}
-{model_bench.bias_block({"ib_cp", "icp_ref", "ib_vco"})}
-xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp
-vheld vheld 0 {MIDDLE_TAP}
-xlpf_held vheld vtune_held fh0 fh1 vdd 0 lpf
-vbias vbias 0 {MIDDLE_TAP}
-rbias vbias vctrl 1e9
-iac 0 vctrl dc 0 ac 1
-xlpf vctrl vtune fa0 fa1 vdd 0 lpf
-{model_bench.vco_instance("xvco", "vtune", True)}
-xoutp_load outp vdd 0 model_gate_load
-xoutn_load outn vdd 0 model_gate_load
+{model_bench.static_circuit(settings["vdd"], True)}
 .control
 set num_threads=1
 {chr(10).join(control)}
@@ -374,7 +358,8 @@ def measure_loop(settings, points):
     for index, point in enumerate(points):
         currents[point] = [pump[(index, code)] for code in range(PUMP_CODES)]
         try:
-            networks[point], misfit = model_bench.fitted_filter(pathlib.Path(settings["dir"]) / f"drift_filter{index}.txt")
+            ac = model_bench.read_ac(pathlib.Path(settings["dir"]) / f"drift_filter{index}.txt")
+            networks[point], misfit = model_bench.fitted_filter(*ac)
         except model_bench.ModelError as error:
             raise DriftError(f"filter at {point[0]} C, {point[1]} V: {error}") from error
         print(f"drift_loop: {point[0]} C, {point[1]} V: filter fitted within {misfit:.2%}", flush=True)
@@ -383,8 +368,6 @@ def measure_loop(settings, points):
 
 def slope(tunes, freqs, tune):
     """Oscillator gain in Hz/V at a tuning voltage, from a cubic spline through the points."""
-    from scipy.interpolate import CubicSpline
-
     if len(tunes) == 2:
         return (freqs[1] - freqs[0]) / (tunes[1] - tunes[0])
     return float(CubicSpline(tunes, freqs)(tune, 1))
@@ -490,6 +473,7 @@ def run_cases(settings):
         before = tune_for(MOVED_TUNES, surface[FINE_MIDDLE], TARGET_HZ)
         code, predicted = track(MOVED_TUNES, surface, TARGET_HZ, monitor[name])
         results[name] = {
+            "surface": surface,
             "band": bands[cal],
             "vctrl_cal": vctrl_cal[cal],
             "vctrl_before": before,
@@ -515,14 +499,12 @@ def run_cases(settings):
             tunes = [results[name]["predicted"] + offset for offset in CHECK_OFFSETS]
             results[name]["vctrl_after"] = tune_for(tunes, freqs, TARGET_HZ)
             results[name]["kvco_moved"] = slope(tunes, freqs, results[name]["vctrl_after"])
-    for position, name in enumerate(names):
+    for name in names:
         entry = results[name]
         entry.setdefault("vctrl_after", entry["predicted"])
         if "kvco_moved" not in entry:
-            block = surface_freqs[position * per_case:(position + 1) * per_case]
-            surface = {code: block[index * len(MOVED_TUNES):(index + 1) * len(MOVED_TUNES)]
-                       for index, code in enumerate(FINE_CODES)}
-            entry["kvco_moved"] = slope(MOVED_TUNES, curve_at_code(surface, entry["fine"]), entry["predicted"])
+            curve = curve_at_code(entry["surface"], entry["fine"])
+            entry["kvco_moved"] = slope(MOVED_TUNES, curve, entry["predicted"])
 
     # loop gain: the code trimmed at calibration, pump and filter measured at both points
     loop_points = sorted({point for case in CASES.values() for point in case})

@@ -22,8 +22,10 @@ from scipy.interpolate import CubicSpline  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
+from benches import edges  # noqa: E402
 from benches import noise as noise_bench  # noqa: E402
 from benches import spice  # noqa: E402
+from benches import vmon_post  # noqa: E402
 from model import linear, scenarios, spur, trim  # noqa: E402
 from model import params as model_params  # noqa: E402
 
@@ -262,14 +264,38 @@ echo "pump {label} $source_text $&sink_a"
 destroy all"""
 
 
-def static_deck(settings, has_fine):
-    vdd = settings["vdd"]
+def static_levels(has_fine):
+    """Static logic inputs of the pump and filter deck: enabled, pump and switches off, band and fine in the middle."""
     levels = {"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
               "fa0": 0, "fa1": 0, "fh0": 0, "fh1": 0}
     levels.update({f"cp{k}": 0 for k in range(3)})
     levels.update({f"b{k}": bit for k, bit in enumerate(bits(FINE_BAND, 4))})
     if has_fine:
         levels.update({f"fine{k}": bit for k, bit in enumerate(bits(FINE_MIDDLE, 7))})
+    return levels
+
+
+def static_circuit(vdd, has_fine):
+    """The pump into a held node, and the filter driven at vctrl with the oscillator on vtune.
+
+    vctrl is biased at the window middle through 1 GOhm and carries an AC current source.
+    """
+    return f"""{sources(static_levels(has_fine), vdd)}
+{bias_block({"ib_cp", "icp_ref", "ib_vco"})}
+xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp
+vheld vheld 0 0.85
+xlpf_held vheld vtune_held fh0 fh1 vdd 0 lpf
+vbias vbias 0 {WINDOW_MIDDLE_V}
+rbias vbias vctrl 1e9
+iac 0 vctrl dc 0 ac 1
+xlpf vctrl vtune fa0 fa1 vdd 0 lpf
+{vco_instance("xvco", "vtune", has_fine)}
+xoutp_load outp vdd 0 model_gate_load
+xoutn_load outn vdd 0 model_gate_load"""
+
+
+def static_deck(settings, has_fine):
+    vdd = settings["vdd"]
     control = []
 
     # Pump current of each code on each side, at three control voltages
@@ -295,18 +321,7 @@ def static_deck(settings, has_fine):
     control.append("ac dec 40 10k 100meg\nwrdata model_filter.txt v(vctrl) v(vtune)\ndestroy all")
 
     return head("pump, filter and taps", settings) + f"""
-{sources(levels, vdd)}
-{bias_block({"ib_cp", "icp_ref", "ib_vco"})}
-xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp
-vheld vheld 0 0.85
-xlpf_held vheld vtune_held fh0 fh1 vdd 0 lpf
-vbias vbias 0 {WINDOW_MIDDLE_V}
-rbias vbias vctrl 1e9
-iac 0 vctrl dc 0 ac 1
-xlpf vctrl vtune fa0 fa1 vdd 0 lpf
-{vco_instance("xvco", "vtune", has_fine)}
-xoutp_load outp vdd 0 model_gate_load
-xoutn_load outn vdd 0 model_gate_load
+{static_circuit(vdd, has_fine)}
 .control
 {chr(10).join(control)}
 .endc
@@ -377,15 +392,14 @@ wrdata model_vmon.txt v(vctrl) v(vlow) v(vhigh)
 def vmon_thresholds(path, vdd):
     """Each output's trip points on the way up and down, averaged over the hysteresis."""
     time, (vctrl, vlow, vhigh) = read_waves(path, 3)
-    settled = time > 2e-6
     result = {}
-    for name, output in (("low_v", vlow), ("high_v", vhigh)):
-        rises = rising(time[settled], output[settled], vdd / 2)
-        falls = rising(time[settled], -output[settled], -vdd / 2)
-        if rises.size != 1 or falls.size != 1:
-            raise ModelError(f"vmon {name}: {rises.size} rises and {falls.size} falls, expected one each")
-        trips = np.interp(np.concatenate([rises, falls]), time, vctrl)
-        result[name] = float(np.mean(trips))
+    # vlow falls as vctrl rises through the low threshold; vhigh rises at the high one
+    for name, output, first in (("low_v", vlow, "fall"), ("high_v", vhigh, "rise")):
+        try:
+            trips = vmon_post.trip_points(time, vctrl, output, vdd, first, ramps=(2e-6, time[-1] + 1e-9))
+        except spice.BenchError as error:
+            raise ModelError(f"vmon {name}: {error}") from error
+        result[name] = float(np.mean([level for _, level in trips]))
     if not result["low_v"] < result["high_v"]:
         raise ModelError(f"vmon thresholds out of order: {result}")
     return result
@@ -404,21 +418,20 @@ def read_ac(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
 
-def fitted_filter(path, f_max_hz=REF_HZ / 2):
-    """R1, C1, C2, R3 and C3 fitted to an AC run up to half the reference frequency.
+def fitted_filter(f, z_vctrl, z_vtune, f_max_hz=REF_HZ / 2):
+    """R1, C1, C2, R3 and C3 fitted to an AC run (as read_ac returns it) up to half the reference frequency.
 
     The sampled loop works below half the reference. Above it the oscillator's tuning input
     is no longer a plain capacitance at vtune (its gate and channel resistance show near
     100 MHz), which the five-element network cannot follow, so those points are left out.
     """
-    f, z_vctrl, z_vtune = read_ac(path)
     band = f <= f_max_hz
     if np.count_nonzero(band) < 10:
-        raise ModelError(f"{path} has fewer than ten points up to {f_max_hz / 1e6:.0f} MHz")
+        raise ModelError(f"fewer than ten AC points up to {f_max_hz / 1e6:.0f} MHz")
     try:
         return linear.fit_filter(f[band], z_vctrl[band], z_vtune[band])
     except ValueError as error:
-        raise ModelError(f"{path}: {error}") from error
+        raise ModelError(str(error)) from error
 
 
 # Window bound, divider delay, bias settling and force
@@ -541,12 +554,6 @@ def parse_bounds(log_text):
     return [bounds[code] for code in range(4)]
 
 
-def rising(time, voltage, level):
-    below = voltage < level
-    k = np.nonzero(below[:-1] & ~below[1:])[0]
-    return time[k] + (level - voltage[k]) * (time[k + 1] - time[k]) / (voltage[k + 1] - voltage[k])
-
-
 def read_waves(path, count):
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -630,7 +637,7 @@ def settle_time(time, signal, start, band, final_window=0.5e-6):
 def settle_figures(path, vdd):
     time, (en, *rest) = read_waves(path, 9)
     currents, force, vctrl, node_c1 = rest[:5], rest[5], rest[6], rest[7]
-    start = rising(time, en, vdd / 2)
+    start = edges.rising_edges(time, en, vdd / 2)
     if start.size != 1:
         raise ModelError("en does not rise once in the settling run")
     bias = []
@@ -641,7 +648,7 @@ def settle_figures(path, vdd):
         bias.append(settle_time(time, current, start[0], 0.02 * final)[0])
 
     # Force: the C1 node's time to 1 - 1/e of its step stands for the force time constant
-    edge = rising(time, force, vdd / 2)
+    edge = edges.rising_edges(time, force, vdd / 2)
     if edge.size != 1:
         raise ModelError("force does not rise once in the settling run")
     before = float(np.interp(edge[0], time, node_c1))
@@ -649,7 +656,7 @@ def settle_figures(path, vdd):
     if final - before < 0.2:
         raise ModelError(f"the C1 node moves only {final - before:.3f} V on the force step")
     target = before + (1 - math.exp(-1)) * (final - before)
-    crossing = rising(time[time > edge[0]], node_c1[time > edge[0]], target)
+    crossing = edges.rising_edges(time[time > edge[0]], node_c1[time > edge[0]], target)
     if crossing.size == 0:
         raise ModelError("the C1 node never reaches 63 % of its force step")
     settle_c1, _ = settle_time(time, node_c1, edge[0], 0.01 * (final - before))
@@ -722,8 +729,9 @@ def reset_delay(time, up, down, vdd, cycle):
     period = 1 / REF_HZ
     window = (time > FIRST_EDGE + cycle * period - 5e-9) & (time < FIRST_EDGE + cycle * period + 5e-9)
     t = time[window]
-    up_rise, down_rise = rising(t, up[window], vdd / 2), rising(t, down[window], vdd / 2)
-    up_fall, down_fall = rising(t, -up[window], -vdd / 2), rising(t, -down[window], -vdd / 2)
+    up_rise, down_rise = edges.rising_edges(t, up[window], vdd / 2), edges.rising_edges(t, down[window], vdd / 2)
+    up_fall = edges.crossings(t, up[window], vdd / 2, rising=False)
+    down_fall = edges.crossings(t, down[window], vdd / 2, rising=False)
     if min(up_rise.size, down_rise.size, up_fall.size, down_fall.size) != 1:
         raise ModelError(f"up and dn do not pulse once in cycle {cycle}")
     return float(min(up_fall[0], down_fall[0]) - max(up_rise[0], down_rise[0]))
@@ -844,7 +852,7 @@ def main():
     log = spice.run(folder, "model_static", static_deck(settings, has_fine))
     pump, leak, taps = parse_static(log)
     f, z_vctrl, z_vtune = read_ac(folder / "model_filter.txt")
-    network, misfit = fitted_filter(folder / "model_filter.txt")
+    network, misfit = fitted_filter(f, z_vctrl, z_vtune)
     print("  filter fit: " + ", ".join(f"{key} {value:.4g}" for key, value in network.items())
           + f" (misfit {misfit:.2%})", flush=True)
     icp = [pump_current(pump, code, WINDOW_MIDDLE_V) for code in range(CODES)]
@@ -873,7 +881,8 @@ def main():
     phases = []
     for period in DIVIDER_PERIODS_PS:
         time, (clock, output) = read_waves(folder / f"model_divider_{int(period)}.txt", 2)
-        phases.append(clock_to_output(rising(time, clock, vdd / 2), rising(time, output, vdd / 2),
+        phases.append(clock_to_output(edges.rising_edges(time, clock, vdd / 2),
+                                      edges.rising_edges(time, output, vdd / 2),
                                       after=DIVIDER_WARM_UP))
     divider_delay = resolve_delay(phases, [p * 1e-12 for p in DIVIDER_PERIODS_PS])
     print(f"  divider delay {divider_delay * 1e12:.0f} ps", flush=True)

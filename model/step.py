@@ -5,18 +5,12 @@ import numpy as np
 from scipy import optimize
 
 from model import linear
+from model.linear import FILTER_KEYS, FILTER_START, vctrl_impedance
 
 REF_HZ = 50e6
 N = 16
 PADE_ORDER = 6
 READ_LATE = 0.5
-FILTER_START = {"r1": 27e3, "c1": 53e-12, "c2": 1.5e-12, "r3": 20e3, "c3": 0.3e-12}
-FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
-
-
-def vctrl_impedance(s, r1, c1, c2, r3, c3):
-    """Transimpedance from pump current to vctrl, ahead of R3 and C3."""
-    return linear.filter_impedance(s, r1, c1, c2, r3, c3) * (1 + s * r3 * c3)
 
 
 def fit_filter(f_hz, z_vctrl, z_vtune):

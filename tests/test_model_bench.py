@@ -225,14 +225,14 @@ def test_fitted_filter_leaves_out_what_lies_above_half_the_reference(tmp_path):
     z_vtune = linear.filter_impedance(s, *values.values()) * np.where(f > 25e6, 1.05, 1.0)
     path = tmp_path / "filter.txt"
     write_ac(path, f, z_vctrl, z_vtune)
-    network, misfit = model.fitted_filter(path)
+    network, misfit = model.fitted_filter(*model.read_ac(path))
     assert misfit < 1e-3
     for key, value in values.items():
         assert network[key] == pytest.approx(value, rel=1e-3)
     # taken over the whole run the bend makes the fit miss
     with pytest.raises(model.ModelError):
-        model.fitted_filter(path, f_max_hz=1e9)
+        model.fitted_filter(*model.read_ac(path), f_max_hz=1e9)
     # too few points in the loop's band
     write_ac(path, f[f > 20e6], z_vctrl[f > 20e6], z_vtune[f > 20e6])
     with pytest.raises(model.ModelError):
-        model.fitted_filter(path)
+        model.fitted_filter(*model.read_ac(path))
