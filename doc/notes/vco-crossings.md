@@ -24,3 +24,15 @@ The whole bench was not run at the crossings on the reworked oscillator. Scratch
 | linearity | 8.7 % (converter at 128 um) | 9.2 % | 6 % at most |
 
 At ss, -40 C the lvt converter is near its threshold at the bottom of the window, so the tuning curve's slope rises by a third from 0.5 to 0.75 V. The header used to compress the top of the curve and hid part of this, but it no longer does. At ff, 125 C and 1.71 V band 0 runs near 1.7 GHz, where the cascode and the header run out of drain-source voltage at the top of the window and the slope falls by a quarter. The attempts on the converter are listed in the note on its linearity. A level shift of vtune, or a converter whose threshold lies between that of the lvt and the native device, would address the cold end, and a lower ring current for band 0 the hot end.
+
+## Reworked oscillator in the sign-off run
+
+The sign-off run of the continuous integration on 22 December ran the whole oscillator bench at both crossings on the reworked oscillator (schematic; 256 um converter). The scratch span of 16.7 % above came from the 128 um converter and did not hold.
+
+| figure | ff, 125 C, 1.71 V | ss, -40 C, 1.89 V | limit |
+|---|---|---|---|
+| span_min_pct | 13.4 (band 0) | not judged there | 16 at least |
+| kvco_lin_pct | not judged there | 9.93 | 6 at most |
+| overlap_min_pct | 9.0 (printed, not a row) | | 5 at least |
+
+What failed: vco_span_min_hot_low reads 13.4 %. Cause: at 125 C and 1.71 V the fast bands flatten towards both ends of the control window. Band 0 (1475 to 1687 MHz) moves by 17 MHz over the first step and by 13 MHz over the last, against 35 MHz in the middle. Bands 0 to 3, all above 1.1 GHz, span 13.4 to 15.7 %. Bands 6 to 15, which reach into 600 to 900 MHz, span 16.6 to 17.4 %. Fix: not made yet, so the row is listed in signoff/pending with no attempt recorded. A lower ring current for the fastest bands (the hot-end remedy above) is the first thing to try.
