@@ -1,0 +1,267 @@
+"""Layout of the oscillator (circuits/vco.spice), drawn with klayout.db.
+
+Run with $PYTHON_EXE layout/vco.py [OUT.gds]; it is to write build/layout/vco.gds.
+Every device is drawn from its own shapes; every wire is placed at a
+hand-written coordinate. Units are micrometres, the origin is the lower left
+corner of the block.
+
+State: only the drawing primitives exist (transistor, poly resistor, MIM
+capacitor, guard ring, vias). A scratch cell with one of each passed the kit's
+KLayout deck, Magic's full rules and the LVS match through signoff; the
+oscillator itself is not drawn yet, so main() refuses to run.
+"""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# GDS layers of the kit (layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+M1 = (68, 20)
+VIA1 = (68, 44)
+M2 = (69, 20)
+VIA2 = (69, 44)
+M3 = (70, 20)
+VIA3 = (70, 44)
+M4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+NPC = (95, 20)
+RPM = (86, 20)
+LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+
+GRID = 0.005  # manufacturing grid
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+class Block:
+    """One cell and the drawing primitives that work on it."""
+
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.cell = layout.create_cell(name)
+        self.layers = {}
+
+    def layer(self, ld):
+        if ld not in self.layers:
+            self.layers[ld] = self.ly.layer(ld[0], ld[1])
+        return self.layers[ld]
+
+    def box(self, ld, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layer(ld)).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, ld, x, y, text):
+        self.cell.shapes(self.layer(LABEL[ld])).insert(
+            db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+        # the pin purpose, so that every tool reads it as a port
+        pin = (ld[0], 16)
+        self.cell.shapes(self.layer(pin)).insert(
+            db.DBox(snap(x) - 0.07, snap(y) - 0.07, snap(x) + 0.07, snap(y) + 0.07))
+
+    # ---- cuts -------------------------------------------------------------
+    def cuts(self, ld, x1, y1, x2, y2, size, space):
+        """As many square cuts as fit in the box, centred in it."""
+        pitch = size + space
+        nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        ox = (x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2
+        oy = (y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x = snap(ox + i * pitch)
+                y = snap(oy + j * pitch)
+                self.box(ld, x, y, x + size, y + size)
+
+    # ---- vias between metals, each a stack from the lower to the upper layer
+    def via(self, lower, upper, x, y, nx=1, ny=1):
+        """A via stack centred at (x, y), nx by ny cuts, with its landing pads."""
+        order = [LI, M1, M2, M3, M4]
+        i0, i1 = order.index(lower), order.index(upper)
+        for k in range(i0, i1):
+            lo, hi = order[k], order[k + 1]
+            size, space, enc_lo, enc_hi = {
+                LI: (0.17, 0.19, 0.0, 0.06),    # mcon: li 0 (0.08 one way), met1 0.03 / 0.06
+                M1: (0.15, 0.17, 0.085, 0.085),  # via: met1 0.055 / 0.085, met2 0.055 / 0.085
+                M2: (0.20, 0.20, 0.085, 0.065),  # via2: met2 0.04 / 0.085, met3 0.065
+                M3: (0.20, 0.20, 0.09, 0.065),   # via3: met3 0.06 / 0.09, met4 0.065
+            }[lo]
+            cut = VIA1 if lo == M1 else VIA2 if lo == M2 else VIA3 if lo == M3 else MCON
+            wx = nx * size + (nx - 1) * space
+            wy = ny * size + (ny - 1) * space
+            cx1, cy1 = x - wx / 2, y - wy / 2
+            self.cuts(cut, cx1, cy1, cx1 + wx, cy1 + wy, size, space)
+            el = max(enc_lo, 0.08) if lo == LI else enc_lo
+            self.box(lo, cx1 - el, cy1 - el, cx1 + wx + el, cy1 + wy + el)
+            self.box(hi, cx1 - enc_hi, cy1 - enc_hi, cx1 + wx + enc_hi, cy1 + wy + enc_hi)
+
+    def wire(self, ld, pts, w):
+        """A Manhattan wire of width w through the points, square ends."""
+        for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+            if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
+                raise ValueError("wire %s is not Manhattan at %s" % (ld, (xa, ya)))
+            self.box(ld, min(xa, xb) - w / 2, min(ya, yb) - w / 2,
+                     max(xa, xb) + w / 2, max(ya, yb) + w / 2)
+
+    # ---- devices -----------------------------------------------------------
+    def mos(self, x0, y0, kind, wf, l, nf, strap=True):
+        """A multi-finger transistor with its gates on a poly bar above the diffusion.
+
+        Diffusion from (x0, y0), fingers of width wf and length l side by side
+        along x. Source and drain columns alternate, the source first. Below
+        the diffusion the source columns end on a met2 strap at ys and the
+        drain columns on one at yd; the gate is a met1 bar at yg. Returns the
+        coordinates of its terminals.
+        """
+        sd = 0.29  # contacted source or drain, licon 0.17 and 0.06 to the gate
+        pitch = l + sd
+        x1 = x0 + nf * pitch + sd
+        y1 = y0 + wf
+        p = kind.startswith("p")
+        self.box(DIFF, x0, y0, x1, y1)
+        self.box(PSDM if p else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        if kind.endswith("lvt"):
+            self.box(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+        if p:
+            self.box(NWELL, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+        # gates and their bar
+        gx = []
+        for j in range(nf):
+            gx1 = x0 + sd + j * pitch
+            self.box(POLY, gx1, y0 - 0.13, gx1 + l, y1 + 0.185)
+            gx.append(gx1 + l / 2)
+        bx1, bx2 = x0 + sd, x1 - sd
+        if bx2 - bx1 < 0.33:
+            mid = (bx1 + bx2) / 2
+            bx1, bx2 = mid - 0.165, mid + 0.165
+        # poly contacts 0.235 from p diffusion (licon.9 with psdm.5a), the same for n
+        self.box(POLY, bx1, y1 + 0.14, bx2, y1 + 0.455)
+        self.cuts(LICON, bx1 + 0.05, y1 + 0.235, bx2 - 0.05, y1 + 0.405, 0.17, 0.17)
+        self.box(NPC, bx1 - 0.05, y1 + 0.135, bx2 + 0.05, y1 + 0.505)
+        self.box(LI, bx1, y1 + 0.235, bx2, y1 + 0.405)
+        self.cuts(MCON, bx1 + 0.06, y1 + 0.235, bx2 - 0.06, y1 + 0.405, 0.17, 0.19)
+        self.box(M1, bx1, y1 + 0.2, bx2, y1 + 0.44)
+        yg = y1 + 0.32
+        # source and drain columns
+        ys = y0 - 0.45
+        yd = y0 - 0.95
+        cols = []
+        for i in range(nf + 1):
+            cx = x0 + sd / 2 + i * pitch
+            cols.append(cx)
+            self.cuts(LICON, cx - 0.085, y0 + 0.08, cx + 0.085, y1 - 0.08, 0.17, 0.17)
+            self.box(LI, cx - 0.085, y0, cx + 0.085, y1)
+            self.cuts(MCON, cx - 0.085, y0 + 0.06, cx + 0.085, y1 - 0.06, 0.17, 0.19)
+            if strap:
+                ybot = ys - 0.165 if i % 2 == 0 else yd - 0.165
+                self.box(M1, cx - 0.13, ybot, cx + 0.13, y1)
+                self.cuts(VIA1, cx - 0.075, (ys if i % 2 == 0 else yd) - 0.075,
+                          cx + 0.075, (ys if i % 2 == 0 else yd) + 0.075, 0.15, 0.17)
+            else:
+                self.box(M1, cx - 0.13, y0, cx + 0.13, y1)
+        if strap:
+            self.box(M2, cols[0] - 0.165, ys - 0.15, cols[-1 if nf % 2 == 0 else -2] + 0.165, ys + 0.15)
+            if nf >= 1:
+                self.box(M2, cols[1] - 0.165, yd - 0.15, cols[-1 if nf % 2 == 1 else -2] + 0.165, yd + 0.15)
+        return dict(x0=x0, x1=x1, y0=y0, y1=y1, ys=ys, yd=yd, yg=yg, gx=(bx1, bx2),
+                    cols=cols, bottom=yd - 0.165, top=y1 + 0.505)
+
+    def res(self, x0, y0, l, nseg):
+        """A high-resistance poly resistor of width 0.35 in nseg straight segments
+        of body length l, joined in series by met1 at alternate ends.
+
+        Segment k lies at x = x0 + 0.8 k, its body from y0 to y0 + l.
+        Returns the two end terminals on met1 as (x, y) points.
+        """
+        pitch = 0.8
+        for k in range(nseg):
+            cx = x0 + k * pitch
+            self.box(POLY, cx - 0.175, y0 - 2.08, cx + 0.175, y0 + l + 2.08)
+            self.box(POLYRES, cx - 0.175, y0, cx + 0.175, y0 + l)
+            for yb, yt in ((y0 - 2.0, y0), (y0 + l, y0 + l + 2.0)):
+                self.box(LICON, cx - 0.095, yb, cx + 0.095, yt)
+                self.box(LI, cx - 0.175, yb - 0.08, cx + 0.175, yt + 0.08)
+                self.cuts(MCON, cx - 0.085, yb + 0.01, cx + 0.085, yt - 0.01, 0.17, 0.19)
+                self.box(M1, cx - 0.125, yb - 0.055, cx + 0.125, yt + 0.05)
+            if k + 1 < nseg:
+                # join to the next segment: at the top after an even segment
+                yj = y0 + l + 1.0 if k % 2 == 0 else y0 - 1.0
+                self.box(M1, cx - 0.125, yj - 0.5, cx + pitch + 0.125, yj + 0.5)
+        xe = x0 + (nseg - 1) * pitch
+        self.box(NPC, x0 - 0.27, y0 - 2.175, xe + 0.27, y0 + l + 2.175)
+        self.box(RPM, x0 - 0.635, y0 - 2.28, xe + 0.635, y0 + l + 2.28)
+        self.box(PSDM, x0 - 0.635, y0 - 2.28, xe + 0.635, y0 + l + 2.28)
+        a = (x0, y0 - 1.0)
+        b = (xe, y0 + l + 1.0) if nseg % 2 == 1 else (xe, y0 - 1.0)
+        return a, b, (x0 - 0.635, y0 - 2.28, xe + 0.635, y0 + l + 2.28)
+
+    def mim(self, x0, y0, w, l, side="right"):
+        """A MIM capacitor, top plate w by l from (x0, y0), on met3 below and met4 above.
+
+        The bottom plate reaches 1.0 um out on one side for its via2 array down
+        to met2. Returns the top plate's met4 box and the bottom plate's met2 pad.
+        """
+        self.box(CAPM, x0, y0, x0 + w, y0 + l)
+        self.cuts(VIA3, x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
+        self.box(M4, x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
+        e = 0.2
+        if side == "right":
+            bot = (x0 - e, y0 - e, x0 + w + 1.2, y0 + l + e)
+            pad = (x0 + w + 0.3, y0, x0 + w + 1.05, y0 + l)
+        elif side == "left":
+            bot = (x0 - 1.2, y0 - e, x0 + w + e, y0 + l + e)
+            pad = (x0 - 1.05, y0, x0 - 0.3, y0 + l)
+        elif side == "bottom":
+            bot = (x0 - e, y0 - 1.2, x0 + w + e, y0 + l + e)
+            pad = (x0, y0 - 1.05, x0 + w, y0 - 0.3)
+        else:
+            bot = (x0 - e, y0 - e, x0 + w + e, y0 + l + 1.2)
+            pad = (x0, y0 + l + 0.3, x0 + w, y0 + l + 1.05)
+        self.box(M3, *bot)
+        self.cuts(VIA2, pad[0] + 0.065, pad[1] + 0.065, pad[2] - 0.065, pad[3] - 0.065, 0.2, 0.2)
+        self.box(M2, *pad)
+        return (x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1), pad, bot
+
+    def ring(self, x1, y1, x2, y2, kind):
+        """A guard ring of tap, 0.29 wide, inside the box; 'n' is an ntap ring in nwell.
+
+        li and met1 run over the whole ring."""
+        t = 0.29
+        imp = NSDM if kind == "n" else PSDM
+        sides = ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2),
+                 (x1, y1 + t, x1 + t, y2 - t), (x2 - t, y1 + t, x2, y2 - t))
+        for k, bx in enumerate(sides):
+            self.box(TAP, *bx)
+            self.box(imp, bx[0] - 0.125, bx[1] - 0.125, bx[2] + 0.125, bx[3] + 0.125)
+            self.box(LI, *bx)
+            self.box(M1, *bx)
+            # cuts keep clear of the corners, which the long sides own
+            cb = bx if k < 2 else (bx[0], bx[1] + 0.2, bx[2], bx[3] - 0.2)
+            self.cuts(LICON, cb[0] + 0.06, cb[1] + 0.06, cb[2] - 0.06, cb[3] - 0.06, 0.17, 0.17)
+            self.cuts(MCON, cb[0] + 0.06, cb[1] + 0.06, cb[2] - 0.06, cb[3] - 0.06, 0.17, 0.19)
+        if kind == "n":
+            self.box(NWELL, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+
+def main(argv):
+    out = argv[1] if len(argv) > 1 else "build/layout/vco.gds"
+    raise SystemExit("not drawn yet: %s" % out)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

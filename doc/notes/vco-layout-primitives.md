@@ -1,0 +1,34 @@
+# Oscillator layout: the drawing primitives and the rules they first missed
+
+layout/vco.py holds the primitives that the oscillator's layout will be drawn
+with: a multi-finger transistor (gates on a poly bar above the diffusion,
+source and drain columns ending on two met2 straps below it), a 0.35 um
+high-resistance poly resistor in straight segments joined in series on met1, a
+MIM capacitor with its bottom plate brought out to met2, a tap guard ring, and
+via stacks. The oscillator itself is not drawn yet.
+
+## Run
+
+A scratch cell outside the project (one nfet of two 1 um fingers at l = 2, an
+lvt nfet of four 3 um fingers at l = 0.3, an lvt pfet of two 15 um fingers at
+l = 1, a 30 um resistor in three segments, a 5.35 um MIM, and two MIMs of
+2.6 x 5.35 and 5.35 x 10.85 um) was run through `signoff run --only drc,lvs`
+(the kit's KLayout deck, Magic's full rules, Magic extraction and Netgen) on
+22 December. The last run of each cell passed both. The extracted netlist
+keeps the fingers as separate devices, which Netgen merges, gives each
+resistor segment as res_high_po_0p35 with its body length, and gives each MIM's
+w along x and l along y, as the schematic states them.
+
+## What failed first, its cause and the fix
+
+- li.5 and m1.5: the contacts in a source or drain column started 0.06 um from
+  the diffusion's end, so neither li nor met1 enclosed the end contact by the
+  0.08 um and 0.06 um needed on two adjacent edges. Contacts now start 0.08 um
+  (licon) and 0.06 um (mcon) in.
+- via.5a and m2.5: a column's met1 ended 0.075 um past its via to the strap,
+  and the straps ended 0.035 um past their end vias; both need 0.085 um on two
+  adjacent edges. Columns now end 0.09 um past the via, straps 0.09 um.
+- Magic's licon.9 with psdm.5a: a poly contact lies at least 0.235 um from p
+  diffusion, and the gate bar's contacts were 0.19 um from it, as the kit's own
+  nfet generator places them. The gate bar was raised by 0.045 um for every
+  transistor, n and p alike, so that one drawing serves both.
