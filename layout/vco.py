@@ -6,13 +6,12 @@ hand-written coordinate. Units are micrometres, the origin is the lower left
 corner of the block.
 
 State: only the drawing primitives exist (transistor, poly resistor, MIM
-capacitor, guard ring, vias). A scratch cell with one of each passed the kit's
-KLayout deck, Magic's full rules and the LVS match through signoff; the
-oscillator itself is not drawn yet, so main() refuses to run.
+capacitor, guard ring, via stacks and wires). A scratch cell with transistors,
+resistors, MIMs and guard rings passed the kit's KLayout deck, Magic's full
+rules and the LVS match through signoff; via() and wire() were not drawn in
+that cell. The oscillator itself is not drawn yet, so main() refuses to run.
 """
 
-import math
-import os
 import sys
 
 import klayout.db as db
@@ -80,12 +79,14 @@ class Block:
         pitch = size + space
         nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
         ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        ox = (x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2
-        oy = (y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2
+        # the first cut is snapped and the rest follow at the exact pitch, so
+        # that rounding never brings two cuts closer than the spacing
+        ox = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
+        oy = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
         for i in range(nx):
             for j in range(ny):
-                x = snap(ox + i * pitch)
-                y = snap(oy + j * pitch)
+                x = ox + i * pitch
+                y = oy + j * pitch
                 self.box(ld, x, y, x + size, y + size)
 
     # ---- vias between metals, each a stack from the lower to the upper layer
@@ -95,20 +96,29 @@ class Block:
         i0, i1 = order.index(lower), order.index(upper)
         for k in range(i0, i1):
             lo, hi = order[k], order[k + 1]
-            size, space, enc_lo, enc_hi = {
-                LI: (0.17, 0.19, 0.0, 0.06),    # mcon: li 0 (0.08 one way), met1 0.03 / 0.06
-                M1: (0.15, 0.17, 0.085, 0.085),  # via: met1 0.055 / 0.085, met2 0.055 / 0.085
-                M2: (0.20, 0.20, 0.085, 0.065),  # via2: met2 0.04 / 0.085, met3 0.065
-                M3: (0.20, 0.20, 0.09, 0.065),   # via3: met3 0.06 / 0.09, met4 0.065
+            cut, size, space, enc_lo, enc_hi = {
+                LI: (MCON, 0.17, 0.19, 0.08, 0.06),    # mcon: li 0.08 all round, met1 0.03 / 0.06
+                M1: (VIA1, 0.15, 0.17, 0.085, 0.085),  # via: met1 0.055 / 0.085, met2 0.055 / 0.085
+                M2: (VIA2, 0.20, 0.20, 0.085, 0.065),  # via2: met2 0.04 / 0.085, met3 0.065
+                M3: (VIA3, 0.20, 0.20, 0.09, 0.065),   # via3: met3 0.06 / 0.09, met4 0.065
             }[lo]
-            cut = VIA1 if lo == M1 else VIA2 if lo == M2 else VIA3 if lo == M3 else MCON
             wx = nx * size + (nx - 1) * space
             wy = ny * size + (ny - 1) * space
             cx1, cy1 = x - wx / 2, y - wy / 2
             self.cuts(cut, cx1, cy1, cx1 + wx, cy1 + wy, size, space)
-            el = max(enc_lo, 0.08) if lo == LI else enc_lo
-            self.box(lo, cx1 - el, cy1 - el, cx1 + wx + el, cy1 + wy + el)
-            self.box(hi, cx1 - enc_hi, cy1 - enc_hi, cx1 + wx + enc_hi, cy1 + wy + enc_hi)
+            self.pad(lo, cx1 - enc_lo, cy1 - enc_lo, cx1 + wx + enc_lo, cy1 + wy + enc_lo)
+            self.pad(hi, cx1 - enc_hi, cy1 - enc_hi, cx1 + wx + enc_hi, cy1 + wy + enc_hi)
+
+    MIN_AREA = {LI: 0.0561, M1: 0.083, M2: 0.0676, M3: 0.24, M4: 0.24}
+
+    def pad(self, ld, x1, y1, x2, y2):
+        """A landing pad, widened about its centre to the layer's minimum area."""
+        a = (x2 - x1) * (y2 - y1)
+        need = self.MIN_AREA[ld] * 1.05
+        if a < need:
+            grow = (need / (y2 - y1) - (x2 - x1)) / 2  # widen along x only
+            x1, x2 = x1 - grow - GRID, x2 + grow + GRID
+        self.box(ld, x1, y1, x2, y2)
 
     def wire(self, ld, pts, w):
         """A Manhattan wire of width w through the points, square ends."""
@@ -140,18 +150,17 @@ class Block:
         if p:
             self.box(NWELL, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
         # gates and their bar
-        gx = []
         for j in range(nf):
             gx1 = x0 + sd + j * pitch
             self.box(POLY, gx1, y0 - 0.13, gx1 + l, y1 + 0.185)
-            gx.append(gx1 + l / 2)
         bx1, bx2 = x0 + sd, x1 - sd
         if bx2 - bx1 < 0.33:
             mid = (bx1 + bx2) / 2
             bx1, bx2 = mid - 0.165, mid + 0.165
         # poly contacts 0.235 from p diffusion (licon.9 with psdm.5a), the same for n
         self.box(POLY, bx1, y1 + 0.14, bx2, y1 + 0.455)
-        self.cuts(LICON, bx1 + 0.05, y1 + 0.235, bx2 - 0.05, y1 + 0.405, 0.17, 0.17)
+        # poly and li enclose the gate contacts by 0.08 along the bar (licon.8a, li.5)
+        self.cuts(LICON, bx1 + 0.08, y1 + 0.235, bx2 - 0.08, y1 + 0.405, 0.17, 0.17)
         self.box(NPC, bx1 - 0.05, y1 + 0.135, bx2 + 0.05, y1 + 0.505)
         self.box(LI, bx1, y1 + 0.235, bx2, y1 + 0.405)
         self.cuts(MCON, bx1 + 0.06, y1 + 0.235, bx2 - 0.06, y1 + 0.405, 0.17, 0.19)
@@ -168,10 +177,9 @@ class Block:
             self.box(LI, cx - 0.085, y0, cx + 0.085, y1)
             self.cuts(MCON, cx - 0.085, y0 + 0.06, cx + 0.085, y1 - 0.06, 0.17, 0.19)
             if strap:
-                ybot = ys - 0.165 if i % 2 == 0 else yd - 0.165
-                self.box(M1, cx - 0.13, ybot, cx + 0.13, y1)
-                self.cuts(VIA1, cx - 0.075, (ys if i % 2 == 0 else yd) - 0.075,
-                          cx + 0.075, (ys if i % 2 == 0 else yd) + 0.075, 0.15, 0.17)
+                yv = ys if i % 2 == 0 else yd  # sources on even columns
+                self.box(M1, cx - 0.13, yv - 0.165, cx + 0.13, y1)
+                self.cuts(VIA1, cx - 0.075, yv - 0.075, cx + 0.075, yv + 0.075, 0.15, 0.17)
             else:
                 self.box(M1, cx - 0.13, y0, cx + 0.13, y1)
         if strap:
@@ -186,7 +194,8 @@ class Block:
         of body length l, joined in series by met1 at alternate ends.
 
         Segment k lies at x = x0 + 0.8 k, its body from y0 to y0 + l.
-        Returns the two end terminals on met1 as (x, y) points.
+        Returns the two end terminals on met1 as (x, y) points and the
+        outline of its implant and marker layers.
         """
         pitch = 0.8
         for k in range(nseg):
@@ -213,8 +222,9 @@ class Block:
     def mim(self, x0, y0, w, l, side="right"):
         """A MIM capacitor, top plate w by l from (x0, y0), on met3 below and met4 above.
 
-        The bottom plate reaches 1.0 um out on one side for its via2 array down
-        to met2. Returns the top plate's met4 box and the bottom plate's met2 pad.
+        The bottom plate (met3) reaches 1.2 um out on one side, where a via2
+        array takes it down to a met2 pad. Returns the top plate's met4 box, the
+        met2 pad and the bottom plate's met3 box.
         """
         self.box(CAPM, x0, y0, x0 + w, y0 + l)
         self.cuts(VIA3, x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)

@@ -32,3 +32,21 @@ w along x and l along y, as the schematic states them.
   diffusion, and the gate bar's contacts were 0.19 um from it, as the kit's own
   nfet generator places them. The gate bar was raised by 0.045 um for every
   transistor, n and p alike, so that one drawing serves both.
+
+## Second run: via stacks and a short gate bar
+
+A second scratch cell (an nfet of two 0.5 um fingers at l = 0.5 with its
+source taken up a via stack to met4, its drain to met3 and its gate to met2,
+and a p guard ring) was run through `signoff run --only drc,lvs` on
+22 December. The first try failed four rules; the last run passed both.
+
+- ct.2 (mcon.2): the cuts of a guard ring's side came 0.185 um apart. Each cut
+  was snapped to the grid on its own, from a first position off the grid, so
+  the pitch alternated between 0.355 and 0.365 um. Now the first cut is
+  snapped and the rest follow at the exact pitch.
+- licon.8a and li.5: on a gate bar of 1.29 um the poly contacts filled the bar
+  to 0.05 um of each end, which left neither direction with the 0.08 um of poly
+  and li that both rules ask for. The contacts now start 0.08 um in from the
+  ends of the bar.
+- m3.6: a single via2 and via3 left a met3 landing of 0.14 um2 against 0.24.
+  Every landing pad of a via stack is now widened to its layer's minimum area.
