@@ -4,7 +4,8 @@ CORNER ?= tt
 CONFIG := signoff/cuylo.toml
 PYTHON ?= python3
 
-.PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean
+.PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
+	layout layout-gds layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop
 
 all: test
 
@@ -49,6 +50,40 @@ pending:
 # Closed loop on behavioural stand-ins (design runs only, never signed off)
 stand-in-loop:
 	signoff sim benches/stand_ins/stand_in.toml loop_stand_in --corner $(CORNER)
+
+# Oscillator layout: draw, check, extract, then rerun the oscillator and the
+# loop at tt on the extracted oscillator
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+VCO_CONFIG := signoff/cuylo_vco.toml
+LAYOUT_RUNS := build/layout/runs
+
+layout: layout-check
+	$(MAKE) -j3 layout-runs
+	$(PYTHON) benches/extraction_ratio.py $(LAYOUT_RUNS)/vco_schematic/spec/vco/tt/run.log \
+	    $(LAYOUT_RUNS)/vco_extracted/spec/vco/tt/run.log
+	@grep -h "^figures:" $(LAYOUT_RUNS)/check.log
+
+layout-gds:
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/vco.py build/layout/vco.gds
+	$(LAYOUT_PYTHON) doc/plots/vco_layout.py build/layout/vco.gds
+
+layout-check: layout-gds
+	mkdir -p $(LAYOUT_RUNS)
+	signoff run $(VCO_CONFIG) --only drc,lvs,pex > $(LAYOUT_RUNS)/check.log; \
+	    status=$$?; cat $(LAYOUT_RUNS)/check.log; exit $$status
+	signoff extract $(VCO_CONFIG) vco
+
+layout-runs: layout-vco-schematic layout-vco-extracted layout-loop
+
+layout-vco-schematic:
+	signoff sim $(VCO_CONFIG) vco --corner tt --schematic --out $(LAYOUT_RUNS)/vco_schematic > $(LAYOUT_RUNS)/vco_schematic.log
+
+layout-vco-extracted:
+	signoff sim $(VCO_CONFIG) vco --corner tt --out $(LAYOUT_RUNS)/vco_extracted > $(LAYOUT_RUNS)/vco_extracted.log
+
+layout-loop:
+	signoff sim $(CONFIG) loop --corner tt --out $(LAYOUT_RUNS)/loop > $(LAYOUT_RUNS)/loop.log
 
 clean:
 	rm -rf build

@@ -10,12 +10,6 @@ xs0 bot0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xs1 bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; scales with the bit, 0.5 um a unit keeps the open junction small
 xs2 bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; scales with the bit, 0.5 um a unit keeps the open junction small
 xs3 bot3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; scales with the bit, 0.5 um a unit keeps the open junction small
-
-* estimated wire loads (bottom plates at 15 % of each MIM)
-cw_bot0 bot0 vss 2.77f
-cw_bot1 bot1 vss 5.04f
-cw_bot2 bot2 vss 9.58f
-cw_bot3 bot3 vss 18.65f
 .ends vco_bank
 
 * Pseudo-differential delay stage
@@ -136,44 +130,4 @@ xbank_a3 a3 band0 band1 band2 band3 vss vco_bank
 xbank_outn outn band0 band1 band2 band3 vss vco_bank
 xbank_b2 b2 band0 band1 band2 band3 vss vco_bank
 xbank_b3 b3 band0 band1 band2 band3 vss vco_bank
-
-* estimated wire loads
-cw_enb enb vss 1f
-cw_pb pb vss 2f
-cw_d1 d1 vss 2f
-cw_g1 g1 vss 2f
-cw_pr pr vss 2f
-cw_prx prx vss 2f
-cw_nrx nrx vss 2f
-cw_nr nr vss 5f
-cw_dac0 dac0 vss 1f
-cw_dac1 dac1 vss 1f
-cw_dac2 dac2 vss 1f
-cw_dac3 dac3 vss 1f
-cw_dac4 dac4 vss 1f
-cw_dac5 dac5 vss 2f
-cw_dac6 dac6 vss 2f
-cw_dsum dsum vss 10f
-cw_pfx pfx vss 5f
-cw_ptx ptx vss 5f
-cw_pfd pfd vss 5f
-cw_den den vss 3f
-cw_denb denb vss 1f
-cw_dsw dsw vss 2f
-cw_pfg pfg vss 10f
-cw_xcflt_bottom vdd vss 1.47p
-cw_vd vd vss 2f
-cw_st st vss 2f
-cw_pdt pdt vss 5f
-cw_vcas vcas vss 5f
-cw_vcasf vcasf vss 20f
-cw_xccas_bottom vdd vss 0.375p
-cw_ncas ncas vss 20f
-cw_vring vring vss 20f
-cw_outp outp vss 5f
-cw_a2 a2 vss 5f
-cw_a3 a3 vss 5f
-cw_outn outn vss 5f
-cw_b2 b2 vss 5f
-cw_b3 b3 vss 5f
 .ends vco

@@ -1,277 +1,288 @@
-"""Layout of the oscillator (circuits/vco.spice), drawn with klayout.db.
-
-Run with $PYTHON_EXE layout/vco.py [OUT.gds]; it is to write build/layout/vco.gds.
-Every device is drawn from its own shapes; every wire is placed at a
-hand-written coordinate. Units are micrometres, the origin is the lower left
-corner of the block.
-
-State: only the drawing primitives exist (transistor, poly resistor, MIM
-capacitor, guard ring, via stacks and wires). A scratch cell with transistors,
-resistors, MIMs and guard rings passed the kit's KLayout deck, Magic's full
-rules and the LVS match through signoff; via() and wire() were not drawn in
-that cell. The oscillator itself is not drawn yet, so main() refuses to run.
-"""
+"""Layout of the oscillator (circuits/vco.spice), drawn with klayout.db"""
 
 import sys
 
 import klayout.db as db
 
-# GDS layers of the kit (layer, datatype)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLYRES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-M1 = (68, 20)
-VIA1 = (68, 44)
-M2 = (69, 20)
-VIA2 = (69, 44)
-M3 = (70, 20)
-VIA3 = (70, 44)
-M4 = (71, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LVTN = (125, 44)
-NPC = (95, 20)
-RPM = (86, 20)
-LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+import drawing as draw
+import vco_core
+import vco_ctl
+import vco_dac
+import vco_pfets
 
-GRID = 0.005  # manufacturing grid
+# spacing of different nets on the routing layers, and of supply stripes
+SPACE = {draw.M3: 0.3, draw.M4: 0.3, draw.M5: 1.6}
+GAP = 4.0          # between sub-cells, clear of both cells' wells and implants
+STRIPE = 5.0       # width of the vss ring on met5
+TRACK_W = 0.5      # channel tracks on met3
+TRACK_PITCH = 1.2
+STUB_W = 1.0       # met4 risers from the pads
+PORTS = ["vtune", "ib_vco", "en", "band0", "band1", "band2", "band3",
+         "fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "fine6", "outp", "outn", "vdd", "vss"]
+INNER = ["a2", "b2", "a3", "b3", "vring"]   # labelled so that benches can probe them
 
 
-def snap(v):
-    return round(round(v / GRID) * GRID, 3)
-
-
-class Block:
-    """One cell and the drawing primitives that work on it."""
+class Top(draw.Block):
+    """The top cell: sub-cells placed, the MIMs, and every wire between them, each
+    recorded with its net for the spacing check at the end."""
 
     def __init__(self, layout, name):
-        self.ly = layout
-        self.cell = layout.create_cell(name)
-        self.layers = {}
+        super().__init__(layout, name)
+        self.shapes = []      # (layer, box, net)
+        self.keepout = []     # (layer, box, owner): sub-cell metal that top wires must not touch
+        self.pads = {}        # net: the sub-cells' met3 port pads
 
-    def layer(self, ld):
-        if ld not in self.layers:
-            self.layers[ld] = self.ly.layer(ld[0], ld[1])
-        return self.layers[ld]
-
-    def box(self, ld, x1, y1, x2, y2):
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        self.cell.shapes(self.layer(ld)).insert(db.DBox(x1, y1, x2, y2))
-
-    def label(self, ld, x, y, text):
-        self.cell.shapes(self.layer(LABEL[ld])).insert(
-            db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-        # the pin purpose, so that every tool reads it as a port
-        pin = (ld[0], 16)
-        self.cell.shapes(self.layer(pin)).insert(
-            db.DBox(snap(x) - 0.07, snap(y) - 0.07, snap(x) + 0.07, snap(y) + 0.07))
-
-    # ---- cuts -------------------------------------------------------------
-    def cuts(self, ld, x1, y1, x2, y2, size, space):
-        """As many square cuts as fit in the box, centred in it."""
-        pitch = size + space
-        nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        # the first cut is snapped and the rest follow at the exact pitch, so
-        # that rounding never brings two cuts closer than the spacing
-        ox = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
-        oy = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
-        for i in range(nx):
-            for j in range(ny):
-                x = ox + i * pitch
-                y = oy + j * pitch
-                self.box(ld, x, y, x + size, y + size)
-
-    # ---- vias between metals, each a stack from the lower to the upper layer
-    def via(self, lower, upper, x, y, nx=1, ny=1):
-        """A via stack centred at (x, y), nx by ny cuts, with its landing pads."""
-        order = [LI, M1, M2, M3, M4]
-        i0, i1 = order.index(lower), order.index(upper)
-        for k in range(i0, i1):
-            lo, hi = order[k], order[k + 1]
-            cut, size, space, enc_lo, enc_hi = {
-                LI: (MCON, 0.17, 0.19, 0.08, 0.06),    # mcon: li 0.08 all round, met1 0.03 / 0.06
-                M1: (VIA1, 0.15, 0.17, 0.085, 0.085),  # via: met1 0.055 / 0.085, met2 0.055 / 0.085
-                M2: (VIA2, 0.20, 0.20, 0.085, 0.065),  # via2: met2 0.04 / 0.085, met3 0.065
-                M3: (VIA3, 0.20, 0.20, 0.09, 0.065),   # via3: met3 0.06 / 0.09, met4 0.065
-            }[lo]
-            wx = nx * size + (nx - 1) * space
-            wy = ny * size + (ny - 1) * space
-            cx1, cy1 = x - wx / 2, y - wy / 2
-            self.cuts(cut, cx1, cy1, cx1 + wx, cy1 + wy, size, space)
-            self.pad(lo, cx1 - enc_lo, cy1 - enc_lo, cx1 + wx + enc_lo, cy1 + wy + enc_lo)
-            self.pad(hi, cx1 - enc_hi, cy1 - enc_hi, cx1 + wx + enc_hi, cy1 + wy + enc_hi)
-
-    MIN_AREA = {LI: 0.0561, M1: 0.083, M2: 0.0676, M3: 0.24, M4: 0.24}
-
-    def pad(self, ld, x1, y1, x2, y2):
-        """A landing pad, widened about its centre to the layer's minimum area."""
-        a = (x2 - x1) * (y2 - y1)
-        need = self.MIN_AREA[ld] * 1.05
-        if a < need:
-            grow = (need / (y2 - y1) - (x2 - x1)) / 2  # widen along x only
-            x1, x2 = x1 - grow - GRID, x2 + grow + GRID
+    def put(self, ld, net, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
         self.box(ld, x1, y1, x2, y2)
+        self.shapes.append((ld, (x1, y1, x2, y2), net))
 
-    def wire(self, ld, pts, w):
-        """A Manhattan wire of width w through the points, square ends."""
+    def run(self, ld, net, pts, w):
         for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
             if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
-                raise ValueError("wire %s is not Manhattan at %s" % (ld, (xa, ya)))
-            self.box(ld, min(xa, xb) - w / 2, min(ya, yb) - w / 2,
-                     max(xa, xb) + w / 2, max(ya, yb) + w / 2)
+                raise ValueError("wire %s of %s is not Manhattan at %s" % (ld, net, (xa, ya)))
+            self.put(ld, net, min(xa, xb) - w / 2, min(ya, yb) - w / 2, max(xa, xb) + w / 2, max(ya, yb) + w / 2)
 
-    # ---- devices -----------------------------------------------------------
-    def mos(self, x0, y0, kind, wf, l, nf, strap=True):
-        """A multi-finger transistor with its gates on a poly bar above the diffusion.
+    def stack(self, net, lower, upper, x, y, nx=1, ny=1):
+        """A via stack, its landing pads recorded under the net."""
+        for ld, box in self.via(lower, upper, x, y, nx, ny):
+            if ld in SPACE:
+                self.shapes.append((ld, box, net))
 
-        Diffusion from (x0, y0), fingers of width wf and length l side by side
-        along x. Source and drain columns alternate, the source first. Below
-        the diffusion the source columns end on a met2 strap at ys and the
-        drain columns on one at yd; the gate is a met1 bar at yg. Returns the
-        coordinates of its terminals.
-        """
-        sd = 0.29  # contacted source or drain, licon 0.17 and 0.06 to the gate
-        pitch = l + sd
-        x1 = x0 + nf * pitch + sd
-        y1 = y0 + wf
-        p = kind.startswith("p")
-        self.box(DIFF, x0, y0, x1, y1)
-        self.box(PSDM if p else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-        if kind.endswith("lvt"):
-            self.box(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
-        if p:
-            self.box(NWELL, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
-        # gates and their bar
-        for j in range(nf):
-            gx1 = x0 + sd + j * pitch
-            self.box(POLY, gx1, y0 - 0.13, gx1 + l, y1 + 0.185)
-        bx1, bx2 = x0 + sd, x1 - sd
-        if bx2 - bx1 < 0.33:
-            mid = (bx1 + bx2) / 2
-            bx1, bx2 = mid - 0.165, mid + 0.165
-        # poly contacts 0.235 from p diffusion (licon.9 with psdm.5a), the same for n
-        self.box(POLY, bx1, y1 + 0.14, bx2, y1 + 0.455)
-        # poly and li enclose the gate contacts by 0.08 along the bar (licon.8a, li.5)
-        self.cuts(LICON, bx1 + 0.08, y1 + 0.235, bx2 - 0.08, y1 + 0.405, 0.17, 0.17)
-        self.box(NPC, bx1 - 0.05, y1 + 0.135, bx2 + 0.05, y1 + 0.505)
-        self.box(LI, bx1, y1 + 0.235, bx2, y1 + 0.405)
-        self.cuts(MCON, bx1 + 0.06, y1 + 0.235, bx2 - 0.06, y1 + 0.405, 0.17, 0.19)
-        self.box(M1, bx1, y1 + 0.2, bx2, y1 + 0.44)
-        yg = y1 + 0.32
-        # source and drain columns
-        ys = y0 - 0.45
-        yd = y0 - 0.95
-        cols = []
-        for i in range(nf + 1):
-            cx = x0 + sd / 2 + i * pitch
-            cols.append(cx)
-            self.cuts(LICON, cx - 0.085, y0 + 0.08, cx + 0.085, y1 - 0.08, 0.17, 0.17)
-            self.box(LI, cx - 0.085, y0, cx + 0.085, y1)
-            self.cuts(MCON, cx - 0.085, y0 + 0.06, cx + 0.085, y1 - 0.06, 0.17, 0.19)
-            if strap:
-                yv = ys if i % 2 == 0 else yd  # sources on even columns
-                self.box(M1, cx - 0.13, yv - 0.165, cx + 0.13, y1)
-                self.cuts(VIA1, cx - 0.075, yv - 0.075, cx + 0.075, yv + 0.075, 0.15, 0.17)
-            else:
-                self.box(M1, cx - 0.13, y0, cx + 0.13, y1)
-        if strap:
-            self.box(M2, cols[0] - 0.165, ys - 0.15, cols[-1 if nf % 2 == 0 else -2] + 0.165, ys + 0.15)
-            if nf >= 1:
-                self.box(M2, cols[1] - 0.165, yd - 0.15, cols[-1 if nf % 2 == 1 else -2] + 0.165, yd + 0.15)
-        return dict(x0=x0, x1=x1, y0=y0, y1=y1, ys=ys, yd=yd, yg=yg, gx=(bx1, bx2),
-                    cols=cols, bottom=yd - 0.165, top=y1 + 0.505)
+    def cap(self, x, y, w, l, side, top_net, bottom_net):
+        """A MIM capacitor with its plates recorded under their nets."""
+        plate, pad, bottom = self.mim(x, y, w, l, side)
+        self.shapes.append((draw.M4, plate, top_net))
+        self.shapes.append((draw.M3, bottom, bottom_net))
+        return plate, pad, bottom
 
-    def res(self, x0, y0, l, nseg):
-        """A high-resistance poly resistor of width 0.35 in nseg straight segments
-        of body length l, joined in series by met1 at alternate ends.
-
-        Segment k lies at x = x0 + 0.8 k, its body from y0 to y0 + l.
-        Returns the two end terminals on met1 as (x, y) points and the
-        outline of its implant and marker layers.
-        """
-        pitch = 0.8
-        for k in range(nseg):
-            cx = x0 + k * pitch
-            self.box(POLY, cx - 0.175, y0 - 2.08, cx + 0.175, y0 + l + 2.08)
-            self.box(POLYRES, cx - 0.175, y0, cx + 0.175, y0 + l)
-            for yb, yt in ((y0 - 2.0, y0), (y0 + l, y0 + l + 2.0)):
-                self.box(LICON, cx - 0.095, yb, cx + 0.095, yt)
-                self.box(LI, cx - 0.175, yb - 0.08, cx + 0.175, yt + 0.08)
-                self.cuts(MCON, cx - 0.085, yb + 0.01, cx + 0.085, yt - 0.01, 0.17, 0.19)
-                self.box(M1, cx - 0.125, yb - 0.055, cx + 0.125, yt + 0.05)
-            if k + 1 < nseg:
-                # join to the next segment: at the top after an even segment
-                yj = y0 + l + 1.0 if k % 2 == 0 else y0 - 1.0
-                self.box(M1, cx - 0.125, yj - 0.5, cx + pitch + 0.125, yj + 0.5)
-        xe = x0 + (nseg - 1) * pitch
-        self.box(NPC, x0 - 0.27, y0 - 2.175, xe + 0.27, y0 + l + 2.175)
-        self.box(RPM, x0 - 0.635, y0 - 2.28, xe + 0.635, y0 + l + 2.28)
-        self.box(PSDM, x0 - 0.635, y0 - 2.28, xe + 0.635, y0 + l + 2.28)
-        a = (x0, y0 - 1.0)
-        b = (xe, y0 + l + 1.0) if nseg % 2 == 1 else (xe, y0 - 1.0)
-        return a, b, (x0 - 0.635, y0 - 2.28, xe + 0.635, y0 + l + 2.28)
-
-    def mim(self, x0, y0, w, l, side="right"):
-        """A MIM capacitor, top plate w by l from (x0, y0), on met3 below and met4 above.
-
-        The bottom plate (met3) reaches 1.2 um out on one side, where a via2
-        array takes it down to a met2 pad. Returns the top plate's met4 box, the
-        met2 pad and the bottom plate's met3 box.
-        """
-        self.box(CAPM, x0, y0, x0 + w, y0 + l)
-        self.cuts(VIA3, x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
-        self.box(M4, x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
-        e = 0.2
-        if side == "right":
-            bot = (x0 - e, y0 - e, x0 + w + 1.2, y0 + l + e)
-            pad = (x0 + w + 0.3, y0, x0 + w + 1.05, y0 + l)
-        elif side == "left":
-            bot = (x0 - 1.2, y0 - e, x0 + w + e, y0 + l + e)
-            pad = (x0 - 1.05, y0, x0 - 0.3, y0 + l)
-        elif side == "bottom":
-            bot = (x0 - e, y0 - 1.2, x0 + w + e, y0 + l + e)
-            pad = (x0, y0 - 1.05, x0 + w, y0 - 0.3)
+    def place(self, cell, x, y, ports, mirror_y=False):
+        """Places a sub-cell with its lower left corner at (x, y); returns its ports moved."""
+        box = cell.dbbox()
+        if mirror_y:
+            trans = db.DTrans(db.DTrans.M0, db.DVector(x, y + box.top))
         else:
-            bot = (x0 - e, y0 - e, x0 + w + e, y0 + l + 1.2)
-            pad = (x0, y0 + l + 0.3, x0 + w, y0 + l + 1.05)
-        self.box(M3, *bot)
-        self.cuts(VIA2, pad[0] + 0.065, pad[1] + 0.065, pad[2] - 0.065, pad[3] - 0.065, 0.2, 0.2)
-        self.box(M2, *pad)
-        return (x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1), pad, bot
+            trans = db.DTrans(db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        moved = {}
+        for net, boxes in ports.items():
+            moved[net] = []
+            for x1, y1, x2, y2 in boxes:
+                b = trans * db.DBox(x1, y1, x2, y2)
+                moved[net].append((b.left, b.bottom, b.right, b.top))
+                self.pads.setdefault(net, []).append(moved[net][-1])
+        outline = trans * box
+        return moved, (outline.left, outline.bottom, outline.right, outline.top)
 
-    def ring(self, x1, y1, x2, y2, kind):
-        """A guard ring of tap, 0.29 wide, inside the box; 'n' is an ntap ring in nwell.
+    def check(self):
+        """Every pair of top-level shapes of different nets on one layer keeps its spacing."""
+        faults = []
+        for i, (ld, a, net_a) in enumerate(self.shapes):
+            for ld_b, b, net_b in self.shapes[i + 1:]:
+                if ld_b != ld or net_a == net_b:
+                    continue
+                s = SPACE[ld] - 1e-6
+                if a[0] - s < b[2] and b[0] - s < a[2] and a[1] - s < b[3] and b[1] - s < a[3]:
+                    faults.append("%s: %s %s too near %s %s" % (ld, net_a, a, net_b, b))
+        for ld, a, net in self.shapes:
+            for pad_net, boxes in self.pads.items():
+                if ld != draw.M3 or pad_net == net:
+                    continue
+                s = SPACE[ld] - 1e-6
+                for b in boxes:
+                    if a[0] - s < b[2] and b[0] - s < a[2] and a[1] - s < b[3] and b[1] - s < a[3]:
+                        faults.append("%s: %s %s too near the pad of %s %s" % (ld, net, a, pad_net, b))
+            for ld_k, k, owner in self.keepout:
+                if ld_k != ld or not (a[0] < k[2] and k[0] < a[2] and a[1] < k[3] and k[1] < a[3]):
+                    continue
+                # a shape may enter a sub-cell only on a pad of its own net
+                part = (max(a[0], k[0]), max(a[1], k[1]), min(a[2], k[2]), min(a[3], k[3]))
+                slack = 0.2
+                if not any(p[0] - slack <= part[0] and p[1] - slack <= part[1] and part[2] <= p[2] + slack
+                           and part[3] <= p[3] + slack for p in self.pads.get(net, [])):
+                    faults.append("%s: %s %s over %s" % (ld, net, a, owner))
+        return faults
 
-        li and met1 run over the whole ring."""
-        t = 0.29
-        imp = NSDM if kind == "n" else PSDM
-        sides = ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2),
-                 (x1, y1 + t, x1 + t, y2 - t), (x2 - t, y1 + t, x2, y2 - t))
-        for k, bx in enumerate(sides):
-            self.box(TAP, *bx)
-            self.box(imp, bx[0] - 0.125, bx[1] - 0.125, bx[2] + 0.125, bx[3] + 0.125)
-            self.box(LI, *bx)
-            self.box(M1, *bx)
-            # cuts keep clear of the corners, which the long sides own
-            cb = bx if k < 2 else (bx[0], bx[1] + 0.2, bx[2], bx[3] - 0.2)
-            self.cuts(LICON, cb[0] + 0.06, cb[1] + 0.06, cb[2] - 0.06, cb[3] - 0.06, 0.17, 0.17)
-            self.cuts(MCON, cb[0] + 0.06, cb[1] + 0.06, cb[2] - 0.06, cb[3] - 0.06, 0.17, 0.19)
-        if kind == "n":
-            self.box(NWELL, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def draw_vco(ly):
+    top = Top(ly, "vco")
+    core_cell, core_ports = vco_core.draw_core(ly)
+    dac_cell, dac_ports = vco_dac.draw_dac(ly)
+    pfet_cell, pfet_ports = vco_pfets.draw_pfets(ly)
+    ctl_cell, ctl_ports = vco_ctl.draw_ctl(ly)
+
+    # place the control cell and the DAC on the bottom row
+    ctl, ctl_box = top.place(ctl_cell, STRIPE + 2.0, 0.0, ctl_ports)
+    dac, dac_box = top.place(dac_cell, ctl_box[2] + GAP, 0.0, dac_ports)
+
+    # leave a channel above the control cell, then the pfets
+    channel_nets = ["den", "vcasf", "pfd", "pfg", "vcas", "pb", "d1", "pr", "pdt", "nr"]
+    track_y = {net: ctl_box[3] + 1.5 + TRACK_PITCH * k for k, net in enumerate(channel_nets)}
+    channel_top = track_y[channel_nets[-1]] + 1.5
+    pfets, pfet_box = top.place(pfet_cell, ctl_box[0], channel_top + 0.5, pfet_ports)
+
+    # the ring core above the pfets, mirrored so that its vring strap faces theirs
+    core_x = pfet_box[0] + 70.0
+    core, core_box = top.place(core_cell, core_x, pfet_box[3] + 3.0, core_ports, mirror_y=True)
+    # the core's bank plates fill its top 31 um on met4
+    top.keepout.append((draw.M4, (core_box[0], core_box[3] - 31.1, core_box[2], core_box[3]), "the core's banks"))
+
+    # capacitor column right of the pfets, from the channel up
+    col_x = pfet_box[2] + 6.0
+    caps = {}
+    caps["xcdel"] = top.cap(col_x, channel_top + 1.5, 50, 50, "right", "den", "vss")
+    caps["xccas"] = top.cap(col_x, channel_top + 54.0, 50, 50, "left", "vcasf", "vdd")
+    caps["xcflt"] = top.cap(col_x, channel_top + 106.5, 70, 70, "left", "pfg", "vdd")
+    width = max(dac_box[2], col_x + 72.0) + 2.0 + STRIPE
+    height = max(core_box[3], channel_top + 178.0) + 2.0 + STRIPE
+
+    # decoupling on vring and the reference pole, left of the core
+    caps["xdec"] = top.cap(pfet_box[0] + 8.0, pfet_box[3] + 4.0, 22, 22, "left", "vring", "vss")
+    caps["xcd"] = top.cap(pfet_box[0] + 8.0, pfet_box[3] + 30.0, 22, 22, "left", "d1", "vss")
+
+    # keep top-level met3 out of the sub-cells except on their pads
+    for name, box in (("control", ctl_box), ("DAC", dac_box), ("pfets", pfet_box), ("core", core_box)):
+        top.keepout.append((draw.M3, box, name))
+
+    def pad_of(ports, net, k=0):
+        return ports[net][k]
+
+    def riser(net, box, y_end):
+        """A met4 riser from a sub-cell's met3 pad to y_end, via stacks at both ends."""
+        x, y = centre(box)
+        top.stack(net, draw.M3, draw.M4, x, y, 2, 2)
+        top.run(draw.M4, net, [(x, y), (x, y_end)], STUB_W)
+        return x
+
+    # channel: a met3 track a net, risers down from the pfets and up from the control cell
+    ends = {net: [] for net in channel_nets}
+    for net in channel_nets:
+        if net in pfets:
+            ends[net].append(riser(net, pad_of(pfets, net), track_y[net]))
+        if net in ctl:
+            ends[net].append(riser(net, pad_of(ctl, net), track_y[net]))
+
+    # capacitor column: each top plate comes down on met4 to its track
+    plate = {name: caps[name][0] for name in caps}
+    xs = col_x + 25.0
+    top.run(draw.M4, "den", [(xs, plate["xcdel"][1]), (xs, track_y["den"])], STUB_W)
+    ends["den"].append(xs)
+    xs = col_x + 55.0
+    ym = centre(plate["xccas"])[1]
+    top.run(draw.M4, "vcasf", [(plate["xccas"][2] - 1.0, ym), (xs, ym), (xs, track_y["vcasf"])], STUB_W)
+    ends["vcasf"].append(xs)
+    xs = col_x + 60.0
+    top.run(draw.M4, "pfg", [(xs, plate["xcflt"][1] + 1.0), (xs, track_y["pfg"])], STUB_W)
+    ends["pfg"].append(xs)
+
+    # d1 rises over the pfets to the reference capacitor
+    xs = pfet_box[0] + 32.0
+    ym = centre(plate["xcd"])[1]
+    top.run(draw.M4, "d1", [(xs, track_y["d1"]), (xs, ym), (plate["xcd"][2] - 1.0, ym)], STUB_W)
+    ends["d1"].append(xs)
+
+    # nr runs on to the DAC's diode at its left end
+    nr_pad = pad_of(dac, "nr")
+    xs = centre(nr_pad)[0]
+    top.stack("nr", draw.M3, draw.M4, xs, centre(nr_pad)[1], 2, 2)
+    top.run(draw.M4, "nr", [(xs, centre(nr_pad)[1]), (xs, track_y["nr"])], STUB_W)
+    ends["nr"].append(xs)
+
+    for net in channel_nets:
+        y = track_y[net]
+        for x in ends[net]:
+            top.stack(net, draw.M3, draw.M4, x, y, 2, 1)
+        top.run(draw.M3, net, [(min(ends[net]), y), (max(ends[net]), y)], TRACK_W)
+
+    # dsum from the control cell's right edge over to the DAC's switches
+    a, b = pad_of(ctl, "dsum"), pad_of(dac, "dsum")
+    ya = centre(a)[1]
+    xb, yb = centre(b)
+    top.run(draw.M3, "dsum", [(centre(a)[0], ya), (xb, ya)], 0.6)
+    top.stack("dsum", draw.M3, draw.M4, xb, ya, 2, 2)
+    top.run(draw.M4, "dsum", [(xb, ya), (xb, yb)], STUB_W)
+    top.stack("dsum", draw.M3, draw.M4, xb, yb, 2, 2)
+
+    # vring: bridge the pfets' strap to the core's, and the decoupling capacitor onto it
+    strap_c, strap_r = pad_of(pfets, "vring"), pad_of(core, "vring")
+    top.put(draw.M3, "vring", max(strap_c[0], strap_r[0]), strap_c[3] - 1.0,
+            min(strap_c[2], strap_r[2]), strap_r[1] + 1.0)
+    dec = plate["xdec"]
+    yv = (strap_c[1] + strap_c[3]) / 2
+    top.put(draw.M4, "vring", dec[0] + 1.0, yv - 2.0, dec[2] - 1.0, dec[1] + 1.0)
+    for k in range(4):
+        top.stack("vring", draw.M3, draw.M4, dec[0] + 3.0 + 5.0 * k, yv, 3, 3)
+
+    # vdd on met5: a stripe over the pfets' supply pads and one up the capacitor column
+    vdd_l, vdd_r = pad_of(pfets, "vdd", 0), pad_of(pfets, "vdd", 1)
+    ylo, yhi = vdd_l[1], vdd_l[3]
+    xv = (pfet_box[2] + 1.0, col_x - 1.5)
+    top.put(draw.M5, "vdd", vdd_l[0], ylo, xv[1], yhi)
+    top.put(draw.M5, "vdd", xv[0], ylo, xv[1], caps["xcflt"][2][3])
+    for box in (vdd_l, vdd_r):
+        cx, cy = centre(box)
+        top.stack("vdd", draw.M3, draw.M5, cx, cy, 1, 3)
+    for name in ("xccas", "xcflt"):
+        bottom = caps[name][2]
+        top.put(draw.M3, "vdd", xv[0], bottom[1], bottom[0] + 0.5, bottom[3])
+        for k in range(int((bottom[3] - bottom[1] - 2.0) / 4.0)):
+            top.stack("vdd", draw.M3, draw.M5, (xv[0] + xv[1]) / 2, bottom[1] + 2.0 + 4.0 * k, 1, 1)
+    xd = centre(pad_of(ctl, "vdd"))[0]
+    riser("vdd", pad_of(ctl, "vdd"), (ylo + yhi) / 2)
+    top.stack("vdd", draw.M4, draw.M5, xd, (ylo + yhi) / 2, 1, 1)
+
+    # vss on met5: a ring round the block
+    w, h = width, height
+    for box in ((0, 0, w, STRIPE), (0, h - STRIPE, w, h), (0, 0, STRIPE, h), (w - STRIPE, 0, w, h)):
+        top.put(draw.M5, "vss", *box)
+    for box in ctl["vss"] + dac["vss"]:
+        cx, cy = centre(box)
+        top.stack("vss", draw.M3, draw.M5, cx, cy, 1, 1)
+    core_vss = pad_of(core, "vss")
+    cx, cy = centre(core_vss)
+    top.stack("vss", draw.M3, draw.M5, cx, cy, 1, 1)
+    top.put(draw.M5, "vss", cx - 1.0, cy - 1.0, cx + 1.0, h)
+
+    # capacitor bottom plates on vss: out to the ring's side stripes
+    bottom = caps["xcdel"][2]
+    top.put(draw.M3, "vss", bottom[2] - 0.5, bottom[1], w - 1.0, bottom[1] + 6.0)
+    top.stack("vss", draw.M3, draw.M5, w - STRIPE / 2, bottom[1] + 3.0, 1, 1)
+    for name in ("xdec", "xcd"):
+        bottom = caps[name][2]
+        top.put(draw.M3, "vss", 1.0, bottom[1], bottom[0] + 0.5, bottom[1] + 6.0)
+        top.stack("vss", draw.M3, draw.M5, STRIPE / 2, bottom[1] + 3.0, 1, 1)
+
+    # label the ports and the probed inner nets
+    for net in ("vtune", "ib_vco", "en"):
+        top.label(draw.M3, *centre(pad_of(ctl, net)), net)
+    for k in range(7):
+        top.label(draw.M3, *centre(pad_of(dac, "fine%d" % k)), "fine%d" % k)
+    for net in ("band0", "band1", "band2", "band3", "outp", "outn") + tuple(INNER[:-1]):
+        top.label(draw.M3, *centre(pad_of(core, net)), net)
+    top.label(draw.M3, *centre(pad_of(pfets, "vring")), "vring")
+    top.label(draw.M5, STRIPE / 2, h / 2, "vss")
+    top.label(draw.M5, vdd_l[0] + 2.0, (ylo + yhi) / 2, "vdd")
+    return top
 
 
 def main(argv):
     out = argv[1] if len(argv) > 1 else "build/layout/vco.gds"
-    raise SystemExit("not drawn yet: %s" % out)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = draw_vco(ly)
+    faults = top.check()
+    for fault in faults:
+        print("spacing:", fault)
+    ly.write(out)
+    box = top.cell.dbbox()
+    print("wrote %s: %.1f x %.1f um" % (out, box.width(), box.height()))
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv))

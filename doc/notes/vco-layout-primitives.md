@@ -1,11 +1,12 @@
 # Oscillator layout: the drawing primitives and the rules they first missed
 
-layout/vco.py holds the primitives that the oscillator's layout will be drawn
+layout/drawing.py holds the primitives that the oscillator's layout is drawn
 with: a multi-finger transistor (gates on a poly bar above the diffusion,
 source and drain columns ending on two met2 straps below it), a 0.35 um
 high-resistance poly resistor in straight segments joined in series on met1, a
 MIM capacitor with its bottom plate brought out to met2, a tap guard ring, and
-via stacks. The oscillator itself is not drawn yet.
+via stacks from li up to met5. The oscillator drawn with them is described in
+vco-layout.md.
 
 ## Run
 
@@ -50,3 +51,10 @@ and a p guard ring) was run through `signoff run --only drc,lvs` on
   ends of the bar.
 - m3.6: a single via2 and via3 left a met3 landing of 0.14 um2 against 0.24.
   Every landing pad of a via stack is now widened to its layer's minimum area.
+
+## Guard ring corners
+
+Two sub-cells of the oscillator failed licon.7 and li.5 at the corners of a
+ring drawn by `Block.ring`: the cuts of its top and bottom sides ran to within
+0.06 um of the ends, so whether a ring passed depended on its length. Every
+side's cuts now stay 0.2 um clear of the corners.
