@@ -5,7 +5,7 @@ CONFIG := signoff/cuylo.toml
 PYTHON ?= python3
 
 .PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
-	layout layout-gds layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop
+	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop
 
 all: test
 
@@ -68,11 +68,15 @@ layout-gds:
 	$(LAYOUT_PYTHON) layout/vco.py build/layout/vco.gds
 	$(LAYOUT_PYTHON) doc/plots/vco_layout.py build/layout/vco.gds
 
-layout-check: layout-gds
+# Magic's extraction, then its parallel fingers merged for simulation
+layout-extract: layout-gds
+	signoff extract $(VCO_CONFIG) vco -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/extracted/vco_merged.spice
+
+layout-check: layout-extract
 	mkdir -p $(LAYOUT_RUNS)
 	signoff run $(VCO_CONFIG) --only drc,lvs,pex > $(LAYOUT_RUNS)/check.log; \
 	    status=$$?; cat $(LAYOUT_RUNS)/check.log; exit $$status
-	signoff extract $(VCO_CONFIG) vco
 
 layout-runs: layout-vco-schematic layout-vco-extracted layout-loop
 

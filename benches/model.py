@@ -966,11 +966,12 @@ def main():
     if margins_up:
         emit("pm_code_up_min_deg", worst(margins_up, min)[0])
 
-    # Spur through the schematic oscillator's gain
+    # Spur through the oscillator's gain
     emit("ref_spur_dbc", spur.spur_dbc(ripple, kvco_800, REF_HZ))
     emit("spur_offset_ps", offset * 1e12)
-    print(f"  reference spur uses the schematic oscillator's gain ({kvco_800 / 1e6:.1f} MHz/V at 800 MHz), "
-          "because no extracted oscillator exists yet", flush=True)
+    source = spice.cell_source(pathlib.Path(settings["netlist"]).read_text(errors="replace"), "vco")
+    print(f"  reference spur uses the {source} oscillator's gain ({kvco_800 / 1e6:.1f} MHz/V at 800 MHz)",
+          flush=True)
 
     # Estimate the random jitter where the trimmed loop is narrowest
     _, narrowest = worst(bandwidths, min)

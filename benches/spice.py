@@ -31,6 +31,17 @@ def environment():
     return settings
 
 
+def cell_source(netlist_text, name):
+    """'extracted' where the comment above the netlist's subcircuit says it was extracted, else 'schematic'."""
+    lines = netlist_text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            above = lines[number - 1] if number else ""
+            return "extracted" if "extracted by" in above.lower() else "schematic"
+    raise BenchError(f"the netlist has no subcircuit {name}")
+
+
 def drop_subcircuits(netlist_text, names):
     """Remove the named .subckt blocks from a netlist."""
     kept, skipping = [], None

@@ -55,8 +55,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - R9
      - Extraction only slows a ring, so the low-side margin protected nothing and the top band had only 960/900.
      - minor
-     - With estimated wire loads the fastest band reaches 1.06 GHz at ss.
-     - Oscillator bench row vco_fast_band_reach at ss, fastest band at 1.20 V: 1292 MHz (schematic, sign-off run). The extracted ratio replaces 0.85 once the oscillator is drawn.
+     - The oscillator is drawn and extracted, and the range rows are judged on the extraction. The measured extraction ratio (doc/notes/vco-layout.md) replaces the assumed 0.85.
+     - Oscillator bench at ss, fastest band at 1.20 V, run by `signoff sim signoff/cuylo_vco.toml vco --corner ss` with and without --schematic on 22 December: 2015 MHz on the schematic without wire loads, 1135 MHz on the extraction (ratio 0.56 in that band). The sign-off run holds the extracted figure to vco_fast_band_reach (at least 1060 MHz) and range_high (at least 900 MHz).
    * - R10
      - The pump drains vctrl for 8 or 9 fb cycles before hold, and there was no divider restart port.
      - minor

@@ -257,28 +257,6 @@ def tap_column(b, x, y1, y2):
     b.cuts(draw.MCON, x + 0.06, y1 + 0.26, x + t - 0.06, y2 - 0.26, 0.17, 0.19)
 
 
-def guard_ring(b, x1, y1, x2, y2):
-    """Block.ring for a ptap ring, with the cuts of the long sides kept off the corners.
-
-    Block.ring centres the cuts along the full length of the top and bottom
-    sides, so the end cuts may come within 0.06 of a corner (licon.7, li.5).
-    """
-    t = RING
-    sides = ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2),
-             (x1, y1 + t, x1 + t, y2 - t), (x2 - t, y1 + t, x2, y2 - t))
-    for k, (a, c, d, e) in enumerate(sides):
-        b.box(draw.TAP, a, c, d, e)
-        b.box(draw.PSDM, a - 0.125, c - 0.125, d + 0.125, e + 0.125)
-        b.box(draw.LI, a, c, d, e)
-        b.box(draw.M1, a, c, d, e)
-        if k < 2:
-            a, d = a + 0.2, d - 0.2
-        else:
-            c, e = c + 0.2, e - 0.2
-        b.cuts(draw.LICON, a + 0.06, c + 0.06, d - 0.06, e - 0.06, 0.17, 0.17)
-        b.cuts(draw.MCON, a + 0.06, c + 0.06, d - 0.06, e - 0.06, 0.17, 0.19)
-
-
 def pad(x, y):
     return (round(x - 0.6, 3), round(y - 0.6, 3), round(x + 0.6, 3), round(y + 0.6, 3))
 
@@ -354,7 +332,7 @@ def draw_dac(ly, labels=False):
         ports["fine%d" % bit] = [box]
 
     # ring the cell, with a tap column between the array and the switches
-    guard_ring(b, EDGE, EDGE, WIDTH - EDGE, height - EDGE)
+    b.ring(EDGE, EDGE, WIDTH - EDGE, height - EDGE, "p")
     tap_column(b, XINNER, EDGE + RING, height - EDGE - RING)
 
     # put the nr pad on the collector at the middle bar

@@ -101,3 +101,17 @@ def test_tagged_lines_need_their_word_count():
     assert found == [(2, ["point", "0", "0.5", "1e9"]), (4, ["point", "1", "0.6", "2e9"])]
     with pytest.raises(spice.BenchError):
         spice.tagged_lines(text + "point 2 failed\n", "point", 4)
+
+
+def test_cell_source_reads_the_extraction_comment():
+    extracted = "* The cells\n* vco, extracted by Magic\n.subckt vco a b\nX0 a b r\n.ends\n"
+    schematic = "* The cells\n.subckt vco a b\nR0 a b 1k\n.ends\n"
+    assert spice.cell_source(extracted, "vco") == "extracted"
+    assert spice.cell_source(schematic, "vco") == "schematic"
+    assert spice.cell_source(extracted.replace("Magic", "the project"), "vco") == "extracted"
+    assert spice.cell_source(schematic + extracted.replace("vco", "bias"), "vco") == "schematic"
+
+
+def test_cell_source_missing_cell_fails():
+    with pytest.raises(spice.BenchError):
+        spice.cell_source("* nothing\n.subckt bias a\n.ends\n", "vco")
