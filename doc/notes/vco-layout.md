@@ -60,7 +60,7 @@ The range rows still hold on the extraction with margin except the overlap at ss
 | highest frequency (MHz) | 1342 | 1135 | 1567 | 900 at least |
 | smallest overlap (%) | 11.2 | 6.59 | 14.2 | 5 at least |
 | narrowest span (%) | 20.4 | 17.4 | 21.4 | 16 at least |
-| Kvco at 800 MHz (MHz/V) | 252 | 254 | 266 | |
+| Kvco at 800 MHz (MHz/V) | 252 | 231 | 266 | |
 | band at 800 MHz | 4 | 2 | 6 | |
 
 The overlap at ss fell from 10.3 % on the schematic with estimated loads to 6.59 %, because the fixed load narrows the fast bands' steps unevenly. The oscillator was not changed for it, because it still meets its limit.
