@@ -22,7 +22,7 @@ ref_clk -->| PFD |------>| charge pump|----->| loop filter   |------>| ring VCO 
 
 ## Results
 
-Each figure below names its source: the schematic with estimated wire loads, or the model on block measurements of that schematic. Nothing is drawn or extracted yet. Unless a row says otherwise, the figures come from the sign-off run of the continuous integration, `signoff run signoff/cuylo.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
+Each figure below names its source: the extracted oscillator, the schematic with estimated wire loads, or the model on block measurements. The oscillator is drawn and extracted (see Oscillator layout below), so every bench that holds it simulates its extraction, and the other blocks are still schematics with estimated wire loads. Unless a row says otherwise, the figures come from the sign-off runs of the continuous integration, `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
 
 The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from spec/values.csv of the sign-off run of the continuous integration on 22 December 2026 (`.ci/run` on a clean clone, SIGNOFF OPEN). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows, all met except the two listed in signoff/pending, are in build/signoff/cuylo/spec/table.md after a sign-off run.
 
@@ -63,7 +63,7 @@ The table gives the rows of the specification and the project's own rows for dri
 | vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 13.4 | vco | schematic |
 | vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 9.93 |  | vco | schematic |
 
-The last two rows miss, and signoff/pending lists them with their reasons. logic_power, flow_setup, flow_hold and flow_route have no figure: the logic has not been through the OpenROAD flow yet. The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the schematic oscillator's gain, while the row asks for the extracted oscillator's.
+The last two rows miss, and signoff/pending lists them with their reasons. logic_power, flow_setup, flow_hold and flow_route have no figure: the logic has not been through the OpenROAD flow yet. The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes about 74 minutes a corner for 5 us. The settling run keeps the detector, pump, filter, bias, window detector and drift monitor on transistors, with the oscillator, buffer and divider as behavioural models fitted to tuning runs of the transistor oscillator at the same corner. It steps the reference by 2 ns and runs in chunks until the edge offset moves by less than 10 ps over the last microsecond. The transistor run has every block on transistors. It starts with the divider discharged (its power-up state) and realigned, with the reference shifted so that the loop starts in lock, then steps the reference by 1 ns and runs ten reference cycles. It checks that every feedback period holds exactly 16 oscillator cycles and that the correction has the right sign. locked is 1 only when both runs pass. model_error_pct compares the linear phase-domain model with both runs, each trajectory with its own settled level removed, as the RMS of the difference over the RMS of the transistor trajectory (doc/notes/loop-model-agreement.md).
 
@@ -102,15 +102,16 @@ The pump current follows VDD while the oscillator's gain does not, so the loop g
 
 ## Tools
 
-The project needs these tools on the path: ngspice 45, Yosys with read_slang, Verilator, Icarus Verilog, GNU make and patch, Python 3.11 with the packages in requirements.txt (numpy, scipy, control, matplotlib, pytest, cocotb), and the sky130A PDK under `$PDK_ROOT`.
+The project needs these tools on the path: ngspice 45, Yosys with read_slang, Verilator, Icarus Verilog, Magic, Netgen, GNU make and patch, Python 3.11 with the packages in requirements.txt (numpy, scipy, control, matplotlib, pytest, cocotb), a Python with KLayout's module (`$PYTHON_EXE`, or /opt/eda/bin/python3) for the layout script, and the sky130A PDK under `$PDK_ROOT`.
 
-It also needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). `signoff run signoff/cuylo.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/cuylo.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN failed only on items listed in signoff/pending, which holds every row not met yet and every part of the specification not built yet, each with its reason. `make pending` prints it.
+It also needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). `signoff run signoff/cuylo.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/cuylo.limits.toml. `signoff run signoff/cuylo_vco.toml` checks the drawn oscillator (DRC, LVS, extraction, its layout fault) and holds its range rows on the extraction to signoff/cuylo_vco.limits.toml. Both need the extracted oscillator, which `make layout-extract` writes first. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN failed only on items listed in signoff/pending, which holds every row not met yet and every part of the specification not built yet, each with its reason. `make pending` prints it.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits | one SPICE subcircuit a block, and the analog top cuylo_analog.spice |
+| layout | the oscillator's layout script (vco.py), its four sub-cells, the drawing primitives and the finger merge of its extraction |
 | benches | ngspice decks and Python command benches: one or two a block, the loop, model, drift, noise and logic benches |
 | benches/stand_ins | behavioural stand-ins used to close the loop before the transistor blocks existed; never in a sign-off run |
 | rtl | the logic in SystemVerilog, listed in compile order in rtl/files.f |
@@ -136,7 +137,14 @@ It also needs `signoff`, the sign-off command installed on the project's machine
 
 Each block's own rows are in its part file under signoff/parts, and its design and figures are in doc/notes (for example vco-design.md, vco-drift.md, vmon-design.md, crossings.md). The analog top, circuits/cuylo_analog.spice, joins the blocks and adds estimated wire loads between them.
 
-## Logic
+## Oscillator layout
+
+The oscillator is the one block drawn so far. layout/vco.py draws it with klayout.db from four sub-cells (the ring core with its band banks, the pfet headers and cascodes, the control cell with the resistors, and the fine DAC) and five MIM capacitors, wired on met3 and met4 with vss and vdd on met5. It is 288.6 x 259.4 um (74,863 um2, the area that signoff's LVS reports).
+
+    make layout
+
+draws build/layout/vco.gds and doc/plots/vco_layout.png, runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen) and the extraction through `signoff run signoff/cuylo_vco.toml --only drc,lvs,pex`, merges the extraction's parallel fingers (layout/merge_fingers.py), then reruns the oscillator bench on the schematic and on the extraction and the loop bench on the extraction at tt, and prints the extraction ratio and the area. It took 32 minutes on three cores on 22 December, beside a sign-off run. `make layout-extract` stops after the merge. The extracted ring runs at 0.52 to 0.87 of its schematic, depending on the band (doc/notes/vco-layout.md).
+
 
 The logic (rtl/cuylo_logic.sv) runs in two clock domains. The reference domain holds the register block, the sequencer with both calibrations and the drift tracking, the spread generator and the MASH 1-1-1. The feedback domain holds the lock detector and the reference watchdog, so lock, lol and hold keep working when the reference stops. doc/notes/logic-design.md gives the sequence, the crossings and the timing.
 
@@ -146,4 +154,4 @@ The spread generator subtracts a triangular offset at 32 kHz from the whole divi
 
 ## Tests
 
-`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches and the reset test. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. `.ci/run` installs the packages, runs `make test`, runs `signoff run signoff/cuylo.toml` whole and prints signoff/pending.
+`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches and the reset test. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml` whole, side by side, and prints signoff/pending.

@@ -13,7 +13,7 @@ The oscillator is drawn by layout/vco.py with the primitives of layout/drawing.p
 
 The control cell and the DAC form the bottom row. A channel of ten met3 tracks above the control cell carries the bias nets between it and the pfets, which sit above the channel. The ring core sits on top of the pfets, mirrored so that its vring strap faces the cascodes' vring strap, and a met3 bridge joins the two. The capacitor column to the right of the pfets holds xcdel, xccas and xcflt. xdec and xcd sit left of the core. vss is a 5 um met5 ring round the block and vdd a met5 stripe over the pfets' supply band with a branch up the capacitor column.
 
-In the core, the three stages stand side by side with the pfet row in an nwell of its own on vring and the nfet row below it. The six ring nodes run as met3 tracks of equal length at a 1.2 um pitch in the channel between the rows, so every node carries the same wire. Each stage sits over its own pair of banks, whose MIM units are stacked with their switches in a lane between the two banks, and the band lines cross every lane on met2.
+In the core, the three stages stand side by side with the pfet row in an nwell of its own on vring and the nfet row below it. The six ring nodes run as met3 tracks of equal length at a 1.2 um pitch in the channel between the rows, so every node carries the same wire. Each stage sits over its own pair of banks, whose MIM units are stacked with their switches in a lane between the two banks, and the band lines cross every lane on met2. In Magic's extraction (build/extracted/vco.spice) the six ring nodes carry 40.2 to 41.1 fF of wiring capacitance each, a2 and b2 the most.
 
 In the DAC, the 543 unit fingers (1 um, l = 2) stand in 8 rows of 68 with a dummy at each row end. xnd fills the middle rows, and the base and the four largest bits are mirrored left to right and top to bottom, so their centroids coincide with the array's centre. Bits 0 and 1 are one and two fingers and cannot be centred.
 
