@@ -5,7 +5,8 @@ CONFIG := signoff/cuylo.toml
 PYTHON ?= python3
 
 .PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
-	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop
+	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop \
+	bringup bringup-library
 
 all: test
 
@@ -91,3 +92,33 @@ layout-loop:
 
 clean:
 	rm -rf build
+
+# Bring-up driver on the Verilated logic and the loop model
+SCRIPT ?= all
+DRIVER_BUILD := build/driver
+DRIVER_VERILATED := $(DRIVER_BUILD)/verilated
+DRIVER_LIBRARY := $(DRIVER_BUILD)/libcuylo_bringup.so
+DRIVER_CXXFLAGS := -O2 -fPIC -std=c++17 -Wall -Wextra
+
+bringup: $(DRIVER_LIBRARY)
+	$(PYTHON) -m driver.bringup $(SCRIPT) --library $(DRIVER_LIBRARY)
+
+bringup-library: $(DRIVER_LIBRARY)
+
+# Verilate the logic and report the build time
+$(DRIVER_VERILATED)/Vcuylo_logic__ALL.a: $(RTL_FILES) rtl/files.f
+	rm -rf $(DRIVER_VERILATED)
+	mkdir -p $(DRIVER_VERILATED)
+	@start=$$(date +%s.%N); \
+	verilator --cc --top-module cuylo_logic --Mdir $(DRIVER_VERILATED) -CFLAGS "-fPIC -O2" $(RTL_FILES) \
+	    && $(MAKE) -s -C $(DRIVER_VERILATED) -j 2 -f Vcuylo_logic.mk libVcuylo_logic; \
+	status=$$?; \
+	seconds=$$(awk "BEGIN { printf \"%.1f\", $$(date +%s.%N) - $$start }"); \
+	echo "verilator build took $$seconds s (status $$status)" | tee $(DRIVER_BUILD)/verilator_build.log; \
+	exit $$status
+
+$(DRIVER_LIBRARY): $(DRIVER_VERILATED)/Vcuylo_logic__ALL.a driver/board.cpp driver/board.h driver/cuylo.c driver/cuylo.h
+	g++ $(DRIVER_CXXFLAGS) -shared -o $@ -Idriver -isystem $(DRIVER_VERILATED) \
+	    -isystem $$(verilator --getenv VERILATOR_ROOT)/include \
+	    driver/cuylo.c driver/board.cpp \
+	    $(DRIVER_VERILATED)/Vcuylo_logic__ALL.a $(DRIVER_VERILATED)/libverilated.a -pthread
