@@ -344,6 +344,7 @@ class Bench:
         self.board = None
         self.failures = 0
         self.figures = {}
+        self.gaps = []
 
     # Reporting
 
@@ -405,8 +406,13 @@ class Bench:
         t_stop = self.board.loop.slot * period
         self.board.loop.add_reference_gap(t_stop, t_stop + seconds)
         t_return = t_stop + round(seconds / period) * period
+        self.gaps.append((t_stop - period, t_return))
         self.say(f"reference stopped for {seconds * 1e6:g} us", t_stop)
         return t_stop - period, t_return
+
+    def first_sample(self, name, since):
+        """Time of the first sample at or after since with the output high, or None."""
+        return next((t for t, _, values in self.board.samples if t >= since and values[name]), None)
 
     def samples_between(self, start, stop):
         return [values for t, _, values in self.board.samples if start <= t < stop]

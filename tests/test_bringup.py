@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from driver import bringup, host
+from driver.scripts import relock_after_ref_loss
 from model import params as model_params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -215,6 +216,24 @@ def test_reference_gap_edges(bench):
     assert back - last == 101
     assert present[last] and present[back]
     assert not any(present[k] for k in range(last + 1, back))
+
+
+def test_times_agree_with_pins(bench):
+    print("running relock_after_ref_loss in process")
+    relock_after_ref_loss.run(bench)
+    assert bench.failures == 0, "\n".join(bench.lines)
+    t_last, t_return = bench.gaps[0]
+    t_start = bench.device.contents.start_ns * 1e-9
+    pins = {
+        "cold_start_us": bench.first_sample("lock", t_start) - t_start,
+        "unlock_flag_us": bench.first_sample("lol", t_last) - t_last,
+        "relock_us": bench.first_sample("lock", t_return) - t_return,
+    }
+
+    # The driver sees each pin at most a few bus transfers late, and never early
+    for name, pin_s in pins.items():
+        late_us = bench.figures[name] - pin_s * 1e6
+        assert -1e-6 <= late_us <= 0.2, f"{name}: driver {bench.figures[name]} us, pin {pin_s * 1e6:.3f} us"
 
 
 def test_bus_times_out_without_reference(bench):

@@ -71,11 +71,11 @@ builds the library when the RTL or the driver has changed, then runs one script.
 | relock_after_ref_loss | locked at N = 16.04 (802 MHz) with 0.5 % spread, then 20 us without reference, with lol, relock, codes kept and lock held over a spread period |
 | relock_restart | as above at N = 16 without spread, with the model's oscillator moved 20 % fast during the gap, so lock cannot return on the kept band and the driver restarts calibration |
 
-`python3 -m pytest -q tests/test_bringup.py` builds the library, runs every script and holds its times to the cold_start, relock and unlock_flag rows of signoff/cuylo.limits.toml. Retune and the recalibration are held to the cold start limit. The test also loads a missing, truncated, foreign and garbled library, each of which must stop with a clear error.
+`python3 -m pytest -q tests/test_bringup.py` builds the library, runs every script and holds its times to the cold_start, relock and unlock_flag rows of signoff/cuylo.limits.toml. Retune and the recalibration are held to the cold start limit. It also runs relock_after_ref_loss inside pytest and checks that the driver saw lock and lol no earlier than the pins and no more than 0.2 us after them. The test also loads a missing, truncated, foreign and garbled library, each of which must stop with a clear error.
 
 ## Results
 
-The figures come from `make bringup` on the logic and model in this branch at 18:45 UTC on 22 December 2026, with model/params/tt.json (the model bench's parameters from the schematic blocks at tt). They are model figures with the Verilated logic, measured as the driver saw them, so each time includes up to three reference periods of polling and bus latency.
+The figures come from `make bringup` on the logic and model as committed with this note, at 18:48 UTC on 22 December 2026, with model/params/tt.json (the model bench's parameters from the schematic blocks at tt). They are model figures with the Verilated logic, measured as the driver saw them, so each time includes up to three reference periods of polling and bus latency.
 
 | figure | value | limit |
 |---|---|---|
