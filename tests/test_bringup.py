@@ -243,3 +243,16 @@ def test_bus_times_out_without_reference(bench):
     code = bench.library.cuylo_read(bench.device, host.STATUS, ctypes.byref(value))
     assert code == host.ERR_BUS
     assert bench.board.samples[-1][0] >= (host.BUS_TIMEOUT_SLOTS - 1) * bench.board.period
+
+
+def test_model_error_reaches_the_script(bench):
+    bench.power_up()
+
+    def broken_step(outputs, before=None):
+        raise RuntimeError("model stopped")
+
+    bench.board.loop.step = broken_step
+    with pytest.raises(RuntimeError, match="model stopped"):
+        bench.read(host.STATUS)
+    value = ctypes.c_uint16(0)
+    assert bench.library.cuylo_read(bench.device, host.STATUS, ctypes.byref(value)) == host.ERR_BUS
