@@ -6,11 +6,11 @@ Python loads the library through ctypes and closes the logic around the event-dr
 
 ## Bringing the part up
 
-To bring the part up from reset, you:
+To bring the part up from reset, follow these steps:
 
-1. fill a `cuylo_config` with the divide word, the spread depth and the lock windows (`cuylo_default_config` gives N = 16, no spread, the reset lock windows and tracking on);
-2. call `cuylo_program`, which writes DIV_INT, DIV_FRAC, SPREAD and LOCK_CFG, writes CTRL with start set, and polls STATUS until lock;
-3. watch the lol pin, and call `cuylo_recover` when it rises.
+1. Fill a `cuylo_config` with the divide word, the spread depth and the lock windows. `cuylo_default_config` gives N = 16, no spread, the reset lock windows and tracking on.
+2. Call `cuylo_program`, which writes DIV_INT, DIV_FRAC, SPREAD and LOCK_CFG, writes CTRL with start set, and polls STATUS until lock.
+3. Watch the lol pin, and call `cuylo_recover` when it rises.
 
 Every write is followed by a read of STATUS. A refused write returns `CUYLO_ERR_REFUSED` after the driver has cleared STATUS.write_refused through CTRL[4], so the next write starts clean. CTRL is written whole, so the driver keeps spread_en and track_en from the configuration and writes them back with every start, lol_clr and refusal clear.
 
