@@ -93,9 +93,10 @@ def instances(cell):
 def ring_structure(text):
     """Ring nodes, ring supply, the node kicked and its complement, as top-level names."""
     cells = subcircuits(text)
-    for name in ("vco", STAGE_CELL):
-        if name not in cells:
-            raise spice.BenchError(f"netlist has no subcircuit {name}")
+    if "vco" not in cells:
+        raise spice.BenchError("netlist has no subcircuit vco")
+    if STAGE_CELL not in cells:
+        return flat_ring_structure(cells["vco"])
     ports = cells["vco"]["ports"]
     stage_ports = cells[STAGE_CELL]["ports"]
     try:
@@ -123,6 +124,71 @@ def ring_structure(text):
     ring_instances = {name for name, _, cell in instances(cells["vco"]) if cell in RING_CELLS}
     return {"nodes": nodes, "supply": supplies.pop(), "kicked": internal[0][0],
             "complement": internal[0][1], "ports": ports, "ring_instances": ring_instances}
+
+
+def flat_ring_structure(cell):
+    """Ring structure of an extracted oscillator, whose devices sit flat in one cell.
+
+    The ring is traced from outp and outn through the transistors that drive them, each
+    node's complement is the node it is latched with, and the node kicked is the inner
+    stage output driven from outn, as in the drawn order of the stages.
+    """
+    ports = cell["ports"]
+    devices = [(name.lower(), nodes, model) for name, nodes, model in instances(cell)]
+    transistors = [(name, nodes, model) for name, nodes, model in devices
+                   if "fet" in model and len(nodes) == 4]
+
+    def top(node):
+        if node in ports:
+            return "0" if node == "vss" else node
+        return f"xvco.{node}"
+
+    # trace the ring from its outputs
+    ring = {"outp", "outn"}
+    stage_devices, rails, gates = {}, {}, {}
+    while True:
+        grown = set(ring)
+        for name, (drain, gate, source, _), model in transistors:
+            for node, rail in ((drain, source), (source, drain)):
+                if node in ring and rail not in ring and gate != node:
+                    grown.add(gate)
+                    stage_devices[name] = node
+                    rails.setdefault("pfet" if "pfet" in model else "nfet", set()).add(rail)
+                    gates.setdefault(node, set()).add(gate)
+        if grown == ring:
+            break
+        ring = grown
+    if len(ring) != 6:
+        raise spice.BenchError(f"traced {len(ring)} ring nodes, not 6: {sorted(ring)}")
+    if len(rails.get("pfet", ())) != 1 or rails.get("nfet") != {"vss"}:
+        raise spice.BenchError(f"ring stages on several supplies: {rails}")
+
+    # pair each node with the one it is latched with
+    partner = {}
+    for node in ring:
+        mutual = [other for other in gates[node] if node in gates.get(other, ())]
+        if len(mutual) != 1:
+            raise spice.BenchError(f"ring node {node} latched with {mutual}")
+        partner[node] = mutual[0]
+    inner = [node for node in ring if node not in ports and "outn" in gates[node]]
+    if len(inner) != 1:
+        raise spice.BenchError(f"found {len(inner)} inner nodes driven from outn")
+    kicked = inner[0]
+    rest = sorted(ring - {"outp", "outn", kicked, partner[kicked]}, key=lambda n: n != min(n, partner[n]))
+    nodes = [top(n) for n in ["outp", "outn", kicked, partner[kicked]] + rest]
+
+    # band capacitors on the ring nodes and the switches under them
+    bottoms = set()
+    ring_instances = set(stage_devices)
+    for name, nodes_of, model in devices:
+        if "cap_mim" in model and any(n in ring for n in nodes_of):
+            ring_instances.add(name)
+            bottoms.update(n for n in nodes_of if n not in ring)
+    for name, (drain, _, source, _), _ in transistors:
+        if drain in bottoms or source in bottoms:
+            ring_instances.add(name)
+    return {"nodes": nodes, "supply": top(rails["pfet"].pop()), "kicked": top(kicked),
+            "complement": top(partner[kicked]), "ports": ports, "ring_instances": ring_instances}
 
 
 # Decks

@@ -210,6 +210,30 @@ def test_ring_structure_of_the_oscillator():
         bench.ring_structure((ROOT / "circuits" / "lpf.spice").read_text())
 
 
+def test_ring_structure_of_a_flat_extracted_ring():
+    print("a flat ring is traced from its outputs, a2 kicked against b2")
+    text = (CASES / "vco_flat_ring.spice").read_text()
+    ring = bench.ring_structure(text)
+    assert ring["nodes"] == ["outp", "outn", "xvco.a2", "xvco.b2", "xvco.a3", "xvco.b3"]
+    assert ring["supply"] == "xvco.vring"
+    assert (ring["kicked"], ring["complement"]) == ("xvco.a2", "xvco.b2")
+    assert ring["ring_instances"] == {f"x{k}" for k in range(1, 21)}
+
+    print("the stages in the other order move the kick to the node driven from outn")
+    swapped = text.replace("X9 a2 outn", "X9 a2 outp").replace("X7 b2 outp", "X7 b2 outn")
+    swapped = swapped.replace("X10 a2 outn", "X10 a2 outp").replace("X8 b2 outp", "X8 b2 outn")
+    ring = bench.ring_structure(swapped)
+    assert (ring["kicked"], ring["complement"]) == ("xvco.b2", "xvco.a2")
+
+    print("a ring with a latch device missing fails")
+    with pytest.raises(spice.BenchError):
+        bench.ring_structure(text.replace("X12 a2 b2 vring", "X12 a2 vdd vring"))
+
+    print("a stage on another supply fails")
+    with pytest.raises(spice.BenchError):
+        bench.ring_structure(text.replace("X3 outp a3 vring vring", "X3 outp a3 vdd vdd"))
+
+
 def test_oscillator_circuit_drives_fine_code_and_refuses_unknown_ports():
     print("a vco with fine ports runs at code 64, MSB high")
     settings = {"vdd": 1.8}
