@@ -5,7 +5,8 @@ CONFIG := signoff/cuylo.toml
 PYTHON ?= python3
 
 .PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
-	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop
+	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop \
+	flow
 
 all: test
 
@@ -91,3 +92,24 @@ layout-loop:
 
 clean:
 	rm -rf build
+
+# Logic through the stock OpenROAD flow on sky130hd, then its own corner reports
+FLOW_WORK ?= build/flow
+FLOW_CORES ?= 2
+FLOW_RESULTS = $(abspath $(FLOW_WORK))/results/sky130hd/cuylo_logic/base
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+flow:
+	rm -rf $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+	    WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) finish
+	FLOW_CORNER=slow FLOW_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib \
+	    FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=$(abspath flow/cuylo_logic.sdc) \
+	    openroad -no_init -exit -threads $(FLOW_CORES) flow/reports.tcl > $(FLOW_WORK)/corner_slow.rpt
+	FLOW_CORNER=fast FLOW_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib \
+	    FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=$(abspath flow/cuylo_logic.sdc) \
+	    openroad -no_init -exit -threads $(FLOW_CORES) flow/reports.tcl > $(FLOW_WORK)/corner_fast.rpt
+	FLOW_CORNER=typical FLOW_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	    FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=$(abspath flow/cuylo_logic.sdc) \
+	    openroad -no_init -exit -threads $(FLOW_CORES) flow/reports.tcl > $(FLOW_WORK)/corner_typical.rpt
+	$(PYTHON) flow/reports.py $(FLOW_WORK)
