@@ -99,17 +99,16 @@ FLOW_CORES ?= 2
 FLOW_RESULTS = $(abspath $(FLOW_WORK))/results/sky130hd/cuylo_logic/base
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
+# Report one corner from its own Liberty: $(call flow_report,CORNER,LIBERTY)
+flow_report = FLOW_CORNER=$(1) FLOW_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__$(2).lib \
+	FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=$(abspath flow/cuylo_logic.sdc) \
+	openroad -no_init -exit -threads $(FLOW_CORES) flow/reports.tcl > $(FLOW_WORK)/corner_$(1).rpt
+
 flow:
 	rm -rf $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
 	    WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) finish
-	FLOW_CORNER=slow FLOW_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib \
-	    FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=$(abspath flow/cuylo_logic.sdc) \
-	    openroad -no_init -exit -threads $(FLOW_CORES) flow/reports.tcl > $(FLOW_WORK)/corner_slow.rpt
-	FLOW_CORNER=fast FLOW_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib \
-	    FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=$(abspath flow/cuylo_logic.sdc) \
-	    openroad -no_init -exit -threads $(FLOW_CORES) flow/reports.tcl > $(FLOW_WORK)/corner_fast.rpt
-	FLOW_CORNER=typical FLOW_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib \
-	    FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=$(abspath flow/cuylo_logic.sdc) \
-	    openroad -no_init -exit -threads $(FLOW_CORES) flow/reports.tcl > $(FLOW_WORK)/corner_typical.rpt
+	$(call flow_report,slow,ss_100C_1v60)
+	$(call flow_report,fast,ff_n40C_1v95)
+	$(call flow_report,typical,tt_025C_1v80)
 	$(PYTHON) flow/reports.py $(FLOW_WORK)

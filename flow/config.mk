@@ -10,7 +10,7 @@ export SDC_FILE      = $(FLOW_ROOT)/flow/cuylo_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 
-# Time the slow and fast corners together; the typical Liberty stays for synthesis
+# Time the slow and fast corners together, and synthesise on the typical Liberty
 LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -25,4 +25,6 @@ export TNS_END_PERCENT = 100
 # Repair timing after the tree with propagated clocks, from the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_ROOT)/flow/post_cts.tcl
+
+# The flow unsets SDC_FILE before this step, so the path goes under a name of its own
 export CUYLO_SDC = $(SDC_FILE)
