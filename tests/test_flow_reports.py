@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -109,5 +110,14 @@ def test_command_prints_no_figure_on_a_missing_report(tmp_path):
     folder = flow_folder(tmp_path, **{"corner_fast.rpt": None})
     result = subprocess.run([sys.executable, str(ROOT / "flow" / "reports.py"), str(folder)],
                             capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+
+
+def test_bench_fails_without_the_flow(tmp_path):
+    print("flow/bench.py with FLOW_HOME pointing nowhere exits 1 and prints no figure")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), FLOW_HOME=str(tmp_path / "noflow"))
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "bench.py")],
+                            capture_output=True, text=True, cwd=ROOT, env=environment)
     assert result.returncode == 1
     assert "=" not in result.stdout

@@ -49,7 +49,7 @@ The 4.0 ns bound is below one fb period, so a sampled Gray word is never more th
 
 ## Results
 
-The figures below come from `make flow` on the routed and extracted layout, timed with the 5 % derate.
+The figures below come from `make flow` on the routed and extracted layout, timed with the 5 % derate. `signoff sim signoff/cuylo.toml flow --corner tt` gave the same figures and met the rows logic_power, flow_setup, flow_hold and flow_route.
 
 | figure | slow | fast | worst | limit |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The worst setup path runs in the feedback domain from the watchdog's cycle count
 
 The power is OpenSTA's report_power with the typical Liberty and the extracted parasitics, with both clocks at 20 ns (fb in lock at 800 MHz) and an input activity of 0.1 transitions per clock cycle at a duty of 0.5, which is OpenSTA's own default. It is over the plan's budget of 2 mW for the logic but, with the loop's analog power of 4.35 mW, well within the specification's 16 mW. The clock trees take 1.59 mW of the 6.21 mW.
 
-The routed logic holds 5118 cells besides 1524 tap and 10733 fill cells, with 769 flip-flops, 108 clock buffers and 286 timing-repair buffers. The design area is 53175 um2 at 46 % utilization. The flow took 9 min 35 s on two threads, of which detailed routing took 345 s and global routing 103 s.
+The routed logic holds 5118 cells besides 1524 tap and 10733 fill cells, with 769 flip-flops, 108 clock buffers and 286 timing-repair buffers. The design area is 53175 um2 at 46 % utilization. `make flow` took 9 min 35 s on two threads, of which detailed routing took 345 s and global routing 103 s, and the bench under signoff sim took 9 min 43 s.
 
 ## Not run
 
