@@ -16,7 +16,7 @@ or through sign-off with `signoff sim signoff/cuylo.toml flow --corner tt`, whic
 | fast | ff_n40C_1v95 | repair and setup/hold report |
 | typical | tt_025C_1v80 | synthesis and power report |
 
-The kit ships no Liberty at the specification's slow and fast points (ss at 1.71 V and 125 C, ff at 1.89 V and -40 C). The slow view is the kit's usual slow corner, at a supply 0.11 V below the specification's lowest, and the fast view runs at 1.95 V, above its highest. The flow repairs both corners together (CORNERS = slow fast) with a hold margin of 0.1 ns. Timing repair after the tree runs from flow/post_cts.tcl, which reads the constraints again with ::clock_tree_built set, so that the repair sees propagated clocks.
+The kit ships no Liberty at the specification's slow and fast points (ss at 1.71 V and 125 C, ff at 1.89 V and -40 C). The slow view is ss at 100 C and 1.60 V, which is 25 C cooler than the specification's hot end but 0.11 V below its lowest supply. The fast view is ff at -40 C and 1.95 V, above its highest supply. The flow repairs both corners together (CORNERS = slow fast) with a hold margin of 0.1 ns. Timing repair after the tree runs from flow/post_cts.tcl, which reads the constraints again with ::clock_tree_built set, so that the repair sees propagated clocks.
 
 ## Constraints
 
