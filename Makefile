@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
 	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop \
-	bringup bringup-library
+	bringup bringup-library flow
 
 all: test
 
@@ -122,3 +122,23 @@ $(DRIVER_LIBRARY): $(DRIVER_VERILATED)/Vcuylo_logic__ALL.a driver/board.cpp driv
 	    -isystem $$(verilator --getenv VERILATOR_ROOT)/include \
 	    driver/cuylo.c driver/board.cpp \
 	    $(DRIVER_VERILATED)/Vcuylo_logic__ALL.a $(DRIVER_VERILATED)/libverilated.a -pthread
+
+# Logic through the stock OpenROAD flow on sky130hd, then its own corner reports
+FLOW_WORK ?= build/flow
+FLOW_CORES ?= 2
+FLOW_RESULTS = $(abspath $(FLOW_WORK))/results/sky130hd/cuylo_logic/base
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Report one corner from its own Liberty: $(call flow_report,CORNER,LIBERTY)
+flow_report = FLOW_CORNER=$(1) FLOW_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__$(2).lib \
+	FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=$(abspath flow/cuylo_logic.sdc) \
+	openroad -no_init -exit -threads $(FLOW_CORES) flow/reports.tcl > $(FLOW_WORK)/corner_$(1).rpt
+
+flow:
+	rm -rf $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+	    WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) finish
+	$(call flow_report,slow,ss_100C_1v60)
+	$(call flow_report,fast,ff_n40C_1v95)
+	$(call flow_report,typical,tt_025C_1v80)
+	$(PYTHON) flow/reports.py $(FLOW_WORK)
