@@ -5,7 +5,8 @@ CONFIG := signoff/cuylo.toml
 PYTHON ?= python3
 
 .PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
-	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop
+	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop \
+	datasheet plots plot-tuning plot-lock plot-noise plot-layout
 
 all: test
 
@@ -91,3 +92,32 @@ layout-loop:
 
 clean:
 	rm -rf build
+
+# Datasheet and plots from the last sign-off run, by default this checkout's own;
+# for example make datasheet plots SIGNOFF_BUILD=../other-clone/build/signoff
+SIGNOFF_BUILD ?= build/signoff
+DATASHEET_OPTIONS ?=
+TUNING_LOG ?= $(SIGNOFF_BUILD)/cuylo_vco/spec/vco/tt/run.log
+TRAJECTORIES ?= $(SIGNOFF_BUILD)/cuylo/spec/loop/tt/trajectories.npz
+MODEL_PARAMS ?= $(SIGNOFF_BUILD)/cuylo/spec/model/tt/params.json
+SPECTRA ?= $(SIGNOFF_BUILD)/cuylo/spec/model/tt/spectra.npz
+COLDSTART_DIR := build/plots/logic
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --run signoff/cuylo.toml=$(SIGNOFF_BUILD)/cuylo/spec/values.csv \
+	    --run signoff/cuylo_vco.toml=$(SIGNOFF_BUILD)/cuylo_vco/spec/values.csv $(DATASHEET_OPTIONS)
+
+plots: plot-tuning plot-lock plot-noise plot-layout
+
+plot-tuning:
+	$(PYTHON) doc/plots/tuning_curves.py $(TUNING_LOG)
+
+# Cold start of the logic on the model with the sign-off run's typical parameters
+plot-lock:
+	$(PYTHON) doc/plots/coldstart_run.py --params $(MODEL_PARAMS) --dir $(COLDSTART_DIR)
+	$(PYTHON) doc/plots/lock_transient.py $(COLDSTART_DIR)/results/coldstart_800.csv $(TRAJECTORIES)
+
+plot-noise:
+	$(PYTHON) doc/plots/phase_noise.py $(SPECTRA)
+
+plot-layout: layout-gds

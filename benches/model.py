@@ -988,6 +988,8 @@ def main():
                                     kvco_hz_per_v=result["kvco"])
     for line in noise_bench.report(estimate):
         print(line, flush=True)
+    noise_bench.save(folder / "spectra.npz", estimate,
+                     f"model bench, {corner}, {source} oscillator, band {result['band']}, {narrowest} MHz")
     emit("rj_ps", estimate["integer"]["rj_ps"])
     emit("rj_frac_ps", estimate["fractional"]["rj_ps"])
 

@@ -807,8 +807,9 @@ def main():
         return 1
     print("\n".join(report(result)))
     if args.save:
-        save(args.save, result, f"{settings.get('corner', args.corner)}, band {args.band}, "
-                                 f"{args.bandwidth / 1e6:.2f} MHz loop")
+        source = spice.cell_source(pathlib.Path(settings["netlist"]).read_text(errors="replace"), "vco")
+        save(args.save, result, f"noise bench, {settings.get('corner', args.corner)}, {source} oscillator, "
+                                 f"band {args.band}, {args.bandwidth / 1e6:.2f} MHz loop")
     return 0
 
 

@@ -32,13 +32,18 @@ def environment():
 
 
 def cell_source(netlist_text, name):
-    """'extracted' where the comment above the netlist's subcircuit says it was extracted, else 'schematic'."""
+    """'extracted' where the comments above the netlist's subcircuit say it was extracted, else 'schematic'."""
     lines = netlist_text.splitlines()
     for number, line in enumerate(lines):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            above = lines[number - 1] if number else ""
-            return "extracted" if "extracted by" in above.lower() else "schematic"
+            # signoff puts its own title line between the extraction comment and the subcircuit
+            above = number - 1
+            while above >= 0 and lines[above].startswith("*"):
+                if re.match(rf"\*\s*{re.escape(name)},\s*extracted by", lines[above], re.I):
+                    return "extracted"
+                above -= 1
+            return "schematic"
     raise BenchError(f"the netlist has no subcircuit {name}")
 
 

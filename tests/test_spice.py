@@ -110,6 +110,8 @@ def test_cell_source_reads_the_extraction_comment():
     assert spice.cell_source(schematic, "vco") == "schematic"
     assert spice.cell_source(extracted.replace("Magic", "the project"), "vco") == "extracted"
     assert spice.cell_source(schematic + extracted.replace("vco", "bias"), "vco") == "schematic"
+    assert spice.cell_source(extracted.replace("Magic\n", "the project\n* vco\n"), "vco") == "extracted"
+    assert spice.cell_source("* bias, extracted by Magic\n* vco\n.subckt vco a b\n.ends\n", "vco") == "schematic"
 
 
 def test_cell_source_missing_cell_fails():

@@ -1,0 +1,3 @@
+* Datasheet test deck holding the detector
+.include top.sp
+.end
