@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
 	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop \
-	datasheet plots plot-tuning plot-lock plot-noise plot-layout
+	datasheet plots plot-tuning plot-lock plot-noise plot-layout noise-spectra
 
 all: test
 
@@ -119,5 +119,9 @@ plot-lock:
 
 plot-noise:
 	$(PYTHON) doc/plots/phase_noise.py $(SPECTRA)
+
+# Noise estimate at tt on the schematic oscillator alone, for make plot-noise SPECTRA=build/noise/spectra.npz
+noise-spectra:
+	$(PYTHON) benches/noise.py --corner tt --dir build/noise --save build/noise/spectra.npz
 
 plot-layout: layout-gds

@@ -74,8 +74,8 @@ def test_sources(sheet):
     rows = rows_of(sheet, "Results by corner")
     assert rows["`static_phase`"][7] == "schematic"
     assert rows["`range_high`"][7] == "schematic"
-    assert rows["`ref_spur`"][7] == "model on block measurements (extracted vco, schematic pfd)"
-    assert rows["`cold_start`"][7] == "model with the logic (extracted vco, schematic pfd)"
+    assert rows["`ref_spur`"][7] == "model on block measurements (extracted vco with schematic pfd)"
+    assert rows["`cold_start`"][7] == "model with the logic (extracted vco with schematic pfd)"
     assert rows["`logic_power`"][7] == "OpenROAD flow of the logic"
 
 
@@ -119,3 +119,16 @@ def test_incomplete_run_marks_rows(tmp_path):
     assert rows_of(text, "Results by corner")["`cold_start`"][2:5] == ["", "", ""]
     assert rows_of(text, "Results by corner")["`cold_start`"][8] == "not measured"
     assert "no figure for 1 rows" in text and "--incomplete" in text.splitlines()[2]
+
+
+def test_verdict_of_the_run(tmp_path, sheet):
+    print("the verdict comes from report.json beside the run's spec folder, and a garbled one fails")
+    assert "small has no report.json beside it" in sheet
+    status, out = generate(tmp_path, "signed/spec/values.csv")
+    assert status == 0
+    assert "In that run small ended OPEN." in out.read_text()
+    assert "The drawn vco covers 1,234 um2" in out.read_text()
+    (tmp_path / "garbled").mkdir()
+    status, out = generate(tmp_path / "garbled", "garbled_report/spec/values.csv")
+    assert status == 1
+    assert not out.exists()

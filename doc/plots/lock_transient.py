@@ -49,6 +49,7 @@ def main():
         trace = read_trace(trace_path)
         source = json.loads((trace_path.parent / "coldstart_800.source.json").read_text())
         model_folder = pathlib.Path(source["params"]).parent
+        model_corner = json.loads(pathlib.Path(source["params"]).read_text())["corner"]
         model_netlist = runs.oscillator_netlist(model_folder) if (model_folder / "cells.spice").is_file() \
             else "unknown (parameter file outside a model bench run)"
         loop_netlist = runs.oscillator_netlist(loop_path.parent)
@@ -72,8 +73,8 @@ def main():
     start.axhline(800, color="0.6", linestyle=":")
     start.set_xlabel("time after reset (us)")
     start.set_ylabel("frequency (MHz)")
-    start.set_title(f"Cold start to 800 MHz, model with the logic ({model_netlist} oscillator parameters)",
-                    fontsize=9)
+    start.set_title(f"Cold start to 800 MHz, {model_corner}, model with the logic "
+                    f"({model_netlist} oscillator parameters)", fontsize=9)
     start.grid(True, alpha=0.3)
     start.legend(fontsize=8)
 
@@ -93,8 +94,10 @@ def main():
     step.grid(True, alpha=0.3)
     step.legend(fontsize=8)
 
-    figure.text(0.01, 0.005, f"doc/plots/lock_transient.py: {trace_path.name} from doc/plots/coldstart_run.py on "
-                f"{pathlib.Path(source['params']).name}, and the loop bench's {loop_path.name}", fontsize=6)
+    params_run = "/".join(pathlib.Path(source["params"]).parts[-5:])
+    loop_run = "/".join(loop_path.parts[-5:])
+    figure.text(0.01, 0.005, f"doc/plots/lock_transient.py: doc/plots/coldstart_run.py on {params_run}, "
+                f"and {loop_run}", fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(args.out, dpi=80)
     print(f"lock_transient: wrote {args.out}", flush=True)

@@ -47,7 +47,8 @@ def main():
     axis.grid(True, which="both", alpha=0.3)
     axis.set_title(f"Estimated phase noise ({label})", fontsize=10)
     axis.legend(fontsize=8, ncol=2)
-    run = "/".join(pathlib.Path(args.spectra).parts[-5:])
+    parts = pathlib.Path(args.spectra).parts
+    run = "/".join(parts[-5:]) if "spec" in parts else "benches/noise.py --save"
     figure.text(0.01, 0.01, f"doc/plots/phase_noise.py from {run}; "
                 "an estimate from ISF kicks and .noise at frozen points", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
