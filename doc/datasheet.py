@@ -103,14 +103,12 @@ class Configuration:
         self.path, self.root = path, root
         self.name = path.stem
         self.rows, self.benches, self.corners = {}, {}, []
-        self.own_rows = set()
+        self.own_rows, self.kind = set(), None
         top = read_toml(path)
-        self.kind = top.get("kind")
         includes = top.get("include", [])
         for part in [includes] if isinstance(includes, str) else includes:
             self._add(read_toml(root / part), part)
         self._add(top, str(path))
-        self.kind = self.kind or self.included_kind
         if not self.rows:
             raise DatasheetError(f"{path} holds no [[spec]] row")
         self.library = top.get("library", {})
@@ -118,11 +116,8 @@ class Configuration:
         drawn = [cell["name"] for cell in top.get("cell", []) if cell.get("layout") or cell.get("extracted")]
         self.drawn = set(self.library.get("cells", [])) if self.library.get("layout") else set(drawn)
 
-    included_kind = None
-
     def _add(self, data, source):
-        if data.get("kind"):
-            self.included_kind = data["kind"]
+        self.kind = data.get("kind", self.kind)
         self.corners += [corner["name"] for corner in data.get("corner", [])]
         for row in data.get("spec", []):
             if row["name"] in self.rows:
@@ -143,9 +138,8 @@ class Configuration:
         if "command" in bench:
             cells = bench.get("cell", [])
             return [cells] if isinstance(cells, str) else list(cells)
-        library = set(self.library.get("cells", []))
         used = instantiated(self.root / bench["deck"], self.root)
-        return [cell for cell in self.library.get("cells", []) if cell in used and cell in library]
+        return [cell for cell in self.library.get("cells", []) if cell in used]
 
 
 def instantiated(deck, root, seen=None):
@@ -595,8 +589,9 @@ def render(runs, pending, root, command, incomplete=False, label=""):
         "",
         "## Results by corner",
         "",
-        "Every row of the sign-off configurations, the specification's and the project's own. A cell holds "
-        "the worst figure at that corner, or the spread of the mismatch samples. Run names the bench.",
+        "This table holds every row of the sign-off configurations, both the specification's and the project's "
+        "own. A cell gives the worst figure at that corner, or the spread of the mismatch samples, and Run "
+        "names the bench.",
         "",
         *table(["Row", "Limit", "tt", "ss", "ff", "Conditions", "Run", "Source", "Status"], full_rows(lines)),
         "",

@@ -23,6 +23,10 @@ def main():
 
     # read the run
     print(f"phase_noise: reading {args.spectra}", flush=True)
+    if not pathlib.Path(args.spectra).is_file():
+        print(f"phase_noise: no spectra at {args.spectra}; the model bench writes them in its run folder",
+              file=sys.stderr)
+        return 1
     data = np.load(args.spectra)
     f = data["offsets"]
     label = str(data["label"])

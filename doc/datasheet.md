@@ -103,7 +103,7 @@ The analog top (circuits/cuylo_analog.spice) and the logic (rtl/cuylo_logic.sv) 
 
 ## Results by corner
 
-Every row of the sign-off configurations, the specification's and the project's own. A cell holds the worst figure at that corner, or the spread of the mismatch samples. Run names the bench.
+This table holds every row of the sign-off configurations, both the specification's and the project's own. A cell gives the worst figure at that corner, or the spread of the mismatch samples, and Run names the bench.
 
 | Row | Limit | tt | ss | ff | Conditions | Run | Source | Status |
 |---|---|---|---|---|---|---|---|---|
