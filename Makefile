@@ -6,7 +6,8 @@ PYTHON ?= python3
 
 .PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
 	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop \
-	bringup bringup-library flow
+	bringup bringup-library flow \
+	datasheet plots plot-tuning plot-lock plot-noise plot-layout noise-spectra
 
 all: test
 
@@ -142,3 +143,36 @@ flow:
 	$(call flow_report,fast,ff_n40C_1v95)
 	$(call flow_report,typical,tt_025C_1v80)
 	$(PYTHON) flow/reports.py $(FLOW_WORK)
+
+# Datasheet and plots from the last sign-off run, by default this checkout's own;
+# for example make datasheet plots SIGNOFF_BUILD=../other-clone/build/signoff
+SIGNOFF_BUILD ?= build/signoff
+DATASHEET_OPTIONS ?=
+TUNING_LOG ?= $(SIGNOFF_BUILD)/cuylo_vco/spec/vco/tt/run.log
+TRAJECTORIES ?= $(SIGNOFF_BUILD)/cuylo/spec/loop/tt/trajectories.npz
+MODEL_PARAMS ?= $(SIGNOFF_BUILD)/cuylo/spec/model/tt/params.json
+SPECTRA ?= $(SIGNOFF_BUILD)/cuylo/spec/model/tt/spectra.npz
+COLDSTART_DIR := build/plots/logic
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --run signoff/cuylo.toml=$(SIGNOFF_BUILD)/cuylo/spec/values.csv \
+	    --run signoff/cuylo_vco.toml=$(SIGNOFF_BUILD)/cuylo_vco/spec/values.csv $(DATASHEET_OPTIONS)
+
+plots: plot-tuning plot-lock plot-noise plot-layout
+
+plot-tuning:
+	$(PYTHON) doc/plots/tuning_curves.py $(TUNING_LOG)
+
+# Cold start of the logic on the model with the sign-off run's typical parameters
+plot-lock:
+	$(PYTHON) doc/plots/coldstart_run.py --params $(MODEL_PARAMS) --dir $(COLDSTART_DIR)
+	$(PYTHON) doc/plots/lock_transient.py $(COLDSTART_DIR)/results/coldstart_800.csv $(TRAJECTORIES)
+
+plot-noise:
+	$(PYTHON) doc/plots/phase_noise.py $(SPECTRA)
+
+# Noise estimate at tt on the schematic oscillator alone, for make plot-noise SPECTRA=build/noise/spectra.npz
+noise-spectra:
+	$(PYTHON) benches/noise.py --corner tt --dir build/noise --save build/noise/spectra.npz
+
+plot-layout: layout-gds
