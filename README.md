@@ -79,7 +79,7 @@ and set up and pass the tests:
 
     make setup test
 
-`make loop` finds the band that reaches 800 MHz at the corner, presets vctrl at the tuning voltage for 800 MHz and runs the loop bench in integer mode at N = 16, then prints lock, static phase error, power and the model agreement. It takes about 20 minutes a corner on one core. `make model CORNER=ss` measures every block at the corner and runs the phase-domain model on the measurements (about 20 minutes). `make drift CORNER=ss` runs the drift bench and `make logic` the logic bench.
+`make loop` finds the band that reaches 800 MHz at the corner, presets vctrl at the tuning voltage for 800 MHz and runs the loop bench in integer mode at N = 16, then prints lock, static phase error, power and the model agreement. It takes about 20 minutes a corner on one core. `make model CORNER=ss` measures every block at the corner and runs the phase-domain model on the measurements (about 20 minutes). `make drift CORNER=ss` runs the drift bench and `make logic` the logic bench. `make flow` takes the logic through the stock OpenROAD flow (about 10 minutes on two threads), `make bringup SCRIPT=relock_after_ref_loss` runs one bring-up script of the driver, and `make datasheet` writes doc/datasheet.md from the last sign-off run.
 
 ## Registers
 
@@ -102,7 +102,7 @@ The pump current follows VDD while the oscillator's gain does not, so the loop g
 
 ## Tools
 
-The project needs these tools on the path: ngspice 45, Yosys with read_slang, Verilator, Icarus Verilog, Magic, Netgen, GNU make and patch, Python 3.11 with the packages in requirements.txt (numpy, scipy, control, matplotlib, pytest, cocotb), a Python with KLayout's module (`$PYTHON_EXE`, or /opt/eda/bin/python3) for the layout script, and the sky130A PDK under `$PDK_ROOT`.
+The project needs these tools on the path: ngspice 45, Yosys with read_slang, Verilator, Icarus Verilog, Magic, Netgen, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, g++, GNU make and patch, Python 3.11 with the packages in requirements.txt (numpy, scipy, control, matplotlib, pytest, cocotb), a Python with KLayout's module (`$PYTHON_EXE`, or /opt/eda/bin/python3) for the layout script, and the sky130A PDK under `$PDK_ROOT`.
 
 It also needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). `signoff run signoff/cuylo.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/cuylo.limits.toml. `signoff run signoff/cuylo_vco.toml` checks the drawn oscillator (DRC, LVS, extraction, its layout fault) and holds its range rows on the extraction to signoff/cuylo_vco.limits.toml. Both need the extracted oscillator, which `make layout-extract` writes first. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN failed only on items listed in signoff/pending, which holds every row not met yet and every part of the specification not built yet, each with its reason. `make pending` prints it.
 
@@ -111,6 +111,8 @@ It also needs `signoff`, the sign-off command installed on the project's machine
 | folder | contents |
 |---|---|
 | circuits | one SPICE subcircuit a block, and the analog top cuylo_analog.spice |
+| driver | the bring-up driver in C, its board around the Verilated logic, the Python host and its scripts |
+| flow | the logic's settings, constraints and report scripts for the stock OpenROAD flow, and the flow bench |
 | layout | the oscillator's layout script (vco.py), its four sub-cells, the drawing primitives and the finger merge of its extraction |
 | benches | ngspice decks and Python command benches: one or two a block, the loop, model, drift, noise and logic benches |
 | benches/stand_ins | behavioural stand-ins used to close the loop before the transistor blocks existed; never in a sign-off run |
@@ -145,13 +147,28 @@ The oscillator is the one block drawn so far. layout/vco.py draws it with klayou
 
 draws build/layout/vco.gds and doc/plots/vco_layout.png, runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen) and the extraction through `signoff run signoff/cuylo_vco.toml --only drc,lvs,pex`, merges the extraction's parallel fingers (layout/merge_fingers.py), then reruns the oscillator bench on the schematic and on the extraction and the loop bench on the extraction at tt, and prints the extraction ratio and the area. It took 32 minutes on three cores on 22 December, beside a sign-off run. `make layout-extract` stops after the merge. The extracted ring runs at 0.52 to 0.87 of its schematic, depending on the band (doc/notes/vco-layout.md).
 
+## Logic
 
 The logic (rtl/cuylo_logic.sv) runs in two clock domains. The reference domain holds the register block, the sequencer with both calibrations and the drift tracking, the spread generator and the MASH 1-1-1. The feedback domain holds the lock detector and the reference watchdog, so lock, lol and hold keep working when the reference stops. doc/notes/logic-design.md gives the sequence, the crossings and the timing.
 
 The logic bench (tests/logic, run by `make logic` or `python3 -m pytest tests/logic`) closes the logic's loops around the event-driven loop model (model/events.py) in Icarus through cocotb, with the parameters that the model bench measured at tt (model/params/tt.json). Its cases and results are in doc/notes/logic-bench-guide.md. The reset test (tests/reset) checks in Icarus that every output is known after reset.
 
+The logic goes through the kit's stock OpenROAD flow on sky130hd (flow/, `make flow`). ref_clk is constrained at 50 MHz and fb at 210 MHz, the rate that band search at N = 8 reaches at ff. Each crossing between the two domains is bounded on the first stage of its synchroniser, and the routed logic is timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The flow bench prints the worst setup and hold slack, the violations left after routing and the power that the flow reports at tt (doc/notes/logic-flow.md).
+
+## Bring-up driver
+
+The bring-up driver (driver/cuylo.c) is the C code that software uses to bring the part up. It programs N, the fraction, the spread depth and the lock windows, writes start, polls STATUS, returns an error code for a refused write, and on loss of lock waits for lol, reports it and writes start again when lock does not return within the relock limit. It is built with g++ into build/driver/libcuylo_bringup.so together with the Verilated logic, and runs through ctypes against the loop model (driver/host.py).
+
+    make bringup SCRIPT=relock_after_ref_loss
+
+runs one script, and `make bringup` runs them all: cold_start, retune, bad_write, relock_after_ref_loss and relock_restart. Each prints its steps and times as it runs. doc/notes/bringup-driver.md gives the calls, the error codes and the times.
+
+## Datasheet
+
+doc/datasheet.md gives every row at tt, ss and ff with its run and source, the pins, the registers and the conditions for rerunning calibration. `make datasheet` writes it from the last sign-off runs (build/signoff/cuylo and build/signoff/cuylo_vco), and `make plots` redraws the plots in doc/plots from the same runs.
+
 The spread generator subtracts a triangular offset at 32 kHz from the whole divide word before it is split into n and the MASH input. The MASH's output is registered and lags the fraction input by three reference edges. The mean offset equals frac / 2^16 exactly over 2^17 cycles. Over the first 2^16 cycles after reset an odd fraction reads one count high, and the modulator's bench keeps that case as an expected failure (doc/notes/mash-mean-window.md).
 
 ## Tests
 
-`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches and the reset test. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml` whole, side by side, and prints signoff/pending.
+`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml` whole, side by side, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list) and prints signoff/pending.
