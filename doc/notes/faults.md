@@ -49,7 +49,7 @@ Each fault runs its row's bench at every corner, in parallel up to the run's cor
 
 ## How the faults check runs
 
-When the spec check runs in the same run, as in a whole `signoff run`, the faults check takes the clean figures from it and reruns only the faulted rows on the copy. `signoff run CONFIG --only faults` has no spec check to compare with, so after the faulted rows it reruns the whole specification on the clean project (every bench at every corner) in a folder named faults/clean-spec. This was seen in two small runs. On the whole configuration, `--only faults` with the logic fault alone started the clean run of the oscillator, model and loop benches at all three corners once the faulted logic bench had finished, and that run was stopped. On a test configuration with the logic bench alone, `--only spec,faults` ran the spec check, then the faulted logic bench, and no clean run (faults passed, 178 s). To check the faults while you work, run each faulted bench with `signoff sim` on a patched copy, or give `--only spec,faults`.
+When the spec check runs in the same run, as in a whole `signoff run`, the faults check takes the clean figures from it and reruns only the faulted rows on the copy. `signoff run CONFIG --only faults` has no spec check to compare with, so after the faulted rows it reruns the whole specification on the clean project (every bench at every corner) in a folder named faults/clean-spec. This was seen in two small runs. On the whole configuration, `--only faults` with the logic fault alone started the clean run of the oscillator, model and loop benches at all three corners once the faulted logic bench had finished, and that run was stopped. On a test configuration with the logic bench alone, `--only spec,faults` ran the spec check, then the faulted logic bench, and no clean run (faults passed, 178 s). A second test configuration with the bias and window blocks, the window bench and fault_circuit, run with `--only spec,faults -j 3`, also passed the faults check (167 s). Its spec check failed only on the two logic rows, whose bench that configuration left out. To check the faults while you work, run each faulted bench with `signoff sim` on a patched copy, or give `--only spec,faults`.
 
 ## Open
 
