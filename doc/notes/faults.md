@@ -20,12 +20,14 @@ Every faulted figure comes from `signoff sim` of the named bench on a copy of th
 |---|---|---|---|---|
 | fault_circuit_model | ss | bw_min 0.954 MHz, R1 fitted 32.0 kOhm | bw_min 0.517 MHz | model on schematic blocks and the extracted oscillator; both runs stopped later in the jitter estimate (see below) |
 | fault_circuit_model | ss | bw_min 0.895 MHz, pm_min 60.2 deg | bw_min 0.492 MHz, pm_min 56.3 deg, R1 fitted 16.9 kOhm | model on schematic blocks, both `signoff sim signoff/cuylo.toml model --corner ss --schematic`; the clean run met every model row |
+| fault_circuit_model | tt | bw_min 1.08 MHz (continuous integration, extracted oscillator) | bw_min 0.529 MHz, pm_min 52.2 deg | model on schematic blocks, `signoff sim ... model --corner tt --schematic` |
+| fault_circuit_model | ff | bw_min 0.928 MHz (continuous integration, extracted oscillator) | bw_min 0.595 MHz, pm_min 48.0 deg | model on schematic blocks, `signoff sim ... model --corner ff --schematic` |
 | fault_circuit | tt | bound1 4.98 ns | bound1 2.56 ns | schematic |
 | fault_circuit | ss | bound1 6.21 ns | bound1 3.20 ns | schematic |
 | fault_circuit | ff | bound1 3.99 ns | bound1 2.51 ns, at the floor of the bisection | schematic |
 | fault_logic | tt | 0 failures | 14 failures | logic on the model with model/params/tt.json |
 
-Under the model fault at ss on the schematic, every other model row stayed met: cold start 22.7 us, relock 2.96 us, no false unlock and jitter 15.5 ps rms. The row fails through the bandwidth alone, because the gain trim sets the pump code from the counted oscillator gain and the nominal R1, so it cannot make up for a wrong resistor.
+Under the model fault at ss on the schematic, every other model row stayed met: cold start 22.7 us, relock 2.96 us, no false unlock and jitter 15.5 ps rms. At tt and ff phase_margin failed as well, and every other model row was met. The row fails through the bandwidth alone, because the gain trim sets the pump code from the counted oscillator gain and the nominal R1, so it cannot make up for a wrong resistor.
 
 Under the window fault, bound0 reads 1.32 ns at tt against 2.56 ns clean. At ff the true default bound lies below 2.5 ns, the floor of the bench's bisection, so the bench prints the floor and counts those runs in failed_runs, missed and false_sets. The row fails at every corner either way.
 
@@ -43,7 +45,7 @@ Each fault runs its row's bench at every corner, in parallel up to the run's cor
 
 | fault | bench | time a corner | run |
 |---|---|---|---|
-| fault_circuit_model | model | 7.1 min at ss on the schematic, jitter estimate included (the bench's own limit allows 40) | `signoff sim ... model --corner ss --schematic` on the copy, load average 9 to 13 on 8 cores |
+| fault_circuit_model | model | 7.1 min at ss alone, 6.8 min at tt and 12.5 min at ff side by side, on the schematic with the jitter estimate included (the bench's own limit allows 40 minutes) | `signoff sim ... model --corner X --schematic` on the copy |
 | fault_circuit | window | 3.2 min at tt, 2.9 min at ss, 2.8 min at ff | `signoff sim ... window --corner X` on the copy, one corner after another, load average 9 to 10 on 8 cores |
 | fault_logic | logic | 3.2 min (no corners) | `signoff sim ... logic --corner tt` on the copy |
 
