@@ -171,4 +171,4 @@ The spread generator subtracts a triangular offset at 32 kHz from the whole divi
 
 ## Tests
 
-`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml` whole, side by side, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list) and prints signoff/pending.
+`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. signoff/cuylo.toml lists three faults of its own, each a patch in tests/cases that signoff applies to a copy: the zero resistor's units drawn at half length must fail bandwidth_min, the window reference's mirror short of one diode unit must fail window_bound_default_min, and the spread taken from the fraction alone must fail logic_bench (doc/notes/faults.md). signoff/cuylo_vco.toml lists the layout fault, a band switch's gate left off its band line, which must fail LVS. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml` whole, side by side, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list) and prints signoff/pending.
