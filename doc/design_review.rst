@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan (R1 to R10). After the first loop landed, its netlists and waveforms were read, further cases were simulated on its blocks, and the changed plan was reviewed again (R11 to R23). Each finding below came with a failing case that was recomputed, and the plan carries its fix. No requirement was eased. The last column names the test or run that covers the finding. Figures marked "sign-off run" come from the whole `signoff run signoff/cuylo.toml` of the continuous integration, at tt, ss and ff; the others name their design run. Every figure is from the schematic with estimated wire loads or from the model on block measurements of that schematic, as stated, and nothing is extracted yet.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan (R1 to R10). After the first loop landed, its netlists and waveforms were read, further cases were simulated on its blocks, and the changed plan was reviewed again (R11 to R23). Each finding below came with a failing case that was recomputed, and the plan carries its fix. No requirement was eased. The last column names the test or run that covers the finding. Figures marked "sign-off run" come from the whole `signoff run signoff/cuylo.toml` of the continuous integration, at tt, ss and ff; the others name their design run. The oscillator is drawn and extracted, so every bench that holds it simulates its extraction, while the other blocks are schematics with estimated wire loads. Each figure says whether it comes from the extracted oscillator, the schematic or the model on block measurements.
 
 .. list-table::
    :header-rows: 1

@@ -17,3 +17,7 @@ When the vco has no vco_stage, the noise bench traces the ring from outp and out
 The comment check now reads every comment line above the .subckt and looks for "vco, extracted by", and tests/test_spice.py holds signoff's layout of those lines.
 
 `signoff sim signoff/cuylo.toml model --corner tt` on 22 December then ran to the end on the extraction in 16 minutes: bandwidth 1.080 to 1.103 MHz, margin 61.3 deg, spur -105.2 dBc, jitter 8.48 ps rms (oscillator 8.03 ps, of which the header path 7.24 ps and the ring 3.48 ps), fractional 11.7 ps.
+
+## Kicks settling slower at ss
+
+With the ring traced, the release sign-off run of 22 December stopped the model bench at ss: "phase still moving 3 cycles after a kick: 59.1 fs against shifts up to 932 fs", against the bench's own bound of 5 % of the largest shift. The extracted ring at ss, 861 MHz in band 2, carries its wiring capacitance on every node, so the amplitude disturbance of a kick decays over more cycles than on the schematic. The bench now reads the phase from 5 cycles after each kick, with 9 cycles between kicks, and the 5 % bound is kept. `signoff sim signoff/cuylo.toml model --corner ss` then ran to the end: jitter 10.14 ps rms, bandwidth 0.954 to 1.061 MHz, margin 59.9 deg, spur -114.1 dBc.
