@@ -28,42 +28,47 @@ The table gives the rows of the specification and the project's own rows for dri
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | 600 MHz at most | 404 | 321 | 521 | vco | schematic; the row asks for the extracted oscillator |
-| range_high (MHz) | 900 MHz at least | 1549 | 1292 | 1847 | vco | schematic; the row asks for the extracted oscillator |
-| band_overlap (%) | 5 % at least | 14.4 | 10.3 | 15.4 | vco | schematic; the row asks for the extracted oscillator |
-| bandwidth_min (MHz) | 0.75 MHz at least | 0.88 | 1.06 | 0.941 | model | model on schematic measurements |
-| bandwidth_max (MHz) | 1.35 MHz at most | 1.1 | 1.11 | 0.944 | model | model on schematic measurements |
-| phase_margin (deg) | 55 deg at least | 61.6 | 59.7 | 62.2 | model | model on schematic measurements |
+| range_low (MHz) | 600 MHz at most | 351 | 284 | 443 | vco | extracted oscillator |
+| range_high (MHz) | 900 MHz at least | 1342 | 1135 | 1567 | vco | extracted oscillator |
+| band_overlap (%) | 5 % at least | 11.2 | 6.59 | 14.2 | vco | extracted oscillator |
+| bandwidth_min (MHz) | 0.75 MHz at least | 0.88 | 0.954 | 0.941 | model | model on block measurements, extracted oscillator |
+| bandwidth_max (MHz) | 1.35 MHz at most | 1.1 | 1.06 | 0.944 | model | model on block measurements, extracted oscillator |
+| phase_margin (deg) | 55 deg at least | 61.6 | 59.9 | 62.2 | model | model on block measurements, extracted oscillator |
 | cold_start (us) | 30 us at most | 21.4 | 22 | 22 | model | model with the logic |
 | relock (us) | 6 us at most | 2.96 | 2.96 | 2.96 | model | model with the logic |
 | relock_fast (us) | 3 us at most (stretch) | 2.96 | 2.96 | 2.96 | model | model with the logic |
 | false_unlock | 0 | 0 | 0 | 0 | model | model with the logic |
 | unlock_flag (us) | 3 us at most | 0.28 | 0.28 | 0.28 | model | model with the logic |
-| jitter (ps rms) | 18 ps rms at most | 9.96 | 10.4 | 8.71 | model | estimate from schematic noise |
-| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 11 | 12.1 | 12.8 | model | estimate from schematic noise |
-| ref_spur (dBc) | -30 dBc at most, at ss |  | -98.1 |  | model | model with the schematic oscillator's gain |
-| static_phase (ps) | 150 ps at most | 45.1 | 43.9 | 32.8 | loop, settling run | schematic |
+| jitter (ps rms) | 18 ps rms at most | 9.96 | 10.1 | 8.71 | model | estimate from the extracted oscillator's and the schematics' noise |
+| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 11 | 10.8 | 12.8 | model | estimate from the extracted oscillator's and the schematics' noise |
+| ref_spur (dBc) | -30 dBc at most, at ss |  | -114 |  | model | model with the extracted oscillator's gain |
+| static_phase (ps) | 150 ps at most | 46.2 | 53 | 2.22 | loop, settling run | schematic blocks, extracted oscillator |
 | static_phase_codes (ps) | 150 ps at most | 36.7 | 60.9 | 29.2 | pump | schematic |
 | static_phase_mismatch (ps) | 150 ps at most, 10 samples at tt | 32.9 to 89.4 |  |  | pump | schematic |
-| power (mW) | 16 mW at most, at tt | 4.35 |  |  | loop, transistor run | schematic, analog only |
-| lock_typical | 1 | 1 |  |  | loop, both runs | schematic |
-| lock | 1 | 1 | 1 | 1 | loop, both runs | schematic |
-| model_agreement (%) | 20 % at most | 11.6 | 10.9 | 13.9 | loop | model against schematic |
+| power (mW) | 16 mW at most, at tt | 4.32 |  |  | loop, transistor run | schematic blocks, extracted oscillator, analog only |
+| logic_power (mW) | 16 mW at most, at tt | 6.21 |  |  | flow | routed logic, typical Liberty, input activity 0.1 |
+| total_power_mw (goal) | 16 mW at most | 10.5 |  |  | loop and flow | power plus logic_power |
+| lock_typical | 1 | 1 |  |  | loop, both runs | schematic blocks, extracted oscillator |
+| lock | 1 | 1 | 1 | 1 | loop, both runs | schematic blocks, extracted oscillator |
+| model_agreement (%) | 20 % at most | 9.23 | 11.4 | 13.7 | loop | model against schematic blocks and extracted oscillator |
 | logic_bench | 0 failures | 0 |  |  | logic | logic on the model |
 | logic_reset | 0 unknown outputs | 0 |  |  | logic (reset test) | logic |
-| drift_vctrl_low (V) | 0.60 V at least | 0.688 | 0.69 | 0.679 | drift | schematic |
-| drift_vctrl_high (V) | 1.10 V at most | 0.971 | 0.995 | 0.888 | drift | schematic |
-| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.782 | 0.821 | 0.882 | drift | model on schematic measurements |
-| drift_bw_temperature_high (MHz) | 1.35 MHz at most | 1.12 | 1.06 | 1.35 | drift | model on schematic measurements |
-| drift_pm_moved (deg) | 55 deg at least | 59.2 | 60 | 60.7 | drift | model on schematic measurements |
-| vco_drift (%) | 10 % at most | 1.64 | 2.22 | 4.73 | vco | schematic |
-| vco_pushing (% per 100 mV) | 1 % per 100 mV at most | 0.581 | 0.789 | 0.404 | vco | schematic |
-| vco_fine_reach_down | 1.25 at least | 5.56 | 4.23 | 1.84 | vco | schematic |
-| vco_fine_reach_up | 1.25 at least | 5.16 | 3.92 | 1.71 | vco | schematic |
-| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 13.4 | vco | schematic |
-| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 9.93 |  | vco | schematic |
+| flow_setup (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.156 |  |  | flow | routed logic, extracted by OpenRCX |
+| flow_hold (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.13 |  |  | flow | routed logic, extracted by OpenRCX |
+| flow_route | 0 | 0 |  |  | flow | routed logic |
+| drift_vctrl_low (V) | 0.60 V at least | 0.681 | 0.744 | 0.649 | drift | schematic blocks, extracted oscillator |
+| drift_vctrl_high (V) | 1.10 V at most | 0.936 | 0.814 | 0.98 | drift | schematic blocks, extracted oscillator |
+| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.879 | 0.954 | 0.9 | drift | model on schematic measurements, extracted oscillator |
+| drift_bw_temperature_high (MHz) | 1.35 MHz at most | 1.33 | 1.03 | 1.28 | drift | model on schematic measurements, extracted oscillator |
+| drift_pm_moved (deg) | 55 deg at least | 59.1 | 57.7 | 58.7 | drift | model on schematic measurements, extracted oscillator |
+| vco_drift (%) | 10 % at most | 2.14 | 3.01 | 5.18 | vco | extracted oscillator |
+| vco_pushing (% per 100 mV) | 1 % per 100 mV at most | 0.629 | 0.894 | 0.408 | vco | extracted oscillator |
+| vco_fine_reach_down | 1.25 at least | 4.15 | 3 | 1.64 | vco | extracted oscillator |
+| vco_fine_reach_up | 1.25 at least | 3.81 | 2.73 | 1.51 | vco | extracted oscillator |
+| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 12.9 | vco | extracted oscillator |
+| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 10.8 |  | vco | extracted oscillator |
 
-The last two rows miss, and signoff/pending lists them with their reasons. logic_power, flow_setup, flow_hold and flow_route have no figure: the logic has not been through the OpenROAD flow yet. The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
+The last two rows miss, and signoff/pending lists them with their reasons. The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes about 74 minutes a corner for 5 us. The settling run keeps the detector, pump, filter, bias, window detector and drift monitor on transistors, with the oscillator, buffer and divider as behavioural models fitted to tuning runs of the transistor oscillator at the same corner. It steps the reference by 2 ns and runs in chunks until the edge offset moves by less than 10 ps over the last microsecond. The transistor run has every block on transistors. It starts with the divider discharged (its power-up state) and realigned, with the reference shifted so that the loop starts in lock, then steps the reference by 1 ns and runs ten reference cycles. It checks that every feedback period holds exactly 16 oscillator cycles and that the correction has the right sign. locked is 1 only when both runs pass. model_error_pct compares the linear phase-domain model with both runs, each trajectory with its own settled level removed, as the RMS of the difference over the RMS of the transistor trajectory (doc/notes/loop-model-agreement.md).
 
