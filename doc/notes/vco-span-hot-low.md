@@ -36,7 +36,7 @@ Attempt 1 shortened xrt from 21 to 18 um and lengthened xrr from 30 to 36 um, wh
 
 Attempt 2 widens xm1 from 4 / 1 to 8 / 1 um and shortens xrt from 21 to 19 um. The wider xm1 runs nearer weak inversion, so its gate-source voltage and the fixed current fall faster with temperature. That widens the bands when hot and offsets the tuning share's rise, so the drift at ff stays near 5 %. The shorter xrt keeps the fastest band at ss above 1060 MHz once the fixed current falls. Scratch sweeps on the hand-edited extracted netlist set its length: xm1 at 16 / 1 with xrt unchanged left that band at 1061 MHz, and xm1 at 8 / 1 with xrt at 18 um raised the linearity of band 15 at ff to 5.94 %. The drift bench was not rerun on this balance.
 
-The brief's first suggestion, a lower ring current or more fixed capacitance for the fastest bands, was not built. It cannot meet the row, because bands 1 to 7 also lie below 16 % at the crossing, and it would lower the fastest band at ss, which has 7 % of margin.
+The remedy that the note on the corner crossings proposed, a lower ring current for the fastest bands, was not built, and neither was more fixed capacitance on them. It cannot meet the row, because bands 1 to 7 also lie below 16 % at the crossing, and it would lower the fastest band at ss, which has 7 % of margin.
 
 ## Layout faults met
 
