@@ -160,10 +160,11 @@ These two points come from the crossing rows of the pfd bench (`signoff sim sign
 
 | block | crossing | row | figure | limit | status |
 |---|---|---|---|---|---|
-| bias | every crossing | bias_ib_vco, bias_ib_cp, bias_ib_wd | 5.92 to 20.06 uA | 8.5 to 12.5 uA, the block's own row | reported; the window detector and the buffer bench's oscillator take these currents and met every row at every crossing |
-| bias | passives low, ss | bias_power | 261 uW | 250 uW, the block's own row | reported |
-| divider (realign bench) | fast and hot | divider_realign_error | 2501 ps | 30 ps | reported; at N = 22 the fourth event, whose next fb edge came 9.79 ns after realign, restarted 2420 ps early, while the other seven events read 80 to 82 ps |
-| pfd | ss, -40 C, 1.71 V (a crossing row point, not one of the four crossings) | none, the dead-zone rows cover the two crossings | dead-zone gain 1.33 | 0.8 to 1.2 | reported, see the note on the detector at the corner crossings |
+| bias | every crossing | bias_ib_vco, bias_ib_cp, bias_ib_wd | 5.92 to 20.06 uA | 8.5 to 12.5 uA, the block's own row | listed; the window was set from the three corners, and a constant-gm current cannot hold it when the passives move against the process (the note on the bias generator at the crossings) |
+| bias | passives low, ss | bias_power | 261 uW | 250 uW, the block's own row | listed, from the same 20 uA outputs |
+| pump | every crossing | none | not run | | the pump and detector benches feed ib_cp from an ideal 10 uA source, so the pump has not been run with the bias block's 5.9 to 20.1 uA |
+
+The realign miss at the fast and hot crossing (2501 ps) was mended with keepers in the divider (the note on leakage during the park), and the detector's dead-zone gain of 1.33 at ss, -40 C, 1.71 V came from the bench measuring while the pump recovered from hold (the note on the detector at the corner crossings). Both now meet their rows there.
 
 The loop filter's off leakage reads 39 pA at both hot crossings, inside its own 100 pA row, as the first loop found.
 

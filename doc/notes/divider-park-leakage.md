@@ -1,0 +1,47 @@
+# Divider: dynamic nodes leak during the realign park
+
+## What failed
+
+At the fast and hot crossing (ff, 125 C, 1.71 V) the realign bench read a realign error of 2501 ps against 30 ps. Seven of its eight events restarted 80 to 82 ps after N clock periods, but the fourth event at N = 22 restarted 2420 ps early, which is two clock periods (2 x 1250 ps) less the usual 80 ps. That event's cycle end came 9.79 ns after realign rose, just after the falling reference edge that arms the park, so the divider stayed parked for about 30 ns, the longest park the realign timing allows.
+
+## Cause
+
+The 2/3 cells and the ratio registers are TSPC logic, so a stopped clock leaves some of their nodes held by charge alone. A probe of every internal node through that event (the bench's N = 22 deck, rerun with the cells' nodes saved) showed the parked divider in the intended state, with mod0 and fb high and the gated clock low, and no race with the ratio capture. The ratio was fixed and register A had sampled it a cycle earlier. During the park, though, every node floating low crept up at about 30 mV/ns, pulled by the leakage of the off pfets.
+
+| node | held by | at park (V) | at E3, 30 ns later (V) |
+|---|---|---|---|
+| cell 1, a2 (clock high) | charge | -0.35 | 0.52 |
+| cell 1, b2 | charge, discharged through the evaluate nfet as a2 rose | 1.74 | 0.95 |
+| cell 0, qb1 and qb3 (clock low) | charge | -0.07 | 0.34 and 0.50 |
+| cell 2, qb2 (clock low) | charge | -0.06 | 0.42 |
+| register B, pb0 (clock low) | charge | -0.05 | 0.42 |
+
+Once b2 of cell 1 fell, its swallow flip-flop lost its state, so the first cycle after the restart missed the swallow of cell 1 (p1 = 1 at N = 22) and came two clocks short. The other nodes in the table would have failed with a slightly longer park or more leakage. Nodes held high moved by less than 0.1 V, because the nfet leakage is much lower there. The N = 12 event at the same phase passed because its cells sat in other states.
+
+## Fix
+
+Every node that can float low while the clock is stopped now has a weak nfet keeper (w=0.42, l=2).
+
+| node | keeper gate | active |
+|---|---|---|
+| qb1, qb2, qb3 of each cell | fo, a new inverter of qb2, modout | always |
+| output of each ratio register | a new inverter of the output | always |
+| a1, a2, a3 of each cell | b of the same stage, through feet on clk and parked | only while parked with the cell's clock high |
+
+The a-node keepers are gated by the divider's park state (enlb, the latched clock gate, on the new parked port of div23). A first version, with those keepers gated by clk alone, held every node through the park but miscounted 18 of 28 periods in the top-rate run at ss (1600 MHz). At each rising clock edge the keeper pulled a down while b was still discharging, which slowed the evaluation. Without the a-node keepers the same top-rate deck counted all 30 periods right, which identified them.
+
+## Results
+
+Schematic with estimated wire loads, `signoff sim signoff/cuylo.toml realign --corner X` and `divider --corner X` (with `--at temp=125 --at vdd=1.71` and the other crossings as in the crossings note).
+
+| run | realign_error_ps | realign_delay_ps | ratio_errors | fmax_ok_mhz | power_mw |
+|---|---|---|---|---|---|
+| tt | 1.14 | 157.9 | 0 | 1900 | 0.444 |
+| ss | 1.62 | 321.8 | 0 | 1600 | 0.392 |
+| ff | 1.23 | 47.7 | 0 | 2300 | 0.529 |
+| ff, 125 C, 1.71 V | 1.05 | 119.3 | not run | not run | not run |
+| ss, -40 C, 1.89 V | 1.44 | 194.3 | not run | not run | not run |
+
+The passive crossings were not rerun with the keepers.
+
+The keepers add about 40 % to the divider testbench's simulation time. The restart delay grew by 40 to 60 ps, because the keepers load the clock-to-fb path, and the testbench's supply power at 800 MHz and N = 16 grew from about 0.33 mW to 0.39 to 0.53 mW. The loop, model and drift benches use the divider, so their figures must be rerun with this divider.
