@@ -135,6 +135,8 @@ Each table lists the run's own figures and how many of the bench's rows it met. 
 |---|---|---|---|
 | slow and cold | 1.54 | 144.2 | 2 met |
 | fast and hot | 2501 | 80.99 | 1 met, missed: divider_realign_error |
+| fast and hot, divider with keepers | 1.05 | 119.3 | 2 met |
+| slow and cold, divider with keepers | 1.44 | 194.3 | 2 met |
 | passives low, ss | 1.47 | 263.4 | 2 met |
 | passives high, ff | 1.21 | 15.55 | 2 met |
 
@@ -164,7 +166,7 @@ These two points come from the crossing rows of the pfd bench (`signoff sim sign
 | bias | passives low, ss | bias_power | 261 uW | 250 uW, the block's own row | listed, from the same 20 uA outputs |
 | pump | every crossing | none | not run | | the pump and detector benches feed ib_cp from an ideal 10 uA source, so the pump has not been run with the bias block's 5.9 to 20.1 uA |
 
-The realign miss at the fast and hot crossing (2501 ps) was mended with keepers in the divider (the note on leakage during the park), and the detector's dead-zone gain of 1.33 at ss, -40 C, 1.71 V came from the bench measuring while the pump recovered from hold (the note on the detector at the corner crossings). Both now meet their rows there.
+The realign miss at the fast and hot crossing (2501 ps) was mended with keepers in the divider, and the error now reads 1.05 ps there (the note on leakage during the park). The detector's dead-zone gain of 1.33 at ss, -40 C, 1.71 V came from the bench measuring while the pump was still recovering from hold, and it reads 1.02 with the measured cycles moved later (the note on the detector at the corner crossings). The passive crossings have not been rerun for either change.
 
 The loop filter's off leakage reads 39 pA at both hot crossings, inside its own 100 pA row, as the first loop found.
 

@@ -6,7 +6,7 @@ At the fast and hot crossing (ff, 125 C, 1.71 V) the realign bench read a realig
 
 ## Cause
 
-The 2/3 cells and the ratio registers are TSPC logic, so a stopped clock leaves some of their nodes held by charge alone. A probe of every internal node through that event (the bench's N = 22 deck, rerun with the cells' nodes saved) showed the parked divider in the intended state, with mod0 and fb high and the gated clock low, and no race with the ratio capture. The ratio was fixed and register A had sampled it a cycle earlier. During the park, though, every node floating low crept up at about 30 mV/ns, pulled by the leakage of the off pfets.
+The 2/3 cells and the ratio registers are TSPC logic, so a stopped clock leaves some of their nodes held by charge alone. A probe of every internal node through that event (the bench's N = 22 deck, rerun with the cells' nodes saved) showed the parked divider in the intended state, with mod0 and fb high and the gated clock low, and no race with the ratio capture. The ratio was fixed and register A had sampled it a cycle earlier. During the park, though, every node floating low crept up at 13 to 29 mV/ns, most likely through the leakage of the off pfets.
 
 | node | held by | at park (V) | at E3, 30 ns later (V) |
 |---|---|---|---|
@@ -16,7 +16,7 @@ The 2/3 cells and the ratio registers are TSPC logic, so a stopped clock leaves 
 | cell 2, qb2 (clock low) | charge | -0.06 | 0.42 |
 | register B, pb0 (clock low) | charge | -0.05 | 0.42 |
 
-Once b2 of cell 1 fell, its swallow flip-flop lost its state, so the first cycle after the restart missed the swallow of cell 1 (p1 = 1 at N = 22) and came two clocks short. The other nodes in the table would have failed with a slightly longer park or more leakage. Nodes held high moved by less than 0.1 V, because the nfet leakage is much lower there. The N = 12 event at the same phase passed because its cells sat in other states.
+Once b2 of cell 1 fell, its swallow flip-flop lost its state, so the first cycle after the restart missed the swallow of cell 1 (p1 = 1 at N = 22) and came two clocks short. The other nodes in the table were drifting towards their switching points as well. Nodes held high moved by less than 0.1 V. The N = 12 event at the same phase passed, with its cells parked in other states.
 
 ## Fix
 
@@ -26,13 +26,21 @@ Every node that can float low while the clock is stopped now has a weak nfet kee
 |---|---|---|
 | qb1, qb2, qb3 of each cell | fo, a new inverter of qb2, modout | always |
 | output of each ratio register | a new inverter of the output | always |
-| a1, a2, a3 of each cell | b of the same stage, through feet on clk and parked | only while parked with the cell's clock high |
+| a1, a2, a3 of each cell | b of the same stage, through one foot on clk and one on parked that the three stages share | only while parked with the cell's clock high |
 
-The a-node keepers are gated by the divider's park state (enlb, the latched clock gate, on the new parked port of div23). A first version, with those keepers gated by clk alone, held every node through the park but miscounted 18 of 28 periods in the top-rate run at ss (1600 MHz). At each rising clock edge the keeper pulled a down while b was still discharging, which slowed the evaluation. Without the a-node keepers the same top-rate deck counted all 30 periods right, which identified them.
+The a-node keepers are gated by the divider's park state (enlb, the latched clock gate, on the new parked port of div23). Three versions were simulated.
+
+| version | change | result |
+|---|---|---|
+| 1 | a-node keepers through a foot on clk alone | held every node through the park (error 1.05 ps at the fast and hot crossing), but miscounted 18 of 28 periods in the top-rate run at ss (1600 MHz); the same deck without the a-node keepers counted all 30 periods right, which points to the keeper pulling a down at each rising clock edge while b is still discharging |
+| 2 | the feet gated by parked as well, shared by the three stages of a cell | kept, results below |
+| 3 | as 2, with separate feet for each stage | error 1.07 ps at the fast and hot crossing, but 9 of 28 periods wrong in the top-rate run at ss, so it was dropped; each stage's own foot nodes float while running, and the charge they take from a at each rising edge is the likely cause |
+
+Version 2 joins the three stages' a nodes through their keepers while clk is low, because b is then high in every stage. Each path runs through two keepers of l=2, and version 3, which removes it, lowered the testbench's supply power at ss only from 0.392 to 0.378 mW.
 
 ## Results
 
-Schematic with estimated wire loads, `signoff sim signoff/cuylo.toml realign --corner X` and `divider --corner X` (with `--at temp=125 --at vdd=1.71` and the other crossings as in the crossings note).
+Schematic with estimated wire loads, version 2, from `signoff sim signoff/cuylo.toml realign --corner X` and `divider --corner X`, the crossings with `--at` as in the crossings note.
 
 | run | realign_error_ps | realign_delay_ps | ratio_errors | fmax_ok_mhz | power_mw |
 |---|---|---|---|---|---|
@@ -42,6 +50,4 @@ Schematic with estimated wire loads, `signoff sim signoff/cuylo.toml realign --c
 | ff, 125 C, 1.71 V | 1.05 | 119.3 | not run | not run | not run |
 | ss, -40 C, 1.89 V | 1.44 | 194.3 | not run | not run | not run |
 
-The passive crossings were not rerun with the keepers.
-
-The keepers add about 40 % to the divider testbench's simulation time. The restart delay grew by 40 to 60 ps, because the keepers load the clock-to-fb path, and the testbench's supply power at 800 MHz and N = 16 grew from about 0.33 mW to 0.39 to 0.53 mW. The loop, model and drift benches use the divider, so their figures must be rerun with this divider.
+The passive crossings and the divider testbench at the crossings were not rerun with the keepers. The restart delay grew by 40 to 60 ps, because the keepers load the clock-to-fb path. The testbench's supply power at 800 MHz and N = 16 reads 0.39 to 0.53 mW, against 0.31 to 0.36 mW for the divider before the keepers (the divider design note, a separate deck), and where the increase comes from has not been measured. The keepers also add about 50 % to the simulation time of the divider's decks. The loop, model and drift benches use the divider, so their figures must be rerun with this divider.
