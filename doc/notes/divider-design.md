@@ -36,15 +36,15 @@ The cells have no reset, so a restart stops the clock of cell 0 at the end of a 
 
 ## Results
 
-From the schematic with estimated wire loads. The first five rows come from signoff sim runs of the divider and realign testbenches at each corner, the last two from a separate deck at 800 MHz and N = 16 with the same clock driver and fb load, which the testbenches do not print.
+From the schematic with estimated wire loads. The first five rows come from signoff sim runs of the divider and realign testbenches at each corner, the last two from a separate deck at 800 MHz and N = 16 with the same clock driver and fb load, which the testbenches do not print. The first five rows are from the divider with its keepers. The power row and the last two rows are from the divider before the keepers were added and were not rerun. With the keepers the testbench prints 0.444, 0.392 and 0.529 mW.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | ratio_errors (24 ratios at the top rate, 7 at 600 MHz, 14 in a walk at 800 MHz) | 0 | 0 | 0 |
 | fmax_ok_mhz, rate of the top-rate run | 1900 | 1600 | 2300 |
 | power_mw, 800 MHz, N = 16 | 0.331 | 0.306 | 0.361 |
-| realign_error_ps | 1.2 | 1.5 | 1.2 |
-| realign_delay_ps (clk rising 0.95 ns after ref) | 115 | 263 | 16 |
+| realign_error_ps | 1.14 | 1.62 | 1.23 |
+| realign_delay_ps (clk rising 0.95 ns after ref) | 158 | 322 | 48 |
 | clk rising to fb rising, ps | 429 | 566 | 344 |
 | clk input, charge drawn on a rising edge over vdd, fF | 3.4 | 3.7 | 3.1 |
 
