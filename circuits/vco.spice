@@ -41,9 +41,9 @@ xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xpbm d1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; feeds xm1, d1 sits at two vgs
 
 * fixed reference, vgs of xm1 across xrr
-xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; near weak inversion, its falling vgs offsets the rising tuning current and widens the span when hot
+xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; moderate inversion, its falling vgs offsets the rising tuning current
 xm2 pr d1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; follower closing the loop, lvt for headroom on d1
-xrr g1 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 ; about 30 kOhm
+xrr g1 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 ; about 30 kOhm, 20 uA
 xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; dominant pole of the reference loop, also its noise filter
 xprc pr vcasf prx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; with xprmc holds both drains at the same voltage whatever the supply
 xpr prx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; reference diode
@@ -97,7 +97,7 @@ xphf_h ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=8
 
 * voltage-to-current converter for vtune
 xnt vd vtune st vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 ad=37.12 as=39.44 pd=264.64 ps=280.32 ; lvt keeps it on at 0.5 V, wide to stay near strong inversion there, long for low flicker noise
-xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=19 ; sets the tuning share of the ring current
+xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=21 ; sets the tuning share of the ring current
 xpdtc pdt vcasf ptx vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=13.775 pd=85.8 ps=101.16 ; copies the header's drain voltage onto xpdt
 xpdt ptx pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=8 ad=17.4 as=19.575 pd=124.64 ps=139.68 ; lvt at low overdrive
 xpht_a ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 as=124.03 pd=856.2 ps=871.51 ; with xpht_b 14 times the diode, wide so it saturates near 0.12 V

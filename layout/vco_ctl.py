@@ -7,9 +7,6 @@ import drawing as draw
 W = 87.2
 H = 60.0
 PAD = 1.4
-# Keep the converter resistor at 18 um or more, or at 14 um or less, because its top
-# contact otherwise lands on the vss bar at y = 20.2 and shorts st to vss.
-TUNE_RES_L = 19
 
 
 class Flip(draw.Block):
@@ -148,21 +145,19 @@ def draw_ctl(ly, labels=False):
     nt = mos_down(b, 55.2, 2.6, "nlvt", 16, 1, 16)
 
     # place the converter resistor on its left, the reference resistor on its right
-    b.res(53.8, yr, TUNE_RES_L, 1)
+    b.res(53.8, yr, 21, 1)
     b.res(78.4, yr, 30, 1)
     for x in (53.8, 78.4):
         b.box(m1, x - 0.125, 0.2, x + 0.125, yr - 1.9)
     # merge the converter resistor's implant with the bar's and the ring's
-    b.box(draw.PSDM, 52.9, 0.92, 53.2, yr + TUNE_RES_L + 2.28)
+    b.box(draw.PSDM, 52.9, 0.92, 53.2, yr + 21 + 2.28)
     b.box(draw.PSDM, 53.0, 0.5, 54.5, 1.0)
     b.box(draw.PSDM, 77.7, 0.5, 79.1, 1.0)
 
     # place the reference and cascode transistors above the converter
     ne = b.mos(56.0, 22.0, "n", 2, 0.15, 2)
     off_ref = b.mos(70.0, 22.0, "n", 0.42, 0.15, 1)
-    m1d = b.mos(71.1, 22.0, "nlvt", 2, 1, 4)
-    # join the two n implants, which would sit 0.12 um apart
-    b.box(draw.NSDM, off_ref["x1"], off_ref["y0"] - 0.125, m1d["x0"], off_ref["y1"] + 0.125)
+    m1d = b.mos(73.0, 22.0, "nlvt", 2, 1, 2)
     dc = b.mos(67.0, 26.5, "nlvt", 8, 0.5, 5)
     m2d = b.mos(72.4, 26.5, "nlvt", 8, 0.5, 4)
 
@@ -236,8 +231,8 @@ def draw_ctl(ly, labels=False):
     port(b, ports, labels, "vtune", xg - 0.7, nt["yg"] + 0.17 - PAD, xg + 0.7, nt["yg"] + 0.17)
 
     # join the converter source to its resistor and its drain to xne
-    b.wire(m2, [(nt["cols"][0], nt["ys"]), (53.8, nt["ys"]), (53.8, yr + TUNE_RES_L + 1)], 0.3)
-    stack(b, m1, m2, 53.8, yr + TUNE_RES_L + 1)
+    b.wire(m2, [(nt["cols"][0], nt["ys"]), (53.8, nt["ys"]), (53.8, yr + 22)], 0.3)
+    stack(b, m1, m2, 53.8, yr + 22)
     b.box(m2, 56.95, nt["yd"] - 0.15, 57.25, ne["ys"] + 0.15)
 
     # lift pdt to its pad and join the off switch
@@ -303,11 +298,10 @@ def draw_ctl(ly, labels=False):
     # join d1 at the xm1 and off switch drains and the xm2 and xdc gates
     b.box(m2, off_ref["cols"][1] - 0.165, off_ref["yd"] - 0.15,
           m1d["cols"][1] + 0.165, off_ref["yd"] + 0.15)
-    xd1 = m1d["cols"][3]
-    stack(b, m2, m3, xd1, m1d["yd"])
+    stack(b, m2, m3, m1d["cols"][1], m1d["yd"])
     b.box(m1, dc["gx"][1] - 0.1, dc["yg"] - 0.12, m2d["gx"][0] + 0.1, dc["yg"] + 0.12)
-    stack(b, m1, m3, xd1, m2d["yg"])
-    b.wire(m3, [(xd1, m1d["yd"]), (xd1, yt)], 0.4)
+    stack(b, m1, m3, m1d["cols"][1], m2d["yg"])
+    b.wire(m3, [(m1d["cols"][1], m1d["yd"]), (m1d["cols"][1], yt)], 0.4)
 
     # lift pr from the xm2 drains
     x = m2d["cols"][1]
@@ -317,11 +311,12 @@ def draw_ctl(ly, labels=False):
     # join g1 at the xm2 source, the xm1 gate and the reference resistor
     b.wire(m2, [(m2d["cols"][-1], m2d["ys"]), (79.2, m2d["ys"]), (79.2, 34.2), (78.4, 34.2)], 0.3)
     stack(b, m1, m2, 78.4, 34.2)
-    stack(b, m1, m2, 76.0, m1d["yg"])
-    b.wire(m2, [(76.0, m1d["yg"]), (76.0, m2d["ys"])], 0.3)
+    b.box(m1, m1d["gx"][1] - 0.1, m1d["yg"] - 0.12, 76.46, m1d["yg"] + 0.12)
+    stack(b, m1, m2, 76.3, m1d["yg"])
+    b.wire(m2, [(76.3, m1d["yg"]), (76.3, m2d["ys"])], 0.3)
 
     # tie the xm1 and off switch sources to the bar below
-    for x in (m1d["cols"][0], m1d["cols"][2], m1d["cols"][4], off_ref["cols"][0]):
+    for x in (m1d["cols"][0], m1d["cols"][2], off_ref["cols"][0]):
         b.box(m1, x - 0.13, 20.3, x + 0.13, 21.6)
 
     # run dsum from the xdc sources to the right edge

@@ -135,8 +135,6 @@ Each table lists the run's own figures and how many of the bench's rows it met. 
 |---|---|---|---|
 | slow and cold | 1.54 | 144.2 | 2 met |
 | fast and hot | 2501 | 80.99 | 1 met, missed: divider_realign_error |
-| fast and hot, divider with keepers | 1.05 | 119.3 | 2 met |
-| slow and cold, divider with keepers | 1.44 | 194.3 | 2 met |
 | passives low, ss | 1.47 | 263.4 | 2 met |
 | passives high, ff | 1.21 | 15.55 | 2 met |
 
@@ -162,11 +160,12 @@ These two points come from the crossing rows of the pfd bench (`signoff sim sign
 
 | block | crossing | row | figure | limit | status |
 |---|---|---|---|---|---|
-| bias | every crossing | bias_ib_vco, bias_ib_cp, bias_ib_wd | 5.92 to 20.06 uA | 8.5 to 12.5 uA, the block's own row | listed; the window was set from the three corners, and a constant-gm current cannot hold it when the passives move against the process (the note on the bias generator at the crossings) |
-| bias | passives low, ss | bias_power | 261 uW | 250 uW, the block's own row | listed, from the same 20 uA outputs |
-| pump | every crossing | none | not run | | the pump and detector benches feed ib_cp from an ideal 10 uA source, so the pump has not been run with the bias block's 5.9 to 20.1 uA |
+| bias | every crossing | bias_ib_vco, bias_ib_cp, bias_ib_wd | 5.92 to 20.06 uA | 8.5 to 12.5 uA, the block's own row | reported; the window detector and the buffer bench's oscillator take these currents and met every row at every crossing |
+| bias | passives low, ss | bias_power | 261 uW | 250 uW, the block's own row | reported |
+| divider (realign bench) | fast and hot | divider_realign_error | 2501 ps | 30 ps | reported; at N = 22 the fourth event, whose next fb edge came 9.79 ns after realign, restarted 2420 ps early, while the other seven events read 80 to 82 ps |
+| pfd | ss, -40 C, 1.71 V (a crossing row point, not one of the four crossings) | none, the dead-zone rows cover the two crossings | dead-zone gain 1.33 | 0.8 to 1.2 | reported, see the note on the detector at the corner crossings |
 
-The realign miss at the fast and hot crossing (2501 ps) was mended with keepers in the divider, and the error now reads 1.05 ps there (the note on leakage during the park). The detector's dead-zone gain of 1.33 at ss, -40 C, 1.71 V came from the bench measuring while the pump was still recovering from hold, and it reads 1.02 with the measured cycles moved later (the note on the detector at the corner crossings). The passive crossings have not been rerun for either change.
+A fix for the realign miss (keepers that hold the divider's dynamic nodes through the park) reads 1.05 ps at the fast and hot crossing in design runs, and waits for the loop benches before it goes into the divider (the note on leakage during the park). The detector's dead-zone gain of 1.33 comes from the bench: it measures the charge at 0, +10 and -10 ps in the second to fourth cycles after hold is released, while the pump's net charge at 0 ps is still settling (2.33, 1.71, 1.55 fC, then 1.51 fC from the sixth cycle on, in a twenty-cycle design run at that point). Measured after eight cycles, the same point reads 1.02. The bench change waits with the divider's keepers for the next whole sign-off run. The pump and detector benches feed ib_cp from an ideal 10 uA source, so the pump has not been run with the bias block's 5.9 to 20.1 uA at the crossings. The bias block's own window of 8.5 to 12.5 uA was set from the three corners and a constant-gm current cannot hold it at the crossings (the note on the bias generator at the crossings).
 
 The loop filter's off leakage reads 39 pA at both hot crossings, inside its own 100 pA row, as the first loop found.
 

@@ -1,5 +1,7 @@
 # Divider: dynamic nodes leak during the realign park
 
+**Status: held back.** The keepers under Fix were simulated in the divider and realign benches below, and are kept in the history of the repository (merge commit c3ec097), but circuits/div23.spice and circuits/divider.spice do not carry them yet. They change the divider that the loop, model and drift benches simulate, so those benches must be rerun at tt, ss and ff before the keepers can stand, and that rerun has not been made. Until then the realign miss stays listed with the crossings.
+
 ## What failed
 
 At the fast and hot crossing (ff, 125 C, 1.71 V) the realign bench read a realign error of 2501 ps against 30 ps. Seven of its eight events restarted 80 to 82 ps after N clock periods, but the fourth event at N = 22 restarted 2420 ps early, which is two clock periods (2 x 1250 ps) less the usual 80 ps. That event's cycle end came 9.79 ns after realign rose, just after the falling reference edge that arms the park, so the divider stayed parked for about 30 ns, the longest park the realign timing allows.

@@ -45,10 +45,10 @@ The buffer (`vcobuf`) couples outp and outn through 20 fF MIM capacitors into tw
 | tuning header | pfet_01v8_lvt | 2 x 840 / 0.5 |
 | ring cascode | pfet_01v8_lvt | 8 x 720 / 1 |
 | header diodes and their cascodes | pfet_01v8_lvt | 480 / 1 and 480 / 1 (fixed), 120 / 0.5 and 80 / 1 (tuning) |
-| reference xm1, xm2, xrr | nfet_01v8_lvt, res_high_po | 8 / 1, 32 / 0.5, w = 0.35 l = 30 |
+| reference xm1, xm2, xrr | nfet_01v8_lvt, res_high_po | 4 / 1, 32 / 0.5, w = 0.35 l = 30 |
 | fine DAC units, diode | nfet_01v8 | 1 / 2 a finger, 336 + code fingers, 80 fingers |
 | filters | res_high_po, cap_mim_m3_1 | w = 0.35 l = 1500 and 70 x 70 (header gate), l = 1000 and 50 x 50 (vcasf) |
-| tuning converter | nfet_01v8_lvt, res_high_po | 256 / 1, w = 0.35 l = 19 |
+| tuning converter | nfet_01v8_lvt, res_high_po | 256 / 1, w = 0.35 l = 21 |
 | band MIM, per node | cap_mim_m3_1 | 2.6 x 2.6 unit (about 15 fF), binary to 8 units |
 | band switches | nfet_01v8 | 0.5 / 0.15 per unit |
 | buffer input inverters | pfet_01v8, nfet_01v8 | 1 / 0.15, 0.5 / 0.15 |
