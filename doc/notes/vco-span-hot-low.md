@@ -2,7 +2,7 @@
 
 **Status: held back.** The change under Result (xm1 8/1, xrt 19 um, layout/vco_ctl.py redrawn) was made and judged on the extracted oscillator in the runs below, and is kept in the history of the repository (merge commit a6df3e4), but circuits/vco.spice and layout/ do not carry it yet. It raises Kvco at 800 MHz by about 18 % (298 / 272 / 315 MHz/V at tt / ss / ff), so the loop, model and drift benches must be rerun at tt, ss and ff on it before it can stand, and that rerun has not been made. Until then the row stays listed in signoff/pending at 12.95 %.
 
-The row vco_span_min_hot_low asks that every band spans at least 16 % of its mean frequency over vtune 0.50 to 1.20 V at process ff, 125 C and 1.71 V. On the extracted oscillator the sign-off run of 22 December read 12.95 %, and a rerun of the unchanged design in a fresh worktree gave the same 12.949 % (`signoff sim signoff/cuylo.toml vco --corner ff --at temp=125 --at vdd=1.71`). The oscillator now meets the row with 16.35 % after the change described under Result.
+The row vco_span_min_hot_low asks that every band spans at least 16 % of its mean frequency over vtune 0.50 to 1.20 V at process ff, 125 C and 1.71 V. On the extracted oscillator the sign-off run of 22 December read 12.95 %, and a rerun of the unchanged design in a fresh worktree gave the same 12.949 % (`signoff sim signoff/cuylo.toml vco --corner ff --at temp=125 --at vdd=1.71`). The change described under Result meets the row with 16.35 % in design runs.
 
 ## Cause
 
