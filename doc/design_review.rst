@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Loop sized on open-loop crossover (Icp R1 Kvco / N = 2 pi 1 MHz, C1 35 pF, C2 1 pF, C3 0.5 pF): crossover 0.94 MHz but closed-loop -3 dB bandwidth 1.48 MHz with 1.2 dB peaking, above the 1.35 MHz limit.
      - serious
      - Bandwidth is the -3 dB point of the closed loop with the detector's half-period delay. Nominal crossover 0.64 MHz, C1 53 pF, C2 1.5 pF, Icp 6.5 to 26 uA.
-     - ``tests/test_linear.py`` reads the old network at 1.48 MHz and a second-order loop with zeta 0.707 at 2.06 fn. The model bench judges bandwidth_min and bandwidth_max at 600, 800 and 900 MHz after the trim's own code: bw_min_mhz 0.880 / 1.065 / 0.941 and bw_max_mhz 1.097 / 1.106 / 0.944 at tt / ss / ff (model, sign-off run).
+     - ``tests/test_linear.py`` reads the old network at 1.48 MHz and a second-order loop with zeta 0.707 at 2.06 fn. The model bench judges bandwidth_min and bandwidth_max at 600, 800 and 900 MHz after the trim's own code: bw_min_mhz 1.080 / 0.954 / 0.928 and bw_max_mhz 1.103 / 1.061 / 0.930 at tt / ss / ff (model on block measurements with the extracted oscillator, sign-off run).
    * - R2
      - Gain-trim count error: 128 cycles at N = 8 on a 16 % band give 26 counts of difference, off by 2 with arbitrary gate phase (7.6 %), so the loop gain spans 1.88:1.
      - serious
@@ -26,12 +26,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - C3 = C2/2 loads the C2 node; at ss with +30 % gain the margin is 54.7 deg.
      - serious
      - C3 at most C2/5 counting the oscillator input and the MIM bottom plate.
-     - The model bench prints pm_min_deg after the trim and pm_code_up_min_deg with the pump one code above the trim's choice: pm_min_deg 61.6 / 59.7 / 62.2 and pm_code_up_min_deg 59.5 / 56.7 / 61.8 at tt / ss / ff (model, sign-off run). Note that the reworked oscillator's tuning converter adds several hundred femtofarads at vtune, so the loop bench's filter fit reads C3 at 0.65 to 1.09 pF over the corners (design run of the loop bench), above C2/5. The margin is therefore measured with that load rather than held by the sizing rule, and C3's drawn share wants resizing when the filter is next revised.
+     - The model bench prints pm_min_deg after the trim and pm_code_up_min_deg with the pump one code above the trim's choice: pm_min_deg 61.3 / 59.9 / 62.0 and pm_code_up_min_deg 59.2 / 57.1 / 61.6 at tt / ss / ff (model on block measurements with the extracted oscillator, sign-off run). Note that the reworked oscillator's tuning converter adds several hundred femtofarads at vtune, so the loop bench's filter fit reads C3 at 0.70 / 1.12 / 0.67 pF at tt / ss / ff (sign-off run), above C2/5. The margin is therefore measured with that load rather than held by the sizing rule, and C3's drawn share wants resizing when the filter is next revised.
    * - R4
      - -92 dBc/Hz at 1 MHz gives 14 ps of oscillator jitter through the lowest legal loop, over 20 ps with a 1 MHz flicker corner.
      - serious
      - The oscillator's own jitter through a 0.75 MHz loop is 12 ps or less with flicker included.
-     - The model bench's jitter estimate (benches/noise.py called from benches/model.py) prints rj_ps with each source's share at the frequency of lowest bandwidth: rj_ps 9.96 / 10.45 / 8.71 at tt / ss / ff, of which the oscillator 9.51 / 9.82 / 8.39 (its header path 8.56 / 8.80 / 7.59, the ring 4.13 / 4.36 / 3.60) and the pump and filter 2.96 / 3.58 / 2.33 (estimate, sign-off run). ``tests/test_noise.py`` holds the known answers of the integration, the impulse-sensitivity step and the loop shaping.
+     - The model bench's jitter estimate (benches/noise.py called from benches/model.py) prints rj_ps with each source's share at the frequency of lowest bandwidth: rj_ps 8.48 / 10.14 / 8.41 at tt / ss / ff, of which the oscillator 8.03 / 9.52 / 8.09 (its header path 7.24 / 8.54 / 7.19, the ring 3.48 / 4.20 / 3.69) and the pump and filter 2.72 / 3.50 / 2.33 (estimate on the extracted oscillator, sign-off run). ``tests/test_noise.py`` holds the known answers of the integration, the impulse-sensitivity step and the loop shaping.
    * - R5
      - fb 7 ns ahead at exactly 50 MHz with a 5 ns bound: late rises and clears between two fb samples, so lock is asserted with a 7 ns error.
      - serious
@@ -66,17 +66,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Band and vtune set for 800 MHz at 27 C and 1.8 V, then held, give 739 / 800 / 842 MHz at -40 / 27 / 125 C on the first oscillator. Calibrated at one end of the temperature range, the loop needs a tuning voltage outside the control window at the other end.
      - serious
      - Drift D of 10 % or less at fixed vtune, a 7-bit fine-tune DAC, the vmon comparators and drift tracking while locked.
-     - Drift bench rows drift_vctrl_low, drift_vctrl_high, drift_fine_low and drift_fine_high (six cases calibrated at one end of temperature or supply and moved to the other, every process): vctrl after tracking 0.688 to 0.971 V at tt, 0.690 to 0.995 V at ss and 0.679 to 0.888 V at ff, with fine between 35 and 70 (schematic, sign-off run). Oscillator bench row vco_drift. Logic bench cases ``drift_slower`` and ``drift_faster`` (the oscillator moved by 10 % over 2 ms with spread on; lock never drops and fine follows).
+     - Drift bench rows drift_vctrl_low, drift_vctrl_high, drift_fine_low and drift_fine_high (six cases calibrated at one end of temperature or supply and moved to the other, every process): vctrl after tracking 0.681 to 0.936 V at tt, 0.744 to 0.814 V at ss and 0.649 to 0.980 V at ff, with fine between 31 and 64 (schematic blocks with the extracted oscillator, sign-off run). Oscillator bench row vco_drift. Logic bench cases ``drift_slower`` and ``drift_faster`` (the oscillator moved by 10 % over 2 ms with spread on; lock never drops and fine follows).
    * - R12
      - The fixed share of the ring current was 0.6 VDD over a resistor, so the first oscillator moved 8 to 9 % per 100 mV at fixed vtune (about 720 MHz/V against a Kvco of 246 MHz/V).
      - serious
      - The fixed share does not follow VDD and the ring supply is fed from a cascoded source, 1 % or less per 100 mV.
-     - Oscillator bench row vco_pushing: 0.58 / 0.79 / 0.40 % per 100 mV at tt / ss / ff (schematic, sign-off run).
+     - Oscillator bench row vco_pushing: 0.63 / 0.89 / 0.41 % per 100 mV at tt / ss / ff (extracted oscillator, sign-off run).
    * - R13
      - Model agreement divided by the step: over a 4 us run whose error decays within 0.25 us, a model with twice the loop gain scores 7 % and an instant settle 18 %, both under 20 %.
      - serious
      - The RMS difference is divided by the RMS of the transistor trajectory over the same edges, the worse of the settling run and the transistor run.
-     - ``tests/test_agreement.py``: the true loop reads 0, twice the loop gain 47 % and fails, half the gain fails, an instant settle reads 100 %. The loop bench prints model_error_pct: 11.6 / 10.9 / 13.9 % at tt / ss / ff (sign-off run).
+     - ``tests/test_agreement.py``: the true loop reads 0, twice the loop gain 47 % and fails, half the gain fails, an instant settle reads 100 %. The loop bench prints model_error_pct: 9.2 / 11.4 / 13.7 % at tt / ss / ff (schematic blocks with the extracted oscillator, sign-off run).
    * - R14
      - Reset released with N = 16, band search run, then N = 12 written: the band still suits 800 MHz, vctrl runs to its limit and the loop never locks.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The transistor run started 358 ps off at tt, outside the lock bound, and the settling run's offset still moved 0.6 ps a cycle at its end.
      - minor
      - The transistor run starts in lock, and the settling run lasts until its offset moves by less than 10 ps over the last microsecond.
-     - Loop bench rows loop_start_in_lock (offset before the step within 300 ps) and loop_settled (drift over the last microsecond within 10 ps), and the bench refuses a run that misses either: offset before the step 28.8 / 30.4 / 31.1 ps and drift over the last microsecond -4.2 / -9.8 / 0.03 ps at tt / ss / ff (schematic, sign-off run).
+     - Loop bench rows loop_start_in_lock (offset before the step within 300 ps) and loop_settled (drift over the last microsecond within 10 ps), and the bench refuses a run that misses either: offset before the step 25.8 / 26.3 / 34.6 ps and drift over the last microsecond -9.6 / -8.9 / -0.5 ps at tt / ss / ff (schematic blocks with the extracted oscillator, sign-off run).
    * - R17
      - ``make setup loop CORNER=tt`` printed locked = 1 and then a make error, because model_agreement had no figure.
      - minor
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Calibrated at one end of the range with D = 16 %, the oscillator drifts one way to the other end, while a centred fine range of 1.25 D gives only 10 % that way; vctrl ends at 1.25 V.
      - serious
      - Fine reaches 1.25 D on each side of its middle code, D is bounded at 10 %, and the budget uses a search offset of 5.9 %.
-     - Oscillator bench rows vco_fine_reach_down and vco_fine_reach_up (reach over D, at least 1.25) and vco_drift: reach down 5.56 / 4.23 / 1.84 and up 5.16 / 3.92 / 1.71 times D, with D (vco_drift) 1.64 / 2.22 / 4.73 % at tt / ss / ff (schematic, sign-off run). The drift bench from both ends at every process.
+     - Oscillator bench rows vco_fine_reach_down and vco_fine_reach_up (reach over D, at least 1.25) and vco_drift: reach down 4.15 / 3.00 / 1.64 and up 3.81 / 2.73 / 1.51 times D, with D (vco_drift) 2.14 / 3.01 / 5.18 % at tt / ss / ff (extracted oscillator, sign-off run). The drift bench from both ends at every process.
    * - R20
      - A ring current from the constant-gm bias goes as 1/(mu R^2), 2.2:1 over temperature, so the drift would grow to 50 to 60 %.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Icp follows VDD and Kvco does not: trimmed at 1.71 V and run at 1.89 V, the bandwidth is about 1.39 MHz; trimmed at 1.89 V and run at 1.71 V, about 0.72 MHz.
      - serious, partly accepted
      - The rows hold for a supply within 5 % of the trim supply. A supply-independent pump needs a bandgap that the plan does not have, so software sets start again after a larger supply move or a large temperature change.
-     - The drift bench measures the pump current of every code and the filter's impedances at each calibration and moved point, keeps the code that the gain trim picks at the calibration point, and prints the bandwidth and phase margin of the linear model at N = 16 at both points for all six cases. Rows drift_bw_temperature_low and drift_bw_temperature_high judge the two temperature cases against the bandwidth limits, and drift_pm_moved judges the margin in all six; the four cases with a 10 % supply move are printed and not judged, as the fix accepts: the two temperature cases give 0.782 to 1.116 MHz at tt, 0.821 to 1.059 MHz at ss and 0.882 to 1.346 MHz at ff, the margin is at least 59.2 / 60.0 / 60.7 deg at tt / ss / ff over all six cases, and the supply and diagonal cases reach 1.441 / 1.137 / 1.430 MHz (model on schematic measurements, sign-off run). ``tests/test_drift.py`` holds the known answers of the pump reader, the slope, the trimmed code and the summary.
+     - The drift bench measures the pump current of every code and the filter's impedances at each calibration and moved point, keeps the code that the gain trim picks at the calibration point, and prints the bandwidth and phase margin of the linear model at N = 16 at both points for all six cases. Rows drift_bw_temperature_low and drift_bw_temperature_high judge the two temperature cases against the bandwidth limits, and drift_pm_moved judges the margin in all six; the four cases with a 10 % supply move are printed and not judged, as the fix accepts: the two temperature cases give 0.879 to 1.331 MHz at tt, 0.954 to 1.026 MHz at ss and 0.900 to 1.283 MHz at ff, the margin is at least 59.1 / 57.7 / 58.7 deg at tt / ss / ff over all six cases, and the supply and diagonal cases reach 1.414 / 1.353 / 1.708 MHz (model on schematic measurements with the extracted oscillator, sign-off run). ``tests/test_drift.py`` holds the known answers of the pump reader, the slope, the trimmed code and the summary.
    * - R22
      - A transistor phase error settling at 100 ps against a model settling at 0 scores about 30 % on the raw difference.
      - serious
@@ -126,4 +126,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - About -91 dBc/Hz at 1 MHz from 800 MHz on the first oscillator (14 ps through a 0.75 MHz loop against 12 ps), almost all from the header mirror's diode (multiplied 14 times) and the unfiltered resistors setting the fixed current.
      - serious
      - The ring current's reference and the header mirror's gate are filtered well below the loop bandwidth.
-     - The model bench's jitter estimate prints each source's share, the oscillator's header path among them: rj_ps 9.96 / 10.45 / 8.71 at tt / ss / ff, of which the oscillator 9.51 / 9.82 / 8.39 (its header path 8.56 / 8.80 / 7.59, the ring 4.13 / 4.36 / 3.60) and the pump and filter 2.96 / 3.58 / 2.33 (estimate, sign-off run). A first rework with a 60 kOhm header filter read 35.6 ps at tt; the 1.5 MOhm filter brought the oscillator's own share to 9.8 ps at tt and 10.5 ps at ss in design runs of benches/noise.py (doc/notes/vco-header-noise.md).
+     - The model bench's jitter estimate prints each source's share, the oscillator's header path among them: rj_ps 8.48 / 10.14 / 8.41 at tt / ss / ff, of which the oscillator 8.03 / 9.52 / 8.09 (its header path 7.24 / 8.54 / 7.19, the ring 3.48 / 4.20 / 3.69) and the pump and filter 2.72 / 3.50 / 2.33 (estimate on the extracted oscillator, sign-off run). A first rework with a 60 kOhm header filter read 35.6 ps at tt; the 1.5 MOhm filter brought the oscillator's own share to 9.8 ps at tt and 10.5 ps at ss in design runs of benches/noise.py (doc/notes/vco-header-noise.md).

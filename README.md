@@ -31,16 +31,16 @@ The table gives the rows of the specification and the project's own rows for dri
 | range_low (MHz) | 600 MHz at most | 351 | 284 | 443 | vco | extracted oscillator |
 | range_high (MHz) | 900 MHz at least | 1342 | 1135 | 1567 | vco | extracted oscillator |
 | band_overlap (%) | 5 % at least | 11.2 | 6.59 | 14.2 | vco | extracted oscillator |
-| bandwidth_min (MHz) | 0.75 MHz at least | 0.88 | 0.954 | 0.941 | model | model on block measurements, extracted oscillator |
-| bandwidth_max (MHz) | 1.35 MHz at most | 1.1 | 1.06 | 0.944 | model | model on block measurements, extracted oscillator |
-| phase_margin (deg) | 55 deg at least | 61.6 | 59.9 | 62.2 | model | model on block measurements, extracted oscillator |
+| bandwidth_min (MHz) | 0.75 MHz at least | 1.08 | 0.954 | 0.928 | model | model on block measurements, extracted oscillator |
+| bandwidth_max (MHz) | 1.35 MHz at most | 1.1 | 1.06 | 0.93 | model | model on block measurements, extracted oscillator |
+| phase_margin (deg) | 55 deg at least | 61.3 | 59.9 | 62 | model | model on block measurements, extracted oscillator |
 | cold_start (us) | 30 us at most | 21.4 | 22 | 22 | model | model with the logic |
 | relock (us) | 6 us at most | 2.96 | 2.96 | 2.96 | model | model with the logic |
 | relock_fast (us) | 3 us at most (stretch) | 2.96 | 2.96 | 2.96 | model | model with the logic |
 | false_unlock | 0 | 0 | 0 | 0 | model | model with the logic |
 | unlock_flag (us) | 3 us at most | 0.28 | 0.28 | 0.28 | model | model with the logic |
-| jitter (ps rms) | 18 ps rms at most | 9.96 | 10.1 | 8.71 | model | estimate from the extracted oscillator's and the schematics' noise |
-| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 11 | 10.8 | 12.8 | model | estimate from the extracted oscillator's and the schematics' noise |
+| jitter (ps rms) | 18 ps rms at most | 8.48 | 10.1 | 8.41 | model | estimate from the extracted oscillator's and the schematics' noise |
+| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 11.7 | 10.8 | 10.4 | model | estimate from the extracted oscillator's and the schematics' noise |
 | ref_spur (dBc) | -30 dBc at most, at ss |  | -114 |  | model | model with the extracted oscillator's gain |
 | static_phase (ps) | 150 ps at most | 46.2 | 53 | 2.22 | loop, settling run | schematic blocks, extracted oscillator |
 | static_phase_codes (ps) | 150 ps at most | 36.7 | 60.9 | 29.2 | pump | schematic |
