@@ -53,6 +53,6 @@ Each fault runs its row's bench at every corner, in parallel up to the run's cor
 
 When the spec check runs in the same run, as in a whole `signoff run`, the faults check takes the clean figures from it and reruns only the faulted rows on the copy. `signoff run CONFIG --only faults` has no spec check to compare with, so after the faulted rows it reruns the whole specification on the clean project (every bench at every corner) in a folder named faults/clean-spec. This was seen in two small runs. On the whole configuration, `--only faults` with the logic fault alone started the clean run of the oscillator, model and loop benches at all three corners once the faulted logic bench had finished, and that run was stopped. On a test configuration with the logic bench alone, `--only spec,faults` ran the spec check, then the faulted logic bench, and no clean run (faults passed, 178 s). A second test configuration with the bias and window blocks, the window bench and fault_circuit, run with `--only spec,faults -j 3`, also passed the faults check (167 s). Its spec check failed only on the two logic rows, whose bench that configuration left out. To check the faults while you work, run each faulted bench with `signoff sim` on a patched copy, or give `--only spec,faults`.
 
-## Open
+## In the sign-off run
 
-fault_circuit_model cannot be judged yet. On the extracted oscillator the model bench stops in its jitter estimate at every corner (see the note on the model bench and the extracted oscillator), so no model row passes on the clean design and signoff cannot count the fault as caught. The bandwidth figures above were printed before that stop.
+The first whole run with the three entries, the release run on 22 December, could not count fault_circuit_model: the model bench then stopped at ss in its jitter estimate on the extracted oscillator, so bandwidth_min had no figure at ss on the clean design (the note on the model bench and the extracted oscillator). The other two faults were caught. After that stop was mended, the sign-off run of the continuous integration the same evening (`.ci/run` on a clean clone of d34dc93) ended with the faults check at 3 of 3 items passed in 1615 s, so each fault turned its row from met to failed there. The table above keeps the design runs' faulted figures; the sign-off run's faulted figures are in its build/signoff/cuylo/faults folder and are not copied here.
