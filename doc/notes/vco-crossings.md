@@ -35,4 +35,4 @@ The sign-off run of the continuous integration on 22 December ran the whole osci
 | kvco_lin_pct | not judged there | 9.93 | 6 at most |
 | overlap_min_pct | 9.0 (printed, not a row) | | 5 at least |
 
-What failed: vco_span_min_hot_low reads 13.4 %. Cause: at 125 C and 1.71 V the fast bands flatten towards both ends of the control window. Band 0 (1475 to 1687 MHz) moves by 17 MHz over the first step and by 13 MHz over the last, against 35 MHz in the middle. Bands 0 to 3, all above 1.1 GHz, span 13.4 to 15.7 %. Bands 6 to 15, which reach into 600 to 900 MHz, span 16.6 to 17.4 %. Fix: not made yet, so the row is listed in signoff/pending with no attempt recorded. A lower ring current for the fastest bands (the hot-end remedy above) is the first thing to try.
+What failed: vco_span_min_hot_low reads 13.4 %. Cause: at 125 C and 1.71 V the fast bands flatten towards both ends of the control window. Band 0 (1475 to 1687 MHz) moves by 17 MHz over the first step and by 13 MHz over the last, against 35 MHz in the middle. Bands 0 to 3, all above 1.1 GHz, span 13.4 to 15.7 %. Bands 6 to 15, which reach into 600 to 900 MHz, span 16.6 to 17.4 %. Fix: two attempts are recorded in the note on the narrowest band at the fast, hot, low-supply crossing. On the extracted oscillator the row reads 12.95 %; the second attempt meets it in design runs and waits for the loop, model and drift benches before it goes into the circuit.
