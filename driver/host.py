@@ -430,6 +430,16 @@ class Bench:
 
     # Driver calls
 
+    def first_lock(self, config, what):
+        """Power up, program the first target and start; False when it does not lock."""
+        self.power_up()
+        self.say(f"program {what} and start")
+        code, lock_s = self.program(config)
+        if not self.check("first_lock", code == OK, self.error_name(code)):
+            return False
+        self.figure("cold_start_us", lock_s * 1e6)
+        return True
+
     def config(self, n_value, spread=0, spread_enable=False, track_enable=True):
         config = Config()
         self.library.cuylo_default_config(ctypes.byref(config))

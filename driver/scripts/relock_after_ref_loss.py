@@ -10,12 +10,9 @@ SPREAD_PERIOD_S = 1 / 32e3
 
 
 def run(bench):
-    bench.power_up()
-    bench.say(f"program N = {N_VALUE} with 0.5 % spread and start")
-    code, lock_s = bench.program(bench.config(N_VALUE, spread=SPREAD_DEPTH, spread_enable=True))
-    if not bench.check("first_lock", code == host.OK, bench.error_name(code)):
+    config = bench.config(N_VALUE, spread=SPREAD_DEPTH, spread_enable=True)
+    if not bench.first_lock(config, f"N = {N_VALUE} with 0.5 % spread"):
         return
-    bench.figure("cold_start_us", lock_s * 1e6)
     bench.wait(3e-6)
     codes = bench.read(host.CODES)
     bench.say(f"CODES 0x{codes:04x}")

@@ -10,12 +10,8 @@ OFFSET = 0.20
 
 
 def run(bench):
-    bench.power_up()
-    bench.say("program N = 16 for 800 MHz and start")
-    code, lock_s = bench.program(bench.config(16.0))
-    if not bench.check("first_lock", code == host.OK, bench.error_name(code)):
+    if not bench.first_lock(bench.config(16.0), "N = 16 for 800 MHz"):
         return
-    bench.figure("cold_start_us", lock_s * 1e6)
     bench.wait(3e-6)
     before = bench.read(host.CODES)
     bench.say(f"CODES 0x{before:04x}")
