@@ -30,6 +30,15 @@ bench:
 vco pump pfd bias lpf divider realign window vcobuf vmon drift logic:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# Every bench that holds the oscillator simulates its extraction, so a clean
+# checkout draws and extracts it first
+EXTRACTED_VCO := build/extracted/vco_merged.spice
+
+$(EXTRACTED_VCO): layout/*.py circuits/vco.spice
+	$(MAKE) layout-extract
+
+loop model bench vco vcobuf drift: | $(EXTRACTED_VCO)
+
 # Unit tests, the modulator bench and the RTL lint
 test: lint
 	$(PYTHON) -m pytest -q tests
