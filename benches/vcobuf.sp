@@ -17,6 +17,8 @@ cw_ib_vco ib_vco 0 10f
 * static controls through a source resistance
 ven en_src 0 {vdd}
 ren en_src en 2k
+vsettle settle_src 0 0
+rsettle settle_src settle 2k
 vband0 band0_src 0 0
 vband1 band1_src 0 0
 vband2 band2_src 0 0
@@ -47,7 +49,7 @@ vtune_src tune_src 0 0.85
 rtune tune_src vtune 20k
 ctune vtune 0 0.3p
 
-xvco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd_ring 0 vco
+xvco vtune ib_vco en settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd_ring 0 vco
 xbuf outp outn clk_div clk_out vdd_buf 0 vcobuf
 
 * divider clock input as a gate load, and the output load

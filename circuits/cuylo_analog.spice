@@ -1,5 +1,5 @@
 * Cuylo analog top
-.subckt cuylo_analog ref_clk en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
+.subckt cuylo_analog ref_clk en settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + cp0 cp1 cp2 n0 n1 n2 n3 n4 force0 force1 hold realign late_clr wd0 wd1 clk_out fb late vlow vhigh
 + vdd vss
 
@@ -18,7 +18,7 @@ xlpf vctrl vtune force0 force1 vdd vss lpf
 xvmon vctrl en vlow vhigh vdd vss vmon
 
 * oscillator and buffer
-xvco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
+xvco vtune ib_vco en settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + outp outn vdd vss vco
 xvcobuf outp outn clk_div clk_out vdd vss vcobuf
 
@@ -47,6 +47,7 @@ cw_fine3 fine3 vss 4f
 cw_fine4 fine4 vss 4f
 cw_fine5 fine5 vss 4f
 cw_fine6 fine6 vss 4f
+cw_settle settle vss 4f
 cw_vlow vlow vss 4f
 cw_vhigh vhigh vss 4f
 .ends cuylo_analog

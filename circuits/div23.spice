@@ -1,6 +1,6 @@
 * Divide-by-2/3 cell
 
-.subckt div23 clk modin p fo modout vdd vss
+.subckt div23 clk modin p parked fo modout vdd vss
 * toggle: q1 next = not q1 and not q2
 x1n10 a1 qb1 s11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=0.3 ; 2-high stack, sized for the evaluate edge
 x1n11 s11 qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=0.3 ps=2.26 ; 2-high stack, sized for the evaluate edge
@@ -50,6 +50,21 @@ xifop fo qb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 ximon modout qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drives the previous cell and the divider logic
 ximop modout qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; drives the previous cell and the divider logic
 
+* low-side keepers
+* A node held low by charge alone leaks up within about 30 ns at ff and 125 C, and the realign park
+* stops the clock for up to 30 ns. The keepers of the a nodes act only while parked, because at
+* speed they pull against the evaluating stage and the chain miscounts at 1.6 GHz at ss.
+x1ka a1 b1 kc vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.063 pd=1.42 ps=0.3 ; holds a1 low while parked with clk high
+x2ka a2 b2 kc vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.063 pd=1.42 ps=0.3 ; holds a2 low while parked with clk high
+x3ka a3 b3 kc vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.063 pd=1.42 ps=0.3 ; holds a3 low while parked with clk high
+xkclk kc clk kp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=0.3 ps=0.3 ; shared keeper foot
+xkpark kp parked vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3 ps=1.42 ; shared keeper foot
+x1kq qb1 fo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds qb1 low while clk is low
+x2in q2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper drive only
+x2ip q2 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper drive only
+x2kq qb2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds qb2 low while clk is low
+x3kq qb3 modout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds qb3 low while clk is low
+
 * estimated wire loads
 cw_a1 a1 vss 1.5f
 cw_a2 a2 vss 1.5f
@@ -75,5 +90,8 @@ cw_z1 z1 vss 0.5f
 cw_z2 z2 vss 0.5f
 cw_z3 z3 vss 0.5f
 cw_fo fo vss 2f
+cw_kc kc vss 0.5f
+cw_kp kp vss 0.3f
+cw_q2 q2 vss 0.5f
 cw_modout modout vss 2f
 .ends div23

@@ -9,10 +9,10 @@ xlgate en clk clkb enlb vdd vss divider_gate_latch
 xggate clkb enlb gclk vdd vss divider_nor2_clk
 
 * 2/3 cell chain
-xcell0 gclk mod1 pb0 fo0 mod0 vdd vss div23
-xcell1 fo0 mod2 pb1 fo1 mod1 vdd vss div23
-xcell2 fo1 modin2 pb2 fo2 mod2 vdd vss div23
-xcell3 clk3 vdd pb3 fo3 mod3 vdd vss div23
+xcell0 gclk mod1 pb0 enlb fo0 mod0 vdd vss div23
+xcell1 fo0 mod2 pb1 enlb fo1 mod1 vdd vss div23
+xcell2 fo1 modin2 pb2 enlb fo2 mod2 vdd vss div23
+xcell3 clk3 vdd pb3 enlb fo3 mod3 vdd vss div23
 
 * range extension
 * With n4 low, cell 3 also clocks on mod0, twice a cycle, so it starts every 4-cell cycle in the same state.
@@ -189,12 +189,17 @@ xn3 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3
 xp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives one gate or the next register
 xn4 qb ck z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=0.3 ; minimum
 xn5 z b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3 ps=1.42 ; minimum
+* The output floats while ck is low, for up to 30 ns in the realign park, so a weak keeper holds it low.
+xkn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper drive only
+xkp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper drive only
+xkq qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
 * estimated wire loads
 cw_x x vss 0.3f
 cw_a a vss 1f
 cw_b b vss 1f
 cw_y y vss 0.3f
 cw_z z vss 0.3f
+cw_q q vss 0.3f
 .ends divider_reg
 
 .subckt divider_gate_latch d ck ckb qb vdd vss

@@ -12,7 +12,7 @@ xc1c nc1 vss sky130_fd_pr__cap_mim_m3_1 w=81.25 l=81.25 ; C1 is four 13.25 pF pl
 xc1d nc1 vss sky130_fd_pr__cap_mim_m3_1 w=81.25 l=81.25 ; C1 is four 13.25 pF plates, 53 pF, bottom plate on vss
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 ; C2 1.5 pF, bottom plate on vss
 xr3 vctrl vtune vss sky130_fd_pr__res_high_po w=0.35 l=19.1 ; R3 20 kOhm, narrow to keep its own capacitance off vtune
-xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25 ; C3 0.26 pF, with the oscillator input and wiring under C2/5
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25 ; C3 plate 0.26 pF; the oscillator's vtune input and wiring bring the fitted C3 to 0.69 pF at tt and 0.72 pF at ss, above C2/5, and the margin is judged with it
 
 * force decode
 xi0n f0b force0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum

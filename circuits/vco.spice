@@ -24,7 +24,7 @@ xpr outp outn vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xnr outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; latch at a quarter of the inverter
 .ends vco_stage
 
-.subckt vco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd vss
+.subckt vco vtune ib_vco en settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd vss
 
 * enable
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static, minimum size
@@ -41,9 +41,9 @@ xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xpbm d1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; feeds xm1, d1 sits at two vgs
 
 * fixed reference, vgs of xm1 across xrr
-xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; moderate inversion, its falling vgs offsets the rising tuning current
+xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; near weak inversion, its falling vgs offsets the rising tuning current and widens the span when hot
 xm2 pr d1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; follower closing the loop, lvt for headroom on d1
-xrr g1 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 ; about 30 kOhm, 20 uA
+xrr g1 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 ; about 30 kOhm
 xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; dominant pole of the reference loop, also its noise filter
 xprc pr vcasf prx vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=8 ad=18.56 as=20.88 pd=132.64 ps=148.8 ; with xprmc holds both drains at the same voltage whatever the supply
 xpr prx pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; reference diode
@@ -77,15 +77,17 @@ xpfd pfx pfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=32 ad=69.6 as=71.7
 xrflt pfd pfg vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; about 1.5 MOhm, so its own thermal noise falls off above 2.5 kHz, where the loop still suppresses it; at 60 kOhm it set 24 ps of jitter
 xcflt pfg vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; with the header gates about 45 pF, referred to vdd so the gate follows supply steps
 
-* filter bypass for the first 1.4 us after en rises
-* The filter alone would take about 120 us to bring the frequency within 1 %, far longer than the bias wait before band search.
+* filter bypass for the first 1.4 us after en rises and while settle is high
+* The filters alone would take about 120 us to bring the frequency within 1 %, far longer than the wait before band search.
 xrdel en den vss sky130_fd_pr__res_high_po w=0.35 l=400 ; about 400 kOhm
 xcdel den vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF, 2 us with xrdel
 xdin_p denb den vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
 xdin_n denb den vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
-xdout_p dsw denb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
-xdout_n dsw denb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
-xbypass pfd dsw pfg pfd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; well on pfd, so no junction leaks from vdd into pfg, where 10 nA would shift the header gate by 6 mV
+xdor_pa dor denb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nor of the timer and settle, series pair
+xdor_pb dsw settle dor vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; series pair
+xdor_na dsw denb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xdor_nb dsw settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xbypass pfd dsw pfg pfd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well on pfd, so no junction leaks from vdd into pfg, where 10 nA would shift the header gate by 6 mV; 2 um because at 0.42 um a restart's fine step took 1 us to settle within 0.5 %
 xphf_a ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header, 9 times xpfd in all, long against drain-voltage pull and wide to saturate near 0.15 V, split because the model bins stop below 1000 um
 xphf_b ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
 xphf_c ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=80.475 pd=550.44 ps=565.47 ; eighth of the fixed header
@@ -97,16 +99,17 @@ xphf_h ncas pfg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=540 l=1 nf=36 ad=78.3 as=8
 
 * voltage-to-current converter for vtune
 xnt vd vtune st vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=16 ad=37.12 as=39.44 pd=264.64 ps=280.32 ; lvt keeps it on at 0.5 V, wide to stay near strong inversion there, long for low flicker noise
-xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=21 ; sets the tuning share of the ring current
+xrt st vss vss sky130_fd_pr__res_high_po w=0.35 l=19 ; sets the tuning share of the ring current
 xpdtc pdt vcasf ptx vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=13.775 pd=85.8 ps=101.16 ; copies the header's drain voltage onto xpdt
 xpdt ptx pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=8 ad=17.4 as=19.575 pd=124.64 ps=139.68 ; lvt at low overdrive
 xpht_a ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 as=124.03 pd=856.2 ps=871.51 ; with xpht_b 14 times the diode, wide so it saturates near 0.12 V
 xpht_b ncas pdt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=840 l=0.5 nf=56 ad=121.8 as=124.03 pd=856.2 ps=871.51 ; half of the tuning header
 
 * cascode into the ring supply
-xncb vcas ib_vco vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA from the bias input, since a bias from nr would hold the reference off at start-up
-xpcb vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets about 0.18 V across the headers
+xncb vcas ib_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 40 uA from the bias input, since a bias from nr would hold the reference off at start-up, and 5 uA took 6 us to pull vcasf down from vdd
+xpcb vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=1 nf=2 ad=3.19 as=6.38 pd=23.58 ps=46.58 ; sets about 0.18 V across the headers, 22 um rather than 16 because the narrow 2 um diode it replaces ran at a lower vgs
 xrcas vcas vcasf vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 MOhm, with xccas and the cascode gates a corner near 3 kHz against the noise of xpcb and xncb
+xcbypass vcas dsw vcasf vcas sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same timing as xbypass, well on vcas for the same leakage reason
 xccas vcasf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF to vdd, so vcasf still follows supply steps
 xpc_a vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode, long because drain-induced barrier lowering at 0.35 um doubled the supply pushing
 xpc_b vring vcasf ncas vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=48 ad=104.4 as=106.6 pd=734.4 ps=749.6 ; eighth of the cascode

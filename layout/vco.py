@@ -17,7 +17,7 @@ STRIPE = 5.0       # width of the vss ring on met5
 TRACK_W = 0.5      # channel tracks on met3
 TRACK_PITCH = 1.2
 STUB_W = 1.0       # met4 risers from the pads
-PORTS = ["vtune", "ib_vco", "en", "band0", "band1", "band2", "band3",
+PORTS = ["vtune", "ib_vco", "en", "settle", "band0", "band1", "band2", "band3",
          "fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "fine6", "outp", "outn", "vdd", "vss"]
 INNER = ["a2", "b2", "a3", "b3", "vring"]   # labelled so that benches can probe them
 
@@ -164,8 +164,8 @@ def draw_vco(ly):
     for net in channel_nets:
         if net in pfets:
             ends[net].append(riser(net, pad_of(pfets, net), track_y[net]))
-        if net in ctl:
-            ends[net].append(riser(net, pad_of(ctl, net), track_y[net]))
+        for box in ctl.get(net, []):
+            ends[net].append(riser(net, box, track_y[net]))
 
     # capacitor column: each top plate comes down on met4 to its track
     plate = {name: caps[name][0] for name in caps}
@@ -258,7 +258,7 @@ def draw_vco(ly):
         top.stack("vss", draw.M3, draw.M5, STRIPE / 2, bottom[1] + 3.0, 1, 1)
 
     # label the ports and the probed inner nets
-    for net in ("vtune", "ib_vco", "en"):
+    for net in ("vtune", "ib_vco", "en", "settle"):
         top.label(draw.M3, *centre(pad_of(ctl, net)), net)
     for k in range(7):
         top.label(draw.M3, *centre(pad_of(dac, "fine%d" % k)), "fine%d" % k)

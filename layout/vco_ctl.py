@@ -7,6 +7,9 @@ import drawing as draw
 W = 87.2
 H = 60.0
 PAD = 1.4
+# Keep the converter resistor at 18 um or more, or at 14 um or less, because its top
+# contact otherwise lands on the vss bar at y = 20.2 and shorts st to vss.
+TUNE_RES_L = 19
 
 
 class Flip(draw.Block):
@@ -117,7 +120,7 @@ def draw_ctl(ly, labels=False):
     strip(b, 9.4, 0.415, 9.69, 54.6)
     strip(b, 55.0, 20.2, 76.8, 20.49)
     b.box(m1, 52.89, 20.2, 55.0, 20.49)
-    strip(b, 58.3, 37.0, 68.5, 37.29)
+    strip(b, 58.3, 37.0, 70.5, 37.29)
     b.box(m1, 52.89, 37.0, 58.3, 37.29)
 
     # draw the filter resistors with their free ends at the top
@@ -145,43 +148,47 @@ def draw_ctl(ly, labels=False):
     nt = mos_down(b, 55.2, 2.6, "nlvt", 16, 1, 16)
 
     # place the converter resistor on its left, the reference resistor on its right
-    b.res(53.8, yr, 21, 1)
+    b.res(53.8, yr, TUNE_RES_L, 1)
     b.res(78.4, yr, 30, 1)
     for x in (53.8, 78.4):
         b.box(m1, x - 0.125, 0.2, x + 0.125, yr - 1.9)
     # merge the converter resistor's implant with the bar's and the ring's
-    b.box(draw.PSDM, 52.9, 0.92, 53.2, yr + 21 + 2.28)
+    b.box(draw.PSDM, 52.9, 0.92, 53.2, yr + TUNE_RES_L + 2.28)
     b.box(draw.PSDM, 53.0, 0.5, 54.5, 1.0)
     b.box(draw.PSDM, 77.7, 0.5, 79.1, 1.0)
 
     # place the reference and cascode transistors above the converter
     ne = b.mos(56.0, 22.0, "n", 2, 0.15, 2)
     off_ref = b.mos(70.0, 22.0, "n", 0.42, 0.15, 1)
-    m1d = b.mos(73.0, 22.0, "nlvt", 2, 1, 2)
+    m1d = b.mos(71.1, 22.0, "nlvt", 2, 1, 4)
+    # join the two n implants, which would sit 0.12 um apart
+    b.box(draw.NSDM, off_ref["x1"], off_ref["y0"] - 0.125, m1d["x0"], off_ref["y1"] + 0.125)
     dc = b.mos(67.0, 26.5, "nlvt", 8, 0.5, 5)
     m2d = b.mos(72.4, 26.5, "nlvt", 8, 0.5, 4)
 
     # place the bias mirror, its matched pair side by side
     mbm = b.mos(79.8, 2.2, "n", 2, 2, 1)
     mb = b.mos(83.2, 2.2, "n", 2, 2, 1)
-    ncb = b.mos(81.4, 6.6, "n", 1, 2, 1)
+    ncb = b.mos(81.4, 6.6, "n", 8, 2, 1)
 
-    # place the start-up pfets in a vdd well and the inverter nfets below
-    xs = [59.2, 61.2, 63.2, 65.2, 67.2]
+    # place the start-up pfets in a vdd well and the gate nfets below
+    xs = [59.2, 61.2, 63.2, 65.2, 67.2, 69.2]
     yn, yp = 38.0, 40.5
     pf = [mos_down(b, x, yp, "p", w, 0.15, 1, strap=False)
-          for x, w in zip(xs, (0.42, 0.42, 0.84, 0.84, 0.84))]
+          for x, w in zip(xs, (0.42, 0.42, 0.84, 0.84, 0.84, 0.84))]
     nf = [b.mos(x, yn, "n", 0.42, 0.15, 1, strap=False) for x in xs[2:]]
-    well_ring(b, 58.25, 39.3, 68.85, 42.29)
+    well_ring(b, 58.25, 39.3, 70.85, 42.29)
 
-    # give the filter bypass a well of its own on pfd
-    byp = b.mos(61.0, 48.5, "p", 0.42, 0.15, 1, strap=False)
-    well_ring(b, 60.08, 47.58, 62.65, 49.94)
+    # give each filter bypass a well of its own, on pfd and on vcas
+    byp = b.mos(61.0, 48.5, "p", 2, 0.15, 1, strap=False)
+    well_ring(b, 60.08, 47.58, 62.65, 51.6)
+    cbyp = b.mos(66.4, 48.5, "p", 2, 0.15, 1, strap=False)
+    well_ring(b, 65.48, 47.58, 68.05, 51.6)
 
     # put the pads along the top edge
     yt = 58.9
-    for net, x in (("vcasf", 11.3), ("pfd", 27.3), ("pfg", 50.5), ("pdt", 56.585),
-                   ("pr", 72.9), ("d1", 74.8), ("pb", 82.235), ("vcas", 84.4)):
+    for net, x in (("vcasf", 11.3), ("pfd", 27.3), ("pfg", 50.5), ("pdt", 56.585), ("vcasf", 66.545),
+                   ("pr", 72.9), ("d1", 74.8), ("settle", 78.5), ("pb", 82.235), ("vcas", 84.4)):
         pad_at(b, ports, labels, net, x, yt)
 
     # run en from its pad along the top and down to the gates
@@ -231,8 +238,8 @@ def draw_ctl(ly, labels=False):
     port(b, ports, labels, "vtune", xg - 0.7, nt["yg"] + 0.17 - PAD, xg + 0.7, nt["yg"] + 0.17)
 
     # join the converter source to its resistor and its drain to xne
-    b.wire(m2, [(nt["cols"][0], nt["ys"]), (53.8, nt["ys"]), (53.8, yr + 22)], 0.3)
-    stack(b, m1, m2, 53.8, yr + 22)
+    b.wire(m2, [(nt["cols"][0], nt["ys"]), (53.8, nt["ys"]), (53.8, yr + TUNE_RES_L + 1)], 0.3)
+    stack(b, m1, m2, 53.8, yr + TUNE_RES_L + 1)
     b.box(m2, 56.95, nt["yd"] - 0.15, 57.25, ne["ys"] + 0.15)
 
     # lift pdt to its pad and join the off switch
@@ -243,17 +250,26 @@ def draw_ctl(ly, labels=False):
     b.wire(m2, [(xd, yp + 0.21), (ne["cols"][1], yp + 0.21)], 0.26)
     stack(b, m2, m3, ne["cols"][1], yp + 0.21)
 
-    # link the inverter gates across the well edge and the drains on met2
-    for p, n in zip(pf[2:], nf):
+    # link the gates across the well edge and the drains on met2
+    # The third pfet feeds the fourth in series, so its drain stays off the output.
+    for k, (p, n) in enumerate(zip(pf[2:], nf)):
         x = n["x0"]
         b.box(m1, x + 0.2, n["y1"] + 0.2, x + 0.53, p["y0"] - 0.2)
+        b.box(draw.LI, n["cols"][0] - 0.085, 37.1, n["cols"][0] + 0.085, n["y0"] + 0.1)
+        if k == 2:
+            continue
         xd = n["cols"][1]
         stack(b, m1, m2, xd, n["y0"] + 0.21)
         stack(b, m1, m2, xd, p["y0"] + 0.42)
         b.box(m2, xd - 0.13, n["y0"] + 0.21, xd + 0.13, p["y0"] + 0.42)
-        b.box(draw.LI, n["cols"][0] - 0.085, 37.1, n["cols"][0] + 0.085, n["y0"] + 0.1)
-    for p in pf:
+    for p in pf[:5]:
         b.box(draw.LI, p["cols"][0] - 0.085, p["y1"] - 0.1, p["cols"][0] + 0.085, 42.1)
+
+    # join the nor's series pfets and its two nfet drains
+    b.box(m1, pf[4]["cols"][1] - 0.13, 40.95, pf[5]["cols"][0] + 0.13, 41.25)
+    xd = nf[2]["cols"][1]
+    stack(b, m1, m2, xd, yn + 0.21)
+    b.box(m2, xd - 0.13, yn + 0.08, nf[3]["cols"][1] + 0.13, yn + 0.34)
 
     # feed den to the first inverter and denb to the second
     stack(b, m1, m2, 65.0, 39.45)
@@ -270,13 +286,33 @@ def draw_ctl(ly, labels=False):
     b.wire(m3, [(xe, 36.6), (xg, 36.6), (xg, off_ref["yg"])], 0.3)
     stack(b, m1, m3, xg, off_ref["yg"])
 
-    # lift dsw to the bypass gate
-    xe = nf[2]["cols"][1]
+    # bring settle down to the nor's second input
+    xg = 69.2
+    b.wire(m3, [(78.5, yt), (78.5, 47.0)], 0.3)
+    stack(b, m2, m3, 78.5, 47.0)
+    b.wire(m2, [(78.5, 47.0), (xg, 47.0), (xg, 39.5)], 0.26)
+    stack(b, m1, m2, xg, 39.5)
+    b.box(m1, xg - 0.16, 39.34, nf[3]["x0"] + 0.53, 39.66)
+
+    # lift dsw to the bypass gates
+    xe = nf[3]["cols"][1]
     b.box(m2, xe - 0.13, pf[4]["y0"] + 0.42, xe + 0.13, 46.0)
     stack(b, m2, m3, xe, 46.0)
     b.wire(m3, [(xe, 46.0), (63.2, 46.0), (63.2, byp["yg"])], 0.3)
     stack(b, m1, m3, 63.2, byp["yg"])
     b.box(m1, byp["gx"][0], byp["yg"] - 0.12, 63.36, byp["yg"] + 0.12)
+    b.wire(m3, [(68.6, 46.0), (68.6, cbyp["yg"])], 0.3)
+    stack(b, m1, m3, 68.6, cbyp["yg"])
+    b.box(m1, cbyp["gx"][0], cbyp["yg"] - 0.12, 68.76, cbyp["yg"] + 0.12)
+
+    # join vcas to the cascode bypass well and drain, vcasf to its source
+    b.box(draw.LI, cbyp["cols"][1] - 0.085, 47.8, cbyp["cols"][1] + 0.085, cbyp["y0"] + 0.1)
+    stack(b, draw.LI, m3, 67.6, 47.725)
+    b.wire(m3, [(67.6, 47.725), (67.6, 57.4)], 0.3)
+    stack(b, m2, m3, 67.6, 57.4)
+    xs0 = cbyp["cols"][0]
+    stack(b, m1, m3, xs0, cbyp["y0"] + 0.21)
+    b.wire(m3, [(xs0, cbyp["y0"] + 0.21), (xs0, yt)], 0.3)
 
     # join pfd to the fixed off switch and the bypass well
     xd = pf[1]["cols"][1]
@@ -298,10 +334,11 @@ def draw_ctl(ly, labels=False):
     # join d1 at the xm1 and off switch drains and the xm2 and xdc gates
     b.box(m2, off_ref["cols"][1] - 0.165, off_ref["yd"] - 0.15,
           m1d["cols"][1] + 0.165, off_ref["yd"] + 0.15)
-    stack(b, m2, m3, m1d["cols"][1], m1d["yd"])
+    xd1 = m1d["cols"][3]
+    stack(b, m2, m3, xd1, m1d["yd"])
     b.box(m1, dc["gx"][1] - 0.1, dc["yg"] - 0.12, m2d["gx"][0] + 0.1, dc["yg"] + 0.12)
-    stack(b, m1, m3, m1d["cols"][1], m2d["yg"])
-    b.wire(m3, [(m1d["cols"][1], m1d["yd"]), (m1d["cols"][1], yt)], 0.4)
+    stack(b, m1, m3, xd1, m2d["yg"])
+    b.wire(m3, [(xd1, m1d["yd"]), (xd1, yt)], 0.4)
 
     # lift pr from the xm2 drains
     x = m2d["cols"][1]
@@ -311,12 +348,11 @@ def draw_ctl(ly, labels=False):
     # join g1 at the xm2 source, the xm1 gate and the reference resistor
     b.wire(m2, [(m2d["cols"][-1], m2d["ys"]), (79.2, m2d["ys"]), (79.2, 34.2), (78.4, 34.2)], 0.3)
     stack(b, m1, m2, 78.4, 34.2)
-    b.box(m1, m1d["gx"][1] - 0.1, m1d["yg"] - 0.12, 76.46, m1d["yg"] + 0.12)
-    stack(b, m1, m2, 76.3, m1d["yg"])
-    b.wire(m2, [(76.3, m1d["yg"]), (76.3, m2d["ys"])], 0.3)
+    stack(b, m1, m2, 76.0, m1d["yg"])
+    b.wire(m2, [(76.0, m1d["yg"]), (76.0, m2d["ys"])], 0.3)
 
     # tie the xm1 and off switch sources to the bar below
-    for x in (m1d["cols"][0], m1d["cols"][2], off_ref["cols"][0]):
+    for x in (m1d["cols"][0], m1d["cols"][2], m1d["cols"][4], off_ref["cols"][0]):
         b.box(m1, x - 0.13, 20.3, x + 0.13, 21.6)
 
     # run dsum from the xdc sources to the right edge

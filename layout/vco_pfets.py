@@ -178,7 +178,7 @@ def draw_pfets(ly, labels=False):
     # draw the small devices below the rows
     ys = SMALL_TOP - 16
     small = {}
-    small["xpcb"] = device(b, 8.0, SMALL_TOP - 2, "plvt", 2, 1, 1, "vdd", "vcas")
+    small["xpcb"] = device(b, 8.0, SMALL_TOP - 11, "plvt", 11, 1, 2, "vdd", "vcas")
     small["xpb"] = device(b, 14.0, ys, "plvt", 16, 2, 1, "vdd", "pb")
     small["xpbm"] = device(b, 18.0, ys, "plvt", 16, 2, 1, "vdd", "d1")
     x = 26.0

@@ -1,5 +1,5 @@
 * Oscillator stand-in
-.subckt vco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd vss
+.subckt vco vtune ib_vco en settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd vss
 bcycles vss cycles i=(800meg+180meg*(v(vtune)-0.85))*u(v(en)-0.9)
 ccycles cycles vss 1
 rcycles cycles vss 1e15

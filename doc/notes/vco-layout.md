@@ -8,10 +8,12 @@ The oscillator is drawn by layout/vco.py with the primitives of layout/drawing.p
 |---|---|---|---|
 | vco_core | layout/vco_core.py | 56.1 x 51.2 | the three stages, the six band banks |
 | vco_pfets | layout/vco_pfets.py | 196.6 x 123.8 | every lvt pfet on vdd: headers, cascodes, mirrors |
-| vco_ctl | layout/vco_ctl.py | 87.2 x 60.0 | converter, reference, enable and delay logic, the five resistors |
+| vco_ctl | layout/vco_ctl.py | 87.2 x 60.0 | converter, reference, enable, delay and bypass logic, both filter bypass switches, the five resistors |
 | vco_dac | layout/vco_dac.py | 174.6 x 23.1 | the fine DAC's 543 unit fingers and its switches |
 
-The control cell and the DAC form the bottom row. A channel of ten met3 tracks above the control cell carries the bias nets between it and the pfets, which sit above the channel. The ring core sits on top of the pfets, mirrored so that its vring strap faces the cascodes' vring strap, and a met3 bridge joins the two. The capacitor column to the right of the pfets holds xcdel, xccas and xcflt. xdec and xcd sit left of the core. vss is a 5 um met5 ring round the block and vdd a met5 stripe over the pfets' supply band with a branch up the capacitor column.
+The block is 288.6 x 259.4 um (74,863 um2, the figure of signoff's drc check). The control cell and the DAC form the bottom row. A channel of ten met3 tracks above the control cell carries the bias nets between it and the pfets, which sit above the channel. The ring core sits on top of the pfets, mirrored so that its vring strap faces the cascodes' vring strap, and a met3 bridge joins the two. The capacitor column to the right of the pfets holds xcdel, xccas and xcflt. xdec and xcd sit left of the core. vss is a 5 um met5 ring round the block and vdd a met5 stripe over the pfets' supply band with a branch up the capacitor column.
+
+In the control cell, the nor that drives dsw stands beside the timer's inverter in the vdd well, and each bypass pfet sits in a well of its own (on pfd and on vcas) above them. settle enters on a met3 pad at the cell's top edge. vcasf leaves the cell on two pads, one at the filter resistor and one at the cascode bypass, and the channel track joins them.
 
 In the core, the three stages stand side by side with the pfet row in an nwell of its own on vring and the nfet row below it. The six ring nodes run as met3 tracks of equal length at a 1.2 um pitch in the channel between the rows, so every node carries the same wire. Each stage sits over its own pair of banks, whose MIM units are stacked with their switches in a lane between the two banks, and the band lines cross every lane on met2. In Magic's extraction (build/extracted/vco.spice) the six ring nodes carry 40.2 to 41.1 fF of wiring capacitance each, a2 and b2 the most.
 
@@ -25,7 +27,7 @@ Every wire of the top cell is recorded with its net. Before it writes the GDS, t
 
 ## Extraction and its merged netlist
 
-Magic extracts each finger as a transistor of its own, 1579 in all. With them the oscillator bench took about two minutes a tuning point against five seconds for the schematic. layout/merge_fingers.py merges each group of parallel fingers of one model, length and finger width into one transistor with nf fingers and the summed junction areas and perimeters, which leaves 99, and keeps every capacitor and resistor segment as Magic wrote it. signoff's pex check takes this netlist (the `extracted` key), after checking that it matches the schematic and holds Magic's capacitance. On band 0 at tt, the first four tuning points of the merged and the unmerged netlist agreed within 0.01 %.
+Magic extracts each finger as a transistor of its own, 1585 in all. With them the oscillator bench took about two minutes a tuning point against five seconds for the schematic. layout/merge_fingers.py merges each group of parallel fingers of one model, length and finger width into one transistor with nf fingers and the summed junction areas and perimeters, which leaves 102, and keeps every capacitor and resistor segment as Magic wrote it. signoff's pex check takes this netlist (the `extracted` key), after checking that it matches the schematic and holds Magic's capacitance. On band 0 at tt, the first four tuning points of the merged and the unmerged netlist agreed within 0.01 %.
 
 ## Extraction ratio
 
