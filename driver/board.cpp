@@ -115,7 +115,7 @@ const char *cuylo_board_abi(void)
 
 const char *cuylo_board_output_names(void)
 {
-    return "band,fine,cp_code,n,force_tap,hold,realign,late_clr,wd_bound,en,lock,lol";
+    return "band,fine,cp_code,n,force_tap,hold,realign,late_clr,wd_bound,en,settle,lock,lol";
 }
 
 cuylo_board *cuylo_board_open(uint32_t period_ps, uint32_t bus_timeout_slots,
@@ -212,8 +212,9 @@ void cuylo_board_outputs(cuylo_board *board, int32_t *values)
     values[7] = top->late_clr;
     values[8] = top->wd_bound;
     values[9] = top->en;
-    values[10] = top->lock;
-    values[11] = top->lol;
+    values[10] = top->settle;
+    values[11] = top->lock;
+    values[12] = top->lol;
 }
 
 void cuylo_board_edge(cuylo_board *board, int present)

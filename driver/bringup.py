@@ -5,7 +5,7 @@ import importlib
 import sys
 import time
 
-from model import params as model_params
+from model import events, params as model_params
 
 from driver import host
 
@@ -43,7 +43,7 @@ def main(argv=None):
     try:
         library = host.load_library(arguments.library)
         parameter_path = arguments.params or host.parameter_file()
-        params = model_params.load(parameter_path)
+        params = events.load(parameter_path)
     except (host.LibraryError, model_params.ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -26,9 +26,9 @@ ERR_REFUSED = -1
 ERR_BUS = -2
 ERR_LOCK_TIMEOUT = -3
 
-OUTPUT_NAMES = ("band", "fine", "cp_code", "n", "force_tap", "hold", "realign", "late_clr", "wd_bound", "en", "lock", "lol")
+OUTPUT_NAMES = ("band", "fine", "cp_code", "n", "force_tap", "hold", "realign", "late_clr", "wd_bound", "en", "settle", "lock", "lol")
 PINS = {"ref_clk": 0, "fb": 1, "late": 2, "vlow": 3, "vhigh": 4, "rst_n": 5}
-CODE_NAMES = ("band", "cp_code", "fine", "force_tap", "en")
+CODE_NAMES = ("band", "cp_code", "fine", "force_tap", "en", "settle")
 
 # The bus stalls while the reference is missing, so allow a gap of 100 us
 BUS_TIMEOUT_SLOTS = 5000
@@ -263,7 +263,7 @@ class Board:
 
     def model_outputs(self, values):
         fields = {name: values[name] for name in ("band", "fine", "cp_code", "n", "force_tap", "wd_bound")}
-        fields.update({name: bool(values[name]) for name in ("hold", "realign", "late_clr", "en")})
+        fields.update({name: bool(values[name]) for name in ("hold", "realign", "late_clr", "en", "settle")})
         return events.Outputs(**fields)
 
     def set_pin(self, name, level):

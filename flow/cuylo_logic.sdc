@@ -30,7 +30,7 @@ set_load 0.01 [all_outputs]
 
 # Reference-domain ports
 set ref_inputs [get_ports {paddr[*] psel penable pwrite pwdata[*] vlow vhigh}]
-set ref_outputs [get_ports {prdata[*] pready band[*] cp_code[*] n[*] force_tap[*] realign wd_bound[*] en fine[*]}]
+set ref_outputs [get_ports {prdata[*] pready band[*] cp_code[*] n[*] force_tap[*] realign wd_bound[*] en settle fine[*]}]
 set_input_delay -clock ref_clk -max $ref_budget $ref_inputs
 set_input_delay -clock ref_clk -min 0.0 $ref_inputs
 set_output_delay -clock ref_clk -max $ref_budget $ref_outputs

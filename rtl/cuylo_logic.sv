@@ -25,6 +25,7 @@ module cuylo_logic (
     output logic        late_clr,
     output logic [1:0]  wd_bound,
     output logic        en,
+    output logic        settle,
     output logic [6:0]  fine,
     output logic        lock,
     output logic        lol
@@ -138,6 +139,7 @@ module cuylo_logic (
         .vhigh                  (vhigh_sync),
         .fb_gray                (fb_gray_sync),
         .en                     (en),
+        .settle                 (settle),
         .band                   (band),
         .cp_code                (cp_code),
         .fine                   (fine),

@@ -1,6 +1,10 @@
 // Start-up sequencer, calibrations and drift tracking
 
-module sequencer (
+module sequencer #(
+    // Wait from start to band search: the oscillator's start-up at its
+    // slowest corner plus 25 %, in reference cycles (2.0 us at 50 MHz)
+    parameter int START_WAIT_CYCLES = 100
+) (
     input  logic        clk,
     input  logic        rst_n,
 
@@ -22,6 +26,7 @@ module sequencer (
     input  logic [11:0] fb_gray,
 
     output logic        en,
+    output logic        settle,
     output logic [3:0]  band,
     output logic [2:0]  cp_code,
     output logic [6:0]  fine,
@@ -53,15 +58,16 @@ module sequencer (
     localparam logic [1:0] TAP_HIGH   = 2'd3;
 
     // Set the waits in reference cycles
-    localparam logic [7:0] BIAS_WAIT    = 8'd100;
-    localparam logic [7:0] SEARCH_WAIT  = 8'd64;
-    localparam logic [7:0] TRIM_WAIT    = 8'd32;
-    localparam logic [7:0] CLOSE_WAIT   = 8'd64;
+    localparam int TIMER_BITS = $clog2(START_WAIT_CYCLES + 1) > 8 ? $clog2(START_WAIT_CYCLES + 1) : 8;
+
+    localparam logic [TIMER_BITS-1:0] START_WAIT = TIMER_BITS'(START_WAIT_CYCLES);
+    localparam logic [TIMER_BITS-1:0] TRIM_WAIT  = TIMER_BITS'(32);
+    localparam logic [TIMER_BITS-1:0] CLOSE_WAIT = TIMER_BITS'(64);
 
     // Start the modulator two cycles ahead of a restart after a loss, so that
     // its pipeline has filled when the divider takes its first ratio. Without
     // the lead the restart lands on a phase step of up to four periods.
-    localparam logic [7:0] MASH_LEAD    = 8'd2;
+    localparam logic [TIMER_BITS-1:0] MASH_LEAD  = TIMER_BITS'(2);
 
     localparam logic [3:0] BAND_MIDDLE  = 4'd8;
     localparam logic [6:0] FINE_MIDDLE  = 7'd64;
@@ -70,7 +76,7 @@ module sequencer (
     typedef enum logic [3:0] {
         IDLE,
         STOP,
-        BIAS,
+        STARTUP,
         SEARCH,
         NEIGHBOUR,
         TRIM_LOW,
@@ -189,8 +195,8 @@ module sequencer (
     assign predicted_tap = tap_error_4 < tap_span ? TAP_LOW
                          : tap_error_4 < tap_span_3 ? TAP_MIDDLE : TAP_HIGH;
 
-    logic [7:0] timer;
-    logic       gate_running;
+    logic [TIMER_BITS-1:0] timer;
+    logic                  gate_running;
 
     // Step through the sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -199,6 +205,7 @@ module sequencer (
             stay_state             <= IDLE;
             return_to              <= RETURN_STAY;
             en                     <= 1'b0;
+            settle                 <= 1'b0;
             band                   <= BAND_MIDDLE;
             cp_code                <= '0;
             fine                   <= FINE_MIDDLE;
@@ -290,8 +297,11 @@ module sequencer (
                 case (state)
                     IDLE, FAIL: ;
 
+                    // Restart the whole wait on every start, even with en already high,
+                    // so a second start during the wait never shortens it
                     STOP: begin
                         en           <= 1'b1;
+                        settle       <= 1'b1;
                         hold_open    <= 1'b1;
                         force_tap    <= TAP_MIDDLE;
                         band         <= BAND_MIDDLE;
@@ -300,13 +310,14 @@ module sequencer (
                         mash_en      <= 1'b0;
                         spread_clear <= 1'b1;
                         setup_go     <= 1'b1;
-                        timer        <= en ? SEARCH_WAIT : BIAS_WAIT;
-                        state        <= BIAS;
+                        timer        <= START_WAIT;
+                        state        <= STARTUP;
                     end
 
-                    // Wait for the bias, or for the middle tap on a rerun
-                    BIAS: begin
+                    // Wait for the oscillator to start and settle, then release settle
+                    STARTUP: begin
                         if (timer == '0 && setup_done) begin
+                            settle        <= 1'b0;
                             search_result <= '0;
                             search_bit    <= 3'd3;
                             fast_known    <= 1'b0;

@@ -8,7 +8,7 @@ import pytest
 
 from driver import bringup, host
 from driver.scripts import relock_after_ref_loss
-from model import params as model_params
+from model import events
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "cuylo.limits.toml"
@@ -64,7 +64,7 @@ def library():
 
 @pytest.fixture()
 def bench(library):
-    table = model_params.load(host.parameter_file())
+    table = events.load(host.parameter_file())
     lines = []
     bench = host.Bench(host.load_library(library), table, out=lines.append)
     bench.lines = lines

@@ -70,7 +70,7 @@ def divide_word(n_value):
 class Harness:
     def __init__(self, dut, params=None):
         self.dut = dut
-        self.params = params if params is not None else model_params.load(parameter_file())
+        self.params = params if params is not None else events.load(parameter_file())
         self.loop = events.Loop(self.params)
         self.period_ps = round(1e12 / self.params["ref_hz"])
         self.samples = []
@@ -102,7 +102,7 @@ class Harness:
 
     def _outputs(self):
         values = {name: self._read(name) for name in OUTPUT_PINS}
-        for name in ("hold", "realign", "late_clr", "en"):
+        for name in ("hold", "realign", "late_clr", "en", "settle"):
             values[name] = bool(values[name])
         return events.Outputs(**values)
 

@@ -7,6 +7,8 @@ import os
 import cocotb
 import numpy as np
 
+from model import events
+
 from harness import (
     BAND_FAIL,
     BUSY,
@@ -43,6 +45,9 @@ TRACKED_V = (0.60, 1.10)
 LOCK_TIMEOUT_S = 60e-6
 FRACTION = 0.04
 
+# The wait from start to band search covers the oscillator's start-up plus 25 %
+START_UP_MARGIN = 1.25
+
 # Gain trim as the plan sets it
 TRIM_CYCLES = 192
 TRIM_N = 8
@@ -61,7 +66,7 @@ def n_for(h, target_mhz):
 
 
 def changed_codes(sample, reference):
-    names = ("band", "cp_code", "n", "force_tap", "fine", "en")
+    names = ("band", "cp_code", "n", "force_tap", "fine", "en", "settle")
     return [name for name in names if getattr(sample.outputs, name) != getattr(reference.outputs, name)]
 
 
@@ -521,7 +526,13 @@ async def drift_case(dut, case, drift):
     fine = [s.outputs.fine for s in later]
     direction = 1 if drift < 0 else -1
     wrong = sum(1 for a, b in zip(fine, fine[1:]) if (b - a) * direction < 0)
-    h.check("fine_follows", (fine[-1] - fine_start) * direction > 0 and wrong == 0, f"fine {fine_start} to {fine[-1]}, {wrong} steps the wrong way")
+    # Fine must step the drift's way once vctrl has crossed the tracking threshold on that side, and never the other way
+    vmon = h.params["vmon"]
+    crossed = min(vctrl) < vmon["low_v"] if direction < 0 else max(vctrl) > vmon["high_v"]
+    moved = (fine[-1] - fine_start) * direction
+    h.figure("vctrl_extreme_v", round(min(vctrl) if direction < 0 else max(vctrl), 3))
+    h.check("fine_follows", (moved > 0 if crossed else moved >= 0) and wrong == 0,
+            f"fine {fine_start} to {fine[-1]}, {wrong} steps the wrong way, threshold {'crossed' if crossed else 'not crossed'}")
     h.check("vctrl_ends_tracked", TRACKED_V[0] <= vctrl[-1] <= TRACKED_V[1], f"{vctrl[-1]:.3f} V")
     h.save(case)
 
@@ -536,13 +547,19 @@ async def drift_faster(dut):
     await drift_case(dut, "drift_faster", 0.10)
 
 
-@cocotb.test()
-async def track_limit(dut):
-    h = Harness(dut)
+async def relock_after(h, t_start):
+    """Wait for the start to clear lock, then for lock; return the lock time or None."""
+    if await h.run_until(lambda sample: not sample.lock, 1e-6) is None:
+        h.check("lock_clears", False, f"lock still high 1 us after the start at {t_start * 1e6:.3f} us")
+        return None
+    return await h.run_until(lambda sample: sample.lock, LOCK_TIMEOUT_S)
+
+
+async def reach_track_limit(h):
+    """Lock at 800 MHz and slow the oscillator past the fine DAC's reach; the lock time, or None."""
     _, t_lock = await lock_at(h, 16.0)
     if not h.check("locks", t_lock is not None, ""):
-        h.save("track_limit")
-        return
+        return None
 
     # Slow the oscillator by 20 %, beyond what the fine DAC can make up
     t_begin = h.loop.slot / h.params["ref_hz"]
@@ -554,7 +571,136 @@ async def track_limit(dut):
     h.check("fine_never_wraps", wraps == 0 and all(b >= a for a, b in zip(fine, fine[1:])), f"{wraps} jumps")
     word = await status(h)
     h.check("track_limit_set", word & TRACK_LIMIT, f"STATUS 0x{word:04x}")
+    return t_lock
+
+
+@cocotb.test()
+async def track_limit(dut):
+    h = Harness(dut)
+    await reach_track_limit(h)
     h.save("track_limit")
+
+
+# Start-up wait and settle
+
+def start_wait_s(h):
+    """The sequencer's wait from start to band search, read from the logic."""
+    return int(h.dut.u_sequencer.START_WAIT_CYCLES.value) / h.params["ref_hz"]
+
+
+def search_starts(h, t_start):
+    """Edge on which band search began after a start, or None.
+
+    The search opens its first gate on that edge, and realign follows one edge later.
+    """
+    for sample in after(h, t_start):
+        if sample.outputs.realign:
+            return sample.t - 1 / h.params["ref_hz"]
+    return None
+
+
+def check_settle(h, starts, since=0.0):
+    """settle low from since to the first start, high from each start until band search, low after it."""
+    period = 1 / h.params["ref_hz"]
+    before = [s for s in h.samples if since <= s.t < starts[0]]
+    h.check("settle_low_before_start", before and not any(s.outputs.settle for s in before), f"{len(before)} samples")
+    bounds = [*starts[1:], float("inf")]
+    for k, (t_start, t_next) in enumerate(zip(starts, bounds)):
+        span = [s for s in h.samples if t_start <= s.t < t_next]
+        raised = next((s.t for s in span if s.outputs.settle), None)
+        if not h.check(f"settle_rises_{k}", raised is not None and raised - t_start <= 3 * period, f"start at {t_start * 1e6:.3f} us, settle at {raised}"):
+            continue
+        t_search = search_starts(h, raised)
+        if not h.check(f"search_follows_{k}", t_search is not None and t_search < t_next, f"band search at {t_search}"):
+            continue
+        # settle falls on the edge that raises the first gate, and realign can follow one or two edges
+        # later, so the edge just before the estimated start may already be low
+        held = [s for s in span if raised <= s.t < t_search - period]
+        h.check(f"settle_high_until_search_{k}", all(s.outputs.settle for s in held), f"{sum(not s.outputs.settle for s in held)} low samples")
+        h.check(f"fine_middle_while_settle_{k}", all(s.outputs.fine == 64 for s in held), f"fine {sorted({s.outputs.fine for s in held})}")
+        released = [s for s in span if s.t >= t_search]
+        h.check(f"settle_low_after_search_{k}", not any(s.outputs.settle for s in released), f"{sum(s.outputs.settle for s in released)} high samples")
+        h.figure(f"settle_us_{k}", round((t_search - raised) * 1e6, 3))
+
+
+@cocotb.test()
+async def restart_after_track_limit(dut):
+    h = Harness(dut)
+    t_first_lock = await reach_track_limit(h)
+    if t_first_lock is None:
+        h.save("restart_after_track_limit")
+        return
+
+    # Restart as the datasheet tells software to do at the track limit
+    t_start = await h.write(CTRL, START | TRACK_EN)
+    dut._log.info(f"restarted at {t_start * 1e6:.3f} us with fine at {h.samples[-1].outputs.fine}")
+    t_lock = await relock_after(h, t_start)
+    if not h.check("relocks", t_lock is not None, f"within {LOCK_TIMEOUT_S * 1e6:.0f} us"):
+        h.save("restart_after_track_limit")
+        return
+    h.figure("restart_to_lock_us", round((t_lock - t_start) * 1e6, 3))
+    t_search = search_starts(h, t_start)
+    if h.check("search_starts", t_search is not None, ""):
+        waited = t_search - t_start
+        h.check("search_after_wait", waited >= start_wait_s(h), f"band search {waited * 1e6:.3f} us after start")
+    check_settle(h, [t_start], since=t_first_lock)
+
+    await h.run_for(5e-6)
+    held = after(h, t_lock)
+    h.check("lock_held", all(s.lock for s in held), f"{sum(not s.lock for s in held)} low samples after lock")
+    error = h.loop.frequency() / 800e6 - 1
+    h.check("frequency", abs(error) < 1e-3, f"{error * 100:+.4f} %")
+    vctrl = h.loop.vctrl
+    h.check("vctrl_in_window", CONTROL_WINDOW_V[0] <= vctrl <= CONTROL_WINDOW_V[1], f"{vctrl:.3f} V")
+    word = await status(h)
+    h.check("status", word & (BUSY | BAND_FAIL | GAIN_FAIL | TRACK_LIMIT) == 0, f"STATUS 0x{word:04x}")
+    h.save("restart_after_track_limit")
+
+
+@cocotb.test()
+async def two_starts(dut):
+    h = Harness(dut)
+    wait_s = start_wait_s(h)
+    start_up_s = events.start_up(h.params)["oscillator_start_s"]
+    h.figure("start_wait_us", round(wait_s * 1e6, 3))
+    h.check("wait_covers_start_up", wait_s >= START_UP_MARGIN * start_up_s, f"{wait_s * 1e6:.2f} us against {start_up_s * 1e6:.2f} us of start-up")
+
+    # Start twice, 40 ns apart, from reset
+    await h.reset()
+    t_first = await h.program(16.0)
+    t_second = await h.write(CTRL, START | TRACK_EN)
+    h.check("starts_40ns_apart", abs(t_second - t_first - 40e-9) < 1e-12, f"{(t_second - t_first) * 1e9:.1f} ns")
+    t_lock = await h.run_until(lambda sample: sample.lock, LOCK_TIMEOUT_S)
+    t_search = search_starts(h, t_second)
+    if h.check("search_starts", t_search is not None, ""):
+        h.figure("search_after_second_start_us", round((t_search - t_second) * 1e6, 3))
+        h.check("search_after_full_wait", t_search - t_second >= wait_s, f"{(t_search - t_second) * 1e6:.3f} us against {wait_s * 1e6:.3f} us")
+    check_settle(h, [t_first])
+    if h.check("locks", t_lock is not None, ""):
+        h.figure("coldstart_us", round((t_lock - t_first) * 1e6, 3))
+        await h.run_for(2e-6)
+        error = h.loop.frequency() / 800e6 - 1
+        h.check("frequency", abs(error) < 1e-3, f"{error * 100:+.4f} %")
+    h.save("two_starts")
+
+
+@cocotb.test()
+async def settle_every_start(dut):
+    h = Harness(dut)
+    t_first, t_lock = await lock_at(h, 16.0)
+    if not h.check("first_lock", t_lock is not None, "at 800 MHz"):
+        h.save("settle_every_start")
+        return
+    await h.run_for(2e-6)
+
+    # Restart while locked at a new target
+    await h.write(DIV_INT, 12)
+    t_second = await h.write(CTRL, START | TRACK_EN)
+    t_relock = await relock_after(h, t_second)
+    h.check("relocks_at_600", t_relock is not None, "")
+    await h.run_for(2e-6)
+    check_settle(h, [t_first, t_second])
+    h.save("settle_every_start")
 
 
 # Refused writes
@@ -581,7 +727,7 @@ async def refused_writes(dut):
         now = {a: await h.read(a) for a in addresses}
         others = {a: (before[a], now[a]) for a in addresses if a != STATUS and now[a] != before[a]}
         h.check(f"{name}_changes_nothing", not others, f"changed {others}")
-        changed = [n for n in ("band", "cp_code", "n", "force_tap", "fine", "en") if getattr(h.samples[-1].outputs, n) != getattr(outputs_before, n)]
+        changed = [n for n in ("band", "cp_code", "n", "force_tap", "fine", "en", "settle") if getattr(h.samples[-1].outputs, n) != getattr(outputs_before, n)]
         h.check(f"{name}_outputs_kept", not changed, f"changed {changed}")
         await h.write(CTRL, REFUSED_CLR | TRACK_EN)
         word = await status(h)

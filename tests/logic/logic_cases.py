@@ -28,6 +28,9 @@ CASES = [
     "drift_slower",
     "drift_faster",
     "track_limit",
+    "restart_after_track_limit",
+    "two_starts",
+    "settle_every_start",
 ]
 
 NO_FINE_SCALE = (

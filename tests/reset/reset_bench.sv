@@ -29,6 +29,7 @@ module reset_bench;
     wire         late_clr;
     wire  [1:0]  wd_bound;
     wire         en;
+    wire         settle;
     wire  [6:0]  fine;
     wire         lock;
     wire         lol;
@@ -40,13 +41,13 @@ module reset_bench;
     always #10.7 fb = !fb;
 
     // Every output in one word, with names for the report
-    localparam int OUTPUTS = 14;
-    localparam int BITS = 46;
+    localparam int OUTPUTS = 15;
+    localparam int BITS = 47;
     wire [BITS-1:0] observed = {prdata, pready, band, cp_code, n, force_tap, hold, realign,
-                                late_clr, wd_bound, en, fine, lock, lol};
+                                late_clr, wd_bound, en, settle, fine, lock, lol};
     string names [OUTPUTS] = '{"prdata", "pready", "band", "cp_code", "n", "force_tap", "hold",
-                               "realign", "late_clr", "wd_bound", "en", "fine", "lock", "lol"};
-    int widths [OUTPUTS] = '{16, 1, 4, 3, 5, 2, 1, 1, 1, 2, 1, 7, 1, 1};
+                               "realign", "late_clr", "wd_bound", "en", "settle", "fine", "lock", "lol"};
+    int widths [OUTPUTS] = '{16, 1, 4, 3, 5, 2, 1, 1, 1, 2, 1, 1, 7, 1, 1};
 
     logic [BITS-1:0] ever_unknown = '0;
 

@@ -20,6 +20,7 @@ import reset_check  # noqa: E402
 MUTANTS = {
     "reset_lost_cp_code": 3,
     "reset_lost_lol": 1,
+    "reset_lost_settle": 1,
 }
 
 
@@ -100,20 +101,20 @@ def test_missing_source_list_fails(tmp_path):
 
 
 def test_parse_reads_the_summary():
-    log = "unknown cp_code 3 of 3 bits\nchecked 46 bits from cycle 2 to 64 after release, 3 unknown\n"
+    log = "unknown cp_code 3 of 3 bits\nchecked 47 bits from cycle 2 to 64 after release, 3 unknown\n"
     assert reset_check.parse(log) == 3
-    assert reset_check.parse("checked 46 bits from cycle 2 to 64 after release, 0 unknown") == 0
+    assert reset_check.parse("checked 47 bits from cycle 2 to 64 after release, 0 unknown") == 0
 
 
 @pytest.mark.parametrize(
     "log",
     [
         "",
-        "checked 46 bits from cycle 2 to 64 after release, x unknown",
+        "checked 47 bits from cycle 2 to 64 after release, x unknown",
         "checked 0 bits from cycle 2 to 64 after release, 0 unknown",
-        "checked 46 bits from cycle 2 to 64 after release, 47 unknown",
-        "checked 46 bits from cycle 2 to 64 after release, 0 unknown\n"
-        "checked 46 bits from cycle 2 to 64 after release, 0 unknown",
+        "checked 47 bits from cycle 2 to 64 after release, 48 unknown",
+        "checked 47 bits from cycle 2 to 64 after release, 0 unknown\n"
+        "checked 47 bits from cycle 2 to 64 after release, 0 unknown",
     ],
     ids=["empty", "garbled", "nothing checked", "more than checked", "two summaries"],
 )

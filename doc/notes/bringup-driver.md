@@ -75,16 +75,18 @@ builds the library when the RTL or the driver has changed, then runs one script.
 
 ## Results
 
-The figures come from `make bringup` on the logic and model as committed with this note, at 18:48 UTC on 22 December 2026, with model/params/tt.json (the model bench's parameters from the schematic blocks at tt). They are model figures with the Verilated logic, measured as the driver saw them, so each time includes up to three reference periods of polling and bus latency.
+The figures come from `make bringup` on the logic and model as committed with this note, at 03:40 UTC on 23 December 2026, with model/params/tt.json (the model bench's parameters from the schematic blocks at tt, which give the oscillator no start-up time). The second column comes from `python3 -m driver.bringup all --params tests/cases/logic_params.json` in the same tree, whose test inputs give the oscillator 1.2 us of start-up after en and 0.4 us for the fine step with settle high. They are model figures with the Verilated logic, measured as the driver saw them, so each time includes up to three reference periods of polling and bus latency.
 
-| figure | value | limit |
-|---|---|---|
-| cold start at 600, 800 and 900 MHz, from the start write | 20.26, 22.10 and 20.26 us | 30 us |
-| retune from 800 to 900 MHz, from the start write | 19.54 us | 30 us |
-| refused writes, registers changed, periods without lock | 3, 0 and 0 | 3, 0 and 0 |
-| lol seen after the last reference edge, 802 MHz with spread | 0.24 us | 3 us |
-| relock after the first returning edge, 802 MHz with spread | 3.00 us | 6 us |
-| recalibration after no relock within 6 us, from the start write | 20.18 us | 30 us |
+| figure | model/params/tt.json | tests/cases/logic_params.json | limit |
+|---|---|---|---|
+| cold start at 600, 800 and 900 MHz, from the start write | 20.26, 22.10 and 20.26 us | 20.26, 20.26 and 21.54 us | 30 us |
+| retune from 800 to 900 MHz, from the start write | 20.26 us | 21.54 us | 30 us |
+| refused writes, registers changed, periods without lock | 3, 0 and 0 | 3, 0 and 0 | 3, 0 and 0 |
+| lol seen after the last reference edge, 802 MHz with spread | 0.24 us | 0.24 us | 3 us |
+| relock after the first returning edge, 802 MHz with spread | 3.00 us | 3.02 us | 6 us |
+| recalibration after no relock within 6 us, from the start write | 20.90 us | 22.10 us | 30 us |
+
+Every script passed in both runs, in 0.6 to 2.3 s of host time each. The retune and the recalibration take 0.72 us longer than before because a rerun now waits the full 100 reference cycles of the start-up wait, not 64.
 
 The logic bench reads 22.0 us for the cold start at 800 MHz, and 0.28 and 2.96 us for lol and relock at 802 MHz, from the pins. The gap of the bring-up script starts at a different point of the lock windows, which is why lol is seen earlier here.
 

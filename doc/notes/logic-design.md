@@ -25,8 +25,8 @@ For timing, treat ref_clk and fb as asynchronous clock groups. Time fb at 210 MH
 | step | reference cycles | outputs |
 |---|---|---|
 | start write | 1 | detect_en falls, lock clears, no code moves |
-| bias wait | 100 (64 on a rerun, for the middle tap to settle) | en high, force middle tap, band 8, fine 64, n 8, hold |
-| band search | 4 or 5 gates of 38 | band under test |
+| start-up wait | 100 (START_WAIT_CYCLES), on every start | en and settle high, force middle tap, band 8, fine 64, n 8, hold |
+| band search | 4 or 5 gates of 38 | settle low, band under test |
 | gain trim | 2 x (32 settle + 199 gate) | force low tap, then high tap |
 | gain code | 47 | cp_code |
 | move | 65 | force at the predicted tap, n at the operating ratio |
@@ -34,6 +34,18 @@ For timing, treat ref_clk and fb as asynchronous clock groups. Time fb at 210 MH
 | lock timer | one priming window plus the lock timer | lock |
 
 A cold start at 800 MHz took 20.2 us from the start write to lock in a scratch Icarus run with an ideal loop (the oscillator placed at the target frequency as soon as force and hold drop), so acquisition comes on top of this figure.
+
+## Start-up wait and settle
+
+The output settle bypasses the oscillator's filtered bias nodes. It is low after reset, rises with en on the edge after every start, and falls on the edge on which the band search opens its first gate. fine is set to its middle code 64 on the same edge as settle rises, so the restart after track_limit (fine at 0 or 127) moves the oscillator by up to 9 % while the bypass is on, so the move can settle before any count.
+
+The wait before the band search must cover the oscillator's start-up time at its slowest corner plus 25 %, counted from the later of en rising and settle rising. The sequencer loads its timer with START_WAIT_CYCLES in the state after every start, whether en is already high or not, so the wait is the same for a cold start and a rerun, and a second start during the wait restarts it. The parameter sits on the sequencer and is 100 reference cycles (2.0 us), the plan's budget, because the start-up bench has not yet given a figure at every corner. The timer is as wide as the parameter needs, 8 bits at least. The rerun's wait was 64 cycles before, which let two starts 40 ns apart from reset begin the band search 1.36 us after the second start.
+
+| port | direction | domain | reset | meaning |
+|---|---|---|---|---|
+| settle | out | ref_clk | 0 | bypass the oscillator's bias filters, high from each start until the band search begins |
+
+A reference loss during the calibration returns the sequence to the state after start once the reference is back, so settle rises again and the wait restarts.
 
 ## Counting gates
 

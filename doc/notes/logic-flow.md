@@ -27,7 +27,7 @@ Every path is derated by 5 % (0.95 early, 1.05 late) at both corners. Inputs are
 | ref_clk | ref_clk | 20.0 (50 MHz) |
 | fb | fb | 4.76 (210 MHz) |
 | APB inputs, vlow, vhigh | ref_clk | input 4.0 max, 0 min |
-| prdata, pready, band, cp_code, n, force_tap, realign, wd_bound, en, fine | ref_clk | output 4.0 max, 0 min |
+| prdata, pready, band, cp_code, n, force_tap, realign, wd_bound, en, settle, fine | ref_clk | output 4.0 max, 0 min |
 | late | fb | input 0.95 max, 0 min |
 | lock, lol, late_clr | fb | output 0.95 max, 0 min |
 | hold | ref_clk and fb | output 4.0 and 0.95 max, 0 min |
@@ -49,20 +49,20 @@ The 4.0 ns bound is below one fb period, so a sampled Gray word is never more th
 
 ## Results
 
-The figures below come from `make flow` on the routed and extracted layout, timed with the 5 % derate. `signoff sim signoff/cuylo.toml flow --corner tt` gave the same figures and met the rows logic_power, flow_setup, flow_hold and flow_route.
+The figures below come from `make flow` on the routed and extracted layout, timed with the 5 % derate, run in this tree at 04:48 UTC on 23 December 2026 on the logic with the settle output. The sign-off bench (`signoff sim signoff/cuylo.toml flow --corner tt`) was not rerun on this logic.
 
 | figure | slow | fast | worst | limit |
 |---|---|---|---|---|
-| setup slack (ns) | 0.156 | 2.779 | 0.156 | 0 at least |
-| hold slack (ns) | 0.298 | 0.130 | 0.130 | 0 at least |
+| setup slack (ns) | 0.253 | 2.812 | 0.253 | 0 at least |
+| hold slack (ns) | 0.321 | 0.150 | 0.150 | 0 at least |
 | route violations (DRC and antenna) | | | 0 | 0 |
-| power at typical (mW) | | | 6.21 | 16 |
+| power at typical (mW) | | | 6.25 | 16 |
 
-The worst setup path runs in the feedback domain from the watchdog's cycle count (u_lock.since_reference) into u_lock.hold. Without the derate the slow corner reads 0.395 ns of setup slack. No slew, capacitance or fanout limit is violated at either corner.
+The worst setup path runs in the feedback domain from the watchdog's cycle count (u_lock.since_reference) into u_lock.hold. No slew, capacitance or fanout limit is violated at either corner.
 
-The power is OpenSTA's report_power with the typical Liberty and the extracted parasitics, with both clocks at 20 ns (fb in lock at 800 MHz) and an input activity of 0.1 transitions per clock cycle at a duty of 0.5, which is OpenSTA's own default. It is over the plan's budget of 2 mW for the logic but, with the loop's analog power of 4.35 mW, well within the specification's 16 mW. The clock trees take 1.59 mW of the 6.21 mW.
+The power is OpenSTA's report_power with the typical Liberty and the extracted parasitics, with both clocks at 20 ns (fb in lock at 800 MHz) and an input activity of 0.1 transitions per clock cycle at a duty of 0.5, which is OpenSTA's own default. It is over the plan's budget of 2 mW for the logic but, with the loop's analog power of 4.35 mW, well within the specification's 16 mW. The clock trees take 1.64 mW of the 6.25 mW.
 
-The routed logic holds 5118 cells besides 1524 tap and 10733 fill cells, with 769 flip-flops, 108 clock buffers and 286 timing-repair buffers. The design area is 53175 um2 at 46 % utilization. `make flow` took 9 min 35 s on two threads, of which detailed routing took 345 s and global routing 103 s, and the bench under signoff sim took 9 min 43 s.
+The routed logic holds 5071 cells besides 1524 tap, 10731 fill and one antenna cell, with 771 flip-flops, 108 clock buffers and 285 timing-repair buffers. The design area is 53200 um2 at 46 % utilization. `make flow` took 51 minutes on two threads on a heavily loaded machine, of which detailed routing took 2314 s and global routing 487 s. The run recorded before this one took 9 min 35 s.
 
 ## Not run
 
