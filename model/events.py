@@ -8,11 +8,27 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import params as model_params
+
 # Longest step over which the oscillator is linearised about vtune
 MAX_STEP_S = 5e-9
 
 # fb falls this many oscillator cycles before the end of a divider cycle
 FB_LOW_CYCLES = 6
+
+# Time constant of the oscillator's fixed-share filter (1.5 MOhm) with settle low
+FILTER_TAU_S = 35e-6
+
+# The start-up bench calls a frequency settled within 0.5 % of its final value
+SETTLED_FRACTION = 0.005
+
+# Oscillator start-up keys, with their ranges
+START_UP_KEYS = {
+    "oscillator_start_s": (0.0, 1e-3),
+    "oscillator_fine_settle_s": (0.0, 1e-3),
+    "oscillator_release_step": (-0.5, 0.5),
+    "oscillator_filter_tau_s": (0.0, 1e-2),
+}
 
 
 @dataclass
@@ -29,6 +45,27 @@ class Outputs:
     late_clr: bool = False
     wd_bound: int = 1
     en: bool = False
+    settle: bool = False
+
+
+def start_up(table, where="parameters"):
+    """The oscillator's start-up keys of a table, each checked, zero when absent."""
+    values = {}
+    for key, (low, high) in START_UP_KEYS.items():
+        value = table.get(key, 0.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise model_params.ParameterError(f"{where}: {key} must be a finite number, found {value!r}")
+        if not low <= value <= high:
+            raise model_params.ParameterError(f"{where}: {key} = {value} lies outside {low} to {high}")
+        values[key] = float(value)
+    return values
+
+
+def load(path):
+    """Checked parameters of one corner, with the oscillator's start-up keys."""
+    table = model_params.load(path)
+    start_up(table, str(path))
+    return table
 
 
 class Filter:
@@ -136,6 +173,16 @@ class Loop:
         self.outputs = Outputs()
         self.en_since = None
 
+        # Oscillator start-up and the fine code's settling
+        keys = start_up(params)
+        self.start_s = max(keys["oscillator_start_s"], params["bias_settle_s"])
+        self.release_step = keys["oscillator_release_step"]
+        self.filter_tau = keys["oscillator_filter_tau_s"] or FILTER_TAU_S
+        self.settle_tau = self._settle_tau(keys["oscillator_fine_settle_s"])
+        self.fine_from = self.fine_to = self.oscillator.fine_factor(self.outputs.fine)
+        self.fine_since = 0.0
+        self.fine_tau = 0.0
+
         # Divider: phase in oscillator cycles since the last cycle end
         self.phase = 0.0
         self.ratio = 16
@@ -209,6 +256,35 @@ class Loop:
 
     # Internal pieces
 
+    def _settle_tau(self, settle_s):
+        """Time constant that brings the step from code 127 to 64 within the settled band in settle_s."""
+        if settle_s == 0.0:
+            return 0.0
+        step = abs(self.oscillator.fine_factor(127) / self.oscillator.fine_factor(64) - 1)
+        return settle_s / math.log(max(step / SETTLED_FRACTION, math.e))
+
+    def fine_factor(self, t):
+        """Fine scale at time t, moving from its last value toward the code's own."""
+        if self.fine_tau == 0.0:
+            return self.oscillator.fine_factor(self.outputs.fine)
+        if t <= self.fine_since:
+            return self.fine_from
+        decay = math.exp(-(t - self.fine_since) / self.fine_tau)
+        return self.fine_to + (self.fine_from - self.fine_to) * decay
+
+    def _fine_changed(self, previous, outputs, t):
+        """Restart the fine scale's approach after a new code or a settle edge."""
+        now = self.oscillator.fine_factor(previous.fine) if self.fine_tau == 0.0 else self.fine_factor(t)
+        if not outputs.en:
+            # The oscillator is off, so its filters start from the code's own level
+            now = self.oscillator.fine_factor(outputs.fine)
+        elif previous.settle and not outputs.settle:
+            now *= 1 + self.release_step
+        self.fine_from = now
+        self.fine_to = self.oscillator.fine_factor(outputs.fine)
+        self.fine_since = t
+        self.fine_tau = self.settle_tau if outputs.settle else self.filter_tau
+
     def _schedule(self, t, kind):
         self.sequence += 1
         heapq.heappush(self.queue, (t, self.sequence, kind))
@@ -218,12 +294,15 @@ class Loop:
             return self.forced_hz, 0.0
         out = self.outputs
         band_f, slope = self.oscillator.band_frequency(out.band, vtune)
-        scale = self.oscillator.fine_factor(out.fine) * self.multiplier(t)
+        scale = self.fine_factor(t) * self.multiplier(t)
         return max(band_f * scale, 1e6), slope * scale
 
     def _running(self, t):
         settle = self.params["bias_settle_s"]
         return self.en_since is not None and t >= self.en_since + settle
+
+    def _oscillating(self, t):
+        return self.en_since is not None and t >= self.en_since + self.start_s
 
     def _pump_current(self):
         out = self.outputs
@@ -256,7 +335,7 @@ class Loop:
         """Move to t_end, or stop early where the divider reaches its next threshold."""
         while self.t < t_end:
             tau = min(t_end - self.t, MAX_STEP_S)
-            counting = self._running(self.t) and not self.parked
+            counting = self._oscillating(self.t) and not self.parked
             x_end, area = self._filter_step(tau)
             if counting:
                 f0, slope = self._oscillator(self.t, self.x[2])
@@ -350,6 +429,8 @@ class Loop:
             self.en_since = t
         elif not outputs.en:
             self.en_since = None
+        if (outputs.fine, outputs.settle, outputs.en) != (previous.fine, previous.settle, previous.en):
+            self._fine_changed(previous, outputs, t)
         if outputs.hold and (self.up or self.dn):
             self._pfd_clear(t)
 

@@ -4,6 +4,9 @@ import numpy as np
 
 REF_HZ = 50e6
 
+# Highest loop gain that the 3-bit trim leaves, as a share of the nominal product
+TOP_TRIM_GAIN = 1.23
+
 
 def filter_impedance(s, r1, c1, c2, r3, c3):
     """Transimpedance from pump current to the oscillator input."""
@@ -109,10 +112,15 @@ def fit_filter(f_hz, z_vctrl, z_vtune, misfit_limit=0.01):
     return values, misfit
 
 
-def loop_figures(icp, kvco_hz, n, network, ref_hz=REF_HZ):
-    """Crossover, closed-loop bandwidth and phase margin of the pump, filter and oscillator."""
+def loop_figures(icp, kvco_hz, n, network, ref_hz=REF_HZ, gain=1.0):
+    """Crossover, closed-loop bandwidth and phase margin of the pump, filter and oscillator.
+
+    gain scales the loop gain, for example TOP_TRIM_GAIN for the top of the trim budget.
+    """
+    if not gain > 0:
+        raise ValueError(f"loop gain scale must be positive, found {gain}")
     f = frequency_grid()
-    gain = open_loop(f, icp, kvco_hz, n, lambda s: filter_impedance(s, *(network[k] for k in FILTER_KEYS)),
+    loop = open_loop(f, gain * icp, kvco_hz, n, lambda s: filter_impedance(s, *(network[k] for k in FILTER_KEYS)),
                      ref_hz=ref_hz)
-    crossover, margin = phase_margin(f, gain)
-    return {"crossover_hz": crossover, "bw_hz": closed_loop_bandwidth(f, gain), "pm_deg": margin}
+    crossover, margin = phase_margin(f, loop)
+    return {"crossover_hz": crossover, "bw_hz": closed_loop_bandwidth(f, loop), "pm_deg": margin}

@@ -111,7 +111,14 @@ def check(raw):
         "vmon": vmon_checked,
         "divider_delay_s": _number(_key(raw, "divider_delay_s", where), "divider_delay_s"),
         "bias_settle_s": _number(_key(raw, "bias_settle_s", where), "bias_settle_s"),
+        "oscillator_start_s": _number(_key(raw, "oscillator_start_s", where), "oscillator_start_s"),
+        "oscillator_fine_settle_s": _number(_key(raw, "oscillator_fine_settle_s", where), "oscillator_fine_settle_s"),
+        "oscillator_release_step": _number(_key(raw, "oscillator_release_step", where), "oscillator_release_step"),
     }
+
+    # Keep the filter's time constant where the table gives one
+    if "oscillator_filter_tau_s" in raw:
+        params["oscillator_filter_tau_s"] = _number(raw["oscillator_filter_tau_s"], "oscillator_filter_tau_s")
 
     # Catch a table in the wrong unit
     if not 1e6 <= params["ref_hz"] <= 1e9:
@@ -130,6 +137,11 @@ def check(raw):
         raise ParameterError("divider_delay_s must be in s and not negative")
     if not 0 <= params["bias_settle_s"] <= 1e-3:
         raise ParameterError("bias_settle_s must be in s and not negative")
+    for name in ("oscillator_start_s", "oscillator_fine_settle_s"):
+        if not 0 <= params[name] <= 1e-4:
+            raise ParameterError(f"{name} must be in s and not negative")
+    if not abs(params["oscillator_release_step"]) < 0.05:
+        raise ParameterError("oscillator_release_step must be a fraction, not a percentage")
     if params["filter"]["c1"] > 1e-6 or params["filter"]["r1"] < 1:
         raise ParameterError("filter values must be in ohm and F")
     return params

@@ -1,10 +1,13 @@
 """Lock sequences of the logic on the loop model"""
 
 import json
+import os
 import shutil
 import sys
 import tempfile
 from pathlib import Path
+
+import cocotb
 
 from model import params as model_params
 
@@ -18,12 +21,23 @@ SCENARIOS = {
     "relock": ["relock_us", "unlock_flag_us"],
     "unlock_flag": ["unlock_flag_us", "relock_us"],
     "false_unlocks": ["false_unlocks"],
+    "relock_spread": ["relock_us", "unlock_flag_us"],
 }
 TARGETS_MHZ = (600.0, 800.0, 900.0)
+
+# Reference loss with spread on
+GAP_S = 20e-6
+SPREAD_DEPTH = 327
+SPREAD_PERIOD_S = 1 / 32e3
+FRACTION = 0.04
+GAP_AFTER_LOCK_S = tuple(2e-6 + k * SPREAD_PERIOD_S / 3 for k in range(3))
 
 
 class ScenarioError(RuntimeError):
     pass
+
+
+_runners = {}
 
 
 def sources(root=ROOT):
@@ -60,9 +74,9 @@ def build(build_dir, source_paths=None):
     return runner
 
 
-def run_case(runner, build_dir, case, parameter_file, settings=None):
+def run_case(runner, build_dir, case, parameter_file, settings=None, module=MODULE):
     """Run one case of the bench and return its checks and figures."""
-    build_dir = Path(build_dir)
+    build_dir = Path(build_dir).resolve()
     results = build_dir / "results"
     results.mkdir(parents=True, exist_ok=True)
     record = results / f"{case}.json"
@@ -79,7 +93,7 @@ def run_case(runner, build_dir, case, parameter_file, settings=None):
     environment.update({key: str(value) for key, value in (settings or {}).items()})
     try:
         runner.test(
-            test_module=MODULE,
+            test_module=module,
             hdl_toplevel=TOP,
             testcase=[case],
             build_dir=str(build_dir),
@@ -100,7 +114,7 @@ def run_case(runner, build_dir, case, parameter_file, settings=None):
         raise ScenarioError(f"record of case {case} is not JSON: {error}") from None
 
 
-def run(parameter_file, scenario, target_mhz=800.0, build_dir=None):
+def run(parameter_file, scenario, target_mhz=800.0, build_dir=None, gap_after_lock_s=None):
     """Run one lock sequence of the logic on the loop model and return its figures.
 
     parameter_file is a corner's parameter JSON (model/params.py checks it first).
@@ -108,11 +122,14 @@ def run(parameter_file, scenario, target_mhz=800.0, build_dir=None):
 
       "coldstart"      coldstart_us, from the start write after reset to the lock flag,
                        at target_mhz (the model bench takes the worst of 600, 800, 900)
-      "relock"         relock_us and unlock_flag_us from one run locked at target_mhz:
-                       the reference stops for 20 us with the codes kept, lol is timed
-                       from the last reference edge and relock from the first returning
-                       edge to the lock flag
+      "relock"         relock_us and unlock_flag_us from one run locked at target_mhz
+                       with spread off: the reference stops for 20 us with the codes
+                       kept, lol is timed from the last reference edge and relock from
+                       the first returning edge to the lock flag
       "unlock_flag"    the same run as "relock"
+      "relock_spread"  the same figures with 0.5 % spread on and a nonzero fraction
+                       (N as for "false_unlocks"), the gap starting gap_after_lock_s
+                       after the lock flag, which sets its place in the spread period
       "false_unlocks"  false_unlocks, lock drops over four spread periods at 0.5 %
                        spread with a nonzero fraction, default window bound; N is
                        target / 50 MHz + 0.04, or - 0.04 where that would pass 18
@@ -124,13 +141,25 @@ def run(parameter_file, scenario, target_mhz=800.0, build_dir=None):
     """
     if scenario not in SCENARIOS:
         raise ScenarioError(f"unknown scenario {scenario!r}, expected one of {sorted(SCENARIOS)}")
+    settings = {"LOGIC_SCENARIO": scenario, "LOGIC_TARGET_MHZ": target_mhz}
+    case, module = "scenario", MODULE
+    if scenario == "relock_spread":
+        if gap_after_lock_s is None or not 0 <= gap_after_lock_s <= SPREAD_PERIOD_S:
+            raise ScenarioError(f"relock_spread needs a gap position within the spread period, "
+                                f"found {gap_after_lock_s}")
+        settings["LOGIC_GAP_AFTER_LOCK_S"] = gap_after_lock_s
+        case, module = "relock_spread", "model.scenarios"
     model_params.load(parameter_file)
     owned = build_dir is None
-    folder = Path(tempfile.mkdtemp(prefix="cuylo_logic_")) if owned else Path(build_dir)
+    folder = Path(tempfile.mkdtemp(prefix="cuylo_logic_")) if owned else Path(build_dir).resolve()
     try:
-        runner = build(folder)
-        settings = {"LOGIC_SCENARIO": scenario, "LOGIC_TARGET_MHZ": target_mhz}
-        record = run_case(runner, folder, "scenario", parameter_file, settings)
+        # Compile the logic once for a kept build folder, because a bench runs 24 cases in it
+        runner = None if owned else _runners.get(folder)
+        if runner is None:
+            runner = build(folder)
+            if not owned:
+                _runners[folder] = runner
+        record = run_case(runner, folder, case, parameter_file, settings, module)
     finally:
         if owned:
             shutil.rmtree(folder, ignore_errors=True)
@@ -139,3 +168,64 @@ def run(parameter_file, scenario, target_mhz=800.0, build_dir=None):
     if missing:
         raise ScenarioError(f"scenario {scenario} returned no {missing}")
     return {name: figures[name] for name in SCENARIOS[scenario]}
+
+
+def worst_relock(runs):
+    """Largest relock_us and unlock_flag_us over the gap positions, with the position of each.
+
+    runs maps a gap position in s to the figures of its run. A run without a figure
+    makes that figure None, because a gap the loop never recovers from is no pass.
+    """
+    if not runs:
+        raise ScenarioError("no relock runs to judge")
+    result = {}
+    for name in ("relock_us", "unlock_flag_us"):
+        values = {position: figures.get(name) for position, figures in runs.items()}
+        if any(value is None for value in values.values()):
+            result[name], result[name + "_at_s"] = None, None
+            continue
+        position = max(values, key=values.get)
+        result[name], result[name + "_at_s"] = values[position], position
+    return result
+
+
+# Cocotb case run by the simulator for "relock_spread"
+
+@cocotb.test()
+async def relock_spread(dut):
+    from harness import Harness
+    from logic_bench import changed_codes, lock_at
+
+    h = Harness(dut)
+    target_mhz = float(os.environ["LOGIC_TARGET_MHZ"])
+    gap_after = float(os.environ["LOGIC_GAP_AFTER_LOCK_S"])
+    period = 1 / h.params["ref_hz"]
+
+    # Lock with spread and a fraction
+    n_value = target_mhz * 1e6 / h.params["ref_hz"]
+    n_value += FRACTION if n_value + FRACTION <= 18 else -FRACTION
+    _, t_lock = await lock_at(h, n_value, spread=SPREAD_DEPTH, spread_en=True)
+    relock_us = unlock_flag_us = None
+    if t_lock is not None:
+        await h.run_for(gap_after)
+        locked = h.samples[-1]
+
+        # Stop the reference and time lol
+        t_stop = h.loop.slot * period
+        h.loop.add_reference_gap(t_stop, t_stop + GAP_S)
+        t_lol = await h.run_until(lambda sample: sample.lol, GAP_S)
+        if t_lol is not None:
+            unlock_flag_us = round((t_lol - (t_stop - period)) * 1e6, 3)
+
+        # Time the relock from the first returning edge, codes kept
+        await h.run_until(lambda sample: sample.reference, GAP_S + 1e-6)
+        t_return = h.samples[-1].t
+        t_relock = await h.run_until(lambda sample: sample.lock, 20e-6)
+        moved = [name for name in changed_codes(h.samples[-1], locked) if name != "n"]
+        if t_relock is not None and not moved:
+            relock_us = round((t_relock - t_return) * 1e6, 3)
+        dut._log.info(f"gap {gap_after * 1e6:.2f} us after lock: lol {unlock_flag_us} us, "
+                      f"relock {relock_us} us, codes changed {moved}")
+    h.figure("relock_us", relock_us)
+    h.figure("unlock_flag_us", unlock_flag_us)
+    h.save("relock_spread")

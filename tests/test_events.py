@@ -1,5 +1,7 @@
 import copy
+import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +13,7 @@ CASE = "tests/cases/logic_params.json"
 def quiet_parameters():
     table = copy.deepcopy(params.load(CASE))
     table["leakage_a"] = 0.0
+    table.update({key: 0.0 for key in events.START_UP_KEYS})
     return table
 
 
@@ -192,3 +195,114 @@ def test_forced_frequency_and_drift():
     assert loop.frequency(vtune=0.85) == pytest.approx(808e6 * 0.9 * 1.01)
     rises = fb_rises(loop, outputs, 20)
     assert rises[1] - rises[0] == pytest.approx(16 / (808e6 * 0.909), abs=1e-12)
+
+
+# Oscillator start-up and fine settling
+
+def start_up_parameters(**keys):
+    table = quiet_parameters()
+    table.update(keys)
+    return table
+
+
+def step_until(loop, outputs, t_end):
+    while loop.slot * loop.period < t_end:
+        loop.step(outputs)
+
+
+def test_oscillator_waits_its_start_up_after_en():
+    print("en at 0 with a 1.2 us start-up: the first fb edge comes one ratio after 1.2 us, not after the bias")
+    table = start_up_parameters(oscillator_start_s=1.2e-6)
+    loop = events.Loop(table)
+    loop.x = [0.85] * 3
+    outputs = events.Outputs(band=5, n=16, hold=True, en=True, settle=True)
+    rises = fb_rises(loop, outputs, 100)
+    assert rises[0] == pytest.approx(1.2e-6 + 16 / 808e6 + table["divider_delay_s"], abs=1e-12)
+
+    print("with no start-up key the oscillator runs once the bias has settled")
+    loop = events.Loop(quiet_parameters())
+    loop.x = [0.85] * 3
+    rises = fb_rises(loop, outputs, 100)
+    assert rises[0] == pytest.approx(table["bias_settle_s"] + 16 / 808e6 + table["divider_delay_s"], abs=1e-12)
+
+
+def test_fine_step_with_settle_reaches_the_settled_band_in_its_time():
+    print("fine 127 to 64 with settle: 0.5 % from the final frequency exactly at 0.4 us, 2 % at 0.2 us")
+    table = start_up_parameters(oscillator_fine_settle_s=0.4e-6)
+    loop = running_loop(table, 0.85, events.Outputs(band=5, n=16, fine=127, hold=True, en=True))
+    loop.step(loop.outputs)
+    t0 = loop.slot * loop.period
+    outputs = events.Outputs(band=5, n=16, fine=64, hold=True, en=True, settle=True)
+    loop.step(outputs)
+    assert loop.frequency(t=t0, vtune=0.85) == pytest.approx(808e6 * 1.123, rel=1e-9)
+    assert loop.frequency(t=t0 + 0.4e-6, vtune=0.85) / 808e6 - 1 == pytest.approx(0.005, rel=1e-6)
+    at_half = loop.frequency(t=t0 + 0.2e-6, vtune=0.85) / 808e6 - 1
+    assert at_half == pytest.approx(math.sqrt(0.005 * 0.123), rel=1e-6)
+
+    print("with a zero settling time the code applies at once")
+    loop = running_loop(quiet_parameters(), 0.85, events.Outputs(band=5, n=16, fine=127, hold=True, en=True))
+    loop.step(loop.outputs)
+    loop.step(outputs)
+    assert loop.frequency(vtune=0.85) == pytest.approx(808e6, rel=1e-9)
+
+
+def test_fine_step_without_settle_follows_the_filter():
+    print("fine 64 to 127 with settle low: 63 % of the step after one 35 us time constant")
+    table = start_up_parameters(oscillator_fine_settle_s=0.4e-6, oscillator_filter_tau_s=35e-6)
+    loop = running_loop(table, 0.85, events.Outputs(band=5, n=16, hold=True, en=True))
+    loop.step(loop.outputs)
+    t0 = loop.slot * loop.period
+    loop.step(events.Outputs(band=5, n=16, fine=127, hold=True, en=True))
+    moved = loop.frequency(t=t0 + 35e-6, vtune=0.85) / 808e6 - 1
+    assert moved == pytest.approx(0.123 * (1 - math.exp(-1)), rel=1e-6)
+
+    print("the filter's default is 35 us when the table gives none")
+    loop = running_loop(quiet_parameters(), 0.85, events.Outputs(band=5, n=16, hold=True, en=True))
+    loop.step(loop.outputs)
+    t0 = loop.slot * loop.period
+    loop.step(events.Outputs(band=5, n=16, fine=127, hold=True, en=True))
+    assert loop.frequency(t=t0 + 35e-6, vtune=0.85) / 808e6 - 1 == pytest.approx(moved, rel=1e-6)
+
+
+@pytest.mark.parametrize("release", [-0.002, 0.003])
+def test_settle_release_steps_the_frequency_and_decays(release):
+    print(f"settle falls with a release step of {release * 100:+.1f} %: the step appears at once, then decays in 35 us")
+    table = start_up_parameters(oscillator_fine_settle_s=0.4e-6, oscillator_release_step=release)
+    held = events.Outputs(band=5, n=16, hold=True, en=True, settle=True)
+    loop = running_loop(table, 0.85, held)
+    loop.step(held)
+    t0 = loop.slot * loop.period
+    loop.step(events.Outputs(band=5, n=16, hold=True, en=True))
+    assert loop.frequency(t=t0, vtune=0.85) / 808e6 - 1 == pytest.approx(release, rel=1e-9)
+    later = loop.frequency(t=t0 + 35e-6, vtune=0.85) / 808e6 - 1
+    assert later == pytest.approx(release * math.exp(-1), rel=1e-6)
+
+
+def test_start_up_keys_are_read_from_the_file(tmp_path):
+    print("the case file's start-up keys reach the loop, and a file without them is refused")
+    table = events.load(CASE)
+    assert table["oscillator_start_s"] == pytest.approx(1.2e-6)
+    assert table["oscillator_release_step"] == pytest.approx(-0.0008)
+    assert all(value == 0.0 for value in events.start_up({}).values())
+    raw = json.loads(Path(CASE).read_text())
+    for key in ("oscillator_start_s", "oscillator_fine_settle_s", "oscillator_release_step"):
+        del raw[key]
+    bare = tmp_path / "bare.json"
+    bare.write_text(json.dumps(raw))
+    with pytest.raises(params.ParameterError):
+        events.load(bare)
+
+
+@pytest.mark.parametrize(
+    "key, value",
+    [("oscillator_start_s", -1e-6), ("oscillator_start_s", "1.2e-6"), ("oscillator_release_step", 2.0), ("oscillator_fine_settle_s", 1.0)],
+    ids=["negative", "text", "release not a fraction", "settle in us"],
+)
+def test_garbled_start_up_keys_fail(tmp_path, key, value):
+    print(f"refusing {key} = {value!r}")
+    raw = json.loads(Path(CASE).read_text())
+    raw[key] = value
+    path = tmp_path / "garbled.json"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(params.ParameterError):
+        events.load(path)

@@ -173,3 +173,36 @@ def test_fit_refuses_garbled_data(damage):
         z_vctrl[3] = 0
     with pytest.raises(ValueError):
         linear.fit_filter(f, z_vctrl, z_vtune)
+
+
+def second_order_margin(icp, kvco_hz, n, r1, c1):
+    """Crossover and margin of Icp Kvco (R1 + 1/(s C1)) / (s N) in closed form."""
+    k = icp * kvco_hz / (n * c1)
+    wz = 1 / (r1 * c1)
+    w_squared = 0.5 * (k ** 2 / wz ** 2 + np.sqrt(k ** 4 / wz ** 4 + 4 * k ** 2))
+    w = np.sqrt(w_squared)
+    return w / (2 * np.pi), np.degrees(np.arctan(w / wz))
+
+
+def test_margin_at_the_top_of_the_trim_budget():
+    print("a loop with a zero and no other pole: margin at 1.23 of the pump gain from the closed form")
+    network = {"r1": 27e3, "c1": 53e-12, "c2": 1e-22, "r3": 1e-3, "c3": 1e-22}
+    icp, kvco, n = 10e-6, 250e6, 16
+    nominal = linear.loop_figures(icp, kvco, n, network, ref_hz=1e15)
+    top = linear.loop_figures(icp, kvco, n, network, ref_hz=1e15, gain=linear.TOP_TRIM_GAIN)
+    crossover, margin = second_order_margin(linear.TOP_TRIM_GAIN * icp, kvco, n, 27e3, 53e-12)
+    print(f"  closed form {crossover / 1e6:.4f} MHz, {margin:.3f} deg; model {top['crossover_hz'] / 1e6:.4f} MHz, "
+          f"{top['pm_deg']:.3f} deg; at gain 1 {nominal['pm_deg']:.3f} deg")
+    assert linear.TOP_TRIM_GAIN == 1.23
+    assert top["crossover_hz"] == pytest.approx(crossover, rel=1e-3)
+    assert top["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert nominal["pm_deg"] == pytest.approx(second_order_margin(icp, kvco, n, 27e3, 53e-12)[1], abs=0.05)
+    assert top["pm_deg"] > nominal["pm_deg"] + 1
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.23, float("nan")])
+def test_loop_gain_scale_must_be_positive(gain):
+    print(f"refusing a loop gain scale of {gain}")
+    network = {"r1": 27e3, "c1": 53e-12, "c2": 1.5e-12, "r3": 20e3, "c3": 0.7e-12}
+    with pytest.raises(ValueError):
+        linear.loop_figures(10e-6, 250e6, 16, network, gain=gain)

@@ -5,7 +5,7 @@ import pytest
 
 from model import params
 
-CASE = "tests/cases/logic_params.json"
+CASE = "tests/cases/model_params.json"
 
 
 def raw():
@@ -20,6 +20,9 @@ def test_reads_the_bench_file():
     assert len(loaded["vco"]["bands"]) == 16
     assert loaded["vco"]["bands"][5][1] == pytest.approx(808e6)
     assert loaded["icp"][0] < loaded["icp"][7]
+    assert loaded["oscillator_start_s"] == pytest.approx(1.2e-6)
+    assert loaded["oscillator_fine_settle_s"] == pytest.approx(0.9e-6)
+    assert loaded["oscillator_release_step"] == pytest.approx(-4e-4)
 
 
 @pytest.mark.parametrize(
@@ -29,7 +32,8 @@ def test_reads_the_bench_file():
         ("vco", "fine_codes"), ("vco", "fine_scale"), ("vco", "kvco_hz_per_v"), ("icp",),
         ("icp_mismatch",), ("leakage_a",), ("filter",), ("filter", "c2"), ("taps",),
         ("force_tau_s",), ("pfd_reset_delay_s",), ("window_bound_s",), ("vmon",),
-        ("vmon", "high_v"), ("divider_delay_s",), ("bias_settle_s",),
+        ("vmon", "high_v"), ("divider_delay_s",), ("bias_settle_s",), ("oscillator_start_s",),
+        ("oscillator_fine_settle_s",), ("oscillator_release_step",),
     ],
     ids="-".join,
 )
@@ -84,6 +88,10 @@ def test_garbled_values_fail(tmp_path):
         "mismatch in percent": lambda t: t.__setitem__("icp_mismatch", [1.0] * 8),
         "empty corner": lambda t: t.__setitem__("corner", ""),
         "boolean delay": lambda t: t.__setitem__("divider_delay_s", True),
+        "start-up in us": lambda t: t.__setitem__("oscillator_start_s", 1.2),
+        "negative fine settling": lambda t: t.__setitem__("oscillator_fine_settle_s", -0.9e-6),
+        "release step in percent": lambda t: t.__setitem__("oscillator_release_step", -0.4),
+        "release step as text": lambda t: t.__setitem__("oscillator_release_step", "-4e-4"),
     }
     for name, change in cases.items():
         table = copy.deepcopy(raw())
