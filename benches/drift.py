@@ -20,7 +20,6 @@ SEARCH_N = 8
 SEARCH_CYCLES = 32
 BANDS = 16
 FINE_MIDDLE = 64
-FINE_CODES = (0, 64, 127)
 NOMINAL_VDD = 1.8
 THRESHOLDS = (0.65, 1.05)
 MIDDLE_TAP = 0.85
@@ -29,10 +28,21 @@ TAPS = (11 / 36 * 1.8, 17 / 36 * 1.8, 23 / 36 * 1.8)
 LOOP_N = 16
 PUMP_CODES = 8
 WINDOW = (0.60, 1.10)
-CAL_TUNES = (0.5, 0.75, 1.0, 1.25)
-MOVED_TUNES = (0.4, 0.7, 1.0, 1.3)
+CAL_TUNES = (0.55, 0.85, 1.15)
+MOVED_TUNES = (0.45, 0.8, 1.15)
 CHECK_OFFSETS = (-0.05, 0.05)
 MAX_STEPS = 400
+
+# Read from 20 ns after t = 0 with settle held high. The operating point starts both filtered
+# gates at their sources' voltages, so only the ring's own start has to pass before the read.
+HOLD_S = 20e-9
+READ_PERIODS = 6
+# A reading whose gates are still off is read again from 300 ns, because the first bypass
+# switches take about 300 ns to pull the header gate back after a cold, fast ring's start.
+LONG_HOLD_S = 300e-9
+# Offsets of the header and cascode gates from their sources worth 0.2 % of frequency (tt, 27 C)
+GATE_LIMIT_V = 0.3e-3
+CASCODE_LIMIT_V = 24e-3
 
 # calibration point and moved point, each (temperature in C, supply in V)
 CASES = {
@@ -194,9 +204,11 @@ xload_icp icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 xload_iwd iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ib_vco ib_vco 0 10f
 
-* static controls behind 2 kOhm
+* static controls behind 2 kOhm, settle held high
 ven en_src 0 {vdd}
 ren en_src en 2k
+vsettle settle_src 0 {vdd}
+rsettle settle_src settle 2k
 """ + "".join(f"vband{k} band{k}_src 0 0\nrband{k} band{k}_src band{k} 2k\n" for k in range(4)) + \
     "".join(f"vfine{k} fine{k}_src 0 0\nrfine{k} fine{k}_src fine{k} 2k\n" for k in range(7)) + """
 * vtune behind the filter's output impedance
@@ -204,7 +216,7 @@ vtune_src tune_src 0 0.85
 rtune tune_src vtune 20k
 ctune vtune 0 0.3p
 
-xvco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd_ring 0 vco
+xvco vtune ib_vco en settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd_ring 0 vco
 xbuf outp outn clk_div clk_out vdd_buf 0 vcobuf
 xload_p load_out clk_div vdd_buf vdd_buf sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xload_n load_out clk_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -212,40 +224,58 @@ cload_wire clk_div 0 5f
 cload_out clk_out 0 200f
 rmid_top vdd_buf mid 100k
 rmid_bottom mid 0 100k
-.ic v(xvco.a2)=0 v(xvco.b2)={0.65*vdd} v(xvco.vring)={0.72*vdd}
+* Kick the ring off its balance point. An initial vring at the deck's own vdd kicked the
+* header gate by 0.15 mV (0.1 % of frequency) at 1.71 V, which the bypass takes
+* hundreds of nanoseconds to undo.
+.ic v(xvco.a2)=0 v(xvco.b2)={0.65*vdd}
 """
 
 
+def read_script(hold):
+    """Control lines that read six periods from the hold on and the filtered gates' offsets."""
+    return f"""let t_first = -1
+let t_last = -1
+let gate_offset = 1
+let cascode_offset = 1
+meas tran t_first when v(clk_out)=v(mid) rise=1 td={hold:.6g}
+meas tran t_last when v(clk_out)=v(mid) rise={READ_PERIODS + 1} td={hold:.6g}
+if t_last > t_first and t_first > 0
+  let gate = v(xvco.pfg) - v(xvco.pfd)
+  let cascode = v(xvco.vcasf) - v(xvco.vcas)
+  meas tran gate_offset avg gate from=$&t_first to=$&t_last
+  meas tran cascode_offset avg cascode from=$&t_first to=$&t_last
+end"""
+
+
 def point_script(index, temp, vdd, band, fine, tune, guess=None):
-    """Control lines for one frequency point; without a guess the bounds carry over from the last point."""
+    """Control lines for one reading; without a guess the bounds carry over from the last reading."""
     lines = [f"option temp={temp}"]
     if guess:
-        lines.append(f"set f_lower = {0.6 * guess:.6g}\nset f_upper = {1.5 * guess:.6g}")
-    for name in ("vring_supply", "vbuf_supply", "vbias_supply", "ven"):
+        lines.append(f"set f_lower = {0.8 * guess:.6g}\nset f_upper = {1.25 * guess:.6g}")
+    for name in ("vring_supply", "vbuf_supply", "vbias_supply", "ven", "vsettle"):
         lines.append(f"alter {name} dc = {vdd}")
     for bit, level in enumerate(band_levels(band, vdd)):
         lines.append(f"alter vband{bit} dc = {level}")
     for bit, level in enumerate(fine_levels(fine, vdd)):
         lines.append(f"alter vfine{bit} dc = {level}")
     lines.append(f"alter vtune_src dc = {tune}")
-    lines.append(f"""let tstop = 14 / $f_lower + 1e-9
-let tmax = 1 / (50 * $f_upper)
+    lines.append(f"""let tmax = 1 / (50 * $f_upper)
+let tstop = {HOLD_S:.6g} + {READ_PERIODS + 2} / $f_lower
 tran $&tmax $&tstop 0 $&tmax
-let t_first = -1
-let t_last = -1
-meas tran t_first when v(clk_out)=v(mid) rise=5
-meas tran t_last when v(clk_out)=v(mid) rise=11
+{read_script(HOLD_S)}
 if t_last <= t_first or t_first <= 0
-  let tstop = 30 / $f_lower + 2e-9
+  let tstop = {HOLD_S:.6g} + {3 * READ_PERIODS} / $f_lower
   tran $&tmax $&tstop 0 $&tmax
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when v(clk_out)=v(mid) rise=5
-  meas tran t_last when v(clk_out)=v(mid) rise=11
+{read_script(HOLD_S)}
+end
+if abs(gate_offset) > {GATE_LIMIT_V:.6g} or abs(cascode_offset) > {CASCODE_LIMIT_V:.6g}
+  let tstop = {LONG_HOLD_S:.6g} + {READ_PERIODS + 2} / $f_lower
+  tran $&tmax $&tstop 0 $&tmax
+{read_script(LONG_HOLD_S)}
 end
 if t_last > t_first and t_first > 0
-  let freq = 6 / (t_last - t_first)
-  echo "measured {index} $&freq"
+  let freq = {READ_PERIODS} / (t_last - t_first)
+  echo "measured {index} $&freq $&gate_offset $&cascode_offset"
   let bound = 0.8 * freq
   set f_lower = "$&bound"
   let bound = 1.25 * freq
@@ -253,7 +283,8 @@ if t_last > t_first and t_first > 0
 else
   echo "measured {index} failed"
   set f_lower = 250e6
-end""")
+end
+destroy all""")
     return "\n".join(lines)
 
 
@@ -268,22 +299,30 @@ def deck(settings, netlist, points, first_guess):
 
 
 def parse_measured(text, count):
-    """Frequencies from 'measured INDEX FREQ' lines; a failed or missing point is an error."""
+    """Frequencies from 'measured INDEX FREQ GATE CASCODE' lines.
+
+    GATE and CASCODE are the header and cascode gates' mean offsets from their bypass sources
+    over the read. A failed, missing or unsettled reading is an error.
+    """
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0] != "measured":
             continue
-        if len(words) != 3:
-            raise DriftError(f"line {number}: unparsed: {line.strip()}")
-        if words[2] == "failed":
+        if len(words) == 3 and words[2] == "failed":
             raise DriftError(f"line {number}: point {words[1]} did not oscillate or was too slow")
+        if len(words) != 5:
+            raise DriftError(f"line {number}: unparsed: {line.strip()}")
         try:
-            index, freq = int(words[1]), float(words[2])
+            index = int(words[1])
+            freq, gate, cascode = (float(word) for word in words[2:])
         except ValueError as error:
             raise DriftError(f"line {number}: unparsed: {line.strip()}") from error
-        if not math.isfinite(freq) or freq <= 0:
-            raise DriftError(f"line {number}: non-physical frequency {words[2]}")
+        if not all(math.isfinite(value) for value in (freq, gate, cascode)) or freq <= 0:
+            raise DriftError(f"line {number}: non-physical reading: {line.strip()}")
+        if abs(gate) > GATE_LIMIT_V or abs(cascode) > CASCODE_LIMIT_V:
+            raise DriftError(f"line {number}: point {index} not settled, header gate {gate * 1e3:.4f} mV "
+                             f"and cascode gate {cascode * 1e3:.3f} mV from their sources")
         found[index] = freq
     missing = [index for index in range(count) if index not in found]
     if missing:
@@ -295,6 +334,13 @@ def measure(settings, name, points, first_guess=TARGET_HZ):
     print(f"{name}: {len(points)} points", flush=True)
     log = spice.run(settings["dir"], name, deck(settings, settings["netlist"], points, first_guess))
     return parse_measured(log, len(points))
+
+
+def scaled_surface(curve, frequency_low, frequency_middle, frequency_high):
+    """Curves at fine codes 0, 64 and 127 from the middle code's curve and the reach at one vtune."""
+    return {0: [value * frequency_low / frequency_middle for value in curve],
+            FINE_MIDDLE: list(curve),
+            127: [value * frequency_high / frequency_middle for value in curve]}
 
 
 # Loop gain at the calibration and moved points (design review R21)
@@ -402,6 +448,18 @@ def drift_pct(frequency_cal, frequency_moved):
     return (frequency_moved - frequency_cal) / frequency_cal * 100
 
 
+def fine_reach(frequency_low, frequency_middle, frequency_high, change_pct):
+    """Reach of fine codes 0 and 127 from 64 at the held vtune, in % and in units of the case's drift."""
+    if not frequency_low < frequency_middle < frequency_high:
+        raise DriftError("fine codes 0, 64 and 127 do not rise in frequency")
+    if change_pct == 0:
+        raise DriftError("no drift, so the fine reach has nothing to be judged against")
+    down = (frequency_middle - frequency_low) / frequency_middle * 100
+    up = (frequency_high - frequency_middle) / frequency_middle * 100
+    return {"reach_down_pct": down, "reach_up_pct": up,
+            "reach_down_d": down / abs(change_pct), "reach_up_d": up / abs(change_pct)}
+
+
 def pushing_pct(frequency_low, frequency_high, vdd_low, vdd_high):
     """Frequency change per 100 mV of supply, as a share of the mean."""
     mean = (frequency_low + frequency_high) / 2
@@ -411,13 +469,6 @@ def pushing_pct(frequency_low, frequency_high, vdd_low, vdd_high):
 def widest(values):
     """Largest magnitude, sign kept."""
     return max(values, key=abs)
-
-
-def guess_at(tune, index, code=FINE_MIDDLE):
-    """Frequency guess for the first point of a sweep near the target; later points carry over."""
-    if index:
-        return None
-    return TARGET_HZ * (1 + 0.35 * (tune - 0.9)) * (1 + 0.12 * (code - FINE_MIDDLE) / 64)
 
 
 def run_cases(settings):
@@ -432,7 +483,7 @@ def run_cases(settings):
         round_number += 1
         order = list(pending)
         points = [(temp, vdd, pending[(temp, vdd)], FINE_MIDDLE, MIDDLE_TAP * vdd / NOMINAL_VDD,
-                   1.25e9 * 0.9 ** pending[(temp, vdd)]) for temp, vdd in order]
+                   1.25e9 * 0.94 ** pending[(temp, vdd)]) for temp, vdd in order]
         freqs = measure(settings, f"drift_search{round_number}", points, 1.0e9)
         pending = {}
         for point, freq in zip(order, freqs):
@@ -443,35 +494,37 @@ def run_cases(settings):
                 print(f"calibration at {point[0]} C, {point[1]} V: band {bands[point]}", flush=True)
 
     # tuning curve in the chosen band at each calibration point
-    curve_points = [(temp, vdd, bands[(temp, vdd)], FINE_MIDDLE, tune, guess_at(tune, index))
+    curve_points = [(temp, vdd, bands[(temp, vdd)], FINE_MIDDLE, tune, TARGET_HZ if index == 0 else None)
                     for temp, vdd in calibration_points for index, tune in enumerate(CAL_TUNES)]
     curve_freqs = measure(settings, "drift_calibrate", curve_points)
     vctrl_cal, curves = {}, {}
     for position, point in enumerate(calibration_points):
-        freqs = curve_freqs[position * len(CAL_TUNES):(position + 1) * len(CAL_TUNES)]
-        curves[point] = freqs
-        vctrl_cal[point] = tune_for(CAL_TUNES, freqs, TARGET_HZ)
+        curves[point] = curve_freqs[position * len(CAL_TUNES):(position + 1) * len(CAL_TUNES)]
+        vctrl_cal[point] = tune_for(CAL_TUNES, curves[point], TARGET_HZ)
 
-    # fine surface at each moved point, in the band kept from calibration
+    # at each moved point: the middle code's curve, then codes 0 and 127 at the held vtune
     names = list(CASES)
-    surface_points = []
+    moved_points = []
     for name in names:
         cal, (temp, vdd) = CASES[name]
-        for code in FINE_CODES:
-            surface_points += [(temp, vdd, bands[cal], code, tune, guess_at(tune, index, code))
-                               for index, tune in enumerate(MOVED_TUNES)]
-    surface_freqs = measure(settings, "drift_moved", surface_points)
+        moved_points += [(temp, vdd, bands[cal], FINE_MIDDLE, tune, TARGET_HZ if index == 0 else None)
+                         for index, tune in enumerate(MOVED_TUNES)]
+        moved_points += [(temp, vdd, bands[cal], code, vctrl_cal[cal], TARGET_HZ * (1 + 0.09 * sign))
+                         for code, sign in ((0, -1), (127, 1))]
+    moved_freqs = measure(settings, "drift_moved", moved_points)
     monitor = {name: thresholds_at(CASES[name][1][1]) for name in names}
-    per_case = len(FINE_CODES) * len(MOVED_TUNES)
+    per_case = len(MOVED_TUNES) + 2
 
     results = {}
     for position, name in enumerate(names):
         cal, moved = CASES[name]
-        block = surface_freqs[position * per_case:(position + 1) * per_case]
-        surface = {code: block[index * len(MOVED_TUNES):(index + 1) * len(MOVED_TUNES)]
-                   for index, code in enumerate(FINE_CODES)}
-        before = tune_for(MOVED_TUNES, surface[FINE_MIDDLE], TARGET_HZ)
+        block = moved_freqs[position * per_case:(position + 1) * per_case]
+        curve, (frequency_low, frequency_high) = block[:len(MOVED_TUNES)], block[len(MOVED_TUNES):]
+        held = frequency_at(MOVED_TUNES, curve, vctrl_cal[cal])
+        surface = scaled_surface(curve, frequency_low, held, frequency_high)
+        before = tune_for(MOVED_TUNES, curve, TARGET_HZ)
         code, predicted = track(MOVED_TUNES, surface, TARGET_HZ, monitor[name])
+        change = drift_pct(TARGET_HZ, held)
         results[name] = {
             "surface": surface,
             "band": bands[cal],
@@ -479,19 +532,20 @@ def run_cases(settings):
             "vctrl_before": before,
             "fine": code,
             "predicted": predicted,
-            "drift": drift_pct(TARGET_HZ, frequency_at(MOVED_TUNES, surface[FINE_MIDDLE], vctrl_cal[cal])),
+            "drift": change,
             "thresholds": monitor[name],
+            **fine_reach(frequency_low, held, frequency_high, change),
         }
 
-    # check vctrl after tracking by simulation at each reached code inside the DAC
-    check_points, checked = [], []
-    for name in names:
+    # check vctrl by simulation where the tracking stepped to a code inside the DAC
+    checked = [name for name in names
+               if 0 <= results[name]["fine"] <= 127 and results[name]["fine"] != FINE_MIDDLE]
+    check_points = []
+    for name in checked:
         cal, (temp, vdd) = CASES[name]
         entry = results[name]
-        if 0 <= entry["fine"] <= 127:
-            checked.append(name)
-            check_points += [(temp, vdd, entry["band"], entry["fine"], entry["predicted"] + offset, TARGET_HZ)
-                             for offset in CHECK_OFFSETS]
+        check_points += [(temp, vdd, entry["band"], entry["fine"], entry["predicted"] + offset,
+                          TARGET_HZ if index == 0 else None) for index, offset in enumerate(CHECK_OFFSETS)]
     if check_points:
         check_freqs = measure(settings, "drift_check", check_points)
         for position, name in enumerate(checked):
@@ -525,6 +579,9 @@ def run_cases(settings):
 
 def figures(results):
     """Summary figures over the cases."""
+    needed = ("drift", "vctrl_before", "vctrl_after", "fine", "reach_down_d", "reach_up_d")
+    if not results or any(key not in entry for entry in results.values() for key in needed):
+        raise DriftError("a case has no drift, vctrl, code or fine reach")
     supply_cases = [("low_to_high", 1.71, 1.89), ("high_to_low", 1.89, 1.71)]
     pushing = []
     for name, vdd_from, vdd_to in supply_cases:
@@ -544,6 +601,8 @@ def figures(results):
         "vctrl_after_max_v": max(afters),
         "fine_min": min(codes),
         "fine_max": max(codes),
+        "fine_reach_down_min": min(entry["reach_down_d"] for entry in results.values()),
+        "fine_reach_up_min": min(entry["reach_up_d"] for entry in results.values()),
     }
 
 
@@ -564,6 +623,10 @@ def main():
         print(f"{name}_vctrl_before_v = {entry['vctrl_before']:.4f}")
         print(f"{name}_vctrl_after_v = {entry['vctrl_after']:.4f}")
         print(f"{name}_fine = {entry['fine']}")
+        print(f"{name}: fine reach at {entry['vctrl_cal']:.3f} V, {entry['reach_down_pct']:.2f} % down and "
+              f"{entry['reach_up_pct']:.2f} % up against {abs(entry['drift']):.2f} % of drift", flush=True)
+        print(f"{name}_fine_reach_down_d = {entry['reach_down_d']:.4f}")
+        print(f"{name}_fine_reach_up_d = {entry['reach_up_d']:.4f}")
         print(f"{name}: pump code {entry['code']}, Icp {entry['icp_cal'] * 1e6:.2f} to "
               f"{entry['icp_moved'] * 1e6:.2f} uA, Kvco {entry['kvco_cal'] / 1e6:.0f} to "
               f"{entry['kvco_moved'] / 1e6:.0f} MHz/V, bandwidth {entry['bw_cal_hz'] / 1e6:.3f} to "

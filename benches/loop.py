@@ -35,6 +35,18 @@ RESTART_EDGE = 2
 STEP_EDGE = 6
 PHASE_STEP_SMALL = 1e-9
 TRANSISTOR_CYCLES = 10
+CORRECTION_SHARE = 0.25
+SETTLE_HOLD = 20e-9
+RING_PILOT = (8e-9, 18e-9)
+READ_ATTEMPTS = 2
+READ_CYCLES = 20
+READ_SLOWEST_HZ = 400e6
+# Each filtered gate, its bypass source and the frequency's sensitivity to the offset between them
+# in % per mV, fitted to a tt run on the schematic that started both gates 18 mV off
+FILTERED_NODES = {"header": ("pfg", "pfd", 0.68), "cascode": ("vcasf", "vcas", 0.24)}
+SETTLED_PCT = 0.1
+ADMITTANCE_BAND = (100e3, 10e6)
+ADMITTANCE_FIT = 0.02
 FITTED = ["vco", "vcobuf", "divider"]
 SETTLING_WRITE = "wrdata settling.txt v(ref_clk) v(fb) v(xtop.vctrl)"
 BIAS_OUTPUTS = ("ib_vco", "ib_cp", "ib_wd", "icp_ref", "iwd_ref")
@@ -78,11 +90,11 @@ def deck_head(title, settings, netlist, solver="klu"):
             f".options method=trap {solver}\n")
 
 
-def oscillator_deck(settings, netlist, band, vtune):
+def oscillator_deck(settings, netlist, band, vtune, reading):
     """Bias, oscillator and buffer at a fixed tuning voltage, clk_div loaded by the divider's
     measured input capacitance (the whole divider made each run nine times slower)."""
     vdd = settings["vdd"]
-    controls = {"en": 1}
+    controls = {"en": 1, "settle": 1}
     controls.update({f"b{k}": v for k, v in enumerate(bits(band, 4))})
     controls.update({f"fine{k}": v for k, v in enumerate(bits(FINE_MIDDLE, 7))})
     return deck_head("oscillator at a fixed tuning voltage", settings, netlist) + f"""
@@ -91,40 +103,126 @@ vsup vdd 0 {vdd}
 vt vt_src 0 {vtune}
 rt vt_src vtune 20k
 {bias_with_loads(["ib_vco"])}
-xvco vtune ib_vco en b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd 0 vco
+xvco vtune ib_vco en settle b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd 0 vco
 xbuf outp outn clk_div clk_out vdd 0 vcobuf
 cclk clk_out 0 200f
 cdiv clk_div 0 {settings['divider_cap']:.4g}
-{ring_start("xvco", vdd)}
-.tran 10p 70n
-.control
-run
-meas tran t1 when v(clk_out)={vdd / 2} rise=10
-meas tran t2 when v(clk_out)={vdd / 2} rise=30
-let freq_hz = 20 / (t2 - t1)
-print freq_hz
-.endc
+{reading}
 .end
 """
 
 
+def settled_reading(node, threshold, instance="xvco", hold=SETTLE_HOLD, cycles=READ_CYCLES):
+    """Transient and frequency read over the cycles that follow the hold, with the offset of each
+    filtered node from its bypassed source averaged over the same time."""
+    t_stop = hold + (cycles + 1) / READ_SLOWEST_HZ
+    offsets = "\n".join(f"let {name}_delta = v({instance}.{filtered}) - v({instance}.{source})\n"
+                        f"meas tran {name}_offset avg {name}_delta from={hold:.6g} to={t_stop:.6g}\n"
+                        f"print {name}_offset"
+                        for name, (filtered, source, _) in FILTERED_NODES.items())
+    return f""".tran 10p {t_stop:.6g}
+.control
+run
+meas tran t1 when v({node})={threshold:.6g} rise=1 td={hold:.6g}
+meas tran t2 when v({node})={threshold:.6g} rise={cycles + 1} td={hold:.6g}
+let freq_hz = {cycles} / (t2 - t1)
+print freq_hz
+{offsets}
+meas tran ring_level avg v({instance}.vring) from={hold:.6g} to={t_stop:.6g}
+print ring_level
+.endc"""
+
+
+def unsettled_pct(log_text):
+    """Frequency error that the filtered nodes' offsets are worth, from their tt sensitivities."""
+    total = 0.0
+    for name, (_, _, pct_per_mv) in FILTERED_NODES.items():
+        offset = spice.measured(log_text, f"{name}_offset")
+        if not np.isfinite(offset):
+            raise spice.BenchError(f"{name} offset reads {offset}")
+        total += pct_per_mv * abs(offset) * 1e3
+    return total
+
+
+def ring_level_reading(instance="xvco", window=RING_PILOT):
+    """Short transient and the mean of the ring supply over its window."""
+    start, stop = window
+    return f""".tran 10p {stop:.6g}
+.control
+run
+meas tran ring_level avg v({instance}.vring) from={start:.6g} to={stop:.6g}
+print ring_level
+.endc"""
+
+
+def predicted_ring_level(history, band, vtune):
+    """Ring supply level expected at a reading, from the readings so far.
+
+    The level moves about 0.2 V per volt of vtune, so within a band it is taken on the line
+    through that band's readings, and otherwise from the last reading. None before any reading.
+    """
+    if not history:
+        return None
+    same_band = [(volts, level) for number, volts, level in history if number == band]
+    if len({round(volts, 6) for volts, _ in same_band}) >= 2:
+        slope, intercept = np.polyfit(*zip(*same_band), 1)
+        return float(intercept + slope * vtune)
+    if same_band:
+        return float(same_band[-1][1])
+    return float(history[-1][2])
+
+
 def oscillator_frequency(settings, netlist, band, vtune):
+    """Frequency of the settled oscillator, and the running level of its ring supply.
+
+    Each reading starts the ring supply at the level that the readings before it predict, or
+    that a short pilot run finds for the first. Started from 0.72 VDD instead, the supply's first
+    move coupled 0.3 to 0.5 mV onto the cascode gate, which even bypassed takes microseconds to
+    recover.
+    """
+    vdd = settings["vdd"]
     name = f"tune_b{band}_{vtune:.3f}".replace(".", "p")
-    log = spice.run(settings["dir"], name, oscillator_deck(settings, netlist, band, vtune))
-    frequency = spice.measured(log, "freq_hz")
-    print(f"  band {band:2d} at {vtune:.3f} V: {frequency / 1e6:7.1f} MHz", flush=True)
-    return frequency
+    history = settings.setdefault("ring_levels", [])
+
+    # Find the ring supply's running level for the first reading
+    start_level = predicted_ring_level(history, band, vtune)
+    if start_level is None:
+        pilot = oscillator_deck(settings, netlist, band, vtune, ring_start("xvco", vdd) + "\n" + ring_level_reading())
+        start_level = spice.measured(spice.run(settings["dir"], f"{name}_pilot", pilot), "ring_level")
+
+    for attempt in range(READ_ATTEMPTS):
+        if not 0.3 * vdd < start_level < vdd:
+            raise spice.BenchError(f"band {band} at {vtune:.3f} V: ring supply runs at {start_level:.3f} V")
+
+        # Read with settle high from that level
+        deck = oscillator_deck(settings, netlist, band, vtune,
+                               ring_start("xvco", vdd, start_level) + "\n" + settled_reading("clk_out", vdd / 2))
+        log = spice.run(settings["dir"], f"{name}_{attempt}", deck)
+        frequency = spice.measured(log, "freq_hz")
+        unsettled = unsettled_pct(log)
+        ring_level = spice.measured(log, "ring_level")
+        history.append((band, vtune, ring_level))
+        print(f"  band {band:2d} at {vtune:.3f} V: {frequency / 1e6:7.1f} MHz, ring supply {start_level:.4f} V "
+              f"at start and {ring_level:.4f} V running, filtered nodes worth {unsettled:.3f} %", flush=True)
+        if unsettled <= SETTLED_PCT:
+            return frequency, ring_level
+        start_level = ring_level
+
+    # Refuse a reading taken while a filtered node still carries its start-up charge
+    raise spice.BenchError(f"band {band} at {vtune:.3f} V read with the filtered nodes worth "
+                           f"{unsettled:.3f} % of frequency, over {SETTLED_PCT} %, in {READ_ATTEMPTS} attempts")
 
 
-def ring_start(instance, vdd):
-    """Kick the ring and start its supply node near its running level.
+def ring_start(instance, vdd, ring_level=None):
+    """Kick the ring and start its supply node near its running level (0.72 VDD unless measured).
 
     From the operating point of a ring that does not oscillate, vring sits near 1.67 V instead
     of about 1.3 V, and the oscillator's filtered header gate then drifts for microseconds
     (795 to 786 MHz over 300 ns at tt in a transistor run).
     """
+    level = 0.72 * vdd if ring_level is None else ring_level
     return (f".ic v({instance}.a2)=0 v({instance}.b2)={0.65 * vdd:.4g} "
-            f"v({instance}.vring)={0.72 * vdd:.4g}")
+            f"v({instance}.vring)={level:.5g}")
 
 
 def divider_input_deck(settings, netlist):
@@ -168,7 +266,7 @@ def find_band(settings, netlist):
     def at_centre(band):
         if band not in measured:
             measured[band] = oscillator_frequency(settings, netlist, band, 0.85)
-        return measured[band]
+        return measured[band][0]
 
     low, high = 0, 15
     while high - low > 1:
@@ -181,25 +279,26 @@ def find_band(settings, netlist):
 
 
 def find_tuning(settings, netlist):
-    """Band for 800 MHz, the tuning voltage by secant steps, and the local tuning curve."""
+    """Band for 800 MHz, the tuning voltage by secant steps, the local tuning curve and the
+    ring supply's running level there."""
     band, measured = find_band(settings, netlist)
-    points = [(0.85, measured[band])]
-    vtune = 1.0 if measured[band] < TARGET_HZ else 0.7
+    points = [(0.85, *measured[band])]
+    vtune = 1.0 if measured[band][0] < TARGET_HZ else 0.7
     for _ in range(4):
-        points.append((vtune, oscillator_frequency(settings, netlist, band, vtune)))
-        (v0, f0), (v1, f1) = points[-2], points[-1]
+        points.append((vtune, *oscillator_frequency(settings, netlist, band, vtune)))
+        (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
         slope = (f1 - f0) / (v1 - v0)
         if slope <= 0:
             raise spice.BenchError(f"oscillator does not tune up in band {band}: {points}")
         if abs(f1 - TARGET_HZ) < 0.5e6:
             break
         vtune = float(np.clip(v1 + (TARGET_HZ - f1) / slope, 0.3, 1.4))
-    vtune = points[-1][0]
+    vtune, _, ring_level = points[-1]
     for offset in (-0.1, 0.1):
-        points.append((vtune + offset, oscillator_frequency(settings, netlist, band, vtune + offset)))
-    curve = tuning_curve(points, vtune)
+        points.append((vtune + offset, *oscillator_frequency(settings, netlist, band, vtune + offset)))
+    curve = tuning_curve([(v, f) for v, f, _ in points], vtune)
     print(f"  band {band}, vtune {vtune:.4f} V, Kvco {curve['kvco'] / 1e6:.1f} MHz/V", flush=True)
-    return band, vtune, curve
+    return band, vtune, curve, ring_level
 
 
 def tuning_curve(points, vtune):
@@ -254,7 +353,7 @@ print sink_a
 def filter_deck(settings, netlist, band, vtune):
     """AC transimpedance from pump current to the oscillator input, oscillator attached."""
     vdd = settings["vdd"]
-    controls = {"en": 1, "force0": 0, "force1": 0}
+    controls = {"en": 1, "settle": 0, "force0": 0, "force1": 0}
     controls.update({f"b{k}": v for k, v in enumerate(bits(band, 4))})
     controls.update({f"fine{k}": v for k, v in enumerate(bits(FINE_MIDDLE, 7))})
     return deck_head("filter transimpedance", settings, netlist, solver="") + f"""
@@ -265,13 +364,82 @@ rbias vbias vctrl 1e12
 iac 0 vctrl dc 0 ac 1
 xlpf vctrl vtune force0 force1 vdd 0 lpf
 {bias_with_loads(["ib_vco"])}
-xvco vtune ib_vco en b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd 0 vco
+xvco vtune ib_vco en settle b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd 0 vco
 .control
 ac dec 200 1k 100meg
 wrdata filter.txt v(vctrl) v(vtune)
 .endc
 .end
 """
+
+
+def admittance_deck(settings, netlist, band, vtune):
+    """Small-signal current into the oscillator's vtune input at the loop's operating point."""
+    vdd = settings["vdd"]
+    controls = {"en": 1, "settle": 0}
+    controls.update({f"b{k}": v for k, v in enumerate(bits(band, 4))})
+    controls.update({f"fine{k}": v for k, v in enumerate(bits(FINE_MIDDLE, 7))})
+    low, high = ADMITTANCE_BAND
+    return deck_head("oscillator vtune admittance", settings, netlist, solver="") + f"""
+vsup vdd 0 {vdd}
+{static_inputs(controls, vdd)}
+vt vtune 0 dc {vtune} ac 1
+{bias_with_loads(["ib_vco"])}
+xvco vtune ib_vco en settle b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vdd 0 vco
+.control
+ac dec 10 {low:.6g} {high:.6g}
+wrdata admittance.txt i(vt)
+.endc
+.end
+"""
+
+
+def capacitance_fit(f_hz, admittance, fit=ADMITTANCE_FIT):
+    """Capacitance that best matches an admittance in relative error, and its worst miss."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if f_hz.ndim != 1 or f_hz.size < 3 or admittance.shape != f_hz.shape:
+        raise ValueError("admittance needs three or more points, one a frequency")
+    if not (np.all(np.isfinite(f_hz)) and np.all(np.isfinite(admittance))) or np.any(f_hz <= 0):
+        raise ValueError("admittance holds a non-finite value or a frequency that is not positive")
+    if np.any(admittance == 0):
+        raise ValueError("admittance holds a zero")
+
+    omega = 2 * np.pi * f_hz
+    weight = 1 / np.abs(admittance) ** 2
+    capacitance = float(np.sum(weight * omega * admittance.imag) / np.sum(weight * omega**2))
+    if capacitance <= 0:
+        raise ValueError(f"the admittance is not capacitive ({capacitance:.3g} F)")
+
+    # Refuse an input that a capacitance does not describe
+    worst = float(np.max(np.abs(1j * omega * capacitance / admittance - 1)))
+    if worst > fit:
+        raise ValueError(f"a capacitance misses the admittance by {worst:.3g}")
+    return {"cap": capacitance, "fit": worst}
+
+
+def admittance_from_file(path):
+    """Capacitance of the vtune input from the AC run's current through its source."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise spice.BenchError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3:
+        raise spice.BenchError(f"{path.name} has {data.shape[1]} columns, expected 3")
+
+    # The source's current flows into its positive node, so the input takes the negative
+    result = capacitance_fit(data[:, 0], -(data[:, 1] + 1j * data[:, 2]))
+    if not 10e-15 < result["cap"] < 10e-12:
+        raise spice.BenchError(f"vtune input reads {result['cap']:.3g} F")
+    return result
+
+
+def vtune_admittance(settings, netlist, band, vtune):
+    spice.run(settings["dir"], "admittance", admittance_deck(settings, netlist, band, vtune))
+    result = admittance_from_file(settings["dir"] / "admittance.txt")
+    print(f"  vtune input {result['cap'] * 1e15:.1f} fF, a capacitance within {result['fit'] * 100:.2f} % "
+          f"from {ADMITTANCE_BAND[0] / 1e6:g} to {ADMITTANCE_BAND[1] / 1e6:g} MHz", flush=True)
+    return result
 
 
 def loop_measurements(settings, netlist, band, vtune, code):
@@ -321,7 +489,7 @@ def reference_starts(count, shift_from=None, shift=0.0, step_at=None, step=0.0):
     return starts
 
 
-def fitted_models(curve, vdd):
+def fitted_models(curve, vdd, admittance):
     """Behavioural oscillator, buffer and divider for the settling run, fitted at this corner.
 
     The oscillator is a quadrature pair at the feedback rate f(vtune)/N, so the run never
@@ -331,11 +499,11 @@ def fitted_models(curve, vdd):
         f"+{curve['k2']:.9g}*(v(vtune)-{curve['v0']:.9g})^2)"
     amplitude = "0.05*6.283185307*50e6*(1-v(outp)^2-v(outn)^2)"
     return f"""
-.subckt vco vtune ib_vco en band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
+.subckt vco vtune ib_vco en settle band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + outp outn vdd vss
 rib ib_vco vss 60k
 rvtune vtune vss 1e12
-cvtune vtune vss 31f
+cvtune vtune vss {admittance['cap']:.6g}
 bx vss outp i=-{w}*v(outn)+{amplitude}*v(outp)
 by vss outn i={w}*v(outp)+{amplitude}*v(outn)
 cx outp vss 1
@@ -354,7 +522,7 @@ bfb fb vss v={vdd / 2}*(1+tanh(60*v(clk)))
 
 
 def control_sources(band, code, vdd):
-    controls = {"en": 1, "force0": 0, "force1": 0, "late_clr": 0, "wd0": 1, "wd1": 0}
+    controls = {"en": 1, "settle": 0, "force0": 0, "force1": 0, "late_clr": 0, "wd0": 1, "wd1": 0}
     controls.update({f"b{k}": v for k, v in enumerate(bits(band, 4))})
     controls.update({f"cp{k}": v for k, v in enumerate(bits(code, 3))})
     controls.update({f"n{k}": v for k, v in enumerate(bits(N, 5))})
@@ -365,7 +533,7 @@ def control_sources(band, code, vdd):
 def top_instance(vtune):
     return f"""
 .include {spice.ROOT / 'circuits' / 'cuylo_analog.spice'}
-xtop ref_clk en b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 cp0 cp1 cp2 n0 n1 n2 n3 n4
+xtop ref_clk en settle b0 b1 b2 b3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 cp0 cp1 cp2 n0 n1 n2 n3 n4
 + force0 force1 hold realign late_clr wd0 wd1 clk_out fb late vlow vhigh vdd 0 cuylo_analog
 cclk clk_out 0 200f
 xfbload fb vdd 0 gate_load
@@ -436,7 +604,7 @@ def divider_discharged(netlist):
     return "\n".join(f".ic v({name})=0" for name in names)
 
 
-def transistor_deck(settings, netlist, band, vtune, code, starts, t_stop, name):
+def transistor_deck(settings, netlist, band, vtune, code, starts, t_stop, name, ring_level):
     """Every block on transistors: realign on the reference, release hold, then the given edges."""
     vdd = settings["vdd"]
     period = 1 / REF_HZ
@@ -459,7 +627,7 @@ rrealign realign_src realign 10k
 {control_sources(band, code, vdd)}
 {top_instance(vtune)}
 {divider_discharged(netlist)}
-{ring_start("xtop.xvco", vdd)}
+{ring_start("xtop.xvco", vdd, ring_level)}
 .tran 25p {t_stop}
 .control
 save ref_clk fb clk_out xtop.vctrl i(vsup)
@@ -484,8 +652,8 @@ def restart_offset(time, waves, vdd):
 
 
 def transistor_checks(time, waves, vdd):
-    """Count, start and sign of the transistor run: in lock before the step, N oscillator
-    cycles a feedback cycle, and a step that makes fb lead lowers vctrl and slows fb."""
+    """Count, start and response of the transistor run: in lock before the step, N oscillator
+    cycles a feedback cycle, the vctrl trajectory after the step and whether fb slowed."""
     threshold = vdd / 2
     period = 1 / REF_HZ
     ref_edges = edges.rising_edges(time, waves["ref"], threshold)
@@ -512,13 +680,14 @@ def transistor_checks(time, waves, vdd):
     level = agreement.period_means(time, waves["vctrl"], ref_edges[STEP_EDGE - 1:STEP_EDGE + 1])[0]
     trajectory = agreement.period_means(time, waves["vctrl"], stepped)
     slower = np.mean(np.diff(after)) > np.mean(np.diff(before))
-    lowered = trajectory[-1] < level
     return {
         "count_errors": int(np.count_nonzero(counts != N)),
         "cycles_counted": int(counts.size),
-        "correction_sign": 1 if (slower and lowered) else -1,
+        "fb_slowed": int(slower),
         "vctrl_change_mv": float((trajectory[-1] - level) * 1e3),
         "offset_before_step_ps": float(offsets[np.argmax(np.abs(offsets))] * 1e12),
+        "offset_restart_edge_ps": float(offsets[0] * 1e12),
+        "offsets_in_lock_ps": offsets * 1e12,
         "power_mw": edges.mean_power(time, waves["isup"], vdd, stepped[0] - 3 * period) * 1e3,
         "stepped_edges": stepped,
         "vctrl_level": float(level),
@@ -539,7 +708,7 @@ def settling_drift(ref_edges, offsets, window=DRIFT_WINDOW, count=10):
     return float(np.mean(offsets[-count:]) - np.mean(offsets[end - count:end]))
 
 
-def settling_deck(settings, netlist, band, curve, code):
+def settling_deck(settings, netlist, band, curve, code, admittance):
     """Settling run: transistor detector, pump, filter, bias and window; fitted oscillator and divider."""
     vdd = settings["vdd"]
     text = spice.drop_subcircuits(pathlib.Path(netlist).read_text(), FITTED)
@@ -550,7 +719,7 @@ def settling_deck(settings, netlist, band, curve, code):
     # Start the quadrature pair so that fb rises on the regular reference grid.
     theta = -2 * np.pi * (curve["f0"] / N) * FIRST_EDGE
     return deck_head("settling run, fitted oscillator and divider", settings, netlist) + f"""
-{fitted_models(curve, vdd)}
+{fitted_models(curve, vdd, admittance)}
 vsup vdd 0 {vdd}
 vref ref_src 0 {ref_source}
 rref ref_src ref_clk 2k
@@ -631,7 +800,7 @@ def check_log(text, deck, log):
             raise spice.BenchError(f"{subcircuit} was not replaced in {deck}; see {log}")
 
 
-def settling_run(settings, netlist, band, curve, code):
+def settling_run(settings, netlist, band, curve, code, admittance):
     """Settling run, lengthened a chunk at a time until the offset stops drifting."""
     vdd = settings["vdd"]
     result = {}
@@ -653,7 +822,7 @@ def settling_run(settings, netlist, band, curve, code):
 
     print(f"settling run, {SETTLING_STOP * 1e6:.1f} us and up to {SETTLING_CHUNKS} chunks of "
           f"{SETTLING_CHUNK * 1e6:.1f} us, fitted oscillator and divider", flush=True)
-    run_in_chunks(settings["dir"], "settling", settling_deck(settings, netlist, band, curve, code),
+    run_in_chunks(settings["dir"], "settling", settling_deck(settings, netlist, band, curve, code, admittance),
                   SETTLING_WRITE, go_on)
     ref_edges, offsets = result["ref_edges"], result["offsets"]
     figures = edges.lock_figures(ref_edges, result["fb_edges"], t_end=result["time"][-1])
@@ -664,7 +833,7 @@ def settling_run(settings, netlist, band, curve, code):
     return figures, ref_edges[3:], offsets[3:]
 
 
-def transistor_run(settings, netlist, band, vtune, code):
+def transistor_run(settings, netlist, band, vtune, code, ring_level):
     """Restart run to find where the restarted fb edge lands, then the run in lock with its step."""
     vdd = settings["vdd"]
     period = 1 / REF_HZ
@@ -674,7 +843,7 @@ def transistor_run(settings, netlist, band, vtune, code):
     starts = reference_starts(RESTART_EDGE + 2)
     t_stop = FIRST_EDGE + (RESTART_EDGE + 1) * period + 4e-9
     spice.run(settings["dir"], "restart", transistor_deck(settings, netlist, band, vtune, code, starts,
-                                                         t_stop, "restart"))
+                                                         t_stop, "restart", ring_level))
     time, waves = edges.read_columns(settings["dir"] / "restart.txt", columns)
     shift = restart_offset(time, waves, vdd)
     print(f"  restarted fb edge {shift * 1e12:.1f} ps after the reference grid", flush=True)
@@ -687,11 +856,28 @@ def transistor_run(settings, netlist, band, vtune, code):
                               step=PHASE_STEP_SMALL)
     t_stop = starts[STEP_EDGE + TRANSISTOR_CYCLES] + period / 2
     spice.run(settings["dir"], "transistor", transistor_deck(settings, netlist, band, vtune, code, starts,
-                                                            t_stop, "transistor"))
+                                                            t_stop, "transistor", ring_level))
     time, waves = edges.read_columns(settings["dir"] / "transistor.txt", columns)
     checks = transistor_checks(time, waves, vdd)
     checks["restart_shift_ps"] = shift * 1e12
+    listed = ", ".join(f"{offset:.1f}" for offset in checks["offsets_in_lock_ps"])
+    print(f"  fb offsets at the edges from the restart to the step: {listed} ps", flush=True)
     return checks
+
+
+def correction_holds(fb_slowed, ratio):
+    """fb slowed and vctrl moved at least the set share of the model's change, the same way."""
+    return bool(fb_slowed) and ratio >= CORRECTION_SHARE
+
+
+def correction_ratio(measured, predicted):
+    """Measured vctrl change over the model's, positive when both move the same way."""
+    measured, predicted = float(measured), float(predicted)
+    if not (np.isfinite(measured) and np.isfinite(predicted)):
+        raise ValueError(f"correction is not finite: {measured}, {predicted}")
+    if predicted == 0:
+        raise ValueError("the model predicts no correction")
+    return measured / predicted
 
 
 def model_comparison(settings, measured, kvco, settling_edges, settling_offsets, checks):
@@ -711,7 +897,9 @@ def model_comparison(settings, measured, kvco, settling_edges, settling_offsets,
              step_time=stepped[:-1] - stepped[0],
              step_vctrl=checks["vctrl_trajectory"] - checks["vctrl_level"], model_vctrl=model_vctrl)
     figures = {"model_error_pct": agreement.model_error_pct(settling_pct, step_pct),
-               "model_error_settling_pct": settling_pct, "model_error_transistor_pct": step_pct}
+               "model_error_settling_pct": settling_pct, "model_error_transistor_pct": step_pct,
+               "vctrl_change_model_mv": float(model_vctrl[-1] * 1e3),
+               "correction_ratio": correction_ratio(checks["vctrl_change_mv"], model_vctrl[-1] * 1e3)}
     figures.update({f"fit_{key}": value for key, value in network.items()})
     return figures
 
@@ -740,24 +928,28 @@ def main():
 
     print(f"tuning at {settings['corner']}", flush=True)
     settings["divider_cap"] = divider_input_cap(settings, netlist)
-    band, vtune, curve = find_tuning(settings, netlist)
+    band, vtune, curve, ring_level = find_tuning(settings, netlist)
     code = pump_code(curve["kvco"])
     measured = loop_measurements(settings, netlist, band, vtune, code)
     estimate = linear_estimate(measured, curve["kvco"])
     print(f"pump code {code}: Icp {estimate['icp_ua']:.2f} uA, linear estimate "
           f"{estimate['bw_mhz']:.3f} MHz, {estimate['pm_deg']:.1f} deg", flush=True)
 
-    settling, settling_edges, settling_offsets = settling_run(settings, netlist, band, curve, code)
+    admittance = vtune_admittance(settings, netlist, band, vtune)
+    settling, settling_edges, settling_offsets = settling_run(settings, netlist, band, curve, code, admittance)
     print(f"  settling run locked = {settling['locked']}", flush=True)
-    checks = transistor_run(settings, netlist, band, vtune, code)
+    checks = transistor_run(settings, netlist, band, vtune, code, ring_level)
     print(f"  offset before the step {checks['offset_before_step_ps']:.1f} ps", flush=True)
     comparison = model_comparison(settings, measured, curve["kvco"], settling_edges, settling_offsets, checks)
+    print(f"  vctrl moved {checks['vctrl_change_mv']:.2f} mV after the step, the model "
+          f"{comparison['vctrl_change_model_mv']:.2f} mV (ratio {comparison['correction_ratio']:.2f}, "
+          f"at least {CORRECTION_SHARE} needed)", flush=True)
 
     started_in_lock = abs(checks["offset_before_step_ps"]) <= LOCK_BOUND * 1e12
     settled = abs(settling["drift_ps"]) < DRIFT_BOUND * 1e12
+    corrected = correction_holds(checks["fb_slowed"], comparison["correction_ratio"])
     figures = {
-        "locked": int(settling["locked"] and checks["count_errors"] == 0
-                      and checks["correction_sign"] > 0 and started_in_lock),
+        "locked": int(settling["locked"] and checks["count_errors"] == 0 and corrected and started_in_lock),
         "settling_locked": settling["locked"],
         "spe_ps": settling["spe_ps"],
         "drift_ps": settling["drift_ps"],
@@ -768,7 +960,10 @@ def main():
         "band": band,
         "cp_code": code,
         "vtune_v": vtune,
+        "ring_level_v": ring_level,
         "kvco_mhz_per_v": curve["kvco"] / 1e6,
+        "vtune_cap_ff": admittance["cap"] * 1e15,
+        "vtune_fit_pct": admittance["fit"] * 100,
     }
     figures.update({key: value for key, value in checks.items() if np.isscalar(value)})
     figures.update(estimate)

@@ -23,7 +23,6 @@ from scipy.interpolate import CubicSpline  # noqa: E402
 sys.path.insert(0, str(ROOT))
 
 from benches import edges  # noqa: E402
-from benches import noise as noise_bench  # noqa: E402
 from benches import spice  # noqa: E402
 from benches import vmon_post  # noqa: E402
 from model import linear, scenarios, spur, trim  # noqa: E402
@@ -37,6 +36,7 @@ WINDOW_MIDDLE_V = 0.85
 FINE_CODES = (0, 32, 64, 96, 127)
 FINE_MIDDLE = 64
 FINE_BAND = 8
+READ_EDGE = 10
 BANDS = 16
 CODES = 8
 PUMP_POINTS = (0.50, 0.85, 1.20)
@@ -122,7 +122,7 @@ def subckt_ports(netlist_text, name):
 
 def vco_instance(name, vtune, has_fine):
     fine = " ".join(f"fine{k}" for k in range(7)) + " " if has_fine else ""
-    return f"{name} {vtune} ib_vco en b0 b1 b2 b3 {fine}outp outn vdd 0 vco"
+    return f"{name} {vtune} ib_vco en settle b0 b1 b2 b3 {fine}outp outn vdd 0 vco"
 
 
 def bias_block(used):
@@ -134,33 +134,36 @@ def bias_block(used):
 
 # Oscillator tuning tables
 
-def tuning_deck(settings, has_fine):
+def tuning_deck(settings, has_fine, bands=range(BANDS), vtune_points=VTUNE_POINTS, fine_codes=FINE_CODES):
     vdd = settings["vdd"]
-    levels = {"en": 1}
+    levels = {"en": 1, "settle": 1}
     levels.update({f"b{k}": 0 for k in range(4)})
     if has_fine:
         levels.update({f"fine{k}": bit for k, bit in enumerate(bits(FINE_MIDDLE, 7))})
     half = vdd / 2
-    control = ["set f_low = 0.5e9", "set f_up = 2.5e9"]
+    bands = list(bands)
+    # Start lower when the fastest band is skipped, to avoid the retry at three times the time
+    control = ["set f_low = " + ("0.5e9" if not bands or bands[0] == 0 else "0.3e9"), "set f_up = 2.5e9"]
 
     def point(label):
-        # Measure four periods after the ring has started; retry once with three times the time
+        # Read four periods from the tenth edge with settle held, because the ring's start kicks the
+        # filtered gates. Retry once with three times the time.
         return f"""
-let tstop = 8 / $f_low + 0.5e-9
+let tstop = {READ_EDGE + 6} / $f_low + 0.5e-9
 let tmax = 1 / (50 * $f_up)
 tran $&tmax $&tstop 0 $&tmax
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(clk_out)={half:.4g} rise=3
-meas tran t_last when v(clk_out)={half:.4g} rise=7
+meas tran t_first when v(clk_out)={half:.4g} rise={READ_EDGE}
+meas tran t_last when v(clk_out)={half:.4g} rise={READ_EDGE + 4}
 if t_last <= t_first or t_first <= 0
-  let tstop = 24 / $f_low + 1.5e-9
+  let tstop = {3 * (READ_EDGE + 6)} / $f_low + 1.5e-9
   let tmax = 1 / (50 * $f_up)
   tran $&tmax $&tstop 0 $&tmax
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(clk_out)={half:.4g} rise=3
-  meas tran t_last when v(clk_out)={half:.4g} rise=7
+  meas tran t_first when v(clk_out)={half:.4g} rise={READ_EDGE}
+  meas tran t_last when v(clk_out)={half:.4g} rise={READ_EDGE + 4}
 end
 if t_last > t_first and t_first > 0
   let freq = 4 / (t_last - t_first)
@@ -173,9 +176,15 @@ else
 end
 destroy all"""
 
-    for band in range(BANDS):
+    previous = None
+    for band in bands:
+        # Start a band that follows a skipped one lower again, a factor of 0.75 for each band skipped
+        if previous is not None and band > previous + 1:
+            control.append(f"let f_next_low = {0.75 ** (band - previous - 1):.6g} * $f_low")
+            control.append("set f_low = \"$&f_next_low\"")
+        previous = band
         control.append(alter_bits("b", band, 4, vdd))
-        for k, vtune in enumerate(VTUNE_POINTS):
+        for k, vtune in enumerate(vtune_points):
             control.append(f"alter vt dc = {vtune}")
             control.append(point(f"tune {band} {vtune}"))
             if k == 0:
@@ -187,12 +196,12 @@ destroy all"""
         control.append("set f_low = \"$&f_next_low\"")
         control.append("set f_up = \"$&f_next_up\"")
 
-    if has_fine:
+    if has_fine and fine_codes:
         control.append(alter_bits("b", FINE_BAND, 4, vdd))
         control.append(f"alter vt dc = {WINDOW_MIDDLE_V}")
         control.append("set f_low = 0.3e9")
         control.append("set f_up = 2.5e9")
-        for code in FINE_CODES:
+        for code in fine_codes:
             control.append(alter_bits("fine", code, 7, vdd))
             control.append(point(f"fine {code}"))
             control.append("set f_up = 2.5e9")
@@ -213,9 +222,14 @@ xbuf outp outn clk_div clk_out vdd 0 vcobuf
 """
 
 
-def parse_tuning(log_text, has_fine):
-    """Frequency table [band][vtune point] and the fine scale from the tuning log."""
-    table = np.full((BANDS, len(VTUNE_POINTS)), np.nan)
+def parse_tuning(log_text, has_fine, bands=range(BANDS), vtune_points=VTUNE_POINTS, fine_codes=FINE_CODES):
+    """Frequency table [band][vtune point] and the fine scale from the tuning log.
+
+    Rows of bands outside bands stay NaN, and a line for such a band or another point is an error.
+    """
+    columns = [round(float(vtune), 3) for vtune in vtune_points]
+    bands = list(bands)
+    table = np.full((BANDS, len(columns)), np.nan)
     fine = {}
     for line in log_text.splitlines():
         words = line.split()
@@ -225,7 +239,9 @@ def parse_tuning(log_text, has_fine):
             raise ModelError(f"the oscillator gave no frequency at: {line.strip()}")
         try:
             if words[0] == "tune" and len(words) == 4:
-                band, column = int(words[1]), VTUNE_POINTS.index(round(float(words[2]), 3))
+                band, column = int(words[1]), columns.index(round(float(words[2]), 3))
+                if band not in bands:
+                    raise ValueError(f"band {band} was not asked for")
                 table[band, column] = float(words[3])
             elif words[0] == "fine" and len(words) == 3:
                 fine[int(words[1])] = float(words[2])
@@ -233,13 +249,14 @@ def parse_tuning(log_text, has_fine):
                 raise ValueError("wrong field count")
         except (ValueError, IndexError) as error:
             raise ModelError(f"unparsed tuning line '{line.strip()}': {error}") from error
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
-        missing = [(b, VTUNE_POINTS[v]) for b, v in zip(*np.nonzero(~np.isfinite(table)))]
+    measured = table[bands]
+    if not np.all(np.isfinite(measured)) or np.any(measured <= 0):
+        missing = [(bands[b], columns[v]) for b, v in zip(*np.nonzero(~np.isfinite(measured)))]
         raise ModelError(f"tuning points missing: {missing[:6]}")
-    if np.any(np.diff(table, axis=1) <= 0):
+    if np.any(np.diff(measured, axis=1) <= 0):
         raise ModelError("a band does not tune upward with vtune")
-    if has_fine and sorted(fine) != sorted(FINE_CODES):
-        raise ModelError(f"fine codes measured {sorted(fine)}, expected {list(FINE_CODES)}")
+    if has_fine and sorted(fine) != sorted(fine_codes):
+        raise ModelError(f"fine codes measured {sorted(fine)}, expected {sorted(fine_codes)}")
     return table, fine
 
 
@@ -266,7 +283,7 @@ destroy all"""
 
 def static_levels(has_fine):
     """Static logic inputs of the pump and filter deck: enabled, pump and switches off, band and fine in the middle."""
-    levels = {"en": 1, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
+    levels = {"en": 1, "settle": 0, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
               "fa0": 0, "fa1": 0, "fh0": 0, "fh1": 0}
     levels.update({f"cp{k}": 0 for k in range(3)})
     levels.update({f"b{k}": bit for k, bit in enumerate(bits(FINE_BAND, 4))})
@@ -294,21 +311,22 @@ xoutp_load outp vdd 0 model_gate_load
 xoutn_load outn vdd 0 model_gate_load"""
 
 
-def static_deck(settings, has_fine):
+def static_deck(settings, has_fine, codes=range(CODES), leakage=True):
     vdd = settings["vdd"]
     control = []
 
     # Pump current of each code on each side, at three control voltages
-    for code in range(CODES):
+    for code in codes:
         control.append(alter_bits("cp", code, 3, vdd))
         for level in PUMP_POINTS:
             control.append(f"alter vheld dc = {level}\n" + pump_sides(vdd, f"{code} {level}"))
     control.append(f"alter v_dn dc = 0\nalter v_dnb dc = {vdd}\nalter v_hold dc = {vdd}")
 
     # Leakage into vctrl with hold, pump and filter switches off
-    for level in PUMP_POINTS:
-        control.append(f"alter vheld dc = {level}\nop\nlet leak_a = i(vheld)\n"
-                       f"echo \"leak {level} $&leak_a\"\ndestroy all")
+    if leakage:
+        for level in PUMP_POINTS:
+            control.append(f"alter vheld dc = {level}\nop\nlet leak_a = i(vheld)\n"
+                           f"echo \"leak {level} $&leak_a\"\ndestroy all")
     control.append("alter v_hold dc = 0")
 
     # Force taps
@@ -329,7 +347,7 @@ def static_deck(settings, has_fine):
 """
 
 
-def parse_static(log_text):
+def parse_static(log_text, codes=range(CODES), leakage=True):
     pump, leak, taps = {}, {}, {}
     for line in log_text.splitlines():
         words = line.split()
@@ -349,10 +367,11 @@ def parse_static(log_text):
             taps[int(values[0])] = values[1]
         else:
             raise ModelError(f"wrong field count in '{line.strip()}'")
-    wanted = {(code, level) for code in range(CODES) for level in PUMP_POINTS}
+    wanted = {(code, level) for code in codes for level in PUMP_POINTS}
     if set(pump) != wanted:
-        raise ModelError(f"pump points missing: {sorted(wanted - set(pump))}")
-    if set(leak) != set(PUMP_POINTS):
+        raise ModelError(f"pump points missing: {sorted(wanted - set(pump))}, "
+                         f"not asked for: {sorted(set(pump) - wanted)}")
+    if set(leak) != (set(PUMP_POINTS) if leakage else set()):
         raise ModelError(f"leakage points found {sorted(leak)}")
     if sorted(taps) != [1, 2, 3]:
         raise ModelError(f"taps found {sorted(taps)}")
@@ -665,6 +684,36 @@ def settle_figures(path, vdd):
             "force_settle_s": max(settle_c1, settle_vctrl)}
 
 
+# Oscillator start-up
+
+STARTUP_FIGURES = {"en_us": "oscillator_start_s", "fine_us": "oscillator_fine_settle_s",
+                   "release_pct": "oscillator_release_step"}
+
+
+def startup_parameters(figures):
+    """Model parameters from the startup bench's figures (en_us, fine_us, signed release_pct)."""
+    if not isinstance(figures, dict):
+        raise ModelError(f"the startup figures are not a table: {figures!r}")
+    result = {}
+    for name, key in STARTUP_FIGURES.items():
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"the startup bench gave no number for {name}: {value!r}")
+        if name != "release_pct" and value <= 0:
+            raise ModelError(f"startup {name} must be positive, found {value}")
+        result[key] = float(value) * (1e-6 if name.endswith("_us") else 1e-2)
+    return result
+
+
+def oscillator_startup(settings, folder):
+    try:
+        from benches import startup
+    except ImportError as error:
+        raise ModelError(f"the oscillator's start-up needs benches/startup.py: {error}") from error
+    figures = startup.measure(settings, folder, check=False)
+    return startup_parameters(figures)
+
+
 # Detector and pump in lock
 
 def offsets_pwl(offsets, vdd):
@@ -761,20 +810,36 @@ def pump_current(pump, code, vtune):
 
 def calibrate(table, taps, target_hz, n):
     """Band and pump code as the logic picks them, counting from the tuning tables."""
-    curves = [spline_of(table, band) for band in range(BANDS)]
-    band, _ = trim.band_search(lambda b: trim.count(float(curves[b](taps[1])), trim.BAND_GATE_CYCLES), n)
-    code, fail, count_low, count_high = trim.trim(float(curves[band](taps[0])), float(curves[band](taps[2])), n)
+    curves = {}
+
+    def frequency_at(band, vtune):
+        if band not in curves:
+            curves[band] = spline_of(table, band)
+        return float(curves[band](vtune))
+
+    return calibrate_from(frequency_at, taps, target_hz, n)
+
+
+def calibrate_from(frequency_at, taps, target_hz, n):
+    """Band and pump code as the logic picks them, from frequency_at(band, vtune) in Hz.
+
+    The band search asks for the middle tap of each band it visits, and the gain trim for the
+    low and high taps of the band it keeps.
+    """
+    band, _ = trim.band_search(lambda b: trim.count(frequency_at(b, taps[1]), trim.BAND_GATE_CYCLES), n)
+    code, fail, count_low, count_high = trim.trim(frequency_at(band, taps[0]), frequency_at(band, taps[2]), n)
     if fail:
         print(f"  gain_fail at N = {n}: counts {count_low} and {count_high} in band {band}", flush=True)
     return band, code, count_low, count_high
 
 
-def loop_at(params, table, pump, target_hz, n, code=None):
+def loop_at(params, table, pump, target_hz, n, code=None, gain=1.0):
+    """Loop figures after the calibration, with the pump current scaled by gain."""
     band, trimmed, count_low, count_high = calibrate(table, params["taps"], target_hz, n)
     code = trimmed if code is None else code
     vtune, kvco = tuning_voltage(table, band, target_hz)
     icp = pump_current(pump, code, vtune)
-    figures = linear.loop_figures(icp, kvco, n, params["filter"])
+    figures = linear.loop_figures(icp, kvco, n, params["filter"], gain=gain)
     figures.update({"band": band, "code": code, "counts": (count_low, count_high),
                     "vtune": vtune, "kvco": kvco, "icp": icp})
     return figures
@@ -892,7 +957,7 @@ def main():
           f"{settle['force_tau_s'] * 1e9:.0f} ns, within 1 % in {settle['force_settle_s'] * 1e6:.2f} us",
           flush=True)
 
-    # Write the parameter file
+    # Gather the parameters
     band_800, _, _, _ = calibrate(table, taps, SPUR_TARGET_HZ, TARGETS[SPUR_TARGET_HZ])
     vtune_800, kvco_800 = tuning_voltage(table, band_800, SPUR_TARGET_HZ)
     params = {
@@ -931,38 +996,35 @@ def main():
     print(f"  residual charge {residual * 1e18:+.1f} aC a cycle; pump current at 50 MHz {abs(tone) * 1e6:.3f} uA, "
           f"vtune ripple {ripple * 1e6:.2f} uV through {abs(z_ref):.0f} Ohm", flush=True)
 
-    check_params(params)
-    parameter_file = folder / "params.json"
-    write_params(params, parameter_file)
-    model_params.load(parameter_file)
-    copy = os.environ.get("CUYLO_PARAMS_COPY")
-    if copy:
-        write_params(params, pathlib.Path(copy))
-
     # Linear figures after the gain trim
     print("linear loop after band search and gain trim", flush=True)
-    bandwidths, margins, margins_up, loops = {}, {}, {}, {}
+    bandwidths, margins, margins_up, margins_top = {}, {}, {}, {}
     for target, n in TARGETS.items():
-        result = loop_at(params, table, pump, target, n)
-        loops[f"{target / 1e6:.0f}"] = (target, n, result)
-        if result["code"] < CODES - 1:
-            margins_up[f"{target / 1e6:.0f}"] = loop_at(params, table, pump, target, n,
-                                                        code=result["code"] + 1)["pm_deg"]
         label = f"{target / 1e6:.0f}"
+        result = loop_at(params, table, pump, target, n)
+        top = loop_at(params, table, pump, target, n, gain=linear.TOP_TRIM_GAIN)
+        if result["code"] < CODES - 1:
+            margins_up[label] = loop_at(params, table, pump, target, n, code=result["code"] + 1)["pm_deg"]
         bandwidths[label], margins[label] = result["bw_hz"] / 1e6, result["pm_deg"]
+        margins_top[label] = top["pm_deg"]
         print(f"  {label} MHz, N = {n}: band {result['band']}, counts {result['counts'][0]} and "
               f"{result['counts'][1]}, code {result['code']}, vtune {result['vtune']:.3f} V, "
               f"Kvco {result['kvco'] / 1e6:.1f} MHz/V, Icp {result['icp'] * 1e6:.2f} uA, crossover "
               f"{result['crossover_hz'] / 1e6:.3f} MHz, bandwidth {result['bw_hz'] / 1e6:.3f} MHz, "
-              f"margin {result['pm_deg']:.1f} deg", flush=True)
+              f"margin {result['pm_deg']:.1f} deg; at {linear.TOP_TRIM_GAIN} of the pump gain "
+              f"{top['pm_deg']:.1f} deg", flush=True)
     for label in bandwidths:
         emit(f"bw_{label}_mhz", bandwidths[label])
         emit(f"pm_{label}_deg", margins[label])
+        emit(f"pm_top_trim_{label}_deg", margins_top[label])
     emit("bw_min_mhz", worst(bandwidths, min)[0])
     emit("bw_max_mhz", worst(bandwidths, max)[0])
     emit("pm_min_deg", worst(margins, min)[0])
+    emit("pm_top_trim_min_deg", worst(margins_top, min)[0])
+    print(f"  C3 fitted with the oscillator's vtune input: {network['c3'] * 1e12:.3f} pF", flush=True)
+    emit("c3_pf", network["c3"] * 1e12)
 
-    # Force the pump one code above the trim's choice, the top of the trim budget
+    # Force the pump one code above the trim's choice
     if margins_up:
         emit("pm_code_up_min_deg", worst(margins_up, min)[0])
 
@@ -973,25 +1035,22 @@ def main():
     print(f"  reference spur uses the {source} oscillator's gain ({kvco_800 / 1e6:.1f} MHz/V at 800 MHz)",
           flush=True)
 
-    # Estimate the random jitter where the trimmed loop is narrowest
-    _, narrowest = worst(bandwidths, min)
-    target, n, result = loops[narrowest]
-    print(f"jitter at {narrowest} MHz, where the bandwidth is lowest: band {result['band']}, "
-          f"code {result['code']}, vtune {result['vtune']:.3f} V", flush=True)
+    # Time the oscillator's start-up after en and its settling after a fine step
+    print("oscillator start-up after en and after a fine step from 127 to 64, settle held", flush=True)
+    oscillator = oscillator_startup(settings, folder)
+    print(f"  within 0.5 % {oscillator['oscillator_start_s'] * 1e6:.3f} us after en, "
+          f"{oscillator['oscillator_fine_settle_s'] * 1e6:.3f} us after the fine step; "
+          f"release step {oscillator['oscillator_release_step']:+.4%}", flush=True)
 
-    def open_loop(frequency):
-        return linear.open_loop(frequency, result["icp"], result["kvco"], n,
-                                lambda s: linear.filter_impedance(s, *(network[k] for k in linear.FILTER_KEYS)))
-
-    estimate = noise_bench.estimate(settings, result["band"], result["vtune"], open_loop, result["icp"],
-                                    result["code"], params["pfd_reset_delay_s"], n=n,
-                                    kvco_hz_per_v=result["kvco"])
-    for line in noise_bench.report(estimate):
-        print(line, flush=True)
-    noise_bench.save(folder / "spectra.npz", estimate,
-                     f"model bench, {corner}, {source} oscillator, band {result['band']}, {narrowest} MHz")
-    emit("rj_ps", estimate["integer"]["rj_ps"])
-    emit("rj_frac_ps", estimate["fractional"]["rj_ps"])
+    # Write the parameter file
+    params.update(oscillator)
+    check_params(params)
+    parameter_file = folder / "params.json"
+    write_params(params, parameter_file)
+    model_params.load(parameter_file)
+    copy = os.environ.get("CUYLO_PARAMS_COPY")
+    if copy:
+        write_params(params, pathlib.Path(copy))
 
     # Run the logic's lock sequences on the loop model with this corner's parameters
     build = folder / "logic"
@@ -999,12 +1058,25 @@ def main():
     sequences = {"coldstart_us": {}, "relock_us": {}, "unlock_flag_us": {}, "false_unlocks": {}}
     for target in TARGETS:
         mhz = target / 1e6
-        print(f"lock sequences at {mhz:.0f} MHz", flush=True)
+        label = f"{mhz:.0f}"
+        print(f"lock sequences at {label} MHz", flush=True)
         runs = scenarios.run(parameter_file, "coldstart", mhz, build)
-        runs.update(scenarios.run(parameter_file, "relock", mhz, build))
         runs.update(scenarios.run(parameter_file, "false_unlocks", mhz, build))
+
+        # Stop the reference at several places in the spread period
+        gaps = {}
+        for position in scenarios.GAP_AFTER_LOCK_S:
+            gaps[position] = scenarios.run(parameter_file, "relock_spread", mhz, build,
+                                           gap_after_lock_s=position)
+            print(f"  gap {position * 1e6:.1f} us after lock: relock {gaps[position]['relock_us']} us, "
+                  f"lol {gaps[position]['unlock_flag_us']} us", flush=True)
+        relock = scenarios.worst_relock(gaps)
+        runs.update({name: relock[name] for name in ("relock_us", "unlock_flag_us")})
+        if relock["relock_us"] is not None:
+            print(f"  worst relock at {label} MHz: {relock['relock_us']} us, gap "
+                  f"{relock['relock_us_at_s'] * 1e6:.1f} us after lock", flush=True)
         for name, values in sequences.items():
-            values[f"{mhz:.0f}"] = runs[name]
+            values[label] = runs[name]
         print("  " + ", ".join(f"{name} {value}" for name, value in runs.items()), flush=True)
     for name, values in sequences.items():
         absent = [label for label, value in values.items() if value is None]
@@ -1017,7 +1089,6 @@ def main():
     if missing:
         print("no figure from the logic for " + "; ".join(missing) + ", so those rows are not printed",
               flush=True)
-
 
 
 if __name__ == "__main__":

@@ -1,43 +1,54 @@
 #!/usr/bin/env python3
-"""Phase-noise decks"""
+"""Random jitter estimate"""
 
-import argparse
-import os
 import pathlib
 import re
 import sys
+from time import monotonic
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import edges, spice  # noqa: E402
+from benches import model as model_bench  # noqa: E402
 from model import linear  # noqa: E402
 from model import noise as estimate_model  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 REF_HZ = 50e6
 N = 16
 STAGE_CELL = "vco_stage"
 RING_CELLS = ("vco_stage", "vco_bank")
 FINE_MIDDLE = 64
-KICKS = 24
+KICKS = 16
 CYCLES_PER_KICK = 9
 SETTLE_CYCLES = 5
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 20e-12
 START = 40e-9
-STEPS_PER_CYCLE = 300
+STEPS_PER_CYCLE = 200
 START_STEP = 4e-12
 SUPPLY_STEP = 20e-6
 TUNE_STEP = 20e-3
 NOISE_GRID = "dec 1 1e4 1e9"
 FINE_GRID = "dec 10 1e3 1e9"
-SUPPLY_POINTS = range(0, KICKS, 6)
+SUPPLY_POINTS = range(0, KICKS, KICKS // 4)
 OPTIONS = ".options method=trap itl1=500"
 OFFSETS_PRINTED = (100e3, 1e6)
 BUDGET_GROUPS = {"oscillator": ("ring", "header"), "pump_filter": ("pump", "filter"),
                  "edges": ("pfd", "divider", "buffer")}
+
+# A device with a terminal on the ring supply moves charge between the supply and the
+# node, so it takes the function of kicks between those two; the others return to ground.
+KICK_RETURNS = ("ground", "supply")
+
+# Filtered bias nodes of the oscillator and the node at the far end of each filter resistor
+FILTERED_NODES = (("pfg", "pfd"), ("vcasf", "vcas"))
+FILTER_PROBE_CURRENT = 2e-9
+SETTLE_PASSES = 4
+SETTLE_TOLERANCE = 20e-6
+RESET_CYCLES = 3
+TUNING_PASSES = 3
 
 GATE_LOAD = """
 .subckt noise_gate_load a vdd vss
@@ -90,6 +101,27 @@ def instances(cell):
     return found
 
 
+def cell_nodes(cell):
+    """Every node named on an instance line of a cell."""
+    nodes = set()
+    for words in cell["lines"]:
+        plain = [w for w in words if "=" not in w]
+        nodes.update(plain[1:-1])
+    return nodes
+
+
+def filtered_nodes(text):
+    """Top-level names of each filtered node of the oscillator and its source node."""
+    cells = subcircuits(text)
+    if "vco" not in cells:
+        raise spice.BenchError("netlist has no subcircuit vco")
+    present = cell_nodes(cells["vco"])
+    missing = [node for pair in FILTERED_NODES for node in pair if node not in present]
+    if missing:
+        raise spice.BenchError(f"the oscillator has no node {', '.join(missing)}")
+    return [(f"xvco.{node}", f"xvco.{source}") for node, source in FILTERED_NODES]
+
+
 def ring_structure(text):
     """Ring nodes, ring supply, the node kicked and its complement, as top-level names."""
     cells = subcircuits(text)
@@ -121,9 +153,15 @@ def ring_structure(text):
     internal = [(top(n[out_p]), top(n[out_n])) for _, n in stages if n[out_p] not in ports]
     if not internal:
         raise spice.BenchError("no internal ring node to kick")
-    ring_instances = {name for name, _, cell in instances(cells["vco"]) if cell in RING_CELLS}
+    ring_instances = {name.lower() for name, _, cell in instances(cells["vco"]) if cell in RING_CELLS}
+
+    # stage devices with a drain or source on the stage's supply port
+    fed = {name.lower() for name, nodes, _ in instances(cells[STAGE_CELL])
+           if len(nodes) == 4 and "vring" in (nodes[0], nodes[2])}
+    supply_devices = {(stage.lower(), device) for stage, _ in stages for device in fed}
     return {"nodes": nodes, "supply": supplies.pop(), "kicked": internal[0][0],
-            "complement": internal[0][1], "ports": ports, "ring_instances": ring_instances}
+            "complement": internal[0][1], "ports": ports, "ring_instances": ring_instances,
+            "supply_devices": supply_devices}
 
 
 def flat_ring_structure(cell):
@@ -187,8 +225,12 @@ def flat_ring_structure(cell):
     for name, (drain, _, source, _), _ in transistors:
         if drain in bottoms or source in bottoms:
             ring_instances.add(name)
-    return {"nodes": nodes, "supply": top(rails["pfet"].pop()), "kicked": top(kicked),
-            "complement": top(partner[kicked]), "ports": ports, "ring_instances": ring_instances}
+    supply = rails["pfet"].pop()
+    supply_devices = {(name,) for name, (drain, _, source, _), _ in transistors
+                      if name in stage_devices and supply in (drain, source)}
+    return {"nodes": nodes, "supply": top(supply), "kicked": top(kicked),
+            "complement": top(partner[kicked]), "ports": ports, "ring_instances": ring_instances,
+            "supply_devices": supply_devices}
 
 
 # Decks
@@ -222,7 +264,7 @@ xbias_load4 iwd_ref iwd_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"""
 def oscillator_circuit(settings, ring, band, vtune, drive_tune=True):
     """Bias, oscillator at the middle fine code and buffer with its loads."""
     vdd = settings["vdd"]
-    levels = {"en": 1}
+    levels = {"en": 1, "settle": 0}
     levels.update({f"band{k}": v for k, v in enumerate(bits(band, 4))})
     if "fine0" in ring["ports"]:
         levels.update({f"fine{k}": v for k, v in enumerate(bits(FINE_MIDDLE, 7))})
@@ -243,10 +285,11 @@ cout clk_out 0 200f
 """
 
 
-def transient_deck(settings, ring, circuit, t_stop, probes, data, extra="", step=START_STEP):
+def transient_deck(settings, ring, circuit, t_stop, probes, data, extra="", step=START_STEP, initial=None):
     vdd = settings["vdd"]
+    held = "".join(f" v({node})={level:.6f}" for node, level in (initial or {}).items())
     return deck_head("oscillator transient", settings) + circuit + extra + f"""
-.ic v({ring['kicked']})=0 v({ring['complement']})={vdd}
+.ic v({ring['kicked']})=0 v({ring['complement']})={vdd}{held}
 .tran {step:.4g} {t_stop:.6g} 0 {step:.4g}
 .control
 run
@@ -256,14 +299,14 @@ wrdata {data} {' '.join(f'v({p})' for p in probes)}
 """
 
 
-def kick_source(node, centres, charge=KICK_CHARGE, width=KICK_WIDTH):
-    """Triangular current pulses into a node, each carrying the charge."""
+def kick_source(node, centres, charge=KICK_CHARGE, width=KICK_WIDTH, origin="0"):
+    """Triangular current pulses from origin into a node, each carrying the charge."""
     peak = 2 * charge / width
     points = ["0 0"]
     for centre in centres:
         points += [f"{centre - width / 2:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + width / 2:.6e} 0"]
     rows = [" ".join(points[k:k + 6]) for k in range(0, len(points), 6)]
-    return f"ikick 0 {node} pwl(\n+ " + "\n+ ".join(rows) + " )\n"
+    return f"ikick {origin} {node} pwl(\n+ " + "\n+ ".join(rows) + " )\n"
 
 
 def ring_edges(time, waves):
@@ -315,53 +358,154 @@ def periodic_interp(x, phases, values):
 
 
 def run_isf(settings, ring, circuit):
-    """Reference and kicked transients, and the function at the kicked node."""
+    """Reference and kicked transients, and the function of each kind of kick at the kicked node."""
     workdir = settings["dir"]
-    probes = ["outp", "outn"] + [n for n in ring["nodes"] if n not in ("outp", "outn")] + [ring["supply"]]
-    names = ["outp", "outn"] + [n for n in ring["nodes"] if n not in ("outp", "outn")] + ["supply"]
+    others = [n for n in ring["nodes"] if n not in ("outp", "outn")]
+    probes = ["outp", "outn"] + others + [ring["supply"]]
+    names = ["outp", "outn"] + others + ["supply"]
+    filter_probes = [node for pair in ring["filtered"] for node in pair]
 
-    # find the period, then run as long as the kicks need without them
-    spice.run(workdir, "isf_start", transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn"],
-                                                   "isf_start.txt"))
-    time, waves = edges.read_columns(workdir / "isf_start.txt", ["outp", "outn"])
-    start_frequency = frequency_of(ring_edges(time, waves), START / 2)
-    period = 1 / start_frequency
-    print(f"noise: ring at {1e-6 / period:.1f} MHz", flush=True)
+    # find the period and where the filtered nodes settle, from the operating point first
+    initial = None
+    for attempt in range(SETTLE_PASSES):
+        name = "isf_start" if attempt == 0 else f"isf_start_{attempt}"
+        spice.run(workdir, name, transient_deck(settings, ring, circuit, START + 20e-9,
+                                                ["outp", "outn"] + filter_probes, f"{name}.txt", initial=initial))
+        time, waves = edges.read_columns(workdir / f"{name}.txt", ["outp", "outn"] + filter_probes)
+        frequency = frequency_of(ring_edges(time, waves), START / 2)
+        if attempt == 0:
+            start_frequency, time_start, waves_start = frequency, time, waves
+        moved = {node: mean_offset(time, waves[node], waves[source], START / 2, time[-1])
+                 for node, source in ring["filtered"]}
+        initial = settled_levels(time, waves, ring["filtered"], START / 2)
+        print(f"noise: ring at {frequency / 1e6:.1f} MHz with the filtered nodes "
+              + ", ".join(f"{node} {offset * 1e6:+.1f} uV" for node, offset in moved.items())
+              + " from their sources", flush=True)
+        if all(abs(offset) < SETTLE_TOLERANCE for offset in moved.values()):
+            break
+    period = 1 / frequency
+
+    # run as long as the kicks need without them
     t_stop = START + (KICKS * CYCLES_PER_KICK + 4) * period
     print("noise: oscillator transient without kicks", flush=True)
     step = period / STEPS_PER_CYCLE
-    spice.run(workdir, "isf_reference",
-              transient_deck(settings, ring, circuit, t_stop, probes, "isf_reference.txt", step=step))
-    time, waves = edges.read_columns(workdir / "isf_reference.txt", names)
+    spice.run(workdir, "isf_reference", transient_deck(settings, ring, circuit, t_stop, probes + filter_probes,
+                                                       "isf_reference.txt", step=step, initial=initial))
+    time, waves = edges.read_columns(workdir / "isf_reference.txt", names + filter_probes)
     reference = ring_edges(time, waves)
     period = 1 / frequency_of(reference, START / 2)
     first = reference[reference >= START][0]
+    filter_offsets = {node: mean_offset(time, waves[node], waves[source], first, reference[-1])
+                      for node, source in ring["filtered"]}
 
-    # run with kicks spread over one cycle
+    # run each kind of kick, spread over one cycle
     centres = [first + (k * CYCLES_PER_KICK + (k + 0.5) / KICKS) * period for k in range(KICKS)]
-    print(f"noise: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC on {ring['kicked']}", flush=True)
-    deck = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn", ring["kicked"]], "isf_kicked.txt",
-                          kick_source(ring["kicked"], centres, KICK_CHARGE), step=step)
-    spice.run(workdir, "isf_kicked", deck)
-    kicked_time, kicked_waves = edges.read_columns(workdir / "isf_kicked.txt", ["outp", "outn", "node"])
-    kicked = ring_edges(kicked_time, kicked_waves)
-    phases, sensitivity, spread = isf_from_edges(reference, kicked, centres, period, KICK_CHARGE)
-    largest = np.max(np.abs(sensitivity)) * KICK_CHARGE * period / (2 * np.pi)
-    if np.max(spread) > 0.05 * largest:
-        raise spice.BenchError(f"phase still moving {SETTLE_CYCLES} cycles after a kick: "
-                               f"{np.max(spread) * 1e15:.1f} fs against shifts up to {largest * 1e15:.0f} fs")
+    phases, functions, spreads = {}, {}, {}
+    for kind in KICK_RETURNS:
+        origin = ring["supply"] if kind == "supply" else "0"
+        print(f"noise: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC from {origin} into {ring['kicked']}",
+              flush=True)
+        deck = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn", ring["kicked"]],
+                              f"isf_{kind}.txt", kick_source(ring["kicked"], centres, KICK_CHARGE, origin=origin),
+                              step=step, initial=initial)
+        spice.run(workdir, f"isf_{kind}", deck)
+        kicked_time, kicked_waves = edges.read_columns(workdir / f"isf_{kind}.txt", ["outp", "outn", "node"])
+        kicked = ring_edges(kicked_time, kicked_waves)
+        phases[kind], functions[kind], spreads[kind] = isf_from_edges(reference, kicked, centres, period,
+                                                                      KICK_CHARGE)
+        largest = np.max(np.abs(functions[kind])) * KICK_CHARGE * period / (2 * np.pi)
+        if np.max(spreads[kind]) > 0.05 * largest:
+            raise spice.BenchError(f"phase still moving {SETTLE_CYCLES} cycles after a kick from {origin}: "
+                                   f"{np.max(spreads[kind]) * 1e15:.1f} fs against shifts up to "
+                                   f"{largest * 1e15:.0f} fs")
 
-    # node capacitance from the step each kick leaves
-    kicked_name = names[probes.index(ring["kicked"])]
-    after = np.array(centres) + KICK_WIDTH / 2
-    jump = (np.interp(after, kicked_time, kicked_waves["node"])
-            - np.interp(after, time, waves[kicked_name]))
-    capacitance = KICK_CHARGE / np.median(jump)
-    cycle = (time >= first - period) & (time < first)
-    swing = np.ptp(waves[kicked_name][cycle])
+        # node capacitance from the step each ground kick leaves
+        if kind == "ground":
+            kicked_name = names[probes.index(ring["kicked"])]
+            after = np.array(centres) + KICK_WIDTH / 2
+            jump = (np.interp(after, kicked_time, kicked_waves["node"])
+                    - np.interp(after, time, waves[kicked_name]))
+            capacitance = KICK_CHARGE / np.median(jump)
+            cycle = (time >= first - period) & (time < first)
+            swing = np.ptp(waves[kicked_name][cycle])
     return {"time": time, "waves": waves, "probes": probes, "names": names, "period": period,
-            "first": first, "phases": phases, "isf": sensitivity, "spread": spread,
-            "capacitance": capacitance, "swing": swing, "start_frequency": start_frequency}
+            "first": first, "phases": phases, "isf": functions, "spread": spreads,
+            "capacitance": capacitance, "swing": swing, "start_frequency": start_frequency,
+            "filter_offsets": filter_offsets, "initial": initial,
+            "start_offsets": {node: mean_offset(time_start, waves_start[node], waves_start[source], START / 2,
+                                                time_start[-1]) for node, source in ring["filtered"]}}
+
+
+# Filtered bias nodes
+
+def mean_offset(time, node, source, start, stop):
+    """Time-weighted mean of node - source from start to stop."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(node, dtype=float) - np.asarray(source, dtype=float)
+    if difference.shape != time.shape or not np.all(np.isfinite(difference)):
+        raise ValueError("filter node waves are garbled")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2 or stop <= start:
+        raise ValueError(f"no samples from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    inside = time[window]
+    return float(np.trapezoid(difference[window], inside) / (inside[-1] - inside[0]))
+
+
+def settled_levels(time, waves, pairs, start):
+    """Starting level of each filtered node that puts its mean on its source node's mean.
+
+    The operating point holds a stopped ring. Once the ring runs, the filtered nodes' means
+    move away from their sources' by a few hundred microvolts to a few millivolts (rectified
+    ripple on the gates), and the filter would take hundreds of microseconds to take it back.
+    """
+    levels = {}
+    for node, source in pairs:
+        offset = mean_offset(time, waves[node], waves[source], start, time[-1])
+        levels[node] = float(waves[node][0] - offset)
+    return levels
+
+
+def settling_error_ppm(offset_v, probe_shift_v, probe_frequency, baseline_frequency):
+    """Frequency error (ppm) of a filtered node offset_v from its settled value.
+
+    The slope comes from a probe run whose current moved the node by probe_shift_v and the
+    frequency from baseline_frequency to probe_frequency.
+    """
+    values = (offset_v, probe_shift_v, probe_frequency, baseline_frequency)
+    if not all(np.isfinite(values)) or baseline_frequency <= 0:
+        raise ValueError(f"settling inputs garbled: {values}")
+    if abs(probe_shift_v) < 1e-5:
+        raise ValueError(f"the probe moved the node by only {probe_shift_v * 1e6:.1f} uV")
+    slope = (probe_frequency - baseline_frequency) / probe_shift_v
+    return float(1e6 * slope * offset_v / baseline_frequency)
+
+
+def filter_settling(settings, ring, circuit, isf_run):
+    """Each filtered node's offset from its settled value and the frequency error that it gives.
+
+    The runs keep settle low and start each filtered node at the level that settled_levels
+    found. A probe current into the node, in a short run from the operating point compared with
+    the start run, measures how much frequency a millivolt there is worth.
+    """
+    workdir = settings["dir"]
+    figures = {}
+    for node, source in ring["filtered"]:
+        label = node.split(".")[-1]
+        extra = f"iprobe 0 {node} dc {FILTER_PROBE_CURRENT}\n"
+        deck = transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn", node, source],
+                              f"probe_{label}.txt", extra)
+        spice.run(workdir, f"probe_{label}", deck)
+        time, waves = edges.read_columns(workdir / f"probe_{label}.txt", ["outp", "outn", "node", "source"])
+        frequency = frequency_of(ring_edges(time, waves), START / 2)
+        shift = mean_offset(time, waves["node"], waves["source"], START / 2, time[-1])
+        offset = isf_run["filter_offsets"][node]
+        moved = shift - isf_run["start_offsets"][node]
+        error = settling_error_ppm(offset, moved, frequency, isf_run["start_frequency"])
+        figures[label] = {"offset_v": offset, "error_ppm": error,
+                          "slope_hz_per_v": (frequency - isf_run["start_frequency"]) / moved}
+        print(f"noise: {label} sits {offset * 1e6:+.1f} uV from {source}, worth {error:+.1f} ppm of frequency "
+              f"({figures[label]['slope_hz_per_v'] * 1e-9:.3f} MHz/mV)", flush=True)
+    return figures
 
 
 # Noise at bias points
@@ -418,14 +562,26 @@ def instance_path(device):
     return parts[1:-1] if len(parts) > 2 else []
 
 
+def device_group(device, ring):
+    """'supply' or 'ground' for a ring device by where its noise current returns, 'header' for
+    the rest of the oscillator and the bias block, None for anything else."""
+    path = instance_path(device)
+    if len(path) >= 2 and path[0] == "xvco" and path[1] in ring["ring_instances"]:
+        return "supply" if tuple(path[1:]) in ring["supply_devices"] else "ground"
+    if path and path[0] in ("xvco", "xbias"):
+        return "header"
+    return None
+
+
 def loglog(f_new, f_old, values):
     floor = 1e-300
     return np.exp(np.interp(np.log(f_new), np.log(f_old), np.log(np.maximum(values, floor))))
 
 
 def noise_points(settings, ring, circuit, isf_run, offsets):
-    """White and flicker current noise into the kicked node and the header current noise,
-    from .op and .noise with the ring frozen at points across one cycle."""
+    """White and flicker current noise into the kicked node, split by where each device returns
+    its current, and the header current noise, from .op and .noise with the ring frozen at points
+    across one cycle."""
     workdir = settings["dir"]
     period, first = isf_run["period"], isf_run["first"]
     times = first - period + (np.arange(KICKS) + 0.5) / KICKS * period
@@ -453,35 +609,28 @@ rsense_supply sense_supply 0 1g
     print(f"noise: .noise at {KICKS} frozen points of the cycle", flush=True)
     spice.run(workdir, "noise_points", deck)
 
-    def group(device):
-        path = instance_path(device)
-        if len(path) >= 2 and path[0] == "xvco" and path[1] in ring["ring_instances"]:
-            return "ring"
-        if path and path[0] in ("xvco", "xbias"):
-            return "header"
-        return None
-
-    white = np.zeros(KICKS)
-    flicker = {}
+    white = {kind: np.zeros(KICKS) for kind in KICK_RETURNS}
+    flicker = {kind: {} for kind in KICK_RETURNS}
     header = np.zeros_like(offsets)
     for point in range(KICKS):
         node = read_noise_raw(workdir / f"noise_node_{point:02d}.raw")
         grid = node["frequency"]
         for device, (total, device_flicker) in device_noise(node).items():
-            if group(device) != "ring":
+            kind = device_group(device, ring)
+            if kind not in KICK_RETURNS:
                 continue
-            white[point] += max(total[-1] - device_flicker[-1], 0.0)
+            white[kind][point] += max(total[-1] - device_flicker[-1], 0.0)
             if device_flicker.max() > 0:
-                flicker.setdefault(device, np.zeros((KICKS, offsets.size)))
-                flicker[device][point] = loglog(offsets, grid, device_flicker)
+                flicker[kind].setdefault(device, np.zeros((KICKS, offsets.size)))
+                flicker[kind][device][point] = loglog(offsets, grid, device_flicker)
         if point not in SUPPLY_POINTS:
             continue
         feed = read_noise_raw(workdir / f"noise_supply_{point:02d}.raw")
         for device, (total, _) in device_noise(feed).items():
-            if group(device) == "header":
+            if device_group(device, ring) == "header":
                 header += loglog(offsets, feed["frequency"], total) / len(SUPPLY_POINTS)
-    largest = max((a.max() for a in flicker.values()), default=0.0)
-    flicker = {d: a for d, a in flicker.items() if a.max() > 1e-6 * largest}
+    largest = max((a.max() for kind in KICK_RETURNS for a in flicker[kind].values()), default=0.0)
+    flicker = {kind: {d: a for d, a in flicker[kind].items() if a.max() > 1e-6 * largest} for kind in KICK_RETURNS}
     return {"phases": (np.arange(KICKS) + 0.5) / KICKS, "white": white, "flicker": flicker, "header": header}
 
 
@@ -639,6 +788,23 @@ vdrive xbuf.o2 0 0
 
 # Estimate
 
+def ring_phase_noise(offsets, functions, white, flicker, nodes):
+    """Ring phase noise (white part, flicker part), each group of devices through its own function.
+
+    functions, white and flicker are keyed by where the devices return their current (KICK_RETURNS):
+    the function at the frozen points, the white noise at those points, and each device's flicker
+    array. The groups are uncorrelated, so their phase noise adds.
+    """
+    if set(functions) != set(KICK_RETURNS) or set(white) != set(KICK_RETURNS) or set(flicker) != set(KICK_RETURNS):
+        raise ValueError(f"ring noise needs the groups {KICK_RETURNS}")
+    total_white, total_flicker = np.zeros_like(offsets), np.zeros_like(offsets)
+    for kind in KICK_RETURNS:
+        white_part, flicker_part = estimate_model.isf_phase_noise(offsets, functions[kind], white[kind],
+                                                                  flicker[kind].values(), nodes)
+        total_white, total_flicker = total_white + white_part, total_flicker + flicker_part
+    return total_white, total_flicker
+
+
 def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kvco_hz_per_v=None):
     """Phase noise by source and integrated random jitter, integer and fractional mode.
 
@@ -652,27 +818,33 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     Every figure is an estimate: ngspice has no periodic noise analysis, so the oscillator's
     noise comes from kicks in a noiseless transient and .noise at frozen points of its cycle.
     The result holds the offsets (Hz), the free-running oscillator's phase noise, each
-    source's closed-loop phase noise (linear, per Hz) and the jitter table in ps rms:
-    result["integer"] and result["fractional"] each hold rj_ps, shares_ps and
-    l_100k_dbc and l_1m_dbc of the output. The run takes five to seven minutes a corner.
+    source's closed-loop phase noise (linear, per Hz), the jitter table in ps rms
+    (result["integer"] and result["fractional"] each hold rj_ps, shares_ps, l_100k_dbc and
+    l_1m_dbc of the output) and the filtered nodes' settling.
     """
     settings = dict(settings)
     settings["dir"] = pathlib.Path(settings["dir"])
     netlist_text = pathlib.Path(settings["netlist"]).read_text()
     ring = ring_structure(netlist_text)
+    ring["filtered"] = filtered_nodes(netlist_text)
     offsets = estimate_model.offset_grid()
     circuit = oscillator_circuit(settings, ring, band, vtune)
 
     # oscillator
     isf_run = run_isf(settings, ring, circuit)
+    settling = filter_settling(settings, ring, circuit, isf_run)
     points = noise_points(settings, ring, circuit, isf_run, offsets)
-    isf = periodic_interp(points["phases"], isf_run["phases"], isf_run["isf"])
     supply_gain, kvco = oscillator_sensitivities(settings, ring, band, vtune, isf_run["start_frequency"],
                                                  kvco_hz_per_v)
     carrier = 1 / isf_run["period"]
     nodes = len(ring["nodes"])
-    ring_white, ring_flicker = estimate_model.isf_phase_noise(
-        offsets, isf, points["white"], points["flicker"].values(), nodes)
+    functions = {kind: periodic_interp(points["phases"], isf_run["phases"][kind], isf_run["isf"][kind])
+                 for kind in KICK_RETURNS}
+    ring_white, ring_flicker = ring_phase_noise(offsets, functions, points["white"], points["flicker"], nodes)
+
+    # the ring with every device on the ground kicks' function, for comparison
+    ring_ground_only = sum(ring_phase_noise(offsets, {kind: functions["ground"] for kind in KICK_RETURNS},
+                                            points["white"], points["flicker"], nodes))
     header = estimate_model.frequency_noise_phase_noise(offsets, supply_gain, points["header"])
 
     # loop blocks
@@ -698,7 +870,7 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     result = {"offsets": offsets, "carrier_hz": carrier, "kvco_hz_per_v": kvco,
               "supply_hz_per_a": supply_gain, "isf": isf_run, "points": points,
               "free_running": {"ring_white": ring_white, "ring_flicker": ring_flicker, "header": header},
-              "edge_jitter_s": jitters}
+              "ring_ground_only": ring_ground_only, "edge_jitter_s": jitters, "settling": settling}
     for mode in ("integer", "fractional"):
         mode_sources = dict(sources)
         if mode == "fractional":
@@ -710,7 +882,13 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
                         "shares_ps": {k: v * 1e12 for k, v in shares.items()},
                         "l_100k_dbc": estimate_model.dbc(estimate_model.at_offset(offsets, output, 100e3)),
                         "l_1m_dbc": estimate_model.dbc(estimate_model.at_offset(offsets, output, 1e6))}
+    compared = estimate_model.shaped_sources(offsets, open_loop, {"ring": (ring_ground_only, "oscillator")})
+    result["ring_ground_only_ps"] = estimate_model.integrated_jitter(offsets, compared["ring"], carrier) * 1e12
     return result
+
+
+def offset_label(offset):
+    return f"{offset / 1e3:.0f}k" if offset < 1e6 else f"{offset / 1e6:.0f}m"
 
 
 def report(result):
@@ -718,38 +896,44 @@ def report(result):
     offsets = result["offsets"]
     free = sum(result["free_running"].values())
     isf_run = result["isf"]
-    gamma = isf_run["isf"] * isf_run["capacitance"] * isf_run["swing"]
     lines = [
         "# random jitter and phase noise are estimates from simulated sensitivities and device noise",
-        f"noise_carrier_mhz = {result['carrier_hz'] / 1e6:.2f}",
-        f"noise_isf_rms = {np.sqrt(np.mean(gamma**2)):.4f}",
-        f"noise_isf_mean = {np.mean(gamma):.4f}",
-        f"noise_node_cap_ff = {isf_run['capacitance'] * 1e15:.1f}",
-        f"noise_kvco_mhz_per_v = {result['kvco_hz_per_v'] / 1e6:.1f}",
-        f"noise_supply_mhz_per_ua = {result['supply_hz_per_a'] * 1e-12:.4f}",
+        f"carrier_mhz = {result['carrier_hz'] / 1e6:.2f}",
     ]
+    for kind in KICK_RETURNS:
+        gamma = isf_run["isf"][kind] * isf_run["capacitance"] * isf_run["swing"]
+        lines.append(f"isf_{kind}_rms = {np.sqrt(np.mean(gamma**2)):.4f}")
+        lines.append(f"isf_{kind}_mean = {np.mean(gamma):.4f}")
+    lines += [
+        f"node_cap_ff = {isf_run['capacitance'] * 1e15:.1f}",
+        f"kvco_mhz_per_v = {result['kvco_hz_per_v'] / 1e6:.1f}",
+        f"supply_mhz_per_ua = {result['supply_hz_per_a'] * 1e-12:.4f}",
+    ]
+    for label, figures in result["settling"].items():
+        lines.append(f"settle_{label}_offset_uv = {figures['offset_v'] * 1e6:.2f}")
+        lines.append(f"settle_{label}_error_ppm = {figures['error_ppm']:.2f}")
+    worst_error = max(abs(figures["error_ppm"]) for figures in result["settling"].values())
+    lines.append(f"settle_error_ppm = {worst_error:.2f}")
     for offset in OFFSETS_PRINTED:
-        label = f"{offset / 1e3:.0f}k" if offset < 1e6 else f"{offset / 1e6:.0f}m"
-        parts = {"free": free, **result["free_running"]}
+        parts = {"free": free, **result["free_running"], "ring_ground_only": result["ring_ground_only"]}
         for part, values in parts.items():
             level = estimate_model.dbc(estimate_model.at_offset(offsets, values, offset))
-            lines.append(f"noise_vco_{part}_{label}_dbc = {level:.1f}")
+            lines.append(f"vco_{part}_{offset_label(offset)}_dbc = {level:.1f}")
     for name, value in result["edge_jitter_s"].items():
-        lines.append(f"noise_edge_{name}_fs = {value * 1e15:.2f}")
+        lines.append(f"edge_{name}_fs = {value * 1e15:.2f}")
+    lines.append(f"rj_ring_ground_only_ps = {result['ring_ground_only_ps']:.3f}")
     for mode, suffix in (("integer", ""), ("fractional", "_frac")):
         figures = result[mode]
-        lines.append(f"noise_l_100k{suffix}_dbc = {figures['l_100k_dbc']:.1f}")
-        lines.append(f"noise_l_1m{suffix}_dbc = {figures['l_1m_dbc']:.1f}")
+        lines.append(f"l_100k{suffix}_dbc = {figures['l_100k_dbc']:.1f}")
+        lines.append(f"l_1m{suffix}_dbc = {figures['l_1m_dbc']:.1f}")
         for name, value in figures["shares_ps"].items():
-            lines.append(f"noise_rj_{name}{suffix}_ps = {value:.3f}")
+            lines.append(f"rj_{name}{suffix}_ps = {value:.3f}")
         for group, members in BUDGET_GROUPS.items():
             value = np.sqrt(sum(figures["shares_ps"][m] ** 2 for m in members))
-            lines.append(f"noise_rj_{group}{suffix}_ps = {value:.3f}")
-        lines.append(f"noise_rj{suffix}_ps = {figures['rj_ps']:.3f}")
+            lines.append(f"rj_{group}{suffix}_ps = {value:.3f}")
+        lines.append(f"rj{suffix}_ps = {figures['rj_ps']:.3f}")
     return lines
 
-
-# Design runs
 
 def save(path, result, label):
     arrays = {"offsets": result["offsets"], "label": np.array(label)}
@@ -760,124 +944,163 @@ def save(path, result, label):
     print(f"noise: spectra written to {path}", flush=True)
 
 
-def corner_settings(corner, workdir):
-    """Header and netlist for a design run outside signoff."""
-    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    corners = {"tt": ("tt", "nom", "nom", "typical", "typical", 1.8, 27),
-               "ss": ("ss", "high", "high", "high", "high", 1.71, 125),
-               "ff": ("ff", "low", "low", "low", "low", 1.89, -40)}
-    if corner not in corners:
-        raise spice.BenchError(f"unknown corner {corner}")
-    process, res, cap, res_file, cap_file, vdd, temp = corners[corner]
-    if not pdk.is_dir():
-        raise spice.BenchError(f"no PDK at {pdk}")
-    workdir.mkdir(parents=True, exist_ok=True)
-    includes = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-                f"continuous/parameters_cap_{cap}.spice"]
-    includes += [f"continuous/models_{kind}.spice" for kind in
-                 ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    rescap = f"rescap/res_{res_file}__cap_{cap_file}"
-    includes += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-                 f"{rescap}.spice", f"{rescap}__lin.spice"]
-    params = "\n".join(f".param {name}={value}" for name, value in
-                       (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
-                        ("process_mc_factor", 1), ("mismatch_factor", 1)))
-    header = workdir / "header.spice"
-    header.write_text(f"* {corner}\n{params}\n" + "\n".join(f".include {pdk / i}" for i in includes)
-                      + f"\n.temp {temp}\n.param vdd={vdd}\n")
-    netlist = workdir / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in
-                               ("bias", "pfd", "cp", "lpf", "vco", "vcobuf", "div23", "divider", "window")))
-    return {"header": str(header), "netlist": str(netlist), "dir": workdir, "vdd": vdd, "corner": corner}
+# Loop at the corner
+
+def narrowest(loops):
+    """Target (Hz) whose trimmed loop has the lowest closed-loop bandwidth, and its figures."""
+    bandwidths = {target: figures["bw_hz"] for target, figures in loops.items()}
+    if not bandwidths or not all(np.isfinite(value) and value > 0 for value in bandwidths.values()):
+        raise ValueError(f"loop bandwidths missing or garbled: {bandwidths}")
+    _, target = model_bench.worst(bandwidths, min)
+    return target, loops[target]
 
 
-def find_operating_point(frequency_at, target=800e6, middle=0.85, bands=16):
-    """Band nearest the target at mid-window (band 0 fastest) and the vtune that reaches it."""
-    measured = {}
-
-    def at_middle(band):
-        if band not in measured:
-            measured[band] = frequency_at(band, middle)
-        return measured[band]
-
-    low, high = 0, bands - 1
-    while low < high:
-        band = (low + high) // 2
-        low, high = (band + 1, high) if at_middle(band) > target else (low, band)
-    candidates = [b for b in (low - 1, low) if 0 <= b < bands]
-    band = min(candidates, key=lambda b: abs(at_middle(b) - target))
-
-    # secant on vtune from two points
-    points = [(middle, at_middle(band)), (middle + 0.1, frequency_at(band, middle + 0.1))]
-    for _ in range(2):
-        (v0, f0), (v1, f1) = points[-2:]
-        if f1 == f0:
-            raise spice.BenchError(f"band {band} does not tune: {points}")
-        vtune = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.3, 1.4))
-        points.append((vtune, frequency_at(band, vtune)))
-    return band, points[-1][0], points[-1][1]
+class MissingRow(Exception):
+    """The calibration read a tap of a band whose full row is not measured yet."""
 
 
-def nominal_loop(kvco, bandwidth_hz, n=N):
-    """Drawn filter values with the pump current that gives the bandwidth."""
-    def impedance(s):
-        return linear.filter_impedance(s, 27e3, 53e-12, 1.5e-12, 20e3, 0.26e-12)
+def loop_bands(coarse, table, taps):
+    """Band and code that the calibration picks at each target, and the bands it needs rows of.
 
-    grid = linear.frequency_grid(1e3, 1e9)
-    low, high = 1e-7, 1e-3
-    for _ in range(60):
-        icp = np.sqrt(low * high)
-        found = linear.closed_loop_bandwidth(grid, linear.open_loop(grid, icp, kvco, n, impedance))
-        low, high = (icp, high) if found < bandwidth_hz else (low, icp)
-    return icp, (lambda f: linear.open_loop(f, icp, kvco, n, impedance))
+    coarse holds each band's frequency at the middle tap and table the full rows measured so far.
+    A target whose calibration reads another tap of a band without a row is left out of the picks
+    and that band is listed as missing.
+    """
+    curves, missing = {}, set()
+
+    def frequency_at(band, vtune):
+        if np.all(np.isfinite(table[band])):
+            if band not in curves:
+                curves[band] = model_bench.spline_of(table, band)
+            return float(curves[band](vtune))
+        if band not in coarse:
+            raise ValueError(f"band {band} has no middle-tap reading")
+        if vtune != taps[1]:
+            missing.add(band)
+            raise MissingRow(band)
+        return coarse[band]
+
+    picks = {}
+    for target, n in model_bench.TARGETS.items():
+        try:
+            band, code, _, _ = model_bench.calibrate_from(frequency_at, taps, target, n)
+        except MissingRow:
+            continue
+        picks[target] = (band, code)
+    return picks, missing
+
+
+def trimmed_loop(table, pump, taps, network, target, n, band, code):
+    """Loop figures at a target from the band and code that the calibration picked."""
+    vtune, kvco = model_bench.tuning_voltage(table, band, target)
+    icp = model_bench.pump_current(pump, code, vtune)
+    figures = linear.loop_figures(icp, kvco, n, network)
+    figures.update({"band": band, "code": code, "vtune": vtune, "kvco": kvco, "icp": icp, "n": n})
+    return figures
+
+
+def measure_loop(settings):
+    """Band, tuning voltage, Kvco, trimmed pump code and current, filter and reset delay at the
+    target whose trimmed loop is narrowest, from the model bench's decks at this corner."""
+    folder, vdd = settings["dir"], settings["vdd"]
+    ports = model_bench.subckt_ports(pathlib.Path(settings["netlist"]).read_text(), "vco")
+    if ports is None:
+        raise spice.BenchError("the netlist has no vco subcircuit")
+    has_fine = "fine0" in ports
+
+    # taps and filter
+    print("noise: force taps and filter", flush=True)
+    log = spice.run(folder, "noise_static", model_bench.static_deck(settings, has_fine, codes=(), leakage=False))
+    _, _, taps = model_bench.parse_static(log, codes=(), leakage=False)
+    network, misfit = model_bench.fitted_filter(*model_bench.read_ac(folder / "model_filter.txt"))
+    print("noise: taps " + ", ".join(f"{tap:.4f}" for tap in taps) + " V, filter "
+          + ", ".join(f"{key} {value:.4g}" for key, value in network.items()) + f" (misfit {misfit:.2%})",
+          flush=True)
+
+    # every band at the middle tap
+    bands = range(model_bench.BANDS)
+    print(f"noise: {model_bench.BANDS} bands at the middle tap", flush=True)
+    log = spice.run(folder, "noise_bands", model_bench.tuning_deck(settings, has_fine, bands, (taps[1],), ()))
+    middle, _ = model_bench.parse_tuning(log, has_fine, bands, (taps[1],), ())
+    coarse = {band: float(middle[band, 0]) for band in bands}
+
+    # Measure full rows of the bands whose taps the calibration reads. A row can move a band
+    # search decision against the middle-tap reading, so the picks are made again each pass.
+    table = np.full((model_bench.BANDS, len(model_bench.VTUNE_POINTS)), np.nan)
+    for attempt in range(TUNING_PASSES + 1):
+        picks, missing = loop_bands(coarse, table, taps)
+        if not missing:
+            break
+        if attempt == TUNING_PASSES:
+            raise spice.BenchError(f"the calibration still reads unmeasured bands {sorted(missing)}")
+        rows = sorted(missing)
+        print(f"noise: bands {', '.join(map(str, rows))} at {len(model_bench.VTUNE_POINTS)} voltages", flush=True)
+        name = f"noise_tuning_{attempt}"
+        log = spice.run(folder, name, model_bench.tuning_deck(settings, has_fine, rows, fine_codes=()))
+        measured, _ = model_bench.parse_tuning(log, has_fine, rows, fine_codes=())
+        table[rows] = measured[rows]
+
+    # pump at the trimmed codes
+    codes = sorted({code for _, code in picks.values()})
+    print(f"noise: pump currents at codes {', '.join(map(str, codes))}", flush=True)
+    log = spice.run(folder, "noise_pump", model_bench.static_deck(settings, has_fine, codes=codes, leakage=False))
+    pump, _, _ = model_bench.parse_static(log, codes=codes, leakage=False)
+
+    # trimmed loop at each target
+    loops = {}
+    for target, n in model_bench.TARGETS.items():
+        loops[target] = trimmed_loop(table, pump, taps, network, target, n, *picks[target])
+        figures = loops[target]
+        print(f"noise: {target / 1e6:.0f} MHz, N = {n}: band {figures['band']}, code {figures['code']}, "
+              f"vtune {figures['vtune']:.3f} V, Kvco {figures['kvco'] / 1e6:.1f} MHz/V, "
+              f"Icp {figures['icp'] * 1e6:.2f} uA, bandwidth {figures['bw_hz'] / 1e6:.3f} MHz", flush=True)
+    target, loop = narrowest(loops)
+
+    # detector reset delay at that code and tuning voltage
+    name = "noise_reset"
+    spice.run(folder, name, model_bench.lock_deck(settings, name, loop["code"], loop["vtune"],
+                                                  [0.0] * RESET_CYCLES))
+    time, (_, up, down, _) = model_bench.read_waves(folder / f"{name}.txt", 4)
+    loop.update({"target_hz": target, "filter": network,
+                 "reset_delay_s": model_bench.reset_delay(time, up, down, vdd, RESET_CYCLES - 1)})
+    return loop
 
 
 def main():
-    parser = argparse.ArgumentParser(description="random jitter estimate at one corner")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, help="found for 800 MHz when left out, with --vtune")
-    parser.add_argument("--vtune", type=float)
-    parser.add_argument("--code", type=int, default=2)
-    parser.add_argument("--bandwidth", type=float, default=0.75e6, help="closed-loop bandwidth (Hz)")
-    parser.add_argument("--reset-delay", type=float, default=320e-12)
-    parser.add_argument("--kvco", type=float, default=247e6, help="Hz/V for the loop's gain")
-    parser.add_argument("--dir", default="build/noise")
-    parser.add_argument("--save", help="write the spectra to this .npz for doc/plots/phase_noise.py")
-    args = parser.parse_args()
+    began = monotonic()
+    settings = spice.environment()
+    source = spice.cell_source(pathlib.Path(settings["netlist"]).read_text(errors="replace"), "vco")
+    print(f"noise bench at {settings['corner']}, VDD {settings['vdd']} V, {source} oscillator", flush=True)
 
-    if os.environ.get("SIGNOFF_HEADER"):
-        settings = spice.environment()
-    else:
-        settings = corner_settings(args.corner, pathlib.Path(args.dir) / args.corner)
-    if args.band is None or args.vtune is None:
-        ring = ring_structure(pathlib.Path(settings["netlist"]).read_text())
+    # measure the loop where it is narrowest
+    loop = measure_loop(settings)
+    label = f"{loop['target_hz'] / 1e6:.0f}"
+    print(f"noise: estimate at {label} MHz, where the trimmed loop is narrowest "
+          f"({(monotonic() - began) / 60:.1f} min so far)", flush=True)
+    for line in (f"target_mhz = {label}", f"band = {loop['band']}", f"code = {loop['code']}",
+                 f"vtune_v = {loop['vtune']:.4f}", f"icp_ua = {loop['icp'] * 1e6:.3f}",
+                 f"bw_mhz = {loop['bw_hz'] / 1e6:.4f}", f"pm_deg = {loop['pm_deg']:.2f}",
+                 f"reset_delay_ps = {loop['reset_delay_s'] * 1e12:.1f}"):
+        print(line, flush=True)
 
-        def frequency_at(band, vtune):
-            circuit = oscillator_circuit(settings, ring, band, vtune)
-            name = f"tune_b{band}_{vtune:.3f}".replace(".", "p")
-            spice.run(settings["dir"], name, transient_deck(settings, ring, circuit, START + 20e-9,
-                                                            ["outp", "outn"], f"{name}.txt"))
-            time, waves = edges.read_columns(settings["dir"] / f"{name}.txt", ["outp", "outn"])
-            frequency = frequency_of(ring_edges(time, waves), START / 2)
-            print(f"noise: band {band} at {vtune:.3f} V runs at {frequency / 1e6:.1f} MHz", flush=True)
-            return frequency
+    def open_loop(frequency):
+        return linear.open_loop(frequency, loop["icp"], loop["kvco"], loop["n"],
+                                lambda s: linear.filter_impedance(s, *(loop["filter"][k] for k in linear.FILTER_KEYS)))
 
-        args.band, args.vtune, _ = find_operating_point(frequency_at)
-    icp, open_loop = nominal_loop(args.kvco, args.bandwidth)
-    print(f"noise: corner {settings.get('corner', args.corner)}, band {args.band}, vtune {args.vtune:.3f} V, "
-          f"loop of {args.bandwidth / 1e6:.2f} MHz with Icp {icp * 1e6:.2f} uA", flush=True)
-    try:
-        result = estimate(settings, args.band, args.vtune, open_loop, icp, args.code, args.reset_delay)
-    except (spice.BenchError, ValueError) as error:
-        print(f"noise: failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(result)))
-    if args.save:
-        source = spice.cell_source(pathlib.Path(settings["netlist"]).read_text(errors="replace"), "vco")
-        save(args.save, result, f"noise bench, {settings.get('corner', args.corner)}, {source} oscillator, "
-                                 f"band {args.band}, {args.bandwidth / 1e6:.2f} MHz loop")
+    # estimate, report and keep the spectra
+    result = estimate(settings, loop["band"], loop["vtune"], open_loop, loop["icp"], loop["code"],
+                      loop["reset_delay_s"], n=loop["n"], kvco_hz_per_v=loop["kvco"])
+    for line in report(result):
+        print(line, flush=True)
+    save(settings["dir"] / "spectra.npz", result,
+         f"noise bench, {settings['corner']}, {source} oscillator, band {loop['band']}, {label} MHz")
+    print(f"noise: done in {(monotonic() - began) / 60:.1f} min", flush=True)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.BenchError, model_bench.ModelError, ValueError, OSError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -116,23 +116,69 @@ def test_thresholds_scale_with_supply():
 
 
 def test_parse_measured():
-    print("checking the point reader on good, failed, garbled and short logs")
-    assert drift.parse_measured("measured 1 8.0e8\nmeasured 0 7.5e8\n", 2) == [7.5e8, 8.0e8]
-    for text in ("measured 0 7.5e8\n", "measured 0 failed\nmeasured 1 8e8\n",
-                 "measured 0 7.5e8 x\nmeasured 1 8e8\n", "measured 0 nan\nmeasured 1 8e8\n",
-                 "measured 0 -1\nmeasured 1 8e8\n"):
+    print("checking the reading parser on good, failed, garbled and short logs")
+    good = "measured 1 8.0e8 1e-6 2e-4\nmeasured 0 7.5e8 -2e-5 0\n"
+    assert drift.parse_measured(good, 2) == [7.5e8, 8.0e8]
+    for text in ("measured 0 7.5e8 0 0\n",
+                 "measured 0 failed\nmeasured 1 8e8 0 0\n",
+                 good.replace("7.5e8 -2e-5 0", "7.5e8 -2e-5"),
+                 good.replace("7.5e8 -2e-5 0", "7.5e8 -2e-5 0 x"),
+                 good.replace("7.5e8", "x"),
+                 good.replace("7.5e8", "nan"),
+                 good.replace("7.5e8", "-1"),
+                 ""):
         with pytest.raises(drift.DriftError):
             drift.parse_measured(text, 2)
+
+
+def test_parse_measured_refuses_an_unsettled_reading():
+    print("checking that a filtered node away from its source fails the reading")
+    reading = "measured 0 8e8 {gate} {cascode}\n"
+    assert drift.parse_measured(reading.format(gate=-0.29e-3, cascode=23e-3), 1) == [8e8]
+    for gate, cascode in ((0.31e-3, 0), (-0.31e-3, 0), (0, 25e-3), (0, -25e-3)):
+        with pytest.raises(drift.DriftError):
+            drift.parse_measured(reading.format(gate=gate, cascode=cascode), 1)
+
+
+def test_scaled_surface_keeps_the_reach_at_every_vtune():
+    print("checking the fine surface built from the middle code's curve")
+    surface = drift.scaled_surface([700e6, 800e6, 900e6], 736e6, 800e6, 872e6)
+    assert surface[64] == [700e6, 800e6, 900e6]
+    assert surface[0] == pytest.approx([644e6, 736e6, 828e6])
+    assert surface[127] == pytest.approx([763e6, 872e6, 981e6])
+
+
+def test_fine_reach_known_answer():
+    print("checking the fine reach against the drift")
+    reach = drift.fine_reach(736e6, 800e6, 872e6, 4.0)
+    assert reach["reach_down_pct"] == pytest.approx(8.0)
+    assert reach["reach_up_pct"] == pytest.approx(9.0)
+    assert reach["reach_down_d"] == pytest.approx(2.0)
+    assert reach["reach_up_d"] == pytest.approx(2.25)
+    # a slow drift counts by its size
+    assert drift.fine_reach(736e6, 800e6, 872e6, -5.0)["reach_down_d"] == pytest.approx(1.6)
+
+
+def test_fine_reach_refuses_a_reversed_dac_or_no_drift():
+    for low, middle, high in ((872e6, 800e6, 736e6), (800e6, 800e6, 872e6), (736e6, 800e6, 790e6)):
+        with pytest.raises(drift.DriftError):
+            drift.fine_reach(low, middle, high, 4.0)
+    with pytest.raises(drift.DriftError):
+        drift.fine_reach(736e6, 800e6, 872e6, 0.0)
 
 
 def test_figures_pick_the_widest_in_both_orders():
     print("checking the summary figures with the worst case first and last")
     base = {"vctrl_cal": 0.85, "band": 5, "predicted": 0.8}
     cases = {
-        "cold_to_hot": dict(base, drift=-3.0, vctrl_before=0.55, vctrl_after=0.70, fine=50),
-        "hot_to_cold": dict(base, drift=4.0, vctrl_before=1.20, vctrl_after=0.95, fine=80),
-        "low_to_high": dict(base, drift=1.8, vctrl_before=0.90, vctrl_after=0.90, fine=64),
-        "high_to_low": dict(base, drift=-0.9, vctrl_before=0.80, vctrl_after=0.80, fine=64),
+        "cold_to_hot": dict(base, drift=-3.0, vctrl_before=0.55, vctrl_after=0.70, fine=50,
+                            reach_down_d=2.9, reach_up_d=1.4),
+        "hot_to_cold": dict(base, drift=4.0, vctrl_before=1.20, vctrl_after=0.95, fine=80,
+                            reach_down_d=1.2, reach_up_d=2.0),
+        "low_to_high": dict(base, drift=1.8, vctrl_before=0.90, vctrl_after=0.90, fine=64,
+                            reach_down_d=4.4, reach_up_d=4.1),
+        "high_to_low": dict(base, drift=-0.9, vctrl_before=0.80, vctrl_after=0.80, fine=64,
+                            reach_down_d=9.0, reach_up_d=8.5),
     }
     for order in (list(cases), list(reversed(cases))):
         values = drift.figures({name: cases[name] for name in order})
@@ -143,10 +189,21 @@ def test_figures_pick_the_widest_in_both_orders():
         assert values["vctrl_before_min_v"] == pytest.approx(0.55)
         assert values["fine_min"] == 50
         assert values["fine_max"] == 80
+        assert values["fine_reach_down_min"] == pytest.approx(1.2)
+        assert values["fine_reach_up_min"] == pytest.approx(1.4)
+
+
+def test_figures_need_the_reach_of_every_case():
+    entry = {"drift": 1.0, "vctrl_before": 0.8, "vctrl_after": 0.8, "fine": 64, "reach_down_d": 5.0}
+    with pytest.raises(drift.DriftError):
+        drift.figures({"low_to_high": entry, "high_to_low": dict(entry, reach_up_d=5.0)})
+    with pytest.raises(drift.DriftError):
+        drift.figures({})
 
 
 def test_figures_need_a_supply_case():
-    entry = {"drift": 1.0, "vctrl_before": 0.8, "vctrl_after": 0.8, "fine": 64}
+    entry = {"drift": 1.0, "vctrl_before": 0.8, "vctrl_after": 0.8, "fine": 64,
+             "reach_down_d": 5.0, "reach_up_d": 5.0}
     with pytest.raises(drift.DriftError):
         drift.figures({"cold_to_hot": entry})
 

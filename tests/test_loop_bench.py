@@ -16,13 +16,16 @@ def square(time, edges_at, width):
 
 
 def transistor_waves(clk_per_fb=loop.N, vctrl_after=0.80, fb_slows=True, offset_in_lock=20e-12):
-    """Synthetic transistor run: fb near the reference until the step, then led by 1 ns."""
+    """Synthetic transistor run: fb near the reference until the step, then led by 1 ns.
+
+    offset_in_lock is one offset for every edge before the step, or one for each of them."""
     starts = loop.reference_starts(loop.STEP_EDGE + loop.TRANSISTOR_CYCLES + 2, step_at=loop.STEP_EDGE,
                                    step=loop.PHASE_STEP_SMALL)
     time = np.arange(0, starts[-1] + PERIOD / 2, 10e-12)
     step_time = starts[loop.STEP_EDGE]
     fb_period_after = PERIOD * (1.0005 if fb_slows else 0.9995)
-    fb = [start + offset_in_lock for start in starts[:loop.STEP_EDGE]]
+    offsets = np.broadcast_to(np.asarray(offset_in_lock, dtype=float), (loop.STEP_EDGE,))
+    fb = [start + offset for start, offset in zip(starts[:loop.STEP_EDGE], offsets)]
     while fb[-1] < time[-1]:
         fb.append(fb[-1] + (PERIOD if fb[-1] < step_time - PERIOD else fb_period_after))
     clk = []
@@ -66,7 +69,7 @@ def test_transistor_checks_pass_a_right_loop():
     checks = loop.transistor_checks(time, waves, VDD)
     assert checks["count_errors"] == 0
     assert checks["cycles_counted"] >= loop.TRANSISTOR_CYCLES
-    assert checks["correction_sign"] == 1
+    assert checks["fb_slowed"] == 1
     assert checks["power_mw"] == pytest.approx(3.6)
     assert checks["offset_before_step_ps"] == pytest.approx(20, abs=1)
     assert checks["vctrl_level"] == pytest.approx(0.82)
@@ -89,12 +92,49 @@ def test_transistor_checks_catch_a_wrong_count():
     assert checks["count_errors"] == checks["cycles_counted"]
 
 
-def test_transistor_checks_catch_a_wrong_sign():
-    print("vctrl rising, or fb speeding up, is a correction of the wrong sign")
+def test_transistor_checks_read_the_worst_offset_in_either_order():
+    print("offsets of 30, -150 and 60 ps before the step read -150 ps, and so do they reversed")
+    edges_in_lock = [loop.RESTART_EDGE + 1, loop.RESTART_EDGE + 2, loop.RESTART_EDGE + 3]
+    for values in ([30e-12, -150e-12, 60e-12], [60e-12, -150e-12, 30e-12], [-150e-12, 60e-12, 30e-12]):
+        offsets = np.full(loop.STEP_EDGE, 20e-12)
+        offsets[edges_in_lock] = values
+        time, waves = transistor_waves(offset_in_lock=offsets)
+        checks = loop.transistor_checks(time, waves, VDD)
+        assert checks["offset_before_step_ps"] == pytest.approx(-150, abs=1)
+        assert checks["offset_restart_edge_ps"] == pytest.approx(values[0] * 1e12, abs=1)
+        assert checks["offsets_in_lock_ps"] == pytest.approx(np.array(values) * 1e12, abs=1)
+
+
+def test_transistor_checks_read_the_response():
+    print("vctrl rising reads a positive change, fb speeding up reads not slowed")
     time, waves = transistor_waves(vctrl_after=0.84)
-    assert loop.transistor_checks(time, waves, VDD)["correction_sign"] == -1
+    checks = loop.transistor_checks(time, waves, VDD)
+    assert checks["vctrl_change_mv"] > 0 and checks["fb_slowed"] == 1
     time, waves = transistor_waves(fb_slows=False)
-    assert loop.transistor_checks(time, waves, VDD)["correction_sign"] == -1
+    assert loop.transistor_checks(time, waves, VDD)["fb_slowed"] == 0
+
+
+def test_correction_ratio_of_known_changes():
+    print("-6 mV against the model's -24 mV is a quarter, +6 mV is minus a quarter")
+    assert loop.correction_ratio(-6.0, -24.0) == pytest.approx(0.25)
+    assert loop.correction_ratio(6.0, -24.0) == pytest.approx(-0.25)
+    assert loop.correction_ratio(-48.0, -24.0) == pytest.approx(2.0)
+
+    print("no predicted change, or a change that is not a number, fails")
+    for measured, predicted in ((-6.0, 0.0), (np.nan, -24.0), (-6.0, np.inf)):
+        with pytest.raises(ValueError):
+            loop.correction_ratio(measured, predicted)
+
+
+def test_correction_needs_a_quarter_of_the_model():
+    print("a fifth of the model's change fails though its sign is right, 0.3 passes")
+    assert loop.correction_holds(1, 0.3)
+    assert loop.correction_holds(1, loop.CORRECTION_SHARE)
+    assert not loop.correction_holds(1, 0.2)
+    assert not loop.correction_holds(1, -1.0)
+
+    print("fb that did not slow fails at any size")
+    assert not loop.correction_holds(0, 1.0)
 
 
 def test_transistor_checks_need_feedback_edges():
@@ -221,3 +261,140 @@ def test_chunked_run_fails_on_a_broken_deck(tmp_path):
     broken = RC_DECK.replace("c1 out 0 1n", "x1 out 0 nosuchcell")
     with pytest.raises(spice.BenchError):
         loop.run_in_chunks(tmp_path, "part", broken, "wrdata part.txt v(out)", lambda chunk: None)
+
+
+def series_rc_admittance(f_hz, resistance, capacitance):
+    return 1 / (resistance + 1 / (2j * np.pi * f_hz * capacitance))
+
+
+def test_capacitance_of_a_known_input():
+    print("427 fF, alone or behind 100 Ohm, is read back within 0.1 %")
+    f_hz = np.logspace(5, 7, 21)
+    for resistance in (0.0, 100.0):
+        result = loop.capacitance_fit(f_hz, series_rc_admittance(f_hz, resistance, 427e-15))
+        assert result["cap"] == pytest.approx(427e-15, rel=1e-3)
+        assert result["fit"] < 0.01
+
+
+def test_capacitance_fit_refuses_other_inputs():
+    f_hz = np.logspace(5, 7, 21)
+    good = series_rc_admittance(f_hz, 100.0, 427e-15)
+
+    print("an inductor, a shunt resistor of 100 kOhm and 10 kOhm in series fail")
+    with pytest.raises(ValueError):
+        loop.capacitance_fit(f_hz, 1 / (2j * np.pi * f_hz * 1e-6))
+    with pytest.raises(ValueError):
+        loop.capacitance_fit(f_hz, good + 1e-5)
+    with pytest.raises(ValueError):
+        loop.capacitance_fit(f_hz, series_rc_admittance(f_hz, 10e3, 427e-15))
+
+    print("a non-finite point, a zero, two points or unequal lengths fail")
+    for bad_f, bad_y in ((f_hz, np.where(f_hz > 1e6, np.nan, good)), (f_hz, np.where(f_hz > 1e6, 0, good)),
+                         (f_hz[:2], good[:2]), (f_hz, good[:-1])):
+        with pytest.raises(ValueError):
+            loop.capacitance_fit(bad_f, bad_y)
+
+
+def test_admittance_from_an_ac_file(tmp_path):
+    print("the source's current is negated: 427 fF reads 427 fF, not an inductor")
+    f_hz = np.logspace(5, 7, 21)
+    current = -series_rc_admittance(f_hz, 100.0, 427e-15)
+    path = tmp_path / "admittance.txt"
+    np.savetxt(path, np.column_stack([f_hz, current.real, current.imag]))
+    assert loop.admittance_from_file(path)["cap"] == pytest.approx(427e-15, rel=1e-3)
+
+    print("a missing file, a wrong column count or a text line fails")
+    with pytest.raises(spice.BenchError):
+        loop.admittance_from_file(tmp_path / "missing.txt")
+    np.savetxt(path, np.column_stack([f_hz, current.real]))
+    with pytest.raises(spice.BenchError):
+        loop.admittance_from_file(path)
+    path.write_text("1e5 -1e-9 -2e-7\nfrequency real imaginary\n")
+    with pytest.raises(ValueError):
+        loop.admittance_from_file(path)
+
+
+def test_fitted_oscillator_carries_the_admittance():
+    print("the behavioural oscillator loads vtune with the measured capacitance")
+    curve = {"v0": 0.85, "f0": 800e6, "kvco": 300e6, "k2": 0.0}
+    text = loop.fitted_models(curve, VDD, {"cap": 427e-15, "fit": 1e-3})
+    assert "cvtune vtune vss 4.27e-13" in text
+    assert "31f" not in text
+
+
+def test_ring_level_prediction():
+    print("nothing before the first reading, then the last reading from another band")
+    assert loop.predicted_ring_level([], 7, 0.85) is None
+    history = [(7, 0.85, 1.3166), (3, 0.85, 1.3155)]
+    assert loop.predicted_ring_level(history, 5, 0.85) == pytest.approx(1.3155)
+
+    print("within a band, the line through its readings: 0.2 V/V from 1.31 V at 0.85 V")
+    history += [(5, 0.85, 1.31), (5, 1.0, 1.34)]
+    assert loop.predicted_ring_level(history, 5, 0.9) == pytest.approx(1.32)
+    assert loop.predicted_ring_level(history, 5, 0.75) == pytest.approx(1.29)
+    assert loop.predicted_ring_level(history, 7, 1.0) == pytest.approx(1.3166)
+
+
+def reading_deck(hold_offsets, switch_at=loop.SETTLE_HOLD, stop_at=None):
+    """Clock at 1 GHz until switch_at and 800 MHz after, filtered nodes at fixed offsets."""
+    header, cascode = hold_offsets
+    phase = f"(time < {switch_at:.6g} ? 1e9*time : {switch_at * 1e9:.6g} + 0.8e9*(time-{switch_at:.6g}))"
+    if stop_at is not None:
+        phase = f"(time < {stop_at:.6g} ? {phase} : 0.25)"
+    return f"""* settled reading
+bclk clk 0 v=0.9*(1+tanh(20*sin(6.283185307*{phase})))
+vpfd xvco.pfd 0 1.2
+vpfg xvco.pfg 0 {1.2 + header}
+vvcas xvco.vcas 0 1.0
+vvcasf xvco.vcasf 0 {1.0 + cascode}
+bring xvco.vring 0 v=1.3+0.1*exp(-time/2n)
+{loop.settled_reading("clk", 0.9)}
+.end
+"""
+
+
+def test_settled_reading_ignores_the_hold(tmp_path):
+    print("a clock at 1 GHz through the hold and 800 MHz after reads 800 MHz")
+    log = spice.run(tmp_path, "reading", reading_deck((0.0, 0.0)))
+    assert spice.measured(log, "freq_hz") == pytest.approx(800e6, rel=1e-3)
+    assert spice.measured(log, "ring_level") == pytest.approx(1.3, abs=1e-4)
+
+    print("offsets of 0.05 mV on the header gate and -0.2 mV on the cascode gate are worth 0.082 %")
+    log = spice.run(tmp_path, "reading", reading_deck((0.05e-3, -0.2e-3)))
+    assert spice.measured(log, "header_offset") == pytest.approx(0.05e-3, rel=1e-3)
+    assert loop.unsettled_pct(log) == pytest.approx(0.68 * 0.05 + 0.24 * 0.2, rel=1e-3)
+
+    print("the same offsets on the other nodes are worth a different share")
+    log = spice.run(tmp_path, "reading", reading_deck((-0.2e-3, 0.05e-3)))
+    assert loop.unsettled_pct(log) == pytest.approx(0.68 * 0.2 + 0.24 * 0.05, rel=1e-3)
+
+
+def test_settled_reading_fails_without_edges(tmp_path):
+    print("a clock that stops just after the hold fails the run")
+    with pytest.raises(spice.BenchError):
+        spice.run(tmp_path, "reading", reading_deck((0.0, 0.0), stop_at=loop.SETTLE_HOLD + 5e-9))
+
+    print("a log without the offsets fails")
+    with pytest.raises(spice.BenchError):
+        loop.unsettled_pct("freq_hz = 8e8\nheader_offset = 1e-5\n")
+
+
+def test_ring_level_of_a_known_supply(tmp_path):
+    print("a supply settling from 1.40 V to 1.28 V with 50 mV of ripple reads 1.28 V over the window")
+    deck = f"""* ring level
+bring xvco.vring 0 v=1.28+0.12*exp(-time/1n)+0.05*sin(6.283185307*800meg*time)
+{loop.ring_level_reading()}
+.end
+"""
+    log = spice.run(tmp_path, "ring", deck)
+    assert spice.measured(log, "ring_level") == pytest.approx(1.28, abs=1e-3)
+
+    print("a deck without the ring supply fails")
+    with pytest.raises(spice.BenchError):
+        spice.run(tmp_path, "ring", deck.replace("bring xvco.vring", "bring xvco.other"))
+
+
+def test_ring_start_presets_the_measured_level():
+    print("the ring supply starts at 0.72 VDD, or at the level given")
+    assert "v(xvco.vring)=1.296" in loop.ring_start("xvco", VDD)
+    assert "v(xtop.xvco.vring)=1.2795" in loop.ring_start("xtop.xvco", VDD, 1.2795)

@@ -11,6 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import model  # noqa: E402
+from model import params as model_params  # noqa: E402
+from model import scenarios  # noqa: E402
 
 VDD = 1.8
 
@@ -236,3 +238,148 @@ def test_fitted_filter_leaves_out_what_lies_above_half_the_reference(tmp_path):
     write_ac(path, f[f > 20e6], z_vctrl[f > 20e6], z_vtune[f > 20e6])
     with pytest.raises(model.ModelError):
         model.fitted_filter(*model.read_ac(path))
+
+
+def test_startup_figures_become_parameters():
+    print("startup figures in us and percent become seconds and a signed fraction")
+    result = model.startup_parameters({"en_us": 1.25, "fine_us": 0.8, "release_pct": -0.04, "f_en_mhz": 800.0})
+    assert result == {"oscillator_start_s": pytest.approx(1.25e-6), "oscillator_fine_settle_s": pytest.approx(0.8e-6),
+                      "oscillator_release_step": pytest.approx(-4e-4)}
+    assert model.startup_parameters({"en_us": 0.8, "fine_us": 1.25, "release_pct": 0.04})["oscillator_release_step"] > 0
+
+
+@pytest.mark.parametrize("damage", [
+    {"en_us": None}, {"fine_us": "0.8"}, {"release_pct": float("nan")}, {"en_us": 0.0},
+    {"fine_us": -0.5}, {"en_us": True},
+])
+def test_startup_figures_refuse_damage(damage):
+    print(f"refusing startup figures with {damage}")
+    figures = {"en_us": 1.25, "fine_us": 0.8, "release_pct": -0.04}
+    figures.update(damage)
+    with pytest.raises(model.ModelError):
+        model.startup_parameters(figures)
+    del figures[next(iter(damage))]
+    with pytest.raises(model.ModelError):
+        model.startup_parameters(figures)
+
+
+def test_startup_parameters_pass_the_parameter_check():
+    print("the three start-up keys reach the checked parameters")
+    table = json.loads((ROOT / "tests" / "cases" / "model_params.json").read_text())
+    table.update(model.startup_parameters({"en_us": 1.25, "fine_us": 0.8, "release_pct": -0.04}))
+    checked = model_params.check(table)
+    assert checked["oscillator_start_s"] == pytest.approx(1.25e-6)
+    assert checked["oscillator_release_step"] == pytest.approx(-4e-4)
+
+
+def test_worst_relock_over_gap_positions_in_both_orders():
+    print("the slowest relock is kept with its gap position, whichever order the runs come in")
+    runs = {2e-6: {"relock_us": 2.96, "unlock_flag_us": 0.28}, 12.4e-6: {"relock_us": 3.6, "unlock_flag_us": 0.26},
+            22.8e-6: {"relock_us": 3.1, "unlock_flag_us": 0.3}}
+    for order in (list(runs), list(reversed(runs))):
+        result = scenarios.worst_relock({position: runs[position] for position in order})
+        assert result["relock_us"] == 3.6 and result["relock_us_at_s"] == 12.4e-6
+        assert result["unlock_flag_us"] == 0.3 and result["unlock_flag_us_at_s"] == 22.8e-6
+
+
+def test_worst_relock_refuses_a_run_that_never_relocks():
+    print("a gap after which the loop never relocks gives no figure, and no runs is an error")
+    result = scenarios.worst_relock({2e-6: {"relock_us": 2.96, "unlock_flag_us": 0.28},
+                                     12.4e-6: {"relock_us": None, "unlock_flag_us": 0.26}})
+    assert result["relock_us"] is None
+    assert result["unlock_flag_us"] == 0.28
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.worst_relock({})
+
+
+def test_gap_positions_cover_the_spread_period():
+    print("at least three gap positions, spread over the 32 kHz period")
+    positions = scenarios.GAP_AFTER_LOCK_S
+    assert len(positions) >= 3
+    assert max(positions) - min(positions) > 0.6 * scenarios.SPREAD_PERIOD_S
+    assert all(0 <= p <= scenarios.SPREAD_PERIOD_S for p in positions)
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.run("tests/cases/model_params.json", "relock_spread", 800.0, gap_after_lock_s=None)
+
+
+def test_tuning_deck_reads_the_settled_oscillator():
+    print("the tuning deck holds settle high and reads four periods from the tenth edge")
+    deck = model.tuning_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}, has_fine=True)
+    assert "v_settle settle_src 0 1.8" in deck
+    assert "v_en en_src 0 1.8" in deck
+    assert deck.count("rise=10") == deck.count("rise=14") == 2 * (model.BANDS * 6 + len(model.FINE_CODES))
+    assert "rise=3\n" not in deck and "rise=7\n" not in deck
+    assert "vtune ib_vco en settle" in deck
+
+
+def partial_tuning_log(bands, vtune_points, extra=""):
+    lines = ["ngspice banner"]
+    for band in bands:
+        for k, vtune in enumerate(vtune_points):
+            lines.append(f"tune {band} {vtune} {1.4e9 * 0.92 ** band * (1 + 0.1 * k):.6e}")
+    return "\n".join(lines) + extra
+
+
+def test_partial_tuning_table_keeps_other_bands_empty():
+    print("bands 3 and 9 at one tap voltage: their rows filled, the rest NaN")
+    table, fine = model.parse_tuning(partial_tuning_log((3, 9), (0.8485,)), True, (3, 9), (0.8485,), ())
+    assert table.shape == (16, 1)
+    assert table[9, 0] == pytest.approx(1.4e9 * 0.92 ** 9, rel=1e-6)
+    assert table[3, 0] > table[9, 0]
+    assert np.all(np.isnan(np.delete(table, [3, 9], axis=0)))
+    assert fine == {}
+
+
+@pytest.mark.parametrize("log", [partial_tuning_log((3,), (0.8485,)), partial_tuning_log((3, 9, 10), (0.8485,)),
+                                 partial_tuning_log((3, 9), (0.8485,), "\ntune 9 0.5 1e9")])
+def test_partial_tuning_table_refuses_missing_or_extra_points(log):
+    print("a band asked for and not measured, or a band or voltage not asked for, fails")
+    with pytest.raises(model.ModelError):
+        model.parse_tuning(log, True, (3, 9), (0.8485,), ())
+
+
+def test_partial_tuning_deck_holds_only_the_points_asked_for():
+    print("two bands at six voltages and no fine codes: 12 points, the slower band started lower")
+    settings = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    deck = model.tuning_deck(settings, True, (7, 10), model.VTUNE_POINTS, ())
+    assert deck.count("rise=10") == 2 * 12
+    assert "echo \"tune 10 1.2 $&freq\"" in deck and "echo \"fine" not in deck
+    assert "set f_low = 0.3e9" in deck
+    assert "let f_next_low = 0.5625 * $f_low" in deck
+
+
+def test_static_deck_at_some_codes_without_leakage():
+    print("pump at codes 0 and 5 only, no leakage points, taps still read")
+    settings = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    deck = model.static_deck(settings, True, codes=(0, 5), leakage=False)
+    assert deck.count("echo \"pump ") == 2 * len(model.PUMP_POINTS)
+    assert "leak" not in deck and deck.count("echo \"tap ") == 3
+    log = "\n".join(line for line in static_log().splitlines()
+                    if line.startswith(("pump 0 ", "pump 5 ", "tap")))
+    pump, leak, taps = model.parse_static(log, codes=(0, 5), leakage=False)
+    assert sorted({code for code, _ in pump}) == [0, 5] and leak == {} and taps == [0.55, 0.85, 1.15]
+
+    print("a code missing, a code not asked for, or leakage lines where none were asked for, fail")
+    for codes, text in (((0, 5, 6), log), ((0,), log), ((0, 5), log + "\nleak 0.85 1e-12")):
+        with pytest.raises(model.ModelError):
+            model.parse_static(text, codes=codes, leakage=False)
+
+
+def test_calibration_from_a_callable_matches_the_table():
+    print("calibrate_from on the table's splines picks the band and code of calibrate, and reads few bands")
+    table, _ = model.parse_tuning(tuning_log(), has_fine=False)
+    taps = [0.55, 0.85, 1.15]
+    for target, n in model.TARGETS.items():
+        visited = set()
+
+        def frequency_at(band, vtune):
+            visited.add(band)
+            return float(model.spline_of(table, band)(vtune))
+
+        assert model.calibrate_from(frequency_at, taps, target, n) == model.calibrate(table, taps, target, n)
+        assert len(visited) <= 7
+
+    print("the band search climbs to slower bands for a lower target")
+    band_600 = model.calibrate(table, taps, 600e6, 12)[0]
+    band_900 = model.calibrate(table, taps, 900e6, 18)[0]
+    assert band_600 > band_900

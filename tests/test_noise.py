@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import noise as bench
+from benches import model as model_bench
 from benches import spice
 from model import noise
 
@@ -250,21 +251,191 @@ def test_oscillator_circuit_drives_fine_code_and_refuses_unknown_ports():
         bench.oscillator_circuit(settings, ring, 5, 0.82)
 
 
-def test_operating_point_search_finds_band_and_vtune():
-    print("sixteen bands 8 % apart, 30 % span each: the band nearest 800 MHz and its vtune")
-    calls = []
+def test_ring_devices_on_the_supply_take_the_supply_kicks():
+    print("schematic: the four pfets of each stage return their noise to vring")
+    ring = bench.ring_structure((ROOT / "circuits" / "vco.spice").read_text())
+    expected = {(stage, device) for stage in ("xst1", "xst2", "xst3") for device in ("xpp", "xpn", "xpl", "xpr")}
+    assert ring["supply_devices"] == expected
+    assert bench.device_group("m.xvco.xst2.xpn.msky130_fd_pr__pfet_01v8", ring) == "supply"
+    assert bench.device_group("m.xvco.xst2.xnn.msky130_fd_pr__nfet_01v8_lvt", ring) == "ground"
+    assert bench.device_group("m.xvco.xbank_a2.xs3.msky130_fd_pr__nfet_01v8", ring) == "ground"
+    assert bench.device_group("m.xvco.xphf_a.msky130_fd_pr__pfet_01v8_lvt", ring) == "header"
+    assert bench.device_group("m.xbias.xm1.msky130_fd_pr__nfet_01v8", ring) == "header"
+    assert bench.device_group("m.xbuf.xm1.msky130_fd_pr__nfet_01v8", ring) is None
 
-    def frequency_at(band, vtune):
-        calls.append((band, vtune))
-        return 1400e6 / 1.08**band * (1 + 0.3 * (vtune - 0.85))
+    print("flat ring: the stage pfets on vring, not the header or the band switch")
+    ring = bench.ring_structure((CASES / "vco_flat_ring.spice").read_text())
+    pfets = {1, 3, 5, 6, 7, 9, 11, 12, 13, 15, 17, 18}
+    assert ring["supply_devices"] == {(f"x{k}",) for k in pfets}
+    assert bench.device_group("m.xvco.x9.msky130_fd_pr__pfet_01v8", ring) == "supply"
+    assert bench.device_group("m.xvco.x10.msky130_fd_pr__nfet_01v8_lvt", ring) == "ground"
+    assert bench.device_group("m.xvco.x20.msky130_fd_pr__nfet_01v8", ring) == "ground"
+    assert bench.device_group("m.xvco.x21.msky130_fd_pr__pfet_01v8_lvt", ring) == "header"
 
-    band, vtune, frequency = bench.find_operating_point(frequency_at)
-    centres = [1400e6 / 1.08**b for b in range(16)]
-    assert band == int(np.argmin([abs(c - 800e6) for c in centres]))
-    assert frequency == pytest.approx(800e6, rel=1e-6)
-    assert 1400e6 / 1.08**band * (1 + 0.3 * (vtune - 0.85)) == pytest.approx(800e6, rel=1e-6)
-    assert len(calls) <= 9
 
-    print("a band that does not tune fails")
+def test_kick_source_carries_the_charge_in_its_direction():
+    print("three 1 fC triangles from vring into a2: 1 fC each, vring named first")
+    text = bench.kick_source("xvco.a2", [1e-9, 2e-9, 3e-9], 1e-15, 20e-12, origin="xvco.vring")
+    assert text.startswith("ikick xvco.vring xvco.a2 pwl(")
+    numbers = [float(x) for x in text.split("pwl(", 1)[1].replace("+", " ").replace(")", " ").split()]
+    times, currents = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.trapezoid(currents, times) == pytest.approx(3e-15, rel=1e-9)
+    assert bench.kick_source("xvco.a2", [1e-9]).startswith("ikick 0 xvco.a2 pwl(")
+
+
+def test_ring_phase_noise_takes_each_group_through_its_own_function():
+    print("the same function for both groups equals one group holding all the noise")
+    f = noise.offset_grid()
+    x = (np.arange(24) + 0.5) / 24
+    ground = 1e13 * (np.cos(2 * np.pi * x) + 0.5)
+    supply = 1e13 * (np.cos(2 * np.pi * x) - 0.1)
+    white = {"ground": np.full(24, 2e-23), "supply": np.full(24, 1e-23)}
+    flicker = {"ground": {"n": np.full((24, f.size), 1e-21)}, "supply": {"p": np.full((24, f.size), 4e-21)}}
+    same_white, same_flicker = bench.ring_phase_noise(f, {"ground": ground, "supply": ground}, white, flicker, 6)
+    one_white, one_flicker = noise.isf_phase_noise(f, ground, white["ground"] + white["supply"],
+                                                   list(flicker["ground"].values()) + list(flicker["supply"].values()),
+                                                   6)
+    assert np.allclose(same_white, one_white, rtol=1e-12)
+    assert np.allclose(same_flicker, one_flicker, rtol=1e-12)
+
+    print("known answer: white 6 mean(h^2 S) / (2 w^2), flicker 6 mean(h)^2 S_f / (2 w^2), each group its own h")
+    both_white, both_flicker = bench.ring_phase_noise(f, {"ground": ground, "supply": supply}, white, flicker, 6)
+    omega = 2 * np.pi * f
+    expected_white = 6 * (np.mean(ground**2) * 2e-23 + np.mean(supply**2) * 1e-23) / (2 * omega**2)
+    expected_flicker = 6 * (np.mean(ground) ** 2 * 1e-21 + np.mean(supply) ** 2 * 4e-21) / (2 * omega**2)
+    assert np.allclose(both_white, expected_white, rtol=1e-9)
+    assert np.allclose(both_flicker, expected_flicker, rtol=1e-9)
+
+    print("swapping the groups' functions changes the answer")
+    swapped_white, swapped_flicker = bench.ring_phase_noise(f, {"ground": supply, "supply": ground}, white, flicker, 6)
+    assert swapped_flicker[0] / both_flicker[0] > 1.5
+
+    print("a missing group fails")
+    with pytest.raises(ValueError):
+        bench.ring_phase_noise(f, {"ground": ground}, white, flicker, 6)
+
+
+def test_filtered_nodes_of_the_oscillator():
+    print("the header gate behind pfd and the cascode gate behind vcas")
+    pairs = bench.filtered_nodes((ROOT / "circuits" / "vco.spice").read_text())
+    assert pairs == [("xvco.pfg", "xvco.pfd"), ("xvco.vcasf", "xvco.vcas")]
+
+    print("an oscillator without the cascode filter fails")
     with pytest.raises(spice.BenchError):
-        bench.find_operating_point(lambda band, vtune: 1400e6 / 1.08**band)
+        bench.filtered_nodes((CASES / "vco_flat_ring.spice").read_text())
+
+
+def test_mean_offset_of_a_filtered_node():
+    print("0.3 mV over its source with 50 mV of ripple, on uneven steps: 0.3 mV")
+    time = np.sort(np.concatenate([np.linspace(0, 100e-9, 4001), np.linspace(20e-9, 30e-9, 777)]))
+    source = 1.0 + 0.02 * np.sin(2 * np.pi * 1e9 * time)
+    node = source + 3e-4 + 0.05 * np.sin(2 * np.pi * 800e6 * time)
+    assert bench.mean_offset(time, node, source, 10e-9, 85e-9) == pytest.approx(3e-4, abs=2e-6)
+
+    print("the node below its source reads negative")
+    assert bench.mean_offset(time, source - 3e-4, source, 10e-9, 85e-9) == pytest.approx(-3e-4, rel=1e-6)
+
+    print("a garbled wave or an empty window fails")
+    garbled = node.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        bench.mean_offset(time, garbled, source, 10e-9, 85e-9)
+    with pytest.raises(ValueError):
+        bench.mean_offset(time, node[:-1], source, 10e-9, 85e-9)
+    with pytest.raises(ValueError):
+        bench.mean_offset(time, node, source, 200e-9, 300e-9)
+
+
+def test_settled_levels_take_out_the_offset():
+    print("pfg 0.29 mV below pfd and vcasf 3.6 mV below vcas: each starts that much higher")
+    time = np.linspace(0, 60e-9, 3001)
+    ripple = 0.01 * np.sin(2 * np.pi * 600e6 * time)
+    waves = {"pfg": 1.1 - 2.9e-4 + ripple, "pfd": np.full_like(time, 1.1),
+             "vcasf": 0.9 - 3.6e-3 + ripple, "vcas": np.full_like(time, 0.9)}
+    levels = bench.settled_levels(time, waves, [("pfg", "pfd"), ("vcasf", "vcas")], 20e-9)
+    assert levels["pfg"] == pytest.approx(1.1, abs=3e-6)
+    assert levels["vcasf"] == pytest.approx(0.9, abs=3e-6)
+
+    print("a missing node fails")
+    with pytest.raises(KeyError):
+        bench.settled_levels(time, {"pfg": waves["pfg"]}, [("pfg", "pfd")], 20e-9)
+
+
+def test_settling_error_from_a_probe_run():
+    print("a 3 mV probe that slows 800 MHz by 3 MHz: 0.1 mV high reads -125 ppm")
+    assert bench.settling_error_ppm(1e-4, 3e-3, 797e6, 800e6) == pytest.approx(-125, rel=1e-9)
+    print("0.1 mV low reads +125 ppm, and a probe that sped the ring up flips the sign")
+    assert bench.settling_error_ppm(-1e-4, 3e-3, 797e6, 800e6) == pytest.approx(125, rel=1e-9)
+    assert bench.settling_error_ppm(1e-4, 3e-3, 803e6, 800e6) == pytest.approx(125, rel=1e-9)
+
+    print("a probe that did not move the node, or a garbled value, fails")
+    with pytest.raises(ValueError):
+        bench.settling_error_ppm(1e-4, 1e-7, 797e6, 800e6)
+    with pytest.raises(ValueError):
+        bench.settling_error_ppm(float("nan"), 3e-3, 797e6, 800e6)
+    with pytest.raises(ValueError):
+        bench.settling_error_ppm(1e-4, 3e-3, 797e6, 0.0)
+
+
+@pytest.mark.parametrize("order", [(600e6, 800e6, 900e6), (900e6, 800e6, 600e6)])
+def test_narrowest_loop_in_either_order(order):
+    print(f"bandwidths 1.08, 0.93 and 1.10 MHz given in the order {order}: 800 MHz is narrowest")
+    bandwidths = {600e6: 1.08e6, 800e6: 0.93e6, 900e6: 1.10e6}
+    loops = {target: {"bw_hz": bandwidths[target], "band": int(target / 1e8)} for target in order}
+    target, loop = bench.narrowest(loops)
+    assert target == 800e6 and loop["band"] == 8
+
+    print("a missing or garbled bandwidth fails")
+    with pytest.raises(ValueError):
+        bench.narrowest({})
+    loops[600e6]["bw_hz"] = float("nan")
+    with pytest.raises(ValueError):
+        bench.narrowest(loops)
+
+
+def tuning_table():
+    vtune = np.array(model_bench.VTUNE_POINTS)
+    return np.array([1.4e9 * 0.92 ** band * (1 + 0.6 * (vtune - 0.5)) for band in range(model_bench.BANDS)])
+
+
+def test_loop_bands_measures_only_the_bands_the_calibration_keeps():
+    print("middle-tap readings first, then full rows of the bands kept: same picks as the full table")
+    full = tuning_table()
+    taps = [0.55, 0.85, 1.15]
+    coarse = {band: float(model_bench.spline_of(full, band)(taps[1])) for band in range(model_bench.BANDS)}
+    table = np.full_like(full, np.nan)
+    picks, missing = bench.loop_bands(coarse, table, taps)
+    assert missing and len(missing) <= len(model_bench.TARGETS)
+    assert picks == {}
+    rows = sorted(missing)
+    table[rows] = full[rows]
+    picks, missing = bench.loop_bands(coarse, table, taps)
+    assert missing == set()
+    for target, n in model_bench.TARGETS.items():
+        assert picks[target] == model_bench.calibrate(full, taps, target, n)[:2]
+
+    print("a band without a middle-tap reading fails")
+    del coarse[rows[0]]
+    with pytest.raises(ValueError):
+        bench.loop_bands(coarse, np.full_like(full, np.nan), taps)
+
+
+def test_trimmed_loop_matches_the_model_bench():
+    print("loop figures from the picked band and code equal the model bench's own at each target")
+    full = tuning_table()
+    taps = [0.55, 0.85, 1.15]
+    pump = {(code, level): (6.5e-6 * 4 ** (code / 7), 6.4e-6 * 4 ** (code / 7))
+            for code in range(model_bench.CODES) for level in model_bench.PUMP_POINTS}
+    network = {"r1": 27e3, "c1": 53e-12, "c2": 1.5e-12, "r3": 20e3, "c3": 0.69e-12}
+    for target, n in model_bench.TARGETS.items():
+        expected = model_bench.loop_at({"taps": taps, "filter": network}, full, pump, target, n)
+        band, code = expected["band"], expected["code"]
+        figures = bench.trimmed_loop(full, pump, taps, network, target, n, band, code)
+        assert figures["bw_hz"] == pytest.approx(expected["bw_hz"], rel=1e-9)
+        assert figures["vtune"] == pytest.approx(expected["vtune"], rel=1e-9)
+        assert figures["icp"] == pytest.approx(expected["icp"], rel=1e-9)
+        assert figures["n"] == n
+
+    print("a band outside the window of the target fails")
+    with pytest.raises(model_bench.ModelError):
+        bench.trimmed_loop(full, pump, taps, network, 600e6, 12, 0, 0)

@@ -42,6 +42,22 @@ vdd = 1.8
 temp = 27
 
 [[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.71
+temp = 125
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.89
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
 name = "ss_rclow"
 process = "ss"
 vdd = 1.71
@@ -62,7 +78,7 @@ cells = ["bias", "pfd", "cp", "lpf", "vco", "vcobuf", "div23", "divider", "windo
 schematic = "circuits/{cell}.spice"
 ```
 
-Every run added `-j 1 --samples 0`.
+Every run added `-j 1 --samples 0`, and the runs of 23 December also added `--schematic`.
 
 ## Results
 
@@ -86,12 +102,16 @@ Each table lists the run's own figures and how many of the bench's rows it met. 
 
 #### pump
 
-| crossing | spe_max_ps | mismatch_max_pct | icp_min_ua | icp_max_ua | rows |
-|---|---|---|---|---|---|
-| slow and cold | 51.54 | 1.03 | 6.359 | 26.77 | 6 met |
-| fast and hot | 40.75 | 0.6811 | 6.849 | 26.07 | 6 met |
-| passives low, ss | 53.69 | 0.6836 | 7.183 | 28.31 | 5 met |
-| passives high, ff | 26.34 | 0.6186 | 6.089 | 24.48 | 5 met |
+These pump runs used a variant of the pump testbench that takes icp_ref and ib_cp from the bias block (the note on the pump on the bias block at the crossings), run on 23 December 2026. The testbench in the tree, which CI runs at the three corners, feeds the pump from its own 10 uA sources.
+
+| crossing | icp_ref_ua | ib_cp_ua | spe_max_ps | mismatch_max_pct | icp_min_ua | icp_max_ua | rows |
+|---|---|---|---|---|---|---|---|
+| slow and cold | 9.66 | 6.36 | 55.28 | 1.49 | 6.022 | 25.38 | 6 met |
+| fast and hot | 10.33 | 17.98 | 110.6 | 1.73 | 6.776 | 25.80 | 6 met |
+| passives low, ss | 10.67 | 20.04 | 218.5 | 3.27 | 6.865 | 27.13 | 5 met, static_phase_codes missed |
+| passives high, ff | 9.34 | 5.92 | 36.29 | 1.34 | 5.959 | 24.01 | 5 met, and static_phase_codes met |
+
+With the earlier testbench, which fed ib_cp from an ideal 10 uA source and icp_ref from a stand-in, the static phase error read 51.54, 40.75, 53.69 and 26.34 ps at the same four crossings.
 
 #### lpf
 
@@ -122,6 +142,8 @@ Each table lists the run's own figures and how many of the bench's rows it met. 
 
 #### divider
 
+These runs are from the divider before its keepers, and they were not rerun with them.
+
 | crossing | ratio_errors | fmax_ok_mhz | power_mw | rows |
 |---|---|---|---|---|
 | slow and cold | 0 | 1600 | 0.3561 | 3 met |
@@ -131,12 +153,16 @@ Each table lists the run's own figures and how many of the bench's rows it met. 
 
 #### realign
 
+The divider has weak keepers on its dynamic nodes (the note on leakage during the park). The two transistor crossings were rerun with them on 23 December 2026. The passive crossings are from the divider before the keepers and were not rerun.
+
 | crossing | realign_error_ps | realign_delay_ps | rows |
 |---|---|---|---|
-| slow and cold | 1.54 | 144.2 | 2 met |
-| fast and hot | 2501 | 80.99 | 1 met, missed: divider_realign_error |
-| passives low, ss | 1.47 | 263.4 | 2 met |
-| passives high, ff | 1.21 | 15.55 | 2 met |
+| slow and cold | 1.44 | 194.3 | 2 met |
+| fast and hot | 1.05 | 119.3 | 2 met |
+| passives low, ss, before the keepers | 1.47 | 263.4 | 2 met |
+| passives high, ff, before the keepers | 1.21 | 15.55 | 2 met |
+
+Before the keepers the fast and hot crossing read 2501 ps, which was the miss that the keepers mend.
 
 #### vmon
 
@@ -149,7 +175,7 @@ Each table lists the run's own figures and how many of the bench's rows it met. 
 
 #### pfd at the slow and cold and the fast and hot crossings
 
-These two points come from the crossing rows of the pfd bench (`signoff sim signoff/cuylo.toml pfd --corner ss` and `--corner ff`), listed in full in the note on the detector at the corner crossings.
+These two points come from the crossing rows of the pfd bench (`signoff sim signoff/cuylo.toml pfd --corner ss` and `--corner ff`), listed in full in the note on the detector at the corner crossings. The slow and cold point was rerun on 23 December 2026 and read 350.9 ps and 1.018. The fast and hot point was not rerun.
 
 | crossing | reset_delay_ps | deadzone_gain | rows |
 |---|---|---|---|
@@ -160,14 +186,19 @@ These two points come from the crossing rows of the pfd bench (`signoff sim sign
 
 | block | crossing | row | figure | limit | status |
 |---|---|---|---|---|---|
-| bias | every crossing | bias_ib_vco, bias_ib_cp, bias_ib_wd | 5.92 to 20.06 uA | 8.5 to 12.5 uA, the block's own row | reported; the window detector and the buffer bench's oscillator take these currents and met every row at every crossing |
-| bias | passives low, ss | bias_power | 261 uW | 250 uW, the block's own row | reported |
-| divider (realign bench) | fast and hot | divider_realign_error | 2501 ps | 30 ps | reported; at N = 22 the fourth event, whose next fb edge came 9.79 ns after realign, restarted 2420 ps early, while the other seven events read 80 to 82 ps |
-| pfd | ss, -40 C, 1.71 V (a crossing row point, not one of the four crossings) | none, the dead-zone rows cover the two crossings | dead-zone gain 1.33 | 0.8 to 1.2 | reported, see the note on the detector at the corner crossings |
+| bias | every crossing | bias_ib_vco, bias_ib_cp, bias_ib_wd | 5.92 to 20.06 uA | 8.5 to 12.5 uA, the block's own row | listed; the window was set from the three corners, and a constant-gm current cannot hold it when the passives move against the process (the note on the bias generator at the crossings) |
+| bias | passives low, ss | bias_power | 261 uW | 250 uW, the block's own row | listed, from the same 20 uA outputs |
+| pump | passives low, ss | static_phase_codes | 218.5 ps at code 0 and 1.20 V (163.6 ps at code 1) | 150 ps, the specification's | listed; the bias block's ib_cp reads 20.0 uA there, and the dump buffer, whose tails are twice ib_cp, sits 32 mV below vctrl at 1.20 V (the note on the pump on the bias block at the crossings) |
 
-A fix for the realign miss (keepers that hold the divider's dynamic nodes through the park) reads 1.05 ps at the fast and hot crossing in design runs, and waits for the loop benches before it goes into the divider (the note on leakage during the park). The detector's dead-zone gain of 1.33 comes from the bench: it measures the charge at 0, +10 and -10 ps in the second to fourth cycles after hold is released, while the pump's net charge at 0 ps is still settling (2.33, 1.71, 1.55 fC, then 1.51 fC from the sixth cycle on, in a twenty-cycle design run at that point). Measured after eight cycles, the same point reads 1.02. The bench change waits with the divider's keepers for the next whole sign-off run. The pump and detector benches feed ib_cp from an ideal 10 uA source, so the pump has not been run with the bias block's 5.9 to 20.1 uA at the crossings. The bias block's own window of 8.5 to 12.5 uA was set from the three corners and a constant-gm current cannot hold it at the crossings (the note on the bias generator at the crossings).
+The realign miss at the fast and hot crossing (2501 ps) was mended with keepers in the divider, and the error reads 1.05 ps there. The detector's dead-zone gain of 1.33 at ss, -40 C, 1.71 V came from the bench measuring while the pump was still recovering from hold, and it reads 1.018 with the measured cycles moved later (the note on the detector at the corner crossings). Neither change has been run at the passive crossings.
 
 The loop filter's off leakage reads 39 pA at both hot crossings, inside its own 100 pA row, as the first loop found.
+
+## What stays open
+
+The bias block's constant-gm outputs (ib_vco, ib_cp, ib_wd) follow 1/(mu R^2), so they leave the block's own window of 8.5 to 12.5 uA at every crossing, from 5.9 uA with the resistors high and the process fast to 20.1 uA with the resistors low and the process slow. The window was set from the three corners, where mobility and resistance partly cancel, and no sizing of this core holds it at the crossings (the note on the bias generator at the crossings). The oscillator, buffer and window detector met their rows on these currents. The pump does not. Its dump buffer drifts from vctrl at 1.20 V when ib_cp reaches 18 to 20 uA at 125 C and 1.71 V, so the static phase error reads 110.6 ps at the fast and hot crossing and 218.5 ps, over the 150 ps row, at the passive crossing with the resistors low. The fix belongs to the pump's dump buffer or to the current that feeds its tails, and it has not been made.
+
+Some runs are still to be made. The divider testbench has not been run at the crossings with the keepers, and the realign and detector testbenches have not been run at the passive crossings since their changes. The detector testbench still feeds the pump from a stand-in for the bias block, and the pump's mismatch row (ten samples at tt) has not been rerun with the bias block.
 
 ## Rows kept
 

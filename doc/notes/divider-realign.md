@@ -22,3 +22,5 @@ Your reference-domain logic must raise realign for exactly one reference period,
 The release of the clock gate is asynchronous to clk, so the restart lands on the first clk edge that comes later than the release latency after E3. That latency is below 0.6 ns at tt, ss and ff, because an earlier run of the realign testbench, with clk rising 0.61 ns after ref, restarted on that edge at all three corners. In the testbench the clk phase to ref is fixed and realign_delay_ps is a constant. In the loop the phase is arbitrary and the restart edge moves by up to one clk period, which the relock must absorb like any phase error. When the release or the park request changes within a few picoseconds of a clk edge, the gate latch can go metastable and shorten one gated pulse. No simulated run met this case.
 
 Band search restarts the divider at N = 8 with the fastest bands. A separate run at ff with a 2.3 GHz clock, three events each at N = 8 and N = 31, restarted on E3 every time, each restart delay within 2.6 ps of their median of 526 ps.
+
+The park can last up to 30 ns, when a cycle end falls just after the arming edge. The cells and ratio registers hold their state through it only because of their low-side keepers, as the note on leakage during the park describes.

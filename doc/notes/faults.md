@@ -6,11 +6,13 @@ signoff/cuylo.toml carries three [[fault]] entries. Each one names a patch in te
 
 | name | patch | slip | row that must fail |
 |---|---|---|---|
-| fault_circuit_model | lpf_r1_half_units.patch | the three units of R1 drawn 9 um long instead of 18 um, so R1 is about half its size | bandwidth_min (0.75 MHz at least) |
+| fault_circuit_model | lpf_r1_half_units.patch | the three units of R1 drawn 9 um long instead of 18 um, so R1 is about half its size | drift_bw_temperature_low (0.75 MHz at least), the linear model's lowest bandwidth at N = 16 after a temperature move, on the drift bench's measurements |
 | fault_circuit | window_mirror_diode_unit.patch | the window reference's mirror diode built from one unit instead of two, so the ramp current doubles | window_bound_default_min (3.7 ns at least) |
 | fault_logic | rtl_spread_on_fraction.patch | the spread subtracted from the fraction alone, so the divide word wraps near an integer N | logic_bench (0 failures) |
 
 No build entry is needed. The circuit patches change SPICE that every bench reads as it is, and the logic bench compiles the RTL in its own run folder.
+
+The model's fault was first aimed at bandwidth_min, which the model bench prints. With the oscillator's start-up runs and the relock over six gap positions added, the model bench takes about 35 minutes of one thread a corner, so rerunning it at three corners for the fault put the faults check past 30 minutes of CI. The drift bench measures the pump, filter and oscillator at each calibration and moved point and runs the same linear model on them, so the same slip moves its bandwidth row in half the time. The design runs on bandwidth_min below still show the slip moving the model bench's rows.
 
 ## Results
 
@@ -22,6 +24,7 @@ Every faulted figure comes from `signoff sim` of the named bench on a copy of th
 | fault_circuit_model | ss | bw_min 0.895 MHz, pm_min 60.2 deg | bw_min 0.492 MHz, pm_min 56.3 deg, R1 fitted 16.9 kOhm | model on schematic blocks, both `signoff sim signoff/cuylo.toml model --corner ss --schematic`; the clean run met every model row |
 | fault_circuit_model | tt | bw_min 1.08 MHz (continuous integration, extracted oscillator) | bw_min 0.529 MHz, pm_min 52.2 deg | model on schematic blocks, `signoff sim ... model --corner tt --schematic` |
 | fault_circuit_model | ff | bw_min 0.928 MHz (continuous integration, extracted oscillator) | bw_min 0.595 MHz, pm_min 48.0 deg | model on schematic blocks, `signoff sim ... model --corner ff --schematic` |
+| fault_circuit_model | tt | drift_bw_temperature_low 0.934 MHz (design run of the drift bench on the schematic) | drift_bw_temperature_low 0.537 MHz, drift_pm_moved 53.0 deg | drift bench on schematic blocks, `signoff sim signoff/cuylo.toml drift --corner tt --schematic` on a patched copy, 23 December |
 | fault_circuit | tt | bound1 4.98 ns | bound1 2.56 ns | schematic |
 | fault_circuit | ss | bound1 6.21 ns | bound1 3.20 ns | schematic |
 | fault_circuit | ff | bound1 3.99 ns | bound1 2.51 ns, at the floor of the bisection | schematic |

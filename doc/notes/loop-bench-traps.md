@@ -27,3 +27,7 @@ The first version of the chunked settling run waited for the marker file of each
 ## Time limit on a shared machine
 
 A design run at tt on the machine shared with other simulations (load average 13 to 19 on 8 cores) reached signoff's 30-minute limit in its transistor run after 16.9 minutes of CPU time. The bench's own limit is now 40 minutes, while a corner still takes 17 to 20 minutes of one thread.
+
+## Longer settling with the measured vtune input
+
+With the oscillator's measured vtune input on the fitted oscillator, the settling run needs 7 us at tt and 8 us at ss to drift less than 10 ps over its last microsecond, one and two chunks more than with the 31 fF load. Each chunk costs about 1.3 min of one thread at tt and 1.9 min at ss. The design run `signoff sim signoff/cuylo.toml loop --corner tt --schematic` of 23 December, on the shared machine at a load average of 14 to 17 on 8 cores, then reached the 40-minute limit in its transistor run after about 35 minutes of CPU time. Its transistor deck was then run alone with ngspice in the same folder, and its figures were computed from the run's files with the bench's own functions. The limit has not been raised, so on a loaded machine you can expect this bench to time out until it is shortened.

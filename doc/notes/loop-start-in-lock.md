@@ -21,3 +21,23 @@ The bench prints the worst offset of those three edges as offset_before_step_ps 
 | ff | -205.5 | 30.1 | same run |
 
 A first version shifted the reference by the distance from the reference grid instead of the measured reference edge, and the offset before the step then read -80 ps at ff, the delay of the reference through its 2 kOhm source.
+
+## How the start in lock is established
+
+Because the reference edge after the restart is placed at the fb edge that the restart run measured, the offset at that edge is near zero by construction. It shows only that the two runs agree up to the restart, and you should not read it as evidence of lock. The evidence is the two edges that follow. The detector has been released by then, and fb reaches those edges on time only when the oscillator runs at 800 MHz with vctrl and vtune preset at the tuning voltage. That voltage comes from the settled tuning runs (see the note on settled tuning), while the transistor run holds settle low, as in normal operation, and starts its ring supply at the running level that the tuning run at that voltage measured. A frequency error of 0.1 % moves fb by 20 ps a reference period.
+
+The bench prints the offsets at all three edges, and offset_restart_edge_ps gives the first. offset_before_step_ps is the worst of the three, and the run is refused when it lies outside 300 ps.
+
+## Correction after the step
+
+The 1 ns step makes fb lead, so the loop must lower vctrl and lengthen the feedback period. The bench compares the change of vctrl (its mean over the last of the ten reference periods less its mean over the period before the step) with the change that the linear model predicts at the same edges. The model is built from the same run's pump current, filter fit and Kvco, as for model_error_pct. correction_ratio is the measured change over the predicted one, and it must be at least 0.25, with fb slowed as well. A change of the right sign but much smaller than the model's, such as a pump at a fraction of its current would give, fails.
+
+## Results
+
+The loop bench at tt on the schematic oscillator (`signoff sim signoff/cuylo.toml loop --corner tt --schematic`, 23 December) reached signoff's time limit in its transistor run. Its transistor deck was then run alone with ngspice in the same folder, and the figures below were computed from the run's files with the bench's own functions.
+
+| corner | restart shift (ps) | offsets at the three edges (ps) | offset_before_step_ps | vctrl change (mV) | model's change (mV) | correction_ratio |
+|---|---|---|---|---|---|---|
+| tt | 22.5 | 0.6, 14.2, 26.7 | 26.7 | -6.83 | -7.62 | 0.90 |
+
+The two edges after the restart edge drift by about 13 ps a period, which is worth 0.07 % of frequency. No transistor run at ss has finished with this revision.

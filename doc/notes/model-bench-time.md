@@ -11,3 +11,17 @@ At ss the block measurements took 11.6 minutes under that load: the tuning table
 ## Fix
 
 The block measurements were shortened: the tuning runs measure four periods instead of six, the lock runs take one cycle for each offset and a 50 ps largest step, the divider warms up for 20 ns, the window bisection takes five steps (47 ps), and the drift monitor has its own small deck. Each figure is printed as soon as it is known. The jitter estimate is run once, at the frequency with the lowest bandwidth, because that is where the oscillator's noise is least suppressed. In the next run at tt, with a load average of 10 to 13 on 8 cores, the bench took 17 minutes: 8.8 for the block measurements, about 7 for the jitter estimate and 1 for the lock sequences. The runs at ss and ff that followed, side by side with a load average near 12, took 19 and 22 minutes. That leaves little margin under the 25 minutes, so a heavier load can still push a corner past the limit, and you should not run the bench beside a full set of other simulations.
+
+## Time limit with the start-up runs
+
+### What failed
+
+With the jitter estimate moved to the noise bench, the tuning table read from the tenth edge with settle held, and the startup bench's two runs called from the model bench, `signoff sim signoff/cuylo.toml model --schematic --corner tt --out build/runs/model_tt` (23 December 2026) was stopped at its 40-minute limit inside the start-up runs. The load average was 12 to 17 on 8 cores.
+
+### Cause
+
+The tuning deck took 14 minutes under that load, about twice its earlier time, because each of its 101 readings now runs 16 periods instead of 8. The window, divider and settling decks took 3 minutes. The startup bench's two runs are 4.2 us and 7.2 us of ring transient at a 12 ps largest step, about 350,000 and 600,000 time points. On a loaded core they need more than half an hour, and on an idle core the longer one alone takes about 30 minutes, judged from a 3 us run of the same oscillator (151,000 points in 8 minutes).
+
+### Fix
+
+Not fixed yet. The loop figures are now printed before the start-up runs, so a run that is stopped still shows them in its command log. The start-up runs must be shortened in the startup bench (a shorter hold after the fine step, or a larger step while the ring is held) before the model bench fits its limit, and a circuit fault that reruns this bench at every corner needs that too.

@@ -2,33 +2,29 @@
 
 ## What failed
 
-On the first oscillator the estimate gives the oscillator's own jitter through a 0.75 MHz loop, the lowest legal bandwidth, as 16.6 ps rms at tt, 17.4 ps at ss and 15.1 ps at ff from 10 kHz to 25 MHz, against the 12 ps that the jitter budget gives it. The free-running phase noise is -91.3 dBc/Hz at 1 MHz from 800 MHz at tt, where about -100 dBc/Hz is needed. The whole loop then reads 16.9 ps at tt, 17.7 ps at ss and 15.3 ps at ff, at the edge of the specification's 18 ps. These figures come from `python3 benches/noise.py` at each corner (schematic, estimate), as listed in the note on the estimate.
+On the first oscillator the estimate gave the oscillator's own jitter through a 0.75 MHz loop, the lowest legal bandwidth, as 16.6 ps rms at tt, 17.4 ps at ss and 15.1 ps at ff from 10 kHz to 25 MHz, against the 12 ps that the jitter budget gives it. The free-running phase noise was -91.3 dBc/Hz at 1 MHz from 800 MHz at tt, where about -100 dBc/Hz is needed. These figures came from the design-run form of `python3 benches/noise.py` at each corner (schematic, estimate), which no longer exists. The first rework, with the fixed share's mirror gate behind a 60 kOhm filter, made it worse (35.6 ps for the whole loop at tt).
 
 ## Cause
 
-The ring itself reads -103 to -105 dBc/Hz at 1 MHz and 4.1 to 4.8 ps through the loop. The rest is the header path: the noise current into vring from the header mirror, its diode (copied 14 times) and the converter with its unfiltered fixed-share divider (xrd1, xrd2), which moves the ring frequency by 0.40 to 0.52 MHz/uA over the corners. Its flicker part sets the 1/f^3 region, which reaches past 1 MHz. This matches the design review's R23.
+The ring itself read -103 to -105 dBc/Hz at 1 MHz and 4.1 to 4.8 ps through the loop. The rest was the header path: the noise current into vring from the header mirror, its diode (copied 14 times) and the converter with its unfiltered fixed-share divider, which moved the ring frequency by 0.40 to 0.52 MHz/uA over the corners. Its flicker part set the 1/f^3 region, which reached past 1 MHz. This matches R23 of the design review (second review, after the first loop). In the first rework the 60 kOhm filter resistor's own thermal noise passed below its 60 kHz corner, where the loop suppresses little, and the DAC diode's flicker passed below the same corner.
 
 ## Fix
 
-The fix lies in the oscillator. The architecture asks for the reference of the ring current and the header mirror's gate to be filtered well below the loop bandwidth. Rerun the estimate on the reworked oscillator at each corner with the command in the note on the estimate, and compare the header share with the ring share.
+The header gate (pfg) now sits behind 1.5 MOhm (xrflt) and about 45 pF, a corner near 2.4 kHz, and the cascode gate (vcasf) behind 1 MOhm and 5 pF (xrcas, xccas), a corner near 3 kHz. The loop suppresses what lies below these corners. Both filters are bypassed while en has been high for less than the bypass time and while settle is high, and neither bypass is on during operation. The note on the header noise after the rework gives the runs that chose the 1.5 MOhm filter.
 
-## Reworked oscillator
+## Present oscillator
 
-The reworked oscillator (fine DAC, cascoded headers, the fixed share's mirror gate behind a 60 kOhm and 45 pF filter) was estimated at tt with `python3 benches/noise.py --corner tt`, which found band 5 at 0.789 V for 800 MHz. Its header path now gives -56.4 dBc/Hz at 100 kHz and -91.2 dBc/Hz at 1 MHz, against -67.9 and -91.6 dBc/Hz on the first oscillator, and 35.2 ps through the 0.75 MHz loop. The ring is unchanged at 4.3 ps, and the whole loop reads 35.6 ps at tt, 32.4 ps at ss and 40.0 ps at ff, about twice the specification's 18 ps (schematic, estimate, runs listed in the note on the estimate).
+The present oscillator has both filters, the fine-tune DAC and the widened reference device (xm1 8/1, xrt 19 um). The noise bench estimated it on the schematic on 23 December 2026, at the target where the trimmed loop is narrowest (600 MHz at both corners), with `signoff sim signoff/cuylo.toml noise --corner tt --schematic` and the same at ss, as the note on the random jitter estimate describes.
 
-Each device's share of the header's jitter through the same loop is listed below (the devices are uncorrelated, so the shares add in power). It comes from the same runs, with the header noise of each device kept apart.
-
-| device | tt | ff |
+| figure | tt | ss |
 |---|---|---|
-| xrflt, filter resistor (thermal) | 24.2 ps | 25.9 ps |
-| xnd, DAC reference diode (mostly flicker) | 13.9 ps | 15.7 ps |
-| xbias.xm1, beta-multiplier diode, through ib_vco | 8.8 ps | 10.7 ps |
-| xncb, cascode bias from ib_vco | 7.9 ps | 11.4 ps |
-| xmb, ib_vco diode | 7.1 ps | 9.5 ps |
-| xbias.xm4, beta-multiplier mirror | 6.9 ps | 7.9 ps |
-| xdac_base | 5.7 ps | 6.5 ps |
-| header path in all | 35.2 ps | 39.7 ps |
+| trimmed loop bandwidth | 0.865 MHz | 1.033 MHz |
+| free-running L(100 kHz), L(1 MHz) | -71.2, -100.4 dBc/Hz | -71.6, -98.9 dBc/Hz |
+| header path alone, L(100 kHz), L(1 MHz) | -71.4, -100.8 dBc/Hz | -71.9, -99.4 dBc/Hz |
+| ring share | 2.42 ps | 3.01 ps |
+| header share | 9.34 ps | 9.75 ps |
+| oscillator share (budget 12 ps) | 9.65 ps | 10.20 ps |
+| whole loop, integer mode | 10.27 ps | 11.04 ps |
+| whole loop, fractional mode | 12.27 ps | 12.57 ps |
 
-To meet the specification's 18 ps at ff with the ring, pump and filter as they are, the header share must fall to about 17 ps, and to fit the oscillator's 12 ps budget to about 11 ps, which is 11 dB less noise power than now.
-
-Note that an RC filter does not filter the noise of its own resistor. Below the corner the resistor's full 4kTR reaches the header gates, and above it the noise falls as 4kT / (R (2 pi f C)^2). With the same capacitor, a larger resistor lowers this noise above the corner, and the loop suppresses what lies well below the bandwidth. The DAC diode's flicker reaches the ring through the mirror ratios (400 DAC units over 80, then 9 to 1 in the fixed header) wherever it lies below the filter corner. In a scratch design run at tt with xrflt lengthened to 600 kOhm (same capacitor, noise at the same frozen points, the ring's current sensitivity unchanged), the header share fell from 35.2 to 20.9 ps: xrflt gave 10.8 ps, xnd dropped below 4 ps, and the cascode bias and the bias block through ib_vco led what remained. That run only changed the noise analysis, so the start-up bypass and the tuning were not checked with it.
+The header path still carries most of the oscillator's noise, but the oscillator now fits its 12 ps budget and the whole loop meets the specification's 18 ps at tt and ss. The ff corner has not been estimated on the present oscillator.

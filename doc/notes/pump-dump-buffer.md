@@ -10,6 +10,6 @@ The standard pfet mirror diode needs about 1.1 V, so its node sat near 0.47 V wh
 
 ## Fix
 
-The nfet pair's mirror load is now pfet_01v8_lvt (4 by 2 um). The dump node follows vctrl within 12 mV from 0.5 to 1.2 V at every corner (DC sweep of the schematic). Longer input and load devices were tried for more gain and made the ss corner worse (37 mV at 1.2 V), because the longer devices need more headroom.
+The nfet pair's mirror load is now pfet_01v8_lvt (4 by 2 um). The dump node follows vctrl within 12 mV from 0.5 to 1.2 V at every corner (DC sweep of the schematic). With the bias block's ib_cp of 18 to 20 uA at 125 C and 1.71 V, the dump node sits 16 to 32 mV below vctrl at 1.2 V (the note on the pump on the bias block at the crossings). Longer input and load devices were tried for more gain and made the ss corner worse (37 mV at 1.2 V), because the longer devices need more headroom.
 
 An offset between dump and vctrl moves charge between the cascode drain nodes and vctrl at every switch event, about 20 fF times the offset, which is why the static phase error at code 0 moves with vctrl.
