@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all setup loop model bench test lint signoff pending stand-in-loop clean \
 	layout layout-gds layout-extract layout-check layout-runs layout-vco-schematic layout-vco-extracted layout-loop \
-	bringup bringup-library flow \
+	bringup bringup-library flow startup noise \
 	datasheet plots plot-tuning plot-lock plot-noise plot-layout noise-spectra
 
 all: test
@@ -27,7 +27,7 @@ model:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-vco pump pfd bias lpf divider realign window vcobuf vmon drift logic:
+vco pump pfd bias lpf divider realign window vcobuf vmon drift logic startup noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Every bench that holds the oscillator simulates its extraction, so a clean
@@ -37,7 +37,7 @@ EXTRACTED_VCO := build/extracted/vco_merged.spice
 $(EXTRACTED_VCO): layout/*.py circuits/vco.spice
 	$(MAKE) layout-extract
 
-loop model bench vco vcobuf drift: | $(EXTRACTED_VCO)
+loop model bench vco vcobuf drift startup noise: | $(EXTRACTED_VCO)
 
 # Unit tests, the modulator bench and the RTL lint
 test: lint
@@ -160,7 +160,7 @@ DATASHEET_OPTIONS ?=
 TUNING_LOG ?= $(SIGNOFF_BUILD)/cuylo_vco/spec/vco/tt/run.log
 TRAJECTORIES ?= $(SIGNOFF_BUILD)/cuylo/spec/loop/tt/trajectories.npz
 MODEL_PARAMS ?= $(SIGNOFF_BUILD)/cuylo/spec/model/tt/params.json
-SPECTRA ?= $(SIGNOFF_BUILD)/cuylo/spec/model/tt/spectra.npz
+SPECTRA ?= $(SIGNOFF_BUILD)/cuylo/spec/noise/tt/spectra.npz
 COLDSTART_DIR := build/plots/logic
 
 datasheet:
@@ -180,8 +180,10 @@ plot-lock:
 plot-noise:
 	$(PYTHON) doc/plots/phase_noise.py $(SPECTRA)
 
-# Noise estimate at tt on the schematic oscillator alone, for make plot-noise SPECTRA=build/noise/spectra.npz
+# Noise bench at tt, by default on the schematic oscillator, for
+# make plot-noise SPECTRA=build/noise/spec/noise/tt/spectra.npz
+NOISE_OPTIONS ?= --schematic
 noise-spectra:
-	$(PYTHON) benches/noise.py --corner tt --dir build/noise --save build/noise/spectra.npz
+	signoff sim $(CONFIG) noise --corner tt $(NOISE_OPTIONS) --out build/noise
 
 plot-layout: layout-gds

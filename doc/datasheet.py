@@ -21,7 +21,8 @@ NETLISTS = ("schematic", "configured", "layout")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Benches whose figures come from the phase-domain model rather than straight from a simulation
-MODEL_BENCHES = {"model": "model on block measurements", "drift": "linear model on block measurements"}
+MODEL_BENCHES = {"model": "model on block measurements", "drift": "linear model on block measurements",
+                 "noise": "estimate from .noise and the impulse sensitivity function"}
 LOGIC_FIGURES = {"model.coldstart_us", "model.relock_us", "model.false_unlocks", "model.unlock_flag_us"}
 FLOW_BENCHES = {"flow": "OpenROAD flow of the logic"}
 NO_CORNER_BENCHES = {"logic": "logic on the model (Icarus)"}
@@ -29,6 +30,7 @@ NO_CORNER_BENCHES = {"logic": "logic on the model (Icarus)"}
 ANALOG_PINS = {
     "ref_clk": ("in", "50 MHz reference"),
     "en": ("in", "enables the bias and the oscillator"),
+    "settle": ("in", "bypasses the oscillator's bias filters, high from each start until band search"),
     "band": ("in", "oscillator band, 0 is the fastest"),
     "fine": ("in", "oscillator fine-tune DAC code, 64 is the middle"),
     "cp": ("in", "pump current code (cp_code)"),
@@ -71,6 +73,7 @@ LOGIC_PINS = {
     "wd_bound": "window bound code",
     "en": "bias and oscillator enable",
     "fine": "fine-tune DAC code",
+    "settle": "bypass of the oscillator's bias filters",
     "lock": "lock flag from the feedback-clock domain, valid without the reference",
     "lol": "sticky loss-of-lock flag, cleared by CTRL.lol_clr",
 }

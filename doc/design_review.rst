@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan (R1 to R10). After the first loop landed, its netlists and waveforms were read, further cases were simulated on its blocks, and the changed plan was reviewed again (R11 to R23). Each finding below came with a failing case that was recomputed, and the plan carries its fix. No requirement was eased. The last column names the test or run that covers the finding. Figures marked "sign-off run" come from the whole `signoff run signoff/cuylo.toml` of the continuous integration, at tt, ss and ff; the others name their design run. The oscillator is drawn and extracted, so every bench that holds it simulates its extraction, while the other blocks are schematics with estimated wire loads. Each figure says whether it comes from the extracted oscillator, the schematic or the model on block measurements.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan (R1 to R10). After the first loop landed, its netlists and waveforms were read, further cases were simulated on its blocks, and the changed plan was reviewed again (R11 to R23). A third review read what had landed with the oscillator drawn and ran held-out cases on the logic closed around the model, on the extracted oscillator and on the detector and pump (R24 to R32), and the plan's later changes were read once more (R33 to R37). Each finding below came with a failing case that was recomputed, and the plan carries its fix. No requirement was eased. The last column names the test or run that covers the finding. Figures marked "sign-off run" come from the whole `signoff run signoff/cuylo.toml` of the continuous integration, at tt, ss and ff; the others name their design run. The oscillator is drawn and extracted, so every bench that holds it simulates its extraction, while the other blocks are schematics with estimated wire loads. Each figure says whether it comes from the extracted oscillator, the schematic or the model on block measurements.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - -92 dBc/Hz at 1 MHz gives 14 ps of oscillator jitter through the lowest legal loop, over 20 ps with a 1 MHz flicker corner.
      - serious
      - The oscillator's own jitter through a 0.75 MHz loop is 12 ps or less with flicker included.
-     - The model bench's jitter estimate (benches/noise.py called from benches/model.py) prints rj_ps with each source's share at the frequency of lowest bandwidth: rj_ps 8.48 / 10.14 / 8.41 at tt / ss / ff, of which the oscillator 8.03 / 9.52 / 8.09 (its header path 7.24 / 8.54 / 7.19, the ring 3.48 / 4.20 / 3.69) and the pump and filter 2.72 / 3.50 / 2.33 (estimate on the extracted oscillator, sign-off run). ``tests/test_noise.py`` holds the known answers of the integration, the impulse-sensitivity step and the loop shaping.
+     - The noise bench (benches/noise.py, its own command bench) prints rj_ps with each source's share at the trimmed target of lowest bandwidth, with each pfet's sensitivity taken from kicks between the ring supply and its node: rj_ps 8.86 ps at tt (800 MHz, bandwidth 0.99 MHz), of which the ring 2.14, the header path 8.01, the filter 2.86 and the pump 1.28 ps (estimate on the extracted oscillator, design run `signoff sim signoff/cuylo.toml noise --corner tt` on 23 December); the sign-off run's figures at tt, ss and ff are in its spec/values.csv. ``tests/test_noise.py`` holds the known answers of the integration, the impulse-sensitivity step and the loop shaping.
    * - R5
      - fb 7 ns ahead at exactly 50 MHz with a 5 ns bound: late rises and clears between two fb samples, so lock is asserted with a 7 ns error.
      - serious
@@ -126,4 +126,74 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - About -91 dBc/Hz at 1 MHz from 800 MHz on the first oscillator (14 ps through a 0.75 MHz loop against 12 ps), almost all from the header mirror's diode (multiplied 14 times) and the unfiltered resistors setting the fixed current.
      - serious
      - The ring current's reference and the header mirror's gate are filtered well below the loop bandwidth.
-     - The model bench's jitter estimate prints each source's share, the oscillator's header path among them: rj_ps 8.48 / 10.14 / 8.41 at tt / ss / ff, of which the oscillator 8.03 / 9.52 / 8.09 (its header path 7.24 / 8.54 / 7.19, the ring 3.48 / 4.20 / 3.69) and the pump and filter 2.72 / 3.50 / 2.33 (estimate on the extracted oscillator, sign-off run). A first rework with a 60 kOhm header filter read 35.6 ps at tt; the 1.5 MOhm filter brought the oscillator's own share to 9.8 ps at tt and 10.5 ps at ss in design runs of benches/noise.py (doc/notes/vco-header-noise.md).
+     - The noise bench prints each source's share, the oscillator's header path among them: 8.01 ps of 8.86 ps at tt on the extracted oscillator (design run of 23 December, see R4). A first rework with a 60 kOhm header filter read 35.6 ps at tt; the 1.5 MOhm filter brought the oscillator's own share under its 12 ps budget (doc/notes/vco-header-noise.md, doc/notes/noise-oscillator-header.md).
+   * - R24
+     - en rises at cold start with the cascode gate vcasf behind 1 MOhm, unbypassed and at VDD, so every header cascode is off: the first output edge comes 7.6 us after en and the ring is under 100 MHz at 12 us (tt, schematic), while band search starts 2 us after en. The model took the oscillator as ready after the bias block's settling.
+     - serious
+     - Every filtered node of the oscillator (the header gate and the cascode gate) is bypassed while en has been high for less than the bypass time and while settle is high. The bypass switches are 2 / 0.15 um and the cascode bias runs at 40 uA, so vcasf is pulled down in time. The sequencer waits 2.0 us before band search, and the model takes the start-up from the startup bench.
+     - The startup bench's rows startup_en (1.6 us at most, every corner) and startup_release. Design runs of the schematic oscillator with the bias block (doc/notes/vco-start-up-bypass.md): within 0.5 % 0.76 / 0.83 / 0.61 us after en at tt / ss / ff. The model bench carries the measured start-up into cold_start (oscillator_start_s in the parameters). Logic-bench case ``settle_every_start``.
+   * - R25
+     - Locked with fine at 127, start sets fine to 64 and the fixed share settles through the 1.5 MOhm filter with a 35 us time constant, so band search and the trim calibrate a moving oscillator. The model applied the code at once.
+     - serious
+     - settle is raised at every start, with fine set to 64, and held until band search begins; the model takes the fine step's settling from the startup bench.
+     - The startup bench's row startup_fine (1.6 us at most, every corner). Design runs (doc/notes/vco-start-up-bypass.md): 0.20 / 0.22 / 0.17 us at tt / ss / ff. Logic-bench case ``restart_after_track_limit`` (fine at 127, restart, must lock).
+   * - R26
+     - One late pulse in the last cycles of a window is counted in that window and the next, so two windows fail, lock drops and lol is set.
+     - serious
+     - The synchronised flag's rising edge marks one window; late_clr is held only while the synchronised flag is high.
+     - Not built yet, listed in signoff/pending (logic_repairs).
+   * - R27
+     - DIV_INT 12 with 0.5 % spread locks at 597 to 599 MHz, and DIV_INT 18 with DIV_FRAC 0xFFFF near 950 MHz, because each register is checked alone.
+     - serious
+     - Start judges the staged divide word whole and is refused otherwise, with nothing applied.
+     - Not built yet, listed in signoff/pending (logic_repairs).
+   * - R28
+     - Oscillator readings taken a few cycles after the simulation starts carry the start-up charge of the filtered gates: 0.2 to 1 % low in the oscillator bench, about 5 % high in the model's table at ss. The fine reach was judged at 27 C and 1.8 V only.
+     - serious
+     - Every bench that reads the oscillator's frequency holds settle high from the operating point, where the bypassed gates already sit at their sources because the filter resistors carry no DC current, and reads there. The drift and loop benches also read each filtered gate's offset from its source and repeat or refuse a reading worth more than 0.2 % (drift) or 0.1 % (loop) of frequency. The fine reach is judged at the moved point of each drift case.
+     - The startup bench's row startup_release_nodes at tt (the filtered gates stay within the voltage worth 0.1 % of frequency for 2 us after settle falls). Drift bench rows drift_fine_reach_down and drift_fine_reach_up (1.25 D at least, at the moved point): 1.79 / 1.66 D at ff on the schematic (`signoff sim signoff/cuylo.toml drift --corner ff --schematic`, design run).
+   * - R29
+     - The settling run's behavioural oscillator loaded vtune with 31 fF, while the transistor oscillator's vtune node measures 0.7 to 0.75 pF, so the settling run simulated another filter.
+     - serious
+     - The loop bench measures the oscillator's vtune admittance at the corner (AC, 100 kHz to 10 MHz, fitted as a capacitance) and loads the behavioural oscillator with it.
+     - Loop bench figures vtune_cap_ff and model_error_pct at tt, ss and ff. Design run at tt on the schematic: 419 fF of converter input, model_error_pct 10.8 (doc/notes/loop-vtune-admittance.md).
+   * - R30
+     - The driver's write to 0x40 lands in CTRL and to 0x100 is a start, both returning success; two starts 40 ns apart shortened the bias wait to 1.36 us.
+     - serious
+     - A second start restarts the whole wait (built). The driver refuses addresses outside the register map (not built yet).
+     - Logic-bench case ``two_starts``: band search 2.06 us after the second start. The driver's refusal is listed in signoff/pending (logic_repairs).
+   * - R31
+     - The converter's input puts C3 at 0.69 to 0.75 pF against the C2/5 planned, and the margin falls by about 4.5 deg; with the pump one code up at ss it is 57.1 deg.
+     - serious, partly accepted
+     - The margin is judged with the measured C3 at the top of the trim budget (1.23 of nominal) at every corner; circuits/lpf.spice states the measured load.
+     - Model bench row phase_margin_top_trim (55 deg at least): 59.7 / 58.2 deg at tt / ss on the schematic oscillator (design runs, doc/notes/model-bench.md).
+   * - R32
+     - A 20 us reference gap 12 us after lock with 0.5 % spread relocks in 3.60 us; the model bench measured relock with spread off.
+     - serious
+     - relock is the worst over three gap positions, a third of the spread period apart, spread on at 0.5 % with a nonzero fraction, at 600, 800 and 900 MHz.
+     - Model bench rows relock and relock_fast (stretch). On the test parameters the worst is 3.60 us, so the 3 us stretch row is missed and printed (doc/notes/model-relock-spread.md).
+   * - R33
+     - A shaped spread profile's steeper ends at the lowest loop gain raise the phase at the detector to about 3.78 ns against a 3.7 ns bound.
+     - moderate
+     - The shaped profile selects the 7.5 ns code where the default bound is short, and false_unlock is run with it at gain 0.81.
+     - Not built yet: the shaped profile is later work beyond the specification.
+   * - R34
+     - No profile of the same depth lies more than about 2 dB below the triangle's peak in a 120 kHz filter.
+     - moderate
+     - The spread-peak figure states its filter and frequency and prints the floor beside it; the shaped profile must lie 0.5 dB below the triangle.
+     - Not built yet: the shaped profile is later work beyond the specification.
+   * - R35
+     - Five filter time constants are 175 to 330 us of ring transient, hours for one reading.
+     - serious
+     - Settled is judged by the filtered nodes' voltages, not by a long run.
+     - The startup bench's row startup_release_nodes at tt, the drift bench's gate-offset check on every reading, and the loop bench's reading check (see R28).
+   * - R36
+     - A refused start clears lock, raises settle and sets fine to 64 under a running loop, because the range verdict is computed after start.
+     - serious
+     - The verdict is a bit recomputed on every staged write, and a refused start touches nothing.
+     - Not built yet, listed in signoff/pending (logic_repairs).
+   * - R37
+     - The schematic's reset delay reads 253 to 395 ps against a locked 250 to 400 ps, and a drawn reset net adds about 5 fF.
+     - moderate
+     - The drawn detector's locked row judges its dead-zone gain; the delay stays a row of the project's own, recentred on a first extraction.
+     - Not built yet: the detector is not drawn, listed in signoff/pending (drawn_blocks). The schematic's rows pfd_reset_delay_min and _max and the crossing rows still judge the delay.

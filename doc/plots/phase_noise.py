@@ -16,15 +16,15 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 
 def main():
-    parser = argparse.ArgumentParser(description="plot the spectra saved by the model bench or benches/noise.py --save")
-    parser.add_argument("spectra", help="spectra.npz of a model bench run folder, or benches/noise.py --save")
+    parser = argparse.ArgumentParser(description="plot the spectra saved by the noise bench")
+    parser.add_argument("spectra", help="spectra.npz of a noise bench run folder")
     parser.add_argument("--out", default=str(HERE / "phase_noise.png"))
     args = parser.parse_args()
 
     # read the run
     print(f"phase_noise: reading {args.spectra}", flush=True)
     if not pathlib.Path(args.spectra).is_file():
-        print(f"phase_noise: no spectra at {args.spectra}; the model bench writes them in its run folder",
+        print(f"phase_noise: no spectra at {args.spectra}; the noise bench writes them in its run folder",
               file=sys.stderr)
         return 1
     data = np.load(args.spectra)
@@ -52,7 +52,7 @@ def main():
     axis.set_title(f"Estimated phase noise ({label})", fontsize=10)
     axis.legend(fontsize=8, ncol=2)
     parts = pathlib.Path(args.spectra).parts
-    run = "/".join(parts[-5:]) if "spec" in parts else "benches/noise.py --save"
+    run = "/".join(parts[-5:]) if "spec" in parts else args.spectra
     figure.text(0.01, 0.01, f"doc/plots/phase_noise.py from {run}; "
                 "an estimate from ISF kicks and .noise at frozen points", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))

@@ -24,55 +24,55 @@ ref_clk -->| PFD |------>| charge pump|----->| loop filter   |------>| ring VCO 
 
 Each figure below names its source: the extracted oscillator, the schematic with estimated wire loads, or the model on block measurements. The oscillator is drawn and extracted (see Oscillator layout below), so every bench that holds it simulates its extraction, and the other blocks are still schematics with estimated wire loads. Unless a row says otherwise, the figures come from the sign-off runs of the continuous integration, `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
 
-The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from spec/values.csv of the sign-off run of the continuous integration on 22 December 2026 (`.ci/run` on a clean clone, SIGNOFF OPEN). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows, all met except the two listed in signoff/pending, are in build/signoff/cuylo/spec/table.md after a sign-off run.
+The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off run of the continuous integration on 23 December 2026 (`.ci/run` on a clean clone of 267b6db, with the settle bypass, the reference change and the redrawn oscillator), read from each bench's log, because that run's spec check had not finished when this table was written. Rows whose run is marked 22 Dec keep the figures of the sign-off run of 22 December on the design before those changes, because their benches (drift, flow, logic and the block benches) had not finished in the run of 23 December. vco_span_min_hot_low reads 17.2 % and vco_kvco_linearity_cold_high 8.17 % in design runs on the redrawn extraction (`signoff sim signoff/cuylo.toml vco` at those crossings). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows, all met except the two listed in signoff/pending, are in build/signoff/cuylo/spec/table.md after a sign-off run.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
-| range_low (MHz) | 600 MHz at most | 351 | 284 | 443 | vco | extracted oscillator |
-| range_high (MHz) | 900 MHz at least | 1342 | 1135 | 1567 | vco | extracted oscillator |
-| band_overlap (%) | 5 % at least | 11.2 | 6.59 | 14.2 | vco | extracted oscillator |
-| bandwidth_min (MHz) | 0.75 MHz at least | 1.08 | 0.954 | 0.928 | model | model on block measurements, extracted oscillator |
-| bandwidth_max (MHz) | 1.35 MHz at most | 1.1 | 1.06 | 0.93 | model | model on block measurements, extracted oscillator |
-| phase_margin (deg) | 55 deg at least | 61.3 | 59.9 | 62 | model | model on block measurements, extracted oscillator |
-| cold_start (us) | 30 us at most | 21.4 | 22 | 22 | model | model with the logic |
-| relock (us) | 6 us at most | 2.96 | 2.96 | 2.96 | model | model with the logic |
-| relock_fast (us) | 3 us at most (stretch) | 2.96 | 2.96 | 2.96 | model | model with the logic |
+| range_low (MHz) | 600 MHz at most | 331.8 | 267.0 | 419.9 | vco | extracted oscillator |
+| range_high (MHz) | 900 MHz at least | 1325 | 1117 | 1553 | vco | extracted oscillator |
+| band_overlap (%) | 5 % at least | 15.5 | 10.7 | 18.5 | vco | extracted oscillator |
+| bandwidth_min (MHz) | 0.75 MHz at least | 0.990 | 0.930 | 0.880 | model | model on block measurements, extracted oscillator |
+| bandwidth_max (MHz) | 1.35 MHz at most | 1.03 | 1.15 | 1.08 | model | model on block measurements, extracted oscillator |
+| phase_margin (deg) | 55 deg at least | 61.8 | 59.0 | 61.8 | model | model on block measurements, extracted oscillator |
+| cold_start (us) | 30 us at most | 22.0 | 21.9 | 20.6 | model | model with the logic |
+| relock (us) | 6 us at most | 3.60 | 3.60 | 3.60 | model | model with the logic |
+| relock_fast (us) | 3 us at most (stretch) | 3.60 | 3.60 | 3.60 | model | model with the logic |
 | false_unlock | 0 | 0 | 0 | 0 | model | model with the logic |
-| unlock_flag (us) | 3 us at most | 0.28 | 0.28 | 0.28 | model | model with the logic |
-| jitter (ps rms) | 18 ps rms at most | 8.48 | 10.1 | 8.41 | model | estimate from the extracted oscillator's and the schematics' noise |
-| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 11.7 | 10.8 | 10.4 | model | estimate from the extracted oscillator's and the schematics' noise |
-| ref_spur (dBc) | -30 dBc at most, at ss |  | -114 |  | model | model with the extracted oscillator's gain |
-| static_phase (ps) | 150 ps at most | 46.2 | 53 | 2.22 | loop, settling run | schematic blocks, extracted oscillator |
+| unlock_flag (us) | 3 us at most | 0.32 | 0.32 | 0.30 | model | model with the logic |
+| jitter (ps rms) | 18 ps rms at most | 8.86 | 10.6 | 8.63 | noise | estimate from the extracted oscillator's and the schematics' noise |
+| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 10.5 | 11.2 | 10.8 | noise | estimate from the extracted oscillator's and the schematics' noise |
+| ref_spur (dBc) | -30 dBc at most, at ss |  | -100 |  | model | model with the extracted oscillator's gain |
+| static_phase (ps) | 150 ps at most | 43.7 | 50.8 | 32.4 | loop, settling run | schematic blocks, extracted oscillator |
 | static_phase_codes (ps) | 150 ps at most | 36.7 | 60.9 | 29.2 | pump | schematic |
-| static_phase_mismatch (ps) | 150 ps at most, 10 samples at tt | 32.9 to 89.4 |  |  | pump | schematic |
-| power (mW) | 16 mW at most, at tt | 4.32 |  |  | loop, transistor run | schematic blocks, extracted oscillator, analog only |
-| logic_power (mW) | 16 mW at most, at tt | 6.21 |  |  | flow | routed logic, typical Liberty, input activity 0.1 |
-| total_power_mw (goal) | 16 mW at most | 10.5 |  |  | loop and flow | power plus logic_power |
+| static_phase_mismatch (ps) | 150 ps at most, 10 samples at tt | 32.9 to 89.4 |  |  | pump (22 Dec) | schematic |
+| power (mW) | 16 mW at most, at tt | 4.48 |  |  | loop, transistor run | schematic blocks, extracted oscillator, analog only |
+| logic_power (mW) | 16 mW at most, at tt | 6.21 |  |  | flow (22 Dec) | routed logic, typical Liberty, input activity 0.1 |
+| total_power_mw (goal) | 16 mW at most | 10.5 |  |  | loop and flow (22 Dec) | power plus logic_power |
 | lock_typical | 1 | 1 |  |  | loop, both runs | schematic blocks, extracted oscillator |
 | lock | 1 | 1 | 1 | 1 | loop, both runs | schematic blocks, extracted oscillator |
-| model_agreement (%) | 20 % at most | 9.23 | 11.4 | 13.7 | loop | model against schematic blocks and extracted oscillator |
-| logic_bench | 0 failures | 0 |  |  | logic | logic on the model |
-| logic_reset | 0 unknown outputs | 0 |  |  | logic (reset test) | logic |
-| flow_setup (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.156 |  |  | flow | routed logic, extracted by OpenRCX |
-| flow_hold (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.13 |  |  | flow | routed logic, extracted by OpenRCX |
-| flow_route | 0 | 0 |  |  | flow | routed logic |
-| drift_vctrl_low (V) | 0.60 V at least | 0.681 | 0.744 | 0.649 | drift | schematic blocks, extracted oscillator |
-| drift_vctrl_high (V) | 1.10 V at most | 0.936 | 0.814 | 0.98 | drift | schematic blocks, extracted oscillator |
-| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.879 | 0.954 | 0.9 | drift | model on schematic measurements, extracted oscillator |
-| drift_bw_temperature_high (MHz) | 1.35 MHz at most | 1.33 | 1.03 | 1.28 | drift | model on schematic measurements, extracted oscillator |
-| drift_pm_moved (deg) | 55 deg at least | 59.1 | 57.7 | 58.7 | drift | model on schematic measurements, extracted oscillator |
-| vco_drift (%) | 10 % at most | 2.14 | 3.01 | 5.18 | vco | extracted oscillator |
-| vco_pushing (% per 100 mV) | 1 % per 100 mV at most | 0.629 | 0.894 | 0.408 | vco | extracted oscillator |
-| vco_fine_reach_down | 1.25 at least | 4.15 | 3 | 1.64 | vco | extracted oscillator |
-| vco_fine_reach_up | 1.25 at least | 3.81 | 2.73 | 1.51 | vco | extracted oscillator |
-| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 12.9 | vco | extracted oscillator |
-| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 10.8 |  | vco | extracted oscillator |
+| model_agreement (%) | 20 % at most | 10.2 | 6.80 | 12.1 | loop | model against schematic blocks and extracted oscillator |
+| logic_bench | 0 failures | 0 |  |  | logic (22 Dec) | logic on the model |
+| logic_reset | 0 unknown outputs | 0 |  |  | logic (reset test) (22 Dec) | logic |
+| flow_setup (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.156 |  |  | flow (22 Dec) | routed logic, extracted by OpenRCX |
+| flow_hold (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.13 |  |  | flow (22 Dec) | routed logic, extracted by OpenRCX |
+| flow_route | 0 | 0 |  |  | flow (22 Dec) | routed logic |
+| drift_vctrl_low (V) | 0.60 V at least | 0.681 | 0.744 | 0.649 | drift (22 Dec) | schematic blocks, extracted oscillator |
+| drift_vctrl_high (V) | 1.10 V at most | 0.936 | 0.814 | 0.98 | drift (22 Dec) | schematic blocks, extracted oscillator |
+| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.879 | 0.954 | 0.9 | drift (22 Dec) | model on schematic measurements, extracted oscillator |
+| drift_bw_temperature_high (MHz) | 1.35 MHz at most | 1.33 | 1.03 | 1.28 | drift (22 Dec) | model on schematic measurements, extracted oscillator |
+| drift_pm_moved (deg) | 55 deg at least | 59.1 | 57.7 | 58.7 | drift (22 Dec) | model on schematic measurements, extracted oscillator |
+| vco_drift (%) | 10 % at most | 1.15 | 1.98 | 4.41 | vco | extracted oscillator |
+| vco_pushing (% per 100 mV) | 1 % per 100 mV at most | 0.502 | 0.684 | 0.331 | vco | extracted oscillator |
+| vco_fine_reach_down | 1.25 at least | 7.47 | 4.42 | 1.86 | vco | extracted oscillator |
+| vco_fine_reach_up | 1.25 at least | 6.91 | 4.06 | 1.73 | vco | extracted oscillator |
+| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 17.2 | vco (design run) | extracted oscillator |
+| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 8.17 |  | vco (design run) | extracted oscillator |
 
-The last two rows miss, and signoff/pending lists them with their reasons. The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
+vco_kvco_linearity_cold_high misses and signoff/pending lists it with its reason and attempts. The stretch row relock_fast misses at 3.60 us, because relock is now judged with spread on (design review R32). The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
 
-The loop bench uses the specification's two-run form, because the whole loop on transistors takes about 74 minutes a corner for 5 us. The settling run keeps the detector, pump, filter, bias, window detector and drift monitor on transistors, with the oscillator, buffer and divider as behavioural models fitted to tuning runs of the transistor oscillator at the same corner. It steps the reference by 2 ns and runs in chunks until the edge offset moves by less than 10 ps over the last microsecond. The transistor run has every block on transistors. It starts with the divider discharged (its power-up state) and realigned, with the reference shifted so that the loop starts in lock, then steps the reference by 1 ns and runs ten reference cycles. It checks that every feedback period holds exactly 16 oscillator cycles and that the correction has the right sign. locked is 1 only when both runs pass. model_error_pct compares the linear phase-domain model with both runs, each trajectory with its own settled level removed, as the RMS of the difference over the RMS of the transistor trajectory (doc/notes/loop-model-agreement.md).
+The loop bench uses the specification's two-run form, because the whole loop on transistors takes about 74 minutes a corner for 5 us. The settling run keeps the detector, pump, filter, bias, window detector and drift monitor on transistors, with the oscillator, buffer and divider as behavioural models fitted to tuning runs of the transistor oscillator at the same corner. Each tuning run holds settle high from the operating point, so the oscillator's filtered gates sit at their settled level, and the behavioural oscillator loads vtune with the transistor oscillator's input capacitance, measured by an AC run at the corner. It steps the reference by 2 ns and runs in chunks until the edge offset moves by less than 10 ps over the last microsecond. The transistor run has every block on transistors. It starts with the divider discharged (its power-up state) and realigned, with the reference shifted so that the loop starts in lock, then steps the reference by 1 ns and runs ten reference cycles. It runs with settle low, as in operation, and checks that every feedback period holds exactly 16 oscillator cycles and that the correction has the right sign and at least a quarter of the size that the linear model predicts (doc/notes/loop-start-in-lock.md). locked is 1 only when both runs pass. model_error_pct compares the linear phase-domain model with both runs, each trajectory with its own settled level removed, as the RMS of the difference over the RMS of the transistor trajectory (doc/notes/loop-model-agreement.md).
 
-Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench takes the oscillator's impulse sensitivity function from 24 charge kicks in one transient and its noise currents from .noise at 24 frozen points of the cycle, and adds the pump, filter, detector, divider and buffer through the loop's transfer of each (doc/notes/noise-estimate.md).
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench (`make noise CORNER=ss`) measures the trimmed loop at the corner, takes the oscillator's impulse sensitivity function from charge kicks in one transient and its noise currents from .noise at frozen points of the cycle, and adds the pump, filter, detector, divider and buffer through the loop's transfer of each (doc/notes/noise-estimate.md). Each pfet's noise current flows from the ring supply into the ring node, so its sensitivity comes from kicks between those two nodes, and every run keeps the oscillator's filters in circuit (settle low) with the filtered gates started at their running level.
 
 ## Quick start
 
@@ -84,7 +84,7 @@ and set up and pass the tests:
 
     make setup test
 
-`make loop` finds the band that reaches 800 MHz at the corner, presets vctrl at the tuning voltage for 800 MHz and runs the loop bench in integer mode at N = 16, then prints lock, static phase error, power and the model agreement. It takes about 20 minutes a corner on one core. On a clean checkout it first draws and extracts the oscillator (`make layout-extract`, a few minutes), because every bench that holds the oscillator simulates its extraction. `make model CORNER=ss` measures every block at the corner and runs the phase-domain model on the measurements (about 20 minutes). `make drift CORNER=ss` runs the drift bench and `make logic` the logic bench. `make flow` takes the logic through the stock OpenROAD flow (about 10 minutes on two threads), `make bringup SCRIPT=relock_after_ref_loss` runs one bring-up script of the driver, and `make datasheet` writes doc/datasheet.md from the last sign-off run.
+`make loop` finds the band that reaches 800 MHz at the corner, presets vctrl at the tuning voltage for 800 MHz and runs the loop bench in integer mode at N = 16, then prints lock, static phase error, power and the model agreement. It takes about 20 minutes a corner on one core. On a clean checkout it first draws and extracts the oscillator (`make layout-extract`, a few minutes), because every bench that holds the oscillator simulates its extraction. `make model CORNER=ss` measures every block at the corner, times the oscillator's start-up with the startup bench's own measurements, and runs the phase-domain model on the measurements (about 30 minutes). `make startup CORNER=ss` times the oscillator's start-up after en and after a fine step, and `make noise CORNER=ss` runs the jitter estimate. `make drift CORNER=ss` runs the drift bench and `make logic` the logic bench. `make flow` takes the logic through the stock OpenROAD flow (about 10 minutes on two threads), `make bringup SCRIPT=relock_after_ref_loss` runs one bring-up script of the driver, and `make datasheet` writes doc/datasheet.md from the last sign-off run.
 
 ## Registers
 
@@ -101,7 +101,7 @@ The logic is programmed through an APB port clocked by ref_clk. Every access com
 | 0x06 | STATUS | RO | 0 | [0] lock, [1] lol, [2] busy, [3] band_fail, [4] gain_fail, [5] track_limit, [6] write_refused |
 | 0x07 | CODES | RO | 0x2008 | [3:0] band, [6:4] cp_code, [13:7] fine |
 
-Write DIV_INT, DIV_FRAC, SPREAD and LOCK_CFG, then write CTRL with start set. Start applies all four together, so you can write them in any order without disturbing a running loop. Start drops lock before any code changes and does not set lol. The sequencer then enables the bias and oscillator, waits for the bias, runs the band search and the gain trim, closes the loop and waits for lock. Spread and drift tracking start once lock is asserted. To retune, write the new divide word and set start again. A write to an unused or read-only address, or with a value out of range, is refused: it sets STATUS.write_refused and changes nothing else. While the reference is missing the bus does not run, and you see the loss of lock on the lol pin. doc/registers.md gives every status bit and refusal rule.
+Write DIV_INT, DIV_FRAC, SPREAD and LOCK_CFG, then write CTRL with start set. Start applies all four together, so you can write them in any order without disturbing a running loop. Start drops lock before any code changes and does not set lol. The sequencer then enables the bias and oscillator, raises settle (which bypasses the oscillator's bias filters) and sets fine to 64, waits 2.0 us, the oscillator's start-up at its slowest corner plus margin, and then drops settle and runs the band search and the gain trim, closes the loop and waits for lock. A second start during the wait restarts the whole wait. Spread and drift tracking start once lock is asserted. To retune, write the new divide word and set start again. A write to an unused or read-only address, or with a value out of range, is refused: it sets STATUS.write_refused and changes nothing else. While the reference is missing the bus does not run, and you see the loss of lock on the lol pin. doc/registers.md gives every status bit and refusal rule.
 
 The pump current follows VDD while the oscillator's gain does not, so the loop gain moves when the supply moves after a calibration. The drift bench measures the loop at N = 16 after each move from its calibration point, with the pump code kept from the trim (linear model on the pump, filter and oscillator measured at both points, schematic). In the sign-off run of the drift bench (the same figures as its design runs with `signoff sim signoff/cuylo.toml drift --corner X`), a move across the whole temperature range at a fixed supply kept the bandwidth between 0.78 and 1.35 MHz at tt, ss and ff: the highest, 1.346 MHz, is at ff calibrated at 125 C and run at -40 C, just inside the 1.35 MHz limit. A 10 % supply move together with the temperature move reached 1.44 MHz. The margin stayed above 59 deg in every case. Set start again after the supply moves by more than 5 % from its value at the last calibration.
 
@@ -134,8 +134,8 @@ It also needs `signoff`, the sign-off command installed on the project's machine
 | bias | circuits/bias.spice | beta-multiplier with start-up, V/R pump and window references from an OTA and res_high_po |
 | pfd | circuits/pfd.spice | tri-state detector of two dynamic edge catchers and a delayed reset |
 | cp | circuits/cp.spice | cascoded current-steering pump, 3-bit trim of 6.5 uA x 4^(k/7), dump node held by a unity-gain buffer, hold |
-| lpf | circuits/lpf.spice | R1 27 kOhm, C1 53 pF, C2 1.5 pF, R3 20 kOhm, C3 0.26 pF, force switches on vctrl and C1 to a three-tap ladder |
-| vco | circuits/vco.spice | three pseudo-differential stages fed through a cascoded header, a fixed share from a vgs/R reference through a 7-bit fine-tune DAC and a 2.4 kHz filter, a tuning share from an lvt converter, 4-bit MIM band bank on all six nodes |
+| lpf | circuits/lpf.spice | R1 27 kOhm, C1 53 pF, C2 1.5 pF, R3 20 kOhm, C3 0.26 pF drawn (about 0.7 pF with the oscillator's input), force switches on vctrl and C1 to a three-tap ladder |
+| vco | circuits/vco.spice | three pseudo-differential stages fed through a cascoded header, a fixed share from a vgs/R reference through a 7-bit fine-tune DAC and a 2.4 kHz filter, a tuning share from an lvt converter, 4-bit MIM band bank on all six nodes, both filtered gates bypassed for 1.4 us after en and while settle is high |
 | vcobuf | circuits/vcobuf.spice | AC-coupled differential-to-single-ended stage and inverter chain into 200 fF |
 | div23 | circuits/div23.spice | TSPC 2/3 cell with mod in and out |
 | divider | circuits/divider.spice | four 2/3 cells with extension, 8 to 31, ratio captured on the falling fb edge, realign |
