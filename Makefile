@@ -27,8 +27,12 @@ model:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-vco pump pfd bias lpf divider realign window vcobuf vmon drift logic startup noise:
+vco pump pfd bias lpf divider realign window vcobuf vmon drift logic noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The model bench runs the oscillator's start-up simulations and prints the start-up rows
+startup:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Every bench that holds the oscillator simulates its extraction, so a clean
 # checkout draws and extracts it first

@@ -38,8 +38,9 @@ MAX_STEPS = 400
 HOLD_S = 20e-9
 READ_PERIODS = 6
 # A reading whose gates are still off is read again from 300 ns, because the first bypass
-# switches take about 300 ns to pull the header gate back after a cold, fast ring's start.
-LONG_HOLD_S = 300e-9
+# switches take about 300 ns to pull the header gate back after a cold, fast ring's start,
+# and again from 1 us, because at ss and 125 C the header gate was still 0.34 mV off at 300 ns.
+LONG_HOLDS_S = (300e-9, 1e-6)
 # Offsets of the header and cascode gates from their sources worth 0.2 % of frequency (tt, 27 C)
 GATE_LIMIT_V = 0.3e-3
 CASCODE_LIMIT_V = 24e-3
@@ -247,6 +248,21 @@ if t_last > t_first and t_first > 0
 end"""
 
 
+def long_read(hold):
+    """Control lines that read again from a later hold when the filtered gates are still off."""
+    return f"""if abs(gate_offset) > {GATE_LIMIT_V:.6g} or abs(cascode_offset) > {CASCODE_LIMIT_V:.6g}
+  * bound the long run's periods from the last read where there is one
+  let read_lower = $f_lower / 3
+  if t_last > t_first and t_first > 0
+    let read_lower = 0.8 * {READ_PERIODS} / (t_last - t_first)
+  end
+  let tstop = {hold:.6g} + {READ_PERIODS + 2} / read_lower
+  tran $&tmax $&tstop 0 $&tmax
+{read_script(hold)}
+end
+"""
+
+
 def point_script(index, temp, vdd, band, fine, tune, guess=None):
     """Control lines for one reading; without a guess the bounds carry over from the last reading."""
     lines = [f"option temp={temp}"]
@@ -268,12 +284,7 @@ if t_last <= t_first or t_first <= 0
   tran $&tmax $&tstop 0 $&tmax
 {read_script(HOLD_S)}
 end
-if abs(gate_offset) > {GATE_LIMIT_V:.6g} or abs(cascode_offset) > {CASCODE_LIMIT_V:.6g}
-  let tstop = {LONG_HOLD_S:.6g} + {READ_PERIODS + 2} / $f_lower
-  tran $&tmax $&tstop 0 $&tmax
-{read_script(LONG_HOLD_S)}
-end
-if t_last > t_first and t_first > 0
+{"".join(long_read(hold) for hold in LONG_HOLDS_S)}if t_last > t_first and t_first > 0
   let freq = {READ_PERIODS} / (t_last - t_first)
   echo "measured {index} $&freq $&gate_offset $&cascode_offset"
   let bound = 0.8 * freq
@@ -332,7 +343,8 @@ def parse_measured(text, count):
 
 def measure(settings, name, points, first_guess=TARGET_HZ):
     print(f"{name}: {len(points)} points", flush=True)
-    log = spice.run(settings["dir"], name, deck(settings, settings["netlist"], points, first_guess))
+    log = spice.run(settings["dir"], name, deck(settings, settings["netlist"], points, first_guess),
+                    retried=("t_first", "t_last"))
     return parse_measured(log, len(points))
 
 

@@ -37,6 +37,7 @@ FINE_CODES = (0, 32, 64, 96, 127)
 FINE_MIDDLE = 64
 FINE_BAND = 8
 READ_EDGE = 10
+RETRIED = ("t_first", "t_last")
 BANDS = 16
 CODES = 8
 PUMP_POINTS = (0.50, 0.85, 1.20)
@@ -691,14 +692,14 @@ STARTUP_FIGURES = {"en_us": "oscillator_start_s", "fine_us": "oscillator_fine_se
 
 
 def startup_parameters(figures):
-    """Model parameters from the startup bench's figures (en_us, fine_us, signed release_pct)."""
+    """Model parameters from the start-up runs' figures (en_us, fine_us, signed release_pct)."""
     if not isinstance(figures, dict):
         raise ModelError(f"the startup figures are not a table: {figures!r}")
     result = {}
     for name, key in STARTUP_FIGURES.items():
         value = figures.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ModelError(f"the startup bench gave no number for {name}: {value!r}")
+            raise ModelError(f"the start-up runs gave no number for {name}: {value!r}")
         if name != "release_pct" and value <= 0:
             raise ModelError(f"startup {name} must be positive, found {value}")
         result[key] = float(value) * (1e-6 if name.endswith("_us") else 1e-2)
@@ -706,11 +707,19 @@ def startup_parameters(figures):
 
 
 def oscillator_startup(settings, folder):
+    """Start-up figures, printed for the start-up rows as they come, and the model's parameters from them.
+
+    The filtered-node check runs at the corners that the startup module names.
+    """
     try:
         from benches import startup
     except ImportError as error:
         raise ModelError(f"the oscillator's start-up needs benches/startup.py: {error}") from error
-    figures = startup.measure(settings, folder, check=False)
+
+    def report(name, value):
+        startup.print_figure(name, value, prefix="startup_")
+
+    figures = startup.measure(settings, folder, report=report)
     return startup_parameters(figures)
 
 
@@ -904,7 +913,7 @@ def main():
     if not has_fine:
         print("oscillator: this netlist's vco has no fine ports, so the fine scale is not measured "
               "and the table holds code 64 alone", flush=True)
-    log = spice.run(folder, "model_tuning", tuning_deck(settings, has_fine))
+    log = spice.run(folder, "model_tuning", tuning_deck(settings, has_fine), retried=RETRIED)
     table, fine = parse_tuning(log, has_fine)
     for band in range(BANDS):
         print(f"  band {band:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in table[band]) + " MHz", flush=True)

@@ -1020,7 +1020,8 @@ def measure_loop(settings):
     # every band at the middle tap
     bands = range(model_bench.BANDS)
     print(f"noise: {model_bench.BANDS} bands at the middle tap", flush=True)
-    log = spice.run(folder, "noise_bands", model_bench.tuning_deck(settings, has_fine, bands, (taps[1],), ()))
+    log = spice.run(folder, "noise_bands", model_bench.tuning_deck(settings, has_fine, bands, (taps[1],), ()),
+                    retried=model_bench.RETRIED)
     middle, _ = model_bench.parse_tuning(log, has_fine, bands, (taps[1],), ())
     coarse = {band: float(middle[band, 0]) for band in bands}
 
@@ -1036,7 +1037,8 @@ def measure_loop(settings):
         rows = sorted(missing)
         print(f"noise: bands {', '.join(map(str, rows))} at {len(model_bench.VTUNE_POINTS)} voltages", flush=True)
         name = f"noise_tuning_{attempt}"
-        log = spice.run(folder, name, model_bench.tuning_deck(settings, has_fine, rows, fine_codes=()))
+        log = spice.run(folder, name, model_bench.tuning_deck(settings, has_fine, rows, fine_codes=()),
+                        retried=model_bench.RETRIED)
         measured, _ = model_bench.parse_tuning(log, has_fine, rows, fine_codes=())
         table[rows] = measured[rows]
 

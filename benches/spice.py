@@ -65,11 +65,13 @@ def drop_subcircuits(netlist_text, names):
     return "\n".join(kept) + "\n"
 
 
-def run(workdir, name, deck_text, replaced=(), files=None):
+def run(workdir, name, deck_text, replaced=(), files=None, retried=()):
     """Write a deck and its data files, run ngspice in batch mode and return its log.
 
     replaced names subcircuits that the deck defines in place of the netlist's own. ngspice
     keeps the first definition and only warns, so a redefinition of one of them is an error.
+    retried names measures that the deck retries with a longer run when they find no edge, so
+    their 'out of interval' errors are not the run's; the deck must print a failed reading itself.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -85,8 +87,13 @@ def run(workdir, name, deck_text, replaced=(), files=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    checked = text
+    if retried:
+        names = "|".join(re.escape(measure) for measure in retried)
+        checked = re.sub(rf"^\s*Error: measure\s+({names})\s+when\(WHEN\) : out of interval\s*$", "",
+                         text, flags=re.IGNORECASE | re.MULTILINE)
     for pattern in LOG_ERRORS:
-        found = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        found = re.search(pattern, checked, re.IGNORECASE | re.MULTILINE)
         if found:
             raise BenchError(f"ngspice reported '{found.group(0).strip()}' on {deck}; see {log}")
     for subcircuit in replaced:

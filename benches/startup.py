@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-"""Oscillator start-up bench"""
+"""Oscillator start-up runs"""
 
 import pathlib
 import sys
@@ -407,27 +406,14 @@ def measure(settings, folder=None, check=None, report=silent):
     return figures
 
 
-def print_figure(name, value):
-    """Print a figure in the units of the bench's rows."""
+def print_figure(name, value, prefix=""):
+    """Print a figure in the units of the rows, each name behind the prefix."""
     if name == "release_pct":
-        print(f"release_pct = {abs(value):.5f}")
-        print(f"release_signed_pct = {value:.5f}")
+        print(f"{prefix}release_pct = {abs(value):.5f}")
+        print(f"{prefix}release_signed_pct = {value:.5f}")
     elif name.endswith("_per_v"):
-        print(f"{name[:-len('_per_v')]}_pct_per_mv = {value * 100 / 1e3:.5f}")
+        print(f"{prefix}{name[:-len('_per_v')]}_pct_per_mv = {value * 100 / 1e3:.5f}")
     elif name.endswith("_v"):
-        print(f"{name[:-len('_v')]}_mv = {value * 1e3:.5f}")
+        print(f"{prefix}{name[:-len('_v')]}_mv = {value * 1e3:.5f}")
     else:
-        print(f"{name} = {value:.5g}")
-
-
-def main():
-    settings = spice.environment()
-    measure(settings, report=print_figure)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+        print(f"{prefix}{name} = {value:.5g}")

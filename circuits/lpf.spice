@@ -3,9 +3,9 @@
 .subckt lpf vctrl vtune force0 force1 vdd vss
 
 * filter
-xr1a vctrl nr1a vss sky130_fd_pr__res_high_po w=0.69 l=18 ; R1 is three 9 kOhm units, the same unit as the pump reference resistor
-xr1b nr1a nr1b vss sky130_fd_pr__res_high_po w=0.69 l=18 ; R1 unit
-xr1c nr1b nc1 vss sky130_fd_pr__res_high_po w=0.69 l=18 ; R1 unit, 27 kOhm in all
+xr1a vctrl nr1a vss sky130_fd_pr__res_high_po w=0.69 l=18.4 ; R1 is three 9.2 kOhm units of the pump reference resistor's width, 2 % longer to centre the trimmed bandwidth after a cold-to-hot move
+xr1b nr1a nr1b vss sky130_fd_pr__res_high_po w=0.69 l=18.4 ; R1 unit
+xr1c nr1b nc1 vss sky130_fd_pr__res_high_po w=0.69 l=18.4 ; R1 unit, 27.6 kOhm in all
 xc1a nc1 vss sky130_fd_pr__cap_mim_m3_1 w=81.25 l=81.25 ; C1 is four 13.25 pF plates, 53 pF, bottom plate on vss
 xc1b nc1 vss sky130_fd_pr__cap_mim_m3_1 w=81.25 l=81.25 ; C1 is four 13.25 pF plates, 53 pF, bottom plate on vss
 xc1c nc1 vss sky130_fd_pr__cap_mim_m3_1 w=81.25 l=81.25 ; C1 is four 13.25 pF plates, 53 pF, bottom plate on vss

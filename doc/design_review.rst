@@ -131,12 +131,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - en rises at cold start with the cascode gate vcasf behind 1 MOhm, unbypassed and at VDD, so every header cascode is off: the first output edge comes 7.6 us after en and the ring is under 100 MHz at 12 us (tt, schematic), while band search starts 2 us after en. The model took the oscillator as ready after the bias block's settling.
      - serious
      - Every filtered node of the oscillator (the header gate and the cascode gate) is bypassed while en has been high for less than the bypass time and while settle is high. The bypass switches are 2 / 0.15 um and the cascode bias runs at 40 uA, so vcasf is pulled down in time. The sequencer waits 2.0 us before band search, and the model takes the start-up from the startup bench.
-     - The startup bench's rows startup_en (1.6 us at most, every corner) and startup_release. Design runs of the schematic oscillator with the bias block (doc/notes/vco-start-up-bypass.md): within 0.5 % 0.76 / 0.83 / 0.61 us after en at tt / ss / ff. The model bench carries the measured start-up into cold_start (oscillator_start_s in the parameters). Logic-bench case ``settle_every_start``.
+     - The model bench's start-up rows startup_en (1.6 us at most, every corner) and startup_release. Design runs of the schematic oscillator with the bias block (doc/notes/vco-start-up-bypass.md): within 0.5 % 0.76 / 0.83 / 0.61 us after en at tt / ss / ff. The model bench carries the measured start-up into cold_start (oscillator_start_s in the parameters). Logic-bench case ``settle_every_start``.
    * - R25
      - Locked with fine at 127, start sets fine to 64 and the fixed share settles through the 1.5 MOhm filter with a 35 us time constant, so band search and the trim calibrate a moving oscillator. The model applied the code at once.
      - serious
-     - settle is raised at every start, with fine set to 64, and held until band search begins; the model takes the fine step's settling from the startup bench.
-     - The startup bench's row startup_fine (1.6 us at most, every corner). Design runs (doc/notes/vco-start-up-bypass.md): 0.20 / 0.22 / 0.17 us at tt / ss / ff. Logic-bench case ``restart_after_track_limit`` (fine at 127, restart, must lock).
+     - settle is raised at every start, with fine set to 64, and held until band search begins; the model takes the fine step's settling from its own start-up runs.
+     - The model bench's start-up row startup_fine (1.6 us at most, every corner). Design runs (doc/notes/vco-start-up-bypass.md): 0.20 / 0.22 / 0.17 us at tt / ss / ff. Logic-bench case ``restart_after_track_limit`` (fine at 127, restart, must lock).
    * - R26
      - One late pulse in the last cycles of a window is counted in that window and the next, so two windows fail, lock drops and lol is set.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Oscillator readings taken a few cycles after the simulation starts carry the start-up charge of the filtered gates: 0.2 to 1 % low in the oscillator bench, about 5 % high in the model's table at ss. The fine reach was judged at 27 C and 1.8 V only.
      - serious
      - Every bench that reads the oscillator's frequency holds settle high from the operating point, where the bypassed gates already sit at their sources because the filter resistors carry no DC current, and reads there. The drift and loop benches also read each filtered gate's offset from its source and repeat or refuse a reading worth more than 0.2 % (drift) or 0.1 % (loop) of frequency. The fine reach is judged at the moved point of each drift case.
-     - The startup bench's row startup_release_nodes at tt (the filtered gates stay within the voltage worth 0.1 % of frequency for 2 us after settle falls). Drift bench rows drift_fine_reach_down and drift_fine_reach_up (1.25 D at least, at the moved point): 1.79 / 1.66 D at ff on the schematic (`signoff sim signoff/cuylo.toml drift --corner ff --schematic`, design run).
+     - The model bench's start-up row startup_release_nodes at tt (the filtered gates stay within the voltage worth 0.1 % of frequency for 2 us after settle falls). Drift bench rows drift_fine_reach_down and drift_fine_reach_up (1.25 D at least, at the moved point): 1.79 / 1.66 D at ff on the schematic (`signoff sim signoff/cuylo.toml drift --corner ff --schematic`, design run).
    * - R29
      - The settling run's behavioural oscillator loaded vtune with 31 fF, while the transistor oscillator's vtune node measures 0.7 to 0.75 pF, so the settling run simulated another filter.
      - serious
@@ -186,7 +186,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Five filter time constants are 175 to 330 us of ring transient, hours for one reading.
      - serious
      - Settled is judged by the filtered nodes' voltages, not by a long run.
-     - The startup bench's row startup_release_nodes at tt, the drift bench's gate-offset check on every reading, and the loop bench's reading check (see R28).
+     - The model bench's start-up row startup_release_nodes at tt, the drift bench's gate-offset check on every reading, and the loop bench's reading check (see R28).
    * - R36
      - A refused start clears lock, raises settle and sets fine to 64 under a running loop, because the range verdict is computed after start.
      - serious

@@ -11,6 +11,7 @@ TRIM_GATE_CYCLES = 192
 BANDS = 16
 CODES = 8
 ICP_NOMINAL_A = [6.5e-6 * 4 ** (k / 7) for k in range(CODES)]
+# The trim's design value of R1; the drawn R1 sits 2 % above it (circuits/lpf.spice)
 R1_NOMINAL = 27e3
 CROSSOVER_NOMINAL_HZ = 0.64e6
 VDD_NOMINAL = 1.8

@@ -117,3 +117,30 @@ def test_cell_source_reads_the_extraction_comment():
 def test_cell_source_missing_cell_fails():
     with pytest.raises(spice.BenchError):
         spice.cell_source("* nothing\n.subckt bias a\n.ends\n", "vco")
+
+
+RETRY_DECK = """* retried measure
+v1 a 0 pulse(0 1 1n 0.1n 0.1n 0.9n 2n)
+r1 a 0 1k
+.control
+tran 10p 5n
+let t_late = -1
+meas tran t_late when v(a)=0.5 rise=10
+tran 10p 30n
+let t_late = -1
+meas tran t_late when v(a)=0.5 rise=10
+echo "late $&t_late"
+.endc
+.end
+"""
+
+
+def test_run_lets_a_retried_measure_miss_once(tmp_path):
+    print("a retried measure's first miss is not an error, other misses are")
+    text = spice.run(tmp_path, "retry", RETRY_DECK, retried=("t_late",))
+    assert "out of interval" in text
+    assert float(text.split("late ")[-1].split()[0]) == pytest.approx(19.05e-9, abs=0.02e-9)
+    with pytest.raises(spice.BenchError):
+        spice.run(tmp_path, "retry", RETRY_DECK)
+    with pytest.raises(spice.BenchError):
+        spice.run(tmp_path, "retry", RETRY_DECK, retried=("t_other",))

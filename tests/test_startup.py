@@ -337,3 +337,16 @@ def test_measure_keeps_fine_figures_when_en_is_undecided(tmp_path, monkeypatch):
     with pytest.raises(BenchError):
         startup.measure(settings, tmp_path, report=lambda name, value: reported.append(name))
     assert reported == ["fine_us", "f_fine_mhz"]
+
+
+def test_print_figure_names_and_units(capsys):
+    print("figures print behind their prefix, the release both absolute and signed, volts in mV")
+    startup.print_figure("release_pct", -0.04, prefix="startup_")
+    startup.print_figure("pfg_excursion_v", 0.25e-3, prefix="startup_")
+    startup.print_figure("pfg_sensitivity_per_v", 7.0, prefix="startup_")
+    startup.print_figure("en_us", 0.88)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if "=" in line] == [
+        "startup_release_pct = 0.04000", "startup_release_signed_pct = -0.04000",
+        "startup_pfg_excursion_mv = 0.25000", "startup_pfg_sensitivity_pct_per_mv = 0.70000",
+        "en_us = 0.88"]

@@ -90,7 +90,7 @@ The bench also fails as it should on the logic's deliberate test bug that takes 
 
 - It runs at one corner with one parameter file. The band boundary sweep uses the tt tables only, while the design review asks for the ss and ff tables as well.
 - The model has no noise, and the drift monitor has no hysteresis.
-- The generated parameter file has no oscillator start-up keys until the model bench writes them from the startup bench, so the model's start-up and fine settling are exercised only on the bench's own file (the second column above).
+- The generated parameter file has no oscillator start-up keys until the model bench writes them from the start-up runs, so the model's start-up and fine settling are exercised only on the bench's own file (the second column above).
 - The fine scale and the drift monitor's thresholds of the bench's own file are the plan's values. The generated file carries measured ones.
 
 ## Drift cases on the parameters of 23 December

@@ -24,4 +24,4 @@ The tuning deck took 14 minutes under that load, about twice its earlier time, b
 
 ### Fix
 
-Not fixed yet. The loop figures are now printed before the start-up runs, so a run that is stopped still shows them in its command log. The start-up runs must be shortened in the startup bench (a shorter hold after the fine step, or a larger step while the ring is held) before the model bench fits its limit, and a circuit fault that reruns this bench at every corner needs that too.
+The loop figures are printed before the start-up runs, so a run that is stopped still shows them in its command log. The start-up runs were then shortened: a 30 ps largest step (20 ps at ss), the en run ending 0.5 us after settle falls (2 us more, with the node kicks, at tt only) and the fine run 1 us after the fine step. The model bench makes them itself and prints the start-up rows, so no other bench repeats them. `signoff sim signoff/cuylo.toml model --corner tt`, `--corner ss` and `--corner ff` (23 December 2026, each beside five other benches, load average 5 to 13 on 8 cores) took 9.1, 8.1 and 10.6 minutes with the start-up runs' earlier check-free form at tt.

@@ -29,7 +29,7 @@ Note the following definitions, because other benches measure similar quantities
 
 - Every oscillator frequency is read with settle held high, so the header gate and the cascode gate are tied to their sources through the bypass switches. Each reading is four periods from the tenth rising edge of clk_out (doc/notes/model-tuning-settle.md).
 - The filter values are fitted to the impedance at vctrl and the transimpedance to vtune together, with the oscillator attached to vtune, so C3 includes the oscillator's input and the wire loads. A fit that misses either curve by more than 1 % fails the bench. The fitted C3 is printed as c3_pf.
-- The start-up figures come from the startup bench's own measuring functions, run at the model bench's corner, because benches share no results. oscillator_start_s is the time from en rising until the frequency stays within 0.5 % of its settled value with settle held. oscillator_fine_settle_s is the same time after settle rises together with a fine step from 127 to 64. oscillator_release_step is the signed frequency step, as a fraction, when settle falls. model/events.py reads all three.
+- The start-up figures come from the start-up runs of benches/startup.py, which the model bench makes at its corner and whose figures it prints for the start-up rows. oscillator_start_s is the time from en rising until the frequency stays within 0.5 % of its settled value with settle held. oscillator_fine_settle_s is the same time after settle rises together with a fine step from 127 to 64. oscillator_release_step is the signed frequency step, as a fraction, when settle falls. model/events.py reads all three.
 - A window bound is the shortest one-sided pulse that sets late, found by five bisection steps below a long-pulse estimate.
 - force_tau_s is the time the C1 node takes to cover 63 % of a step from the low tap to the high tap.
 - leakage_a is the largest of the currents into vctrl at 0.50, 0.85 and 1.20 V with hold asserted and the filter's force switches open. A positive value charges vctrl.

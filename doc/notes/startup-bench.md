@@ -1,6 +1,6 @@
-# Oscillator start-up bench
+# Oscillator start-up runs
 
-The startup bench times how long the oscillator takes to reach its settled frequency after en rises and after a restart steps the fine code, and how far the frequency moves when settle falls. Its figures set the sequencer's wait before band search, and the model bench imports the same measurements (`from benches import startup`) to take the start-up into cold start and restart.
+The start-up runs (benches/startup.py) time how long the oscillator takes to reach its settled frequency after en rises and after a restart steps the fine code, and how far the frequency moves when settle falls. Their figures set the sequencer's wait before band search. The model bench makes the runs at its corner, prints their figures for the start-up rows (model.startup_en_us, model.startup_fine_us, model.startup_release_pct and, at tt, model.startup_node_share) and takes them into cold start and restart. Until 23 December a startup bench of its own made the same two runs again at every corner, which cost about 15 minutes of one core in each CI run. `make startup CORNER=ss` runs the model bench.
 
 ## Testbench
 

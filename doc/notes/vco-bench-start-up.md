@@ -14,4 +14,4 @@ The benches set vring to 0.72 vdd as an initial condition, next to the kick on t
 
 A reading taken a few cycles after the transient starts still carries the start-up charge of the filtered gates (0.2 to 1 % low, design review R28). The planned fix holds settle high for five bypassed time constants and reads the frequency with settle still high, because the filter resistors then carry no DC current and the bypassed gates sit at their settled voltage. The oscillator bench does not do this yet. On the present schematic the bypassed time constant is about 0.33 us at tt (the fine step in the note Oscillator start-up bench), so the hold would add about 1.7 us of ring transient to each of the bench's 158 points. The bench keeps its readings at periods 5 to 11 until the bypass switches are resized.
 
-In the startup bench's fine run at tt, started from the operating point with settle high, the frequency read 776.63 MHz over the first 0.1 us and settled at 777.34 MHz, so a reading at the start of that run is 0.09 % low.
+In the start-up runs' fine run at tt, started from the operating point with settle high, the frequency read 776.63 MHz over the first 0.1 us and settled at 777.34 MHz, so a reading at the start of that run is 0.09 % low.

@@ -44,7 +44,7 @@ The figures come from scratch transients of the schematic oscillator with the bi
 
 The requirement is 1.6 us at every corner. With the sequencer's wait set to the slowest corner plus 25 %, about 1.03 us, the plan's budget of 2 us is kept. The release step comes from the charge that the switches' gates inject when dsw rises. It decays with the filters' time constants (tens of microseconds), which the loop tracks.
 
-The startup bench of the project judges the same figures on the whole oscillator. The figures here were not rerun on the extracted layout.
+The project's start-up rows judge the same figures on the whole oscillator. The figures here were not rerun on the extracted layout.
 
 ## Layout fault met
 

@@ -19,9 +19,9 @@ logic_params.json holds the loop model's parameters at the typical corner for th
 | vmon | 0.65 and 1.05 V | the plan's thresholds at 1.8 V, because the drift monitor had not been measured |
 | divider_delay_s | 429 ps | the divider note, clk rising to fb rising at tt |
 | bias_settle_s | 0.94 us | README, bias settling at tt |
-| oscillator_start_s | 1.2 us | test input, below the startup bench's row of 1.6 us, because the oscillator's start-up had not been measured |
+| oscillator_start_s | 1.2 us | test input, below the start-up runs' row of 1.6 us, because the oscillator's start-up had not been measured |
 | oscillator_fine_settle_s | 0.4 us | test input, the time for the step from fine 127 to 64 to come within 0.5 % with settle high, not measured |
 | oscillator_release_step | -0.08 % | test input, the frequency step when settle falls, not measured |
 | oscillator_filter_tau_s | 35 us | the 1.5 MOhm filter of the fixed share from the oscillator note, which a fine step follows while settle is low |
 
-The four oscillator keys are test inputs for the model's start-up and fine settling. The model bench writes the first three into model/params/*.json from the startup bench, and the model takes 35 us for the filter when a file gives no filter key.
+The four oscillator keys are test inputs for the model's start-up and fine settling. The model bench writes the first three into model/params/*.json from the start-up runs, and the model takes 35 us for the filter when a file gives no filter key.

@@ -1,0 +1,21 @@
+# Drift bench at the slow corner, and the trimmed bandwidth after a cold-to-hot move
+
+## What failed
+
+The drift bench had not been run at ss since its readings were made settled. `signoff sim signoff/cuylo.toml drift --corner ss` (23 December 2026) stopped in its first band search with an ngspice error, and after that was mended it stopped again in the calibration deck on an unsettled reading. At tt the same day, on the redrawn oscillator, the bench met every row but one: drift_bw_temperature_low read 0.7492 MHz against 0.75 MHz.
+
+## Cause
+
+- The band search starts from an 800 MHz guess, and at ss the middle band runs near 450 MHz. The first transient was too short for seven edges, so the read's measure failed. The deck reads again over three times the time, but the bench treated ngspice's "out of interval" line of the first measure as a failed run.
+- The read from 300 ns after the start also took its stop time from the guess rather than from the short read, so it ended before seven edges at 450 MHz. Where it had edges, the header gate was still 0.34 mV from its source at ss and 125 C (the limit is 0.3 mV, worth 0.2 % of frequency).
+- At tt the gain trim at -40 C, 1.8 V picked pump code 0 in the band whose tuning voltage is 0.71 V. There the local tuning gain (320 MHz/V) is below the mean over the trim's taps, so the trimmed bandwidth is 0.828 MHz, and the move to 125 C lowers both the tuning gain (to 280 MHz/V) and the pump current (6.53 to 6.23 uA), which gives 0.749 MHz. The other corners read 0.929 (ss) and 0.861 MHz (ff) in the same row, and the highest figure after a temperature move was 1.001 MHz at tt, so the bandwidth sat low in its window rather than spread too wide.
+
+## Fix
+
+- benches/spice.py takes a list of retried measures whose "out of interval" errors a deck expects; the drift bench and the model's tuning deck name their read measures. A reading that still fails prints "measured N failed" or "tune ... failed", which the bench's parser refuses.
+- The drift bench's later reads take their stop time from the last read, and a reading whose gates are still off at 300 ns is read once more from 1 us.
+- R1 was lengthened by 2 % (three units of 18.4 um, 27.6 kOhm), which raises every trimmed bandwidth by about 2 % and moves the zero from 111 to 109 kHz (lpf bench at tt, 108.8 kHz). The trim's design value stays 27 kOhm.
+
+After the fix the bench ran at ss in 12.8 minutes and met every row there: drift_bw_temperature_low 0.929 MHz, drift_bw_temperature_high 1.010 MHz, drift_pm_moved 57.7 deg, fine reach 3.96 D down and 3.55 D up (before the R1 change). At ff it met every row in 6.1 minutes: 0.861 and 1.251 MHz, 60.9 deg, 2.01 and 1.89 D (before the R1 change).
+
+With R1 at 27.6 kOhm, `signoff sim signoff/cuylo.toml drift --corner tt` (23 December 2026) met every row: drift_bw_temperature_low 0.766 MHz (the cold-to-hot case, pump code 0, 0.847 MHz at the trim point), drift_bw_temperature_high 1.025 MHz, drift_pm_moved 59.4 deg. The diagonal from 125 C, 1.71 V to -40 C, 1.89 V, which no row judges, reads 1.359 MHz after the move, because the pump current rises by 19 % with the supply and the cold; the bandwidth rows of the specification are judged after a trim at the corner itself (model bench).
