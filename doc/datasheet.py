@@ -24,6 +24,8 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_BENCHES = {"model": "model on block measurements", "drift": "linear model on block measurements",
                  "noise": "estimate from .noise and the impulse sensitivity function"}
 LOGIC_FIGURES = {"model.coldstart_us", "model.relock_us", "model.false_unlocks", "model.unlock_flag_us"}
+# Figures that a model-type bench prints straight from transistor runs of a few of its cells
+TRANSISTOR_RUNS = {"model.startup_": ("bias", "vco")}
 FLOW_BENCHES = {"flow": "OpenROAD flow of the logic"}
 NO_CORNER_BENCHES = {"logic": "logic on the model (Icarus)"}
 
@@ -204,6 +206,10 @@ def source_of(configuration, row, netlists, run_folder=None):
     if bench in NO_CORNER_BENCHES:
         return NO_CORNER_BENCHES[bench]
     cells = configuration.bench_cells(bench)
+    transistor_run = next((run_cells for prefix, run_cells in TRANSISTOR_RUNS.items()
+                           if row["figure"].startswith(prefix)), None)
+    if transistor_run is not None:
+        cells = [cell for cell in cells if cell in transistor_run]
     drawn = [cell for cell in cells if cell in configuration.drawn]
 
     # Check the drawn cells against the run's own netlist where it was kept
@@ -220,7 +226,7 @@ def source_of(configuration, row, netlists, run_folder=None):
         netlist = netlist_phrase(drawn, plain)
     if row["figure"] in LOGIC_FIGURES:
         return f"model with the logic ({netlist})"
-    if bench in MODEL_BENCHES:
+    if bench in MODEL_BENCHES and transistor_run is None:
         return f"{MODEL_BENCHES[bench]} ({netlist})"
     return netlist
 

@@ -132,3 +132,21 @@ def test_verdict_of_the_run(tmp_path, sheet):
     status, out = generate(tmp_path / "garbled", "garbled_report/spec/values.csv")
     assert status == 1
     assert not out.exists()
+
+
+class StubConfiguration:
+    kind = "analog"
+    drawn = {"vco"}
+    spice_includes = []
+
+    def bench_cells(self, bench):
+        return ["bias", "pfd", "cp", "vco"]
+
+
+def test_start_up_rows_are_transistor_runs():
+    print("the model bench's start-up figures name the bias block and oscillator, the rest the model")
+    configuration = StubConfiguration()
+    start_up = datasheet.source_of(configuration, {"figure": "model.startup_en_us"}, {"configured"})
+    assert start_up == "extracted vco with schematic bias"
+    margin = datasheet.source_of(configuration, {"figure": "model.pm_min_deg"}, {"configured"})
+    assert margin == "model on block measurements (extracted vco with schematic bias and pfd and cp)"

@@ -134,7 +134,7 @@ It also needs `signoff`, the sign-off command installed on the project's machine
 | bias | circuits/bias.spice | beta-multiplier with start-up, V/R pump and window references from an OTA and res_high_po |
 | pfd | circuits/pfd.spice | tri-state detector of two dynamic edge catchers and a delayed reset |
 | cp | circuits/cp.spice | cascoded current-steering pump, 3-bit trim of 6.5 uA x 4^(k/7), dump node held by a unity-gain buffer, hold |
-| lpf | circuits/lpf.spice | R1 27 kOhm, C1 53 pF, C2 1.5 pF, R3 20 kOhm, C3 0.26 pF drawn (about 0.7 pF with the oscillator's input), force switches on vctrl and C1 to a three-tap ladder |
+| lpf | circuits/lpf.spice | R1 27.6 kOhm, C1 53 pF, C2 1.5 pF, R3 20 kOhm, C3 0.26 pF drawn (about 0.7 pF with the oscillator's input), force switches on vctrl and C1 to a three-tap ladder |
 | vco | circuits/vco.spice | three pseudo-differential stages fed through a cascoded header, a fixed share from a vgs/R reference through a 7-bit fine-tune DAC and a 2.4 kHz filter, a tuning share from an lvt converter, 4-bit MIM band bank on all six nodes, both filtered gates bypassed for 1.4 us after en and while settle is high |
 | vcobuf | circuits/vcobuf.spice | AC-coupled differential-to-single-ended stage and inverter chain into 200 fF |
 | div23 | circuits/div23.spice | TSPC 2/3 cell with mod in and out |
@@ -176,4 +176,4 @@ The spread generator subtracts a triangular offset at 32 kHz from the whole divi
 
 ## Tests
 
-`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. signoff/cuylo.toml lists three faults of its own, each a patch in tests/cases that signoff applies to a copy: the zero resistor's units drawn at half length must fail bandwidth_min, the window reference's mirror short of one diode unit must fail window_bound_default_min, and the spread taken from the fraction alone must fail logic_bench (doc/notes/faults.md). signoff/cuylo_vco.toml lists the layout fault, a band switch's gate left off its band line, which must fail LVS. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml` whole, side by side, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list) and prints signoff/pending.
+`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. signoff/cuylo.toml lists three faults of its own, each a patch in tests/cases that signoff applies to a copy: the zero resistor's units drawn at half length must fail the drift bench's drift_bw_temperature_low (the bandwidth of the linear model after trim), the window reference's mirror short of one diode unit must fail window_bound_default_min, and the spread taken from the fraction alone must fail logic_bench (doc/notes/faults.md). signoff/cuylo_vco.toml lists the layout fault, a band switch's gate left off its band line, which must fail LVS. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` on six cores and `signoff run signoff/cuylo_vco.toml` on one, side by side with the tests, so that no simulation waits for a core, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list) and prints signoff/pending.

@@ -6,7 +6,7 @@ signoff/cuylo.toml carries three [[fault]] entries. Each one names a patch in te
 
 | name | patch | slip | row that must fail |
 |---|---|---|---|
-| fault_circuit_model | lpf_r1_half_units.patch | the three units of R1 drawn 9 um long instead of 18 um, so R1 is about half its size | drift_bw_temperature_low (0.75 MHz at least), the linear model's lowest bandwidth at N = 16 after a temperature move, on the drift bench's measurements |
+| fault_circuit_model | lpf_r1_half_units.patch | the three units of R1 drawn 9.2 um long instead of 18.4 um, so R1 is about half its size | drift_bw_temperature_low (0.75 MHz at least), the linear model's lowest bandwidth at N = 16 after a temperature move, on the drift bench's measurements |
 | fault_circuit | window_mirror_diode_unit.patch | the window reference's mirror diode built from one unit instead of two, so the ramp current doubles | window_bound_default_min (3.7 ns at least) |
 | fault_logic | rtl_spread_on_fraction.patch | the spread subtracted from the fraction alone, so the divide word wraps near an integer N | logic_bench (0 failures) |
 
