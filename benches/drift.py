@@ -4,6 +4,7 @@
 import math
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -32,6 +33,9 @@ CAL_TUNES = (0.55, 0.85, 1.15)
 MOVED_TUNES = (0.45, 0.8, 1.15)
 CHECK_OFFSETS = (-0.05, 0.05)
 MAX_STEPS = 400
+# Each deck's points run in up to three ngspice runs side by side, so that the slow corner's
+# bench and its fault's rerun end sooner
+CHUNKS = 3
 
 # Read from 20 ns after t = 0 with settle held high. The operating point starts both filtered
 # gates at their sources' voltages, so only the ring's own start has to pass before the read.
@@ -341,11 +345,27 @@ def parse_measured(text, count):
     return [found[index] for index in range(count)]
 
 
+def chunks(points, count=CHUNKS):
+    """Points split into at most count runs of neighbouring points, in order."""
+    count = max(1, min(count, len(points)))
+    edges = [round(k * len(points) / count) for k in range(count + 1)]
+    return [points[edges[k]:edges[k + 1]] for k in range(count)]
+
+
 def measure(settings, name, points, first_guess=TARGET_HZ):
-    print(f"{name}: {len(points)} points", flush=True)
-    log = spice.run(settings["dir"], name, deck(settings, settings["netlist"], points, first_guess),
-                    retried=("t_first", "t_last"))
-    return parse_measured(log, len(points))
+    """Frequencies of the points, read in side-by-side runs of neighbouring points."""
+    parts = chunks(points)
+    print(f"{name}: {len(points)} points in {len(parts)} runs side by side", flush=True)
+
+    def run(index, part):
+        label = f"{name}_{index}" if len(parts) > 1 else name
+        log = spice.run(settings["dir"], label, deck(settings, settings["netlist"], part, first_guess),
+                        retried=("t_first", "t_last"))
+        return parse_measured(log, len(part))
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        results = [pool.submit(run, index, part) for index, part in enumerate(parts)]
+        return [frequency for result in results for frequency in result.result()]
 
 
 def scaled_surface(curve, frequency_low, frequency_middle, frequency_high):

@@ -271,3 +271,13 @@ def test_loop_gain_figures_need_every_case_and_a_temperature_case():
         drift.loop_gain_figures({"low_to_high": {"bw_moved_hz": 1e6, "pm_moved_deg": 60.0}})
     with pytest.raises(drift.DriftError):
         drift.loop_gain_figures({})
+
+
+def test_chunks_keep_order_and_every_point():
+    print("points split into neighbouring runs, in order, none lost, at most three runs")
+    points = list(range(7))
+    parts = drift.chunks(points)
+    assert len(parts) == 3 and [p for part in parts for p in part] == points
+    assert [len(part) for part in parts] in ([2, 3, 2], [3, 2, 2], [2, 2, 3])
+    assert drift.chunks([5]) == [[5]]
+    assert drift.chunks(list(range(18)), 3) == [list(range(6)), list(range(6, 12)), list(range(12, 18))]

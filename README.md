@@ -24,51 +24,51 @@ ref_clk -->| PFD |------>| charge pump|----->| loop filter   |------>| ring VCO 
 
 Each figure below names its source: the extracted oscillator, the schematic with estimated wire loads, or the model on block measurements. The oscillator is drawn and extracted (see Oscillator layout below), so every bench that holds it simulates its extraction, and the other blocks are still schematics with estimated wire loads. Unless a row says otherwise, the figures come from the sign-off runs of the continuous integration, `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
 
-The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off run of the continuous integration on 23 December 2026 (`.ci/run` on a clean clone of 267b6db, with the settle bypass, the reference change and the redrawn oscillator), read from each bench's log, because that run's spec check had not finished when this table was written. Rows whose run is marked 22 Dec keep the figures of the sign-off run of 22 December on the design before those changes, because their benches (drift, flow, logic and the block benches) had not finished in the run of 23 December. vco_span_min_hot_low reads 17.2 % and vco_kvco_linearity_cold_high 8.17 % in design runs on the redrawn extraction (`signoff sim signoff/cuylo.toml vco` at those crossings). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows, all met except the two listed in signoff/pending, are in build/signoff/cuylo/spec/table.md after a sign-off run.
+The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off runs of the continuous integration on 23 December 2026 (`.ci/run` on a clean clone of ec4cbc9 with an empty HOME, `signoff run signoff/cuylo.toml` ending SIGNOFF OPEN on the one listed row and `signoff run signoff/cuylo_vco.toml` ending SIGNOFF PASS). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows are in build/signoff/cuylo/spec/table.md after a sign-off run, and doc/datasheet.md gives every row.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
 | range_low (MHz) | 600 MHz at most | 331.8 | 267.0 | 419.9 | vco | extracted oscillator |
 | range_high (MHz) | 900 MHz at least | 1325 | 1117 | 1553 | vco | extracted oscillator |
 | band_overlap (%) | 5 % at least | 15.5 | 10.7 | 18.5 | vco | extracted oscillator |
-| bandwidth_min (MHz) | 0.75 MHz at least | 0.990 | 0.930 | 0.880 | model | model on block measurements, extracted oscillator |
-| bandwidth_max (MHz) | 1.35 MHz at most | 1.03 | 1.15 | 1.08 | model | model on block measurements, extracted oscillator |
-| phase_margin (deg) | 55 deg at least | 61.8 | 59.0 | 61.8 | model | model on block measurements, extracted oscillator |
+| bandwidth_min (MHz) | 0.75 MHz at least | 1.01 | 0.951 | 0.899 | model | model on block measurements, extracted oscillator |
+| bandwidth_max (MHz) | 1.35 MHz at most | 1.05 | 1.17 | 1.11 | model | model on block measurements, extracted oscillator |
+| phase_margin (deg) | 55 deg at least | 61.6 | 58.5 | 61.7 | model | model on block measurements, extracted oscillator |
 | cold_start (us) | 30 us at most | 22.0 | 21.9 | 20.6 | model | model with the logic |
 | relock (us) | 6 us at most | 3.60 | 3.60 | 3.60 | model | model with the logic |
 | relock_fast (us) | 3 us at most (stretch) | 3.60 | 3.60 | 3.60 | model | model with the logic |
 | false_unlock | 0 | 0 | 0 | 0 | model | model with the logic |
-| unlock_flag (us) | 3 us at most | 0.32 | 0.32 | 0.30 | model | model with the logic |
-| jitter (ps rms) | 18 ps rms at most | 8.86 | 10.6 | 8.63 | noise | estimate from the extracted oscillator's and the schematics' noise |
-| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 10.5 | 11.2 | 10.8 | noise | estimate from the extracted oscillator's and the schematics' noise |
+| unlock_flag (us) | 3 us at most | 0.30 | 0.30 | 0.30 | model | model with the logic |
+| jitter (ps rms) | 18 ps rms at most | 8.80 | 10.5 | 8.56 | noise | estimate from the extracted oscillator's and the schematics' noise |
+| jitter_fractional (ps rms) | 50 ps rms at most (stretch) | 10.4 | 11.1 | 10.8 | noise | estimate from the extracted oscillator's and the schematics' noise |
 | ref_spur (dBc) | -30 dBc at most, at ss |  | -100 |  | model | model with the extracted oscillator's gain |
-| static_phase (ps) | 150 ps at most | 43.7 | 50.8 | 32.4 | loop, settling run | schematic blocks, extracted oscillator |
+| static_phase (ps) | 150 ps at most | 43.7 | 50.6 | 32.4 | loop, settling run | schematic blocks, extracted oscillator |
 | static_phase_codes (ps) | 150 ps at most | 36.7 | 60.9 | 29.2 | pump | schematic |
-| static_phase_mismatch (ps) | 150 ps at most, 10 samples at tt | 32.9 to 89.4 |  |  | pump (22 Dec) | schematic |
+| static_phase_mismatch (ps) | 150 ps at most, 10 samples at tt | 32.9 to 89.4 |  |  | pump | schematic |
 | power (mW) | 16 mW at most, at tt | 4.48 |  |  | loop, transistor run | schematic blocks, extracted oscillator, analog only |
-| logic_power (mW) | 16 mW at most, at tt | 6.21 |  |  | flow (22 Dec) | routed logic, typical Liberty, input activity 0.1 |
-| total_power_mw (goal) | 16 mW at most | 10.5 |  |  | loop and flow (22 Dec) | power plus logic_power |
+| logic_power (mW) | 16 mW at most, at tt | 6.25 |  |  | flow | routed logic, typical Liberty, input activity 0.1 |
+| total_power_mw (goal) | 16 mW at most | 10.7 |  |  | loop and flow | power plus logic_power |
 | lock_typical | 1 | 1 |  |  | loop, both runs | schematic blocks, extracted oscillator |
 | lock | 1 | 1 | 1 | 1 | loop, both runs | schematic blocks, extracted oscillator |
-| model_agreement (%) | 20 % at most | 10.2 | 6.80 | 12.1 | loop | model against schematic blocks and extracted oscillator |
-| logic_bench | 0 failures | 0 |  |  | logic (22 Dec) | logic on the model |
-| logic_reset | 0 unknown outputs | 0 |  |  | logic (reset test) (22 Dec) | logic |
-| flow_setup (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.156 |  |  | flow (22 Dec) | routed logic, extracted by OpenRCX |
-| flow_hold (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.13 |  |  | flow (22 Dec) | routed logic, extracted by OpenRCX |
-| flow_route | 0 | 0 |  |  | flow (22 Dec) | routed logic |
-| drift_vctrl_low (V) | 0.60 V at least | 0.681 | 0.744 | 0.649 | drift (22 Dec) | schematic blocks, extracted oscillator |
-| drift_vctrl_high (V) | 1.10 V at most | 0.936 | 0.814 | 0.98 | drift (22 Dec) | schematic blocks, extracted oscillator |
-| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.879 | 0.954 | 0.9 | drift (22 Dec) | model on schematic measurements, extracted oscillator |
-| drift_bw_temperature_high (MHz) | 1.35 MHz at most | 1.33 | 1.03 | 1.28 | drift (22 Dec) | model on schematic measurements, extracted oscillator |
-| drift_pm_moved (deg) | 55 deg at least | 59.1 | 57.7 | 58.7 | drift (22 Dec) | model on schematic measurements, extracted oscillator |
+| model_agreement (%) | 20 % at most | 10.2 | 6.78 | 11.9 | loop | model against schematic blocks and extracted oscillator |
+| logic_bench | 0 failures | 0 |  |  | logic | logic on the model |
+| logic_reset | 0 unknown outputs | 0 |  |  | logic (reset test) | logic |
+| flow_setup (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.253 |  |  | flow | routed logic, extracted by OpenRCX |
+| flow_hold (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.150 |  |  | flow | routed logic, extracted by OpenRCX |
+| flow_route | 0 | 0 |  |  | flow | routed logic |
+| drift_vctrl_low (V) | 0.60 V at least | 0.691 | 0.836 | 0.780 | drift | schematic blocks, extracted oscillator |
+| drift_vctrl_high (V) | 1.10 V at most | 0.989 | 0.891 | 0.883 | drift | schematic blocks, extracted oscillator |
+| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.766 | 0.951 | 0.880 | drift | model on schematic measurements, extracted oscillator |
+| drift_bw_temperature_high (MHz) | 1.35 MHz at most | 1.02 | 1.03 | 1.28 | drift | model on schematic measurements, extracted oscillator |
+| drift_pm_moved (deg) | 55 deg at least | 59.4 | 57.2 | 60.7 | drift | model on schematic measurements, extracted oscillator |
 | vco_drift (%) | 10 % at most | 1.15 | 1.98 | 4.41 | vco | extracted oscillator |
 | vco_pushing (% per 100 mV) | 1 % per 100 mV at most | 0.502 | 0.684 | 0.331 | vco | extracted oscillator |
 | vco_fine_reach_down | 1.25 at least | 7.47 | 4.42 | 1.86 | vco | extracted oscillator |
 | vco_fine_reach_up | 1.25 at least | 6.91 | 4.06 | 1.73 | vco | extracted oscillator |
-| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 17.2 | vco (design run) | extracted oscillator |
-| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 8.17 |  | vco (design run) | extracted oscillator |
+| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 17.2 | vco | extracted oscillator |
+| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 8.32 |  | vco | extracted oscillator |
 
-vco_kvco_linearity_cold_high misses and signoff/pending lists it with its reason and attempts. The stretch row relock_fast misses at 3.60 us, because relock is now judged with spread on (design review R32). The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
+vco_kvco_linearity_cold_high misses (8.32 % at ss, -40 C, 1.89 V) and signoff/pending lists it with its reason and its three attempts. The stretch row relock_fast misses at 3.60 us, because relock is now judged with spread on (design review R32). The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes about 74 minutes a corner for 5 us. The settling run keeps the detector, pump, filter, bias, window detector and drift monitor on transistors, with the oscillator, buffer and divider as behavioural models fitted to tuning runs of the transistor oscillator at the same corner. Each tuning run holds settle high from the operating point, so the oscillator's filtered gates sit at their settled level, and the behavioural oscillator loads vtune with the transistor oscillator's input capacitance, measured by an AC run at the corner. It steps the reference by 2 ns and runs in chunks until the edge offset moves by less than 10 ps over the last microsecond. The transistor run has every block on transistors. It starts with the divider discharged (its power-up state) and realigned, with the reference shifted so that the loop starts in lock, then steps the reference by 1 ns and runs ten reference cycles. It runs with settle low, as in operation, and checks that every feedback period holds exactly 16 oscillator cycles and that the correction has the right sign and at least a quarter of the size that the linear model predicts (doc/notes/loop-start-in-lock.md). locked is 1 only when both runs pass. model_error_pct compares the linear phase-domain model with both runs, each trajectory with its own settled level removed, as the RMS of the difference over the RMS of the transistor trajectory (doc/notes/loop-model-agreement.md).
 
@@ -176,4 +176,4 @@ The spread generator subtracts a triangular offset at 32 kHz from the whole divi
 
 ## Tests
 
-`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. signoff/cuylo.toml lists three faults of its own, each a patch in tests/cases that signoff applies to a copy: the zero resistor's units drawn at half length must fail the drift bench's drift_bw_temperature_low (the bandwidth of the linear model after trim), the window reference's mirror short of one diode unit must fail window_bound_default_min, and the spread taken from the fraction alone must fail logic_bench (doc/notes/faults.md). signoff/cuylo_vco.toml lists the layout fault, a band switch's gate left off its band line, which must fail LVS. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` on six cores and `signoff run signoff/cuylo_vco.toml` on one, side by side with the tests, so that no simulation waits for a core, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list) and prints signoff/pending.
+`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. signoff/cuylo.toml lists three faults of its own, each a patch in tests/cases that signoff applies to a copy: the zero resistor's units drawn at half length must fail the drift bench's drift_bw_temperature_low (the bandwidth of the linear model after trim), the window reference's mirror short of one diode unit must fail window_bound_default_min, and the spread taken from the fraction alone must fail logic_bench (doc/notes/faults.md). signoff/cuylo_vco.toml lists the layout fault, a band switch's gate left off its band line, which must fail LVS. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` on eight cores and `signoff run signoff/cuylo_vco.toml` on one, side by side with the tests, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list) and prints signoff/pending.

@@ -19,3 +19,7 @@ The drift bench had not been run at ss since its readings were made settled. `si
 After the fix the bench ran at ss in 12.8 minutes and met every row there: drift_bw_temperature_low 0.929 MHz, drift_bw_temperature_high 1.010 MHz, drift_pm_moved 57.7 deg, fine reach 3.96 D down and 3.55 D up (before the R1 change). At ff it met every row in 6.1 minutes: 0.861 and 1.251 MHz, 60.9 deg, 2.01 and 1.89 D (before the R1 change).
 
 With R1 at 27.6 kOhm, `signoff sim signoff/cuylo.toml drift --corner tt` (23 December 2026) met every row: drift_bw_temperature_low 0.766 MHz (the cold-to-hot case, pump code 0, 0.847 MHz at the trim point), drift_bw_temperature_high 1.025 MHz, drift_pm_moved 59.4 deg. The diagonal from 125 C, 1.71 V to -40 C, 1.89 V, which no row judges, reads 1.359 MHz after the move, because the pump current rises by 19 % with the supply and the cold; the bandwidth rows of the specification are judged after a trim at the corner itself (model bench).
+
+## Time
+
+In the CI run on a clean clone of ec4cbc9 the drift bench took 13.2 minutes at ss, and the rerun of the same bench under the model's circuit fault took 12.5 minutes after every other check had ended, the longest stretch of the faults check. Each of the bench's decks now runs its points in up to three ngspice runs side by side. `signoff sim signoff/cuylo.toml drift --corner ss` then took 9.2 minutes with the same figures to the last digit.
