@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15\n"
@@ -65,6 +66,20 @@ def drop_subcircuits(netlist_text, names):
     return "\n".join(kept) + "\n"
 
 
+def write_spiceinit(workdir):
+    """The folder's .spiceinit, written whole under a temporary name and renamed into place.
+
+    Runs started side by side in one folder read it while another writes it, and one that read
+    it half-written lost ngbehavior=hsa and found no model for a binned transistor.
+    """
+    target = pathlib.Path(workdir) / ".spiceinit"
+    if target.is_file() and target.read_text() == SPICEINIT:
+        return
+    temporary = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(SPICEINIT)
+    os.replace(temporary, target)
+
+
 def run(workdir, name, deck_text, replaced=(), files=None, retried=()):
     """Write a deck and its data files, run ngspice in batch mode and return its log.
 
@@ -75,7 +90,7 @@ def run(workdir, name, deck_text, replaced=(), files=None, retried=()):
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(workdir)
     for filename, text in (files or {}).items():
         (workdir / filename).write_text(text)
     deck = workdir / f"{name}.sp"

@@ -144,3 +144,17 @@ def test_run_lets_a_retried_measure_miss_once(tmp_path):
         spice.run(tmp_path, "retry", RETRY_DECK)
     with pytest.raises(spice.BenchError):
         spice.run(tmp_path, "retry", RETRY_DECK, retried=("t_other",))
+
+
+def test_spiceinit_written_whole_and_kept(tmp_path):
+    print("the folder's .spiceinit holds the settings, and a second write leaves it in place")
+    spice.write_spiceinit(tmp_path)
+    target = tmp_path / ".spiceinit"
+    assert target.read_text() == spice.SPICEINIT and "ngbehavior=hsa" in target.read_text()
+    stamp = target.stat().st_mtime_ns
+    spice.write_spiceinit(tmp_path)
+    assert target.stat().st_mtime_ns == stamp
+    target.write_text("set num_threads=1\n")
+    spice.write_spiceinit(tmp_path)
+    assert target.read_text() == spice.SPICEINIT
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]

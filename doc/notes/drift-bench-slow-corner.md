@@ -23,3 +23,5 @@ With R1 at 27.6 kOhm, `signoff sim signoff/cuylo.toml drift --corner tt` (23 Dec
 ## Time
 
 In the CI run on a clean clone of ec4cbc9 the drift bench took 13.2 minutes at ss, and the rerun of the same bench under the model's circuit fault took 12.5 minutes after every other check had ended, the longest stretch of the faults check. Each of the bench's decks now runs its points in up to three ngspice runs side by side. `signoff sim signoff/cuylo.toml drift --corner ss` then took 9.2 minutes with the same figures to the last digit.
+
+In the next CI run (clean clone of 861ed5a, sign-off on eight cores), one of the three side-by-side runs of the first band search at ff stopped with "could not find a valid modelname" for the header's lvt pfet, so every drift row had no figure at ff and the model's circuit fault could not be judged. benches/spice.py wrote the folder's .spiceinit again before every run, and a run that started while another truncated it read it without ngbehavior=hsa, which the kit's binned models need. The file is now written whole under a temporary name and renamed into place, and left alone when it already holds the settings. The two start-up runs of the model bench, which also start side by side in one folder, had the same hazard. The whole-design sign-off of that run otherwise took 1992 s for its rows and 585 s for its faults; CI was not run again after this fix.
