@@ -4,6 +4,7 @@
 import pathlib
 import random
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -188,29 +189,28 @@ def main():
     settings = spice.environment()
     top = top_rate_mhz(settings)
     every, subset, walk = sequences()
-    warm = [16] * 4
-    total_errors = 0
+    warm, walk_warm = [16] * 4, [16] * 6
 
-    errors, judged, *_ = count_run(settings, "top", top, warm + every, skip=len(warm) + 1)
-    print(f"divider: top rate {top:.0f} MHz, {errors} wrong of {judged}", flush=True)
-    if judged < len(every):
+    # the three runs share nothing, so they run side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        top_run = pool.submit(count_run, settings, "top", top, warm + every, skip=len(warm) + 1)
+        low_run = pool.submit(count_run, settings, "low", LOW_RATE_MHZ, warm + subset, skip=len(warm) + 1)
+        walk_run = pool.submit(count_run, settings, "walk", SEQUENCE_RATE_MHZ, walk_warm + walk,
+                               skip=len(walk_warm) + 1)
+        top_errors, top_judged, *_ = top_run.result()
+        low_errors, low_judged, *_ = low_run.result()
+        walk_errors, walk_judged, time, wave, fb_rises = walk_run.result()
+
+    print(f"divider: top rate {top:.0f} MHz, {top_errors} wrong of {top_judged}", flush=True)
+    if top_judged < len(every):
         raise BenchError("top-rate run judged fewer periods than ratios")
-    total_errors += errors
-    top_errors = errors
-
-    errors, judged, *_ = count_run(settings, "low", LOW_RATE_MHZ, warm + subset, skip=len(warm) + 1)
-    print(f"divider: 600 MHz, {errors} wrong of {judged}", flush=True)
-    if judged < len(subset):
+    print(f"divider: 600 MHz, {low_errors} wrong of {low_judged}", flush=True)
+    if low_judged < len(subset):
         raise BenchError("600 MHz run judged fewer periods than ratios")
-    total_errors += errors
-
-    warm = [16] * 6
-    errors, judged, time, wave, fb_rises = count_run(settings, "walk", SEQUENCE_RATE_MHZ, warm + walk,
-                                                     skip=len(warm) + 1)
-    print(f"divider: ratio walk at 800 MHz, {errors} wrong of {judged}", flush=True)
-    if judged < len(walk):
+    print(f"divider: ratio walk at 800 MHz, {walk_errors} wrong of {walk_judged}", flush=True)
+    if walk_judged < len(walk):
         raise BenchError("walk run judged fewer periods than ratios")
-    total_errors += errors
+    total_errors = top_errors + low_errors + walk_errors
 
     # power over two N = 16 periods of the warm-up, after power-up has settled
     start, stop = fb_rises[3], fb_rises[5]

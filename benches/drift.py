@@ -117,6 +117,37 @@ def band_search(freqs, n_centre):
             return done.value
 
 
+def search_next(known, n_centre):
+    """(band, None) for the band the search counts next, given the frequencies known so far,
+    or (None, band kept) once it has ended. A band counted twice reads the same frequency."""
+    steps = band_search_steps(n_centre)
+    try:
+        band = next(steps)
+        while band in known:
+            band = steps.send(known[band])
+    except StopIteration as done:
+        return None, done.value
+    return band, None
+
+
+def search_reads(known, n_centre):
+    """(bands, None): the band the search needs next and the band it needs after that whether
+    the first counts fast or slow, to be read side by side; or ([], band kept) at the end.
+
+    Reading one step ahead halves the rounds of a search whose readings are long; the band
+    kept depends only on the frequencies of the bands that the search itself counts.
+    """
+    needed, kept = search_next(known, n_centre)
+    if needed is None:
+        return [], kept
+    bands = [needed]
+    for outcome in (0.0, 1e12):  # slow and fast
+        after, _ = search_next({**known, needed: outcome}, n_centre)
+        if after is not None and after not in bands and after not in known:
+            bands.append(after)
+    return bands, None
+
+
 def tune_for(tunes, freqs, target):
     """Tuning voltage that gives the target, linear between points and beyond the ends."""
     tunes = np.asarray(tunes, dtype=float)
@@ -346,26 +377,45 @@ def parse_measured(text, count):
 
 
 def chunks(points, count=CHUNKS):
-    """Points split into at most count runs of neighbouring points, in order."""
-    count = max(1, min(count, len(points)))
-    edges = [round(k * len(points) / count) for k in range(count + 1)]
-    return [points[edges[k]:edges[k + 1]] for k in range(count)]
+    """Indices of the points in at most count runs.
+
+    A point without a guess carries its bounds over from the point before it, so it stays
+    behind that point in one group. The groups, coldest first, each go to the run that has
+    the fewest points so far, so that each run holds a share of every temperature: at ss the
+    cold points need the long reads, and the run that held them all took three times as long
+    as the others.
+    """
+    groups = []
+    for index, point in enumerate(points):
+        if not groups or point[5]:
+            groups.append([])
+        groups[-1].append(index)
+    count = max(1, min(count, len(groups)))
+    parts = [[] for _ in range(count)]
+    order = sorted(range(len(groups)), key=lambda group: points[groups[group][0]][0])
+    for group in order:
+        min(parts, key=len).extend(groups[group])
+    return parts
 
 
 def measure(settings, name, points, first_guess=TARGET_HZ):
-    """Frequencies of the points, read in side-by-side runs of neighbouring points."""
+    """Frequencies of the points in their given order, read in side-by-side runs."""
     parts = chunks(points)
     print(f"{name}: {len(points)} points in {len(parts)} runs side by side", flush=True)
 
     def run(index, part):
         label = f"{name}_{index}" if len(parts) > 1 else name
-        log = spice.run(settings["dir"], label, deck(settings, settings["netlist"], part, first_guess),
-                        retried=("t_first", "t_last"))
+        deck_text = deck(settings, settings["netlist"], [points[k] for k in part], first_guess)
+        log = spice.run(settings["dir"], label, deck_text, retried=("t_first", "t_last"))
         return parse_measured(log, len(part))
 
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
         results = [pool.submit(run, index, part) for index, part in enumerate(parts)]
-        return [frequency for result in results for frequency in result.result()]
+        frequencies = [None] * len(points)
+        for part, result in zip(parts, results):
+            for index, frequency in zip(part, result.result()):
+                frequencies[index] = frequency
+    return frequencies
 
 
 def scaled_surface(curve, frequency_low, frequency_middle, frequency_high):
@@ -504,100 +554,16 @@ def widest(values):
 
 
 def run_cases(settings):
-    n_centre = TARGET_HZ / REF_HZ
-    calibration_points = sorted({cal for cal, _ in CASES.values()})
-
-    # band search at the middle tap of each calibration point, fine at its middle
-    searches = {point: band_search_steps(n_centre) for point in calibration_points}
-    pending = {point: next(steps) for point, steps in searches.items()}
-    bands, round_number = {}, 0
-    while pending:
-        round_number += 1
-        order = list(pending)
-        points = [(temp, vdd, pending[(temp, vdd)], FINE_MIDDLE, MIDDLE_TAP * vdd / NOMINAL_VDD,
-                   1.25e9 * 0.94 ** pending[(temp, vdd)]) for temp, vdd in order]
-        freqs = measure(settings, f"drift_search{round_number}", points, 1.0e9)
-        pending = {}
-        for point, freq in zip(order, freqs):
-            try:
-                pending[point] = searches[point].send(freq)
-            except StopIteration as done:
-                bands[point] = done.value
-                print(f"calibration at {point[0]} C, {point[1]} V: band {bands[point]}", flush=True)
-
-    # tuning curve in the chosen band at each calibration point
-    curve_points = [(temp, vdd, bands[(temp, vdd)], FINE_MIDDLE, tune, TARGET_HZ if index == 0 else None)
-                    for temp, vdd in calibration_points for index, tune in enumerate(CAL_TUNES)]
-    curve_freqs = measure(settings, "drift_calibrate", curve_points)
-    vctrl_cal, curves = {}, {}
-    for position, point in enumerate(calibration_points):
-        curves[point] = curve_freqs[position * len(CAL_TUNES):(position + 1) * len(CAL_TUNES)]
-        vctrl_cal[point] = tune_for(CAL_TUNES, curves[point], TARGET_HZ)
-
-    # at each moved point: the middle code's curve, then codes 0 and 127 at the held vtune
-    names = list(CASES)
-    moved_points = []
-    for name in names:
-        cal, (temp, vdd) = CASES[name]
-        moved_points += [(temp, vdd, bands[cal], FINE_MIDDLE, tune, TARGET_HZ if index == 0 else None)
-                         for index, tune in enumerate(MOVED_TUNES)]
-        moved_points += [(temp, vdd, bands[cal], code, vctrl_cal[cal], TARGET_HZ * (1 + 0.09 * sign))
-                         for code, sign in ((0, -1), (127, 1))]
-    moved_freqs = measure(settings, "drift_moved", moved_points)
-    monitor = {name: thresholds_at(CASES[name][1][1]) for name in names}
-    per_case = len(MOVED_TUNES) + 2
-
-    results = {}
-    for position, name in enumerate(names):
-        cal, moved = CASES[name]
-        block = moved_freqs[position * per_case:(position + 1) * per_case]
-        curve, (frequency_low, frequency_high) = block[:len(MOVED_TUNES)], block[len(MOVED_TUNES):]
-        held = frequency_at(MOVED_TUNES, curve, vctrl_cal[cal])
-        surface = scaled_surface(curve, frequency_low, held, frequency_high)
-        before = tune_for(MOVED_TUNES, curve, TARGET_HZ)
-        code, predicted = track(MOVED_TUNES, surface, TARGET_HZ, monitor[name])
-        change = drift_pct(TARGET_HZ, held)
-        results[name] = {
-            "surface": surface,
-            "band": bands[cal],
-            "vctrl_cal": vctrl_cal[cal],
-            "vctrl_before": before,
-            "fine": code,
-            "predicted": predicted,
-            "drift": change,
-            "thresholds": monitor[name],
-            **fine_reach(frequency_low, held, frequency_high, change),
-        }
-
-    # check vctrl by simulation where the tracking stepped to a code inside the DAC
-    checked = [name for name in names
-               if 0 <= results[name]["fine"] <= 127 and results[name]["fine"] != FINE_MIDDLE]
-    check_points = []
-    for name in checked:
-        cal, (temp, vdd) = CASES[name]
-        entry = results[name]
-        check_points += [(temp, vdd, entry["band"], entry["fine"], entry["predicted"] + offset,
-                          TARGET_HZ if index == 0 else None) for index, offset in enumerate(CHECK_OFFSETS)]
-    if check_points:
-        check_freqs = measure(settings, "drift_check", check_points)
-        for position, name in enumerate(checked):
-            freqs = check_freqs[position * len(CHECK_OFFSETS):(position + 1) * len(CHECK_OFFSETS)]
-            tunes = [results[name]["predicted"] + offset for offset in CHECK_OFFSETS]
-            results[name]["vctrl_after"] = tune_for(tunes, freqs, TARGET_HZ)
-            results[name]["kvco_moved"] = slope(tunes, freqs, results[name]["vctrl_after"])
-    for name in names:
-        entry = results[name]
-        entry.setdefault("vctrl_after", entry["predicted"])
-        if "kvco_moved" not in entry:
-            curve = curve_at_code(entry["surface"], entry["fine"])
-            entry["kvco_moved"] = slope(MOVED_TUNES, curve, entry["predicted"])
+    """Every case; the pump and filter deck runs beside the oscillator readings, which it does not need."""
+    loop_points = sorted({point for case in CASES.values() for point in case})
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        loop_run = pool.submit(measure_loop, settings, loop_points)
+        results, curves, vctrl_cal = oscillator_cases(settings)
+        currents, networks = loop_run.result()
 
     # loop gain: the code trimmed at calibration, pump and filter measured at both points
-    loop_points = sorted({point for case in CASES.values() for point in case})
-    currents, networks = measure_loop(settings, loop_points)
-    for name in names:
+    for name, entry in results.items():
         cal, moved = CASES[name]
-        entry = results[name]
         code = trim_code(CAL_TUNES, curves[cal], cal[1])
         kvco_cal = slope(CAL_TUNES, curves[cal], vctrl_cal[cal])
         at_cal = linear.loop_figures(currents[cal][code], kvco_cal, LOOP_N, networks[cal])
@@ -607,6 +573,83 @@ def run_cases(settings):
                       "pm_cal_deg": at_cal["pm_deg"], "bw_moved_hz": at_moved["bw_hz"],
                       "pm_moved_deg": at_moved["pm_deg"]})
     return results
+
+
+def oscillator_cases(settings):
+    """Every case's oscillator readings, each case in a thread of its own.
+
+    The cases share no reading, so each runs from its band search to its tracking check
+    while the others run; at ss the case calibrated at -40 C and 1.71 V needs the long
+    reads and sets the bench's time.
+    """
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        runs = {name: pool.submit(case_readings, settings, name) for name in CASES}
+        done = {name: run.result() for name, run in runs.items()}
+    results = {name: entry for name, (entry, _, _) in done.items()}
+    curves = {CASES[name][0]: curve for name, (_, curve, _) in done.items()}
+    vctrl_cal = {CASES[name][0]: vctrl for name, (_, _, vctrl) in done.items()}
+    return results, curves, vctrl_cal
+
+
+def case_readings(settings, name):
+    """Band search and tuning curve at the calibration point, readings at the moved point,
+    the fine tracking and its check, for one case."""
+    cal, (temp, vdd) = CASES[name]
+    cal_temp, cal_vdd = cal
+
+    # band search at the middle tap, fine at its middle, reading one step ahead
+    known, round_number = {}, 0
+    while True:
+        bands, band = search_reads(known, TARGET_HZ / REF_HZ)
+        if not bands:
+            break
+        round_number += 1
+        points = [(cal_temp, cal_vdd, read, FINE_MIDDLE, MIDDLE_TAP * cal_vdd / NOMINAL_VDD, 1.25e9 * 0.94 ** read)
+                  for read in bands]
+        known.update(zip(bands, measure(settings, f"drift_{name}_search{round_number}", points, 1.0e9)))
+    print(f"{name}: calibration at {cal_temp} C, {cal_vdd} V: band {band}", flush=True)
+
+    # tuning curve in the chosen band; every point starts from the target's bounds,
+    # so that the points of the curve can run apart
+    curve = measure(settings, f"drift_{name}_calibrate",
+                    [(cal_temp, cal_vdd, band, FINE_MIDDLE, tune, TARGET_HZ) for tune in CAL_TUNES])
+    vctrl_cal = tune_for(CAL_TUNES, curve, TARGET_HZ)
+
+    # at the moved point: the middle code's curve, then codes 0 and 127 at the held vtune
+    moved_points = [(temp, vdd, band, FINE_MIDDLE, tune, TARGET_HZ) for tune in MOVED_TUNES]
+    moved_points += [(temp, vdd, band, code, vctrl_cal, TARGET_HZ * (1 + 0.09 * sign))
+                     for code, sign in ((0, -1), (127, 1))]
+    moved_freqs = measure(settings, f"drift_{name}_moved", moved_points)
+    moved_curve, (frequency_low, frequency_high) = moved_freqs[:len(MOVED_TUNES)], moved_freqs[len(MOVED_TUNES):]
+    held = frequency_at(MOVED_TUNES, moved_curve, vctrl_cal)
+    surface = scaled_surface(moved_curve, frequency_low, held, frequency_high)
+    thresholds = thresholds_at(vdd)
+    code, predicted = track(MOVED_TUNES, surface, TARGET_HZ, thresholds)
+    change = drift_pct(TARGET_HZ, held)
+    entry = {
+        "surface": surface,
+        "band": band,
+        "vctrl_cal": vctrl_cal,
+        "vctrl_before": tune_for(MOVED_TUNES, moved_curve, TARGET_HZ),
+        "fine": code,
+        "predicted": predicted,
+        "drift": change,
+        "thresholds": thresholds,
+        **fine_reach(frequency_low, held, frequency_high, change),
+    }
+
+    # check vctrl by simulation where the tracking stepped to a code inside the DAC
+    if 0 <= code <= 127 and code != FINE_MIDDLE:
+        tunes = [predicted + offset for offset in CHECK_OFFSETS]
+        check_points = [(temp, vdd, band, code, tune, TARGET_HZ if index == 0 else None)
+                        for index, tune in enumerate(tunes)]
+        check_freqs = measure(settings, f"drift_{name}_check", check_points)
+        entry["vctrl_after"] = tune_for(tunes, check_freqs, TARGET_HZ)
+        entry["kvco_moved"] = slope(tunes, check_freqs, entry["vctrl_after"])
+    else:
+        entry["vctrl_after"] = predicted
+        entry["kvco_moved"] = slope(MOVED_TUNES, curve_at_code(surface, code), predicted)
+    return entry, curve, vctrl_cal
 
 
 def figures(results):

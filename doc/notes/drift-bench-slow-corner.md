@@ -25,3 +25,13 @@ With R1 at 27.6 kOhm, `signoff sim signoff/cuylo.toml drift --corner tt` (23 Dec
 In the CI run on a clean clone of ec4cbc9 the drift bench took 13.2 minutes at ss, and the rerun of the same bench under the model's circuit fault took 12.5 minutes after every other check had ended, the longest stretch of the faults check. Each of the bench's decks now runs its points in up to three ngspice runs side by side. `signoff sim signoff/cuylo.toml drift --corner ss` then took 9.2 minutes with the same figures to the last digit.
 
 In the next CI run (clean clone of 861ed5a, sign-off on eight cores), one of the three side-by-side runs of the first band search at ff stopped with "could not find a valid modelname" for the header's lvt pfet, so every drift row had no figure at ff and the model's circuit fault could not be judged. benches/spice.py wrote the folder's .spiceinit again before every run, and a run that started while another truncated it read it without ngbehavior=hsa, which the kit's binned models need. The file is now written whole under a temporary name and renamed into place, and left alone when it already holds the settings. The two start-up runs of the model bench, which also start side by side in one folder, had the same hazard. The whole-design sign-off of that run otherwise took 1992 s for its rows and 585 s for its faults; CI was not run again after this fix.
+
+## Time, second pass
+
+CI on 095ae6f took 2730 s, still over the 45 minutes. The longest stretch after the rows was the model's circuit fault, which reruns the drift bench at every corner: 584 s in the 861ed5a run, most of it the bench at ss. The files of `signoff sim signoff/cuylo.toml drift --corner ss` showed why: one of the three side-by-side runs of every deck took three times as long as the others, because it held the points at -40 C and 1.71 V, whose header gate needs the reads from 300 ns and 1 us, and the pump and filter deck (76 s) waited for every oscillator reading although it needs none of them.
+
+The bench now runs each of the six cases in a thread of its own, from its band search to its tracking check, since the cases share no reading. The band search reads one step ahead: with the band it needs next, it reads the two bands it could need after it, side by side, so a search takes three rounds instead of five, and the band kept is the plain search's (a test compares the two over fast, slow and in-between tables). Each curve point starts from the 800 MHz bounds instead of the last reading's, so the points of a curve run side by side; this moved the figures at ss by less than 0.1 % (drift_vctrl_low 0.8362 to 0.8357 V, drift_bw_temperature_low 0.9506 to 0.9499 MHz). The pump and filter deck runs beside the readings.
+
+`signoff sim signoff/cuylo.toml drift --corner ss` then took 274 s with nothing else running (it took 553 s with the three side-by-side runs and 473 s with the points dealt over the runs by temperature): the case calibrated at -40 C and 1.71 V sets the time, 105 s of search and 122 s for its curve point at 1.15 V, which needs the 1 us read. At tt the bench took 134 s (drift_bw_temperature_low 0.7666 MHz, drift_bw_temperature_high 1.0249 MHz, drift_pm_moved 59.42 deg, fine reach 16.0 and 13.9 D) and at ff 133 s (0.8802 MHz, 1.2810 MHz, 60.69 deg, 2.02 and 1.89 D). Every drift row was met at the three corners in these design runs (schematic blocks, extracted oscillator).
+
+The divider bench's three runs (top rate, 600 MHz, ratio walk) share nothing either and now run side by side: `signoff sim signoff/cuylo.toml divider --corner tt` took 182 s, against 441 s in the 861ed5a CI run, with the same figures (0 ratio errors, 1900 MHz, 0.4435 mW).
