@@ -33,9 +33,6 @@ CAL_TUNES = (0.55, 0.85, 1.15)
 MOVED_TUNES = (0.45, 0.8, 1.15)
 CHECK_OFFSETS = (-0.05, 0.05)
 MAX_STEPS = 400
-# Each deck's points run in up to three ngspice runs side by side, so that the slow corner's
-# bench and its fault's rerun end sooner
-CHUNKS = 3
 
 # Read from 20 ns after t = 0 with settle held high. The operating point starts both filtered
 # gates at their sources' voltages, so only the ring's own start has to pass before the read.
@@ -128,24 +125,6 @@ def search_next(known, n_centre):
     except StopIteration as done:
         return None, done.value
     return band, None
-
-
-def search_reads(known, n_centre):
-    """(bands, None): the band the search needs next and the band it needs after that whether
-    the first counts fast or slow, to be read side by side; or ([], band kept) at the end.
-
-    Reading one step ahead halves the rounds of a search whose readings are long; the band
-    kept depends only on the frequencies of the bands that the search itself counts.
-    """
-    needed, kept = search_next(known, n_centre)
-    if needed is None:
-        return [], kept
-    bands = [needed]
-    for outcome in (0.0, 1e12):  # slow and fast
-        after, _ = search_next({**known, needed: outcome}, n_centre)
-        if after is not None and after not in bands and after not in known:
-            bands.append(after)
-    return bands, None
 
 
 def tune_for(tunes, freqs, target):
@@ -376,46 +355,12 @@ def parse_measured(text, count):
     return [found[index] for index in range(count)]
 
 
-def chunks(points, count=CHUNKS):
-    """Indices of the points in at most count runs.
-
-    A point without a guess carries its bounds over from the point before it, so it stays
-    behind that point in one group. The groups, coldest first, each go to the run that has
-    the fewest points so far, so that each run holds a share of every temperature: at ss the
-    cold points need the long reads, and the run that held them all took three times as long
-    as the others.
-    """
-    groups = []
-    for index, point in enumerate(points):
-        if not groups or point[5]:
-            groups.append([])
-        groups[-1].append(index)
-    count = max(1, min(count, len(groups)))
-    parts = [[] for _ in range(count)]
-    order = sorted(range(len(groups)), key=lambda group: points[groups[group][0]][0])
-    for group in order:
-        min(parts, key=len).extend(groups[group])
-    return parts
-
-
 def measure(settings, name, points, first_guess=TARGET_HZ):
-    """Frequencies of the points in their given order, read in side-by-side runs."""
-    parts = chunks(points)
-    print(f"{name}: {len(points)} points in {len(parts)} runs side by side", flush=True)
-
-    def run(index, part):
-        label = f"{name}_{index}" if len(parts) > 1 else name
-        deck_text = deck(settings, settings["netlist"], [points[k] for k in part], first_guess)
-        log = spice.run(settings["dir"], label, deck_text, retried=("t_first", "t_last"))
-        return parse_measured(log, len(part))
-
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        results = [pool.submit(run, index, part) for index, part in enumerate(parts)]
-        frequencies = [None] * len(points)
-        for part, result in zip(parts, results):
-            for index, frequency in zip(part, result.result()):
-                frequencies[index] = frequency
-    return frequencies
+    """Frequencies of the points, read in one ngspice run."""
+    print(f"{name}: {len(points)} points", flush=True)
+    log = spice.run(settings["dir"], name, deck(settings, settings["netlist"], points, first_guess),
+                    retried=("t_first", "t_last"))
+    return parse_measured(log, len(points))
 
 
 def scaled_surface(curve, frequency_low, frequency_middle, frequency_high):
@@ -579,8 +524,8 @@ def oscillator_cases(settings):
     """Every case's oscillator readings, each case in a thread of its own.
 
     The cases share no reading, so each runs from its band search to its tracking check
-    while the others run; at ss the case calibrated at -40 C and 1.71 V needs the long
-    reads and sets the bench's time.
+    while the others run, one ngspice run at a time; at ss the case calibrated at -40 C
+    and 1.71 V needs the long reads and sets the bench's time.
     """
     with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
         runs = {name: pool.submit(case_readings, settings, name) for name in CASES}
@@ -597,20 +542,18 @@ def case_readings(settings, name):
     cal, (temp, vdd) = CASES[name]
     cal_temp, cal_vdd = cal
 
-    # band search at the middle tap, fine at its middle, reading one step ahead
+    # band search at the middle tap, fine at its middle
     known, round_number = {}, 0
     while True:
-        bands, band = search_reads(known, TARGET_HZ / REF_HZ)
-        if not bands:
+        read, band = search_next(known, TARGET_HZ / REF_HZ)
+        if read is None:
             break
         round_number += 1
-        points = [(cal_temp, cal_vdd, read, FINE_MIDDLE, MIDDLE_TAP * cal_vdd / NOMINAL_VDD, 1.25e9 * 0.94 ** read)
-                  for read in bands]
-        known.update(zip(bands, measure(settings, f"drift_{name}_search{round_number}", points, 1.0e9)))
+        point = (cal_temp, cal_vdd, read, FINE_MIDDLE, MIDDLE_TAP * cal_vdd / NOMINAL_VDD, 1.25e9 * 0.94 ** read)
+        [known[read]] = measure(settings, f"drift_{name}_search{round_number}", [point], 1.0e9)
     print(f"{name}: calibration at {cal_temp} C, {cal_vdd} V: band {band}", flush=True)
 
-    # tuning curve in the chosen band; every point starts from the target's bounds,
-    # so that the points of the curve can run apart
+    # tuning curve in the chosen band, every point from the target's bounds
     curve = measure(settings, f"drift_{name}_calibrate",
                     [(cal_temp, cal_vdd, band, FINE_MIDDLE, tune, TARGET_HZ) for tune in CAL_TUNES])
     vctrl_cal = tune_for(CAL_TUNES, curve, TARGET_HZ)

@@ -47,6 +47,10 @@ cw_ib_wd ib_wd vss 10f
 .control
 set num_threads=1
 
+* bound codes from code_first up to code_end; benches/window.py runs two ranges side by side
+let code_first = 0
+let code_end = 4
+
 * declare results and loop state
 compose nominal values 2.5e-9 5e-9 7.5e-9 10e-9
 compose bound values 0 0 0 0
@@ -59,7 +63,7 @@ let high = 0
 let middle = 0
 let tstop = 0
 let step = 0
-let code = 0
+let code = code_first
 let bit = 0
 let sign = 0
 let trial = 0
@@ -82,7 +86,7 @@ destroy all
 
 * bisect each code and sign, with late sampled just before the clear
 * A bound outside 0.5 to 1.8 times nominal is counted as a failed run.
-while code < 4
+while code < code_end
   let bit = code % 2
   alterparam bit0 = $&bit
   let bit = floor(code / 2)
@@ -133,8 +137,8 @@ while code < 4
 end
 
 * try 0.9 and 1.1 times the measured bound, then the nominal one, both signs
-let code = 0
-while code < 4
+let code = code_first
+while code < code_end
   let bit = code % 2
   alterparam bit0 = $&bit
   let bit = floor(code / 2)

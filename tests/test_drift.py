@@ -273,39 +273,9 @@ def test_loop_gain_figures_need_every_case_and_a_temperature_case():
         drift.loop_gain_figures({})
 
 
-def test_chunks_keep_every_point_and_deal_temperatures_apart():
-    print("points split into at most three runs, none lost or doubled, a point without a guess "
-          "behind the one before it, and the two coldest groups in different runs")
-
-    def point(temp, guess):
-        return (temp, 1.8, 8, 64, 0.85, guess)
-
-    # six groups of three: a guess, then two points that carry the bounds over
-    temps = (27, 125, -40, 27, -40, 125)
-    points = [point(temp, 800e6 if k == 0 else None) for temp in temps for k in range(3)]
-    parts = drift.chunks(points)
-    assert len(parts) == 3
-    assert sorted(index for part in parts for index in part) == list(range(18))
-    for part in parts:
-        for position, index in enumerate(part):
-            if points[index][5] is None:
-                assert position > 0 and part[position - 1] == index - 1
-    cold = [number for number, part in enumerate(parts) for index in part
-            if points[index][0] == -40 and points[index][5]]
-    assert len(cold) == 2 and cold[0] != cold[1]
-    # the same groups listed in another order still split the cold ones
-    reordered = points[6:9] + points[12:15] + points[:6] + points[9:12] + points[15:]
-    cold = [number for number, part in enumerate(drift.chunks(reordered)) for index in part
-            if reordered[index][0] == -40 and reordered[index][5]]
-    assert len(cold) == 2 and cold[0] != cold[1]
-    # one group is one run, and a list of single guessed points spreads evenly
-    assert drift.chunks(points[:3]) == [[0, 1, 2]]
-    assert sorted(len(part) for part in drift.chunks([point(27, 1e9)] * 7)) == [2, 2, 3]
-
-
-def test_search_reading_ahead_keeps_the_band_of_the_plain_search():
-    print("the search that reads one step ahead keeps the same band as the plain search, for "
-          "tables that run fast, slow and in between, in three rounds of at most three readings")
+def test_search_step_by_step_keeps_the_band_of_the_table_search():
+    print("the search fed one band at a time keeps the same band as the search over a whole "
+          "table, for tables that run fast, slow and in between, in at most six readings")
     tables = [geometric(), [5e9] * 16, [100e6] * 16]
     nearer_fast = geometric()
     nearer_fast[4] = 812e6
@@ -314,16 +284,16 @@ def test_search_reading_ahead_keeps_the_band_of_the_plain_search():
         tables.append([value * scale for value in geometric()])
     for table in tables:
         for n_centre in (12, 16, 18):
-            known, rounds = {}, 0
+            known, reads = {}, 0
             while True:
-                bands, kept = drift.search_reads(known, n_centre)
-                if not bands:
+                band, kept = drift.search_next(known, n_centre)
+                if band is None:
                     break
-                assert len(bands) <= 3 and not set(bands) & set(known)
-                known.update({band: table[band] for band in bands})
-                rounds += 1
+                assert band not in known
+                known[band] = table[band]
+                reads += 1
             assert kept == drift.band_search(table, n_centre)
-            assert rounds <= 3
+            assert reads <= 6
 
 
 def test_search_next_known_answer():
@@ -332,4 +302,3 @@ def test_search_next_known_answer():
     assert drift.search_next({}, 16) == (8, None)
     assert drift.search_next({8: 5e9}, 16) == (12, None)
     assert drift.search_next({8: 100e6}, 16) == (4, None)
-    assert drift.search_reads({}, 16)[0] == [8, 4, 12]

@@ -30,8 +30,8 @@ In the next CI run (clean clone of 861ed5a, sign-off on eight cores), one of the
 
 CI on 095ae6f took 2730 s, still over the 45 minutes. The longest stretch after the rows was the model's circuit fault, which reruns the drift bench at every corner: 584 s in the 861ed5a run, most of it the bench at ss. The files of `signoff sim signoff/cuylo.toml drift --corner ss` showed why: one of the three side-by-side runs of every deck took three times as long as the others, because it held the points at -40 C and 1.71 V, whose header gate needs the reads from 300 ns and 1 us, and the pump and filter deck (76 s) waited for every oscillator reading although it needs none of them.
 
-The bench now runs each of the six cases in a thread of its own, from its band search to its tracking check, since the cases share no reading. The band search reads one step ahead: with the band it needs next, it reads the two bands it could need after it, side by side, so a search takes three rounds instead of five, and the band kept is the plain search's (a test compares the two over fast, slow and in-between tables). Each curve point starts from the 800 MHz bounds instead of the last reading's, so the points of a curve run side by side; this moved the figures at ss by less than 0.1 % (drift_vctrl_low 0.8362 to 0.8357 V, drift_bw_temperature_low 0.9506 to 0.9499 MHz). The pump and filter deck runs beside the readings.
+First try (dd56c6d): each of the six cases ran in a thread of its own, the band search read one step ahead (the band it needs next and the two it could need after it, side by side), and each deck's points were dealt over three side-by-side runs. Alone at ss the bench took 274 s, but it started about 90 ngspice runs a corner, each of which loads the kit's models again, and read a third more points. In CI on a clean clone of dd56c6d the three corners together ran about 50 simulations at once on 8 cores, the loop, flow and logic benches that ran beside them took 37 to 81 % longer than in the 861ed5a run, the rows took 2438 s instead of 1992 s, and CI took 2946 s (green, SIGNOFF OPEN on the one listed row, cuylo_vco PASS).
 
-`signoff sim signoff/cuylo.toml drift --corner ss` then took 274 s with nothing else running (it took 553 s with the three side-by-side runs and 473 s with the points dealt over the runs by temperature): the case calibrated at -40 C and 1.71 V sets the time, 105 s of search and 122 s for its curve point at 1.15 V, which needs the 1 us read. At tt the bench took 134 s (drift_bw_temperature_low 0.7666 MHz, drift_bw_temperature_high 1.0249 MHz, drift_pm_moved 59.42 deg, fine reach 16.0 and 13.9 D) and at ff 133 s (0.8802 MHz, 1.2810 MHz, 60.69 deg, 2.02 and 1.89 D). Every drift row was met at the three corners in these design runs (schematic blocks, extracted oscillator).
+Second try: each case still runs in a thread of its own from its band search to its tracking check, since the cases share no reading, but one ngspice run at a time: one run a search step, one for the curve, one for the moved point and one for the check, about 45 runs a corner, and no read-ahead. Each curve point starts from the 800 MHz bounds instead of the last reading's; this moved the figures at ss by less than 0.1 % (drift_vctrl_low 0.8362 to 0.8357 V, drift_bw_temperature_low 0.9506 to 0.9499 MHz). The pump and filter deck runs beside the readings. `signoff sim signoff/cuylo.toml drift --corner ss` took 348 s with 741 s of processor time and gave the first try's figures to the last digit; the case calibrated at -40 C and 1.71 V sets the time. The first try's runs at tt (134 s) and ff (133 s) met every drift row: drift_bw_temperature_low 0.7666 and 0.8802 MHz, drift_bw_temperature_high 1.0249 and 1.2810 MHz, drift_pm_moved 59.42 and 60.69 deg, fine reach 16.0 / 13.9 and 2.02 / 1.89 D (schematic blocks, extracted oscillator).
 
-The divider bench's three runs (top rate, 600 MHz, ratio walk) share nothing either and now run side by side: `signoff sim signoff/cuylo.toml divider --corner tt` took 182 s, against 441 s in the 861ed5a CI run, with the same figures (0 ratio errors, 1900 MHz, 0.4435 mW).
+The divider bench's three runs (top rate, 600 MHz, ratio walk) share nothing either and now run side by side: `signoff sim signoff/cuylo.toml divider --corner tt` took 182 s, against 441 s in the 861ed5a CI run, with the same figures (0 ratio errors, 1900 MHz, 0.4435 mW). The window detector's bench, which the window fault reruns at three corners on two of the faults check's slots (474 s in the dd56c6d CI run), runs benches/window.sp for bound codes 0 and 1 and for codes 2 and 3 side by side (benches/window.py): `signoff sim signoff/cuylo.toml window --corner ss` took 88 s against 171 s, with the same figures.
