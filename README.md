@@ -24,7 +24,7 @@ ref_clk -->| PFD |------>| charge pump|----->| loop filter   |------>| ring VCO 
 
 Each figure below names its source: the extracted oscillator, the schematic with estimated wire loads, or the model on block measurements. The oscillator is drawn and extracted (see Oscillator layout below), so every bench that holds it simulates its extraction, and the other blocks are still schematics with estimated wire loads. Unless a row says otherwise, the figures come from the sign-off runs of the continuous integration, `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
 
-The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off runs of the continuous integration on 23 December 2026 (`.ci/run` on a clean clone of ec4cbc9 with an empty HOME, `signoff run signoff/cuylo.toml` ending SIGNOFF OPEN on the one listed row and `signoff run signoff/cuylo_vco.toml` ending SIGNOFF PASS). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows are in build/signoff/cuylo/spec/table.md after a sign-off run, and doc/datasheet.md gives every row.
+The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off runs of the continuous integration on 23 December 2026 (`.ci/run` on a clean clone of 13a711a with an empty HOME; the rows other than the drift bench's read the same as in the run of ec4cbc9 before it, `signoff run signoff/cuylo.toml` ending SIGNOFF OPEN on the one listed row and `signoff run signoff/cuylo_vco.toml` ending SIGNOFF PASS). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows are in build/signoff/cuylo/spec/table.md after a sign-off run, and doc/datasheet.md gives every row.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
@@ -57,8 +57,8 @@ The table gives the rows of the specification and the project's own rows for dri
 | flow_hold (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.150 |  |  | flow | routed logic, extracted by OpenRCX |
 | flow_route | 0 | 0 |  |  | flow | routed logic |
 | drift_vctrl_low (V) | 0.60 V at least | 0.691 | 0.836 | 0.780 | drift | schematic blocks, extracted oscillator |
-| drift_vctrl_high (V) | 1.10 V at most | 0.989 | 0.891 | 0.883 | drift | schematic blocks, extracted oscillator |
-| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.766 | 0.951 | 0.880 | drift | model on schematic measurements, extracted oscillator |
+| drift_vctrl_high (V) | 1.10 V at most | 0.989 | 0.890 | 0.882 | drift | schematic blocks, extracted oscillator |
+| drift_bw_temperature_low (MHz) | 0.75 MHz at least | 0.767 | 0.950 | 0.880 | drift | model on schematic measurements, extracted oscillator |
 | drift_bw_temperature_high (MHz) | 1.35 MHz at most | 1.02 | 1.03 | 1.28 | drift | model on schematic measurements, extracted oscillator |
 | drift_pm_moved (deg) | 55 deg at least | 59.4 | 57.2 | 60.7 | drift | model on schematic measurements, extracted oscillator |
 | vco_drift (%) | 10 % at most | 1.15 | 1.98 | 4.41 | vco | extracted oscillator |

@@ -140,14 +140,14 @@ This table holds every row of the sign-off configurations, both the specificatio
 | `phase_margin_top_trim` | 55 deg at least | 59.5 | 55.1 | 60.4 |  | model | model on block measurements (extracted vco, other blocks schematic) | met |
 | `noise_filters_settled` | 1000 ppm at most | 106 | 166 | 94.5 |  | noise | estimate from .noise and the impulse sensitivity function (extracted vco, other blocks schematic) | met |
 | `drift_vctrl_low` | 0.6 V at least | 0.691 | 0.836 | 0.78 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
-| `drift_vctrl_high` | 1.1 V at most | 0.989 | 0.891 | 0.883 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
+| `drift_vctrl_high` | 1.1 V at most | 0.989 | 0.89 | 0.882 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
 | `drift_fine_low` | 0 at least | 64 | 64 | 64 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
 | `drift_fine_high` | 127 at most | 64 | 64 | 64 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
-| `drift_bw_temperature_low` | 0.75 MHz at least | 0.766 | 0.951 | 0.88 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
+| `drift_bw_temperature_low` | 0.75 MHz at least | 0.767 | 0.95 | 0.88 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
 | `drift_bw_temperature_high` | 1.35 MHz at most | 1.02 | 1.03 | 1.28 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
 | `drift_pm_moved` | 55 deg at least | 59.4 | 57.2 | 60.7 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
-| `drift_fine_reach_down` | 1.25 at least | 16 | 3.96 | 2.01 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
-| `drift_fine_reach_up` | 1.25 at least | 13.9 | 3.55 | 1.89 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
+| `drift_fine_reach_down` | 1.25 at least | 16 | 3.99 | 2.02 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
+| `drift_fine_reach_up` | 1.25 at least | 13.9 | 3.56 | 1.89 |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
 | `vco_fast_band_reach` | 1060 MHz at least |  | 1117 |  |  | vco | extracted vco with schematic bias and vcobuf | met |
 | `vco_span_min` | 16 % at least | 24.4 | 21.4 | 25.5 |  | vco | extracted vco with schematic bias and vcobuf | met |
 | `vco_kvco_linearity` | 6 % at most | 4.18 | 3.15 | 5.06 |  | vco | extracted vco with schematic bias and vcobuf | met |
@@ -232,7 +232,7 @@ These rows and parts are not met or not built yet, and no release is cut while o
 
 | Item | Reason |
 |---|---|
-| `cuylo:spec:vco_kvco_linearity_cold_high` | the tuning slope's linearity reads 8.17 % at ss, -40 C, 1.89 V on the redrawn extraction (design run `signoff sim signoff/cuylo.toml vco --corner ss --at temp=-40 --at vdd=1.89`, 23 December; 10.8 % in the last sign-off run before the reference change) against 6 %, because the converter sits near its threshold at the bottom of the window; three attempts (a sink on the converter's source, a native converter, a wider lvt converter) are in doc/notes/vco-converter-linearity.md, so the row is printed as unmet |
+| `cuylo:spec:vco_kvco_linearity_cold_high` | the tuning slope's linearity reads 8.32 % at ss, -40 C, 1.89 V on the redrawn extraction (sign-off run of `.ci/run` on a clean clone of ec4cbc9, 23 December; 8.17 % in a design run the same day; 10.8 % in the last sign-off run before the reference change) against 6 %, because the converter sits near its threshold at the bottom of the window; three attempts (a sink on the converter's source, a native converter, a wider lvt converter) are in doc/notes/vco-converter-linearity.md, so the row is printed as unmet |
 | `crossings` | every block's shortest bench was run at the crossings (doc/notes/crossings.md, doc/notes/vco-crossings.md); the divider's keepers (realign error 1.05 ps at ff, 125 C, 1.71 V) and the detector bench's settling (dead-zone gain 1.02 at ss, -40 C, 1.71 V) are landed and met there; open: with the pump fed by the bias block's own ib_cp, the static phase error reads 218.5 ps at ss with res and cap low, 125 C, 1.71 V (code 0 at 1.20 V, 53.7 ps with an ideal 10 uA), because the constant-gm ib_cp rises to 20 uA there and the dump buffer's tails, twice ib_cp, leave its output 16 to 32 mV below vctrl (doc/notes/pump-bias-crossings.md; a fix from icp_ref is not yet simulated); the bias block's constant-gm outputs read 5.9 to 20.1 uA against its own 8.5 to 12.5 uA and its power 261 uW against 250 uW at ss with the resistors low, which a constant-gm reference cannot hold when the passives move against the process (doc/notes/bias-crossings.md); the oscillator's switched-off band capacitors' bottom plates are a slow node that settle does not bypass, and cold readings crept 0.15 % in 400 ns at tt, -40 C, band 4 (doc/notes/drift-settled-readings.md) |
 | `mash_mean_2_16` | listed miss: the modulator's bench expects the sum of the first 2^16 outputs after reset to equal the fraction, and for an odd fraction it is one count high; the five odd cases stay in the bench as expected failures, and the exact mean holds over 2^17 cycles |
 | `logic_repairs` | not built yet: one late event marking one window only (design review R26), the start that judges the whole staged divide word and touches nothing when refused (R27, R36), and the driver's refusal of addresses outside the register map (R30); the logic bench and the bring-up scripts have no cases for them yet |

@@ -35,3 +35,5 @@ First try (dd56c6d): each of the six cases ran in a thread of its own, the band 
 Second try: each case still runs in a thread of its own from its band search to its tracking check, since the cases share no reading, but one ngspice run at a time: one run a search step, one for the curve, one for the moved point and one for the check, about 45 runs a corner, and no read-ahead. Each curve point starts from the 800 MHz bounds instead of the last reading's; this moved the figures at ss by less than 0.1 % (drift_vctrl_low 0.8362 to 0.8357 V, drift_bw_temperature_low 0.9506 to 0.9499 MHz). The pump and filter deck runs beside the readings. `signoff sim signoff/cuylo.toml drift --corner ss` took 348 s with 741 s of processor time and gave the first try's figures to the last digit; the case calibrated at -40 C and 1.71 V sets the time. The first try's runs at tt (134 s) and ff (133 s) met every drift row: drift_bw_temperature_low 0.7666 and 0.8802 MHz, drift_bw_temperature_high 1.0249 and 1.2810 MHz, drift_pm_moved 59.42 and 60.69 deg, fine reach 16.0 / 13.9 and 2.02 / 1.89 D (schematic blocks, extracted oscillator).
 
 The divider bench's three runs (top rate, 600 MHz, ratio walk) share nothing either and now run side by side: `signoff sim signoff/cuylo.toml divider --corner tt` took 182 s, against 441 s in the 861ed5a CI run, with the same figures (0 ratio errors, 1900 MHz, 0.4435 mW). The window detector's bench, which the window fault reruns at three corners on two of the faults check's slots (474 s in the dd56c6d CI run), runs benches/window.sp for bound codes 0 and 1 and for codes 2 and 3 side by side (benches/window.py): `signoff sim signoff/cuylo.toml window --corner ss` took 88 s against 171 s, with the same figures.
+
+In CI on a clean clone of 13a711a (second try, 23 December) the rows took 2810 s and CI 3924 s, green (SIGNOFF OPEN on the one listed row, cuylo_vco PASS). That run is no measure of the faults check, because the two `--release` runs were started beside it 2736 s in. The benches that the change does not touch ran 10 to 18 % slower than in the 861ed5a run before any drift run started (model at tt 875 s against 740 s, noise at tt 618 s against 549 s, vco at tt 447 s against 387 s), and the loop bench at tt took 1413 s against 856 s once the three corners' drift runs started beside it, with 6 case threads and the pump and filter deck each. The next step is to hold each bench to a fixed count of ngspice runs at once, so that the three corners' drift runs do not crowd the loop, flow and logic benches; it was not made or run in this session.
