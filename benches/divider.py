@@ -13,6 +13,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import edges, spice  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
+# Lines printed from this bench's threads never run together
+print = spice.locked_print  # noqa: A001
+
 TOP_RATE_MHZ = {"tt": 1900.0, "ss": 1600.0, "ff": 2300.0}
 LOW_RATE_MHZ = 600.0
 SEQUENCE_RATE_MHZ = 800.0

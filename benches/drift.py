@@ -4,6 +4,7 @@
 import math
 import pathlib
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,6 +15,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import model as model_bench  # noqa: E402
 from benches import spice  # noqa: E402
 from model import linear, trim  # noqa: E402
+
+# Lines printed from this bench's threads never run together
+print = spice.locked_print  # noqa: A001
 
 REF_HZ = 50e6
 TARGET_HZ = 800e6
@@ -45,6 +49,11 @@ LONG_HOLDS_S = (300e-9, 1e-6)
 # Offsets of the header and cascode gates from their sources worth 0.2 % of frequency (tt, 27 C)
 GATE_LIMIT_V = 0.3e-3
 CASCODE_LIMIT_V = 24e-3
+
+# The six cases' readings run at most this many ngspice runs at once (the pump and filter deck
+# runs beside them), so that a corner's drift bench keeps to a few cores beside the other benches
+READS_AT_ONCE = 4
+READS = threading.BoundedSemaphore(READS_AT_ONCE)
 
 # calibration point and moved point, each (temperature in C, supply in V)
 CASES = {
@@ -250,6 +259,7 @@ def read_script(hold):
     """Control lines that read six periods from the hold on and the filtered gates' offsets."""
     return f"""let t_first = -1
 let t_last = -1
+let read_hold = {hold:.6g}
 let gate_offset = 1
 let cascode_offset = 1
 meas tran t_first when v(clk_out)=v(mid) rise=1 td={hold:.6g}
@@ -277,8 +287,16 @@ end
 """
 
 
-def point_script(index, temp, vdd, band, fine, tune, guess=None):
-    """Control lines for one reading; without a guess the bounds carry over from the last reading."""
+def point_script(index, temp, vdd, band, fine, tune, guess=None, start_hold=HOLD_S):
+    """Control lines for one reading; without a guess the bounds carry over from the last reading.
+
+    The first read starts at start_hold, one of HOLD_S and LONG_HOLDS_S; a read still unsettled
+    there goes on to the later holds.
+    """
+    holds = (HOLD_S,) + LONG_HOLDS_S
+    if start_hold not in holds:
+        raise DriftError(f"start hold {start_hold} is not one of {holds}")
+    later = holds[holds.index(start_hold) + 1:]
     lines = [f"option temp={temp}"]
     if guess:
         lines.append(f"set f_lower = {0.8 * guess:.6g}\nset f_upper = {1.25 * guess:.6g}")
@@ -290,17 +308,18 @@ def point_script(index, temp, vdd, band, fine, tune, guess=None):
         lines.append(f"alter vfine{bit} dc = {level}")
     lines.append(f"alter vtune_src dc = {tune}")
     lines.append(f"""let tmax = 1 / (50 * $f_upper)
-let tstop = {HOLD_S:.6g} + {READ_PERIODS + 2} / $f_lower
+let tstop = {start_hold:.6g} + {READ_PERIODS + 2} / $f_lower
 tran $&tmax $&tstop 0 $&tmax
-{read_script(HOLD_S)}
+{read_script(start_hold)}
 if t_last <= t_first or t_first <= 0
-  let tstop = {HOLD_S:.6g} + {3 * READ_PERIODS} / $f_lower
+  let tstop = {start_hold:.6g} + {3 * READ_PERIODS} / $f_lower
   tran $&tmax $&tstop 0 $&tmax
-{read_script(HOLD_S)}
+{read_script(start_hold)}
 end
-{"".join(long_read(hold) for hold in LONG_HOLDS_S)}if t_last > t_first and t_first > 0
+{"".join(long_read(hold) for hold in later)}if t_last > t_first and t_first > 0
   let freq = {READ_PERIODS} / (t_last - t_first)
   echo "measured {index} $&freq $&gate_offset $&cascode_offset"
+  echo "hold {index} $&read_hold"
   let bound = 0.8 * freq
   set f_lower = "$&bound"
   let bound = 1.25 * freq
@@ -313,12 +332,12 @@ destroy all""")
     return "\n".join(lines)
 
 
-def deck(settings, netlist, points, first_guess):
+def deck(settings, netlist, points, first_guess, start_hold=HOLD_S):
     body = [f"* Oscillator drift points\n.include {settings['header']}\n.include {netlist}\n",
             ".options method=trap\n", BENCH, ".control\nset num_threads=1\n",
             f"set f_lower = {0.8 * first_guess:.6g}\nset f_upper = {1.25 * first_guess:.6g}\n"]
     for index, point in enumerate(points):
-        body.append(point_script(index, *point) + "\n")
+        body.append(point_script(index, *point, start_hold=start_hold) + "\n")
     body.append(".endc\n.end\n")
     return "".join(body)
 
@@ -355,12 +374,69 @@ def parse_measured(text, count):
     return [found[index] for index in range(count)]
 
 
-def measure(settings, name, points, first_guess=TARGET_HZ):
-    """Frequencies of the points, read in one ngspice run."""
-    print(f"{name}: {len(points)} points", flush=True)
-    log = spice.run(settings["dir"], name, deck(settings, settings["netlist"], points, first_guess),
-                    retried=("t_first", "t_last"))
-    return parse_measured(log, len(points))
+def parse_holds(text, count):
+    """{index: hold in s} from 'hold INDEX SECONDS' lines, one for every point, each a known hold."""
+    holds = (HOLD_S,) + LONG_HOLDS_S
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "hold":
+            continue
+        try:
+            if len(words) != 3:
+                raise ValueError
+            index, hold = int(words[1]), float(words[2])
+        except ValueError:
+            raise DriftError(f"line {number}: unparsed: {line.strip()}") from None
+        known = [value for value in holds if math.isclose(hold, value, rel_tol=1e-6)]
+        if not known:
+            raise DriftError(f"line {number}: hold {hold} is not one of {holds}")
+        found[index] = known[0]
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise DriftError(f"points {missing} have no hold")
+    return found
+
+
+def measure(settings, name, points, first_guess=TARGET_HZ, start_holds=None):
+    """Frequencies of the points, read in one ngspice run.
+
+    start_holds, where given, is one case's {(temperature, supply): hold} of the holds its
+    earlier reads needed. Every point of a run is at one temperature and supply, so its reads
+    start at the hold learned there (a read from 20 ns, then 300 ns, then 1 us each restart the
+    transient from zero, so starting at the needed hold gives the reading that the later hold
+    gave), and the hold this run needed is learned for the next. Each case learns only from its
+    own reads, in its own order, so the figures do not depend on the threads' timing.
+    """
+    conditions = {(point[0], point[1]) for point in points}
+    if len(conditions) != 1:
+        raise DriftError(f"{name}: points at more than one temperature and supply: {sorted(conditions)}")
+    [condition] = conditions
+    start = (start_holds or {}).get(condition, HOLD_S)
+    # Points that each carry their own bounds read alike alone or in one run, so they run in
+    # runs of their own, side by side
+    apart = len(points) > 1 and all(point[5] for point in points)
+    print(f"{name}: {len(points)} points, reads from {start * 1e9:.0f} ns"
+          + (", each in a run of its own" if apart else ""), flush=True)
+    groups = [[point] for point in points] if apart else [points]
+    names = [f"{name}_{index}" for index in range(len(groups))] if apart else [name]
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        logs = list(pool.map(lambda job: read_run(settings, job[0], job[1], first_guess, start),
+                             zip(names, groups)))
+    freqs, holds = [], []
+    for log, group in zip(logs, groups):
+        freqs += parse_measured(log, len(group))
+        holds += parse_holds(log, len(group)).values()
+    if start_holds is not None:
+        start_holds[condition] = max(holds)
+    return freqs
+
+
+def read_run(settings, name, points, first_guess, start):
+    """One ngspice run of readings, once one of the bench's READS_AT_ONCE places is free."""
+    with READS:
+        return spice.run(settings["dir"], name, deck(settings, settings["netlist"], points, first_guess, start),
+                         retried=("t_first", "t_last"))
 
 
 def scaled_surface(curve, frequency_low, frequency_middle, frequency_high):
@@ -524,12 +600,14 @@ def oscillator_cases(settings):
     """Every case's oscillator readings, each case in a thread of its own.
 
     The cases share no reading, so each runs from its band search to its tracking check
-    while the others run, one ngspice run at a time; at ss the case calibrated at -40 C
-    and 1.71 V needs the long reads and sets the bench's time.
+    while the others run, at most READS_AT_ONCE runs at once over all of them. The cases
+    calibrated at -40 C start first: their reads need the long holds (at ss the case
+    calibrated at -40 C and 1.71 V sets the bench's time).
     """
+    order = sorted(CASES, key=lambda name: CASES[name][0][0])
     with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-        runs = {name: pool.submit(case_readings, settings, name) for name in CASES}
-        done = {name: run.result() for name, run in runs.items()}
+        runs = {name: pool.submit(case_readings, settings, name) for name in order}
+        done = {name: runs[name].result() for name in CASES}
     results = {name: entry for name, (entry, _, _) in done.items()}
     curves = {CASES[name][0]: curve for name, (_, curve, _) in done.items()}
     vctrl_cal = {CASES[name][0]: vctrl for name, (_, _, vctrl) in done.items()}
@@ -542,27 +620,29 @@ def case_readings(settings, name):
     cal, (temp, vdd) = CASES[name]
     cal_temp, cal_vdd = cal
 
-    # band search at the middle tap, fine at its middle
-    known, round_number = {}, 0
+    # band search at the middle tap, fine at its middle; holds keeps the hold each
+    # temperature and supply needed, so later reads there start from it
+    known, round_number, holds = {}, 0, {}
     while True:
         read, band = search_next(known, TARGET_HZ / REF_HZ)
         if read is None:
             break
         round_number += 1
         point = (cal_temp, cal_vdd, read, FINE_MIDDLE, MIDDLE_TAP * cal_vdd / NOMINAL_VDD, 1.25e9 * 0.94 ** read)
-        [known[read]] = measure(settings, f"drift_{name}_search{round_number}", [point], 1.0e9)
+        [known[read]] = measure(settings, f"drift_{name}_search{round_number}", [point], 1.0e9, holds)
     print(f"{name}: calibration at {cal_temp} C, {cal_vdd} V: band {band}", flush=True)
 
     # tuning curve in the chosen band, every point from the target's bounds
     curve = measure(settings, f"drift_{name}_calibrate",
-                    [(cal_temp, cal_vdd, band, FINE_MIDDLE, tune, TARGET_HZ) for tune in CAL_TUNES])
+                    [(cal_temp, cal_vdd, band, FINE_MIDDLE, tune, TARGET_HZ) for tune in CAL_TUNES],
+                    start_holds=holds)
     vctrl_cal = tune_for(CAL_TUNES, curve, TARGET_HZ)
 
     # at the moved point: the middle code's curve, then codes 0 and 127 at the held vtune
     moved_points = [(temp, vdd, band, FINE_MIDDLE, tune, TARGET_HZ) for tune in MOVED_TUNES]
     moved_points += [(temp, vdd, band, code, vctrl_cal, TARGET_HZ * (1 + 0.09 * sign))
                      for code, sign in ((0, -1), (127, 1))]
-    moved_freqs = measure(settings, f"drift_{name}_moved", moved_points)
+    moved_freqs = measure(settings, f"drift_{name}_moved", moved_points, start_holds=holds)
     moved_curve, (frequency_low, frequency_high) = moved_freqs[:len(MOVED_TUNES)], moved_freqs[len(MOVED_TUNES):]
     held = frequency_at(MOVED_TUNES, moved_curve, vctrl_cal)
     surface = scaled_surface(moved_curve, frequency_low, held, frequency_high)
@@ -586,7 +666,7 @@ def case_readings(settings, name):
         tunes = [predicted + offset for offset in CHECK_OFFSETS]
         check_points = [(temp, vdd, band, code, tune, TARGET_HZ if index == 0 else None)
                         for index, tune in enumerate(tunes)]
-        check_freqs = measure(settings, f"drift_{name}_check", check_points)
+        check_freqs = measure(settings, f"drift_{name}_check", check_points, start_holds=holds)
         entry["vctrl_after"] = tune_for(tunes, check_freqs, TARGET_HZ)
         entry["kvco_moved"] = slope(tunes, check_freqs, entry["vctrl_after"])
     else:

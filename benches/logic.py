@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Logic bench on the loop model"""
 
+import copy
 import os
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +18,10 @@ from logic_cases import CASES, listed_misses, parameter_file  # noqa: E402
 from model import scenarios  # noqa: E402
 
 RESET_TEST = ROOT / "tests" / "reset" / "reset_check.py"
+# The logic fault reruns this bench after the rows, when most cores are idle; three cases at once
+# keep it to about the longest case (the two drift cases, about 100 s each at tt)
+CASES_AT_ONCE = 3
+LONG_CASES = ["drift_slower", "drift_faster", "track_limit", "restart_after_track_limit", "band_boundaries"]
 
 
 def run_reset_test(folder):
@@ -49,16 +55,29 @@ def main():
     misses = listed_misses(path)
     print(f"parameters from {path.relative_to(ROOT)}")
 
-    # Run every case
+    # Run every case, CASES_AT_ONCE side by side, longest first; each case has its own simulator
+    # process, log, results file and record, and each gets a copy of the runner, which keeps a
+    # case's settings on itself while it runs
     runner = scenarios.build(folder / "sim")
+
+    def timed(case):
+        start = time.time()
+        try:
+            return scenarios.run_case(copy.copy(runner), folder / "sim", case, path), time.time() - start
+        except scenarios.ScenarioError as error:
+            return error, time.time() - start
+
+    order = sorted(CASES, key=lambda case: LONG_CASES.index(case) if case in LONG_CASES else len(LONG_CASES))
+    with ThreadPoolExecutor(max_workers=CASES_AT_ONCE) as pool:
+        outcomes = dict(zip(order, pool.map(timed, order)))
+
+    # Report in the cases' own order
     failures = 0
     broken = []
     for case in CASES:
-        start = time.time()
-        try:
-            record = scenarios.run_case(runner, folder / "sim", case, path)
-        except scenarios.ScenarioError as error:
-            print(f"{case}: {error}")
+        record, seconds = outcomes[case]
+        if isinstance(record, scenarios.ScenarioError):
+            print(f"{case}: {record}")
             broken.append(case)
             failures += 1
             continue
@@ -67,7 +86,7 @@ def main():
             failed = [{"name": "no check made", "detail": ""}]
         failures += len(failed)
         note = f" (listed miss: {misses[case]})" if case in misses else ""
-        print(f"{case}: {len(record['checks'])} checks, {len(failed)} failed{note}, {time.time() - start:.0f} s")
+        print(f"{case}: {len(record['checks'])} checks, {len(failed)} failed{note}, {seconds:.0f} s")
         for item in failed:
             print(f"  failed {item['name']} {item['detail']}")
         for name, value in record["figures"].items():

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,6 +15,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import edges, spice  # noqa: E402
 from model import agreement, linear, step  # noqa: E402
+
+# Lines printed from this bench's threads never run together
+print = spice.locked_print  # noqa: A001
 
 N = 16
 FINE_MIDDLE = 64
@@ -749,7 +753,7 @@ def run_in_chunks(workdir, name, deck_text, write, go_on):
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spice.SPICEINIT)
+    spice.write_spiceinit(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     for old in workdir.glob(f"{name}_*.done"):
@@ -935,10 +939,15 @@ def main():
     print(f"pump code {code}: Icp {estimate['icp_ua']:.2f} uA, linear estimate "
           f"{estimate['bw_mhz']:.3f} MHz, {estimate['pm_deg']:.1f} deg", flush=True)
 
+    # The settling run (fitted oscillator) and the transistor runs share no result, so they run
+    # side by side; each prints its own progress lines as it goes
     admittance = vtune_admittance(settings, netlist, band, vtune)
-    settling, settling_edges, settling_offsets = settling_run(settings, netlist, band, curve, code, admittance)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling_job = pool.submit(settling_run, settings, netlist, band, curve, code, admittance)
+        transistor_job = pool.submit(transistor_run, settings, netlist, band, vtune, code, ring_level)
+        settling, settling_edges, settling_offsets = settling_job.result()
+        checks = transistor_job.result()
     print(f"  settling run locked = {settling['locked']}", flush=True)
-    checks = transistor_run(settings, netlist, band, vtune, code, ring_level)
     print(f"  offset before the step {checks['offset_before_step_ps']:.1f} ps", flush=True)
     comparison = model_comparison(settings, measured, curve["kvco"], settling_edges, settling_offsets, checks)
     print(f"  vctrl moved {checks['vctrl_change_mv']:.2f} mV after the step, the model "

@@ -7,6 +7,7 @@ import math
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -27,6 +28,9 @@ from benches import spice  # noqa: E402
 from benches import vmon_post  # noqa: E402
 from model import linear, scenarios, spur, trim  # noqa: E402
 from model import params as model_params  # noqa: E402
+
+# Lines printed from this bench's threads never run together
+print = spice.locked_print  # noqa: A001
 
 REF_HZ = 50e6
 TARGETS = {600e6: 12, 800e6: 16, 900e6: 18}
@@ -150,7 +154,7 @@ def tuning_deck(settings, has_fine, bands=range(BANDS), vtune_points=VTUNE_POINT
         # Read four periods from the tenth edge with settle held, because the ring's start kicks the
         # filtered gates. Retry once with three times the time.
         return f"""
-let tstop = {READ_EDGE + 6} / $f_low + 0.5e-9
+let tstop = {READ_EDGE + 6} / $f_stop + 0.5e-9
 let tmax = 1 / (50 * $f_up)
 tran $&tmax $&tstop 0 $&tmax
 let t_first = -1
@@ -172,6 +176,7 @@ if t_last > t_first and t_first > 0
   let f_next = 1.3 * freq
   set f_up = "$&f_next"
   set f_here = "$&freq"
+  set f_stop = "$&freq"
 else
   echo "{label} failed"
 end
@@ -185,6 +190,9 @@ destroy all"""
             control.append("set f_low = \"$&f_next_low\"")
         previous = band
         control.append(alter_bits("b", band, 4, vdd))
+        # The stop time's lower bound starts at the band's and then follows the last reading,
+        # since the frequency rises with vtune
+        control.append("set f_stop = \"$f_low\"")
         for k, vtune in enumerate(vtune_points):
             control.append(f"alter vt dc = {vtune}")
             control.append(point(f"tune {band} {vtune}"))
@@ -203,6 +211,7 @@ destroy all"""
         control.append("set f_low = 0.3e9")
         control.append("set f_up = 2.5e9")
         for code in fine_codes:
+            control.append("set f_stop = \"$f_low\"")
             control.append(alter_bits("fine", code, 7, vdd))
             control.append(point(f"fine {code}"))
             control.append("set f_up = 2.5e9")
@@ -706,10 +715,13 @@ def startup_parameters(figures):
     return result
 
 
-def oscillator_startup(settings, folder):
-    """Start-up figures, printed for the start-up rows as they come, and the model's parameters from them.
+def oscillator_startup(settings, folder, reported):
+    """The model's parameters from the start-up runs.
 
-    The filtered-node check runs at the corners that the startup module names.
+    Each figure is appended to reported as it comes, for the caller to print for the start-up
+    rows, so the fine run's figures are kept when the en run is undecided; this runs beside the
+    bench's other readings, so it prints no figure itself. The filtered-node check runs at the
+    corners that the startup module names.
     """
     try:
         from benches import startup
@@ -717,10 +729,17 @@ def oscillator_startup(settings, folder):
         raise ModelError(f"the oscillator's start-up needs benches/startup.py: {error}") from error
 
     def report(name, value):
-        startup.print_figure(name, value, prefix="startup_")
+        reported.append((name, value))
 
     figures = startup.measure(settings, folder, report=report)
     return startup_parameters(figures)
+
+
+def print_startup(reported):
+    """Print the start-up figures in the units of the rows."""
+    from benches import startup
+    for name, value in reported:
+        startup.print_figure(name, value, prefix="startup_")
 
 
 # Detector and pump in lock
@@ -909,12 +928,29 @@ def main():
           flush=True)
 
     # Measure the tuning tables
-    print("oscillator: 16 bands at 6 tuning voltages, fine at 64", flush=True)
+    print("oscillator: 16 bands at 6 tuning voltages, fine at 64, in two runs side by side", flush=True)
     if not has_fine:
         print("oscillator: this netlist's vco has no fine ports, so the fine scale is not measured "
               "and the table holds code 64 alone", flush=True)
-    log = spice.run(folder, "model_tuning", tuning_deck(settings, has_fine), retried=RETRIED)
-    table, fine = parse_tuning(log, has_fine)
+    # The oscillator's start-up runs need no other reading, so they start first and run beside
+    # the rest; the tuning table is read in two runs side by side, the faster half of the bands
+    # and the slower half with the fine codes (band 8). The slower run starts from wide bounds,
+    # as the whole table's run does at its first band.
+    print("oscillator start-up after en and after a fine step from 127 to 64, settle held, "
+          "started beside the tuning table", flush=True)
+    pool = ThreadPoolExecutor(max_workers=3)
+    reported = []
+    startup_job = pool.submit(oscillator_startup, settings, folder, reported)
+    halves = [(range(0, BANDS // 2), ()), (range(BANDS // 2, BANDS), FINE_CODES)]
+    tuning_jobs = [pool.submit(spice.run, folder, f"model_tuning_{index}",
+                               tuning_deck(settings, has_fine, bands, fine_codes=codes), retried=RETRIED)
+                   for index, (bands, codes) in enumerate(halves)]
+    table = np.full((BANDS, len(VTUNE_POINTS)), np.nan)
+    fine = {}
+    for job, (bands, codes) in zip(tuning_jobs, halves):
+        part, part_fine = parse_tuning(job.result(), has_fine, bands, fine_codes=codes)
+        table[list(bands)] = part[list(bands)]
+        fine.update(part_fine)
     for band in range(BANDS):
         print(f"  band {band:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in table[band]) + " MHz", flush=True)
     if has_fine:
@@ -1044,9 +1080,12 @@ def main():
     print(f"  reference spur uses the {source} oscillator's gain ({kvco_800 / 1e6:.1f} MHz/V at 800 MHz)",
           flush=True)
 
-    # Time the oscillator's start-up after en and its settling after a fine step
-    print("oscillator start-up after en and after a fine step from 127 to 64, settle held", flush=True)
-    oscillator = oscillator_startup(settings, folder)
+    # The oscillator's start-up, run beside the readings above
+    try:
+        oscillator = startup_job.result()
+    finally:
+        pool.shutdown()
+        print_startup(reported)
     print(f"  within 0.5 % {oscillator['oscillator_start_s'] * 1e6:.3f} us after en, "
           f"{oscillator['oscillator_fine_settle_s'] * 1e6:.3f} us after the fine step; "
           f"release step {oscillator['oscillator_release_step']:+.4%}", flush=True)

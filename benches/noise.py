@@ -4,6 +4,7 @@
 import pathlib
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from time import monotonic
 
 import numpy as np
@@ -14,6 +15,9 @@ from benches import edges, spice  # noqa: E402
 from benches import model as model_bench  # noqa: E402
 from model import linear  # noqa: E402
 from model import noise as estimate_model  # noqa: E402
+
+# Lines printed from this bench's threads never run together
+print = spice.locked_print  # noqa: A001
 
 REF_HZ = 50e6
 N = 16
@@ -398,17 +402,23 @@ def run_isf(settings, ring, circuit):
     filter_offsets = {node: mean_offset(time, waves[node], waves[source], first, reference[-1])
                       for node, source in ring["filtered"]}
 
-    # run each kind of kick, spread over one cycle
+    # run each kind of kick, spread over one cycle; the kinds share nothing, so they run side by side
     centres = [first + (k * CYCLES_PER_KICK + (k + 0.5) / KICKS) * period for k in range(KICKS)]
     phases, functions, spreads = {}, {}, {}
+    decks = {}
     for kind in KICK_RETURNS:
         origin = ring["supply"] if kind == "supply" else "0"
         print(f"noise: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC from {origin} into {ring['kicked']}",
               flush=True)
-        deck = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn", ring["kicked"]],
-                              f"isf_{kind}.txt", kick_source(ring["kicked"], centres, KICK_CHARGE, origin=origin),
-                              step=step, initial=initial)
-        spice.run(workdir, f"isf_{kind}", deck)
+        decks[kind] = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn", ring["kicked"]],
+                                     f"isf_{kind}.txt",
+                                     kick_source(ring["kicked"], centres, KICK_CHARGE, origin=origin),
+                                     step=step, initial=initial)
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for run in [pool.submit(spice.run, workdir, f"isf_{kind}", deck) for kind, deck in decks.items()]:
+            run.result()
+    for kind in KICK_RETURNS:
+        origin = ring["supply"] if kind == "supply" else "0"
         kicked_time, kicked_waves = edges.read_columns(workdir / f"isf_{kind}.txt", ["outp", "outn", "node"])
         kicked = ring_edges(kicked_time, kicked_waves)
         phases[kind], functions[kind], spreads[kind] = isf_from_edges(reference, kicked, centres, period,
@@ -830,12 +840,24 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     offsets = estimate_model.offset_grid()
     circuit = oscillator_circuit(settings, ring, band, vtune)
 
-    # oscillator
+    # oscillator; after the kicks, the runs below share nothing and run side by side, the last
+    # stages' edge jitter from the start
+    pool = ThreadPoolExecutor(max_workers=3)
+    jitters_job = pool.submit(edge_jitters, settings)
     isf_run = run_isf(settings, ring, circuit)
-    settling = filter_settling(settings, ring, circuit, isf_run)
-    points = noise_points(settings, ring, circuit, isf_run, offsets)
-    supply_gain, kvco = oscillator_sensitivities(settings, ring, band, vtune, isf_run["start_frequency"],
-                                                 kvco_hz_per_v)
+    settling_job = pool.submit(filter_settling, settings, ring, circuit, isf_run)
+    points_job = pool.submit(noise_points, settings, ring, circuit, isf_run, offsets)
+    sensitivities_job = pool.submit(oscillator_sensitivities, settings, ring, band, vtune,
+                                    isf_run["start_frequency"], kvco_hz_per_v)
+    pump_job = pool.submit(pump_noise, settings, code, vtune, offsets)
+    filter_job = pool.submit(filter_noise, settings, ring, band, vtune, offsets)
+    with pool:
+        settling = settling_job.result()
+        points = points_job.result()
+        supply_gain, kvco = sensitivities_job.result()
+        pump_white, pump_flicker = pump_job.result()
+        filter_volts = filter_job.result()
+        jitters = jitters_job.result()
     carrier = 1 / isf_run["period"]
     nodes = len(ring["nodes"])
     functions = {kind: periodic_interp(points["phases"], isf_run["phases"][kind], isf_run["isf"][kind])
@@ -848,12 +870,9 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     header = estimate_model.frequency_noise_phase_noise(offsets, supply_gain, points["header"])
 
     # loop blocks
-    pump_white, pump_flicker = pump_noise(settings, code, vtune, offsets)
     duty = reset_delay_s * REF_HZ
     pump = estimate_model.pump_phase_noise(pump_white, pump_flicker, icp, n, duty)
-    filter_volts = filter_noise(settings, ring, band, vtune, offsets)
     loop_filter = estimate_model.frequency_noise_phase_noise(offsets, kvco, filter_volts)
-    jitters = edge_jitters(settings)
     pfd_jitter = np.sqrt(2) * jitters["pfd"]
 
     sources = {

@@ -1,13 +1,17 @@
 """Running ngspice from a command bench"""
 
+import math
 import os
 import pathlib
 import re
 import subprocess
 import threading
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15\n"
+# Words that ngspice's meas prints after a value, each followed by a number
+MEAS_WORDS = ("from", "to", "targ", "trig", "at")
 LOG_ERRORS = (r"^\s*Error\b", r"\berror:", r"Timestep too small", r"aborted", r"could not find",
               r"Unknown subckt", r"is not available")
 
@@ -80,6 +84,26 @@ def write_spiceinit(workdir):
     os.replace(temporary, target)
 
 
+TIMES_LOCK = threading.Lock()
+PRINT_LOCK = threading.Lock()
+
+
+def locked_print(*args, **kwargs):
+    """print under one lock, for benches that print from several threads.
+
+    print writes its text and its line end in separate writes, so two threads' lines could
+    run together; a figure line run into another is lost to the sign-off's reader.
+    """
+    with PRINT_LOCK:
+        print(*args, **kwargs)
+
+
+def record_time(workdir, name, wall_s, cpu_s):
+    """Append a deck's run time and processor time to the folder's times.tsv, for the CI's timing."""
+    with TIMES_LOCK, open(pathlib.Path(workdir) / "times.tsv", "a") as handle:
+        handle.write(f"{name}\t{wall_s:.1f}\t{cpu_s:.1f}\n")
+
+
 def run(workdir, name, deck_text, replaced=(), files=None, retried=()):
     """Write a deck and its data files, run ngspice in batch mode and return its log.
 
@@ -96,12 +120,16 @@ def run(workdir, name, deck_text, replaced=(), files=None, retried=()):
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
+    started = time.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    record_time(workdir, name, time.monotonic() - started, usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode} on {deck}; see {log}")
     checked = text
     if retried:
         names = "|".join(re.escape(measure) for measure in retried)
@@ -118,11 +146,32 @@ def run(workdir, name, deck_text, replaced=(), files=None, retried=()):
 
 
 def measured(log_text, name):
-    """A value printed as 'name = number' in an ngspice log; a failed meas is an error."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)
-    if not found:
+    """The last value printed as 'name = number' in an ngspice log.
+
+    A meas line may carry ngspice's 'from= 1e-9 to= 2e-9' or 'targ= ... trig= ...' words after
+    the value. A missing name, a value that is not a whole finite number, or other text after it
+    is an error, so a garbled line never reads as a figure.
+    """
+    value = None
+    for number, line in enumerate(log_text.splitlines(), 1):
+        words = line.split()
+        if len(words) < 2 or words[0] != name or words[1] != "=":
+            continue
+        try:
+            if len(words) < 3 or (len(words) - 3) % 2:
+                raise ValueError
+            value = float(words[2])
+            for key, annotation in zip(words[3::2], words[4::2]):
+                if not key.endswith("=") or key[:-1] not in MEAS_WORDS:
+                    raise ValueError
+                float(annotation)
+        except ValueError:
+            raise BenchError(f"line {number}: unparsed figure: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"line {number}: {name} is not a finite number: {line.strip()}")
+    if value is None:
         raise BenchError(f"no value for {name}")
-    return float(found[-1])
+    return value
 
 
 def run_log(argv):

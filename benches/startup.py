@@ -11,6 +11,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import edges, spice  # noqa: E402
 from benches.spice import BenchError  # noqa: E402
 
+# Lines printed from this bench's threads never run together
+print = spice.locked_print  # noqa: A001
+
 TOLERANCE = 0.005
 BAND = 8
 VTUNE = 0.85

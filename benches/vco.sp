@@ -81,10 +81,13 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vband1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
   alter vband2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
   alter vband3 dc = supply * floor(code / 8)
+  * the stop time's lower bound starts at the band's and follows the last reading, since the
+  * frequency rises with vtune; the step keeps the band's upper bound, so a point reads the same
+  set f_stop = "$f_lower"
   foreach tune 0.50 0.55 0.64 0.745 0.85 0.955 1.06 1.15 1.20
     alter vtune_src dc = $tune
     * stop time from a lower bound, step from an upper bound on the frequency
-    let tstop = 14 / $f_lower + 1e-9
+    let tstop = 14 / $f_stop + 1e-9
     let tmax = 1 / (50 * $f_upper)
     tran $&tmax $&tstop 0 $&tmax
     let t_first = -1
@@ -110,6 +113,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let ring_w = -ring_amps * supply
       let buf_w = -buf_amps * supply
       echo "point $band $tune $&freq $&ring_w $&buf_w"
+      set f_stop = "$&freq"
       if $tune = 0.85
         let miss = abs(freq - 800e6)
         if miss < $best_miss

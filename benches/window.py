@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import spice  # noqa: E402
-from benches.spice import BenchError  # noqa: E402
+from benches.spice import BenchError, measured  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parent / "window.sp"
 CODES = 4
@@ -39,21 +39,7 @@ def with_circuit(text, header, netlist):
 
 def parse_figures(text):
     """Every printed 'name = number' of the deck; a missing or garbled one is an error."""
-    figures = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0] in PRINTED and words[1] == "=":
-            try:
-                value = float(words[2]) if len(words) == 3 else math.nan
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise BenchError(f"unparsed figure: {line.strip()}")
-            figures[words[0]] = value
-    missing = [name for name in PRINTED if name not in figures]
-    if missing:
-        raise BenchError("the window deck printed no " + ", ".join(missing))
-    return figures
+    return {name: measured(text, name) for name in PRINTED}
 
 
 def merge(parts):

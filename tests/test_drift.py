@@ -1,6 +1,7 @@
 """Tests of the drift bench's emulation and figures"""
 
 import pathlib
+import re
 import sys
 
 import pytest
@@ -302,3 +303,31 @@ def test_search_next_known_answer():
     assert drift.search_next({}, 16) == (8, None)
     assert drift.search_next({8: 5e9}, 16) == (12, None)
     assert drift.search_next({8: 100e6}, 16) == (4, None)
+
+
+def test_parse_holds_known_answer_and_refusals():
+    text = "measured 0 8e8 0 0\nhold 0 2e-08\nhold 1 1e-06\nhold 2 3e-07\n"
+    assert drift.parse_holds(text, 3) == {0: 20e-9, 1: 1e-6, 2: 300e-9}
+    for bad in ("hold 0 2e-08\n",                      # a point without a hold
+                "hold 0 2e-08\nhold 1 5e-07\n",        # not one of the holds
+                "hold 0 2e-08\nhold 1\n",              # garbled
+                "hold 0 2e-08\nhold x 1e-06\n"):
+        with pytest.raises(drift.DriftError):
+            drift.parse_holds(bad, 2)
+
+
+def test_point_script_starts_at_the_hold_and_goes_on_to_the_later_ones():
+    script = drift.point_script(0, -40, 1.71, 8, 64, 0.85, 8e8, start_hold=300e-9)
+    reads = re.findall(r"let read_hold = (\S+)", script)
+    assert [float(value) for value in reads] == [300e-9, 300e-9, 1e-6]
+    assert "td=2e-08" not in script
+    first = drift.point_script(0, 27, 1.8, 8, 64, 0.85, 8e8)
+    assert [float(value) for value in re.findall(r"let read_hold = (\S+)", first)] == [20e-9, 20e-9, 300e-9, 1e-6]
+    with pytest.raises(drift.DriftError):
+        drift.point_script(0, 27, 1.8, 8, 64, 0.85, 8e8, start_hold=500e-9)
+
+
+def test_measure_refuses_points_at_two_conditions():
+    points = [(27, 1.8, 8, 64, 0.85, 8e8), (125, 1.8, 8, 64, 0.85, 8e8)]
+    with pytest.raises(drift.DriftError):
+        drift.measure({"dir": ".", "netlist": "none", "header": "none"}, "two", points, start_holds={})

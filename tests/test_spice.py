@@ -158,3 +158,23 @@ def test_spiceinit_written_whole_and_kept(tmp_path):
     spice.write_spiceinit(tmp_path)
     assert target.read_text() == spice.SPICEINIT
     assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_measured_takes_meas_words_and_refuses_garbled_values():
+    print("a meas line's from= and to= words are read past; a cut or trailing value fails")
+    assert spice.measured("ring_level = 1.35 from= 1e-08 to= 1.8e-08\n", "ring_level") == pytest.approx(1.35)
+    assert spice.measured("wup = 2.5e-10 targ= 3.1e-09 trig= 2.85e-09\n", "wup") == pytest.approx(2.5e-10)
+    for garbled in ("power_uw = 1.5e\n", "power_uw = 1.5 mW\n", "power_uw =\n", "power_uw = nan\n",
+                    "power_uw = 1.5 from=\n", "power_uw = 1.5 width= 2\n"):
+        with pytest.raises(spice.BenchError):
+            spice.measured(garbled, "power_uw")
+
+
+def test_run_records_each_decks_time(tmp_path):
+    print("every run appends its name, run time and processor time to times.tsv")
+    deck = "* op\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint i(v1)\n.endc\n.end\n"
+    spice.run(tmp_path, "first", deck)
+    spice.run(tmp_path, "second", deck)
+    rows = [line.split("\t") for line in (tmp_path / "times.tsv").read_text().splitlines()]
+    assert [row[0] for row in rows] == ["first", "second"]
+    assert all(len(row) == 3 and float(row[1]) >= 0 and float(row[2]) >= 0 for row in rows)

@@ -84,7 +84,7 @@ and set up and pass the tests:
 
     make setup test
 
-`make loop` finds the band that reaches 800 MHz at the corner, presets vctrl at the tuning voltage for 800 MHz and runs the loop bench in integer mode at N = 16, then prints lock, static phase error, power and the model agreement. It takes about 20 minutes a corner on one core. On a clean checkout it first draws and extracts the oscillator (`make layout-extract`, a few minutes), because every bench that holds the oscillator simulates its extraction. `make model CORNER=ss` measures every block at the corner, times the oscillator's start-up after en and after a fine step and prints the start-up rows, and runs the phase-domain model on the measurements (about 10 minutes). `make startup CORNER=ss` runs the same model bench, and `make noise CORNER=ss` runs the jitter estimate. `make drift CORNER=ss` runs the drift bench and `make logic` the logic bench. `make flow` takes the logic through the stock OpenROAD flow (about 10 minutes on two threads), `make bringup SCRIPT=relock_after_ref_loss` runs one bring-up script of the driver, and `make datasheet` writes doc/datasheet.md from the last sign-off run.
+`make loop` finds the band that reaches 800 MHz at the corner, presets vctrl at the tuning voltage for 800 MHz and runs the loop bench in integer mode at N = 16, then prints lock, static phase error, power and the model agreement. It took 11 minutes at tt on 23 December, beside two other benches, with its settling run and its transistor runs side by side on two cores. On a clean checkout it first draws and extracts the oscillator (`make layout-extract`, a few minutes), because every bench that holds the oscillator simulates its extraction. `make model CORNER=ss` measures every block at the corner, times the oscillator's start-up after en and after a fine step and prints the start-up rows, and runs the phase-domain model on the measurements (6 minutes at tt on 23 December, on up to four cores). `make startup CORNER=ss` runs the same model bench, and `make noise CORNER=ss` runs the jitter estimate. `make drift CORNER=ss` runs the drift bench and `make logic` the logic bench. `make flow` takes the logic through the stock OpenROAD flow (about 10 minutes on two threads), `make bringup SCRIPT=relock_after_ref_loss` runs one bring-up script of the driver, and `make datasheet` writes doc/datasheet.md from the last sign-off run.
 
 ## Registers
 

@@ -1,0 +1,51 @@
+# CI time: long chains of single runs, and the faults check
+
+## What failed
+
+CI on a clean clone of the commit that ran each drift case in a thread of its own was green but took 3364 s on 8 cores, over the 45 minutes. The same benches had taken 2730 s two commits earlier, although the change cut the faults check's longest rerun.
+
+## Cause
+
+Each bench at a corner was timed alone or beside a few others (`signoff sim signoff/cuylo.toml BENCH --corner tt`, 23 December 2026), with benches/spice.py now writing each deck's run time and processor time to times.tsv in the run folder. Processor time at tt:
+
+| bench | processor time | longest chain of runs, one after another |
+|---|---|---|
+| vco (plain, hot-low and cold-high runs) | 1250 s | about 420 s a run |
+| loop | 883 s | tuning, then the settling run (about 450 s), then the transistor runs (312 s) |
+| model | 852 s | tuning (326 s), static, window, divider, lock decks, start-up (248 s), lock sequences |
+| divider | 583 s | three runs side by side, 230 s |
+| noise | 532 s | every run one after another |
+| vmon | 338 s | five runs |
+| pfd | 284 s | three runs |
+| logic (no corners) | 254 s | 22 cases one after another |
+| window | 219 s | two runs side by side |
+| flow (no corners) | 1281 s on two threads | detailed routing 487 s |
+
+The whole-design run's rows need about 16,000 s of processor time, about 2000 s on 8 cores, if the cores stay busy. The loop and model benches start first and were each a chain of 850 to 880 s on one core. When the drift bench's three corners started 21 ngspice runs beside them, each such chain's share of a core fell, and the last of them ran on after the others had ended, with cores idle. After the rows, the faults check reruns the drift bench at three corners and the logic bench, and its length is the drift bench at ss, where the case calibrated at -40 C and 1.71 V reads from 300 ns or 1 us at every step.
+
+## Fix
+
+The chains were cut where their runs share no result, and no bench starts more than a few runs at once. Every change keeps each reading as it was:
+
+- loop: the settling run and the transistor runs run side by side.
+- model: the start-up runs start first and run beside the rest; the tuning table is read in two runs side by side, bands 0 to 7 and bands 8 to 15 with the fine codes.
+- noise: the two kinds of kick run side by side, and after them the probe, frozen-point, supply, pump, filter and edge-jitter runs, up to three at once.
+- drift: a case's reads start at the hold that its earlier reads at the same temperature and supply needed, instead of reading again from 20 ns and 300 ns each time. A read restarts the transient from zero, so it gives the reading that the later hold gave. Each case learns only from its own reads, so the figures do not depend on the threads' timing. The points of a deck that each carry their own bounds run in runs of their own, and the six cases run at most four readings at once, the cold cases first.
+- logic: three cases at once, longest first, each with its own copy of the runner.
+- vco and the model's tuning deck: a reading's stop time is bounded by the last reading's frequency instead of the band's lowest, since the frequency rises with vtune. The time step keeps its bound, so each point reads the same.
+- Benches that print from threads print under one lock (spice.locked_print). A drift run's log had shown two progress lines run together.
+
+Design runs after the change, each beside two to three other benches (23 December 2026, extracted oscillator, schematic blocks):
+
+| bench and corner | before | after | rows |
+|---|---|---|---|
+| loop tt | 969 s | 676 s | identical to the digit |
+| model tt | 832 s | 341 s | identical (bands 8 to 15 of the table move by up to 0.06 %, from the second run's first bounds) |
+| noise tt | 629 s | 517 s | identical |
+| drift ss | 464 s | 408 s | identical |
+| vco tt, three runs | 1250 s of processor time | 1029 s | every point identical |
+| logic | 345 s | 115 s | identical |
+
+The flow was also run with a placement density of 0.50 instead of 0.60 (`make flow FLOW_WORK=... PLACE_DENSITY=0.50`): 17 % less processor time, setup slack 0.318 ns, hold slack 0.099 ns. It was not adopted, because it saves about 30 s of CI and moves the flow's figures.
+
+CI after this change: see the section below.
