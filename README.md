@@ -24,7 +24,7 @@ ref_clk -->| PFD |------>| charge pump|----->| loop filter   |------>| ring VCO 
 
 Each figure below names its source: the extracted oscillator, the schematic with estimated wire loads, or the model on block measurements. The oscillator is drawn and extracted (see Oscillator layout below), so every bench that holds it simulates its extraction, and the other blocks are still schematics with estimated wire loads. Unless a row says otherwise, the figures come from the sign-off runs of the continuous integration, `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
 
-The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off runs of the continuous integration on 23 December 2026 (`.ci/run` on a clean clone of 13a711a with an empty HOME; the rows other than the drift bench's read the same as in the run of ec4cbc9 before it, `signoff run signoff/cuylo.toml` ending SIGNOFF OPEN on the one listed row and `signoff run signoff/cuylo_vco.toml` ending SIGNOFF PASS). "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows are in build/signoff/cuylo/spec/table.md after a sign-off run, and doc/datasheet.md gives every row.
+The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off runs of the continuous integration on 23 December 2026 (`.ci/run` on a clean clone of 13a711a with an empty HOME; the rows other than the drift bench's read the same as in the run of ec4cbc9 before it, `signoff run signoff/cuylo.toml` ending SIGNOFF OPEN on the one listed row and `signoff run signoff/cuylo_vco.toml` ending SIGNOFF PASS). The next CI run, on a clean clone of 286a831, which runs more of each bench's simulations side by side, gave the same figures: the datasheet it wrote is the same file. "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows are in build/signoff/cuylo/spec/table.md after a sign-off run, and doc/datasheet.md gives every row.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|

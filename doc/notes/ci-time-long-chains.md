@@ -48,4 +48,14 @@ Design runs after the change, each beside two to three other benches (23 Decembe
 
 The flow was also run with a placement density of 0.50 instead of 0.60 (`make flow FLOW_WORK=... PLACE_DENSITY=0.50`): 17 % less processor time, setup slack 0.318 ns, hold slack 0.099 ns. It was not adopted, because it saves about 30 s of CI and moves the flow's figures.
 
-CI after this change: see the section below.
+## CI after the change, and what it showed
+
+CI on a clean clone of 286a831 with an empty HOME (23 December 2026) was green and took 3302 s, still over the 45 minutes: the whole-design run's rows 2776 s and its faults 493 s, `signoff run signoff/cuylo_vco.toml` 2476 s and 31 s beside it (SIGNOFF PASS), and cuylo SIGNOFF OPEN on the one listed row. doc/datasheet.md written by that run is the same file, byte for byte, as the one written by the CI run of 13a711a, so no figure moved.
+
+The run folders' file times show how the rows ran. Signoff starts the benches in the order of the rows in the locked limits file, then the part files: the oscillator, model and noise benches took the first eight places, the loop bench started 673 to 756 s in, the pump bench's three corners and ten mismatch samples followed, the flow started 1225 s in and the drift bench 1363 s in. Every core stayed busy to the end of the rows, with about 12 runnable processes on 8 cores (load average 12): the model bench took 651 to 797 s at a corner and the loop bench 1065 to 1256 s, against 341 s and 676 s beside two or three other benches. The last long runs were the flow (1225 to 2640 s, on two threads) and the oscillator's crossing runs at ff and ss (658 and 713 s). The rows therefore need about 2776 s times 8 cores, some 22,000 s of processor time, and cutting chains does not shorten them: it only moves which run ends last. The faults check (493 s) was also no shorter, although its drift bench at ss took 408 s beside other benches; its rerun may have been slowed by two short design runs that were started beside it near its end.
+
+What would shorten CI is less processor time. Measured so far, and not yet adopted:
+
+- The drift monitor's deck with a 40 ns largest step instead of 10 ns: `signoff sim signoff/cuylo.toml vmon --corner tt` (23 December 2026, the corner, its four crossings and 20 mismatch samples) took 137 s of processor time against 338 s, and every threshold, offset and hysteresis moved by under 0.3 uV; the leakage, at some 5e-5 pA against a 10 pA limit, moved by up to 1.7e-6 pA. It was not adopted here because the README's and the datasheet's figures come from the 10 ns run.
+- The flow with a placement density of 0.50 (above): 17 % less processor time.
+- Each bench that holds the oscillator reads its own tuning curves at each corner (the oscillator bench 144 points, the model 101, the noise bench 16 and more, the drift bench about 45 runs, the loop bench about ten), and the oscillator bench runs the same deck again in `signoff run signoff/cuylo_vco.toml`. These readings are about a third of the rows' processor time.

@@ -36,4 +36,4 @@ Second try: each case still runs in a thread of its own from its band search to 
 
 The divider bench's three runs (top rate, 600 MHz, ratio walk) share nothing either and now run side by side: `signoff sim signoff/cuylo.toml divider --corner tt` took 182 s, against 441 s in the 861ed5a CI run, with the same figures (0 ratio errors, 1900 MHz, 0.4435 mW). The window detector's bench, which the window fault reruns at three corners on two of the faults check's slots (474 s in the dd56c6d CI run), runs benches/window.sp for bound codes 0 and 1 and for codes 2 and 3 side by side (benches/window.py): `signoff sim signoff/cuylo.toml window --corner ss` took 88 s against 171 s, with the same figures.
 
-In CI on a clean clone of 13a711a (second try, 23 December) the rows took 2810 s and CI 3924 s, green (SIGNOFF OPEN on the one listed row, cuylo_vco PASS). That run is no measure of the faults check, because the two `--release` runs were started beside it 2736 s in. The benches that the change does not touch ran 10 to 18 % slower than in the 861ed5a run before any drift run started (model at tt 875 s against 740 s, noise at tt 618 s against 549 s, vco at tt 447 s against 387 s), and the loop bench at tt took 1413 s against 856 s once the three corners' drift runs started beside it, with 6 case threads and the pump and filter deck each. The next step is to hold each bench to a fixed count of ngspice runs at once, so that the three corners' drift runs do not crowd the loop, flow and logic benches; it was not made or run in this session.
+In CI on a clean clone of 13a711a (second try, 23 December) the rows took 2810 s and CI 3924 s, green (SIGNOFF OPEN on the one listed row, cuylo_vco PASS). That run is no measure of the faults check, because the two `--release` runs were started beside it 2736 s in. The benches that the change does not touch ran 10 to 18 % slower than in the 861ed5a run before any drift run started (model at tt 875 s against 740 s, noise at tt 618 s against 549 s, vco at tt 447 s against 387 s), and the loop bench at tt took 1413 s against 856 s once the three corners' drift runs started beside it, with 6 case threads and the pump and filter deck each. The next step was to hold each bench to a fixed count of ngspice runs at once, so that the three corners' drift runs do not crowd the loop, flow and logic benches. The drift bench now runs at most four readings at once; the CI run that followed, and why the rows still took as long, are in doc/notes/ci-time-long-chains.md.
