@@ -15,13 +15,16 @@ Each bench at a corner was timed alone or beside a few others (`signoff sim sign
 | model | 852 s | tuning (326 s), static, window, divider, lock decks, start-up (248 s), lock sequences |
 | divider | 583 s | three runs side by side, 230 s |
 | noise | 532 s | every run one after another |
-| vmon | 338 s | five runs |
-| pfd | 284 s | three runs |
+| vmon | 338 s | the corner, four crossings and 20 mismatch samples, 25 short runs |
+| pfd | 284 s | the corner and four crossings, five runs |
 | logic (no corners) | 254 s | 22 cases one after another |
 | window | 219 s | two runs side by side |
 | flow (no corners) | 1281 s on two threads | detailed routing 487 s |
+| pump (the corner and ten mismatch samples) | 1224 s | eleven runs |
+| realign | 282 s | one run |
+| vcobuf | 180 s | one run |
 
-The whole-design run's rows need about 16,000 s of processor time, about 2000 s on 8 cores, if the cores stay busy. The loop and model benches start first and were each a chain of 850 to 880 s on one core. When the drift bench's three corners started 21 ngspice runs beside them, each such chain's share of a core fell, and the last of them ran on after the others had ended, with cores idle. After the rows, the faults check reruns the drift bench at three corners and the logic bench, and its length is the drift bench at ss, where the case calibrated at -40 C and 1.71 V reads from 300 ns or 1 us at every step.
+Over the three corners, the crossings and the samples, the whole-design run's rows need about 18,500 s of processor time by these figures (the pump 13 runs, the detector 15, the drift monitor 35), the drawn oscillator's run beside them another 1200 s and the tests 550 s, so about 2500 s on 8 cores, if the cores stay busy. The loop and model benches were each a chain of 850 to 880 s on one core. The change below assumed that, when the drift bench's three corners started 21 ngspice runs beside them, such a chain's share of a core fell and it ran on after the others had ended, with cores idle; the CI run after the change (last section) showed instead that the rows keep every core busy to their end. After the rows, the faults check reruns the drift bench at three corners and the logic bench, and its length is the drift bench at ss, where the case calibrated at -40 C and 1.71 V reads from 300 ns or 1 us at every step.
 
 ## Fix
 
