@@ -68,7 +68,7 @@ The table gives the rows of the specification and the project's own rows for dri
 | vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 17.2 | vco | extracted oscillator |
 | vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 8.32 |  | vco | extracted oscillator |
 
-vco_kvco_linearity_cold_high misses (8.32 % at ss, -40 C, 1.89 V) and signoff/pending lists it with its reason and its three attempts. The row in signoff/parts/vco.toml carries the three attempts' records as out_of_reach, so it is still measured and printed as unmet, and a `--release` run may stand with it open. The stretch row relock_fast misses at 3.60 us, because relock is now judged with spread on (design review R32). The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
+vco_kvco_linearity_cold_high misses (8.32 % at ss, -40 C, 1.89 V) and signoff/pending lists it with its reason and its three attempts. The stretch row relock_fast misses at 3.60 us, because relock is now judged with spread on (design review R32). The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes about 74 minutes a corner for 5 us. The settling run keeps the detector, pump, filter, bias, window detector and drift monitor on transistors, with the oscillator, buffer and divider as behavioural models fitted to tuning runs of the transistor oscillator at the same corner. Each tuning run holds settle high from the operating point, so the oscillator's filtered gates sit at their settled level, and the behavioural oscillator loads vtune with the transistor oscillator's input capacitance, measured by an AC run at the corner. It steps the reference by 2 ns and runs in chunks until the edge offset moves by less than 10 ps over the last microsecond. The transistor run has every block on transistors. It starts with the divider discharged (its power-up state) and realigned, with the reference shifted so that the loop starts in lock, then steps the reference by 1 ns and runs ten reference cycles. It runs with settle low, as in operation, and checks that every feedback period holds exactly 16 oscillator cycles and that the correction has the right sign and at least a quarter of the size that the linear model predicts (doc/notes/loop-start-in-lock.md). locked is 1 only when both runs pass. model_error_pct compares the linear phase-domain model with both runs, each trajectory with its own settled level removed, as the RMS of the difference over the RMS of the transistor trajectory (doc/notes/loop-model-agreement.md).
 
