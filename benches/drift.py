@@ -46,6 +46,8 @@ READ_PERIODS = 6
 # switches take about 300 ns to pull the header gate back after a cold, fast ring's start,
 # and again from 1 us, because at ss and 125 C the header gate was still 0.34 mV off at 300 ns.
 LONG_HOLDS_S = (300e-9, 1e-6)
+# Every hold a read can start at, in the order a read goes on through them
+READ_HOLDS = (HOLD_S,) + LONG_HOLDS_S
 # Offsets of the header and cascode gates from their sources worth 0.2 % of frequency (tt, 27 C)
 GATE_LIMIT_V = 0.3e-3
 CASCODE_LIMIT_V = 24e-3
@@ -293,10 +295,9 @@ def point_script(index, temp, vdd, band, fine, tune, guess=None, start_hold=HOLD
     The first read starts at start_hold, one of HOLD_S and LONG_HOLDS_S; a read still unsettled
     there goes on to the later holds.
     """
-    holds = (HOLD_S,) + LONG_HOLDS_S
-    if start_hold not in holds:
-        raise DriftError(f"start hold {start_hold} is not one of {holds}")
-    later = holds[holds.index(start_hold) + 1:]
+    if start_hold not in READ_HOLDS:
+        raise DriftError(f"start hold {start_hold} is not one of {READ_HOLDS}")
+    later = READ_HOLDS[READ_HOLDS.index(start_hold) + 1:]
     lines = [f"option temp={temp}"]
     if guess:
         lines.append(f"set f_lower = {0.8 * guess:.6g}\nset f_upper = {1.25 * guess:.6g}")
@@ -376,7 +377,6 @@ def parse_measured(text, count):
 
 def parse_holds(text, count):
     """{index: hold in s} from 'hold INDEX SECONDS' lines, one for every point, each a known hold."""
-    holds = (HOLD_S,) + LONG_HOLDS_S
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -388,9 +388,9 @@ def parse_holds(text, count):
             index, hold = int(words[1]), float(words[2])
         except ValueError:
             raise DriftError(f"line {number}: unparsed: {line.strip()}") from None
-        known = [value for value in holds if math.isclose(hold, value, rel_tol=1e-6)]
+        known = [value for value in READ_HOLDS if math.isclose(hold, value, rel_tol=1e-6)]
         if not known:
-            raise DriftError(f"line {number}: hold {hold} is not one of {holds}")
+            raise DriftError(f"line {number}: hold {hold} is not one of {READ_HOLDS}")
         found[index] = known[0]
     missing = [index for index in range(count) if index not in found]
     if missing:
@@ -399,7 +399,8 @@ def parse_holds(text, count):
 
 
 def measure(settings, name, points, first_guess=TARGET_HZ, start_holds=None):
-    """Frequencies of the points, read in one ngspice run.
+    """Frequencies of the points, read in one ngspice run, or in a run each where every point
+    carries its own bounds.
 
     start_holds, where given, is one case's {(temperature, supply): hold} of the holds its
     earlier reads needed. Every point of a run is at one temperature and supply, so its reads

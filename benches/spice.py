@@ -124,12 +124,14 @@ def run(workdir, name, deck_text, replaced=(), files=None, retried=()):
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir,
                                    stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 rather than wait, for the run's own processor time; Popen is told the exit code,
+        # so it does not treat the reaped process as still running
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        process.returncode = returncode = os.waitstatus_to_exitcode(status)
     record_time(workdir, name, time.monotonic() - started, usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited {process.returncode} on {deck}; see {log}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited {returncode} on {deck}; see {log}")
     checked = text
     if retried:
         names = "|".join(re.escape(measure) for measure in retried)
