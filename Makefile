@@ -95,11 +95,13 @@ layout-check: layout-extract
 
 layout-runs: layout-vco-schematic layout-vco-extracted layout-loop
 
+# The whole tuning sweep is the main configuration's vco bench, since the drawn
+# oscillator's own reads only the band ends
 layout-vco-schematic:
-	signoff sim $(VCO_CONFIG) vco --corner tt --schematic --out $(LAYOUT_RUNS)/vco_schematic > $(LAYOUT_RUNS)/vco_schematic.log
+	signoff sim $(CONFIG) vco --corner tt --schematic --out $(LAYOUT_RUNS)/vco_schematic > $(LAYOUT_RUNS)/vco_schematic.log
 
 layout-vco-extracted:
-	signoff sim $(VCO_CONFIG) vco --corner tt --out $(LAYOUT_RUNS)/vco_extracted > $(LAYOUT_RUNS)/vco_extracted.log
+	signoff sim $(CONFIG) vco --corner tt --out $(LAYOUT_RUNS)/vco_extracted > $(LAYOUT_RUNS)/vco_extracted.log
 
 layout-loop:
 	signoff sim $(CONFIG) loop --corner tt --out $(LAYOUT_RUNS)/loop > $(LAYOUT_RUNS)/loop.log
@@ -161,7 +163,7 @@ flow:
 # for example make datasheet plots SIGNOFF_BUILD=../other-clone/build/signoff
 SIGNOFF_BUILD ?= build/signoff
 DATASHEET_OPTIONS ?=
-TUNING_LOG ?= $(SIGNOFF_BUILD)/cuylo_vco/spec/vco/tt/run.log
+TUNING_LOG ?= $(SIGNOFF_BUILD)/cuylo/spec/vco/tt/run.log
 TRAJECTORIES ?= $(SIGNOFF_BUILD)/cuylo/spec/loop/tt/trajectories.npz
 MODEL_PARAMS ?= $(SIGNOFF_BUILD)/cuylo/spec/model/tt/params.json
 SPECTRA ?= $(SIGNOFF_BUILD)/cuylo/spec/noise/tt/spectra.npz

@@ -86,8 +86,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set f_stop = "$f_lower"
   foreach tune 0.50 0.55 0.64 0.745 0.85 0.955 1.06 1.15 1.20
     alter vtune_src dc = $tune
-    * stop time from a lower bound, step from an upper bound on the frequency
-    let tstop = 14 / $f_stop + 1e-9
+    * stop after twelve cycles at the lower bound and 1 ns, since the eleventh rise is the last one read
+    let tstop = 12 / $f_stop + 1e-9
     let tmax = 1 / (50 * $f_upper)
     tran $&tmax $&tstop 0 $&tmax
     let t_first = -1
@@ -165,7 +165,7 @@ foreach celsius -40 27 125
     alter vband2 dc = $level * $bit2
     alter vband3 dc = $level * $bit3
     alter vfine6 dc = $level
-    let tstop = 14 / $f_lower + 1e-9
+    let tstop = 12 / $f_lower + 1e-9
     let tmax = 1 / (50 * $f_upper)
     tran $&tmax $&tstop 0 $&tmax
     let t_first = -1
@@ -200,7 +200,7 @@ foreach fine 0 63 64 65 127
   alter vfine4 dc = 1.8 * (floor(code / 16) - 2 * floor(code / 32))
   alter vfine5 dc = 1.8 * (floor(code / 32) - 2 * floor(code / 64))
   alter vfine6 dc = 1.8 * floor(code / 64)
-  let tstop = 14 / $f_lower + 1e-9
+  let tstop = 12 / $f_lower + 1e-9
   let tmax = 1 / (50 * $f_upper)
   tran $&tmax $&tstop 0 $&tmax
   let t_first = -1

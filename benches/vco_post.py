@@ -1,5 +1,6 @@
 """Oscillator tuning figures from the vco bench log"""
 
+import argparse
 import math
 import pathlib
 import sys
@@ -20,9 +21,15 @@ DRIFT_TEMPS = (-40, 27, 125)
 DRIFT_SUPPLIES = (1.71, 1.8, 1.89)
 NOMINAL = (27, 1.8)
 FINE_POINTS = (0, 63, 64, 65, 127)
+# Tuning points of each deck: the whole sweep, the band ends and the slope points below 1.20 V
+SWEEPS = {
+    "full": TUNE_POINTS,
+    "ends": WINDOW,
+    "slope": tuple(tune for tune in TUNE_POINTS if tune < WINDOW[1]),
+}
 
 
-def parse_points(text):
+def parse_points(text, tunes=TUNE_POINTS):
     """Tuning points from 'point BAND VTUNE FREQ RING_W BUF_W' lines, keyed by band."""
     table = {}
     for number, words in spice.tagged_lines(text, "point", 6):
@@ -37,7 +44,7 @@ def parse_points(text):
     if sorted(table) != list(range(BANDS)):
         raise BenchError(f"bands found {sorted(table)}, expected 0 to {BANDS - 1}")
     for band, points in table.items():
-        missing = [tune for tune in TUNE_POINTS if round(tune, 4) not in points]
+        missing = [tune for tune in tunes if round(tune, 4) not in points]
         if missing:
             raise BenchError(f"band {band} lacks vtune points {missing}")
     return table
@@ -120,6 +127,24 @@ def figures(table):
     }
 
 
+def ends_figures(table):
+    """Range, overlap and span from the ends of the window alone."""
+    for band in range(BANDS):
+        if frequency(table, band, WINDOW[1]) <= frequency(table, band, WINDOW[0]):
+            raise BenchError(f"band {band} does not tune upward over the window")
+    return {
+        "fmin_mhz": min(frequency(table, band, WINDOW[0]) for band in range(BANDS)) / 1e6,
+        "fmax_mhz": max(frequency(table, band, WINDOW[1]) for band in range(BANDS)) / 1e6,
+        "overlap_min_pct": min(overlaps_pct(table).values()),
+        "span_min_pct": min(span_pct(table, band) for band in range(BANDS)),
+        "f_fast_1p2_mhz": max(frequency(table, band, WINDOW[1]) for band in range(BANDS)) / 1e6,
+    }
+
+
+def slope_figures(table):
+    return {"kvco_lin_pct": max(linearity_pct(table, band) for band in range(BANDS))}
+
+
 def parse_tagged(text, tag, keys):
     """Frequencies from 'TAG KEY... FREQ' lines, keyed by the rounded keys."""
     table = {}
@@ -179,17 +204,31 @@ def drift_figures(held, codes):
 
 
 def main(argv):
-    log, text = spice.run_log(argv)
-    table = parse_points(text)
+    parser = argparse.ArgumentParser(description="oscillator tuning figures from a vco bench run")
+    parser.add_argument("--sweep", choices=sorted(SWEEPS), default="full",
+                        help="tuning points of the deck that wrote the log")
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    options = parser.parse_args(argv[1:])
+    log, text = spice.run_log(argv[:1] + ([options.folder] if options.folder else []))
+    tunes = SWEEPS[options.sweep]
+    table = parse_points(text, tunes)
     print(f"tuning table from {log}")
     for band in range(BANDS):
-        row = " ".join(f"{frequency(table, band, tune) / 1e6:7.1f}" for tune in TUNE_POINTS)
+        row = " ".join(f"{frequency(table, band, tune) / 1e6:7.1f}" for tune in tunes)
         print(f"band {band:2d} MHz: {row}")
-    held, codes = parse_drift(text)
-    for temp in DRIFT_TEMPS:
-        row = " ".join(f"{held[(temp, supply)] / 1e6:7.1f}" for supply in DRIFT_SUPPLIES)
-        print(f"held band at {temp:4d} C, 1.71 / 1.8 / 1.89 V, MHz: {row}")
-    for name, value in {**figures(table), **drift_figures(held, codes)}.items():
+
+    # print the figures that the deck's points hold
+    if options.sweep == "ends":
+        results = ends_figures(table)
+    elif options.sweep == "slope":
+        results = slope_figures(table)
+    else:
+        held, codes = parse_drift(text)
+        for temp in DRIFT_TEMPS:
+            row = " ".join(f"{held[(temp, supply)] / 1e6:7.1f}" for supply in DRIFT_SUPPLIES)
+            print(f"held band at {temp:4d} C, 1.71 / 1.8 / 1.89 V, MHz: {row}")
+        results = {**figures(table), **drift_figures(held, codes)}
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 

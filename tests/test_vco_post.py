@@ -227,3 +227,114 @@ def test_flat_drift_fails():
     print("checking that a table with no drift cannot judge the reach")
     with pytest.raises(post.BenchError):
         drift_of(held_table())
+
+
+def only_tunes(text, tunes):
+    """Keep the point lines of the given vtune texts, as a shorter deck prints them."""
+    return "\n".join(line for line in text.splitlines() if line.split()[2] in tunes) + "\n"
+
+
+def test_ends_known_answer():
+    print("checking range, overlap and span from the band ends alone")
+    bottoms = geometric()
+    text = only_tunes(linear_bands(bottoms), ("0.50", "1.20"))
+    values = post.ends_figures(post.parse_points(text, post.SWEEPS["ends"]))
+    assert values["fmin_mhz"] == pytest.approx(bottoms[15])
+    assert values["fmax_mhz"] == pytest.approx(bottoms[0] * 1.25)
+    assert values["span_min_pct"] == pytest.approx(25 / 1.125 * 100 / 100)
+    overlap = (1.25 / 1.1 - 1) / ((1.25 / 1.1 + 1) / 2) * 100
+    assert values["overlap_min_pct"] == pytest.approx(overlap)
+
+
+def test_ends_match_the_whole_sweep():
+    print("checking that the ends give the whole sweep's range, overlap and span")
+    bottoms = [1400.0 / 1.09 ** band for band in range(16)]
+    full = post.figures(post.parse_points(linear_bands(bottoms, gain=0.3)))
+    ends = post.ends_figures(post.parse_points(linear_bands(bottoms, gain=0.3), post.SWEEPS["ends"]))
+    for name in ends:
+        assert ends[name] == pytest.approx(full[name], rel=1e-12)
+
+
+@pytest.mark.parametrize("narrow", [1, 13])
+def test_ends_narrowest_band_in_either_position(narrow):
+    print(f"checking the narrowest band at {narrow}")
+    text = []
+    for line in only_tunes(linear_bands(geometric()), ("0.50", "1.20")).splitlines():
+        words = line.split()
+        if int(words[1]) == narrow and words[2] == "1.20":
+            words[3] = f"{float(words[3]) / 1.25 * 1.1:.9e}"
+        text.append(" ".join(words))
+    values = post.ends_figures(post.parse_points("\n".join(text), post.SWEEPS["ends"]))
+    assert values["span_min_pct"] == pytest.approx(10 / 1.05)
+
+
+def test_ends_falling_band_fails():
+    print("checking that a band tuning downward is an error")
+    text = []
+    for line in only_tunes(linear_bands(geometric()), ("0.50", "1.20")).splitlines():
+        words = line.split()
+        if words[1] == "6":
+            words[2] = {"0.50": "1.20", "1.20": "0.50"}[words[2]]
+        text.append(" ".join(words))
+    with pytest.raises(post.BenchError):
+        post.ends_figures(post.parse_points("\n".join(text), post.SWEEPS["ends"]))
+
+
+def test_ends_missing_end_fails():
+    print("checking that a band without its 1.20 V end is an error")
+    text = only_tunes(linear_bands(geometric()), ("0.50", "1.20")).replace("point 9 1.20 ", "# ", 1)
+    with pytest.raises(post.BenchError):
+        post.parse_points(text, post.SWEEPS["ends"])
+
+
+def test_slope_known_answer():
+    print("checking the linearity from the slope points alone")
+    slope = post.SWEEPS["slope"]
+    assert slope == (0.50, 0.55, 0.64, 0.745, 0.85, 0.955, 1.06, 1.15)
+    text = only_tunes(linear_bands(geometric()), DECK_TUNES[:-1])
+    assert post.slope_figures(post.parse_points(text, slope))["kvco_lin_pct"] == pytest.approx(0.0, abs=1e-4)
+
+    # 2 % high at 0.85 V: the slopes beside it move by 2 % of f(0.85) over 0.105 V against the tap slope
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[1] == "4" and words[2] == "0.85":
+            words[3] = f"{float(words[3]) * 1.02:.9e}"
+        lines.append(" ".join(words))
+    bottom = geometric()[4]
+    at_middle = bottom * (1 + 0.25 * 0.35 / 0.7)
+    tap_slope = bottom * 0.25 / 0.7
+    expected = 0.02 * at_middle / 0.105 / tap_slope * 100
+    values = post.slope_figures(post.parse_points("\n".join(lines), slope))
+    assert values["kvco_lin_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_slope_missing_point_fails():
+    print("checking that a slope log without its 1.15 V point is an error")
+    text = only_tunes(linear_bands(geometric()), DECK_TUNES[:-2])
+    with pytest.raises(post.BenchError):
+        post.parse_points(text, post.SWEEPS["slope"])
+
+
+@pytest.mark.parametrize("sweep, tunes, figure", [
+    ("ends", ("0.50", "1.20"), "span_min_pct = 22.2222"),
+    ("slope", DECK_TUNES[:-1], "kvco_lin_pct = "),
+])
+def test_script_prints_sweep_figures(tmp_path, sweep, tunes, figure):
+    print(f"checking the script on a {sweep} log")
+    (tmp_path / "run.log").write_text("ngspice chatter\n" + only_tunes(linear_bands(geometric()), tunes))
+    result = subprocess.run([sys.executable, str(SCRIPT), "--sweep", sweep, str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert figure in result.stdout
+    assert "drift_pct" not in result.stdout
+
+
+@pytest.mark.parametrize("sweep", ["ends", "slope"])
+def test_script_sweep_without_points_fails(tmp_path, sweep):
+    print(f"checking the script on a {sweep} log with no points")
+    (tmp_path / "run.log").write_text("ngspice chatter\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--sweep", sweep, str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

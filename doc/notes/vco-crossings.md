@@ -1,6 +1,6 @@
 # Ring oscillator: corner crossings
 
-The crossings that the specification's ranges allow are process ff at 125 C and 1.71 V, and process ss at -40 C and 1.89 V. Each has a row of its own in signoff/parts/vco.toml, which runs the oscillator bench at that temperature and supply on every process.
+The crossings that the specification's ranges allow are process ff at 125 C and 1.71 V, and process ss at -40 C and 1.89 V. Each has a row of its own in signoff/parts/vco.toml at that temperature and supply, on the process that the crossing names. The span row reads the band ends deck (bench vco_ends) and the linearity row the slope deck (bench vco_slope), which read only the points that their figures need (doc/notes/vco-bench-points.md).
 
 ## First oscillator
 

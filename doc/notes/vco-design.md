@@ -133,4 +133,4 @@ The `vco` bench sweeps all 16 bands at nine vtune points (0.50, 0.55, 0.64, 0.74
 
 After the sweep the bench holds the band nearest 800 MHz at vtune 0.85 V and runs it at -40, 27 and 125 C and 1.71, 1.8 and 1.89 V. The drift is the widest spread of those nine frequencies over the one at 27 C and 1.8 V, and the pushing is the largest change between 1.71 and 1.89 V at one temperature, per 100 mV, over the frequency at 1.8 V. At 27 C and 1.8 V it then steps fine to 0, 63, 64, 65 and 127. The reach on each side is the change from code 64 to the end code over the frequency at 64, divided by the drift, and the step is the larger change next to code 64.
 
-The `vcobuf` bench sweeps every band at 0.50, 0.85 and 1.20 V and judges the duty cycle of the points between 600 and 1000 MHz. To run one corner, use `signoff sim signoff/cuylo.toml vco --corner ss`. Note that the two crossing rows of the oscillator run the bench twice more at every corner, so a single corner takes three runs of 10 to 25 minutes each on one thread.
+The `vcobuf` bench sweeps the bands at 0.50, 0.85 and 1.20 V from the fastest down to the first band whose 1.20 V point lies below 600 MHz, and judges the duty cycle of the points between 600 and 1000 MHz (doc/notes/vcobuf-bench-point-history.md). To run one corner, use `signoff sim signoff/cuylo.toml vco --corner ss`. The two crossing rows of the oscillator have benches of their own, vco_ends and vco_slope, with only the points that their figures need (doc/notes/vco-bench-points.md).
