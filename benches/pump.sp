@@ -40,6 +40,13 @@ xpfd ref fb hold up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb hold code0 code1 code2 icp_ref ib_cp vctrl vdd 0 cp
 vvctrl vctrl 0 0.85
 
+* Run kind
+* The kit's mismatch switch is on only in a mismatch sample, whose one row reads
+* the static phase error, so a sample stops after the charge windows at 80 ns.
+* A corner run stops at 110 ns, the feedback edge after the last current window,
+* because meas avg ends that window on the first time point past 109.5 ns.
+.csparam mismatch_on = {MC_MM_SWITCH}
+
 * Window detector inputs
 xwup 0 up wupo 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwupp vdd up wupo vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -47,6 +54,16 @@ xwdn 0 dn wdno 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 xwdnp vdd dn wdno vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
+set sample = $&mismatch_on
+if $sample > 0
+  set kind = sample
+  set stop = 80n
+else
+  set kind = corner
+  set stop = 110n
+end
+echo "pump_run $kind"
+
 op
 let supply = v(vdd)
 set vsupply = $&supply
@@ -62,20 +79,24 @@ foreach code 0 1 2 3 4 5 6 7
   alter vc2 dc = $&x2
   foreach vc 0.50 0.85 1.20
     alter vvctrl dc = $vc
-    tran 50p 125n
+    tran 50p $stop
     let qa = 1e30
     let qb = 1e30
     let qc = 1e30
-    let ia = 1e30
-    let ib = 1e30
-    let off = 1e30
     meas tran qa integ i(vvctrl) from=20n to=40n
     meas tran qb integ i(vvctrl) from=40n to=60n
     meas tran qc integ i(vvctrl) from=60n to=80n
-    meas tran ib avg i(vvctrl) from=82n to=84.5n
-    meas tran ia avg i(vvctrl) from=107n to=109.5n
-    meas tran off avg v(xcp.dump) from=30n to=40n
-    echo "pump_point $code $vc $&qa $&qb $&qc $&ia $&ib $&off"
+    if $sample > 0
+      echo "pump_point $code $vc $&qa $&qb $&qc"
+    else
+      let ia = 1e30
+      let ib = 1e30
+      let off = 1e30
+      meas tran ib avg i(vvctrl) from=82n to=84.5n
+      meas tran ia avg i(vvctrl) from=107n to=109.5n
+      meas tran off avg v(xcp.dump) from=30n to=40n
+      echo "pump_point $code $vc $&qa $&qb $&qc $&ia $&ib $&off"
+    end
     destroy all
   end
 end

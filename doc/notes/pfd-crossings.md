@@ -1,6 +1,6 @@
 # Detector at the corner crossings
 
-The pfd bench runs at -40 and 125 C and 1.71 and 1.89 V on every process through its crossing rows, which include the slow and cold crossing (ss, -40 C, 1.89 V) and the fast and hot one (ff, 125 C, 1.71 V). The figures below are from `signoff sim signoff/cuylo.toml pfd --corner X` on the schematic, after the reset loop was widened and its resistor changed to res_xhigh_po, and with the bench's measured cycles moved past the pump's recovery from hold (see below).
+The pfd bench is judged at -40 and 125 C and 1.71 and 1.89 V on every process, through its crossing rows and the plain ss and ff corners (the rows leave out ss at 125 C, 1.71 V and ff at -40 C, 1.89 V, which are those corners' own runs). The points include the slow and cold crossing (ss, -40 C, 1.89 V) and the fast and hot one (ff, 125 C, 1.71 V). The figures below are from `signoff sim signoff/cuylo.toml pfd --corner X` on the schematic, after the reset loop was widened and its resistor changed to res_xhigh_po, and with the bench's measured cycles moved past the pump's recovery from hold (see below).
 
 | process | temperature | supply | reset delay (ps) | width step at 10 ps (ps) | dead-zone gain |
 |---|---|---|---|---|---|
@@ -34,4 +34,4 @@ The bench released hold 4 ns before the first reference edge and measured the ch
 
 The drift of 0.63 fC and then 0.15 fC a cycle landed in the +-10 ps difference, which is only 0.48 fC at the nominal gain, and it inflated the gain by a third. Once settled, the same run gave +10 and -10 ps charges of 1.755 and 1.260 fC in either order, and a gain of 1.02.
 
-The bench now runs eight cycles at 0 ps and measures the eighth, then +10, -10, +200 and -200 ps, so every figure is taken after the pump has settled. The detector and the pump are unchanged, and the reset delay moved by less than 1 ps at every point. The recovery itself is the pump's behaviour after hold, which the note on the pump's restart after hold describes. The pump bench takes its static phase error from the second cycle after hold in the same way, so its figures at the slow and cold end include part of that recovery. This bench still feeds the pump from a stand-in for the bias block (an ideal 10 uA ib_cp and a copy of VDD/2 over one res_high_po for icp_ref), while the pump bench now uses the bias block itself.
+The bench now runs eight cycles at 0 ps and measures the eighth, then +10, -10, +200 and -200 ps, so every figure is taken after the pump has settled. The detector and the pump are unchanged, and the reset delay moved by less than 1 ps at every point. The recovery itself is the pump's behaviour after hold, which the note on the pump's restart after hold describes. The pump bench takes its static phase error from the second cycle after hold in the same way, so its figures at the slow and cold end include part of that recovery. This bench still feeds the pump from a stand-in for the bias block (an ideal 10 uA ib_cp and a copy of VDD/2 over one res_high_po for icp_ref), as the pump bench also does (design review R42 plans the pump bench on the bias block itself).
