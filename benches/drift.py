@@ -52,8 +52,9 @@ READ_HOLDS = (HOLD_S,) + LONG_HOLDS_S
 GATE_LIMIT_V = 0.3e-3
 CASCODE_LIMIT_V = 24e-3
 
-# The six cases' readings run at most this many ngspice runs at once (the pump and filter deck
-# runs beside them), so that a corner's drift bench keeps to a few cores beside the other benches
+# The six cases' readings run at most this many ngspice runs at once (the pump and filter decks
+# run beside them, one after the other), so that a corner's drift bench keeps to a few cores
+# beside the other benches
 READS_AT_ONCE = 4
 READS = threading.BoundedSemaphore(READS_AT_ONCE)
 
@@ -449,26 +450,72 @@ def scaled_surface(curve, frequency_low, frequency_middle, frequency_high):
 
 # Loop gain at the calibration and moved points (design review R21)
 
-def loop_deck(settings, points):
-    """Pump current of every code and the filter's impedances, oscillator attached, at each (temp, vdd).
+# Static inputs of the pump deck and of the filter deck
+PUMP_NETS = ("en", "hold", "up", "upb", "dn", "dnb", "fh0", "fh1", "cp0", "cp1", "cp2")
+FILTER_NETS = ("en", "settle", "fa0", "fa1", "b0", "b1", "b2", "b3") + tuple(f"fine{bit}" for bit in range(7))
 
-    The circuit is the model bench's pump and filter deck; each point moves its supply, its
-    static inputs and the held and bias levels at the window middle with VDD.
-    """
-    control = []
+
+def loop_levels(nets):
+    """The model bench's static input levels of the named nets."""
     levels = model_bench.static_levels(True)
+    return {net: levels[net] for net in nets}
+
+
+def pump_deck(settings, points):
+    """Pump current of every code into a held node at each (temp, vdd), without the oscillator.
+
+    No pump reading reaches vtune, so the oscillator is left out: its stopped ring made every
+    operating point several times as slow. Each point moves its supply, its static inputs and
+    the held level at the window middle with VDD.
+    """
+    levels = loop_levels(PUMP_NETS)
+    control = []
     for index, (temp, vdd) in enumerate(points):
         middle = MIDDLE_TAP * vdd / NOMINAL_VDD
         control.append(f"option temp={temp}\nalter vsup dc = {vdd}")
         control += [f"alter v_{net} dc = {vdd * level:.4g}" for net, level in levels.items()]
-        control.append(f"alter vheld dc = {middle:.4g}\nalter vbias dc = {middle:.4g}")
+        control.append(f"alter vheld dc = {middle:.4g}")
         for code in range(PUMP_CODES):
             control.append(model_bench.alter_bits("cp", code, 3, vdd))
             control.append(model_bench.pump_sides(vdd, f"{index} {code}"))
-        control.append(f"alter v_dn dc = 0\nalter v_dnb dc = {vdd}")
+    return model_bench.head("drift bench: pump at each point", settings) + f"""
+{model_bench.sources(levels, settings["vdd"])}
+{model_bench.bias_block({"ib_cp", "icp_ref"})}
+xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp
+vheld vheld 0 {MIDDLE_TAP}
+xlpf_held vheld vtune_held fh0 fh1 vdd 0 lpf
+.control
+set num_threads=1
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def filter_deck(settings, points):
+    """The filter's impedances at each (temp, vdd), driven at vctrl with the oscillator on vtune.
+
+    The oscillator stays in this deck because its tuning input is part of C3. vctrl is biased
+    at the window middle, moved with VDD, through 1 GOhm and carries an AC current source.
+    """
+    levels = loop_levels(FILTER_NETS)
+    control = []
+    for index, (temp, vdd) in enumerate(points):
+        middle = MIDDLE_TAP * vdd / NOMINAL_VDD
+        control.append(f"option temp={temp}\nalter vsup dc = {vdd}")
+        control += [f"alter v_{net} dc = {vdd * level:.4g}" for net, level in levels.items()]
+        control.append(f"alter vbias dc = {middle:.4g}")
         control.append(f"ac dec 40 10k 100meg\nwrdata drift_filter{index}.txt v(vctrl) v(vtune)\ndestroy all")
-    return model_bench.head("drift bench: pump and filter at each point", settings) + f"""
-{model_bench.static_circuit(settings["vdd"], True)}
+    return model_bench.head("drift bench: filter at each point", settings) + f"""
+{model_bench.sources(levels, settings["vdd"])}
+{model_bench.bias_block({"ib_vco"})}
+vbias vbias 0 {MIDDLE_TAP}
+rbias vbias vctrl 1e9
+iac 0 vctrl dc 0 ac 1
+xlpf vctrl vtune fa0 fa1 vdd 0 lpf
+{model_bench.vco_instance("xvco", "vtune", True)}
+xoutp_load outp vdd 0 model_gate_load
+xoutn_load outn vdd 0 model_gate_load
 .control
 set num_threads=1
 {chr(10).join(control)}
@@ -502,8 +549,14 @@ def parse_pump(text, count):
 def measure_loop(settings, points):
     """Pump current per code and the fitted filter at each (temp, vdd) point."""
     print(f"drift_loop: pump and filter at {len(points)} points", flush=True)
-    log = spice.run(settings["dir"], "drift_loop", loop_deck(settings, points))
+    log = spice.run(settings["dir"], "drift_pump", pump_deck(settings, points))
     pump = parse_pump(log, len(points))
+
+    # Clear the last run's AC files first, so that a run that writes none fails here
+    for index in range(len(points)):
+        (pathlib.Path(settings["dir"]) / f"drift_filter{index}.txt").unlink(missing_ok=True)
+    spice.run(settings["dir"], "drift_filter", filter_deck(settings, points))
+
     currents, networks = {}, {}
     for index, point in enumerate(points):
         currents[point] = [pump[(index, code)] for code in range(PUMP_CODES)]
@@ -576,7 +629,7 @@ def widest(values):
 
 
 def run_cases(settings):
-    """Every case; the pump and filter deck runs beside the oscillator readings, which it does not need."""
+    """Every case; the pump and filter decks run beside the oscillator readings, which they do not need."""
     loop_points = sorted({point for case in CASES.values() for point in case})
     with ThreadPoolExecutor(max_workers=1) as pool:
         loop_run = pool.submit(measure_loop, settings, loop_points)

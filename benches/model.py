@@ -199,6 +199,8 @@ destroy all"""
             if k == 0:
                 control.append("set f_band = \"$f_here\"")
                 control.append("set f_low = \"$f_here\"")
+                if band == FINE_BAND and has_fine and fine_codes:
+                    control.append("set f_fine_stop = \"$f_here\"")
         # Start the next, slower band below this band's lowest frequency
         control.append("let f_next_low = 0.75 * $f_band")
         control.append("let f_next_up = 1.1 * $f_band")
@@ -210,8 +212,14 @@ destroy all"""
         control.append(f"alter vt dc = {WINDOW_MIDDLE_V}")
         control.append("set f_low = 0.3e9")
         control.append("set f_up = 2.5e9")
-        for code in fine_codes:
+        # Stop the first code's run by the fine band's reading at its lowest vtune, and each later,
+        # faster code's by the code before it. The time step keeps its 2.5 GHz bound, so every
+        # reading stays as it was, and a missed edge still retries from f_low.
+        if FINE_BAND in bands:
+            control.append("set f_stop = \"$f_fine_stop\"")
+        else:
             control.append("set f_stop = \"$f_low\"")
+        for code in fine_codes:
             control.append(alter_bits("fine", code, 7, vdd))
             control.append(point(f"fine {code}"))
             control.append("set f_up = 2.5e9")
@@ -291,37 +299,49 @@ echo "pump {label} $source_text $&sink_a"
 destroy all"""
 
 
-def static_levels(has_fine):
+def static_levels(has_fine, oscillator=True):
     """Static logic inputs of the pump and filter deck: enabled, pump and switches off, band and fine in the middle."""
     levels = {"en": 1, "settle": 0, "hold": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
               "fa0": 0, "fa1": 0, "fh0": 0, "fh1": 0}
     levels.update({f"cp{k}": 0 for k in range(3)})
+    if not oscillator:
+        del levels["settle"]
+        return levels
     levels.update({f"b{k}": bit for k, bit in enumerate(bits(FINE_BAND, 4))})
     if has_fine:
         levels.update({f"fine{k}": bit for k, bit in enumerate(bits(FINE_MIDDLE, 7))})
     return levels
 
 
-def static_circuit(vdd, has_fine):
+def static_circuit(vdd, has_fine, oscillator=True):
     """The pump into a held node, and the filter driven at vctrl with the oscillator on vtune.
 
     vctrl is biased at the window middle through 1 GOhm and carries an AC current source.
+    Without the oscillator, vtune is loaded by the filter alone and the bias's oscillator
+    output by a diode.
     """
-    return f"""{sources(static_levels(has_fine), vdd)}
-{bias_block({"ib_cp", "icp_ref", "ib_vco"})}
+    ring = f"""
+{vco_instance("xvco", "vtune", has_fine)}
+xoutp_load outp vdd 0 model_gate_load
+xoutn_load outn vdd 0 model_gate_load""" if oscillator else ""
+    return f"""{sources(static_levels(has_fine, oscillator), vdd)}
+{bias_block({"ib_cp", "icp_ref", "ib_vco"} if oscillator else {"ib_cp", "icp_ref"})}
 xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp
 vheld vheld 0 0.85
 xlpf_held vheld vtune_held fh0 fh1 vdd 0 lpf
 vbias vbias 0 {WINDOW_MIDDLE_V}
 rbias vbias vctrl 1e9
 iac 0 vctrl dc 0 ac 1
-xlpf vctrl vtune fa0 fa1 vdd 0 lpf
-{vco_instance("xvco", "vtune", has_fine)}
-xoutp_load outp vdd 0 model_gate_load
-xoutn_load outn vdd 0 model_gate_load"""
+xlpf vctrl vtune fa0 fa1 vdd 0 lpf{ring}"""
 
 
-def static_deck(settings, has_fine, codes=range(CODES), leakage=True):
+def static_deck(settings, has_fine, codes=range(CODES), leakage=True, taps=True, oscillator=True, pump_at=None):
+    """Pump currents, leakage, force taps and, with the oscillator, the filter's AC response.
+
+    The operating points read nothing at vtune, and the oscillator's vtune input is a gate, so
+    they can run without it instead of solving the stopped ring again at each of them.
+    pump_at is the (code, held level) at which the pump is left for the AC run.
+    """
     vdd = settings["vdd"]
     control = []
 
@@ -340,16 +360,20 @@ def static_deck(settings, has_fine, codes=range(CODES), leakage=True):
     control.append("alter v_hold dc = 0")
 
     # Force taps
-    for tap in (1, 2, 3):
-        control.append(alter_bits("fa", tap, 2, vdd))
-        control.append(f"op\nlet tap_v = v(vctrl)\necho \"tap {tap} $&tap_v\"\ndestroy all")
-    control.append(alter_bits("fa", 0, 2, vdd))
+    if taps:
+        for tap in (1, 2, 3):
+            control.append(alter_bits("fa", tap, 2, vdd))
+            control.append(f"op\nlet tap_v = v(vctrl)\necho \"tap {tap} $&tap_v\"\ndestroy all")
+        control.append(alter_bits("fa", 0, 2, vdd))
 
     # Filter impedance at vctrl and transimpedance to vtune, oscillator attached
-    control.append("ac dec 40 10k 100meg\nwrdata model_filter.txt v(vctrl) v(vtune)\ndestroy all")
+    if pump_at is not None:
+        control.append(alter_bits("cp", pump_at[0], 3, vdd) + f"\nalter vheld dc = {pump_at[1]}")
+    if oscillator:
+        control.append("ac dec 40 10k 100meg\nwrdata model_filter.txt v(vctrl) v(vtune)\ndestroy all")
 
     return head("pump, filter and taps", settings) + f"""
-{static_circuit(vdd, has_fine)}
+{static_circuit(vdd, has_fine, oscillator)}
 .control
 {chr(10).join(control)}
 .endc
@@ -959,8 +983,14 @@ def main():
 
     # Measure the pump, leakage, taps and filter
     print("pump, leakage, taps and filter", flush=True)
-    log = spice.run(folder, "model_static", static_deck(settings, has_fine))
+    # Leave the oscillator out of the operating points, and read only the AC response with it
+    log = spice.run(folder, "model_static", static_deck(settings, has_fine, oscillator=False))
     pump, leak, taps = parse_static(log)
+    # Hold the pump at its top code and 1.20 V for the AC run, the state that the pump readings
+    # left it in when they shared this deck. The pump's load reaches the oscillator through the
+    # bias, and at ss its state moves the fitted C3 by about 1e-5 of its value.
+    spice.run(folder, "model_filter", static_deck(settings, has_fine, codes=(), leakage=False, taps=False,
+                                                  pump_at=(CODES - 1, PUMP_POINTS[-1])))
     f, z_vctrl, z_vtune = read_ac(folder / "model_filter.txt")
     network, misfit = fitted_filter(f, z_vctrl, z_vtune)
     print("  filter fit: " + ", ".join(f"{key} {value:.4g}" for key, value in network.items())
@@ -1031,6 +1061,7 @@ def main():
           + ", ".join(f"{o * 1e12:+.0f}" for o in SPUR_OFFSETS) + f" ps; balance at {offset * 1e12:+.1f} ps",
           flush=True)
     print(f"  reset delay {params['pfd_reset_delay_s'] * 1e12:.0f} ps", flush=True)
+
     spice.run(folder, "model_ripple",
               lock_deck(settings, "model_ripple", code_800, vtune_800, [offset] * SPUR_CYCLES))
     time, (current, _, _, _) = read_waves(folder / "model_ripple.txt", 4)

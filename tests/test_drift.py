@@ -331,3 +331,100 @@ def test_measure_refuses_points_at_two_conditions():
     points = [(27, 1.8, 8, 64, 0.85, 8e8), (125, 1.8, 8, 64, 0.85, 8e8)]
     with pytest.raises(drift.DriftError):
         drift.measure({"dir": ".", "netlist": "none", "header": "none"}, "two", points, start_holds={})
+
+
+LOOP_SETTINGS = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+LOOP_POINTS = [(-40, 1.71), (125, 1.89)]
+
+
+def test_loop_decks_cover_every_static_input_once():
+    print("checking that the pump and filter decks together drive every static input of the model's deck")
+    levels = drift.model_bench.static_levels(True)
+    assert set(drift.PUMP_NETS) | set(drift.FILTER_NETS) == set(levels)
+    assert set(drift.PUMP_NETS) & set(drift.FILTER_NETS) == {"en"}
+
+
+def test_pump_deck_holds_no_oscillator_and_every_code():
+    print("checking the pump deck: no oscillator, every code on both sides, held level and supply per point")
+    text = drift.pump_deck(dict(LOOP_SETTINGS, dir="."), LOOP_POINTS)
+    assert not re.search(r"^xvco\b", text, re.M)
+    assert re.search(r"^xdl_vco ib_vco ib_vco ", text, re.M)
+    assert re.search(r"^xcp up upb dn dnb hold cp0 cp1 cp2 icp_ref ib_cp vheld vdd 0 cp$", text, re.M)
+    labels = re.findall(r'echo "pump (\d+) (\d+) ', text)
+    assert labels == [(str(point), str(code)) for point in range(2) for code in range(8)]
+    assert text.count("\nop\n") == 2 * 8 * 2
+    assert "\nac " not in text
+    # held level at the window middle, scaled with each point's supply
+    assert re.findall(r"alter vheld dc = (\S+)", text) == ["0.8075", "0.8925"]
+    assert re.findall(r"option temp=(\S+)", text) == ["-40", "125"]
+    assert "alter v_en dc = 1.71" in text and "alter v_en dc = 1.89" in text
+
+
+def test_filter_deck_keeps_the_oscillator_and_runs_one_ac_a_point():
+    print("checking the filter deck: oscillator enabled on vtune, one AC run and file per point, no pump")
+    text = drift.filter_deck(dict(LOOP_SETTINGS, dir="."), LOOP_POINTS)
+    assert re.search(r"^xvco vtune ib_vco en settle b0 b1 b2 b3 fine0 ", text, re.M)
+    assert re.search(r"^xlpf vctrl vtune fa0 fa1 vdd 0 lpf$", text, re.M)
+    assert re.search(r"^iac 0 vctrl dc 0 ac 1$", text, re.M)
+    assert not re.search(r"^xcp ", text, re.M)
+    assert not re.search(r"^xdl_vco ", text, re.M)
+    assert re.findall(r"wrdata (\S+) v\(vctrl\) v\(vtune\)", text) == ["drift_filter0.txt", "drift_filter1.txt"]
+    assert text.count("\nop\n") == 0
+    assert re.findall(r"alter vbias dc = (\S+)", text) == ["0.8075", "0.8925"]
+    assert "alter v_en dc = 1.71" in text and "alter v_en dc = 1.89" in text
+    # band 8 and fine 64 at the second point's supply
+    assert "alter v_b3 dc = 1.89" in text and "alter v_fine6 dc = 1.89" in text
+    assert "alter v_b0 dc = 0" in text and "alter v_fine0 dc = 0" in text
+
+
+def test_measure_loop_fails_without_the_filter_files(tmp_path, monkeypatch):
+    print("checking that a filter run that writes no AC file fails, even over a stale file of an earlier run")
+    pump_log = "".join(f"pump {point} {code} {1e-5 * (code + 1)} {1e-5 * (code + 1)}\n"
+                       for point in range(2) for code in range(8))
+    decks = []
+
+    def fake_run(folder, name, text, **_):
+        decks.append(name)
+        return pump_log if name == "drift_pump" else ""
+
+    monkeypatch.setattr(drift.spice, "run", fake_run)
+    (tmp_path / "drift_filter0.txt").write_text("stale\n")
+    with pytest.raises(drift.DriftError):
+        drift.measure_loop(dict(LOOP_SETTINGS, dir=tmp_path), LOOP_POINTS)
+    assert decks == ["drift_pump", "drift_filter"]
+    assert not (tmp_path / "drift_filter0.txt").exists()
+
+
+def test_measure_loop_fails_on_a_short_pump_log(tmp_path, monkeypatch):
+    print("checking that a pump log with one reading of sixteen fails")
+    monkeypatch.setattr(drift.spice, "run", lambda folder, name, text, **_: "pump 0 0 1e-05 1e-05\n")
+    with pytest.raises(drift.DriftError):
+        drift.measure_loop(dict(LOOP_SETTINGS, dir=tmp_path), LOOP_POINTS)
+
+
+def test_measure_loop_known_answer(tmp_path, monkeypatch):
+    print("checking the pump currents and fitted filters read back point by point from known runs")
+    import numpy as np
+    from model import linear
+    networks = {0: (27.6e3, 53e-12, 1.5e-12, 20e3, 0.7e-12), 1: (27.6e3, 53e-12, 1.5e-12, 20e3, 0.9e-12)}
+    frequencies = np.logspace(4, 8, 161)
+    s = 2j * np.pi * frequencies
+    pump_log = "".join(f"pump {point} {code} {1e-6 * (code + 1) * (point + 1)} {1.2e-6 * (code + 1) * (point + 1)}\n"
+                       for point in range(2) for code in range(8))
+
+    def fake_run(folder, name, text, **_):
+        if name == "drift_filter":
+            for point, values in networks.items():
+                z_vctrl = linear.vctrl_impedance(s, *values)
+                z_vtune = linear.filter_impedance(s, *values)
+                rows = np.column_stack([frequencies, z_vctrl.real, z_vctrl.imag,
+                                        frequencies, z_vtune.real, z_vtune.imag])
+                np.savetxt(pathlib.Path(folder) / f"drift_filter{point}.txt", rows)
+        return pump_log
+
+    monkeypatch.setattr(drift.spice, "run", fake_run)
+    currents, fitted = drift.measure_loop(dict(LOOP_SETTINGS, dir=tmp_path), LOOP_POINTS)
+    assert currents[(-40, 1.71)][3] == pytest.approx(4.4e-6)
+    assert currents[(125, 1.89)][0] == pytest.approx(2.2e-6)
+    assert fitted[(-40, 1.71)]["c3"] == pytest.approx(0.7e-12, rel=1e-3)
+    assert fitted[(125, 1.89)]["c3"] == pytest.approx(0.9e-12, rel=1e-3)

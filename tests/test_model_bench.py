@@ -383,3 +383,59 @@ def test_calibration_from_a_callable_matches_the_table():
     band_600 = model.calibrate(table, taps, 600e6, 12)[0]
     band_900 = model.calibrate(table, taps, 900e6, 18)[0]
     assert band_600 > band_900
+
+
+def test_operating_points_leave_the_oscillator_out():
+    print("pump, leakage and taps without the oscillator: no ring, no band or fine inputs, no AC run")
+    settings = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    deck = model.static_deck(settings, True, oscillator=False)
+    assert "xvco" not in deck and " vco\n" not in deck and "outp" not in deck
+    assert "v_settle" not in deck and "v_b0" not in deck and "v_fine0" not in deck
+    assert "ac dec" not in deck and "wrdata" not in deck
+    assert "xdl_vco ib_vco ib_vco" in deck and "xlpf vctrl vtune fa0 fa1" in deck
+    assert deck.count("echo \"pump ") == model.CODES * len(model.PUMP_POINTS)
+    assert deck.count("echo \"leak ") == len(model.PUMP_POINTS) and deck.count("echo \"tap ") == 3
+    pump, leak, taps = model.parse_static(static_log())
+    assert taps == [0.55, 0.85, 1.15] and len(pump) == model.CODES * len(model.PUMP_POINTS)
+
+
+def test_filter_run_keeps_the_oscillator_and_reads_nothing_else():
+    print("the AC run holds the oscillator on vtune and no operating point of its own")
+    deck = model.static_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}, True,
+                             codes=(), leakage=False, taps=False)
+    assert "xvco vtune ib_vco en settle b0 b1 b2 b3 fine0" in deck and "xdl_vco" not in deck
+    assert "ac dec 40 10k 100meg\nwrdata model_filter.txt v(vctrl) v(vtune)" in deck
+    assert "echo" not in deck and "\nop\n" not in deck and "alter vheld" not in deck
+
+    print("pump_at 5 and 0.5 V sets cp0 and cp2 high, cp1 low and the held node, all before the AC run")
+    deck = model.static_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}, True,
+                             codes=(), leakage=False, taps=False, pump_at=(5, 0.5))
+    assert ("alter v_cp0 dc = 1.8\nalter v_cp1 dc = 0\nalter v_cp2 dc = 1.8\nalter vheld dc = 0.5\n"
+            "ac dec 40 10k 100meg") in deck
+
+
+def fine_section(deck):
+    return deck[deck.index("alter v_b0 dc = 0\nalter v_b1 dc = 0\nalter v_b2 dc = 0\nalter v_b3 dc = 1.8\n"
+                           "alter vt dc = 0.85"):]
+
+
+def test_fine_codes_stop_by_the_reading_before():
+    print("the first fine code stops by band 8 at its lowest vtune, each later code by the code before it")
+    settings = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    deck = model.tuning_deck(settings, True, range(8, 16), fine_codes=model.FINE_CODES)
+    band_8 = deck.index("echo \"tune 8 0.5 $&freq\"")
+    saved = deck.index("set f_fine_stop = \"$f_here\"")
+    assert band_8 < saved < deck.index("echo \"tune 8 0.64 $&freq\"")
+    assert deck.count("set f_fine_stop") == 1
+    fine = fine_section(deck)
+    assert fine.count("set f_stop = \"$f_fine_stop\"") == 1
+    assert fine.index("set f_stop = \"$f_fine_stop\"") < fine.index("echo \"fine 0 ")
+    assert "set f_stop = \"$f_low\"" not in fine
+
+    print("every fine code keeps the 2.5 GHz bound on its time step and its retry from 0.3 GHz")
+    assert fine.count("set f_up = 2.5e9") == len(model.FINE_CODES) + 1
+    assert "set f_low = 0.3e9" in fine and "set f_low = \"" not in fine
+
+    print("without band 8 in the deck the fine codes start from f_low")
+    alone = fine_section(model.tuning_deck(settings, True, (), fine_codes=model.FINE_CODES))
+    assert "f_fine_stop" not in alone and alone.count("set f_stop = \"$f_low\"") == 1

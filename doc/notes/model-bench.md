@@ -17,7 +17,8 @@ Each group of measurements is one ngspice deck, so the kit is loaded once for ea
 | deck | blocks | parameters |
 |---|---|---|
 | model_tuning | bias, vco, vcobuf, divider input load | vco.bands at vtune 0.50, 0.64, 0.78, 0.92, 1.06 and 1.20 V for every band, fine at 64; vco.fine_scale at fine 0, 32, 64, 96 and 127 (band 8, 0.85 V) |
-| model_static | bias, cp, lpf, vco | icp and icp_mismatch at 0.85 V, the pump current at 0.50 and 1.20 V, leakage_a with hold, taps, the AC impedance at vctrl and transimpedance to vtune |
+| model_static | bias, cp, lpf | icp and icp_mismatch at 0.85 V, the pump current at 0.50 and 1.20 V, leakage_a with hold, taps |
+| model_filter | bias, cp, lpf, vco | the AC impedance at vctrl and transimpedance to vtune, with the oscillator's input on vtune |
 | model_vmon | vmon | vmon.low_v and vmon.high_v |
 | model_window | bias, window | window_bound_s for the four codes |
 | model_divider | divider at N = 8 | divider_delay_s |
