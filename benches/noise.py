@@ -31,7 +31,12 @@ KICK_CHARGE = 1e-15
 KICK_WIDTH = 20e-12
 START = 40e-9
 STEPS_PER_CYCLE = 200
-START_STEP = 4e-12
+
+# The short runs' step follows the target frequency with 5 % to spare, so the supply run, about
+# 1.2 % faster, still takes 200 steps a cycle. The start passes keep 200 as well, although they
+# read only levels: at 50 their levels moved settle_error_ppm by 2 ppm at tt.
+SHORT_STEPS_PER_CYCLE = 200
+STEP_MARGIN = 0.05
 SUPPLY_STEP = 20e-6
 TUNE_STEP = 20e-3
 NOISE_GRID = "dec 1 1e4 1e9"
@@ -289,7 +294,7 @@ cout clk_out 0 200f
 """
 
 
-def transient_deck(settings, ring, circuit, t_stop, probes, data, extra="", step=START_STEP, initial=None):
+def transient_deck(settings, ring, circuit, t_stop, probes, data, step, extra="", initial=None):
     vdd = settings["vdd"]
     held = "".join(f" v({node})={level:.6f}" for node, level in (initial or {}).items())
     return deck_head("oscillator transient", settings) + circuit + extra + f"""
@@ -361,8 +366,29 @@ def periodic_interp(x, phases, values):
     return np.interp(np.asarray(x) % 1.0, phases, values, period=1.0)
 
 
-def run_isf(settings, ring, circuit):
-    """Reference and kicked transients, and the function of each kind of kick at the kicked node."""
+def short_step(target_hz):
+    """Time step of the short runs at the target frequency, with the margin for a faster ring."""
+    if not np.isfinite(target_hz) or target_hz <= 0:
+        raise ValueError(f"target frequency garbled: {target_hz}")
+    return 1 / (SHORT_STEPS_PER_CYCLE * (1 + STEP_MARGIN) * target_hz)
+
+
+def check_steps(name, frequency, step):
+    """Fail a short run whose ring ran too fast for its steps a cycle."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"{name}: ring frequency garbled: {frequency}")
+    taken = 1 / (frequency * step)
+    if taken < SHORT_STEPS_PER_CYCLE * (1 - 1e-9):
+        raise spice.BenchError(f"{name}: the ring ran at {frequency / 1e6:.1f} MHz, {taken:.1f} steps a cycle "
+                               f"against {SHORT_STEPS_PER_CYCLE}")
+
+
+def run_isf(settings, ring, circuit, short):
+    """Reference and kicked transients, and the function of each kind of kick at the kicked node.
+
+    The start passes run at the short runs' step, because the first one from the operating point
+    is the baseline of the probe and supply runs.
+    """
     workdir = settings["dir"]
     others = [n for n in ring["nodes"] if n not in ("outp", "outn")]
     probes = ["outp", "outn"] + others + [ring["supply"]]
@@ -374,9 +400,11 @@ def run_isf(settings, ring, circuit):
     for attempt in range(SETTLE_PASSES):
         name = "isf_start" if attempt == 0 else f"isf_start_{attempt}"
         spice.run(workdir, name, transient_deck(settings, ring, circuit, START + 20e-9,
-                                                ["outp", "outn"] + filter_probes, f"{name}.txt", initial=initial))
+                                                ["outp", "outn"] + filter_probes, f"{name}.txt", short,
+                                                initial=initial))
         time, waves = edges.read_columns(workdir / f"{name}.txt", ["outp", "outn"] + filter_probes)
         frequency = frequency_of(ring_edges(time, waves), START / 2)
+        check_steps(name, frequency, short)
         if attempt == 0:
             start_frequency, time_start, waves_start = frequency, time, waves
         moved = {node: mean_offset(time, waves[node], waves[source], START / 2, time[-1])
@@ -394,7 +422,7 @@ def run_isf(settings, ring, circuit):
     print("noise: oscillator transient without kicks", flush=True)
     step = period / STEPS_PER_CYCLE
     spice.run(workdir, "isf_reference", transient_deck(settings, ring, circuit, t_stop, probes + filter_probes,
-                                                       "isf_reference.txt", step=step, initial=initial))
+                                                       "isf_reference.txt", step, initial=initial))
     time, waves = edges.read_columns(workdir / "isf_reference.txt", names + filter_probes)
     reference = ring_edges(time, waves)
     period = 1 / frequency_of(reference, START / 2)
@@ -411,9 +439,9 @@ def run_isf(settings, ring, circuit):
         print(f"noise: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC from {origin} into {ring['kicked']}",
               flush=True)
         decks[kind] = transient_deck(settings, ring, circuit, t_stop, ["outp", "outn", ring["kicked"]],
-                                     f"isf_{kind}.txt",
+                                     f"isf_{kind}.txt", step,
                                      kick_source(ring["kicked"], centres, KICK_CHARGE, origin=origin),
-                                     step=step, initial=initial)
+                                     initial=initial)
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         for run in [pool.submit(spice.run, workdir, f"isf_{kind}", deck) for kind, deck in decks.items()]:
             run.result()
@@ -490,7 +518,7 @@ def settling_error_ppm(offset_v, probe_shift_v, probe_frequency, baseline_freque
     return float(1e6 * slope * offset_v / baseline_frequency)
 
 
-def filter_settling(settings, ring, circuit, isf_run):
+def filter_settling(settings, ring, circuit, isf_run, short):
     """Each filtered node's offset from its settled value and the frequency error that it gives.
 
     The runs keep settle low and start each filtered node at the level that settled_levels
@@ -503,10 +531,11 @@ def filter_settling(settings, ring, circuit, isf_run):
         label = node.split(".")[-1]
         extra = f"iprobe 0 {node} dc {FILTER_PROBE_CURRENT}\n"
         deck = transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn", node, source],
-                              f"probe_{label}.txt", extra)
+                              f"probe_{label}.txt", short, extra)
         spice.run(workdir, f"probe_{label}", deck)
         time, waves = edges.read_columns(workdir / f"probe_{label}.txt", ["outp", "outn", "node", "source"])
         frequency = frequency_of(ring_edges(time, waves), START / 2)
+        check_steps(f"probe_{label}", frequency, short)
         shift = mean_offset(time, waves["node"], waves["source"], START / 2, time[-1])
         offset = isf_run["filter_offsets"][node]
         moved = shift - isf_run["start_offsets"][node]
@@ -644,9 +673,9 @@ rsense_supply sense_supply 0 1g
     return {"phases": (np.arange(KICKS) + 0.5) / KICKS, "white": white, "flicker": flicker, "header": header}
 
 
-def oscillator_sensitivities(settings, ring, band, vtune, baseline, kvco=None):
+def oscillator_sensitivities(settings, ring, band, vtune, baseline, short, kvco=None):
     """Frequency per unit of current into the ring supply and per volt of vtune, each from one
-    run against the baseline frequency of the same run length without the step."""
+    run against the baseline frequency of the same run length and time step without the change."""
     workdir = settings["dir"]
     cases = {"supply_up": (vtune, SUPPLY_STEP)}
     if kvco is None:
@@ -655,10 +684,11 @@ def oscillator_sensitivities(settings, ring, band, vtune, baseline, kvco=None):
     for name, (tune, current) in cases.items():
         circuit = oscillator_circuit(settings, ring, band, tune)
         extra = f"isupply 0 {ring['supply']} dc {current}\n" if current else ""
-        deck = transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn"], f"{name}.txt", extra)
+        deck = transient_deck(settings, ring, circuit, START + 20e-9, ["outp", "outn"], f"{name}.txt", short, extra)
         spice.run(workdir, name, deck)
         time, waves = edges.read_columns(workdir / f"{name}.txt", ["outp", "outn"])
         results[name] = frequency_of(ring_edges(time, waves), START / 2)
+        check_steps(name, results[name], short)
     supply = (results["supply_up"] - baseline) / SUPPLY_STEP
     if kvco is None:
         kvco = (results["tune_up"] - baseline) / TUNE_STEP
@@ -815,15 +845,16 @@ def ring_phase_noise(offsets, functions, white, flicker, nodes):
     return total_white, total_flicker
 
 
-def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kvco_hz_per_v=None):
+def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, target_hz, n=N, kvco_hz_per_v=None):
     """Phase noise by source and integrated random jitter, integer and fractional mode.
 
     settings is the command bench's dict (header, netlist, vdd, dir as a Path), band and vtune
     the oscillator's operating point for the carrier, open_loop the loop gain L(f) as a
     callable of frequency in Hz or a table (frequencies, complex gains) covering 10 kHz to
     25 MHz, icp the pump current (A) at code, reset_delay_s the detector's reset delay
-    (both pump sides on for that long each reference cycle), and n the divide ratio.
-    Kvco is measured at the operating point unless kvco_hz_per_v is given.
+    (both pump sides on for that long each reference cycle), target_hz the loop's target
+    frequency, which sets the short runs' time step, and n the divide ratio. Kvco is measured
+    at the operating point unless kvco_hz_per_v is given.
 
     Every figure is an estimate: ngspice has no periodic noise analysis, so the oscillator's
     noise comes from kicks in a noiseless transient and .noise at frozen points of its cycle.
@@ -844,11 +875,12 @@ def estimate(settings, band, vtune, open_loop, icp, code, reset_delay_s, n=N, kv
     # stages' edge jitter from the start
     pool = ThreadPoolExecutor(max_workers=3)
     jitters_job = pool.submit(edge_jitters, settings)
-    isf_run = run_isf(settings, ring, circuit)
-    settling_job = pool.submit(filter_settling, settings, ring, circuit, isf_run)
+    short = short_step(target_hz)
+    isf_run = run_isf(settings, ring, circuit, short)
+    settling_job = pool.submit(filter_settling, settings, ring, circuit, isf_run, short)
     points_job = pool.submit(noise_points, settings, ring, circuit, isf_run, offsets)
     sensitivities_job = pool.submit(oscillator_sensitivities, settings, ring, band, vtune,
-                                    isf_run["start_frequency"], kvco_hz_per_v)
+                                    isf_run["start_frequency"], short, kvco_hz_per_v)
     pump_job = pool.submit(pump_noise, settings, code, vtune, offsets)
     filter_job = pool.submit(filter_noise, settings, ring, band, vtune, offsets)
     with pool:
@@ -1110,7 +1142,7 @@ def main():
 
     # estimate, report and keep the spectra
     result = estimate(settings, loop["band"], loop["vtune"], open_loop, loop["icp"], loop["code"],
-                      loop["reset_delay_s"], n=loop["n"], kvco_hz_per_v=loop["kvco"])
+                      loop["reset_delay_s"], loop["target_hz"], n=loop["n"], kvco_hz_per_v=loop["kvco"])
     for line in report(result):
         print(line, flush=True)
     save(settings["dir"] / "spectra.npz", result,

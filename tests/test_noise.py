@@ -439,3 +439,36 @@ def test_trimmed_loop_matches_the_model_bench():
     print("a band outside the window of the target fails")
     with pytest.raises(model_bench.ModelError):
         bench.trimmed_loop(full, pump, taps, network, 600e6, 12, 0, 0)
+
+
+def test_short_step_follows_the_target_frequency():
+    print("800 MHz at 200 steps a cycle with 5 % to spare: 5.952 ps, and 600 MHz a third longer")
+    step = bench.short_step(800e6)
+    assert step == pytest.approx(5.952e-12, rel=1e-3)
+    assert bench.short_step(600e6) == pytest.approx(step * 800 / 600, rel=1e-12)
+
+    print("a ring 1.2 % above the target keeps 200 steps a cycle, one 6 % above fails")
+    bench.check_steps("supply_up", 809.6e6, step)
+    with pytest.raises(spice.BenchError):
+        bench.check_steps("supply_up", 848e6, step)
+    with pytest.raises(spice.BenchError):
+        bench.check_steps("isf_start_1", 809.6e6, 4 * step)
+
+    print("a garbled target or ring frequency fails")
+    for target in (0.0, -800e6, float("nan")):
+        with pytest.raises(ValueError):
+            bench.short_step(target)
+    for frequency in (0.0, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            bench.check_steps("supply_up", frequency, step)
+
+
+def test_transient_deck_runs_at_the_step_given():
+    print("a 60 ns run at 5.952 ps: tran and largest step both 5.952 ps, filtered node held at its level")
+    settings = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    ring = {"kicked": "xvco.a2", "complement": "xvco.b2"}
+    deck = bench.transient_deck(settings, ring, "", 60e-9, ["outp", "outn"], "run.txt", 5.952e-12,
+                                initial={"xvco.pfg": 1.2813})
+    assert ".tran 5.952e-12 6e-08 0 5.952e-12" in deck.splitlines()
+    assert ".ic v(xvco.a2)=0 v(xvco.b2)=1.8 v(xvco.pfg)=1.281300" in deck.splitlines()
+    assert "wrdata run.txt v(outp) v(outn)" in deck.splitlines()
