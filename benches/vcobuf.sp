@@ -71,6 +71,9 @@ let supply = @vring_supply[dc]
 * frequency bounds live in variables because vectors stay in the plot that made them
 set f_lower = 400e6
 set f_upper = 2.5e9
+
+* lower end of the judged duty range in vcobuf_post.py
+set f_judged_low = 600e6
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let code = $band
   alter vband0 dc = supply * (code - 2 * floor(code / 2))
@@ -78,6 +81,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vband2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
   alter vband3 dc = supply * floor(code / 8)
   foreach tune 0.50 0.85 1.20
+    set f_read = -1
     alter vtune_src dc = $tune
     * stop time from a lower bound, step from an upper bound on the frequency
     let tstop = 16 / $f_lower + 1e-9
@@ -111,6 +115,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let buf_w = -buf_amps * supply
       if fall_first > t_first and fall_last > t_last
         echo "duty $band $tune $&freq $&duty $&buf_w"
+        set f_read = "$&freq"
       else
         echo "duty $band $tune failed"
       end
@@ -127,6 +132,13 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let f_low = 0.8 * $f_next
   set f_lower = "$&f_low"
   set f_upper = "$f_next"
+
+  * end the sweep below the judged range, since every later band is slower
+  * Points above the range are still read, because each point's reading depends on the transient before it.
+  if $f_read > 0 and $f_read < $f_judged_low
+    echo "stop after band $band below the judged range"
+    break
+  end
 end
 .endc
 .end

@@ -34,14 +34,14 @@ def figures(points):
     if len(judged) < MIN_POINTS:
         raise BenchError(f"only {len(judged)} points between 600 and 1000 MHz")
     duties = [point[1] * 100 for point in judged]
-    ordered = sorted(points)
+    ordered = sorted(judged)
     power = None
     for (f_low, _, p_low), (f_high, _, p_high) in zip(ordered, ordered[1:]):
         if f_low <= TARGET_HZ <= f_high and f_high > f_low:
             power = p_low + (TARGET_HZ - f_low) / (f_high - f_low) * (p_high - p_low)
             break
     if power is None:
-        raise BenchError("no points on both sides of 800 MHz")
+        raise BenchError("no points between 600 and 1000 MHz on both sides of 800 MHz")
     return {
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),

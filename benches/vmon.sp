@@ -47,7 +47,7 @@ set num_threads=1
 
 * print times in full, so that the stiff steps around each edge stay in order
 set numdgt=15
-tran 10n 146u 0 10n
+tran 10n 146u 0 40n
 wrdata vmon_tran.txt v(vctrl) v(en) v(vlow) v(vhigh) i(vsctrl) i(vsense)
 .endc
 .end

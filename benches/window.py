@@ -17,7 +17,7 @@ CODES = 4
 # codes 0 and 1, then 2 and 3; the runs take about the same time, and the power is read at code 1
 RANGES = ((0, 2), (2, 4))
 POWER_CODE = 1
-COUNTS = ("missed", "false_sets", "clear_failures", "missed_nominal", "false_sets_nominal", "failed_runs")
+COUNTS = ("missed", "false_sets", "clear_failures", "missed_nominal", "failed_runs")
 PRINTED = tuple(f"bound{code}_ns" for code in range(CODES)) + ("bound_skew_ps",) + COUNTS + ("power_uw",)
 
 

@@ -53,6 +53,26 @@ def test_power_interpolated_between_points():
     assert values["power_mw"] == pytest.approx(1.5)
 
 
+def test_early_stop_parses():
+    print("checking a log whose sweep ended below the judged range")
+    text = log(sweep([0.5, 0.49, 0.51, 0.50, 0.52, 0.48])) + "stop after band 5 below the judged range\n"
+    points = post.parse_points(text)
+    assert len(points) == 6
+    values = post.figures(points)
+    assert values["duty_min_pct"] == pytest.approx(48)
+    assert values["points_judged"] == 5
+
+
+def test_power_needs_judged_points_on_both_sides():
+    print("checking that 800 MHz is never bracketed from outside 600 to 1000 MHz")
+    points = [(620e6, 0.5, 1e-3), (650e6, 0.5, 1e-3), (700e6, 0.5, 1e-3), (780e6, 0.5, 1e-3), (1050e6, 0.5, 2e-3)]
+    with pytest.raises(post.BenchError):
+        post.figures(post.parse_points(log(points)))
+    points = [(550e6, 0.5, 1e-3), (820e6, 0.5, 1e-3), (900e6, 0.5, 1e-3), (950e6, 0.5, 1e-3), (990e6, 0.5, 2e-3)]
+    with pytest.raises(post.BenchError):
+        post.figures(post.parse_points(log(points)))
+
+
 def test_failed_point_fails():
     print("checking that a failed point is an error")
     text = log(sweep([0.5] * 7)) + "duty 3 0.85 failed\n"

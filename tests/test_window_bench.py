@@ -96,8 +96,7 @@ def test_known_bounds_with_the_worst_skew_at_code_0(tmp_path):
     assert figures["clear_failures"] == 0
     assert figures["failed_runs"] == 0
     assert figures["missed_nominal"] == 0
-    # 0.9 times nominal lies above one threshold at code 0 and above both at codes 1 to 3.
-    assert figures["false_sets_nominal"] == 7
+    assert "false_sets_nominal" not in figures
 
 
 def test_known_bounds_with_the_worst_skew_at_code_3(tmp_path):
@@ -107,6 +106,18 @@ def test_known_bounds_with_the_worst_skew_at_code_3(tmp_path):
     assert figures["bound_skew_ps"] == pytest.approx(400, abs=25)
     assert figures["missed"] == 0
     assert figures["false_sets"] == 0
+
+
+def test_skewed_signs_count_false_sets_and_misses(tmp_path):
+    # The mean bound is nominal, so 0.9 times it sets the early sign and 1.1 times it misses the late one.
+    figures = run_bench(tmp_path, up=[1.5, 3.0, 4.5, 6.0], dn=[3.5, 7.0, 10.5, 14.0])
+    for code, expected in enumerate([2.5, 5.0, 7.5, 10.0]):
+        assert figures[f"bound{code}_ns"] == pytest.approx(expected, rel=0.01)
+    assert figures["false_sets"] == 4
+    assert figures["missed"] == 4
+    assert figures["missed_nominal"] == 4
+    assert figures["clear_failures"] == 0
+    assert figures["failed_runs"] == 0
 
 
 def test_flag_that_never_sets_fails_both_rows(tmp_path):

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 def printed(**changes):
     figures = {"bound0_ns": 0.0, "bound1_ns": 0.0, "bound2_ns": 0.0, "bound3_ns": 0.0, "bound_skew_ps": 10.0,
                "missed": 0, "false_sets": 0, "clear_failures": 0, "missed_nominal": 0,
-               "false_sets_nominal": 0, "failed_runs": 0, "power_uw": -1}
+               "failed_runs": 0, "power_uw": -1}
     figures.update(changes)
     return figures
 

@@ -37,7 +37,7 @@ The `window` bench drives `up` and `dn` from pulse sources with 80 ps edges thro
 
 For each code and each sign, the bench finds the bound by bisection on T (nine steps between 0.5 and 1.8 times nominal), with `late` sampled just before `late_clr`, 20 ns after the pulse. The printed bound is the mean of the two signs, and `bound_skew_ps` is the largest difference between the signs over the codes.
 
-It then tries T at 0.9 and 1.1 times the bound of that corner, for both signs and every code. `missed` counts 1.1 times cases where `late` was not held high from 2.5 ns after the pulse until `late_clr`, and `false_sets` counts 0.9 times cases that set it. `clear_failures` counts 1.1 times cases where `late` was still high after `late_clr`. The measured bound is what the rows judge, because the nominal bound is allowed to move by the corner within 3.7 to 6.7 ns. The same checks against the nominal 2.5, 5, 7.5 and 10 ns are printed as `missed_nominal` and `false_sets_nominal` for information. They are expected to be nonzero at ss and ff and gate nothing. A run that fails, or a bound that lands at the edge of the search, is printed as `failed_runs` and added to both `missed` and `false_sets`.
+It then tries T at 0.9 and 1.1 times the bound of that corner, for both signs and every code. `missed` counts 1.1 times cases where `late` was not held high from 2.5 ns after the pulse until `late_clr`, and `false_sets` counts 0.9 times cases that set it. `clear_failures` counts 1.1 times cases where `late` was still high after `late_clr`. The measured bound is what the rows judge, because the nominal bound is allowed to move by the corner within 3.7 to 6.7 ns. The 1.1 times check against the nominal 2.5, 5, 7.5 and 10 ns is printed as `missed_nominal` for information. It is expected to be nonzero at ss and gates nothing. The 0.9 times trials against the nominal bound were dropped, because no row read them (doc/notes/ci-time-cuts.md). A run that fails, or a bound that lands at the edge of the search, is printed as `failed_runs` and added to both `missed` and `false_sets`.
 
 `power_uw` is the block's own supply power averaged over the code 1 run at 1.1 times the bound. The currents into `iwd_ref` and `ib_wd` are drawn by the bias generator and are not included.
 
@@ -56,7 +56,6 @@ Schematic with estimated wire loads, from `signoff sim` of the `window` bench at
 | false_sets | 0 | 0 | 0 |
 | clear_failures | 0 | 0 | 0 |
 | missed_nominal | 0 | 8 | 0 |
-| false_sets_nominal | 0 | 0 | 8 |
 | power_uw | 254 | 231 | 293 |
 
 The default bound reads 4.31 ns at the fast, hot, low-supply crossing and 5.74 ns at the slow, cold, high-supply crossing (see the crossings note). Over the three corners and the two crossings it spans 3.99 to 6.21 ns, inside the specification's 3.7 to 6.7 ns with about 7 % to spare at each end.
