@@ -2,6 +2,7 @@
 """Closed-loop transistor bench"""
 
 import argparse
+import os
 import pathlib
 import re
 import subprocess
@@ -760,6 +761,7 @@ def run_in_chunks(workdir, name, deck_text, write, go_on):
         old.unlink()
     log = workdir / f"{name}.log"
     chunk = 0
+    started = time.monotonic()
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-i", deck.name], cwd=workdir, stdin=subprocess.PIPE,
                                    stdout=handle, stderr=subprocess.STDOUT, text=True)
@@ -782,7 +784,8 @@ def run_in_chunks(workdir, name, deck_text, write, go_on):
                 process.stdin.flush()
             process.stdin.write("quit\n")
             process.stdin.flush()
-            process.wait(timeout=60)
+            usage = reap(process, timeout=60)
+            spice.record_time(workdir, name, time.monotonic() - started, usage.ru_utime + usage.ru_stime)
         finally:
             if process.poll() is None:
                 process.kill()
@@ -791,6 +794,22 @@ def run_in_chunks(workdir, name, deck_text, write, go_on):
         raise spice.BenchError(f"ngspice exited {process.returncode} on {deck}; see {log}")
     check_log(log.read_text(errors="replace"), deck, log)
     return chunk
+
+
+def reap(process, timeout):
+    """Wait for a process and return its resource usage, for its processor time.
+
+    os.wait4 collects the exit status in place of Popen, so the status is handed back to it.
+    """
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == process.pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage
+        if time.monotonic() > deadline:
+            raise subprocess.TimeoutExpired(process.args, timeout)
+        time.sleep(0.1)
 
 
 def check_log(text, deck, log):

@@ -398,3 +398,67 @@ def test_ring_start_presets_the_measured_level():
     print("the ring supply starts at 0.72 VDD, or at the level given")
     assert "v(xvco.vring)=1.296" in loop.ring_start("xvco", VDD)
     assert "v(xtop.xvco.vring)=1.2795" in loop.ring_start("xtop.xvco", VDD, 1.2795)
+
+
+def fake_readings(monkeypatch, frequencies, unsettled_mv=0.0):
+    """Stand in for ngspice: each reading gives the next frequency and keeps its deck."""
+    decks = []
+
+    def run(workdir, name, deck_text):
+        if name.endswith("_pilot"):
+            return "ring_level = 1.33\n"
+        decks.append(deck_text)
+        return (f"freq_hz = {frequencies[len(decks) - 1]:.6e}\nheader_offset = {unsettled_mv * 1e-3:.6e}\n"
+                "cascode_offset = 0\nring_level = 1.33\n")
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "oscillator_deck", lambda settings, netlist, band, vtune, reading: reading)
+    return decks
+
+
+def test_unsettled_reading_fails_after_its_attempts(monkeypatch):
+    print("a reading whose filtered nodes stay worth 0.34 % fails after two attempts")
+    decks = fake_readings(monkeypatch, [700e6, 700e6, 700e6], unsettled_mv=0.5)
+    with pytest.raises(spice.BenchError):
+        loop.oscillator_frequency({"vdd": VDD, "dir": "unused"}, "unused", 5, 0.85)
+    assert len(decks) == loop.READ_ATTEMPTS
+
+    print("worth 0.068 %, the first reading is kept")
+    decks = fake_readings(monkeypatch, [700e6, 710e6], unsettled_mv=0.1)
+    frequency, _ = loop.oscillator_frequency({"vdd": VDD, "dir": "unused"}, "unused", 5, 0.85)
+    assert frequency == pytest.approx(700e6) and len(decks) == 1
+
+
+def test_chunked_run_records_its_processor_time(tmp_path):
+    print("the chunked run adds one line with its wall and processor time to times.tsv")
+    loop.run_in_chunks(tmp_path, "part", RC_DECK, "wrdata part.txt v(out)", lambda chunk: None)
+    lines = (tmp_path / "times.tsv").read_text().splitlines()
+    assert len(lines) == 1
+    name, wall, cpu = lines[0].split("\t")
+    assert name == "part" and float(wall) >= 0 and float(cpu) >= 0
+
+
+def test_settling_deck_takes_its_step_and_drops_the_fitted_cells(tmp_path):
+    print("the settling deck's transient runs to 10 us with a 50 ps largest step, without the fitted cells")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt vco a b\nr1 a b 1k\n.ends vco\n.subckt lpf a b\nr1 a b 1k\n.ends lpf\n")
+    settings = {"vdd": VDD, "dir": tmp_path, "header": tmp_path / "header.spice"}
+    curve = {"v0": 0.9, "f0": 800e6, "kvco": 300e6, "k2": 0.0}
+    deck = loop.settling_deck(settings, netlist, 4, curve, 1, {"cap": 430e-15, "fit": 1e-3})
+    assert ".tran 0.1n 1e-05 0 50p\n" in deck
+    assert ".subckt vco" not in (tmp_path / "netlist_settling.spice").read_text()
+
+
+def test_reap_hands_back_the_exit_status():
+    print("a process that ends gives its status to Popen, one that runs on times out")
+    import subprocess
+    done = subprocess.Popen(["sh", "-c", "exit 3"])
+    usage = loop.reap(done, timeout=10)
+    assert done.returncode == 3 and done.poll() == 3 and usage.ru_utime >= 0
+    slow = subprocess.Popen(["sleep", "5"])
+    try:
+        with pytest.raises(subprocess.TimeoutExpired):
+            loop.reap(slow, timeout=0.3)
+    finally:
+        slow.kill()
+        slow.wait()
