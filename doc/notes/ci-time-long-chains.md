@@ -62,3 +62,5 @@ What would shorten CI is less processor time. Measured so far, and not yet adopt
 - The drift monitor's deck with a 40 ns largest step instead of 10 ns: `signoff sim signoff/cuylo.toml vmon --corner tt` (23 December 2026, the corner, its four crossings and 20 mismatch samples) took 137 s of processor time against 338 s, and every threshold, offset and hysteresis moved by under 0.3 uV; the leakage, at some 5e-5 pA against a 10 pA limit, moved by up to 1.7e-6 pA. It was not adopted here because the README's and the datasheet's figures come from the 10 ns run.
 - The flow with a placement density of 0.50 (above): 17 % less processor time.
 - Each bench that holds the oscillator reads its own tuning curves at each corner (the oscillator bench 144 points, the model 101, the noise bench 16 and more, the drift bench about 45 runs, the loop bench about ten), and the oscillator bench runs the same deck again in `signoff run signoff/cuylo_vco.toml`. These readings are about a third of the rows' processor time.
+
+Both measured cuts above, the drift monitor's 40 ns step and the flow's placement density of 0.50, were adopted later with the other cuts of processor time (doc/notes/ci-time-cuts.md). Rerun at tt, the 40 ns step moved the thresholds and offsets by up to 0.39 uV and the hysteresis by up to 0.53 uV, a little more than the figure given above.

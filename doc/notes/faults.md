@@ -1,13 +1,13 @@
 # Faults
 
-signoff/cuylo.toml carries three [[fault]] entries. Each one names a patch in tests/cases that plants a slip a designer could make, and the row of the specification that must fail under it. signoff applies the patch to a copy of the project and its build, reruns that row alone at every corner on the copy, and counts the fault as caught when the row fails there and passes on the clean design. A crash is no catch, so the bench must run through and print a figure that misses its limit. The oscillator's layout fault (a band switch's gate left off its band line, which must fail LVS) is in signoff/cuylo_vco.toml.
+signoff/cuylo.toml carries three [[fault]] entries. Each one names a patch in tests/cases that plants a slip a designer could make, and the row of the specification that must fail under it. signoff applies the patch to a copy of the project and its build, reruns that row alone at every corner on the copy, and counts the fault as caught when the row fails there and passes on the clean design. Both circuit slips fail their rows at every corner, so each circuit fault names a twin of its row that holds tt alone (drift_bw_temperature_low_typical and window_bound_default_min_typical, in signoff/cuylo.toml beside the faults), as lock_typical twins lock. The twins read the same figures from the same tt runs, so the clean run simulates nothing more, and the faults check reruns one corner of each bench instead of three. A crash is no catch, so the bench must run through and print a figure that misses its limit. The oscillator's layout fault (a band switch's gate left off its band line, which must fail LVS) is in signoff/cuylo_vco.toml.
 
 ## Entries
 
 | name | patch | slip | row that must fail |
 |---|---|---|---|
-| fault_circuit_model | lpf_r1_half_units.patch | the three units of R1 drawn 9.2 um long instead of 18.4 um, so R1 is about half its size | drift_bw_temperature_low (0.75 MHz at least), the linear model's lowest bandwidth at N = 16 after a temperature move, on the drift bench's measurements |
-| fault_circuit | window_mirror_diode_unit.patch | the window reference's mirror diode built from one unit instead of two, so the ramp current doubles | window_bound_default_min (3.7 ns at least) |
+| fault_circuit_model | lpf_r1_half_units.patch | the three units of R1 drawn 9.2 um long instead of 18.4 um, so R1 is about half its size | drift_bw_temperature_low_typical (0.75 MHz at least at tt), the linear model's lowest bandwidth at N = 16 after a temperature move, on the drift bench's measurements |
+| fault_circuit | window_mirror_diode_unit.patch | the window reference's mirror diode built from one unit instead of two, so the ramp current doubles | window_bound_default_min_typical (3.7 ns at least at tt) |
 | fault_logic | rtl_spread_on_fraction.patch | the spread subtracted from the fraction alone, so the divide word wraps near an integer N | logic_bench (0 failures) |
 
 No build entry is needed. The circuit patches change SPICE that every bench reads as it is, and the logic bench compiles the RTL in its own run folder.
@@ -44,7 +44,7 @@ The window's slip halves the bound at every code and corner, while the clean def
 
 ## Run time
 
-Each fault runs its row's bench at every corner, in parallel up to the run's cores (-j, 8 by default).
+Each fault runs its row's bench at every corner that the row holds, in parallel up to the run's cores (-j, 8 by default). The times below are from when the circuit faults named rows that hold every corner; with the twins each circuit fault runs the tt line alone.
 
 | fault | bench | time a corner | run |
 |---|---|---|---|
