@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan (R1 to R10). After the first loop landed, its netlists and waveforms were read, further cases were simulated on its blocks, and the changed plan was reviewed again (R11 to R23). A third review read what had landed with the oscillator drawn and ran held-out cases on the logic closed around the model, on the extracted oscillator and on the detector and pump (R24 to R32), and the plan's later changes were read once more (R33 to R37). Each finding below came with a failing case that was recomputed, and the plan carries its fix. No requirement was eased. The last column names the test or run that covers the finding. Figures marked "sign-off run" come from the whole `signoff run signoff/cuylo.toml` of the continuous integration, at tt, ss and ff; the others name their design run. The oscillator is drawn and extracted, so every bench that holds it simulates its extraction, while the other blocks are schematics with estimated wire loads. Each figure says whether it comes from the extracted oscillator, the schematic or the model on block measurements.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan (R1 to R10). After the first loop landed, its netlists and waveforms were read, further cases were simulated on its blocks, and the changed plan was reviewed again (R11 to R23). A third review read what had landed with the oscillator drawn and ran held-out cases on the logic closed around the model, on the extracted oscillator and on the detector and pump (R24 to R32), and the plan's later changes were read once more (R33 to R37). A fourth review reran the landing from a clean clone, read its start-up path and simulated its blocks at PVT points that no bench visits (R38 to R45), and its plan changes were read again (R46 to R49). Each finding below came with a failing case that was recomputed, and the plan carries its fix. No requirement was eased. The last column names the test or run that covers the finding. Figures marked "sign-off run" come from the whole `signoff run signoff/cuylo.toml` of the continuous integration, at tt, ss and ff; the others name their design run. The oscillator is drawn and extracted, so every bench that holds it simulates its extraction, while the other blocks are schematics with estimated wire loads. Each figure says whether it comes from the extracted oscillator, the schematic or the model on block measurements.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,63 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - moderate
      - The drawn detector's locked row judges its dead-zone gain; the delay stays a row of the project's own, recentred on a first extraction.
      - Not built yet: the detector is not drawn, listed in signoff/pending (drawn_blocks). The schematic's rows pfd_reset_delay_min and _max and the crossing rows still judge the delay.
+   * - R38
+     - The model's tuning table reads each point four periods from the tenth edge after the stopped ring's operating point, settle high: at band 8, 0.85 V, fine 64 it gives 557.9 / 456.9 MHz at tt / ss against 554.08 / 453.82 MHz from its own start-up runs (0.7 % high).
+     - serious
+     - Each band's readings start from the running levels or after five bypassed time constants, and each gate is judged by its own measured sensitivity.
+     - Not built yet, listed in signoff/pending (settled_start_up).
+   * - R39
+     - The start-up run drops settle 1.6 us after en and needs 0.4 us of settled cycles, so any start-up above 1.1 us is undecided, and the runs exist only at tt, ss and ff; a run at ss, -40 C, 1.89 V gave 1.276 us and a release step of -0.101 %.
+     - serious
+     - settle falls at the sequencer's wait in the run, the start-up runs also at the crossings and at ss, -40 C, 1.71 V, and the wait is sized from their worst plus 25 %.
+     - Not built yet, listed in signoff/pending (settled_start_up).
+   * - R40
+     - At ss, -40 C, 1.71 V the pfet bypass switches have their gates at ground and their sources near the slow, cold threshold (about 132 and 31 kOhm), and the oscillator is still 2.4 % low when band search starts.
+     - serious
+     - Bypass switches that conduct at every PVT point, checked at ss, -40 C, 1.71 V (see R46).
+     - Not built yet, listed in signoff/pending (settled_start_up).
+   * - R41
+     - With en and settle low the ring runs on header leakage and clk_out and clk_div swing rail to rail at 616 / 482 / 832 MHz at tt / ss / ff; the buffer alone with quiet inputs oscillates at 462 to 804 MHz.
+     - serious
+     - en gates the buffer, which is checked with quiet inputs at every corner, and the ring's leakage oscillation is stopped with en low.
+     - Not built yet, listed in signoff/pending (quiet_when_disabled).
+   * - R42
+     - The pump bench feeds ib_cp from an ideal 10 uA; fed by the bias block at ss with res and cap low, 125 C, 1.71 V the static phase error at code 0 and 1.20 V reads 218.5 ps against 150 ps.
+     - serious
+     - The dump buffer runs from a current that follows icp_ref, and the pump bench takes its currents from the bias block at every corner and sample.
+     - Not built yet, listed in signoff/pending (crossings, doc/notes/pump-bias-crossings.md).
+   * - R43
+     - A tuning step kicks vcasf by 16 mV through the cascode's gate capacitance, so the gain over a 3.84 us count is about 2 % off the settled table's, and the model takes one time constant for both filters.
+     - moderate, partly accepted
+     - The trim keeps counting with settle low; the model carries the measured doublet and each filter's own time constant.
+     - Not built yet, listed in signoff/pending (settled_start_up).
+   * - R44
+     - An off band capacitor's bottom plate floats on the open switch's junction, and cold readings crept 0.15 % in 400 ns at tt, -40 C, band 4.
+     - moderate
+     - An off switch's bottom plate is held at a voltage that keeps its junction reverse-biased and the switch inside its rating.
+     - Not built yet, listed in signoff/pending (crossings and settled_start_up).
+   * - R45
+     - About 24,000 s of processor time a CI run, with readings that no row uses: cuylo_vco reran the whole oscillator deck for three rows, each circuit fault reran its bench at three corners, the crossing runs read all 158 points for one row, and several runs equalled a corner's byte for byte.
+     - moderate
+     - Each bench reads what its rows need, and each circuit fault aims at a twin of its row at tt alone (drift_bw_temperature_low_typical, window_bound_default_min_typical).
+     - ``.ci/run`` prints the processor time of each sign-off run and of the tests. CI_RESULT_R45
+   * - R46
+     - A transmission gate's nfet adds little at ss, -40 C, 1.71 V, and 11 times today's switch would raise the release step from -0.101 % to -0.3 to -1.1 %.
+     - serious
+     - lvt pfet bypass switches with their wells on the driven side, sized for about 12 kOhm at ss, -40 C, 1.71 V, turned off slowly; the release step judged at ss, -40 C, 1.71 and 1.89 V and at ff.
+     - Not built yet, listed in signoff/pending (settled_start_up).
+   * - R47
+     - After the dump buffer moves to icp_ref, ib_cp still sets the pump's cascode gates, and the up/down mismatch rises from 0.91 % to 3.27 % as ib_cp goes from 10.6 to 20 uA.
+     - serious
+     - Every bias of the pump follows icp_ref; R42 closes only on the bias-fed bench at ss with the passives low, 125 C, 1.71 V.
+     - Not built yet, listed in signoff/pending (crossings).
+   * - R48
+     - A falling-edge stage into a latch cannot resolve the 0.50 ns low phase at 900 MHz at the slow corner, and one enable delay per corner cannot find the window.
+     - serious
+     - The output-enable gate is built from TSPC stages like the divider's, two full-period stages before a negative-level latch held closed while disabled, and en falls only after the gate has closed.
+     - Not built yet, listed in signoff/pending (quiet_when_disabled).
+   * - R49
+     - The start wait is also the middle tap's settling from 0 V (1.57 us at ss, -40 C, 1.89 V), and TRIM_WAIT of 0.64 us is about two force time constants, so the trim gates read C1 3 to 8 mV off the taps.
+     - serious
+     - The start wait is the larger of the oscillator's start-up and the middle tap's settling from 0 V at the weakest point, plus 25 %, and TRIM_WAIT is at least five force time constants.
+     - Not built yet, listed in signoff/pending (settled_start_up).

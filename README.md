@@ -109,7 +109,7 @@ The pump current follows VDD while the oscillator's gain does not, so the loop g
 
 The project needs these tools on the path: ngspice 45, Yosys with read_slang, Verilator, Icarus Verilog, Magic, Netgen, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, g++, GNU make and patch, Python 3.11 with the packages in requirements.txt (numpy, scipy, control, matplotlib, pytest, cocotb), a Python with KLayout's module (`$PYTHON_EXE`, or /opt/eda/bin/python3) for the layout script, and the sky130A PDK under `$PDK_ROOT`.
 
-It also needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). `signoff run signoff/cuylo.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/cuylo.limits.toml. `signoff run signoff/cuylo_vco.toml` checks the drawn oscillator (DRC, LVS, extraction, its layout fault) and holds its range rows on the extraction to signoff/cuylo_vco.limits.toml. Both need the extracted oscillator, which `make layout-extract` writes first. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN failed only on items listed in signoff/pending, which holds every row not met yet and every part of the specification not built yet, each with its reason. `make pending` prints it.
+It also needs `signoff`, the sign-off command installed on the project's machines (`signoff help`). `signoff run signoff/cuylo.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/cuylo.limits.toml. `signoff run signoff/cuylo_vco.toml` checks the drawn oscillator (DRC, LVS, extraction, its layout fault) and holds its range rows on the extraction to signoff/cuylo_vco.limits.toml, from a deck that reads the two ends of each band's control window. Both need the extracted oscillator, which `make layout-extract` writes first. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN failed only on items listed in signoff/pending, which holds every row not met yet and every part of the specification not built yet, each with its reason. `make pending` prints it.
 
 ## Layout of the repository
 
@@ -176,4 +176,4 @@ The spread generator subtracts a triangular offset at 32 kHz from the whole divi
 
 ## Tests
 
-`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. signoff/cuylo.toml lists three faults of its own, each a patch in tests/cases that signoff applies to a copy: the zero resistor's units drawn at half length must fail the drift bench's drift_bw_temperature_low (the bandwidth of the linear model after trim), the window reference's mirror short of one diode unit must fail window_bound_default_min, and the spread taken from the fraction alone must fail logic_bench (doc/notes/faults.md). signoff/cuylo_vco.toml lists the layout fault, a band switch's gate left off its band line, which must fail LVS. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` on eight cores and `signoff run signoff/cuylo_vco.toml` on one, side by side with the tests, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list) and prints signoff/pending.
+`make test` lints and synthesises the RTL with Yosys and Verilator and runs every pytest test: the known-answer tests of the measurement and model code (edge timing, lock decision, loop bandwidth and margin, trim, spur, noise integration, model agreement, and each bench's post-processing), the modulator's and the logic's cocotb benches, the reset test, the flow's report reader, the datasheet generator, and every bring-up script on the driver library, which it builds with Verilator and g++. Each test that checks a bench against a deliberate test bug applies the patch in tests/cases to a copy. signoff/cuylo.toml lists three faults of its own, each a patch in tests/cases that signoff applies to a copy: the zero resistor's units drawn at half length must fail the drift bench's drift_bw_temperature_low_typical (the bandwidth of the linear model after trim), the window reference's mirror short of one diode unit must fail window_bound_default_min_typical, and the spread taken from the fraction alone must fail logic_bench (doc/notes/faults.md). Both circuit slips fail at every corner, so their rows are twins of drift_bw_temperature_low and window_bound_default_min held at tt alone, and a fault reruns one corner. signoff/cuylo_vco.toml lists the layout fault, a band switch's gate left off its band line, which must fail LVS. `.ci/run` installs the packages, runs `make test`, draws and extracts the oscillator (`make layout-extract`), runs `signoff run signoff/cuylo.toml` on eight cores and `signoff run signoff/cuylo_vco.toml` on one, side by side with the tests, writes the datasheet from their figures (`make datasheet`, which fails on a row with no figure that signoff/pending does not list), prints signoff/pending, and prints the processor time (user plus system, with every child) of the layout step, each sign-off run and the tests, and their total.
