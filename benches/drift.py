@@ -461,6 +461,12 @@ def loop_levels(nets):
     return {net: levels[net] for net in nets}
 
 
+def point_lines(levels, temp, vdd):
+    """Control lines that move a deck to (temp, vdd), its static inputs scaled with VDD."""
+    lines = [f"option temp={temp}\nalter vsup dc = {vdd}"]
+    return lines + [f"alter v_{net} dc = {vdd * level:.4g}" for net, level in levels.items()]
+
+
 def pump_deck(settings, points):
     """Pump current of every code into a held node at each (temp, vdd), without the oscillator.
 
@@ -472,8 +478,7 @@ def pump_deck(settings, points):
     control = []
     for index, (temp, vdd) in enumerate(points):
         middle = MIDDLE_TAP * vdd / NOMINAL_VDD
-        control.append(f"option temp={temp}\nalter vsup dc = {vdd}")
-        control += [f"alter v_{net} dc = {vdd * level:.4g}" for net, level in levels.items()]
+        control += point_lines(levels, temp, vdd)
         control.append(f"alter vheld dc = {middle:.4g}")
         for code in range(PUMP_CODES):
             control.append(model_bench.alter_bits("cp", code, 3, vdd))
@@ -502,8 +507,7 @@ def filter_deck(settings, points):
     control = []
     for index, (temp, vdd) in enumerate(points):
         middle = MIDDLE_TAP * vdd / NOMINAL_VDD
-        control.append(f"option temp={temp}\nalter vsup dc = {vdd}")
-        control += [f"alter v_{net} dc = {vdd * level:.4g}" for net, level in levels.items()]
+        control += point_lines(levels, temp, vdd)
         control.append(f"alter vbias dc = {middle:.4g}")
         control.append(f"ac dec 40 10k 100meg\nwrdata drift_filter{index}.txt v(vctrl) v(vtune)\ndestroy all")
     return model_bench.head("drift bench: filter at each point", settings) + f"""
