@@ -33,6 +33,9 @@ CHECK_RELEASED = 2.0e-6
 KICK = 0.1e-6
 KICK_GAP = 0.45e-6
 
+# Stop a few cycles past the last reading window, because a stop on a reading's own time points can move it.
+TAIL = 10e-9
+
 # reading windows, seconds
 SETTLED_WINDOW = 0.4e-6
 RELEASE_SKIP = 0.1e-6
@@ -264,18 +267,25 @@ wrdata {title}.txt {saved}
 
 
 def en_plan(check):
-    """en rises with settle held and fine at 64, then settle falls; the check run stays longer and kicks."""
+    """en rises with settle held and fine at 64, then settle falls; the check run stays longer and kicks.
+
+    The run stops TAIL after the window that follows release, or on the check run the last kick.
+    """
     release = EN_AT + HELD
-    kicked = len(FILTERED_NODES) * (KICK + KICK_GAP)
-    stop = release + (CHECK_RELEASED + kicked if check else RELEASED)
     plan = {"en": [(0.0, 0), (EN_AT, 1)], "settle": [(0.0, 1), (release, 0)]}
     plan.update(fine_plan([(0.0, FINE_MIDDLE)]))
+
+    # place the kicks
     kicks = []
+    last = release
     if check:
         when = release + CHECK_RELEASED
         for node, charge in FILTERED_NODES.items():
             kicks.append((node, when, charge))
+            last = when + KICK
             when += KICK + KICK_GAP
+
+    stop = last + RELEASE_SKIP + RELEASE_WINDOW + TAIL
     return plan, release, stop, kicks
 
 

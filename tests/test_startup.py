@@ -285,6 +285,27 @@ def test_deck_holds_the_plan():
     assert f"{release:.6e}" in deck
 
 
+@pytest.mark.parametrize("check, stop", [(False, 2.01e-6), (True, 4.66e-6)])
+def test_en_run_stops_just_past_its_last_window(check, stop):
+    print(f"the en run with check {check} stops {startup.TAIL * 1e9:g} ns past its last reading window")
+    plan, release, found, kicks = startup.en_plan(check)
+    assert found == pytest.approx(stop, abs=1e-12)
+    last = kicks[-1][1] + startup.KICK if check else release
+    assert found - (last + startup.RELEASE_SKIP + startup.RELEASE_WINDOW) == pytest.approx(startup.TAIL, abs=1e-12)
+    assert startup.TAIL * 400e6 >= 4
+
+
+def test_check_run_cut_inside_its_last_window_fails():
+    print("a check run that ends before the last kick's window closes must fail")
+    time, waves, release = check_run([0.4e-3, 1.5e-3], [-0.5, 0.8])
+    keep = time <= time[-1] - 2 * startup.TAIL
+    time = time[keep]
+    waves = {name: wave[keep] for name, wave in waves.items()}
+    ends, frequencies = startup.cycle_frequencies(time, waves["outp"], waves["outn"])
+    with pytest.raises(BenchError):
+        startup.node_check(time, waves, ends, frequencies, release)
+
+
 # Whole bench on written runs
 
 def fine_run(step=20e-12):
