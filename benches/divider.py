@@ -20,6 +20,9 @@ TOP_RATE_MHZ = {"tt": 1900.0, "ss": 1600.0, "ff": 2300.0}
 LOW_RATE_MHZ = 600.0
 SEQUENCE_RATE_MHZ = 800.0
 LATENCY = 2
+# the fb rise that ends the power-up count came 21 to 27 clocks after the start at every corner and rate
+POWER_UP_CLOCKS = 32
+TAIL_CLOCKS = 4
 
 
 # Waveform measurement
@@ -150,10 +153,19 @@ wrdata {name}.txt v(clk) v(fb) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdut)
 COLUMNS = ["clk", "fb", "n0", "n1", "n2", "n3", "n4", "idut"]
 
 
+def stop_time_ns(rate_mhz, sequence):
+    """Stop a few clocks after the second period at the last ratio.
+
+    After the power-up count fb runs every ratio once and then repeats the last. At ss fb has
+    no rise before the power-up count ends, so the skipped periods reach one ratio further into
+    the sequence there, and the second period at the last ratio keeps the judged count whole.
+    """
+    return (POWER_UP_CLOCKS + sum(sequence) + sequence[-1] + TAIL_CLOCKS) * 1e3 / rate_mhz
+
+
 def count_run(settings, name, rate_mhz, sequence, skip):
     """Simulate one sequence and return (errors, judged, table, edges)."""
-    period_ns = 1e3 / rate_mhz
-    stop_ns = 30 + (sum(sequence) + 3 * sequence[-1] + 8) * period_ns
+    stop_ns = stop_time_ns(rate_mhz, sequence)
     deck, table = counting_deck(settings, name, rate_mhz, sequence, round(stop_ns, 1))
     print(f"divider: {name}, {len(sequence)} ratios at {rate_mhz:.0f} MHz, {stop_ns:.0f} ns", flush=True)
     spice.run(settings["dir"], name, deck, files={f"{name}_states.txt": table})

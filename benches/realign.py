@@ -22,6 +22,8 @@ RATIOS = (12, 22)
 # reference periods from one realign to the next; unequal gaps give each event its own fb phase
 FIRST_EVENT = 2
 GAPS = (5, 6, 7)
+# clocks run past N after the last restart, so a restart a few clocks late still reads out of band
+TAIL_CLOCKS = 4
 COLUMNS = ["clk", "ref", "realign", "fb"]
 
 
@@ -31,6 +33,12 @@ def event_periods():
     for gap in GAPS:
         starts.append(starts[-1] + gap)
     return starts
+
+
+def stop_time_ns(starts, ratio):
+    """Stop a few clocks after the fb edge that ends the last event's restart period."""
+    restart = REF_START_NS + (starts[-1] + 2) * REF_PERIOD_NS
+    return restart + (ratio + TAIL_CLOCKS) * 1e3 / RATE_MHZ
 
 
 def realign_pwl(vdd, starts):
@@ -104,10 +112,10 @@ def main():
     settings = spice.environment()
     half = settings["vdd"] / 2
     starts = event_periods()
-    stop_ns = REF_START_NS + (starts[-1] + 4) * REF_PERIOD_NS
     every = []
     for ratio in RATIOS:
         name = f"realign_n{ratio}"
+        stop_ns = stop_time_ns(starts, ratio)
         print(f"realign: N = {ratio}, {len(starts)} events, {stop_ns:.0f} ns", flush=True)
         spice.run(settings["dir"], name, realign_deck(settings, name, ratio, starts, stop_ns))
         time, wave = edges.read_columns(settings["dir"] / f"{name}.txt", COLUMNS)

@@ -129,3 +129,36 @@ def test_realign_pulse_spans_one_reference_period():
     print("realign stimulus: rises 0.3 ns after E1 and falls 0.3 ns after E2")
     text = realign.realign_pwl(1.8, [2])
     assert "41.300n 0" in text and "61.300n 1.800" in text
+
+
+def test_stop_time_known_answer():
+    print("divider stop: power-up count, every ratio once, the last again and a short tail")
+    assert divider.stop_time_ns(500.0, [16, 9, 22]) == pytest.approx((32 + 47 + 22 + 4) * 2.0)
+    assert divider.stop_time_ns(1000.0, [16, 9, 22]) == pytest.approx(105.0)
+    assert divider.stop_time_ns(1000.0, [16, 22, 9]) == pytest.approx(92.0)
+
+
+def test_stop_time_covers_the_judged_periods():
+    print("divider stop: the last judged fb rise lies inside the run at every rate")
+    every, subset, walk = divider.sequences()
+    for rate, sequence in ((1600.0, [16] * 4 + every), (1900.0, [16] * 4 + every),
+                           (2300.0, [16] * 4 + every), (600.0, [16] * 4 + subset),
+                           (800.0, [16] * 6 + walk)):
+        stop = divider.stop_time_ns(rate, sequence) * rate / 1e3
+        # tt and ff: a power-up rise, the count ends by 27.0 clocks, every ratio once
+        assert 27.0 + sum(sequence) + 1 < stop
+        # ss: no power-up rise, so a second period at the last ratio is judged
+        assert 25.2 + sum(sequence) + sequence[-1] + 1 < stop
+        assert stop < 27.0 + sum(sequence) + sequence[-1] + 16
+
+
+def test_realign_stop_follows_the_last_restart():
+    print("realign stop: four clocks past N after the last event's E3")
+    starts = realign.event_periods()
+    assert starts == [2, 7, 13, 20]
+    assert realign.stop_time_ns(starts, 12) == pytest.approx(461.0)
+    assert realign.stop_time_ns(starts, 22) == pytest.approx(473.5)
+    restart_ns = realign.REF_START_NS + (starts[-1] + 2) * realign.REF_PERIOD_NS
+    for ratio in realign.RATIOS:
+        # the band's latest edge, 900 ps past N clocks, must still lie inside the run
+        assert restart_ns + ratio * 1.25 + 0.9 < realign.stop_time_ns(starts, ratio)
