@@ -24,7 +24,7 @@ ref_clk -->| PFD |------>| charge pump|----->| loop filter   |------>| ring VCO 
 
 Each figure below names its source: the extracted oscillator, the schematic with estimated wire loads, or the model on block measurements. The oscillator is drawn and extracted (see Oscillator layout below), so every bench that holds it simulates its extraction, and the other blocks are still schematics with estimated wire loads. Unless a row says otherwise, the figures come from the sign-off runs of the continuous integration, `signoff run signoff/cuylo.toml` and `signoff run signoff/cuylo_vco.toml`, whose benches run each figure at tt (27 C, 1.8 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). You can rerun one of them with `signoff sim signoff/cuylo.toml BENCH --corner X`.
 
-The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off runs of the continuous integration on 23 December 2026 (`.ci/run` on a clean clone of 13a711a with an empty HOME; the rows other than the drift bench's read the same as in the run of ec4cbc9 before it, `signoff run signoff/cuylo.toml` ending SIGNOFF OPEN on the one listed row and `signoff run signoff/cuylo_vco.toml` ending SIGNOFF PASS). The next CI run, on a clean clone of 286a831, which runs more of each bench's simulations side by side, gave the same figures: the datasheet it wrote is the same file. "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows are in build/signoff/cuylo/spec/table.md after a sign-off run, and doc/datasheet.md gives every row.
+The table gives the rows of the specification and the project's own rows for drift and the oscillator's new ranges, copied from the sign-off runs of the continuous integration on 24 December 2026 (`.ci/run` on a clean clone of 9aab5c4 with an empty HOME, `signoff run signoff/cuylo.toml` ending SIGNOFF OPEN on the one listed row and `signoff run signoff/cuylo_vco.toml` ending SIGNOFF PASS). That run came after the cuts of processor time in doc/notes/ci-time-cuts.md. Against the CI run of 13a711a before them, every row reads the same to the three digits of the datasheet, except the flow's rows, because the logic is now placed at a density of 0.50 (setup slack 0.318 against 0.253 ns, hold slack 0.0994 against 0.150 ns, logic power 6.28 against 6.25 mW), and the drift monitor's leakage and kick, which moved in their third digit with its 40 ns step. "Run" names the bench. A blank cell is a corner that the row does not ask for. The stretch rows are relock_fast and jitter_fractional. Every block's own rows are in build/signoff/cuylo/spec/table.md after a sign-off run, and doc/datasheet.md gives every row.
 
 | row | limit | tt | ss | ff | run | source |
 |---|---|---|---|---|---|---|
@@ -46,15 +46,15 @@ The table gives the rows of the specification and the project's own rows for dri
 | static_phase_codes (ps) | 150 ps at most | 36.7 | 60.9 | 29.2 | pump | schematic |
 | static_phase_mismatch (ps) | 150 ps at most, 10 samples at tt | 32.9 to 89.4 |  |  | pump | schematic |
 | power (mW) | 16 mW at most, at tt | 4.48 |  |  | loop, transistor run | schematic blocks, extracted oscillator, analog only |
-| logic_power (mW) | 16 mW at most, at tt | 6.25 |  |  | flow | routed logic, typical Liberty, input activity 0.1 |
-| total_power_mw (goal) | 16 mW at most | 10.7 |  |  | loop and flow | power plus logic_power |
+| logic_power (mW) | 16 mW at most, at tt | 6.28 |  |  | flow | routed logic, typical Liberty, input activity 0.1 |
+| total_power_mw (goal) | 16 mW at most | 10.8 |  |  | loop and flow | power plus logic_power |
 | lock_typical | 1 | 1 |  |  | loop, both runs | schematic blocks, extracted oscillator |
 | lock | 1 | 1 | 1 | 1 | loop, both runs | schematic blocks, extracted oscillator |
 | model_agreement (%) | 20 % at most | 10.2 | 6.78 | 11.9 | loop | model against schematic blocks and extracted oscillator |
 | logic_bench | 0 failures | 0 |  |  | logic | logic on the model |
 | logic_reset | 0 unknown outputs | 0 |  |  | logic (reset test) | logic |
-| flow_setup (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.253 |  |  | flow | routed logic, extracted by OpenRCX |
-| flow_hold (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.150 |  |  | flow | routed logic, extracted by OpenRCX |
+| flow_setup (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.318 |  |  | flow | routed logic, extracted by OpenRCX |
+| flow_hold (ns) | 0 ns at least, slow and fast corners, 5 % derate | 0.0994 |  |  | flow | routed logic, extracted by OpenRCX |
 | flow_route | 0 | 0 |  |  | flow | routed logic |
 | drift_vctrl_low (V) | 0.60 V at least | 0.691 | 0.836 | 0.780 | drift | schematic blocks, extracted oscillator |
 | drift_vctrl_high (V) | 1.10 V at most | 0.989 | 0.890 | 0.882 | drift | schematic blocks, extracted oscillator |
@@ -65,8 +65,8 @@ The table gives the rows of the specification and the project's own rows for dri
 | vco_pushing (% per 100 mV) | 1 % per 100 mV at most | 0.502 | 0.684 | 0.331 | vco | extracted oscillator |
 | vco_fine_reach_down | 1.25 at least | 7.47 | 4.42 | 1.86 | vco | extracted oscillator |
 | vco_fine_reach_up | 1.25 at least | 6.91 | 4.06 | 1.73 | vco | extracted oscillator |
-| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 17.2 | vco | extracted oscillator |
-| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 8.32 |  | vco | extracted oscillator |
+| vco_span_min_hot_low (%) | 16 % at least, ff 125 C 1.71 V |  |  | 17.2 | vco_ends | extracted oscillator |
+| vco_kvco_linearity_cold_high (%) | 6 % at most, ss -40 C 1.89 V |  | 8.32 |  | vco_slope | extracted oscillator |
 
 vco_kvco_linearity_cold_high misses (8.32 % at ss, -40 C, 1.89 V) and signoff/pending lists it with its reason and its three attempts. The stretch row relock_fast misses at 3.60 us, because relock is now judged with spread on (design review R32). The model's figures at 600, 800 and 900 MHz take the pump code that the trim picks from its own counts at each corner. The reference spur uses the extracted oscillator's gain.
 

@@ -30,14 +30,14 @@ Typical is the figure at tt. Min and max are taken over tt, ss and ff, or over t
 | Static phase error of detector and pump at every pump code across the control window (`static_phase_codes`) | 29.2 | 36.7 | 60.9 | ps | 150 ps at most |  |
 | The same with device mismatch (`static_phase_mismatch`) | 32.9 |  | 89.4 | ps | 150 ps at most | tt only; 10 mismatch samples |
 | Analog power of the transistor loop at 800 MHz (`power`) | 4.48 | 4.48 | 4.48 | mW | 16 mW at most | tt only |
-| Reported power of the synthesised logic at the typical corner (`logic_power`) | 6.25 | 6.25 | 6.25 | mW | 16 mW at most | tt only |
+| Reported power of the synthesised logic at the typical corner (`logic_power`) | 6.28 | 6.28 | 6.28 | mW | 16 mW at most | tt only |
 | The transistor loop reaches and holds lock (`lock_typical`) | 1 | 1 | 1 |  | 1 at least | tt only |
 | The transistor loop reaches and holds lock (`lock`) | 1 | 1 | 1 |  | 1 at least |  |
 | Model against transistors on the response to a phase step (`model_agreement`) | 6.78 | 10.2 | 11.9 | % | 20 % at most |  |
 | Failed checks of the self-checking logic bench closed around the model (`logic_bench`) | 0 | 0 | 0 |  | 0 at most | tt only |
 | Outputs left unknown after reset in Icarus (`logic_reset`) | 0 | 0 | 0 |  | 0 at most | tt only |
-| Worst setup slack of the routed logic, slow and fast corners, 5 % derate (`flow_setup`) | 0.253 | 0.253 | 0.253 | ns | 0 ns at least | tt only |
-| Worst hold slack of the routed logic, slow and fast corners, 5 % derate (`flow_hold`) | 0.15 | 0.15 | 0.15 | ns | 0 ns at least | tt only |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate (`flow_setup`) | 0.318 | 0.318 | 0.318 | ns | 0 ns at least | tt only |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate (`flow_hold`) | 0.0994 | 0.0994 | 0.0994 | ns | 0 ns at least | tt only |
 | Violations left after routing the logic (`flow_route`) | 0 | 0 | 0 |  | 0 at most | tt only |
 | Integrated jitter in fractional mode with spread off, estimate (`jitter_fractional`) | 10.4 | 10.4 | 11.1 | ps rms | 50 ps rms at most (stretch) |  |
 | Relock after a 20 us loss of reference with codes kept, worst over gap positions within the spread period, spread on (`relock_fast`) | 3.6 | 3.6 | 3.6 | us | 3 us at most (stretch) |  |
@@ -123,14 +123,14 @@ This table holds every row of the sign-off configurations, both the specificatio
 | `static_phase_codes` | 150 ps at most | 36.7 | 60.9 | 29.2 |  | pump | schematic | met |
 | `static_phase_mismatch` | 150 ps at most | 32.9 to 89.4 |  |  | 10 mismatch samples | pump | schematic | met |
 | `power` | 16 mW at most | 4.48 |  |  |  | loop | extracted vco, other blocks schematic | met |
-| `logic_power` | 16 mW at most | 6.25 |  |  |  | flow | OpenROAD flow of the logic | met |
+| `logic_power` | 16 mW at most | 6.28 |  |  |  | flow | OpenROAD flow of the logic | met |
 | `lock_typical` | 1 at least | 1 |  |  |  | loop | extracted vco, other blocks schematic | met |
 | `lock` | 1 at least | 1 | 1 | 1 |  | loop | extracted vco, other blocks schematic | met |
 | `model_agreement` | 20 % at most | 10.2 | 6.78 | 11.9 |  | loop | extracted vco, other blocks schematic | met |
 | `logic_bench` | 0 at most | 0 |  |  |  | logic | logic on the model (Icarus) | met |
 | `logic_reset` | 0 at most | 0 |  |  |  | logic | logic on the model (Icarus) | met |
-| `flow_setup` | 0 ns at least | 0.253 |  |  |  | flow | OpenROAD flow of the logic | met |
-| `flow_hold` | 0 ns at least | 0.15 |  |  |  | flow | OpenROAD flow of the logic | met |
+| `flow_setup` | 0 ns at least | 0.318 |  |  |  | flow | OpenROAD flow of the logic | met |
+| `flow_hold` | 0 ns at least | 0.0994 |  |  |  | flow | OpenROAD flow of the logic | met |
 | `flow_route` | 0 at most | 0 |  |  |  | flow | OpenROAD flow of the logic | met |
 | `jitter_fractional` | 50 ps rms at most (stretch) | 10.4 | 11.1 | 10.8 |  | noise | estimate from .noise and the impulse sensitivity function (extracted vco, other blocks schematic) | met (stretch) |
 | `relock_fast` | 3 us at most (stretch) | 3.6 | 3.6 | 3.6 |  | model | model with the logic (extracted vco, other blocks schematic) | unmet (stretch) |
@@ -159,8 +159,8 @@ This table holds every row of the sign-off configurations, both the specificatio
 | `vco_pushing` | 1 % at most | 0.502 | 0.684 | 0.331 |  | vco | extracted vco with schematic bias and vcobuf | met |
 | `vco_fine_reach_down` | 1.25 at least | 7.47 | 4.42 | 1.86 |  | vco | extracted vco with schematic bias and vcobuf | met |
 | `vco_fine_reach_up` | 1.25 at least | 6.91 | 4.06 | 1.73 |  | vco | extracted vco with schematic bias and vcobuf | met |
-| `vco_span_min_hot_low` | 16 % at least |  |  | 17.2 | worst of 125 C, 1.71 V | vco | extracted vco with schematic bias and vcobuf | met |
-| `vco_kvco_linearity_cold_high` | 6 % at most |  | 8.32 |  | worst of -40 C, 1.89 V | vco | extracted vco with schematic bias and vcobuf | unmet, open |
+| `vco_span_min_hot_low` | 16 % at least |  |  | 17.2 | worst of 125 C, 1.71 V | vco_ends | extracted vco with schematic bias and vcobuf | met |
+| `vco_kvco_linearity_cold_high` | 6 % at most |  | 8.32 |  | worst of -40 C, 1.89 V | vco_slope | extracted vco with schematic bias and vcobuf | unmet, open |
 | `divider_ratio_errors` | 0 periods at most | 0 | 0 | 0 |  | divider | schematic | met |
 | `divider_fmax` | 1600 MHz at least | 1900 | 1600 | 2300 |  | divider | schematic | met |
 | `divider_power` | 2 mW at most | 0.444 |  |  |  | divider | schematic | met |
@@ -174,10 +174,16 @@ This table holds every row of the sign-off configurations, both the specificatio
 | `cp_icp_code0_max` | 8.5 uA at most | 6.62 | 5.39 | 8.13 |  | pump | schematic | met |
 | `cp_icp_code7_min` | 20 uA at least | 26.5 | 21.5 | 32.4 |  | pump | schematic | met |
 | `cp_icp_code7_max` | 34 uA at most | 26.5 | 21.5 | 32.4 |  | pump | schematic | met |
-| `pfd_reset_delay_min_crossings` | 250 ps at least | 304 | 351 | 253 | worst of -40 C, 125 C, 1.71 V, 1.89 V | pfd | schematic | met |
-| `pfd_reset_delay_max_crossings` | 400 ps at most | 340 | 395 | 286 | worst of -40 C, 125 C, 1.71 V, 1.89 V | pfd | schematic | met |
-| `pfd_dead_zone_cold_high` | 0.8 to 1.2 ratio | 1.03 | 1.02 | 1.04 | worst of -40 C, 1.89 V | pfd | schematic | met |
-| `pfd_dead_zone_hot_low` | 0.8 to 1.2 ratio | 1.05 | 1.04 | 1.07 | worst of 125 C, 1.71 V | pfd | schematic | met |
+| `pfd_reset_delay_min_cold_low` | 250 ps at least | 329 | 383 | 273 | worst of -40 C, 1.71 V | pfd | schematic | met |
+| `pfd_reset_delay_min_hot_high` | 250 ps at least | 310 | 360 | 259 | worst of 125 C, 1.89 V | pfd | schematic | met |
+| `pfd_reset_delay_min_cold_high` | 250 ps at least | 304 | 351 |  | worst of -40 C, 1.89 V | pfd | schematic | met |
+| `pfd_reset_delay_min_hot_low` | 250 ps at least | 340 |  | 286 | worst of 125 C, 1.71 V | pfd | schematic | met |
+| `pfd_reset_delay_max_cold_low` | 400 ps at most | 329 | 383 | 273 | worst of -40 C, 1.71 V | pfd | schematic | met |
+| `pfd_reset_delay_max_hot_high` | 400 ps at most | 310 | 360 | 259 | worst of 125 C, 1.89 V | pfd | schematic | met |
+| `pfd_reset_delay_max_cold_high` | 400 ps at most | 304 | 351 |  | worst of -40 C, 1.89 V | pfd | schematic | met |
+| `pfd_reset_delay_max_hot_low` | 400 ps at most | 340 |  | 286 | worst of 125 C, 1.71 V | pfd | schematic | met |
+| `pfd_dead_zone_cold_high` | 0.8 to 1.2 ratio | 1.03 | 1.02 |  | worst of -40 C, 1.89 V | pfd | schematic | met |
+| `pfd_dead_zone_hot_low` | 0.8 to 1.2 ratio | 1.05 |  | 1.07 | worst of 125 C, 1.71 V | pfd | schematic | met |
 | `startup_en` | 1.6 us at most | 0.811 | 0.879 | 0.657 |  | model | extracted vco with schematic bias | met |
 | `startup_fine` | 1.6 us at most | 0.233 | 0.248 | 0.195 |  | model | extracted vco with schematic bias | met |
 | `startup_release` | 0.1 % at most | 0.0534 | 0.0367 | 0.0586 |  | model | extracted vco with schematic bias | met |
@@ -194,17 +200,41 @@ This table holds every row of the sign-off configurations, both the specificatio
 | `vmon_low_hysteresis` | 5 to 15 mV | 12.1 | 11.8 | 12.3 |  | vmon | schematic | met |
 | `vmon_high_hysteresis` | 5 to 15 mV | 12.6 | 12.6 | 12.5 |  | vmon | schematic | met |
 | `vmon_power` | 20 uW at most | 7.5 | 5.95 | 9.75 |  | vmon | schematic | met |
-| `vmon_leakage` | 10 pA at most | 4.76e-05 | 0.000207 | 3.92e-06 |  | vmon | schematic | met |
-| `vmon_kick` | 1 fC at most | 0.189 | 0.167 | 0.22 |  | vmon | schematic | met |
+| `vmon_leakage` | 10 pA at most | 4.69e-05 | 0.000201 | 3.51e-06 |  | vmon | schematic | met |
+| `vmon_kick` | 1 fC at most | 0.189 | 0.166 | 0.22 |  | vmon | schematic | met |
 | `vmon_levels` | 0 count at most | 0 | 0 | 0 |  | vmon | schematic | met |
-| `vmon_low_offset_crossings` | 15 mV at most | 0.406 | 0.419 | 0.468 | worst of -40 C, 125 C, 1.71 V, 1.89 V | vmon | schematic | met |
-| `vmon_high_offset_crossings` | 15 mV at most | 0.194 | 0.358 | 0.711 | worst of -40 C, 125 C, 1.71 V, 1.89 V | vmon | schematic | met |
-| `vmon_low_hysteresis_crossings` | 5 to 15 mV | 12.6 | 13 | 12.3 | worst of -40 C, 125 C, 1.71 V, 1.89 V | vmon | schematic | met |
-| `vmon_high_hysteresis_crossings` | 5 to 15 mV | 13.3 | 13.7 | 12.8 | worst of -40 C, 125 C, 1.71 V, 1.89 V | vmon | schematic | met |
-| `vmon_power_crossings` | 20 uW at most | 8.87 | 7.55 | 11.2 | worst of -40 C, 125 C, 1.71 V, 1.89 V | vmon | schematic | met |
-| `vmon_leakage_crossings` | 10 pA at most | 4.95e-05 | 0.000671 | 2.06e-05 | worst of -40 C, 125 C, 1.71 V, 1.89 V | vmon | schematic | met |
-| `vmon_kick_crossings` | 1 fC at most | 0.215 | 0.196 | 0.234 | worst of -40 C, 125 C, 1.71 V, 1.89 V | vmon | schematic | met |
-| `vmon_levels_crossings` | 0 count at most | 0 | 0 | 0 | worst of -40 C, 125 C, 1.71 V, 1.89 V | vmon | schematic | met |
+| `vmon_low_offset_cold_low` | 15 mV at most | 0.324 | 0.38 | 0.275 | worst of -40 C, 1.71 V | vmon | schematic | met |
+| `vmon_low_offset_cold_high` | 15 mV at most | 0.362 | 0.42 |  | worst of -40 C, 1.89 V | vmon | schematic | met |
+| `vmon_low_offset_hot_low` | 15 mV at most | 0.407 |  | 0.468 | worst of 125 C, 1.71 V | vmon | schematic | met |
+| `vmon_low_offset_hot_high` | 15 mV at most | 0.385 | 0.374 | 0.404 | worst of 125 C, 1.89 V | vmon | schematic | met |
+| `vmon_high_offset_cold_low` | 15 mV at most | 0.194 | 0.235 | 0.204 | worst of -40 C, 1.71 V | vmon | schematic | met |
+| `vmon_high_offset_cold_high` | 15 mV at most | 0.152 | 0.18 |  | worst of -40 C, 1.89 V | vmon | schematic | met |
+| `vmon_high_offset_hot_low` | 15 mV at most | 0.035 |  | 0.711 | worst of 125 C, 1.71 V | vmon | schematic | met |
+| `vmon_high_offset_hot_high` | 15 mV at most | 0.0323 | 0.314 | 0.626 | worst of 125 C, 1.89 V | vmon | schematic | met |
+| `vmon_low_hysteresis_cold_low` | 5 to 15 mV | 11.5 | 11.7 | 11.2 | worst of -40 C, 1.71 V | vmon | schematic | met |
+| `vmon_low_hysteresis_cold_high` | 5 to 15 mV | 12.5 | 12.7 |  | worst of -40 C, 1.89 V | vmon | schematic | met |
+| `vmon_low_hysteresis_hot_low` | 5 to 15 mV | 11.4 |  | 11 | worst of 125 C, 1.71 V | vmon | schematic | met |
+| `vmon_low_hysteresis_hot_high` | 5 to 15 mV | 12.6 | 13 | 12.3 | worst of 125 C, 1.89 V | vmon | schematic | met |
+| `vmon_high_hysteresis_cold_low` | 5 to 15 mV | 11.8 | 12.3 | 11.5 | worst of -40 C, 1.71 V | vmon | schematic | met |
+| `vmon_high_hysteresis_cold_high` | 5 to 15 mV | 12.8 | 13.1 |  | worst of -40 C, 1.89 V | vmon | schematic | met |
+| `vmon_high_hysteresis_hot_low` | 5 to 15 mV | 12.2 |  | 11.8 | worst of 125 C, 1.71 V | vmon | schematic | met |
+| `vmon_high_hysteresis_hot_high` | 5 to 15 mV | 13.3 | 13.7 | 12.8 | worst of 125 C, 1.89 V | vmon | schematic | met |
+| `vmon_power_cold_low` | 20 uW at most | 6.42 | 5.52 | 7.62 | worst of -40 C, 1.71 V | vmon | schematic | met |
+| `vmon_power_cold_high` | 20 uW at most | 8.23 | 7.09 |  | worst of -40 C, 1.89 V | vmon | schematic | met |
+| `vmon_power_hot_low` | 20 uW at most | 6.99 |  | 8.75 | worst of 125 C, 1.71 V | vmon | schematic | met |
+| `vmon_power_hot_high` | 20 uW at most | 8.87 | 7.55 | 11.2 | worst of 125 C, 1.89 V | vmon | schematic | met |
+| `vmon_leakage_cold_low` | 10 pA at most | 4.79e-05 | 0.000582 | 4.07e-06 | worst of -40 C, 1.71 V | vmon | schematic | met |
+| `vmon_leakage_cold_high` | 10 pA at most | 4.58e-05 | 0.000218 |  | worst of -40 C, 1.89 V | vmon | schematic | met |
+| `vmon_leakage_hot_low` | 10 pA at most | 4.61e-06 |  | 2.05e-05 | worst of 125 C, 1.71 V | vmon | schematic | met |
+| `vmon_leakage_hot_high` | 10 pA at most | 1.49e-05 | 0.000188 | 7.78e-06 | worst of 125 C, 1.89 V | vmon | schematic | met |
+| `vmon_kick_cold_low` | 1 fC at most | 0.168 | 0.146 | 0.186 | worst of -40 C, 1.71 V | vmon | schematic | met |
+| `vmon_kick_cold_high` | 1 fC at most | 0.201 | 0.181 |  | worst of -40 C, 1.89 V | vmon | schematic | met |
+| `vmon_kick_hot_low` | 1 fC at most | 0.185 |  | 0.202 | worst of 125 C, 1.71 V | vmon | schematic | met |
+| `vmon_kick_hot_high` | 1 fC at most | 0.215 | 0.196 | 0.233 | worst of 125 C, 1.89 V | vmon | schematic | met |
+| `vmon_levels_cold_low` | 0 count at most | 0 | 0 | 0 | worst of -40 C, 1.71 V | vmon | schematic | met |
+| `vmon_levels_cold_high` | 0 count at most | 0 | 0 |  | worst of -40 C, 1.89 V | vmon | schematic | met |
+| `vmon_levels_hot_low` | 0 count at most | 0 |  | 0 | worst of 125 C, 1.71 V | vmon | schematic | met |
+| `vmon_levels_hot_high` | 0 count at most | 0 | 0 | 0 | worst of 125 C, 1.89 V | vmon | schematic | met |
 | `bias_settle` | 2 us at most | 0.944 | 1.22 | 0.681 |  | bias | schematic | met |
 | `bias_ib_vco` | 8.5 to 12.5 uA | 10 | 10.6 | 9.84 |  | bias | schematic | met |
 | `bias_ib_cp` | 8.5 to 12.5 uA | 10 | 10.6 | 9.84 |  | bias | schematic | met |
@@ -222,6 +252,8 @@ This table holds every row of the sign-off configurations, both the specificatio
 | `lpf_tap_mid` | 46.7 to 47.7 % of VDD | 47.1 | 47.2 | 47.1 |  | lpf | schematic | met |
 | `lpf_tap_high` | 63.4 to 64.4 % of VDD | 63.7 | 63.7 | 63.7 |  | lpf | schematic | met |
 | `lpf_off_leak` | 100 pA at most | 4.97 | 39 | 5.99 |  | lpf | schematic | met |
+| `drift_bw_temperature_low_typical` | 0.75 MHz at least | 0.767 |  |  |  | drift | linear model on block measurements (extracted vco, other blocks schematic) | met |
+| `window_bound_default_min_typical` | 3.7 ns at least | 4.98 |  |  |  | window | schematic | met |
 | `range_low` | 600 MHz at most | 332 | 267 | 420 |  | vco (cuylo_vco) | extracted vco with schematic bias and vcobuf | met |
 | `range_high` | 900 MHz at least | 1324 | 1117 | 1553 |  | vco (cuylo_vco) | extracted vco with schematic bias and vcobuf | met |
 | `band_overlap` | 5 % at least | 15.5 | 10.7 | 18.5 |  | vco (cuylo_vco) | extracted vco with schematic bias and vcobuf | met |
@@ -232,11 +264,14 @@ These rows and parts are not met or not built yet, and no release is cut while o
 
 | Item | Reason |
 |---|---|
-| `cuylo:spec:vco_kvco_linearity_cold_high` | the tuning slope's linearity reads 8.32 % at ss, -40 C, 1.89 V on the redrawn extraction (sign-off run of `.ci/run` on a clean clone of ec4cbc9, 23 December; 8.17 % in a design run the same day; 10.8 % in the last sign-off run before the reference change) against 6 %, because the converter sits near its threshold at the bottom of the window; three attempts (a sink on the converter's source, a native converter, a wider lvt converter) are in doc/notes/vco-converter-linearity.md, so the row is printed as unmet |
-| `crossings` | every block's shortest bench was run at the crossings (doc/notes/crossings.md, doc/notes/vco-crossings.md); the divider's keepers (realign error 1.05 ps at ff, 125 C, 1.71 V) and the detector bench's settling (dead-zone gain 1.02 at ss, -40 C, 1.71 V) are landed and met there; open: with the pump fed by the bias block's own ib_cp, the static phase error reads 218.5 ps at ss with res and cap low, 125 C, 1.71 V (code 0 at 1.20 V, 53.7 ps with an ideal 10 uA), because the constant-gm ib_cp rises to 20 uA there and the dump buffer's tails, twice ib_cp, leave its output 16 to 32 mV below vctrl (doc/notes/pump-bias-crossings.md; a fix from icp_ref is not yet simulated); the bias block's constant-gm outputs read 5.9 to 20.1 uA against its own 8.5 to 12.5 uA and its power 261 uW against 250 uW at ss with the resistors low, which a constant-gm reference cannot hold when the passives move against the process (doc/notes/bias-crossings.md); the oscillator's switched-off band capacitors' bottom plates are a slow node that settle does not bypass, and cold readings crept 0.15 % in 400 ns at tt, -40 C, band 4 (doc/notes/drift-settled-readings.md) |
+| `cuylo:spec:vco_kvco_linearity_cold_high` | the tuning slope's linearity reads 8.32 % at ss, -40 C, 1.89 V on the redrawn extraction (sign-off run of `.ci/run` on a clean clone of ec4cbc9, 23 December; 8.17 % in a design run the same day; 10.8 % in the last sign-off run before the reference change) against 6 %, because the converter sits near its threshold at the bottom of the window; three attempts (a sink on the converter's source, a native converter, a wider lvt converter) are recorded one a file in doc/notes/linearity-attempt-sink.md, linearity-attempt-native.md and linearity-attempt-wide-lvt.md and named in the row's out_of_reach, so the row is printed as unmet |
+| `crossings` | every block's shortest bench was run at the crossings (doc/notes/crossings.md, doc/notes/vco-crossings.md); the divider's keepers (realign error 1.05 ps at ff, 125 C, 1.71 V) and the detector bench's settling (dead-zone gain 1.02 at ss, -40 C, 1.71 V) are landed and met there; open: with the pump fed by the bias block's own ib_cp, the static phase error reads 218.5 ps at ss with res and cap low, 125 C, 1.71 V (code 0 at 1.20 V, 53.7 ps with an ideal 10 uA), because the constant-gm ib_cp rises to 20 uA there and the dump buffer's tails, twice ib_cp, leave its output 16 to 32 mV below vctrl (doc/notes/pump-bias-crossings.md; a fix from icp_ref is not yet simulated); with device mismatch, sample 7 of the pump bench at tt read 10.10 % of up/down mismatch against the 10 % that cp_mismatch holds at the corners (design run of 24 December on the schematic; no row judges the mismatch in samples, so the samples print only the static phase error, 89.4 ps at most); the bias block's constant-gm outputs read 5.9 to 20.1 uA against its own 8.5 to 12.5 uA and its power 261 uW against 250 uW at ss with the resistors low, which a constant-gm reference cannot hold when the passives move against the process (doc/notes/bias-crossings.md); the oscillator's switched-off band capacitors' bottom plates are a slow node that settle does not bypass, and cold readings crept 0.15 % in 400 ns at tt, -40 C, band 4 (doc/notes/drift-settled-readings.md) |
 | `mash_mean_2_16` | listed miss: the modulator's bench expects the sum of the first 2^16 outputs after reset to equal the fraction, and for an odd fraction it is one count high; the five odd cases stay in the bench as expected failures, and the exact mean holds over 2^17 cycles |
 | `logic_repairs` | not built yet: one late event marking one window only (design review R26), the start that judges the whole staged divide word and touches nothing when refused (R27, R36), and the driver's refusal of addresses outside the register map (R30); the logic bench and the bring-up scripts have no cases for them yet |
 | `drawn_blocks` | the detector, the pump and the window detector are not drawn yet, so their locked limits (signoff/cuylo_pfd.limits.toml, cuylo_cp.limits.toml, cuylo_window.limits.toml) have no configuration to judge them, and the detector's reset delay is judged on the schematic only (design review R37) |
+| `settled_start_up` | not built yet: start-up runs at the crossings and at ss, -40 C, 1.71 V with settle dropped at the sequencer's wait (design review R39), bypass switches that conduct there without a larger release step (R40, R46), the model's tuning table read from the running levels (R38), the tuning step's doublet in the model (R43), held bottom plates of the off band capacitors (R44), and a start wait that also covers the middle tap's settling (R49) |
+| `quiet_when_disabled` | not built yet: with en and settle low the ring runs on leakage and clk_out and clk_div toggle at 482 to 832 MHz, and the buffer oscillates by itself with quiet inputs (design review R41); the output-enable gate of TSPC stages that resolves at 900 MHz (R48) |
+| `divider_coverage` | the divider bench skips a fixed number of periods after the power-up count, and at ss fb first rises at the end of that count, so short decks at ss show that the first ratio after the warm-up (22 at the top rate, 8 at 600 MHz, 18 in the walk) is not judged there (doc/notes/divider-power-up-count.md; not confirmed on a full ss run); in the realign bench's own events at ss the first two restarts at N = 12 see the next fb edge 0.029 ns after realign, so N = 12 covers three distinct fb phases there, not the four that divider_realign_error states (design run of 24 December on the schematic) |
 
 ## Registers
 
