@@ -13,3 +13,5 @@ out_of_reach names the attempts' record files, one path for each attempt. It doe
 ## Fix
 
 The change was reverted (2bc0492), so the row is an open item again, as the last CI run judged it. The remaining step is to write each attempt's record as a file of its own in doc/notes/: the change, the sweep that measured it and its figure. out_of_reach would then list the three paths, and a `--release` run on a clean clone would check the result before the change lands. This was not done here.
+
+Each attempt now has its record (doc/notes/linearity-attempt-sink.md, linearity-attempt-native.md and linearity-attempt-wide-lvt.md), and the row's out_of_reach names the three paths. `signoff run signoff/cuylo.toml --release` on a clean clone of 9aab5c4 (24 December 2026) noted the row as "unmet and recorded as out of reach", passed 144 of 145 spec items and 3 of 3 faults, and ended SIGNOFF OPEN cuylo (not signed off): 3 passed; open: spec.
