@@ -236,7 +236,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - About 24,000 s of processor time a CI run, with readings that no row uses: cuylo_vco reran the whole oscillator deck for three rows, each circuit fault reran its bench at three corners, the crossing runs read all 158 points for one row, and several runs equalled a corner's byte for byte.
      - moderate, open
      - Each bench reads what its rows need, and each circuit fault aims at a twin of its row at tt alone (drift_bw_temperature_low_typical, window_bound_default_min_typical).
-     - ``.ci/run`` prints the processor time of each sign-off run and of the tests. CI on a clean clone of 9aab5c4 (24 December 2026): green in 2613 s with 21,232 s of processor time (whole design 20,265 s, drawn oscillator 397 s against about 2,500 s, tests 541 s), faults check 104 s against 415 to 493 s. Both marks are still missed, and the fix is open (doc/notes/ci-time-cuts.md).
+     - ``.ci/run`` prints the processor time of each sign-off run and of the tests. CI on a clean clone of 9aab5c4 (24 December 2026): green in 2613 s with 21,232 s of processor time (whole design 20,265 s, drawn oscillator 397 s against about 2,500 s, tests 541 s), faults check 104 s against 415 to 493 s. A second CI on a clean clone of 3b1d8eb, with the same code: 2396 s and 19,480 s. The run time is within 40 minutes by 4 s in one run of two, the processor time is over 16,000 s in both, and the fix is open (doc/notes/ci-time-cuts.md).
    * - R46
      - A transmission gate's nfet adds little at ss, -40 C, 1.71 V, and 11 times today's switch would raise the release step from -0.101 % to -0.3 to -1.1 %.
      - serious

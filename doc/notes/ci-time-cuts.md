@@ -70,6 +70,8 @@ This misses both marks that the cuts were aimed at: 2613 s against 40 minutes (2
 | window | 546 s |
 | the deck benches (vco, vco_ends, vco_slope, pump, pfd, vcobuf, vmon, bias, lpf), the flow, the logic bench and the faults | about 7200 s |
 
+A second CI on a clean clone of 3b1d8eb, whose code is the same as 9aab5c4's (the later commits add documents and doc/compare_datasheets.py with its test), was green in 2396 s with 19,480 s of processor time: whole design 18,587 s (spec 2252 s, faults 113 s), drawn oscillator 350 s, tests 521 s (642 passed, 5 xfailed), layout 22 s. Its datasheet is the same file, byte for byte, as the one committed from the run of 9aab5c4. The same code thus varies by about 9 % in processor time from run to run, and one run of two came within 40 minutes by 4 s.
+
 Every simulation that these benches run now feeds a judged row, so a further 5,300 s must come from the readings themselves: the loop bench's settling run (about 700 s a corner), the model bench's tuning table and start-up runs, and the divider's three counting runs.
 
 ## Figures before and after
