@@ -272,7 +272,7 @@ These rows and parts are not met or not built yet, and no release is cut while o
 | `settled_start_up` | not built yet: start-up runs at the crossings and at ss, -40 C, 1.71 V with settle dropped at the sequencer's wait (design review R39), bypass switches that conduct there without a larger release step (R40, R46), the model's tuning table read from the running levels (R38), the tuning step's doublet in the model (R43), held bottom plates of the off band capacitors (R44), and a start wait that also covers the middle tap's settling (R49) |
 | `quiet_when_disabled` | not built yet: with en and settle low the ring runs on leakage and clk_out and clk_div toggle at 482 to 832 MHz, and the buffer oscillates by itself with quiet inputs (design review R41); the output-enable gate of TSPC stages that resolves at 900 MHz (R48) |
 | `divider_coverage` | the divider bench skips a fixed number of periods after the power-up count, and at ss fb first rises at the end of that count, so short decks at ss show that the first ratio after the warm-up (22 at the top rate, 8 at 600 MHz, 18 in the walk) is not judged there (doc/notes/divider-power-up-count.md; not confirmed on a full ss run); in the realign bench's own events at ss the first two restarts at N = 12 see the next fb edge 0.029 ns after realign, so N = 12 covers three distinct fb phases there, not the four that divider_realign_error states (design run of 24 December on the schematic) |
-| `ci_time` | unmet: `.ci/run` on a clean clone of 9aab5c4 (24 December, nothing else running) took 2613 s against 40 minutes (2400 s) and used 21,232 s of processor time against 16,000 s (design review R45), after the cuts of doc/notes/ci-time-cuts.md; every simulation left feeds a judged row, so the rest must come from the readings themselves (loop 3519 s, model 2617 s, divider 2029 s, drift 1917 s, noise 1648 s over three corners) |
+| `ci_time` | unmet: `.ci/run` on clean clones with nothing else running (24 December) took 2613 s on 9aab5c4 and 2396 s on 3b1d8eb, whose code is the same, against 40 minutes (2400 s), and used 21,232 s and 19,480 s of processor time against 16,000 s (design review R45), after the cuts of doc/notes/ci-time-cuts.md; every simulation left feeds a judged row, so the rest must come from the readings themselves (loop 3519 s, model 2617 s, divider 2029 s, drift 1917 s, noise 1648 s over three corners) |
 
 ## Registers
 
