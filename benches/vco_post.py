@@ -132,12 +132,13 @@ def ends_figures(table):
     for band in range(BANDS):
         if frequency(table, band, WINDOW[1]) <= frequency(table, band, WINDOW[0]):
             raise BenchError(f"band {band} does not tune upward over the window")
+    fastest = max(frequency(table, band, WINDOW[1]) for band in range(BANDS)) / 1e6
     return {
         "fmin_mhz": min(frequency(table, band, WINDOW[0]) for band in range(BANDS)) / 1e6,
-        "fmax_mhz": max(frequency(table, band, WINDOW[1]) for band in range(BANDS)) / 1e6,
+        "fmax_mhz": fastest,
         "overlap_min_pct": min(overlaps_pct(table).values()),
         "span_min_pct": min(span_pct(table, band) for band in range(BANDS)),
-        "f_fast_1p2_mhz": max(frequency(table, band, WINDOW[1]) for band in range(BANDS)) / 1e6,
+        "f_fast_1p2_mhz": fastest,
     }
 
 
